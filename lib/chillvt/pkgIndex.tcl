@@ -1,0 +1,6 @@
+package ifneeded chillvt 0.1 [list apply {{dir} {
+    foreach file {util liberty function kit spice cell char writer report} {
+        source [file join $dir $file.tcl]
+    }
+    package provide chillvt 0.1
+}} $dir]

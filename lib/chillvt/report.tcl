@@ -1,0 +1,5 @@
+namespace eval ::chillvt::report {}
+
+proc ::chillvt::report::statistics {} {
+    return $::chillvt::char::statistics
+}

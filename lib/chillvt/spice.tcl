@@ -1,0 +1,184 @@
+namespace eval ::chillvt::spice {
+    variable running [dict create]
+    variable finished [dict create]
+    variable simulator ngspice
+    variable model_loads 0
+}
+
+proc ::chillvt::spice::template {name} {
+    return [::chillvt::read_text [::chillvt::root decks $name]]
+}
+
+# fill a deck template, refusing any placeholder left open
+proc ::chillvt::spice::fill {text values} {
+    set map {}
+    dict for {key value} $values {
+        lappend map @$key@ $value
+    }
+    set text [string map $map $text]
+    if {[regexp {@[A-Z0-9_]+@} $text open]} {
+        ::chillvt::fail {DECK TEMPLATE} "template placeholder $open has no value"
+    }
+    return $text
+}
+
+proc ::chillvt::spice::spiceinit {} {
+    # The build ignores OMP_NUM_THREADS and runs two threads by default, which stalls
+    # a 2-core machine with parallel runs, so every run folder sets one thread.
+    return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
+proc ::chillvt::spice::prepare {folder deck files} {
+    file delete -force $folder
+    file mkdir $folder
+    ::chillvt::write_text [file join $folder .spiceinit] [spiceinit]
+    ::chillvt::write_text [file join $folder deck.sp] $deck
+    dict for {name text} $files {
+        ::chillvt::write_text [file join $folder $name] $text
+    }
+    return $folder
+}
+
+proc ::chillvt::spice::job_count {} {
+    set jobs [::chillvt::option jobs]
+    if {$jobs > 0} {
+        return $jobs
+    }
+    return [::chillvt::processor_count]
+}
+
+# run decks, at most job_count at once; returns folder -> {exit user system wall}
+proc ::chillvt::spice::run {folders} {
+    variable running
+    variable finished
+    variable simulator
+    variable model_loads
+    if {[auto_execok $simulator] eq ""} {
+        ::chillvt::fail {TOOL MISSING} "$simulator is not on PATH"
+    }
+    if {[auto_execok time] eq "" && ![file executable /usr/bin/time]} {
+        ::chillvt::fail {TOOL MISSING} "/usr/bin/time is not installed"
+    }
+    set finished [dict create]
+    set queue $folders
+    set limit [job_count]
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $limit} {
+            set queue [lassign $queue folder]
+            start $folder
+        }
+        vwait ::chillvt::spice::finished
+    }
+    incr model_loads [llength $folders]
+    set results [dict create]
+    foreach folder $folders {
+        dict set results $folder [dict get $finished $folder]
+    }
+    return $results
+}
+
+proc ::chillvt::spice::start {folder} {
+    variable running
+    variable simulator
+    set command "cd [list $folder] && exec /usr/bin/time -f '%U %S %e' -o time.txt $simulator -b deck.sp > run.log 2>&1"
+    set channel [open |[list sh -c $command] r]
+    fconfigure $channel -blocking 0
+    dict set running $channel $folder
+    fileevent $channel readable [list ::chillvt::spice::collect $channel]
+}
+
+proc ::chillvt::spice::collect {channel} {
+    variable running
+    variable finished
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    set folder [dict get $running $channel]
+    dict unset running $channel
+    set times {}
+    catch {set times [string trim [::chillvt::read_text [file join $folder time.txt]]]}
+    set last [lindex [split $times \n] end]
+    if {[llength $last] == 3 && [::chillvt::is_number [lindex $last 0]]} {
+        lassign $last user system wall
+    } else {
+        lassign {{} {} {}} user system wall
+    }
+    dict set finished $folder [dict create exit $status user $user system $system wall $wall]
+}
+
+# measures of each tagged point in one log
+# returns tag -> {values DICT} or {failed REASON}
+proc ::chillvt::spice::parse_log {text tags measures} {
+    set points [dict create]
+    set tag ""
+    set seen {}
+    foreach line [split $text \n] {
+        if {[regexp {^point (\S+)$} $line -> tag]} {
+            if {$tag in $seen} {
+                ::chillvt::fail {RUN LOG} "point $tag is printed twice"
+            }
+            lappend seen $tag
+            dict set points $tag [dict create values [dict create] errors {}]
+            continue
+        }
+        if {$tag eq ""} {
+            continue
+        }
+        if {[regexp {^end (\S+)$} $line -> ending]} {
+            if {$ending ne $tag} {
+                ::chillvt::fail {RUN LOG} "point $tag closed by end $ending"
+            }
+            dict set points $tag ended 1
+            set tag ""
+            continue
+        }
+        if {[regexp {failed|[Ee]rror|out of interval} $line]} {
+            dict with points $tag {lappend errors [string trim $line]}
+            continue
+        }
+        if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> name value] && $name in $measures} {
+            if {![::chillvt::is_number $value]} {
+                dict with points $tag {lappend errors "$name is not a number: $value"}
+                continue
+            }
+            dict set points $tag values $name [expr {double($value)}]
+        }
+    }
+
+    set result [dict create]
+    foreach tag $tags {
+        if {![dict exists $points $tag]} {
+            dict set result $tag [list failed "point $tag is missing from the log"]
+            continue
+        }
+        set point [dict get $points $tag]
+        set missing {}
+        foreach name $measures {
+            if {![dict exists $point values $name]} {
+                lappend missing $name
+            }
+        }
+        if {![dict exists $point ended]} {
+            dict set result $tag [list failed "point $tag did not finish"]
+        } elseif {[llength [dict get $point errors]]} {
+            dict set result $tag [list failed [lindex [dict get $point errors] 0]]
+        } elseif {[llength $missing]} {
+            dict set result $tag [list failed "point $tag has no value for [join $missing {, }]"]
+        } else {
+            dict set result $tag [list values [dict get $point values]]
+        }
+    }
+    return $result
+}
+
+# engineering number for decks
+proc ::chillvt::spice::number {value} {
+    return [format %.6g $value]
+}

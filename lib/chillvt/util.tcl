@@ -1,0 +1,82 @@
+namespace eval ::chillvt {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable settings [dict create jobs 0 build build]
+}
+
+proc ::chillvt::root {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+# build folder, relative paths are taken from the project root
+proc ::chillvt::build {args} {
+    variable settings
+    set base [dict get $settings build]
+    if {[file pathtype $base] ne "absolute"} {
+        set base [root $base]
+    }
+    return [file join $base {*}$args]
+}
+
+proc ::chillvt::set_option {name value} {
+    variable settings
+    if {![dict exists $settings $name]} {
+        error "unknown option $name" {} {CHILLVT USAGE}
+    }
+    dict set settings $name $value
+}
+
+proc ::chillvt::option {name} {
+    variable settings
+    return [dict get $settings $name]
+}
+
+proc ::chillvt::fail {code message} {
+    return -code error -errorcode [list CHILLVT {*}$code] $message
+}
+
+# a finite decimal number; NaN, Inf, hexadecimal and overflowing values are not
+proc ::chillvt::is_number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) < 1e300}]
+}
+
+proc ::chillvt::read_text {path} {
+    if {![file readable $path]} {
+        fail {FILE MISSING} "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::chillvt::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::chillvt::log {text} {
+    puts stderr "chillvt: $text"
+}
+
+proc ::chillvt::processor_count {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    fail {TOOL MISSING} "nproc did not give the processor count"
+}
+
+proc ::chillvt::git_revision {} {
+    if {[catch {exec git -C [root] rev-parse --short HEAD} revision]} {
+        return "no commit"
+    }
+    if {![catch {exec git -C [root] status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+        append revision "+changes"
+    }
+    return $revision
+}

@@ -1,0 +1,180 @@
+namespace eval ::chillvt::writer {
+    # header groups that the written library does not carry: its own
+    # operating_conditions and templates replace the kit's
+    variable dropped_groups {operating_conditions lu_table_template power_lut_template normalized_driver_waveform}
+    variable replaced {default_operating_conditions nom_voltage nom_temperature nom_process default_max_transition voltage_map}
+    variable grounds {VSS VGND VNB}
+}
+
+proc ::chillvt::writer::number {value} {
+    return [format %.10g $value]
+}
+
+proc ::chillvt::writer::simple {name value} {
+    return [::chillvt::liberty::simple $name $value]
+}
+
+proc ::chillvt::writer::template_name {index1 index2} {
+    return del_1_[llength $index1]_[llength $index2]
+}
+
+proc ::chillvt::writer::header {corner templates max_transition} {
+    variable dropped_groups
+    variable replaced
+    variable grounds
+    set kit [::chillvt::kit::liberty {}]
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+
+    set statements {}
+    foreach statement [::chillvt::liberty::statements $kit] {
+        if {[lindex $statement 1] ni $replaced} {
+            lappend statements $statement
+        }
+    }
+    lappend statements [simple default_operating_conditions $name]
+    lappend statements [simple default_max_transition [number $max_transition]]
+    lappend statements [simple nom_process 1.0]
+    lappend statements [simple nom_temperature [number [dict get $corner temperature]]]
+    lappend statements [simple nom_voltage [number $vdd]]
+    foreach {supply level} [::chillvt::kit::voltage_names] {
+        set level [expr {$supply in $grounds ? 0.0 : $vdd}]
+        lappend statements [::chillvt::liberty::complex voltage_map [list $supply [number $level]]]
+    }
+
+    set groups {}
+    lappend groups [::chillvt::liberty::make_group operating_conditions [list $name] [list \
+        [simple voltage [number $vdd]] [simple process 1.0] \
+        [simple temperature [number [dict get $corner temperature]]] \
+        [::chillvt::liberty::simple tree_type balanced_tree 1]] {}]
+    foreach {template axes} $templates {
+        lassign $axes index1 index2
+        lappend groups [::chillvt::liberty::make_group lu_table_template [list $template] [list \
+            [::chillvt::liberty::simple variable_1 input_net_transition 1] \
+            [::chillvt::liberty::simple variable_2 total_output_net_capacitance 1] \
+            [::chillvt::liberty::complex index_1 [list [join [lmap x $index1 {number $x}] {, }]] 1] \
+            [::chillvt::liberty::complex index_2 [list [join [lmap x $index2 {number $x}] {, }]] 1]] {}]
+    }
+    foreach group [::chillvt::liberty::groups $kit] {
+        if {[::chillvt::liberty::type $group] ni [concat $dropped_groups cell]} {
+            lappend groups $group
+        }
+    }
+    return [list $statements $groups]
+}
+
+proc ::chillvt::writer::pg_pins {} {
+    set pins {}
+    foreach {name type bias} {VGND primary_ground VNB VNB pwell {} VPB nwell {} VPWR primary_power VPB} {
+        set statements [list [simple pg_type $type]]
+        if {$bias ne ""} {
+            lappend statements [simple related_bias_pin $bias]
+        } else {
+            lappend statements [simple physical_connection device_layer]
+        }
+        lappend statements [simple voltage_name $name]
+        lappend pins [::chillvt::liberty::make_group pg_pin [list $name] $statements {}]
+    }
+    return $pins
+}
+
+proc ::chillvt::writer::timing_group {group} {
+    set index1 [dict get $group index1]
+    set index2 [dict get $group index2]
+    set template [template_name $index1 $index2]
+    set tables {}
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+        lappend tables [::chillvt::liberty::make_table $name $template $index1 $index2 \
+            [dict get $group tables $name]]
+    }
+    return [::chillvt::liberty::make_group timing {} [list \
+        [simple related_pin [dict get $group related]] \
+        [::chillvt::liberty::simple timing_sense [dict get $group sense] 1] \
+        [::chillvt::liberty::simple timing_type [dict get $group type] 1]] $tables]
+}
+
+proc ::chillvt::writer::cell_group {record} {
+    set cell [dict get $record cell]
+    set definition [::chillvt::cell::get $cell]
+
+    # leakage, one group a state and their mean
+    set groups {}
+    set total 0.0
+    foreach entry [dict get $record leakage] {
+        lassign $entry state power
+        set total [expr {$total + $power}]
+        lappend groups [::chillvt::liberty::make_group leakage_power {} [list \
+            [simple value [number $power]] \
+            [::chillvt::liberty::simple when [::chillvt::function::when $state] 1]] {}]
+    }
+    set statements [list [simple area [number [::chillvt::kit::area $cell]]] \
+        [simple cell_leakage_power [number [expr {$total / [llength [dict get $record leakage]]}]]]]
+    lappend groups {*}[pg_pins]
+
+    foreach pin [dict get $definition inputs] {
+        if {![dict exists $record capacitance $pin]} {
+            ::chillvt::fail {TABLE MISSING} "$cell input $pin has no capacitance"
+        }
+        set figures [dict get $record capacitance $pin]
+        lappend groups [::chillvt::liberty::make_group pin [list $pin] [list \
+            [simple direction input] \
+            [simple capacitance [number [dict get $figures capacitance]]] \
+            [simple rise_capacitance [number [dict get $figures rise_capacitance]]] \
+            [simple fall_capacitance [number [dict get $figures fall_capacitance]]] \
+            [simple related_ground_pin VGND] [simple related_power_pin VPWR]] {}]
+    }
+
+    foreach output [dict get $definition outputs] {
+        set timings {}
+        set largest 0.0
+        foreach group [dict get $record groups] {
+            if {[dict get $group output] eq $output} {
+                lappend timings [timing_group $group]
+                set largest [expr {max($largest, [lindex [dict get $group index2] end])}]
+            }
+        }
+        if {![llength $timings]} {
+            ::chillvt::fail {TABLE MISSING} "$cell output $output has no timing group"
+        }
+        set pinstatements [list [simple direction output] \
+            [::chillvt::liberty::simple function [dict get $definition functions $output text] 1] \
+            [simple max_capacitance [number $largest]] \
+            [simple related_ground_pin VGND] [simple related_power_pin VPWR]]
+        if {[dict exists $definition three_state $output]} {
+            lappend pinstatements [::chillvt::liberty::simple three_state [dict get $definition three_state $output] 1]
+        }
+        lappend groups [::chillvt::liberty::make_group pin [list $output] $pinstatements $timings]
+    }
+    return [::chillvt::liberty::make_group cell [list $cell] $statements $groups]
+}
+
+# write_liberty: the library of one corner from its tables
+proc ::chillvt::write_liberty {corner_name cells path args} {
+    set corner [corner $corner_name]
+    set run [expr {[dict exists $args -run] ? [dict get $args -run] : [git_revision]}]
+    set command [expr {[dict exists $args -command] ? [dict get $args -command] : "write_liberty"}]
+    ::chillvt::kit::liberty $cells
+
+    set records [lmap cell $cells {read_tables $corner_name $cell}]
+    set templates [dict create]
+    set largest 0.0
+    foreach record $records {
+        cell::load [dict get $record cell]
+        foreach group [dict get $record groups] {
+            set index1 [dict get $group index1]
+            set index2 [dict get $group index2]
+            dict set templates [writer::template_name $index1 $index2] [list $index1 $index2]
+            set largest [expr {max($largest, [lindex $index1 end])}]
+        }
+    }
+    lassign [writer::header $corner $templates $largest] statements groups
+    foreach record $records {
+        lappend groups [writer::cell_group $record]
+    }
+    set library [liberty::make_group library [list chillvt_$corner_name] $statements $groups]
+    liberty::write_file $path $library -comment [list \
+        "Generated by chillvt $command, do not edit." \
+        "Corner $corner_name: process [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temperature] C." \
+        "Tables from the ngspice runs of source revision $run in [file tail [build]]/runs/$corner_name."]
+    return $path
+}
