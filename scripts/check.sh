@@ -1,0 +1,32 @@
+# the tests, the fixed sample, its own checks and signoff, each stage timed
+set -uo pipefail
+cd "$(dirname "$0")/.."
+export TMPDIR=/tmp
+TIMEFORMAT='stage time: %R s wall, %U s user, %S s system'
+failed=0
+
+stage() {
+    local name=$1
+    shift
+    echo "== stage $name"
+    time "$@"
+    local status=$?
+    if [ $status -ne 0 ]; then
+        echo "== stage $name failed with exit status $status"
+        failed=1
+    fi
+    return 0
+}
+
+echo "== signoff/pending"
+cat signoff/pending
+stage pending tclsh scripts/pending.tcl signoff/pending
+stage tests tclsh tests/all.tcl
+stage sample ./bin/chillvt ci
+stage signoff signoff run signoff/chillvt.toml
+
+if [ $failed -ne 0 ]; then
+    echo "check: a stage failed"
+    exit 1
+fi
+echo "check: all stages passed"
