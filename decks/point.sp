@@ -4,7 +4,7 @@ alterparam cload=@CLOAD@
 alterparam tsettle=@SETTLE@
 reset
 echo "point @TAG@"
-tran @STEP@ @STOP@ 0 @STEP@
+tran @STEP@ @END@ 0 @STEP@
 meas tran delay1 trig v(@RELATED@) val=@IN1@ td=@START1@ rise=1 targ v(@OUTPUT@) val=@OUT1@ td=@START1@ @DIR1@=1
 meas tran first1 when v(@OUTPUT@)=@FIRST1@ td=@START1@ @DIR1@=1
 meas tran second1 when v(@OUTPUT@)=@SECOND1@ td=@START1@ @DIR1@=1

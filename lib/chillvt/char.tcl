@@ -78,6 +78,7 @@ proc ::chillvt::char::point_lines {tag arc corner transition load settle} {
         RISE [::chillvt::spice::number $rise] FALL [::chillvt::spice::number $fall] \
         CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle] \
         STEP [::chillvt::spice::number $step] STOP [::chillvt::spice::number $stop] \
+        END [::chillvt::spice::number [expr {$stop + 10 * $step}]] \
         START1 [::chillvt::spice::number [expr {$start1 / 2}]] START2 [::chillvt::spice::number $start2] \
         IN1 [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}] \
         IN2 [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}] \
@@ -255,7 +256,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
                 }
             }
             if {[llength $again]} {
-                ::chillvt::log "$folder: [llength $again] points failed, first $tag: [lindex $reasons 0]"
+                ::chillvt::log "$folder: [llength $again] points failed, first [lindex $reasons 0]"
             }
             dict set job pending $again
             dict set job reasons $reasons
@@ -385,7 +386,7 @@ proc ::chillvt::char::capacitance_points {cell corner} {
                 RISE [::chillvt::spice::number $rise] FALL [::chillvt::spice::number $fall] \
                 CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle] \
                 STEP [::chillvt::spice::number [expr {min($rise, $fall) / $steps + $settle / $steps}]] \
-                STOP [::chillvt::spice::number $stop] START1 0 START2 [::chillvt::spice::number $start2]]]]
+                STOP [::chillvt::spice::number $stop] END [::chillvt::spice::number [expr {$stop * 1.001}]] START1 0 START2 [::chillvt::spice::number $start2]]]]
     }
     return $points
 }

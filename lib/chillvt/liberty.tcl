@@ -366,7 +366,10 @@ proc ::chillvt::liberty::make_table {type template index1 index2 rows} {
 }
 
 proc ::chillvt::liberty::quote {value quoted} {
-    return [expr {$quoted ? "\"$value\"" : $value}]
+    if {$quoted} {
+        return "\"$value\""
+    }
+    return $value
 }
 
 proc ::chillvt::liberty::print {group indent} {

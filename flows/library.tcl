@@ -1,0 +1,10 @@
+# bin/chillvt library: characterise the default cells at the default corners and write their Liberty
+source [root flows sample.tcl]
+set started [clock seconds]
+foreach corner $sample_corners {
+    char_cells $sample_cells $corner
+    set path [write_liberty $corner $sample_cells [build lib $corner chillvt_$corner.lib] -command "bin/chillvt library"]
+    puts "wrote $path"
+}
+report::print_statistics
+report::write_run [build reports run.tcl] $started
