@@ -10,6 +10,7 @@ vb b 0 @VB@
 x1 d g s b @DEVICE@ w=@W@ l=@L@
 
 .control
+option gmin=1e-15
 echo "point device"
 op
 let power = -(i(vd) * @VD@ + i(vs) * @VS@ + i(vb) * @VB@)

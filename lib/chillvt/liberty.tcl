@@ -1,412 +1,694 @@
 namespace eval ::chillvt::liberty {
-    variable text ""
-    variable position 0
-    variable source text
-    variable length 0
-    variable wanted {}
+    # blanks, newlines, continuations and comments between two tokens
+    variable gap_pattern {\A(?:[ \t\r\f\n]+|\\[ \t\r]*\n|/\*(?:[^*]|\*+[^*/])*\*+/)*}
+    variable comment_pattern {/\*(?:[^*]|\*+[^*/])*\*+/}
+    variable continuation_pattern {\\[ \t\r]*\n}
+    variable string_pattern {\A"(?:[^"\\\n]|\\.)*"}
+    variable word_pattern {\A(?:[^\s{}();:,"\\/]|/(?!\*))+}
+    variable bare_pattern {^(?:[^\s{}();:,"\\/]|/(?!\*))+$}
+    variable quotable_pattern {^(?:[^"\\\n]|\\[^\n])*$}
+
+    # everything up to the next brace, with strings and comments taken whole
+    variable skip_pattern {\A(?:[^{}"/]+|"(?:[^"\\\n]|\\.)*"|/(?!\*)|/\*(?:[^*]|\*+[^*/])*\*+/)*}
+
+    variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    variable row_pattern {^\s*NUMBER(?:\s*,\s*NUMBER)*\s*$}
+    set row_pattern [string map [list NUMBER {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}] $row_pattern]
+
+    # Groups carry no source position, so the parser keeps the place of every
+    # table row that holds something other than numbers, for the error that
+    # table raises later. Keys are {NAME ARGS}, values map a row to SOURCE:LINE.
+    variable unreadable [dict create]
 }
 
-proc ::chillvt::liberty::syntax {at message} {
-    variable text
-    variable source
-    set line [expr {[regexp -all \n [string range $text 0 [expr {$at - 1}]]] + 1}]
-    return -code error -errorcode {CHILLVT LIBERTY SYNTAX} "$source:$line: $message"
+proc ::chillvt::liberty::parse {text {source text}} {
+    return [parse_text $text $source 0 {}]
 }
 
-# next token as {kind value start newline}; kind is word, string, punct or end
-proc ::chillvt::liberty::next {} {
-    variable text
-    variable position
-    variable length
-    set newline 0
-    while {$position < $length} {
-        set char [string index $text $position]
-        if {$char eq "\n"} {
-            set newline 1
-            incr position
-        } elseif {[string is space $char]} {
-            incr position
-        } elseif {$char eq "\\" && [regexp -start $position {\A\\[ \t\r]*\n} $text match]} {
-            # line continuation
-            incr position [string length $match]
-        } elseif {$char eq "/" && [string index $text $position+1] eq "*"} {
-            set end [string first */ $text $position+2]
-            if {$end < 0} {
-                syntax $position "comment is not closed"
-            }
-            if {[string first \n [string range $text $position $end]] >= 0} {
-                set newline 1
-            }
-            set position [expr {$end + 2}]
-        } else {
-            break
-        }
-    }
-    set start $position
-    if {$position >= $length} {
-        return [list end {} $start $newline]
-    }
-    set char [string index $text $position]
-    if {$char eq "\""} {
-        set end [string first "\"" $text $position+1]
-        if {$end < 0} {
-            syntax $start "string is not closed"
-        }
-        set value [string range $text $position+1 $end-1]
-        if {[string first \n $value] >= 0 && ![regexp {\\\n} $value]} {
-            syntax $start "string is not closed on its line"
-        }
-        set position [expr {$end + 1}]
-        return [list string [regsub -all {\\\n[ \t]*} $value {}] $start $newline]
-    }
-    if {[string first $char "{}();:,"] >= 0} {
-        incr position
-        return [list punct $char $start $newline]
-    }
-    if {[regexp -start $position -indices {[\s{}();:,"]} $text match]} {
-        set end [expr {[lindex $match 0] - 1}]
-    } else {
-        set end [expr {$length - 1}]
-    }
-    set value [string range $text $position $end]
-    set position [expr {$end + 1}]
-    return [list word $value $start $newline]
-}
+# With filter set, cell groups of the top group whose name is not a key of
+# wanted are skipped by brace matching.
+proc ::chillvt::liberty::parse_text {text source filter wanted} {
+    set state(text) $text
+    set state(source) $source
+    set state(position) 0
+    set state(filter) $filter
+    set state(wanted) $wanted
 
-proc ::chillvt::liberty::peek {} {
-    variable position
-    set saved $position
-    set token [next]
-    set position $saved
-    return $token
-}
+    next state
+    if {$state(kind) eq "end"} {
+        fail_at state $state(at) "no group in the text"
+    }
+    if {$state(kind) ne "word"} {
+        fail_at state $state(at) "expected a group, found [found state]"
+    }
+    set at $state(at)
+    lassign [statement state 0] kind top
+    if {$kind ne "group"} {
+        fail_at state $at "the top statement [lindex $top 1] is not a group"
+    }
 
-proc ::chillvt::liberty::expect {punct} {
-    set token [next]
-    if {[lindex $token 0] ne "punct" || [lindex $token 1] ne $punct} {
-        syntax [lindex $token 2] "expected '$punct' but found '[lindex $token 1]'"
-    }
-}
-
-# a statement ends in a semicolon, or at a line end or closing brace
-proc ::chillvt::liberty::finish {name} {
-    set token [peek]
-    if {[lindex $token 0] eq "punct" && [lindex $token 1] eq ";"} {
-        next
-    } elseif {[lindex $token 3] || ([lindex $token 0] eq "punct" && [lindex $token 1] eq "\}")} {
-        return
-    } else {
-        syntax [lindex $token 2] "statement $name is not ended by ';' before '[lindex $token 1]'"
-    }
-}
-
-# body of a group after its opening brace
-proc ::chillvt::liberty::body {type arguments} {
-    variable wanted
-    set statements {}
-    set groups {}
-    while 1 {
-        set token [next]
-        lassign $token kind value start
-        if {$kind eq "punct" && $value eq "\}"} {
-            return [list $type $arguments $statements $groups]
+    switch -- $state(kind) {
+        end {}
+        "\}" {
+            fail_at state $state(at) "unbalanced brace: \} closes no group"
         }
-        if {$kind eq "end"} {
-            syntax $start "group $type is not closed"
-        }
-        if {$kind ne "word"} {
-            syntax $start "expected a name but found '$value'"
-        }
-        set name $value
-        set token [next]
-        lassign $token kind value start
-        if {$kind eq "punct" && $value eq ":"} {
-            set token [next]
-            lassign $token kind value start
-            if {$kind ni {word string}} {
-                syntax $start "attribute $name has no value"
-            }
-            finish $name
-            lappend statements [list simple $name $value [expr {$kind eq "string"}]]
-        } elseif {$kind eq "punct" && $value eq "("} {
-            lassign [arguments $name] values quoted
-            set token [peek]
-            if {[lindex $token 0] eq "punct" && [lindex $token 1] eq "\{"} {
-                next
-                if {$type eq "library" && $name eq "cell" && $wanted ne "*"} {
-                    set cell [lindex $values 0]
-                    if {$cell ni $wanted} {
-                        skip [lindex $token 2]
-                        continue
-                    }
-                }
-                lappend groups [body $name $values]
-            } else {
-                finish $name
-                lappend statements [list complex $name $values $quoted]
-            }
-        } else {
-            syntax $start "expected ':' or '(' after $name but found '$value'"
+        default {
+            fail_at state $state(at) "text after the top group: [found state]"
         }
     }
-}
-
-proc ::chillvt::liberty::arguments {name} {
-    set values {}
-    set quoted {}
-    set token [next]
-    if {[lindex $token 0] eq "punct" && [lindex $token 1] eq ")"} {
-        return [list {} {}]
-    }
-    while 1 {
-        lassign $token kind value start
-        if {$kind ni {word string}} {
-            syntax $start "argument of $name expected but found '$value'"
-        }
-        lappend values $value
-        lappend quoted [expr {$kind eq "string"}]
-        set token [next]
-        lassign $token kind value start
-        if {$kind eq "punct" && $value eq ")"} {
-            return [list $values $quoted]
-        }
-        if {$kind ne "punct" || $value ne ","} {
-            syntax $start "expected ',' or ')' in $name but found '$value'"
-        }
-        set token [next]
-    }
-}
-
-# skip a group by brace matching, minding strings and comments
-proc ::chillvt::liberty::skip {opening} {
-    variable text
-    variable position
-    set depth 1
-    while {$depth > 0} {
-        if {![regexp -start $position -indices {[{}"]|/\*} $text match]} {
-            syntax $opening "group is not closed"
-        }
-        set at [lindex $match 0]
-        set char [string index $text $at]
-        if {$char eq "\{"} {
-            incr depth
-            set position [expr {$at + 1}]
-        } elseif {$char eq "\}"} {
-            incr depth -1
-            set position [expr {$at + 1}]
-        } elseif {$char eq "\""} {
-            set end [string first "\"" $text $at+1]
-            if {$end < 0} {
-                syntax $at "string is not closed"
-            }
-            set position [expr {$end + 1}]
-        } else {
-            set end [string first */ $text $at+2]
-            if {$end < 0} {
-                syntax $at "comment is not closed"
-            }
-            set position [expr {$end + 2}]
-        }
-    }
-}
-
-proc ::chillvt::liberty::parse {input {name text} {cells *}} {
-    variable text $input
-    variable position 0
-    variable source $name
-    variable length [string length $input]
-    variable wanted $cells
-    set token [next]
-    lassign $token kind type start
-    if {$kind ne "word"} {
-        syntax $start "expected a group but found '$type'"
-    }
-    expect (
-    lassign [arguments $type] values
-    expect "\{"
-    set group [body $type $values]
-    set token [next]
-    if {[lindex $token 0] eq "punct" && [lindex $token 1] eq ";"} {
-        set token [next]
-    }
-    if {[lindex $token 0] ne "end"} {
-        syntax [lindex $token 2] "text after the end of group $type"
-    }
-    set text ""
-    return $group
+    return $top
 }
 
 proc ::chillvt::liberty::read {path args} {
-    set cells *
-    foreach {key value} $args {
-        if {$key ne "-cells"} {
-            ::chillvt::fail {USAGE} "liberty::read: unknown option $key"
+    set filter 0
+    set wanted [dict create]
+    if {[llength $args] == 2 && [lindex $args 0] eq "-cells"} {
+        set filter 1
+        foreach cell [lindex $args 1] {
+            dict set wanted $cell 1
         }
-        set cells $value
+    } elseif {[llength $args]} {
+        ::chillvt::fail USAGE "wrong arguments \"$args\": should be read FILE ?-cells NAMES?"
     }
-    set group [parse [::chillvt::read_text $path] $path $cells]
-    if {$cells ne "*"} {
-        foreach cell $cells {
-            if {![llength [groups $group cell $cell]]} {
-                ::chillvt::fail {LIBERTY CELL} "$path has no cell $cell"
+
+    set library [parse_text [::chillvt::read_text $path] $path $filter $wanted]
+
+    set missing {}
+    foreach cell [dict keys $wanted] {
+        if {![llength [groups $library cell $cell]]} {
+            lappend missing $cell
+        }
+    }
+    if {[llength $missing]} {
+        ::chillvt::fail {LIBERTY CELL} "$path has no cell [join $missing {, }]"
+    }
+    return $library
+}
+
+proc ::chillvt::liberty::line_of {text at} {
+    return [expr {[regexp -all {\n} [string range $text 0 [expr {$at - 1}]]] + 1}]
+}
+
+proc ::chillvt::liberty::fail_at {var at message} {
+    upvar 1 $var state
+    ::chillvt::fail {LIBERTY SYNTAX} "$state(source):[line_of $state(text) $at]: $message"
+}
+
+proc ::chillvt::liberty::found {var} {
+    upvar 1 $var state
+    switch -- $state(kind) {
+        end {
+            return "the end of the text"
+        }
+        string {
+            return "\"$state(value)\""
+        }
+        default {
+            return $state(value)
+        }
+    }
+}
+
+# Reads the token after the current one into state: kind (word, string, end
+# or the punctuation character itself), value, at (its offset) and newline
+# (whether a line ended between the two tokens).
+proc ::chillvt::liberty::next {var} {
+    upvar 1 $var state
+    variable gap_pattern
+    variable comment_pattern
+    variable continuation_pattern
+    variable string_pattern
+    variable word_pattern
+
+    set position $state(position)
+    regexp -start $position -indices $gap_pattern $state(text) span
+    set at [expr {[lindex $span 1] + 1}]
+    set state(at) $at
+    set state(newline) 0
+    if {$at > $position} {
+        set blank [string range $state(text) $position [expr {$at - 1}]]
+        if {[string first \n $blank] >= 0} {
+            regsub -all $comment_pattern $blank {} blank
+            regsub -all $continuation_pattern $blank {} blank
+            set state(newline) [expr {[string first \n $blank] >= 0}]
+        }
+    }
+
+    set char [string index $state(text) $at]
+    switch -- $char {
+        "" {
+            set state(kind) end
+            set state(value) ""
+            set state(position) $at
+        }
+        "\{" - "\}" - ( - ) - ";" - : - , {
+            set state(kind) $char
+            set state(value) $char
+            set state(position) [expr {$at + 1}]
+        }
+        "\"" {
+            if {![regexp -start $at -indices $string_pattern $state(text) span]} {
+                fail_at state $at "unterminated string"
+            }
+            set end [lindex $span 1]
+            set state(kind) string
+            set state(value) [regsub -all $continuation_pattern [string range $state(text) [expr {$at + 1}] [expr {$end - 1}]] {}]
+            set state(position) [expr {$end + 1}]
+        }
+        "\\" {
+            fail_at state $at "backslash that does not end a line"
+        }
+        default {
+            if {$char eq "/" && [string index $state(text) $at+1] eq "*"} {
+                fail_at state $at "unterminated comment"
+            }
+            regexp -start $at -indices $word_pattern $state(text) span
+            set end [lindex $span 1]
+            set state(kind) word
+            set state(value) [string range $state(text) $at $end]
+            set state(position) [expr {$end + 1}]
+        }
+    }
+}
+
+# The current token names the statement. Returns {simple STATEMENT},
+# {complex STATEMENT}, {group GROUP} or {skipped {}}.
+proc ::chillvt::liberty::statement {var depth} {
+    upvar 1 $var state
+    set name $state(value)
+    set at $state(at)
+    next state
+
+    # simple attribute
+    if {$state(kind) eq ":"} {
+        next state
+        if {$state(kind) ni {word string}} {
+            fail_at state $at "missing value for attribute $name"
+        }
+        set item [list simple $name $state(value) [expr {$state(kind) eq "string"}]]
+        next state
+        finish state $name
+        return [list simple $item]
+    }
+    if {$state(kind) ne "("} {
+        fail_at state $state(at) "expected : or ( after $name, found [found state]"
+    }
+
+    # arguments
+    set values {}
+    set quoted {}
+    set places {}
+    next state
+    if {$state(kind) ne ")"} {
+        while 1 {
+            if {$state(kind) ni {word string}} {
+                fail_at state $state(at) "missing argument of $name, found [found state]"
+            }
+            lappend values $state(value)
+            lappend quoted [expr {$state(kind) eq "string"}]
+            lappend places $state(at)
+            next state
+            if {$state(kind) eq ")"} {
+                break
+            }
+            if {$state(kind) ne ","} {
+                fail_at state $state(at) "expected , or ) in the arguments of $name, found [found state]"
+            }
+            next state
+        }
+    }
+    next state
+
+    # group or complex attribute
+    if {$state(kind) eq "\{"} {
+        return [group_body state $name $values $depth]
+    }
+    finish state $name
+    if {$name in {index_1 index_2 values}} {
+        mark_rows state $name $values $places
+    }
+    return [list complex [list complex $name $values $quoted]]
+}
+
+# A statement ends at a semicolon, or without one where its line ends.
+proc ::chillvt::liberty::finish {var name} {
+    upvar 1 $var state
+    if {$state(kind) eq ";"} {
+        next state
+        return
+    }
+    if {$state(newline) || $state(kind) eq "end"} {
+        return
+    }
+    fail_at state $state(at) "missing ; after $name, found [found state]"
+}
+
+# The current token is the group's opening brace.
+proc ::chillvt::liberty::group_body {var type values depth} {
+    upvar 1 $var state
+    set open $state(at)
+    set label [label $type $values]
+
+    if {$depth == 1 && $type eq "cell" && $state(filter) && ![dict exists $state(wanted) [lindex $values 0]]} {
+        skip state $open $label
+        next state
+        return {skipped {}}
+    }
+
+    set statements {}
+    set groups {}
+    next state
+    while {$state(kind) ne "\}"} {
+        switch -- $state(kind) {
+            end {
+                fail_at state $open "unbalanced brace: $label is not closed"
+            }
+            word {
+                lassign [statement state [expr {$depth + 1}]] kind item
+                switch -- $kind {
+                    simple - complex {
+                        lappend statements $item
+                    }
+                    group {
+                        lappend groups $item
+                    }
+                }
+            }
+            default {
+                fail_at state $state(at) "expected an attribute or a group in $label, found [found state]"
             }
         }
     }
-    return $group
+    next state
+    return [list group [list $type $values $statements $groups]]
 }
 
-proc ::chillvt::liberty::type {group} {return [lindex $group 0]}
-proc ::chillvt::liberty::args {group} {return [lindex $group 1]}
-proc ::chillvt::liberty::name {group} {return [lindex $group 1 0]}
-proc ::chillvt::liberty::statements {group} {return [lindex $group 2]}
+# Moves past the brace that closes the group opened at open, without
+# tokenising what lies between. Strings and comments are still matched.
+proc ::chillvt::liberty::skip {var open label} {
+    upvar 1 $var state
+    variable skip_pattern
+    set depth 1
+    set position $state(position)
+    while 1 {
+        regexp -start $position -indices $skip_pattern $state(text) span
+        set position [expr {[lindex $span 1] + 1}]
+        switch -- [string index $state(text) $position] {
+            "\{" {
+                incr depth
+            }
+            "\}" {
+                if {[incr depth -1] == 0} {
+                    set state(position) [expr {$position + 1}]
+                    return
+                }
+            }
+            "\"" {
+                fail_at state $position "unterminated string"
+            }
+            "/" {
+                fail_at state $position "unterminated comment"
+            }
+            "" {
+                fail_at state $open "unbalanced brace: $label is not closed"
+            }
+        }
+        incr position
+    }
+}
 
-proc ::chillvt::liberty::groups {group {type *} {name *}} {
+proc ::chillvt::liberty::mark_rows {var name values places} {
+    upvar 1 $var state
+    variable row_pattern
+    variable unreadable
+    set row 0
+    foreach value $values place $places {
+        if {![regexp $row_pattern $value]} {
+            dict set unreadable [list $name $values] $row "$state(source):[line_of $state(text) $place]"
+        }
+        incr row
+    }
+}
+
+proc ::chillvt::liberty::label {type values} {
+    return "$type ([join [lmap value $values {string cat \" $value \"}] {, }])"
+}
+
+proc ::chillvt::liberty::label_of {group} {
+    return [label [lindex $group 0] [lindex $group 1]]
+}
+
+proc ::chillvt::liberty::type {group} {
+    return [lindex $group 0]
+}
+
+proc ::chillvt::liberty::args {group} {
+    return [lindex $group 1]
+}
+
+proc ::chillvt::liberty::name {group} {
+    if {![llength [lindex $group 1]]} {
+        ::chillvt::fail {LIBERTY MISSING} "[label_of $group] has no name"
+    }
+    return [lindex $group 1 0]
+}
+
+proc ::chillvt::liberty::statements {group} {
+    return [lindex $group 2]
+}
+
+# groups GROUP ?TYPE ?NAME??
+proc ::chillvt::liberty::groups {group args} {
+    if {[llength $args] > 2} {
+        ::chillvt::fail USAGE "wrong arguments \"$args\": should be groups GROUP ?TYPE ?NAME??"
+    }
+    lassign $args type name
     set found {}
     foreach child [lindex $group 3] {
-        if {($type eq "*" || [lindex $child 0] eq $type) && ($name eq "*" || [lindex $child 1 0] eq $name)} {
-            lappend found $child
+        if {[llength $args] >= 1 && [lindex $child 0] ne $type} {
+            continue
         }
+        if {[llength $args] == 2 && [lindex $child 1 0] ne $name} {
+            continue
+        }
+        lappend found $child
     }
     return $found
 }
 
-proc ::chillvt::liberty::group {group type {name *}} {
-    set found [groups $group $type $name]
-    if {[llength $found] != 1} {
-        set what [expr {$name eq "*" ? $type : "$type $name"}]
-        ::chillvt::fail {LIBERTY GROUP} "[type $group] [name $group] has [llength $found] groups $what, not one"
+# group GROUP TYPE ?NAME?
+proc ::chillvt::liberty::group {group type args} {
+    if {[llength $args] > 1} {
+        ::chillvt::fail USAGE "wrong arguments \"$args\": should be group GROUP TYPE ?NAME?"
     }
-    return [lindex $found 0]
+    set found [groups $group $type {*}$args]
+    set what [expr {[llength $args] ? [label $type $args] : $type}]
+    switch -- [llength $found] {
+        1 {
+            return [lindex $found 0]
+        }
+        0 {
+            ::chillvt::fail {LIBERTY MISSING} "[label_of $group] has no $what"
+        }
+        default {
+            ::chillvt::fail {LIBERTY AMBIGUOUS} "[label_of $group] has [llength $found] groups $what, expected one"
+        }
+    }
 }
 
 proc ::chillvt::liberty::has {group name} {
-    foreach statement [statements $group] {
-        if {[lindex $statement 1] eq $name} {
-            return 1
-        }
-    }
-    return 0
+    return [expr {[lsearch -exact -index 1 [lindex $group 2] $name] >= 0}]
 }
 
+proc ::chillvt::liberty::find_statement {group name} {
+    set found [lsearch -all -inline -exact -index 1 [lindex $group 2] $name]
+    switch -- [llength $found] {
+        1 {
+            return [lindex $found 0]
+        }
+        0 {
+            ::chillvt::fail {LIBERTY MISSING} "[label_of $group] has no attribute $name"
+        }
+        default {
+            ::chillvt::fail {LIBERTY AMBIGUOUS} "[label_of $group] has [llength $found] attributes $name, expected one"
+        }
+    }
+}
+
+# the value of a simple attribute, the argument list of a complex one
 proc ::chillvt::liberty::attribute {group name} {
-    foreach statement [statements $group] {
-        if {[lindex $statement 1] eq $name} {
-            return [lindex $statement 2]
-        }
-    }
-    ::chillvt::fail {LIBERTY ATTRIBUTE} "[type $group] [name $group] has no attribute $name"
+    return [lindex [find_statement $group $name] 2]
 }
 
-proc ::chillvt::liberty::numbers {group text what} {
-    set values {}
-    foreach item [split $text ,] {
-        set item [string trim $item]
-        if {![::chillvt::is_number $item]} {
-            ::chillvt::fail {LIBERTY TABLE} "[type $group] [name $group]: $what entry '$item' is not a number"
-        }
-        lappend values [expr {double($item)}]
-    }
-    return $values
+proc ::chillvt::liberty::is_number {text} {
+    variable number_pattern
+    return [regexp $number_pattern $text]
 }
 
-# {INDEX1 INDEX2 ROWS} of a table group, as numbers
-proc ::chillvt::liberty::table {group} {
-    set index1 [numbers $group [join [attribute $group index_1] ,] index_1]
-    set index2 {}
-    if {[has $group index_2]} {
-        set index2 [numbers $group [join [attribute $group index_2] ,] index_2]
+# a decimal number as a double, or an empty string when text is none
+proc ::chillvt::liberty::to_number {text} {
+    if {![is_number $text]} {
+        return ""
     }
-    set rows [lmap row [attribute $group values] {numbers $group $row values}]
-    set width [expr {[llength $index2] ? [llength $index2] : [llength $index1]}]
-    set height [expr {[llength $index2] ? [llength $index1] : 1}]
-    if {[llength $rows] != $height} {
-        ::chillvt::fail {LIBERTY TABLE} "[type $group] [name $group]: [llength $rows] rows for $height index entries"
-    }
-    foreach row $rows {
-        if {[llength $row] != $width} {
-            ::chillvt::fail {LIBERTY TABLE} "[type $group] [name $group]: a row of [llength $row] values for $width index entries"
-        }
-    }
-    return [list $index1 $index2 $rows]
-}
-
-proc ::chillvt::liberty::simple {name value {quoted auto}} {
-    if {$quoted eq "auto"} {
-        set quoted [expr {![::chillvt::is_number $value]}]
-    }
-    return [list simple $name $value $quoted]
-}
-
-proc ::chillvt::liberty::complex {name values {quoted auto}} {
-    if {$quoted eq "auto"} {
-        set quoted [lmap value $values {expr {![::chillvt::is_number $value]}}]
-    } elseif {[llength $quoted] == 1 && [llength $values] > 1} {
-        set quoted [lrepeat [llength $values] $quoted]
-    }
-    return [list complex $name $values $quoted]
-}
-
-proc ::chillvt::liberty::make_group {type arguments statements groups} {
-    return [list $type $arguments $statements $groups]
-}
-
-proc ::chillvt::liberty::format_number {value} {
-    return [format %.10f $value]
-}
-
-proc ::chillvt::liberty::make_table {type template index1 index2 rows} {
-    set line [list [join [lmap value $index1 {format_number $value}] ", "]]
-    set statements [list [list complex index_1 $line 1]]
-    if {[llength $index2]} {
-        lappend statements [list complex index_2 [list [join [lmap value $index2 {format_number $value}] ", "]] 1]
-    }
-    set values [lmap row $rows {join [lmap value $row {format_number $value}] ", "}]
-    lappend statements [list complex values $values [lrepeat [llength $values] 1]]
-    return [list $type [list $template] $statements {}]
-}
-
-proc ::chillvt::liberty::quote {value quoted} {
-    if {$quoted} {
-        return "\"$value\""
+    # scan rather than expr, which would read 010 as octal
+    set value [scan $text %g]
+    if {!($value > -Inf && $value < Inf)} {
+        return ""
     }
     return $value
 }
 
-proc ::chillvt::liberty::print {group indent} {
-    set pad [string repeat " " $indent]
-    set inner [string repeat " " [expr {$indent + 4}]]
-    set arguments [join [lmap value [args $group] {quote $value 1}] ", "]
-    set lines [list "$pad[type $group] ($arguments) \{"]
-    foreach statement [statements $group] {
+proc ::chillvt::liberty::table_row {group name arguments row} {
+    variable unreadable
+    set values {}
+    foreach item [split [lindex $arguments $row] ,] {
+        set item [string trim $item]
+        set value [to_number $item]
+        if {$value eq ""} {
+            set place ""
+            if {[dict exists $unreadable [list $name $arguments] $row]} {
+                set place "[dict get $unreadable [list $name $arguments] $row]: "
+            }
+            ::chillvt::fail {LIBERTY TABLE} "$place[label_of $group]: $name entry \"$item\" is not a number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc ::chillvt::liberty::table_arguments {group name} {
+    set statement [find_statement $group $name]
+    if {[lindex $statement 0] ne "complex"} {
+        ::chillvt::fail {LIBERTY TABLE} "[label_of $group]: $name is a simple attribute, not a list"
+    }
+    return [lindex $statement 2]
+}
+
+proc ::chillvt::liberty::check_shape {label index1 index2 rows} {
+    if {![llength $index1]} {
+        ::chillvt::fail {LIBERTY TABLE} "$label: index_1 is empty"
+    }
+    if {[llength $index2]} {
+        set height [llength $index1]
+        set width [llength $index2]
+    } else {
+        set height 1
+        set width [llength $index1]
+    }
+    if {[llength $rows] != $height} {
+        ::chillvt::fail {LIBERTY TABLE} "$label: [llength $rows] rows of values, expected $height"
+    }
+    set number 1
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            ::chillvt::fail {LIBERTY TABLE} "$label: row $number has [llength $row] values, expected $width"
+        }
+        incr number
+    }
+}
+
+# {INDEX1 INDEX2 ROWS} of a table group, all numbers
+proc ::chillvt::liberty::table {group} {
+    set arguments [table_arguments $group index_1]
+    set index1 {}
+    for {set row 0} {$row < [llength $arguments]} {incr row} {
+        lappend index1 {*}[table_row $group index_1 $arguments $row]
+    }
+
+    set index2 {}
+    if {[has $group index_2]} {
+        set arguments [table_arguments $group index_2]
+        for {set row 0} {$row < [llength $arguments]} {incr row} {
+            lappend index2 {*}[table_row $group index_2 $arguments $row]
+        }
+    }
+
+    set arguments [table_arguments $group values]
+    set rows {}
+    for {set row 0} {$row < [llength $arguments]} {incr row} {
+        lappend rows [table_row $group values $arguments $row]
+    }
+
+    check_shape [label_of $group] $index1 $index2 $rows
+    return [list $index1 $index2 $rows]
+}
+
+proc ::chillvt::liberty::check_flag {name flag} {
+    if {$flag ni {0 1}} {
+        ::chillvt::fail USAGE "quoting flag \"$flag\" of $name is not 0 or 1"
+    }
+}
+
+proc ::chillvt::liberty::simple {name value {quoted ""}} {
+    if {$quoted eq ""} {
+        set quoted [expr {![is_number $value]}]
+    }
+    check_flag $name $quoted
+    return [list simple $name $value $quoted]
+}
+
+# One flag for several arguments applies to each of them.
+proc ::chillvt::liberty::complex {name values {quoted ""}} {
+    if {$quoted eq ""} {
+        set quoted [lmap value $values {expr {![is_number $value]}}]
+    } elseif {[llength $quoted] == 1 && [llength $values] != 1} {
+        set quoted [lrepeat [llength $values] $quoted]
+    }
+    if {[llength $quoted] != [llength $values]} {
+        ::chillvt::fail USAGE "$name has [llength $values] arguments and [llength $quoted] quoting flags"
+    }
+    foreach flag $quoted {
+        check_flag $name $flag
+    }
+    return [list complex $name $values $quoted]
+}
+
+proc ::chillvt::liberty::make_group {type values statements groups} {
+    foreach statement $statements {
+        if {[llength $statement] != 4 || [lindex $statement 0] ni {simple complex}} {
+            ::chillvt::fail USAGE "[label $type $values]: \"$statement\" is not a simple or complex statement"
+        }
+    }
+    foreach child $groups {
+        if {[llength $child] != 4} {
+            ::chillvt::fail USAGE "[label $type $values]: a subgroup has [llength $child] elements, expected 4"
+        }
+    }
+    return [list $type $values $statements $groups]
+}
+
+# The kit writes eleven digits: ten decimals below 10 (0.0143656000,
+# 1.8000000000) and one fewer for each further integer digit (25.000000000).
+# Below 1e-4 that layout keeps fewer than seven significant digits, so such
+# values are written with an exponent and ten significant digits instead.
+proc ::chillvt::liberty::format_number {value} {
+    set number [to_number $value]
+    if {$number eq ""} {
+        ::chillvt::fail USAGE "\"$value\" is not a number"
+    }
+    if {$number == 0} {
+        return 0.0000000000
+    }
+    set magnitude [expr {abs($number)}]
+    if {$magnitude < 1e-4} {
+        return [format %.9e $number]
+    }
+
+    # rounding can add an integer digit, 99.99999999999 becomes 100.00000000
+    set decimals 10
+    set text [format %.*f $decimals $magnitude]
+    while {$decimals > 0 && [string first . $text] + $decimals > 11} {
+        incr decimals -1
+        set text [format %.*f $decimals $magnitude]
+    }
+    return [expr {$number < 0 ? "-$text" : $text}]
+}
+
+proc ::chillvt::liberty::format_list {values} {
+    return [join [lmap value $values {format_number $value}] {, }]
+}
+
+proc ::chillvt::liberty::make_table {type template index1 index2 rows} {
+    check_shape [label $type [list $template]] $index1 $index2 $rows
+    set statements [list [list complex index_1 [list [format_list $index1]] 1]]
+    if {[llength $index2]} {
+        lappend statements [list complex index_2 [list [format_list $index2]] 1]
+    }
+    set values [lmap row $rows {format_list $row}]
+    lappend statements [list complex values $values [lrepeat [llength $values] 1]]
+    return [list $type [list $template] $statements {}]
+}
+
+proc ::chillvt::liberty::quote {name value quoted} {
+    variable bare_pattern
+    variable quotable_pattern
+    check_flag $name $quoted
+    if {$quoted} {
+        if {![regexp $quotable_pattern $value]} {
+            ::chillvt::fail {LIBERTY WRITE} "$name: value \"$value\" holds a bare quote or a line break"
+        }
+        return "\"$value\""
+    }
+    if {![regexp $bare_pattern $value]} {
+        ::chillvt::fail {LIBERTY WRITE} "$name: value \"$value\" cannot be written without quotes"
+    }
+    return $value
+}
+
+proc ::chillvt::liberty::emit {group level var} {
+    upvar 1 $var lines
+    variable bare_pattern
+    if {[llength $group] != 4} {
+        ::chillvt::fail {LIBERTY WRITE} "a group has [llength $group] elements, expected 4: [string range $group 0 80]"
+    }
+    lassign $group type values statements groups
+    if {![regexp $bare_pattern $type]} {
+        ::chillvt::fail {LIBERTY WRITE} "\"$type\" cannot be a group type"
+    }
+    set pad [string repeat "    " $level]
+    set inner "$pad    "
+
+    lappend lines "$pad$type ([join [lmap value $values {quote $type $value 1}] {, }]) \{"
+    foreach statement $statements {
         lassign $statement kind name value quoted
-        if {$kind eq "simple"} {
-            lappend lines "$inner$name : [quote $value $quoted];"
-        } else {
-            set parts [lmap item $value flag $quoted {quote $item $flag}]
-            if {$name eq "values" && [llength $parts] > 1} {
-                lappend lines "$inner${name}([join $parts ", \\\n$inner    "]);"
-            } else {
-                lappend lines "$inner${name}([join $parts {, }]);"
+        if {[llength $statement] != 4 || ![regexp $bare_pattern $name]} {
+            ::chillvt::fail {LIBERTY WRITE} "[label $type $values]: \"$statement\" is not a statement"
+        }
+        switch -- $kind {
+            simple {
+                lappend lines "$inner$name : [quote $name $value $quoted];"
+            }
+            complex {
+                if {[llength $value] != [llength $quoted]} {
+                    ::chillvt::fail {LIBERTY WRITE} "$name has [llength $value] arguments and [llength $quoted] quoting flags"
+                }
+                set parts [lmap item $value flag $quoted {quote $name $item $flag}]
+                if {$name eq "values" && [llength $parts] > 1} {
+                    lappend lines "$inner$name([lindex $parts 0], \\"
+                    foreach part [lrange $parts 1 end-1] {
+                        lappend lines "$inner    $part, \\"
+                    }
+                    lappend lines "$inner    [lindex $parts end]);"
+                } else {
+                    lappend lines "$inner$name([join $parts {, }]);"
+                }
+            }
+            default {
+                ::chillvt::fail {LIBERTY WRITE} "[label $type $values]: \"$statement\" is not a statement"
             }
         }
     }
-    foreach child [lindex $group 3] {
-        lappend lines [print $child [expr {$indent + 4}]]
+    foreach child $groups {
+        if {[lindex $child 0] eq "cell"} {
+            lappend lines ""
+        }
+        emit $child [expr {$level + 1}] lines
     }
     lappend lines "$pad\}"
-    return [join $lines \n]
 }
 
+# write GROUP ?-comment LINES?
 proc ::chillvt::liberty::write {group args} {
-    set text ""
-    foreach {key value} $args {
-        if {$key ne "-comment"} {
-            ::chillvt::fail {USAGE} "liberty::write: unknown option $key"
-        }
-        append text "/*\n" [join [lmap line $value {expr {"   $line"}}] \n] "\n*/\n"
+    set comment {}
+    if {[llength $args] == 2 && [lindex $args 0] eq "-comment"} {
+        set comment [lindex $args 1]
+    } elseif {[llength $args]} {
+        ::chillvt::fail USAGE "wrong arguments \"$args\": should be write GROUP ?-comment LINES?"
     }
-    append text [print $group 0] \n
-    return $text
+
+    set lines {}
+    if {[llength $comment]} {
+        lappend lines /*
+        foreach line $comment {
+            if {[string first */ $line] >= 0 || [string first \n $line] >= 0} {
+                ::chillvt::fail USAGE "comment line \"$line\" holds */ or a line break"
+            }
+            lappend lines [string trimright " * $line"]
+        }
+        lappend lines " */"
+    }
+    emit $group 0 lines
+    return "[join $lines \n]\n"
 }
 
 proc ::chillvt::liberty::write_file {path group args} {

@@ -1,0 +1,16 @@
+# bin/chillvt check_pins: the pin figures of inv_1 against their second methods
+source [root flows sample.tcl]
+set failed 0
+foreach corner $sample_corners {
+    foreach check [check_pins $corner sky130_fd_sc_hd__inv_1 A] {
+        set verdict [expr {[dict get $check pass] ? "pass" : "FAIL"}]
+        puts [format "%s  %s: %.5g written, %.5g second method, ratio %.4f, bound %.2f" $verdict \
+            [dict get $check name] [dict get $check figure] [dict get $check second] [dict get $check ratio] [dict get $check limit]]
+        if {![dict get $check pass]} {
+            set failed 1
+        }
+    }
+}
+if {$failed} {
+    fail {PROOF FAILED} "a pin figure misses its second method"
+}
