@@ -644,13 +644,13 @@ proc ::chillvt::liberty::emit {group level var} {
                 }
                 set parts [lmap item $value flag $quoted {quote $name $item $flag}]
                 if {$name eq "values" && [llength $parts] > 1} {
-                    lappend lines "$inner$name([lindex $parts 0], \\"
+                    lappend lines "$inner${name}([lindex $parts 0], \\"
                     foreach part [lrange $parts 1 end-1] {
                         lappend lines "$inner    $part, \\"
                     }
                     lappend lines "$inner    [lindex $parts end]);"
                 } else {
-                    lappend lines "$inner$name([join $parts {, }]);"
+                    lappend lines "$inner${name}([join $parts {, }]);"
                 }
             }
             default {
