@@ -1,5 +1,3 @@
-# Prints no row but fails when a row stands for an accuracy gate, which must never be pending:
-# the kit median (reference), the tables against unseen points (arcs) and the timed paths.
 set path [lindex $argv 0]
 if {![file readable $path]} {
     puts "pending: cannot read $path"
@@ -9,6 +7,7 @@ set channel [open $path]
 set lines [split [read $channel] \n]
 close $channel
 
+# the kit median, the tables between points and the timed paths are never pending
 set gates {reference arcs paths}
 set wrong {}
 set rows 0
@@ -22,7 +21,7 @@ foreach line $lines {
     }
     incr rows
     set parts [split $key :]
-    if {[lindex $parts 1] in $gates && ![string match */present [lindex $parts end]]} {
+    if {[lindex $parts 1] in $gates} {
         lappend wrong "accuracy gate on the pending list: $key"
     }
 }

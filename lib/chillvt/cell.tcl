@@ -13,6 +13,9 @@ proc ::chillvt::corner {name} {
         set temperature [expr {-$temperature}]
     }
     set vdd [expr {double("$volts.$decimals")}]
+    if {$vdd <= 0} {
+        ::chillvt::fail {CORNER NAME} "corner $name has no supply"
+    }
     return [dict create name $name process $process vdd $vdd temperature $temperature]
 }
 

@@ -511,9 +511,17 @@ proc ::chillvt::read_tables {corner_name cell} {
         fail {TABLE MISSING} "no tables for $cell at $corner_name: $path"
     }
     set record [read_text $path]
+    if {[catch {dict size $record}]} {
+        fail {TABLE MISSING} "$path is not a tables record"
+    }
     foreach key {cell corner groups capacitance leakage} {
         if {![dict exists $record $key]} {
             fail {TABLE MISSING} "$path has no $key"
+        }
+    }
+    foreach {key wanted} [list cell $cell corner $corner_name] {
+        if {[dict get $record $key] ne $wanted} {
+            fail {TABLE MISSING} "$path holds $key [dict get $record $key], not $wanted"
         }
     }
     return $record

@@ -144,8 +144,8 @@ proc ::chillvt::kit::sections {} {
         foreach line [split [::chillvt::read_text [model_file]] \n] {
             if {[regexp {^\.lib\s+(\S+)\s*$} $line -> name]} {
                 set switches [dict create MC_PR_SWITCH 0 MC_MM_SWITCH 0]
-            } elseif {$name ne "" && [regexp {^\.param\s+(MC_PR_SWITCH|MC_MM_SWITCH)\s*=\s*(\S+)} $line -> switch value]} {
-                dict set switches $switch $value
+            } elseif {$name ne "" && [regexp -nocase {^\.param\s+(MC_PR_SWITCH|MC_MM_SWITCH)\s*=\s*(\S+)} $line -> switch value]} {
+                dict set switches [string toupper $switch] $value
             } elseif {$name ne "" && [regexp {^\.endl\s+(\S+)} $line -> ending]} {
                 if {$ending ne $name} {
                     ::chillvt::fail {KIT MODELS} ".endl $ending closes .lib $name in [model_file]"
@@ -159,6 +159,9 @@ proc ::chillvt::kit::sections {} {
                 dict set sections $name $class
                 set name ""
             }
+        }
+        if {$name ne ""} {
+            ::chillvt::fail {KIT MODELS} ".lib $name is not closed by .endl in [model_file]"
         }
         set sections
     }]

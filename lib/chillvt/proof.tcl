@@ -12,6 +12,9 @@ proc ::chillvt::proof::compare {name figure second {limit {}}} {
     if {$limit eq ""} {
         set limit $bound
     }
+    if {![::chillvt::is_number $limit] || $limit <= 1.0} {
+        ::chillvt::fail {PROOF INPUT} "$name: bound '$limit' is not a number above 1"
+    }
     foreach value [list $figure $second] {
         if {![::chillvt::is_number $value] || $value <= 0} {
             ::chillvt::fail {PROOF INPUT} "$name: '$value' is not a positive number"

@@ -84,6 +84,9 @@ proc ::chillvt::writer::timing_group {group} {
     set template [template_name $index1 $index2]
     set tables {}
     foreach name {cell_rise cell_fall rise_transition fall_transition} {
+        if {![dict exists $group tables $name]} {
+            ::chillvt::fail {TABLE MISSING} "timing group [dict get $group related] to [dict get $group output] has no $name"
+        }
         lappend tables [::chillvt::liberty::make_table $name $template $index1 $index2 \
             [dict get $group tables $name]]
     }
@@ -100,6 +103,9 @@ proc ::chillvt::writer::cell_group {record} {
     # leakage, one group a state and their mean
     set groups {}
     set total 0.0
+    if {![llength [dict get $record leakage]]} {
+        ::chillvt::fail {TABLE MISSING} "$cell has no leakage state"
+    }
     foreach entry [dict get $record leakage] {
         lassign $entry state power
         set total [expr {$total + $power}]

@@ -1,0 +1,141 @@
+Design review
+=============
+
+This table keeps the findings of the plan's design review (R1 to R15) and the cases of the second plan review (S1 and S2). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A path through a221oi_1 C1 with its side inputs tied low is 25 to 37% faster than the worst-side-state table, so a timed path misses by more than 10%.
+     - high
+     - Each timing group records, per point and per table, which side state was the worst. Timed-path netlists tie their side inputs to that state.
+     - The record is written by char_cells and the worst selection is tested in tests/function.test. The path check is pending as sow:build:timed_path_check, and a221oi_1 as sow:cell:sky130_fd_sc_hd__a221oi_1.
+   * - R2
+     - A disable arc timed by a pull resistor cannot serve every supply. A small resistor holds Z short of the 10% move at 0.89 V, and a large one makes the 1.8 V disable delay the fixture's RC.
+     - high
+     - A voltage source holds Z, and disable is timed until its current falls to 10% of its on value. S2 corrects the rail at which Z is held.
+     - Pending as sow:cell:sky130_fd_sc_hd__ebufn_2 and sow:proof:disable_arc.
+   * - R3
+     - Sigma from 50 samples against 200 differs by 11.3% in ratio spread, so a 20% bound fails by chance on some arc classes, and fixed seeds make the failure permanent.
+     - high
+     - 100 samples, sigma pooled per arc class, and the bootstrap spread reported beside the bound.
+     - Pending as sow:build:mc_delay and sow:proof:sigma.
+   * - R4
+     - A subthreshold current anchored on Ioff overstates pfet_01v8_hvt current by 3 to 18 times, because Ioff is junction and GIDL leakage. Transition grids would end too low.
+     - medium
+     - The subthreshold current is anchored at the fitted threshold.
+     - Pending as sow:build:estimate_arcs and sow:build:fit_subvt.
+   * - R5
+     - The kit header's default_operating_conditions names tt_025C_1v80 in every written library, and OpenSTA warns at a near-threshold corner.
+     - medium
+     - write_liberty sets default_operating_conditions to the corner's own operating_conditions group.
+     - tests/writer.test on a corner named tt_025C_0v90, and signoff's liberty check at tt_025C_1v80. The check at a near-threshold corner is pending as sow:corner:near_threshold.
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R6
+     - This ngspice build ignores OMP_NUM_THREADS and runs two threads, so parallel runs stall a 2-core machine.
+     - high
+     - Every run folder has a .spiceinit with ``set num_threads=1``.
+     - The thread test in tests/spice.test, which requires one deck's user time within 10% of its wall time.
+   * - R7
+     - pfet_01v8_lvt has no model bin below L = 0.35 um, so a sweep at 0.15 um fails to load, and an lvt and hvt exchange of nfets can only crash. At 125 C a Vgs sweep from 0 V leaves no point in the swing window.
+     - high
+     - L comes from the instantiated model's bins, Vgs starts at -0.5 V, and the fault exchanges only the pfet names.
+     - Pending as sow:build:device_sweep and sow:fault:lvt_hvt_exchange.
+   * - R8
+     - The enabled driver's current falls from 38 uA at 1.8 V to 9 nA at 0.61 V, so no holding resistor serves all supplies. A part that missed afresh had no way out of the library.
+     - high
+     - As R2. A table whose points still fail after two retries stops the build and names the table. The release run moves a missing part onto the pending list.
+     - The retry test in tests/spice.test, with a measure that never crosses. The release move is pending as sow:build:present_rows.
+   * - R9
+     - With one seed for every sample both sigmas are zero, so a relative check passes or divides by zero. Seeds S0 and S0 + 1 share 49 of 50 samples.
+     - high
+     - Reference seeds start at S0 + 1000, and the check fails on a zero sigma, repeated values, or a sigma below half a Pelgrom estimate.
+     - Pending as sow:fault:one_seed and sow:proof:sigma.
+   * - R10
+     - At 0.61 V nor3_4 fall has sigma/mean 44% and skew 0.9, so a symmetric sigma gives a negative early 3-sigma delay.
+     - medium
+     - Early and late sigma are written separately from the lognormal quantiles.
+     - Pending as sow:build:mc_delay.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - The CI plan, recounted, costs about 69 minutes on 2 cores.
+     - high
+     - CI Monte Carlo measures one interior point per timing group. CI prints each stage's CPU and wall time.
+     - scripts/check.sh prints each stage's times, and the closing note of each issue records them. Monte Carlo is pending as sow:build:mc_delay.
+   * - R12
+     - A fixed 20 ps step gave a nor3_4 fall transition 21% off at 1.8 V, and a fixed step makes a near-threshold table cost seven times more.
+     - high
+     - The maximum step is the window divided by 1000.
+     - The step test in tests/spice.test, which reruns three nor3_4 points at a ten times smaller step and requires agreement within 0.5%.
+   * - R13
+     - A near-threshold transition index with a ratio of 3.6 between points missed by 11% between them.
+     - high
+     - Near-threshold transition indices keep the ratio between neighbours at 2.3 or less and gain points where signoff shows a miss.
+     - signoff's arcs check between points passes at tt_025C_1v80. The near-threshold grids are pending as sow:corner:near_threshold.
+   * - R14
+     - The sigma proof at 50 against 200 samples fails by chance in 27 to 38% of seed choices, and a one-seed patch makes both sigmas zero.
+     - high
+     - As R3 and R9.
+     - As R3 and R9.
+   * - R15
+     - The release run was budgeted at 10,000 CPU s but is nearer 33,000 to 63,000 s.
+     - low
+     - The release figure is restated at about 33,000 CPU s.
+     - Pending as sow:release:run.
+
+Second plan review
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A sigma written as a ratio times the nominal delay is zero where the nominal delay is zero, and negative where the delay is negative. The case put nor3_4 fall at 0.74 V, 74 ns input ramp and light load, at such a point. The run in reports/review_cases.md gives 23.3 ns for cell_fall and 51.3 ns for cell_rise there, so the case does not hold at that point. The rule is kept for points where a delay nears zero.
+     - medium
+     - Early and late sigma are taken in time units from points that span the grid, with a fit that accepts negative delays, and the written sigma is checked against a separate run at a slow-input, light-load point.
+     - Not built yet. The rule stands in sow:build:mc_delay.
+   * - S2
+     - The disable arc of ebufn_2 held Z at the driven rail, where the conducting network has no voltage across it. The run in reports/review_cases.md gives a holding current of 0.25 pA at the driven rail against 121 uA at the opposite rail (1.8 V, A = 1), and 0.09 pA against 137 nA at 0.74 V. The case holds.
+     - high
+     - Z is held at the rail opposite the driven one, and the on current before TE_B switches must exceed 1000 times the current with the driver off.
+     - Not built yet. The rule stands in sow:cell:sky130_fd_sc_hd__ebufn_2, and the second run in sow:proof:disable_arc.

@@ -1,0 +1,37 @@
+# chill-vt
+
+chill-vt characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is built for supplies near and below the transistor threshold, where the kit ships no Liberty. This first stage characterises inv_1, buf_1, nand2_1 and nor3_4 at tt_025C_1v80 on the kit's plain netlists. Every table comes from the project's own ngspice runs.
+
+## Commands
+
+Two commands do all set-up on a fresh machine, from the repository's root.
+
+| command | what it does |
+|---|---|
+| `make library` | installs the Debian packages it uses, checks the tools, characterises the default cells at the default corners and writes build/lib/CORNER/chillvt_CORNER.lib |
+| `make check` | the same set-up, then the tests, the fixed sample built afresh with its pin checks, and `signoff run signoff/chillvt.toml` on what was just built |
+
+`make library JOBS=4` limits the number of ngspice runs at once. By default it is the processor count. .ci/run calls `make check`.
+
+## Tools
+
+| tool | version | used for |
+|---|---|---|
+| tclsh with tcllib | Tcl 8.6, tcllib 2.0 | the package, its flows and tests |
+| ngspice | 45 | every simulation |
+| OpenSTA (`sta`) | 3.1 as installed | reading the written Liberty, through signoff |
+| Yosys | 0.69 as installed | reading the written Liberty, through signoff |
+| signoff | as installed | the project's sign-off |
+| GNU time, git, patch | Debian packages | run times of each ngspice run, the source revision, planted faults |
+
+The kit is read where it is installed, from `$PDK_ROOT/sky130A`. Set-up installs tcl8.6, tcllib, time, git and patch with apt when they are missing and it runs as root. It stops with a message naming the tool when ngspice 45, sta, yosys or signoff is not on PATH, when ngspice is not version 45, or when `$PDK_ROOT` does not hold sky130_fd_sc_hd. Nothing is built or checked after such a stop.
+
+## Sign-off
+
+`signoff` is a tool that the project needs. `signoff run signoff/chillvt.toml` simulates the written library again and judges it. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failed item stands on the pending list.
+
+signoff/pending lists every part of the statement of work that is not built yet and every figure not yet met. `make check` prints it first. A row for an accuracy gate (the kit median, the tables between grid points, the timed paths) fails the check.
+
+## Results
+
+The written library of the fixed sample is committed as libs/chillvt_tt_025C_1v80.lib, and signoff compares it with the one just built. reports/ holds the short reports, each naming the run that made it. doc/manual.rst describes the method, and doc/design_review.rst the review findings and what covers each.
