@@ -2,7 +2,9 @@
 source [root flows sample.tcl]
 set failed 0
 foreach corner $sample_corners {
-    foreach check [check_pins $corner sky130_fd_sc_hd__inv_1 A] {
+    set checks [check_pins $corner sky130_fd_sc_hd__inv_1 A]
+    write_text [build reports pins_$corner.tcl] "$checks\n"
+    foreach check $checks {
         set verdict [expr {[dict get $check pass] ? "pass" : "FAIL"}]
         puts [format "%s  %s: %.5g written, %.5g second method, ratio %.4f, bound %.2f" $verdict \
             [dict get $check name] [dict get $check figure] [dict get $check second] [dict get $check ratio] [dict get $check limit]]

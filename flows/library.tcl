@@ -7,4 +7,4 @@ foreach corner $sample_corners {
     puts "wrote $path"
 }
 report::print_statistics
-report::write_run [build reports run.tcl] $started
+report::write_run [build reports run.tcl] $started "bin/chillvt library" $sample_corners $sample_cells

@@ -24,6 +24,7 @@ stage pending tclsh scripts/pending.tcl signoff/pending
 stage tests tclsh tests/all.tcl
 stage sample ./bin/chillvt ci
 stage signoff signoff run signoff/chillvt.toml
+stage report ./bin/chillvt report build/reports/summary.md
 
 if [ $failed -ne 0 ]; then
     echo "check: a stage failed"

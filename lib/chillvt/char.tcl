@@ -12,7 +12,8 @@ namespace eval ::chillvt::char {
     variable settle_slope 30e-9
     # an output counts as settled within 2% of the supply of its rail
     variable settled_share 0.02
-    variable statistics [dict create decks 0 points 0 cpu 0.0 wall 0.0 retries 0]
+    variable statistics [dict create decks 0 points 0 cpu 0.0 wall 0.0 retries 0 tables 0 \
+        table_decks 0 table_points 0 table_cpu 0.0]
 }
 
 proc ::chillvt::char::settle_time {vdd load_pf} {
@@ -118,7 +119,7 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
 }
 
 # check a finished run and return its tagged points
-proc ::chillvt::char::run_points {folder result tags measures} {
+proc ::chillvt::char::run_points {folder result tags measures {kind other}} {
     set log [file join $folder run.log]
     if {[dict get $result exit] != 0} {
         ::chillvt::fail {RUN FAILED} "ngspice exited with [dict get $result exit] in $folder"
@@ -128,17 +129,25 @@ proc ::chillvt::char::run_points {folder result tags measures} {
     if {[regexp -line {^.*(Error|error:|could not find).*$} $head line]} {
         ::chillvt::fail {RUN FAILED} "ngspice: [string trim $line] in $log"
     }
-    account $result [llength $tags]
+    account $folder $result [llength $tags] $kind
     return [::chillvt::spice::parse_log $text $tags $measures]
 }
 
-proc ::chillvt::char::account {result points} {
+proc ::chillvt::char::account {folder result points kind} {
     variable statistics
     dict incr statistics decks
     dict incr statistics points $points
+    if {$kind eq "table"} {
+        dict incr statistics table_decks
+        dict incr statistics table_points $points
+    }
     foreach {key field} {cpu user cpu system wall wall} {
-        if {[::chillvt::is_number [dict get $result $field]]} {
-            dict set statistics $key [expr {[dict get $statistics $key] + [dict get $result $field]}]
+        if {![::chillvt::is_number [dict get $result $field]]} {
+            ::chillvt::fail {RUN FAILED} "no run time was recorded in $folder/time.txt"
+        }
+        dict set statistics $key [expr {[dict get $statistics $key] + [dict get $result $field]}]
+        if {$kind eq "table" && $key eq "cpu"} {
+            dict set statistics table_cpu [expr {[dict get $statistics table_cpu] + [dict get $result $field]}]
         }
     }
 }
@@ -200,6 +209,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
     variable retries
     variable widen
     variable statistics
+    dict incr statistics tables [llength $jobs]
     for {set attempt 0} {$attempt <= $retries} {incr attempt} {
         set folders {}
         foreach job $jobs {
@@ -239,7 +249,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
                 set folder $folder/retry$attempt
             }
             set tags [lmap point [dict get $job pending] {lindex $point 0}]
-            set points [run_points $folder [dict get $results $folder] $tags $measures]
+            set points [run_points $folder [dict get $results $folder] $tags $measures table]
             set again {}
             set reasons {}
             foreach point [dict get $job pending] {
@@ -447,7 +457,7 @@ proc ::chillvt::char::pin_results {cell corner folder result points} {
     set leakage {}
     set captags [lmap point $points {expr {[string match c_* [dict get $point tag]] ? [dict get $point tag] : [continue]}}]
     set leaktags [lmap point $points {expr {[string match l_* [dict get $point tag]] ? [dict get $point tag] : [continue]}}]
-    set measured [run_points $folder $result $captags {charge1 charge2}]
+    set measured [run_points $folder $result $captags {charge1 charge2} pins]
     set measured [dict merge $measured [::chillvt::spice::parse_log [::chillvt::read_text $folder/run.log] $leaktags {power}]]
     foreach point $points {
         set tag [dict get $point tag]

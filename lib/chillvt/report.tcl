@@ -12,11 +12,78 @@ proc ::chillvt::report::print_statistics {} {
 }
 
 # figures of this run for the report flow
-proc ::chillvt::report::write_run {path started} {
+proc ::chillvt::report::write_run {path started command corners cells} {
     set figures [statistics]
+    dict set figures model_loads $::chillvt::spice::model_loads
+    dict set figures command $command
+    dict set figures corners $corners
+    dict set figures cells $cells
     dict set figures revision [::chillvt::git_revision]
     dict set figures started [clock format $started -format %Y-%m-%dT%H:%M:%SZ -gmt 1]
     dict set figures jobs [::chillvt::spice::job_count]
     dict set figures processors [::chillvt::processor_count]
     ::chillvt::write_text $path "$figures\n"
+}
+
+# signoff's report.json as a dict
+proc ::chillvt::report::read_signoff {path} {
+    if {![file readable $path]} {
+        ::chillvt::fail {REPORT MISSING} "no signoff report $path"
+    }
+    package require json
+    if {[catch {::json::json2dict [::chillvt::read_text $path]} report]} {
+        ::chillvt::fail {REPORT GARBLED} "$path is not JSON: $report"
+    }
+    foreach key {verdict checks} {
+        if {[catch {dict exists $report $key} present] || !$present} {
+            ::chillvt::fail {REPORT GARBLED} "$path has no $key"
+        }
+    }
+    return $report
+}
+
+proc ::chillvt::report::reference_median {report corner} {
+    set name kit_median_error_${corner}_plain_pct
+    if {![dict exists $report checks reference figures $name value]} {
+        ::chillvt::fail {REPORT GARBLED} "the signoff report has no figure $name"
+    }
+    set value [dict get $report checks reference figures $name value]
+    if {![::chillvt::is_number $value]} {
+        ::chillvt::fail {REPORT GARBLED} "$name is not a number: $value"
+    }
+    return $value
+}
+
+# the largest relative error of signoff's delay and slew items against its own ngspice runs
+proc ::chillvt::report::worst_arc {report} {
+    if {![dict exists $report checks arcs items]} {
+        ::chillvt::fail {REPORT GARBLED} "the signoff report has no arcs items"
+    }
+    set worst {}
+    set count 0
+    foreach item [dict get $report checks arcs items] {
+        if {![dict exists $item table_ps]} {
+            continue
+        }
+        set table [dict get $item table_ps]
+        if {![::chillvt::is_number $table] || ![dict exists $item ngspice_ps] || ![llength [dict get $item ngspice_ps]]} {
+            ::chillvt::fail {REPORT GARBLED} "arcs item [dict get $item name] has no table and ngspice figures"
+        }
+        foreach simulated [dict get $item ngspice_ps] {
+            if {![::chillvt::is_number $simulated] || $simulated <= 0} {
+                ::chillvt::fail {REPORT GARBLED} "arcs item [dict get $item name]: ngspice figure '$simulated' is not a positive number"
+            }
+            set error [expr {abs($table - $simulated) / $simulated * 100.0}]
+            if {![llength $worst] || $error > [dict get $worst error_pct]} {
+                set worst [dict create name [dict get $item name] table_ps $table ngspice_ps $simulated \
+                    error_pct $error error_ps [expr {abs($table - $simulated)}]]
+            }
+        }
+        incr count
+    }
+    if {!$count} {
+        ::chillvt::fail {REPORT GARBLED} "the signoff report has no delay or slew item"
+    }
+    dict set worst items $count
+    return $worst
 }

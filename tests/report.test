@@ -1,0 +1,53 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+proc error_of {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error, result \"$message\""
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+proc signoff_case {name} {
+    global cases
+    return [::chillvt::report::read_signoff [file join $cases signoff $name.json]]
+}
+
+proc summary {worst} {
+    list [dict get $worst name] [format %.3f [dict get $worst error_pct]] [format %.2f [dict get $worst error_ps]] \
+        [dict get $worst ngspice_ps] [dict get $worst items]
+}
+
+test report-worst {the worst item is the largest relative error over every ngspice figure} -body {
+    summary [::chillvt::report::worst_arc [signoff_case two_items]]
+} -result {cell/delay/second 5.263 1.00 19.0 2}
+
+test report-worst-reversed {the same worst with the items in the other order} -body {
+    summary [::chillvt::report::worst_arc [signoff_case two_items_reversed]]
+} -result {cell/delay/second 5.263 1.00 19.0 2}
+
+test report-median {the kit median of the corner} -body {
+    ::chillvt::report::reference_median [signoff_case two_items] tt_025C_1v80
+} -result 14.5
+
+test report-median-other-corner {a corner signoff did not judge fails} -body {
+    error_of {::chillvt::report::reference_median [signoff_case two_items] tt_025C_0v74}
+} -result {{CHILLVT REPORT GARBLED} {the signoff report has no figure kit_median_error_tt_025C_0v74_plain_pct}}
+
+test report-garbled-number {an ngspice figure that is not a number fails} -body {
+    error_of {::chillvt::report::worst_arc [signoff_case garbled_number]}
+} -result {{CHILLVT REPORT GARBLED} {arcs item cell/delay/first: ngspice figure '1O0.0' is not a positive number}}
+
+test report-no-sections {a report without arcs or reference fails} -body {
+    list [error_of {::chillvt::report::worst_arc [signoff_case no_sections]}] \
+        [lindex [error_of {::chillvt::report::reference_median [signoff_case no_sections] tt_025C_1v80}] 0]
+} -result {{{CHILLVT REPORT GARBLED} {the signoff report has no arcs items}} {CHILLVT REPORT GARBLED}}
+
+test report-truncated {a cut-off report fails} -body {
+    lindex [error_of {signoff_case truncated}] 0
+} -result {CHILLVT REPORT GARBLED}
+
+test report-missing {a missing report fails} -body {
+    lindex [error_of {signoff_case absent}] 0
+} -result {CHILLVT REPORT MISSING}
+
+cleanupTests
