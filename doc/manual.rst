@@ -1,0 +1,140 @@
+chill-vt reference manual
+=========================
+
+Design
+------
+
+chill-vt is a Tcl 8.6 package, lib/chillvt, driven from tclsh by bin/chillvt. A flow script in flows/ is one command. Each step reads the files of the one before from build/ and writes its own, so any step can be rerun alone.
+
+The built steps are the kit reader, the deck templates and run pool, the cell and arc definitions, table and pin characterisation, and the Liberty writer. The later steps of the architecture (device sweeps, fits, the delay estimate, Monte Carlo and the proofs) stand on signoff/pending.
+
+Every table comes from ngspice 45 runs of the kit's device models (libs.tech/combined/sky130.lib.spice, the plain tt section) on the kit's plain cell netlists (libs.ref/sky130_fd_sc_hd/spice). The kit is read where it is installed, under ``$PDK_ROOT/sky130A``. No value is copied from a shipped Liberty file. A point that fails gives no value.
+
+Commands
+--------
+
+``bin/chillvt FLOW ?-jobs N? ?-build FOLDER? ?ARGUMENT ...?`` runs flows/FLOW.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flow
+     - reads
+     - writes
+   * - library
+     - cells/, the kit
+     - build/tables/CORNER/CELL.tcl, build/lib/CORNER/chillvt_CORNER.lib, build/reports/run.tcl
+   * - check_pins
+     - build/tables, the kit
+     - build/reports/pins_CORNER.tcl, and fails when a pin figure misses its second method
+   * - ci
+     - as library and check_pins
+     - as library and check_pins
+   * - report ?PATH?
+     - build/reports, build/signoff/chillvt/report.json
+     - reports/CORNER.md, or PATH
+   * - review_cases
+     - the kit
+     - reports/review_cases.md
+
+``-jobs`` sets the number of ngspice runs at once. By default it is the processor count from ``nproc``. ``-build`` moves build/.
+
+Cells and arcs
+--------------
+
+Each cell has a script cells/SHORT.tcl with one ``define_cell`` line. It gives the Liberty function of each output and, for a three-state output, its three_state condition.
+
+.. code-block:: tcl
+
+   define_cell sky130_fd_sc_hd__nor3_4 -function {Y "(!A&!B&!C)"}
+
+The ports come from the kit's subcircuit. Inputs are the ports that are neither a supply (VPWR, VGND, VPB, VNB) nor an output. For each output and input, the side states are the vectors of the other inputs under which the output depends on that input, and each has a sense. One timing group is formed for each related pin and sense. Its tables are the pointwise worst over the side states of that sense, and the state that was worst at each point is kept in the tables record. ``-index_1`` and ``-index_2`` add points to the kit's grid of an output. ``define_arc`` adds an arc, or replaces a derived arc of the same output, related pin, sense and type.
+
+Decks and runs
+--------------
+
+A deck is filled from a template in decks/ by replacing ``@KEY@`` fields. A field left unfilled stops the build. Every deck loads one model section with ``.lib``, includes the cell's subcircuit, and carries ``.option scale=1e-6`` because the kit gives sizes in microns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - template
+     - use
+   * - arc.sp, point.sp, input.sp
+     - one side-state table of one arc. point.sp is repeated for each grid point with ``alterparam`` and ``reset``, so the models load once a table.
+   * - pins.sp, capacitance.sp, leakage.sp
+     - the pin capacitance and leakage points of one cell
+   * - capacitance_ac.sp, capacitance_ac_point.sp, device_leakage.sp
+     - the second methods for pin capacitance and leakage
+   * - held_output.sp, held_output_point.sp
+     - the held-output runs of the second plan review
+
+Each point echoes ``point TAG`` before its measures and ``end TAG`` after them. A point fails when its tag is missing or not ended, when a measure prints failed or a value that is not a number, or when the output has not settled within 2% of the supply of its rail at the end of each edge.
+
+Each run has its own folder under build/runs, holding the deck, the cell netlist, the log, time.txt with the user, system and wall time, and a .spiceinit with ``set num_threads=1``. This ngspice build ignores OMP_NUM_THREADS and runs two threads by default, which stalls a 2-core machine. A run fails when ngspice exits non-zero.
+
+Before the delay estimate exists, each edge settles for (1 ns + 30 ns/pF x load) x (1.8 V / VDD)^2 after its input ramp. The maximum internal step is the shorter edge window divided by 1000. A failed point is run again with four times the settling time, at most twice, in the folders retry1 and retry2. A table with a point that fails after that stops the build, and the message names the table.
+
+Measurements
+------------
+
+Thresholds, slew_derate_from_library and the supply names are read from the kit's tt_025C_1v80 Liberty header.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - definition
+   * - input edge
+     - linear ramp from 0 to 100% in transition x slew_derate_from_library / (slew_upper - slew_lower)
+   * - delay
+     - input crossing input_threshold_pct to output crossing output_threshold_pct
+   * - transition
+     - output time between the slew_lower and slew_upper thresholds, divided by slew_derate_from_library
+   * - pin capacitance
+     - charge delivered by the input source over each edge, divided by the supply, at the first side state of the pin's first arc, the middle transition of that arc's grid and its smallest load. capacitance is the mean of the rise and fall figures.
+   * - leakage
+     - supply power at a DC operating point at every input state, with gmin 1e-15 S. The default gmin of 1e-12 S puts more current through the node shunts than the devices leak. cell_leakage_power is the mean over the states.
+
+Written Liberty
+---------------
+
+write_liberty writes build/lib/CORNER/chillvt_CORNER.lib. The header keeps the kit header's values except those it replaces: its own operating_conditions group named after the corner, default_operating_conditions naming that group, nom_process, nom_voltage, nom_temperature, voltage_map at the corner's supply, default_max_transition at the largest transition index, and one lu_table_template for each grid size. Each cell carries area from the kit's LEF, cell_leakage_power, leakage_power with when for each state, pg_pin groups, input pins with capacitance, rise_capacitance and fall_capacitance, and output pins with function, max_capacitance at the largest load index and the timing groups. A comment at the top of the file names the command and the source revision of the run. A missing table or pin figure stops the writer, and no file is written.
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - checked by
+   * - tables against the kit's tt tables at 1.8 V
+     - median 25% with plain netlists
+     - signoff reference
+   * - tables against signoff's own runs on and between grid points
+     - 5% or 2 ps
+     - signoff arcs
+   * - OpenSTA and Yosys read the library
+     - no warning
+     - signoff liberty
+   * - inv_1 A capacitance against the mean of a 37-point AC sweep at 1 MHz
+     - ratio within 1.10 either way
+     - bin/chillvt check_pins
+   * - inv_1 leakage at A = 0 and A = 1 against the off device alone at the same bias
+     - ratio within 1.10 either way
+     - bin/chillvt check_pins
+   * - delay and transition at a ten times smaller step, three nor3_4 points
+     - 0.5%
+     - tests/spice.test
+   * - ngspice user time against wall time of one deck
+     - 10%
+     - tests/spice.test
+
+The figures of the last build are in reports/tt_025C_1v80.md, which names its run. Only SIGNOFF PASS, the last line of ``signoff run signoff/chillvt.toml``, is signed off.
+
+Open items
+----------
+
+signoff/pending holds one row for each part of the statement of work not built yet and each figure not yet met. A row keyed on an accuracy gate (reference, arcs or paths as the check) fails the check stage.
