@@ -4,5 +4,7 @@ reset
 echo "point @TAG@"
 op
 let current = i(vhold)
-print current
+let pull_up = -(i(vpwr) + i(vpb))
+let pull_down = i(vgnd) + i(vnb)
+print current pull_up pull_down
 echo "end @TAG@"

@@ -1,7 +1,7 @@
 # installs what the project calls, and stops when a tool it cannot install is missing
 set -euo pipefail
 
-packages="tcl8.6 tcllib time git patch"
+packages="tcl tcl8.6 tcllib time git patch"
 missing=""
 for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
@@ -38,7 +38,7 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd"
     echo "setup: PDK_ROOT does not hold sky130A with sky130_fd_sc_hd" >&2
     status=1
 fi
-echo 'package require struct; package require math::statistics' | tclsh >/dev/null 2>&1 || {
+echo 'package require struct; package require math::statistics; package require json' | tclsh >/dev/null 2>&1 || {
     echo "setup: tclsh cannot load tcllib" >&2
     status=1
 }

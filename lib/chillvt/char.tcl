@@ -125,7 +125,8 @@ proc ::chillvt::char::run_points {folder result tags measures {kind other}} {
         ::chillvt::fail {RUN FAILED} "ngspice exited with [dict get $result exit] in $folder"
     }
     set text [::chillvt::read_text $log]
-    set head [string range $text 0 [expr {[string first "\npoint " $text] - 1}]]
+    set first [string first "\npoint " $text]
+    set head [expr {$first < 0 ? $text : [string range $text 0 [expr {$first - 1}]]}]
     if {[regexp -line {^.*(Error|error:|could not find).*$} $head line]} {
         ::chillvt::fail {RUN FAILED} "ngspice: [string trim $line] in $log"
     }
@@ -210,6 +211,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
     variable widen
     variable statistics
     dict incr statistics tables [llength $jobs]
+    set other_results [dict create]
     for {set attempt 0} {$attempt <= $retries} {incr attempt} {
         set folders {}
         foreach job $jobs {

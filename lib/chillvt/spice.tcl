@@ -80,8 +80,9 @@ proc ::chillvt::spice::run {folders} {
 proc ::chillvt::spice::start {folder} {
     variable running
     variable simulator
-    set command "cd [list $folder] && exec /usr/bin/time -f '%U %S %e' -o time.txt $simulator -b deck.sp > run.log 2>&1"
-    set channel [open |[list sh -c $command] r]
+    # the folder goes to the shell as an argument, so no quoting of its name can break
+    set command {cd "$1" && exec /usr/bin/time -f '%U %S %e' -o time.txt "$2" -b deck.sp > run.log 2>&1}
+    set channel [open |[list sh -c $command sh $folder $simulator] r]
     fconfigure $channel -blocking 0
     dict set running $channel $folder
     fileevent $channel readable [list ::chillvt::spice::collect $channel]

@@ -1,0 +1,268 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set work [file join /tmp chillvt_spice_[pid]_[clock clicks]]
+file mkdir $work
+::chillvt::set_option build $work
+::chillvt::set_option jobs 3
+set corner [::chillvt::corner tt_025C_1v80]
+set simulator $::chillvt::spice::simulator
+set steps $::chillvt::char::steps
+
+proc error_of {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error, result \"$message\""
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+proc parse_case {name tags} {
+    ::chillvt::spice::parse_log [::chillvt::read_text [file join $::cases logs $name]] \
+        $tags $::chillvt::char::measures
+}
+
+# the first job of a cell cut down to the given rows and columns of its grid,
+# with its points renamed as arc_jobs names them
+proc grid_job {cell rows columns folder} {
+    ::chillvt::cell::load $cell
+    set job [lindex [::chillvt::char::arc_jobs [list $cell] $::corner] 0]
+    set pending [dict get $job pending]
+    set chosen {}
+    foreach row $rows i [lsearch -all $rows *] {
+        foreach column $columns j [lsearch -all $columns *] {
+            set point [lindex $pending [lsearch -index 0 $pending p${row}_$column]]
+            lappend chosen [lreplace $point 0 0 p${i}_$j]
+        }
+    }
+    dict set job index1 [lmap row $rows {lindex [dict get $job index1] $row}]
+    dict set job index2 [lmap column $columns {lindex [dict get $job index2] $column}]
+    dict set job pending $chosen
+    dict set job folder $folder
+    return $job
+}
+
+proc prepare_job {job} {
+    set cell [dict get $job cell]
+    ::chillvt::spice::prepare [dict get $job folder] \
+        [::chillvt::char::arc_deck $cell [dict get $job arc] [dict get $job state] $::corner [dict get $job pending]] \
+        [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]
+    return [dict get $job folder]
+}
+
+# two figures agree when they differ by at most 0.5% of the smaller
+proc agree {first second} {
+    if {![::chillvt::is_number $first] || ![::chillvt::is_number $second]} {
+        return 0
+    }
+    expr {abs($first - $second) <= 0.005 * min(abs($first), abs($second))}
+}
+
+# a single-threaded run spends its wall time in user time, within 10%
+proc within_tenth {user wall} {
+    if {![::chillvt::is_number $user] || ![::chillvt::is_number $wall] || $wall <= 0} {
+        return 0
+    }
+    expr {abs($user - $wall) <= 0.1 * $wall}
+}
+
+test spice-log-good {two tagged points come back as numbers} -body {
+    set points [parse_case two_points.txt {p0_0 p0_1}]
+    list [dict get $points p0_0] [dict get $points p0_1 values delay2] \
+        [expr {[dict get $points p0_1 values second1] == 3.605037e-11}]
+} -result {{values {delay1 1.025297e-11 first1 2.656e-11 second1 3.109676e-11 settled1 -8.19822e-5 delay2 1.71951e-11 first2 1.062588e-9 second2 1.073893e-9 settled2 1.8}} 2.423288e-11 1}
+
+test spice-log-missing-tag {a point not in the log fails and the others stand} -body {
+    set points [parse_case two_points.txt {p0_0 p0_2}]
+    list [lindex [dict get $points p0_0] 0] [dict get $points p0_2]
+} -result {values {failed {point p0_2 is missing from the log}}}
+
+test spice-log-garbled {a garbled number fails its point} -body {
+    set points [parse_case garbled_number.txt {p0_0 p0_1}]
+    list [lindex [dict get $points p0_0] 0] [dict get $points p0_1]
+} -result {values {failed {delay1 is not a number: 1.2.3e-9}}}
+
+test spice-log-measure-failed {a measure that printed failed fails its point} -body {
+    set points [parse_case measure_failed.txt {p0_0 p0_1}]
+    list [lindex [dict get $points p0_0] 0] [dict get $points p0_1]
+} -result {values {failed {Error: measure  second2  when(WHEN) : out of interval}}}
+
+test spice-log-unfinished {a point without its end line fails} -body {
+    set points [parse_case unfinished.txt {p0_0 p0_1}]
+    list [lindex [dict get $points p0_0] 0] [dict get $points p0_1]
+} -result {values {failed {point p0_1 did not finish}}}
+
+test spice-log-twice {a tag printed twice is an error} -body {
+    error_of {parse_case twice.txt {p0_0}}
+} -result {{CHILLVT RUN LOG} {point p0_0 is printed twice}}
+
+test spice-point-settled {an output 1.9% of the supply off its rail passes, 2.1% fails} -body {
+    set arc {output Y related A sense negative_unate type combinational states {{}}}
+    set measured [dict get [parse_case two_points.txt p0_0] p0_0 values]
+    set results {}
+    foreach {name value} {settled1 0.0342 settled1 0.0378 settled2 1.7658 settled2 1.7622} {
+        lappend results [lindex [::chillvt::char::point_values $arc $corner \
+            [dict replace $measured $name $value]] 0]
+    }
+    lappend results [::chillvt::char::point_values $arc $corner [dict replace $measured settled2 1.7622]]
+} -result {values failed values failed {failed {output at 1.762 V, not settled at the end of edge 2}}}
+
+test spice-point-values {delays and transitions in ns, a reversed edge fails} -body {
+    set arc {output Y related A sense negative_unate type combinational states {{}}}
+    set measured [dict get [parse_case two_points.txt p0_0] p0_0 values]
+    set derate [dict get [::chillvt::kit::thresholds] slew_derate_from_library]
+    lassign [::chillvt::char::point_values $arc $corner $measured] status values
+    list $status [lmap name {cell_fall fall_transition cell_rise rise_transition} {
+            format %.6g [dict get $values $name]
+        }] \
+        [expr {[dict get $values fall_transition] == (3.109676e-11 - 2.656e-11) / $derate * 1e9}] \
+        [::chillvt::char::point_values $arc $corner [dict replace $measured first1 3.109676e-11 second1 2.656e-11]]
+} -result {values {0.010253 0.00453676 0.0171951 0.011305} 1 {failed {transition of edge 1 is not positive}}}
+
+test spice-jobs {one job a side state, every grid point pending} -body {
+    ::chillvt::cell::load sky130_fd_sc_hd__nor3_4
+    set jobs [::chillvt::char::arc_jobs sky130_fd_sc_hd__nor3_4 $corner]
+    set first [lindex $jobs 0]
+    list [llength $jobs] [lmap job $jobs {dict get $job state}] \
+        [lmap job $jobs {llength [dict get $job pending]}] \
+        [string equal [dict get $first folder] [file join $work runs tt_025C_1v80 nor3_4 Y_A_negative_unate_B0_C0]] \
+        [lindex [dict get $first pending] 0 0] \
+        [expr {[lindex [dict get $first pending] 0 3] == [::chillvt::char::settle_time 1.8 0.0005]}]
+} -result {3 {{B 0 C 0} {A 0 C 0} {A 0 B 0}} {49 49 49} 1 p0_0 1}
+
+test spice-run-exit {a non-zero exit fails the run} -body {
+    set ::chillvt::spice::simulator false
+    set job [grid_job sky130_fd_sc_hd__inv_1 0 0 [file join $work exit]]
+    error_of {::chillvt::char::run_tables [list $job] $corner}
+} -cleanup {
+    set ::chillvt::spice::simulator $simulator
+} -match glob -result {{CHILLVT RUN FAILED} {ngspice exited with 1 in */exit}}
+
+test spice-run-exit-zero {a zero exit with an empty log leaves every point missing} -body {
+    set ::chillvt::spice::simulator true
+    set folder [prepare_job [grid_job sky130_fd_sc_hd__inv_1 0 0 [file join $work empty]]]
+    set results [::chillvt::spice::run [list $folder]]
+    list [dict get $results $folder exit] \
+        [::chillvt::char::run_points $folder [dict get $results $folder] p0_0 $::chillvt::char::measures]
+} -cleanup {
+    set ::chillvt::spice::simulator $simulator
+} -result {0 {p0_0 {failed {point p0_0 is missing from the log}}}}
+
+test spice-run-missing {a simulator not on PATH fails} -body {
+    set ::chillvt::spice::simulator nospice
+    set job [grid_job sky130_fd_sc_hd__inv_1 0 0 [file join $work missing]]
+    error_of {::chillvt::char::run_tables [list $job] $corner}
+} -cleanup {
+    set ::chillvt::spice::simulator $simulator
+} -result {{CHILLVT TOOL MISSING} {nospice is not on PATH}}
+
+test spice-run-space {a run folder whose name holds a space runs} -body {
+    set ::chillvt::spice::simulator true
+    set folder [prepare_job [grid_job sky130_fd_sc_hd__inv_1 0 0 [file join $work "with space"]]]
+    dict get [::chillvt::spice::run [list $folder]] $folder exit
+} -cleanup {
+    set ::chillvt::spice::simulator $simulator
+} -result 0
+
+test spice-run-error-before-points {an ngspice error in a log with no point fails the run} -body {
+    set folder [file join $work error_only]
+    file mkdir $folder
+    ::chillvt::write_text [file join $folder run.log] "Circuit: * deck\nError: unknown subckt: x1 a y sky130_fd_sc_hd__nokit\n"
+    error_of {::chillvt::char::run_points $folder {exit 0 user 0.1 system 0.0 wall 0.1} p0_0 $::chillvt::char::measures}
+} -match glob -result {{CHILLVT RUN FAILED} {ngspice: Error: unknown subckt: * in */error_only/run.log}}
+
+test spice-run-no-jobs {no table and no other folder runs nothing} -body {
+    ::chillvt::char::run_tables {} $corner
+} -result {{} {}}
+
+# Three ngspice runs in turn. A wrong sense misses its output edges however long
+# the settling time, so every retry fails too.
+test spice-run-never-crosses {a wrong sense fails its table after two retries} -body {
+    set folder [file join $work wrong_sense]
+    set job [grid_job sky130_fd_sc_hd__inv_1 0 0 $folder]
+    dict set job arc sense positive_unate
+    set outcome [error_of {::chillvt::char::run_tables [list $job] $corner}]
+    set settles {}
+    foreach deck [list $folder/deck.sp $folder/retry1/deck.sp $folder/retry2/deck.sp] {
+        regexp -line {^alterparam tsettle=(\S+)$} [::chillvt::read_text $deck] -> settle
+        lappend settles $settle
+    }
+    list $::chillvt::char::retries [lindex $outcome 0] \
+        [string match "tables failed after 2 retries at tt_025C_1v80:\ninv_1 A to Y state none: 1 points, p0_0: *" \
+            [lindex $outcome 1]] \
+        [file isdirectory $folder/retry1] [file isdirectory $folder/retry2] [file exists $folder/retry3] \
+        [expr {[lindex $settles 1] / [lindex $settles 0]}] [expr {[lindex $settles 2] / [lindex $settles 0]}]
+} -result {2 {CHILLVT TABLE FAILED} 1 1 1 0 4.0 16.0}
+
+test spice-agree {0.51% apart disagrees and 0.49% agrees, in both orders} -body {
+    list [agree 1.0 1.0051] [agree 1.0051 1.0] [agree 1.0 1.0049] [agree 1.0049 1.0] \
+        [agree -1.0 -1.0051] [agree {} 1.0] [agree 1.2.3 1.0]
+} -result {0 0 1 1 0 0 0}
+
+# Finding R12 asks that a tenth of the internal step move no delay or transition
+# by more than 0.5%. Both runs share one pool.
+test spice-steps {nor3_4 at 1000 and 10000 steps an edge agrees within 0.5%} -body {
+    ::chillvt::cell::load sky130_fd_sc_hd__nor3_4
+    set job [lindex [::chillvt::char::arc_jobs sky130_fd_sc_hd__nor3_4 $corner] 0]
+    set last1 [expr {[llength [dict get $job index1]] - 1}]
+    set last2 [expr {[llength [dict get $job index2]] - 1}]
+    set tags [list p0_$last2 p[expr {$last1 / 2}]_[expr {$last2 / 2}] p${last1}_0]
+    dict set job pending [lmap tag $tags {
+        lindex [dict get $job pending] [lsearch -index 0 [dict get $job pending] $tag]
+    }]
+
+    set folders {}
+    foreach count {1000 10000} {
+        set ::chillvt::char::steps $count
+        lappend folders [prepare_job [dict replace $job folder [file join $work steps$count]]]
+    }
+    set results [::chillvt::spice::run $folders]
+
+    set figures {}
+    foreach folder $folders {
+        set points [::chillvt::char::run_points $folder [dict get $results $folder] $tags $::chillvt::char::measures]
+        foreach tag $tags {
+            lassign [dict get $points $tag] status data
+            if {$status eq "values"} {
+                lassign [::chillvt::char::point_values [dict get $job arc] $corner $data] status data
+            }
+            dict set figures $folder $tag [list $status $data]
+        }
+    }
+    set disagreements {}
+    foreach tag $tags {
+        lassign [dict get $figures [lindex $folders 0] $tag] status coarse
+        lassign [dict get $figures [lindex $folders 1] $tag] fine_status fine
+        if {$status ne "values" || $fine_status ne "values"} {
+            lappend disagreements "$tag: $coarse, $fine"
+            continue
+        }
+        foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            if {![agree [dict get $coarse $name] [dict get $fine $name]]} {
+                lappend disagreements "$tag $name: [dict get $coarse $name] at 1000, [dict get $fine $name] at 10000"
+            }
+        }
+    }
+    list $tags $disagreements
+} -cleanup {
+    set ::chillvt::char::steps $steps
+} -result {{p0_6 p3_3 p6_0} {}}
+
+test spice-ratio {user 11% off the wall time fails and 9% passes, above and below} -body {
+    list [within_tenth 11.1 10.0] [within_tenth 8.9 10.0] [within_tenth 10.9 10.0] [within_tenth 9.1 10.0] \
+        [within_tenth {} 10.0] [within_tenth 10.0 0.00]
+} -result {0 0 1 1 0 0}
+
+# Finding R6 found runs on a second thread, which shows as more user time than
+# wall time. The run goes alone so that no other run stretches its wall time.
+test spice-threads {a run alone spends its wall time in one thread} -body {
+    set folder [file join $work threads]
+    set job [grid_job sky130_fd_sc_hd__nor3_4 {0 6} {0 6} $folder]
+    lassign [::chillvt::char::run_tables [list $job] $corner] jobs
+    set lines [split [string trim [::chillvt::read_text [file join $folder time.txt]]] \n]
+    lassign [lindex $lines end] user system wall
+    list [expr {[within_tenth $user $wall] ? "within" : "user $user s, system $system s, wall $wall s"}] \
+        [expr {"set num_threads=1" in [split [::chillvt::read_text [file join $folder .spiceinit]] \n]}] \
+        [dict size [dict get [lindex $jobs 0] found]]
+} -result {within 1 4}
+
+file delete -force $work
+cleanupTests

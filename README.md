@@ -24,7 +24,7 @@ Two commands do all set-up on a fresh machine, from the repository's root.
 | signoff | as installed | the project's sign-off |
 | GNU time, git, patch | Debian packages | run times of each ngspice run, the source revision, planted faults |
 
-The kit is read where it is installed, from `$PDK_ROOT/sky130A`. Set-up installs tcl8.6, tcllib, time, git and patch with apt when they are missing and it runs as root. It stops with a message naming the tool when ngspice 45, sta, yosys or signoff is not on PATH, when ngspice is not version 45, or when `$PDK_ROOT` does not hold sky130_fd_sc_hd. Nothing is built or checked after such a stop.
+The kit is read where it is installed, from `$PDK_ROOT/sky130A`. Set-up installs tcl, tcl8.6, tcllib, time, git and patch with apt when they are missing and it runs as root. It stops with a message naming the tool when ngspice 45, sta, yosys or signoff is not on PATH, when ngspice is not version 45, or when `$PDK_ROOT` does not hold sky130_fd_sc_hd. Nothing is built or checked after such a stop.
 
 ## Sign-off
 
