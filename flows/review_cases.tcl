@@ -1,5 +1,4 @@
 # bin/chillvt review_cases: the shortest runs that show the cases of the second plan review
-set started [clock seconds]
 set lines {}
 
 # case 2: ebufn_2 held at the driven rail and at the opposite rail
@@ -21,7 +20,7 @@ foreach corner_name {tt_025C_1v80 tt_025C_0v74} {
         lappend rows [list $tag $a $te_b $hold_name $hold]
     }
     set deck [spice::fill [spice::template held_output.sp] [dict create CELL $cell OUTPUT Z \
-        CORNER $corner_name MODELS [kit::model_file] SECTION [kit::section tt] RELTOL 1e-4 \
+        CORNER $corner_name MODELS [kit::model_file] SECTION [kit::section tt] RELTOL $char::reltol \
         TEMP [dict get $corner temperature] VDD $vdd LEVELS ".param level_A=0 level_TE_B=0" \
         SOURCES "vA A 0 {level_A}\nvTE_B TE_B 0 {level_TE_B}" PORTS $ports POINTS $points]]
     set folder [build review held_$corner_name]
@@ -30,7 +29,7 @@ foreach corner_name {tt_025C_1v80 tt_025C_0v74} {
     dict set hold_rows $folder [list $corner_name $rows]
 }
 
-# case 1: nor3_4 fall at 0.74 V with a slow input and the smallest load
+# case 1: nor3_4 at 0.74 V with a slow input and the smallest load
 set cell sky130_fd_sc_hd__nor3_4
 cell::load $cell
 set corner [corner tt_025C_0v74]
@@ -41,9 +40,10 @@ foreach arc [dict get [cell::get $cell] arcs] {
 }
 set load [lindex [cell::grid $cell $arc] 1 0]
 set ramps {37 74 148 296}
+set ramp_per_transition [expr {[char::ramp 1.0 rise] * 1e9}]
 set points {}
 foreach ramp $ramps {
-    lappend points [list ramp$ramp [expr {$ramp * 0.6}] $load 400e-9]
+    lappend points [list ramp$ramp [expr {$ramp / $ramp_per_transition}] $load 400e-9]
 }
 set slow_folder [build review slow_input]
 spice::prepare $slow_folder [char::arc_deck $cell $arc [lindex [dict get $arc states] 0] $corner $points] \

@@ -169,6 +169,13 @@ test spice-run-error-before-points {an ngspice error in a log with no point fail
     error_of {::chillvt::char::run_points $folder {exit 0 user 0.1 system 0.0 wall 0.1} p0_0 $::chillvt::char::measures}
 } -match glob -result {{CHILLVT RUN FAILED} {ngspice: Error: unknown subckt: * in */error_only/run.log}}
 
+test spice-run-no-time {a run without its recorded times fails} -body {
+    set folder [file join $work no_time]
+    file mkdir $folder
+    file copy -force [file join $cases logs two_points.txt] [file join $folder run.log]
+    error_of {::chillvt::char::run_points $folder {exit 0 user {} system {} wall {}} {p0_0 p0_1} $::chillvt::char::measures}
+} -match glob -result {{CHILLVT RUN FAILED} {no run time was recorded in */no_time/time.txt}}
+
 test spice-run-no-jobs {no table and no other folder runs nothing} -body {
     ::chillvt::char::run_tables {} $corner
 } -result {{} {}}

@@ -136,20 +136,20 @@ proc ::chillvt::char::run_points {folder result tags measures {kind other}} {
 
 proc ::chillvt::char::account {folder result points kind} {
     variable statistics
-    dict incr statistics decks
-    dict incr statistics points $points
-    if {$kind eq "table"} {
-        dict incr statistics table_decks
-        dict incr statistics table_points $points
-    }
-    foreach {key field} {cpu user cpu system wall wall} {
+    foreach field {user system wall} {
         if {![::chillvt::is_number [dict get $result $field]]} {
             ::chillvt::fail {RUN FAILED} "no run time was recorded in $folder/time.txt"
         }
-        dict set statistics $key [expr {[dict get $statistics $key] + [dict get $result $field]}]
-        if {$kind eq "table" && $key eq "cpu"} {
-            dict set statistics table_cpu [expr {[dict get $statistics table_cpu] + [dict get $result $field]}]
-        }
+    }
+    dict incr statistics decks
+    dict incr statistics points $points
+    set cpu [expr {[dict get $result user] + [dict get $result system]}]
+    dict set statistics cpu [expr {[dict get $statistics cpu] + $cpu}]
+    dict set statistics wall [expr {[dict get $statistics wall] + [dict get $result wall]}]
+    if {$kind eq "table"} {
+        dict incr statistics table_decks
+        dict incr statistics table_points $points
+        dict set statistics table_cpu [expr {[dict get $statistics table_cpu] + $cpu}]
     }
 }
 

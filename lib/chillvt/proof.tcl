@@ -30,7 +30,7 @@ proc ::chillvt::proof::folder {corner name} {
 }
 
 # capacitance of one input as the mean over a DC sweep of its small-signal
-# capacitance, against the written charge over swing at the slowest grid transition
+# capacitance, to set beside the written charge over swing
 proc ::chillvt::proof::capacitance_deck {cell pin corner} {
     variable sweep_points
     variable frequency
