@@ -6,7 +6,7 @@ Design
 
 chill-vt is a Tcl 8.6 package, lib/chillvt, driven from tclsh by bin/chillvt. A flow script in flows/ is one command. Each step reads the files of the one before from build/ and writes its own, so any step can be rerun alone.
 
-The built steps are the kit reader, the deck templates and run pool, the cell and arc definitions, table and pin characterisation, and the Liberty writer. The later steps of the architecture (device sweeps, fits, the delay estimate, Monte Carlo and the proofs) stand on signoff/pending.
+The built steps are the kit reader, the deck templates and run pool, the cell and arc definitions, table and pin characterisation, and the Liberty reader, writer and lookup. The later steps of the architecture (device sweeps, fits, the delay estimate, Monte Carlo and the proofs) stand on signoff/pending.
 
 Every table comes from ngspice 45 runs of the kit's device models (libs.tech/combined/sky130.lib.spice, the plain tt section) on the kit's plain cell netlists (libs.ref/sky130_fd_sc_hd/spice). The kit is read where it is installed, under ``$PDK_ROOT/sky130A``. No value is copied from a shipped Liberty file. A point that fails gives no value.
 
@@ -36,6 +36,12 @@ Commands
    * - review_cases
      - the kit
      - reports/review_cases.md
+   * - round_trip INPUT OUTPUT ?CELL ...?
+     - a Liberty file
+     - OUTPUT in the project's layout, only when it reads back to an equal structure
+   * - liberty_report ?PATH?
+     - the installed SG13G2 standard-cell Liberty, the kit's tt_025C_1v80 Liberty
+     - reports/liberty.md, or PATH
 
 ``-jobs`` sets the number of ngspice runs at once. By default it is the processor count from ``nproc``. ``-build`` moves build/.
 
@@ -96,6 +102,17 @@ Thresholds, slew_derate_from_library and the supply names are read from the kit'
    * - leakage
      - supply power at a DC operating point at every input state, with gmin 1e-15 S. The default gmin of 1e-12 S puts more current through the node shunts than the devices leak. cell_leakage_power is the mean over the states.
 
+Liberty reader and lookup
+-------------------------
+
+liberty::read parses a Liberty file into nested lists. A group is a list of its type, its arguments, its attributes and its subgroups. A simple attribute is ``simple NAME VALUE QUOTED`` and a complex attribute or define statement is ``complex NAME ARGUMENTS QUOTED``, where QUOTED records which values were written in quotes. Every group and attribute is kept, including those the reader has no meaning for, and liberty::write prints them back in the kit's layout with the attributes of a group before its subgroups. Comments and line continuations are read and not kept. ``-cells NAMES`` skips the other cells by brace matching, which still finds an unclosed brace or string in them.
+
+A garbled input stops the reader with the file name and line number. This covers an unbalanced brace, an unterminated string or comment, a missing semicolon in the middle of a line, an entry of index_1 to index_4 or values that is not a number, and a value that is not a number in an attribute read as one (area, the capacitances, max_transition, cell_leakage_power, a leakage_power value, the nominal and operating conditions, the thresholds and the header's defaults). A statement may end at the end of its line without a semicolon.
+
+liberty::lookup takes a table as liberty::table returns it and one value for each index. It interpolates bilinearly between the four entries around the point, and outside the grid it extrapolates linearly from the two nearest points of each axis, as OpenSTA's table model does. An axis of one point holds the value along it. liberty::table_value looks a timing or power group up at a point given by template variable, such as input_net_transition and total_output_net_capacitance, so the template decides which value goes on which index. A table that leaves out an index takes it from its template, and the scalar template holds one value. An index that does not increase, a template that the library lacks and a point without one of the template's variables each stop the lookup.
+
+The reading of the whole tt_025C_1v80 library of the kit is timed in reports/liberty.md, which also holds the SG13G2 example point of "The Liberty File".
+
 Written Liberty
 ---------------
 
@@ -131,8 +148,29 @@ Verification
    * - ngspice user time against wall time of one deck
      - 10%
      - tests/spice.test
+   * - lookup against OpenSTA's delay calculation on inv_1 of libs/chillvt_tt_025C_1v80.lib, at six points inside, in the last interval and outside the grid
+     - 0.1%
+     - tests/lookup.test
+   * - round trip of the kit header with a221oi_1 and ebufn_2, of a full test library and of the committed written library
+     - equal structure
+     - tests/liberty.test
 
 The figures of the last build are in reports/tt_025C_1v80.md, which names its run. Only SIGNOFF PASS, the last line of ``signoff run signoff/chillvt.toml``, is signed off.
+
+Planted faults
+--------------
+
+Each planted fault is a patch under tests/faults/ whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, as a [[fault]] entry of signoff/chillvt.toml names it, and runs the entry's command, which must fail on the value that the patch moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - command and what it prints
+   * - lookup clamps to the last entry inside the last interval of an axis
+     - tests/faults/lookup_clamp.patch
+     - ``tclsh tests/all.tcl lookup``, which fails lookup-last-interval and the OpenSTA comparison at the point in the last interval
 
 Open items
 ----------

@@ -122,7 +122,7 @@ test kit-area-garbled {a macro without a readable SIZE fails} -body {
     with_kit $kitroot {error_of {::chillvt::kit::area sky130_fd_sc_hd__inv_1}}
 } -match glob -result {{CHILLVT KIT CELL} {MACRO sky130_fd_sc_hd__inv_1 in * has no SIZE}}
 
-test kit-thresholds-garbled {a threshold that is not a number, or is missing, fails} -body {
+test kit-thresholds-garbled {a threshold that is not a number fails in the reader with its line, and a missing one fails} -body {
     set lines {}
     foreach {name value} {input_threshold_pct_rise fifty input_threshold_pct_fall 50.0
             output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0
@@ -137,7 +137,7 @@ test kit-thresholds-garbled {a threshold that is not a number, or is missing, fa
         "library (\"small\") \{\n[string map {fifty 50.0} $body]\n\}\n"]
     list [with_kit $garbled {error_of {::chillvt::kit::thresholds}}] \
         [with_kit $short {error_of {::chillvt::kit::thresholds}}]
-} -result {{{CHILLVT KIT HEADER} {input_threshold_pct_rise in the kit header is not a number: fifty}} {{CHILLVT LIBERTY MISSING} {library ("small") has no attribute slew_derate_from_library}}}
+} -match glob -result {{{CHILLVT LIBERTY SYNTAX} {*/garbled/*/sky130_fd_sc_hd__tt_025C_1v80.lib:2: input_threshold_pct_rise value "fifty" is not a number}} {{CHILLVT LIBERTY MISSING} {library ("small") has no attribute slew_derate_from_library}}}
 
 file delete -force $work
 cleanupTests

@@ -59,11 +59,18 @@ test liberty-unterminated-skipped {an unterminated string in a skipped cell stil
     error_of {::chillvt::liberty::read [file join $cases liberty unterminated.lib] -cells one}
 } -match glob -result {{CHILLVT LIBERTY SYNTAX} *unterminated.lib:38: unterminated string*}
 
-test liberty-garbled-value {a table entry that is not a number fails} -body {
-    set library [::chillvt::liberty::read [file join $cases liberty garbled_value.lib]]
-    error_of {::chillvt::liberty::table [::chillvt::liberty::group [::chillvt::liberty::group \
-        [::chillvt::liberty::group [::chillvt::liberty::group $library cell one] pin Y] timing] cell_rise]}
-} -match glob -result {{CHILLVT LIBERTY TABLE} *garbled_value.lib:31: cell_rise ("del_1_2_2"): values entry "0.0x7" is not a number*}
+test liberty-garbled-value {a table entry that is not a number fails where it is read} -body {
+    error_of {::chillvt::liberty::read [file join $cases liberty garbled_value.lib]}
+} -match glob -result {{CHILLVT LIBERTY SYNTAX} *garbled_value.lib:31: values entry "0.0x7" is not a number*}
+
+test liberty-garbled-attribute {a numeric attribute that is not a number fails with its line} -body {
+    list [error_of {::chillvt::liberty::read [file join $cases liberty garbled_attribute.lib]}] \
+        [error_of {::chillvt::liberty::parse "library (x) \{\n cell (y) \{\n leakage_power () \{\n value : 1.2.3;\n \}\n \}\n\}\n" inline}]
+} -match glob -result {{{CHILLVT LIBERTY SYNTAX} {*garbled_attribute.lib:20: capacitance value "0.00x23" is not a number}} {{CHILLVT LIBERTY SYNTAX} {inline:4: value value "1.2.3" is not a number}}}
+
+test liberty-made-table {a made table with an entry that is not a number fails} -body {
+    error_of {::chillvt::liberty::table {cell_rise t {{complex index_1 {{0.1, 0.2}} 1} {complex values {{1, x}} 1}} {}}}
+} -match glob -result {{CHILLVT LIBERTY TABLE} {cell_rise ("t"): values entry "x" is not a number}}
 
 test liberty-missing-file {a missing file fails and names it} -body {
     error_of {::chillvt::liberty::read [file join $cases liberty absent.lib]}
@@ -86,9 +93,110 @@ test liberty-kit {the kit header and two cells, read in place} -body {
         [llength [::chillvt::liberty::groups $library cell]]
 } -result {1 1 7 7 0.01 0.0203433 2}
 
-test liberty-kit-round-trip {the kit header and nand2_1 round-trip} -body {
-    set library [::chillvt::liberty::read $kitlib -cells sky130_fd_sc_hd__nand2_1]
-    expr {[::chillvt::liberty::parse [::chillvt::liberty::write $library]] eq $library}
+proc timing_types {cell} {
+    set types {}
+    foreach pin [::chillvt::liberty::groups $cell pin] {
+        foreach timing [::chillvt::liberty::groups $pin timing] {
+            lappend types [::chillvt::liberty::attribute $timing related_pin]/[::chillvt::liberty::attribute $timing timing_type]
+        }
+    }
+    return $types
+}
+
+test liberty-full {the groups and attributes of a full library, unknown ones kept} -body {
+    set library [::chillvt::liberty::read [file join $cases liberty full.lib]]
+    set cell [::chillvt::liberty::group $library cell buffer]
+    set z [::chillvt::liberty::group $cell pin Z]
+    set disable [lindex [::chillvt::liberty::groups $z timing] 2]
+    list [lmap statement [::chillvt::liberty::statements $library] {
+            if {[lindex $statement 1] ne "define"} continue
+            lindex $statement 2
+        }] \
+        [::chillvt::liberty::attribute [::chillvt::liberty::group $library power_lut_template power_inputs_1] variable_1] \
+        [::chillvt::liberty::attribute [::chillvt::liberty::group $library operating_conditions tt_025C_1v80] voltage] \
+        [lmap pin [::chillvt::liberty::groups $cell pg_pin] {::chillvt::liberty::attribute $pin pg_type}] \
+        [::chillvt::liberty::attribute $z three_state] \
+        [lmap group [::chillvt::liberty::groups $cell leakage_power] {
+            list [::chillvt::liberty::attribute $group when] [::chillvt::liberty::attribute $group value]
+        }] \
+        [timing_types $cell] \
+        [::chillvt::liberty::attribute [::chillvt::liberty::group $library vendor_notes layout] limits] \
+        [::chillvt::liberty::attribute $library user_library_flag] \
+        [::chillvt::liberty::table [::chillvt::liberty::group $disable future_table]] \
+        [::chillvt::liberty::attribute [::chillvt::liberty::group $cell pin A] driver_type_note]
+} -result {{{sim_opt timing string} {driver_type_note pin string}} input_transition_time 1.8000000000 {primary_power primary_ground} (TE_B) {{A&!TE_B 0.0101} {!A&TE_B 0.0145}} {A/combinational TE_B/three_state_enable TE_B/three_state_disable} {1 2 three} 42 {{0.01 0.1} {} {{1.0 2.0}}} plain}
+
+test liberty-full-round-trip {the full library round-trips, and a change to each part is seen} -body {
+    set library [::chillvt::liberty::read [file join $cases liberty full.lib]]
+    set text [::chillvt::liberty::write $library]
+    set changes {
+        {three_state : "(TE_B)";} {three_state : "(!TE_B)";}
+        {value : 0.0145;} {value : 0.0146;}
+        {limits(1, 2, "three");} {limits(1, 2, "four");}
+    }
+    set row_break ", \\\n                        "
+    lappend changes "\"0.04, 0.08\"$row_break\"0.05, 0.09\"" "\"0.05, 0.09\"$row_break\"0.04, 0.08\""
+    set results [expr {[::chillvt::liberty::parse $text] eq $library}]
+    foreach {from to} $changes {
+        if {[string first $from $text] < 0} {
+            error "the written text has no \"$from\""
+        }
+        lappend results [expr {[::chillvt::liberty::parse [string map [list $from $to] $text]] eq $library}]
+    }
+    set dropped [regsub {vendor_notes \("layout"\) \{[^\}]*\}} $text {} text_dropped]
+    lappend results $dropped [expr {[::chillvt::liberty::parse $text_dropped] eq $library}]
+} -result {1 0 0 0 0 1 0}
+
+test liberty-kit-round-trip {the kit header, a221oi_1 and ebufn_2 round-trip} -body {
+    set library [::chillvt::liberty::read $kitlib -cells {sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__ebufn_2}]
+    set text [::chillvt::liberty::write $library]
+    list [expr {[::chillvt::liberty::parse $text] eq $library}] \
+        [timing_types [::chillvt::liberty::group $library cell sky130_fd_sc_hd__a221oi_1]] \
+        [timing_types [::chillvt::liberty::group $library cell sky130_fd_sc_hd__ebufn_2]] \
+        [llength [::chillvt::liberty::groups [::chillvt::liberty::group $library cell sky130_fd_sc_hd__a221oi_1] leakage_power]]
+} -result {1 {A1/combinational A2/combinational B1/combinational B2/combinational C1/combinational} {A/combinational TE_B/three_state_enable TE_B/three_state_disable} 32}
+
+test liberty-kit-round-trip-changes {a changed attribute, a dropped group and a reordered table of the kit cell are seen} -body {
+    set library [::chillvt::liberty::read $kitlib -cells sky130_fd_sc_hd__a221oi_1]
+    set text [::chillvt::liberty::write $library]
+    set cell [::chillvt::liberty::group $library cell sky130_fd_sc_hd__a221oi_1]
+    set timing [lindex [::chillvt::liberty::groups [::chillvt::liberty::group $cell pin Y] timing] 4]
+    set values [::chillvt::liberty::attribute [::chillvt::liberty::group $timing cell_rise] values]
+
+    set changed [string map {{timing_type : "combinational";} {timing_type : "rising_edge";}} $text]
+    set first [string first "leakage_power () \{" $text]
+    set dropped [string replace $text $first [string first "\}" $text $first] {}]
+    set rows [lreplace $values 0 1 [lindex $values 1] [lindex $values 0]]
+    set reordered [string map [list "\"[lindex $values 0]\", \\\n" "\"[lindex $values 1]\", \\\n" \
+        "\"[lindex $values 1]\", \\\n" "\"[lindex $values 0]\", \\\n"] $text]
+    list [expr {$changed ne $text}] [expr {[::chillvt::liberty::parse $changed] eq $library}] \
+        [expr {$dropped ne $text}] [expr {[::chillvt::liberty::parse $dropped] eq $library}] \
+        [expr {$reordered ne $text}] [expr {[::chillvt::liberty::parse $reordered] eq $library}]
+} -result {1 0 1 0 1 0}
+
+test liberty-own-round-trip {the project's written library round-trips, and writes back as it was} -body {
+    set path [file join $root libs chillvt_tt_025C_1v80.lib]
+    set library [::chillvt::liberty::read $path]
+    set text [::chillvt::liberty::write $library]
+    set file [::chillvt::read_text $path]
+    set body [string range $file [expr {[string first " */\n" $file] + 4}] end]
+    list [expr {[::chillvt::liberty::parse $text] eq $library}] [expr {$text eq $body}] \
+        [llength [::chillvt::liberty::groups $library cell]]
+} -result {1 1 4}
+
+test liberty-round-trip-flow {bin/chillvt round_trip writes a copy that reads back equal} -body {
+    set output [::chillvt::build tests round_trip full.lib]
+    file delete $output
+    exec [info nameofexecutable] [file join $root bin chillvt] round_trip [file join $cases liberty full.lib] $output
+    expr {[::chillvt::liberty::read $output] eq [::chillvt::liberty::read [file join $cases liberty full.lib]]}
 } -result 1
+
+test liberty-round-trip-flow-garbled {bin/chillvt round_trip on a garbled file fails with its line and writes nothing} -body {
+    set output [::chillvt::build tests round_trip garbled.lib]
+    file delete $output
+    set status [catch {exec [info nameofexecutable] [file join $root bin chillvt] round_trip \
+        [file join $cases liberty garbled_attribute.lib] $output} message]
+    list $status [string match {*garbled_attribute.lib:20: capacitance value*} $message] [file exists $output]
+} -result {1 1 0}
 
 cleanupTests

@@ -15,10 +15,21 @@ namespace eval ::chillvt::liberty {
     variable row_pattern {^\s*NUMBER(?:\s*,\s*NUMBER)*\s*$}
     set row_pattern [string map [list NUMBER {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}] $row_pattern]
 
-    # Groups carry no source position, so the parser keeps the place of every
-    # table row that holds something other than numbers, for the error that
-    # table raises later. Keys are {NAME ARGS}, values map a row to SOURCE:LINE.
-    variable unreadable [dict create]
+    # attributes read as numbers, checked where they are parsed
+    variable table_attributes {index_1 index_2 index_3 index_4 values}
+    variable number_attributes {
+        area capacitance rise_capacitance fall_capacitance max_capacitance min_capacitance
+        max_transition min_transition max_fanout fanout_load cell_leakage_power
+        nom_voltage nom_temperature nom_process voltage temperature process
+        slew_derate_from_library
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        default_cell_leakage_power default_fanout_load default_max_transition
+        default_inout_pin_cap default_input_pin_cap default_output_pin_cap
+        default_leakage_power_density
+    }
 }
 
 proc ::chillvt::liberty::parse {text {source text}} {
@@ -42,7 +53,7 @@ proc ::chillvt::liberty::parse_text {text source filter wanted} {
         fail_at state $state(at) "expected a group, found [found state]"
     }
     set at $state(at)
-    lassign [statement state 0] kind top
+    lassign [statement state 0 {}] kind top
     if {$kind ne "group"} {
         fail_at state $at "the top statement [lindex $top 1] is not a group"
     }
@@ -171,10 +182,13 @@ proc ::chillvt::liberty::next {var} {
     }
 }
 
-# The current token names the statement. Returns {simple STATEMENT},
-# {complex STATEMENT}, {group GROUP} or {skipped {}}.
-proc ::chillvt::liberty::statement {var depth} {
+# The current token names the statement, in a group of type parent. Returns
+# {simple STATEMENT}, {complex STATEMENT}, {group GROUP} or {skipped {}}.
+proc ::chillvt::liberty::statement {var depth parent} {
     upvar 1 $var state
+    variable number_attributes
+    variable number_pattern
+    variable table_attributes
     set name $state(value)
     set at $state(at)
     next state
@@ -184,6 +198,10 @@ proc ::chillvt::liberty::statement {var depth} {
         next state
         if {$state(kind) ni {word string}} {
             fail_at state $at "missing value for attribute $name"
+        }
+        if {($name in $number_attributes || ($name eq "value" && $parent eq "leakage_power"))
+                && ![regexp $number_pattern [string trim $state(value)]]} {
+            fail_at state $state(at) "$name value \"$state(value)\" is not a number"
         }
         set item [list simple $name $state(value) [expr {$state(kind) eq "string"}]]
         next state
@@ -224,8 +242,8 @@ proc ::chillvt::liberty::statement {var depth} {
         return [group_body state $name $values $depth]
     }
     finish state $name
-    if {$name in {index_1 index_2 values}} {
-        mark_rows state $name $values $places
+    if {$name in $table_attributes} {
+        check_rows state $name $values $places
     }
     return [list complex [list complex $name $values $quoted]]
 }
@@ -264,7 +282,7 @@ proc ::chillvt::liberty::group_body {var type values depth} {
                 fail_at state $open "unbalanced brace: $label is not closed"
             }
             word {
-                lassign [statement state [expr {$depth + 1}]] kind item
+                lassign [statement state [expr {$depth + 1}] $type] kind item
                 switch -- $kind {
                     simple - complex {
                         lappend statements $item
@@ -317,16 +335,18 @@ proc ::chillvt::liberty::skip {var open label} {
     }
 }
 
-proc ::chillvt::liberty::mark_rows {var name values places} {
+proc ::chillvt::liberty::check_rows {var name values places} {
     upvar 1 $var state
     variable row_pattern
-    variable unreadable
-    set row 0
     foreach value $values place $places {
         if {![regexp $row_pattern $value]} {
-            dict set unreadable [list $name $values] $row "$state(source):[line_of $state(text) $place]"
+            foreach item [split $value ,] {
+                if {[to_number [string trim $item]] eq ""} {
+                    fail_at state $place "$name entry \"[string trim $item]\" is not a number"
+                }
+            }
+            fail_at state $place "$name row \"$value\" is not a list of numbers"
         }
-        incr row
     }
 }
 
@@ -438,18 +458,15 @@ proc ::chillvt::liberty::to_number {text} {
     return $value
 }
 
+# The reader checks table rows where it parses them, so this fails only on a
+# structure that was made rather than read.
 proc ::chillvt::liberty::table_row {group name arguments row} {
-    variable unreadable
     set values {}
     foreach item [split [lindex $arguments $row] ,] {
         set item [string trim $item]
         set value [to_number $item]
         if {$value eq ""} {
-            set place ""
-            if {[dict exists $unreadable [list $name $arguments] $row]} {
-                set place "[dict get $unreadable [list $name $arguments] $row]: "
-            }
-            ::chillvt::fail {LIBERTY TABLE} "$place[label_of $group]: $name entry \"$item\" is not a number"
+            ::chillvt::fail {LIBERTY TABLE} "[label_of $group]: $name entry \"$item\" is not a number"
         }
         lappend values $value
     }
@@ -694,4 +711,179 @@ proc ::chillvt::liberty::write {group args} {
 proc ::chillvt::liberty::write_file {path group args} {
     ::chillvt::write_text $path [write $group {*}$args]
     return $path
+}
+
+# Returns {SEGMENT FRACTION} of value on an increasing axis, as OpenSTA picks
+# a table's interpolation points. Outside the axis the first or last segment
+# is kept, so the fraction falls below 0 or above 1 and the value is
+# extrapolated from the two nearest points. An axis of one point is constant.
+proc ::chillvt::liberty::axis_position {axis value} {
+    set size [llength $axis]
+    if {$size == 0} {
+        ::chillvt::fail {LIBERTY TABLE} "an index is empty"
+    }
+    if {![::chillvt::is_number $value]} {
+        ::chillvt::fail {LIBERTY LOOKUP} "\"$value\" is not a number"
+    }
+    for {set i 1} {$i < $size} {incr i} {
+        if {!([lindex $axis $i] > [lindex $axis $i-1])} {
+            ::chillvt::fail {LIBERTY TABLE} "index \"$axis\" does not increase"
+        }
+    }
+    if {$size == 1} {
+        return {0 0.0}
+    }
+
+    if {$value <= [lindex $axis 0]} {
+        set segment 0
+    } elseif {$value >= [lindex $axis end]} {
+        set segment [expr {$size - 2}]
+    } else {
+        set segment 0
+        while {$value >= [lindex $axis $segment+1]} {
+            incr segment
+        }
+    }
+    set low [lindex $axis $segment]
+    set high [lindex $axis $segment+1]
+    return [list $segment [expr {(double($value) - $low) / ($high - $low)}]]
+}
+
+# lookup TABLE X1 ?X2?, with TABLE as table returns it and X1 on index_1
+proc ::chillvt::liberty::lookup {table args} {
+    lassign $table index1 index2 rows
+    if {[llength $index2]} {
+        if {[llength $args] != 2} {
+            ::chillvt::fail USAGE "a table of two indices is looked up at two values, not \"$args\""
+        }
+        lassign $args value1 value2
+        lassign [axis_position $index1 $value1] row fraction1
+        lassign [axis_position $index2 $value2] column fraction2
+        set next_row [expr {[llength $index1] > 1 ? $row + 1 : $row}]
+        set next_column [expr {[llength $index2] > 1 ? $column + 1 : $column}]
+        set y00 [lindex $rows $row $column]
+        set y01 [lindex $rows $row $next_column]
+        set y10 [lindex $rows $next_row $column]
+        set y11 [lindex $rows $next_row $next_column]
+        return [expr {(1.0 - $fraction1) * (1.0 - $fraction2) * $y00
+            + $fraction1 * (1.0 - $fraction2) * $y10
+            + $fraction1 * $fraction2 * $y11
+            + (1.0 - $fraction1) * $fraction2 * $y01}]
+    }
+
+    if {[llength $args] != 1} {
+        ::chillvt::fail USAGE "a table of one index is looked up at one value, not \"$args\""
+    }
+    lassign [axis_position $index1 [lindex $args 0]] column fraction
+    set next_column [expr {[llength $index1] > 1 ? $column + 1 : $column}]
+    set values [lindex $rows 0]
+    return [expr {(1.0 - $fraction) * [lindex $values $column] + $fraction * [lindex $values $next_column]}]
+}
+
+# The table of a timing or power group, with any index the group leaves out
+# taken from its template, and the template's variable of each index.
+# Returns {INDEX1 INDEX2 ROWS VARIABLE1 VARIABLE2}.
+proc ::chillvt::liberty::template_table {library group} {
+    set template_name [name $group]
+    if {$template_name eq "scalar"} {
+        set value [table_row $group values [table_arguments $group values] 0]
+        if {[llength $value] != 1} {
+            ::chillvt::fail {LIBERTY TABLE} "[label_of $group]: a scalar table holds [llength $value] values"
+        }
+        return [list {0.0} {} [list $value] {} {}]
+    }
+    set template {}
+    foreach type {lu_table_template power_lut_template output_current_template} {
+        set found [groups $library $type $template_name]
+        if {[llength $found]} {
+            set template [lindex $found 0]
+            break
+        }
+    }
+    if {![llength $template]} {
+        ::chillvt::fail {LIBERTY MISSING} "[label_of $group]: the library has no template $template_name"
+    }
+
+    set statements [statements $group]
+    foreach index {index_1 index_2} variable {variable_1 variable_2} {
+        if {[has $template $variable] && ![has $group $index]} {
+            if {![has $template $index]} {
+                ::chillvt::fail {LIBERTY TABLE} "[label_of $group]: neither the table nor template $template_name gives $index"
+            }
+            lappend statements [find_statement $template $index]
+        }
+    }
+    set variables [lmap variable {variable_1 variable_2} {
+        expr {[has $template $variable] ? [attribute $template $variable] : ""}
+    }]
+    if {[has $template variable_3]} {
+        ::chillvt::fail {LIBERTY TABLE} "[label_of $group]: template $template_name has three variables"
+    }
+    lassign [table [list [type $group] [args $group] $statements {}]] index1 index2 rows
+    if {([lindex $variables 1] eq "") != ([llength $index2] == 0)} {
+        ::chillvt::fail {LIBERTY TABLE} "[label_of $group]: template $template_name has variables \"[string trim [join $variables]]\" for [expr {[llength $index2] ? 2 : 1}] indices"
+    }
+    return [list $index1 $index2 $rows {*}$variables]
+}
+
+# table_value LIBRARY GROUP POINT, with POINT a dictionary from template
+# variable (input_net_transition, total_output_net_capacitance and others) to
+# value. The template decides which value goes on which index.
+proc ::chillvt::liberty::table_value {library group point} {
+    lassign [template_table $library $group] index1 index2 rows variable1 variable2
+    if {$variable1 eq ""} {
+        return [lindex $rows 0 0]
+    }
+    set values {}
+    foreach variable [list $variable1 $variable2] {
+        if {$variable eq ""} {
+            continue
+        }
+        if {![dict exists $point $variable]} {
+            ::chillvt::fail {LIBERTY LOOKUP} "[label_of $group] is indexed by $variable, which the point \"$point\" does not give"
+        }
+        lappend values [dict get $point $variable]
+    }
+    return [lookup [list $index1 $index2 $rows] {*}$values]
+}
+
+# Where value lies on an increasing axis, counted from 1: {point N},
+# {between N N+1}, {below 1} or {above LAST}.
+proc ::chillvt::liberty::grid_place {axis value} {
+    lassign [axis_position $axis $value] segment fraction
+    set size [llength $axis]
+    for {set i 0} {$i < $size} {incr i} {
+        if {$value == [lindex $axis $i]} {
+            return [list point [expr {$i + 1}]]
+        }
+    }
+    if {$value < [lindex $axis 0]} {
+        return {below 1}
+    }
+    if {$value > [lindex $axis end]} {
+        return [list above $size]
+    }
+    return [list between [expr {$segment + 1}] [expr {$segment + 2}]]
+}
+
+# Every number in a group and its subgroups that lies within tolerance of
+# target: table entries, simple attributes and the arguments of complex ones.
+# Returns {PATH ATTRIBUTE VALUE} for each, PATH being the labels of the groups.
+proc ::chillvt::liberty::find_numbers {group target tolerance {path {}}} {
+    set found {}
+    lappend path [label_of $group]
+    foreach statement [statements $group] {
+        lassign $statement kind name value
+        set items [expr {$kind eq "simple" ? [list $value] : [concat {*}[lmap argument $value {split $argument ,}]]}]
+        foreach item $items {
+            set number [to_number [string trim $item]]
+            if {$number ne "" && abs($number - $target) <= $tolerance} {
+                lappend found [list $path $name [string trim $item]]
+            }
+        }
+    }
+    foreach child [lindex $group 3] {
+        lappend found {*}[find_numbers $child $target $tolerance $path]
+    }
+    return $found
 }

@@ -156,3 +156,22 @@ proc ::chillvt::check_pins {corner_name cell pin} {
     }
     return $checks
 }
+
+# relative difference of a figure from a reference of either sign; fails on a
+# missing value, a zero reference and a difference above limit in either direction
+proc ::chillvt::proof::relative {name figure reference limit} {
+    if {![::chillvt::is_number $limit] || $limit <= 0} {
+        ::chillvt::fail {PROOF INPUT} "$name: bound '$limit' is not a positive number"
+    }
+    foreach value [list $figure $reference] {
+        if {![::chillvt::is_number $value]} {
+            ::chillvt::fail {PROOF INPUT} "$name: '$value' is not a number"
+        }
+    }
+    if {$reference == 0} {
+        ::chillvt::fail {PROOF INPUT} "$name: the reference is zero"
+    }
+    set difference [expr {(double($figure) - $reference) / abs($reference)}]
+    set pass [expr {abs($difference) <= $limit}]
+    return [dict create name $name figure $figure second $reference difference $difference limit $limit pass $pass]
+}

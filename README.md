@@ -19,7 +19,7 @@ Two commands do all set-up on a fresh machine, from the repository's root.
 |---|---|---|
 | tclsh with tcllib | Tcl 8.6, tcllib 2.0 | the package, its flows and tests |
 | ngspice | 45 | every simulation |
-| OpenSTA (`sta`) | 3.1 as installed | reading the written Liberty, through signoff |
+| OpenSTA (`sta`) | 3.1 as installed | reading the written Liberty, through signoff, and the delay calculation that the lookup test compares with |
 | Yosys | 0.69 as installed | reading the written Liberty, through signoff |
 | signoff | as installed | the project's sign-off |
 | GNU time, git, patch | Debian packages | run times of each ngspice run, the source revision, planted faults |
