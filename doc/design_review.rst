@@ -34,7 +34,7 @@ Ordinary operation
      - A subthreshold current anchored on Ioff overstates pfet_01v8_hvt current by 3 to 18 times, because Ioff is junction and GIDL leakage. Transition grids would end too low.
      - medium
      - The subthreshold current is anchored at the fitted threshold.
-     - Pending as sow:build:estimate_arcs and sow:build:fit_subvt.
+     - The fitted thresholds and swings that the estimate anchors on are built (reports/fits.md). The estimate itself is pending as sow:build:estimate_arcs.
    * - R5
      - The kit header's default_operating_conditions names tt_025C_1v80 in every written library, and OpenSTA warns at a near-threshold corner.
      - medium
@@ -62,7 +62,7 @@ Limits, errors and mode changes
      - pfet_01v8_lvt has no model bin below L = 0.35 um, so a sweep at 0.15 um fails to load, and an lvt and hvt exchange of nfets can only crash. At 125 C a Vgs sweep from 0 V leaves no point in the swing window.
      - high
      - L comes from the instantiated model's bins, Vgs starts at -0.5 V, and the fault exchanges only the pfet names.
-     - Pending as sow:build:device_sweep and sow:fault:lvt_hvt_exchange.
+     - kit::smallest_length reads the bins of the model that each subcircuit instantiates, and tests/device.test requires 0.35 um for pfet_01v8_lvt and 0.15 um for the other four flavours. The same file runs pfet_01v8_lvt at 0.15 um and requires ngspice's "could not find a valid modelname". bin/chillvt devices sweeps every flavour at -40, 27 and 125 C in CI. At 125 C the saturation swing window of pfet_01v8_lvt holds 23 points, all at negative gate voltages (reports/fits.md). The lvt_hvt_exchange fault exchanges the pfet names and is caught on Vth.
    * - R8
      - The enabled driver's current falls from 38 uA at 1.8 V to 9 nA at 0.61 V, so no holding resistor serves all supplies. A part that missed afresh had no way out of the library.
      - high

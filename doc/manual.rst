@@ -6,7 +6,7 @@ Design
 
 chill-vt is a Tcl 8.6 package, lib/chillvt, driven from tclsh by bin/chillvt. A flow script in flows/ is one command. Each step reads the files of the one before from build/ and writes its own, so any step can be rerun alone.
 
-The built steps are the kit reader, the deck templates and run pool, the cell and arc definitions, table and pin characterisation, and the Liberty reader, writer and lookup. The later steps of the architecture (device sweeps, fits, the delay estimate, Monte Carlo and the proofs) stand on signoff/pending.
+The built steps are the kit reader, the deck templates and run pool, device sweeps and their subthreshold fits with the fit proof, the cell and arc definitions, table and pin characterisation, and the Liberty reader, writer and lookup. The later steps of the architecture (the delay estimate, Monte Carlo and the remaining proofs) stand on signoff/pending.
 
 Every table comes from ngspice 45 runs of the kit's device models (libs.tech/combined/sky130.lib.spice, the plain tt section) on the kit's plain cell netlists (libs.ref/sky130_fd_sc_hd/spice). The kit is read where it is installed, under ``$PDK_ROOT/sky130A``. No value is copied from a shipped Liberty file. A point that fails gives no value.
 
@@ -36,6 +36,18 @@ Commands
    * - review_cases
      - the kit
      - reports/review_cases.md
+   * - devices
+     - the kit's device models
+     - build/devices/DEVICE_TC.tcl, build/devices/fresh/DEVICE_TC.tcl, build/reports/fits.tcl, and fails when a fit fails or a figure misses its fresh sweep
+   * - device_sweep ?DEVICE ...?
+     - the kit's device models
+     - build/devices/DEVICE_TC.tcl
+   * - fits
+     - build/devices
+     - build/reports/fits.tcl, and fails as devices does
+   * - fits_report ?PATH?
+     - build/reports/fits.tcl, build/devices
+     - reports/fits.md and reports/fits/DEVICE.png, or PATH and its fits folder
    * - round_trip INPUT OUTPUT ?CELL ...?
      - a Liberty file
      - OUTPUT in the project's layout, only when it reads back to an equal structure
@@ -102,6 +114,36 @@ Thresholds, slew_derate_from_library and the supply names are read from the kit'
    * - leakage
      - supply power at a DC operating point at every input state, with gmin 1e-15 S. The default gmin of 1e-12 S puts more current through the node shunts than the devices leak. cell_leakage_power is the mean over the states.
 
+Device sweeps and fits
+----------------------
+
+The kit reader lists the model sections of libs.tech/combined/sky130.lib.spice from their .lib and .endl lines, with the files each includes, and classes each as process Monte Carlo (MC_PR_SWITCH set to 1), mismatch (MC_MM_SWITCH set to 1) or plain. For a device it finds the subcircuit in the section's files, the model that its one transistor instantiates and that model's bins. The smallest L at a width is the least lmin of the bins with wmin <= W < wmax, which is how ngspice selects a bin.
+
+device_sweep runs one deck, decks/device_sweep.sp, for each device and temperature, with one model load. The devices are nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt in the plain tt section, at -40, 27 and 125 C, W = 1 um and the smallest L of their bins. The gate sweeps from -0.5 to 1.8 V in 10 mV steps at each drain voltage of 0.05 V and 0.1 to 1.8 V in 0.1 V steps, with bulk and source at 0 V and the signs mirrored for pfets. The sweep starts below zero so that the swing window of a leaky device at 125 C holds points. Each table is written to build/devices as a Tcl dictionary of device, subcircuit, section, temperature, width, length, the gate and drain voltages as magnitudes, and one row of drain currents for each drain voltage, positive where the device conducts. The kit has no nfet_01v8_hvt model, and the flow says so rather than sweeping one.
+
+fit::subvt gives the figures of one table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+     - residuals
+   * - Vth lin, Vth sat
+     - gate voltage at which Id = Icc = 100 nA x W/L, at Vds = 0.05 V and 1.8 V, interpolated in log10 Id between the two points around Icc. The crossing nearest the top of the sweep is taken, so leakage at negative gate voltages does not move it.
+     - of the interpolating line at the two points on each side, in decades
+   * - swing lin, swing sat
+     - inverse slope of log10 Id against Vgs, least squares over the contiguous points below the crossing with Icc/1000 <= Id <= Icc/10, in mV/decade. A window of fewer than 5 points fails and names the device, temperature and drain voltage.
+     - of the fitted line, in decades
+   * - DIBL
+     - (Vth lin - Vth sat) / (1.8 V - 0.05 V), in mV/V
+     - none, it is derived
+   * - Ion, Ioff
+     - Id at Vgs = Vds = 1.8 V, and at Vgs = 0 and Vds = 1.8 V, per um of width
+     - none, they are read from the table
+
+The proof runs a second deck for each device and temperature, decks/device_fresh.sp. It spells the subcircuit from the device name it is given and takes L from that subcircuit's own bins, so a mix-up of flavours in device_sweep does not reach it. It sweeps the gate at 1 mV steps at Vds = 0.05 and 1.8 V and runs two operating points for Ion and Ioff. proof::measure measures Vth and swing on it by the same definitions in code of its own. Every figure of every device and temperature is compared with its fresh value within 3%, and each miss is printed by name with both values.
+
 Liberty reader and lookup
 -------------------------
 
@@ -154,6 +196,12 @@ Verification
    * - round trip of the kit header with a221oi_1 and ebufn_2, of a full test library and of the committed written library
      - equal structure
      - tests/liberty.test
+   * - fitted Vth, swing, DIBL, Ion and Ioff of every device and temperature against a fresh sweep at 1 mV steps
+     - 3%
+     - bin/chillvt devices
+   * - fit code against hand calculations on a made-up exponential sweep, tests/cases/devices/synthetic.tcl
+     - 1 nV for Vth and 1e-6 mV/decade for the swing
+     - tests/fit.test
 
 The figures of the last build are in reports/tt_025C_1v80.md, which names its run. Only SIGNOFF PASS, the last line of ``signoff run signoff/chillvt.toml``, is signed off.
 
@@ -171,6 +219,12 @@ Each planted fault is a patch under tests/faults/ whose first lines say that it 
    * - lookup clamps to the last entry inside the last interval of an axis
      - tests/faults/lookup_clamp.patch
      - ``tclsh tests/all.tcl lookup``, which fails lookup-last-interval and the OpenSTA comparison at the point in the last interval
+   * - the swing fit takes the natural log where log10 is meant
+     - tests/faults/swing_ln.patch
+     - ``bin/chillvt fits``, which prints every swing as a miss against its fresh sweep
+   * - device_sweep exchanges the pfet_01v8_lvt and pfet_01v8_hvt models
+     - tests/faults/lvt_hvt_exchange.patch
+     - the entry sweeps the two pfets again with the patch, and ``bin/chillvt fits`` prints their thresholds as misses. Only the pfet names can be exchanged, because the kit has no nfet_01v8_hvt and a run that crashes is no catch.
 
 Open items
 ----------

@@ -23,6 +23,7 @@ cat signoff/pending
 stage pending tclsh scripts/pending.tcl signoff/pending
 stage tests tclsh tests/all.tcl
 stage sample ./bin/chillvt ci
+stage devices ./bin/chillvt devices
 stage signoff signoff run signoff/chillvt.toml
 stage report ./bin/chillvt report build/reports/summary.md
 

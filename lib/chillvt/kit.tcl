@@ -136,16 +136,21 @@ proc ::chillvt::kit::grid {cell output related} {
     ::chillvt::fail {KIT CELL} "the kit's $cell has no timing group on $output related to $related"
 }
 
-# model sections by their switches
-proc ::chillvt::kit::sections {} {
-    return [remember sections {
+# model sections of the combined model file: name -> {class CLASS includes FILES},
+# with CLASS process_mc, mismatch or plain by the section's switches
+proc ::chillvt::kit::model_sections {} {
+    return [remember model_sections {
         set sections {}
         set name ""
+        set folder [file dirname [model_file]]
         foreach line [split [::chillvt::read_text [model_file]] \n] {
             if {[regexp {^\.lib\s+(\S+)\s*$} $line -> name]} {
                 set switches [dict create MC_PR_SWITCH 0 MC_MM_SWITCH 0]
+                set includes {}
             } elseif {$name ne "" && [regexp -nocase {^\.param\s+(MC_PR_SWITCH|MC_MM_SWITCH)\s*=\s*(\S+)} $line -> switch value]} {
                 dict set switches [string toupper $switch] $value
+            } elseif {$name ne "" && [regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> include]} {
+                lappend includes [file join $folder $include]
             } elseif {$name ne "" && [regexp {^\.endl\s+(\S+)} $line -> ending]} {
                 if {$ending ne $name} {
                     ::chillvt::fail {KIT MODELS} ".endl $ending closes .lib $name in [model_file]"
@@ -156,7 +161,7 @@ proc ::chillvt::kit::sections {} {
                 } elseif {[dict get $switches MC_MM_SWITCH] == 1} {
                     set class mismatch
                 }
-                dict set sections $name $class
+                dict set sections $name [dict create class $class includes $includes]
                 set name ""
             }
         }
@@ -167,10 +172,109 @@ proc ::chillvt::kit::sections {} {
     }]
 }
 
+# model sections by their switches: name -> class
+proc ::chillvt::kit::sections {} {
+    set classes {}
+    dict for {name section} [model_sections] {
+        dict set classes $name [dict get $section class]
+    }
+    return $classes
+}
+
 proc ::chillvt::kit::section {process} {
     set sections [sections]
     if {![dict exists $sections $process] || [dict get $sections $process] ne "plain"} {
         ::chillvt::fail {KIT MODELS} "no plain model section $process in [model_file]"
     }
     return $process
+}
+
+# A device subcircuit in the files of a model section, the model that its one
+# transistor instantiates, and that model's bins as {NUMBER lmin lmax wmin
+# wmax} in metres. Returns {} when no included file defines the subcircuit.
+proc ::chillvt::kit::device_model {section name} {
+    return [remember [list device_model $section $name] {
+        set found {}
+        foreach path [dict get [model_sections] $section includes] {
+            set text [::chillvt::read_text $path]
+            set start [regexp -inline -indices -line "^\\.subckt\\s+$name\\s" $text]
+            if {![llength $start]} {
+                continue
+            }
+            set start [lindex $start 0 0]
+            set end [string first "\n.ends" $text $start]
+            if {$end < 0} {
+                ::chillvt::fail {KIT MODELS} "no .ends after .subckt $name in $path"
+            }
+            set body [string range $text $start $end]
+            set transistors [regexp -all -inline -line {^[Mm]\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $body]
+            if {[llength $transistors] != 2} {
+                ::chillvt::fail {KIT MODELS} ".subckt $name in $path has [expr {[llength $transistors] / 2}] transistors, expected one"
+            }
+            set model [lindex $transistors 1]
+            set bins [model_bins $body $model]
+            if {![llength $bins]} {
+                ::chillvt::fail {KIT MODELS} ".subckt $name in $path has no bins of model $model"
+            }
+            set found [dict create subcircuit $name model $model file $path bins $bins]
+            break
+        }
+        set found
+    }]
+}
+
+proc ::chillvt::kit::model_bins {text model} {
+    set bins {}
+    set lines [split $text \n]
+    set count [llength $lines]
+    for {set i 0} {$i < $count} {incr i} {
+        if {![regexp "^\\.model\\s+[string map {. \\.} $model]\\.(\\d+)\\s" [lindex $lines $i] -> number]} {
+            continue
+        }
+        set parameters ""
+        while {$i + 1 < $count && [string match "+*" [lindex $lines $i+1]]} {
+            incr i
+            append parameters " " [string range [lindex $lines $i] 1 end]
+        }
+        set values [dict create]
+        foreach {-> key value} [regexp -all -inline {(\w+)\s*=\s*([-+0-9.eE]+)} $parameters] {
+            dict set values [string tolower $key] $value
+        }
+        set bin [list $number]
+        foreach key {lmin lmax wmin wmax} {
+            if {![dict exists $values $key] || ![::chillvt::is_number [dict get $values $key]]} {
+                ::chillvt::fail {KIT MODELS} "bin $model.$number has no number for $key"
+            }
+            lappend bin [dict get $values $key]
+        }
+        lappend bins $bin
+    }
+    return $bins
+}
+
+# Smallest L in um of the bins of a device subcircuit that hold width (um).
+proc ::chillvt::kit::smallest_length {section name width} {
+    set model [device_model $section $name]
+    if {![llength $model]} {
+        ::chillvt::fail {KIT MODELS} "section $section of the kit has no $name"
+    }
+    return [shortest_bin [dict get $model bins] $width "[dict get $model model] of $name"]
+}
+
+# A bin holds W when wmin <= W < wmax, as ngspice selects a bin.
+proc ::chillvt::kit::shortest_bin {bins width name} {
+    set w [expr {$width * 1e-6}]
+    set smallest ""
+    foreach bin $bins {
+        lassign $bin number lmin lmax wmin wmax
+        if {$w >= $wmin * (1 - 1e-9) && $w < $wmax * (1 - 1e-9)} {
+            if {$smallest eq "" || $lmin < $smallest} {
+                set smallest $lmin
+            }
+        }
+    }
+    if {$smallest eq ""} {
+        ::chillvt::fail {KIT MODELS} "no bin of $name holds W = $width um"
+    }
+    return [expr {round($smallest * 1e9) / 1000.0}]
 }

@@ -3,6 +3,9 @@ namespace eval ::chillvt::proof {
     variable bound 1.10
     variable sweep_points 37
     variable frequency 1e6
+    # the statement's bound for the fitted figures against fresh sweeps
+    variable fit_bound 0.03
+    variable fresh_step 0.001
 }
 
 # ratio check of a figure against its second method; fails on a missing or
@@ -174,4 +177,180 @@ proc ::chillvt::proof::relative {name figure reference limit} {
     set difference [expr {(double($figure) - $reference) / abs($reference)}]
     set pass [expr {abs($difference) <= $limit}]
     return [dict create name $name figure $figure second $reference difference $difference limit $limit pass $pass]
+}
+
+# The fresh sweep names the kit's subcircuit from the device name itself and
+# takes L from that subcircuit's bins, so nothing of device_sweep's choice of
+# model reaches it.
+proc ::chillvt::proof::fresh_deck {device temperature} {
+    variable fresh_step
+    set section [::chillvt::kit::section $::chillvt::device::process]
+    set width $::chillvt::device::width
+    set length [::chillvt::kit::smallest_length $section sky130_fd_pr__$device $width]
+    set sign [::chillvt::device::sign $device]
+    set deck [::chillvt::spice::fill [::chillvt::spice::template device_fresh.sp] [dict create \
+        DEVICE $device W $width L $length SECTION $section MODELS [::chillvt::kit::model_file] TEMP $temperature \
+        SIGN [expr {$sign > 0 ? "" : "-"}] LINEAR $::chillvt::fit::linear_drain SATURATION $::chillvt::fit::saturation_drain \
+        START [expr {$sign * $::chillvt::device::gate_start}] STOP [expr {$sign * $::chillvt::device::gate_stop}] \
+        STEP [expr {$sign * $fresh_step}]]]
+    return [list $deck [dict create device $device temperature $temperature width $width length $length section $section]]
+}
+
+# threshold and swing of one fresh sweep, by the architecture's definitions
+proc ::chillvt::proof::measure {gates currents current name} {
+    set below [expr {[llength $currents] - 1}]
+    while {$below >= 0 && [lindex $currents $below] >= $current} {
+        incr below -1
+    }
+    if {$below < 0 || $below == [llength $currents] - 1 || [lindex $currents $below] <= 0} {
+        ::chillvt::fail {PROOF INPUT} "$name: the fresh sweep does not cross [format %.4g $current] A"
+    }
+    set low [expr {log10([lindex $currents $below])}]
+    set high [expr {log10([lindex $currents $below+1])}]
+    set fraction [expr {(log10($current) - $low) / ($high - $low)}]
+    set vth [expr {[lindex $gates $below] + $fraction * ([lindex $gates $below+1] - [lindex $gates $below])}]
+
+    set points {}
+    for {set i $below} {$i >= 0} {incr i -1} {
+        set id [lindex $currents $i]
+        if {$id > $current * $::chillvt::fit::window_top} {
+            continue
+        }
+        if {$id < $current * $::chillvt::fit::window_bottom} {
+            break
+        }
+        lappend points [list [lindex $gates $i] [expr {log10($id)}]]
+    }
+    set count [llength $points]
+    if {$count < $::chillvt::fit::minimum_points} {
+        ::chillvt::fail {PROOF INPUT} "$name: the fresh swing window holds $count points"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    return [list $vth [expr {1000.0 / $slope}]]
+}
+
+proc ::chillvt::proof::fresh_figures {folder record} {
+    set device [dict get $record device]
+    set log [::chillvt::read_text [file join $folder run.log]]
+    if {[string first "fresh done" $log] < 0} {
+        ::chillvt::fail {RUN FAILED} "$folder: the fresh sweep did not finish"
+    }
+    set sign [::chillvt::device::sign $device]
+    foreach name {on off} {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![::chillvt::is_number $value]} {
+            ::chillvt::fail {RUN LOG} "$folder: no $name current in the log"
+        }
+        set $name [expr {-$sign * $value / [dict get $record width]}]
+    }
+
+    set step $::chillvt::proof::fresh_step
+    set gates [::chillvt::device::gate_voltages $::chillvt::device::gate_start $::chillvt::device::gate_stop $step]
+    set current [expr {$::chillvt::fit::threshold_current * [dict get $record width] / [dict get $record length]}]
+    set name "$device at [dict get $record temperature] C"
+    set linear [::chillvt::device::read_sweep [file join $folder linear.txt] $device $gates]
+    set saturation [::chillvt::device::read_sweep [file join $folder saturation.txt] $device $gates]
+    lassign [measure $gates $linear $current "$name, Vds $::chillvt::fit::linear_drain V"] vth_linear swing_linear
+    lassign [measure $gates $saturation $current "$name, Vds $::chillvt::fit::saturation_drain V"] vth_saturation swing_saturation
+    set dibl [expr {1000.0 * ($vth_linear - $vth_saturation) / ($::chillvt::fit::saturation_drain - $::chillvt::fit::linear_drain)}]
+    return [dict create vth_linear $vth_linear vth_saturation $vth_saturation swing_linear $swing_linear \
+        swing_saturation $swing_saturation dibl $dibl ion $on ioff $off]
+}
+
+# each fitted figure against its fresh value; returns the comparisons
+proc ::chillvt::proof::compare_fits {name fitted fresh} {
+    variable fit_bound
+    set checks {}
+    foreach figure {vth_linear vth_saturation swing_linear swing_saturation dibl ion ioff} {
+        set value [dict get $fitted $figure]
+        if {[llength $value] > 1} {
+            set value [dict get $value value]
+        }
+        lappend checks [relative "$name $figure" $value [dict get $fresh $figure] $fit_bound]
+    }
+    return $checks
+}
+
+proc ::chillvt::proof::fresh_path {device temperature} {
+    return [::chillvt::build devices fresh [::chillvt::device::label $device $temperature].tcl]
+}
+
+proc ::chillvt::proof::prepare_fresh {devices temperatures} {
+    set records [dict create]
+    foreach device $devices {
+        foreach temperature $temperatures {
+            lassign [fresh_deck $device $temperature] deck record
+            set folder [::chillvt::build runs devices_fresh [::chillvt::device::label $device $temperature]]
+            ::chillvt::spice::prepare $folder $deck {}
+            dict set records $folder $record
+        }
+    }
+    return $records
+}
+
+# Writes the fresh figures of each finished run to build/devices/fresh.
+proc ::chillvt::proof::collect_fresh {records results} {
+    set paths {}
+    dict for {folder record} $records {
+        set result [dict get $results $folder]
+        ::chillvt::device::check_run $folder $result "fresh done"
+        set figures [dict merge $record [fresh_figures $folder $record]]
+        dict set figures cpu [expr {[dict get $result user] + [dict get $result system]}]
+        set path [fresh_path [dict get $record device] [dict get $record temperature]]
+        ::chillvt::write_text $path "$figures\n"
+        lappend paths $path
+    }
+    return $paths
+}
+
+# Fits every swept table and compares it with its fresh sweep. Prints one line
+# a figure, writes build/reports/fits.tcl and fails when a fit fails, a file
+# is missing or a figure misses, after listing every miss.
+proc ::chillvt::check_fits {devices temperatures} {
+    set results {}
+    set misses {}
+    foreach device $devices {
+        foreach temperature $temperatures {
+            set name "$device at $temperature C"
+            set table [::chillvt::device::load_table [::chillvt::device::table_path $device $temperature]]
+            set fresh_file [::chillvt::proof::fresh_path $device $temperature]
+            set fresh [::chillvt::read_text $fresh_file]
+            foreach key {device temperature length vth_linear vth_saturation swing_linear swing_saturation dibl ion ioff} {
+                if {[catch {dict exists $fresh $key} present] || !$present} {
+                    ::chillvt::fail {PROOF INPUT} "$fresh_file has no $key"
+                }
+            }
+            if {[dict get $fresh device] ne $device || [dict get $fresh temperature] != $temperature} {
+                ::chillvt::fail {PROOF INPUT} "$fresh_file holds [dict get $fresh device] at [dict get $fresh temperature] C"
+            }
+            set fitted [::chillvt::fit::subvt $table]
+            set checks [::chillvt::proof::compare_fits $name $fitted $fresh]
+            foreach check $checks {
+                set verdict [expr {[dict get $check pass] ? "pass" : "MISS"}]
+                puts [format "%s  %s: fitted %.6g, fresh %.6g, difference %+.3f%%, bound %g%%" $verdict [dict get $check name] \
+                    [dict get $check figure] [dict get $check second] [expr {100 * [dict get $check difference]}] \
+                    [expr {100 * [dict get $check limit]}]]
+                if {![dict get $check pass]} {
+                    lappend misses [dict get $check name]
+                }
+            }
+            lappend results [dict create device $device temperature $temperature table [dict remove $table gate drain current] \
+                fitted $fitted fresh $fresh checks $checks]
+        }
+    }
+    ::chillvt::write_text [::chillvt::build reports fits.tcl] "$results\n"
+    if {[llength $misses]} {
+        ::chillvt::fail {PROOF FAILED} "[llength $misses] fitted figures miss their fresh sweeps: [join $misses {, }]"
+    }
+    return $results
 }

@@ -1,6 +1,6 @@
 # chill-vt
 
-chill-vt characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is built for supplies near and below the transistor threshold, where the kit ships no Liberty. This first stage characterises inv_1, buf_1, nand2_1 and nor3_4 at tt_025C_1v80 on the kit's plain netlists. Every table comes from the project's own ngspice runs.
+chill-vt characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is built for supplies near and below the transistor threshold, where the kit ships no Liberty. It sweeps the kit's devices and fits their subthreshold figures. This first stage characterises inv_1, buf_1, nand2_1 and nor3_4 at tt_025C_1v80 on the kit's plain netlists. Every table comes from the project's own ngspice runs.
 
 ## Commands
 
@@ -9,7 +9,7 @@ Two commands do all set-up on a fresh machine, from the repository's root.
 | command | what it does |
 |---|---|
 | `make library` | installs the Debian packages it uses, checks the tools, characterises the default cells at the default corners and writes build/lib/CORNER/chillvt_CORNER.lib |
-| `make check` | the same set-up, then the tests, the fixed sample built afresh with its pin checks, and `signoff run signoff/chillvt.toml` on what was just built |
+| `make check` | the same set-up, then the tests, the fixed sample built afresh with its pin checks, the device sweeps with their fits and fit proof, and `signoff run signoff/chillvt.toml` on what was just built |
 
 `make library JOBS=4` limits the number of ngspice runs at once. By default it is the processor count. .ci/run calls `make check`.
 
@@ -23,6 +23,7 @@ Two commands do all set-up on a fresh machine, from the repository's root.
 | Yosys | 0.69 as installed | reading the written Liberty, through signoff |
 | signoff | as installed | the project's sign-off |
 | GNU time, git, patch | Debian packages | run times of each ngspice run, the source revision, planted faults |
+| gnuplot | Debian package gnuplot-nox | the plots of reports/fits.md, drawn by `bin/chillvt fits_report` only. Set-up does not install it, because CI draws no plot. |
 
 The kit is read where it is installed, from `$PDK_ROOT/sky130A`. Set-up installs tcl, tcl8.6, tcllib, time, git and patch with apt when they are missing and it runs as root. It stops with a message naming the tool when ngspice 45, sta, yosys or signoff is not on PATH, when ngspice is not version 45, or when `$PDK_ROOT` does not hold sky130_fd_sc_hd. Nothing is built or checked after such a stop.
 
