@@ -348,7 +348,7 @@ proc ::chillvt::check_fits {devices temperatures} {
                 fitted $fitted fresh $fresh checks $checks]
         }
     }
-    ::chillvt::write_text [::chillvt::build reports fits.tcl] "$results\n"
+    ::chillvt::write_text [::chillvt::build reports fits.tcl] "[list revision [::chillvt::git_revision] results $results]\n"
     if {[llength $misses]} {
         ::chillvt::fail {PROOF FAILED} "[llength $misses] fitted figures miss their fresh sweeps: [join $misses {, }]"
     }
