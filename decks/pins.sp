@@ -5,8 +5,8 @@
 .option klu method=gear reltol=@RELTOL@ chgtol=1e-16 noinit
 .temp @TEMP@
 
-.param vdd=@VDD@ rise=1n fall=1n cload=1f tstart=10p tsettle=1n
-.param t1='tstart+rise' t2='t1+tsettle' t3='t2+fall' tstop='t3+tsettle'
+.param vdd=@VDD@ ramp=1n cload=1f tstart=10p tsettle=1n
+.param tend='tstart+ramp'
 @LEVELS@
 
 vpwr VPWR 0 {vdd}

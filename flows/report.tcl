@@ -1,7 +1,16 @@
-# bin/chillvt report ?PATH?: the short report of the last library build and signoff run
+# bin/chillvt report ?PATH? ?-before REVISION?: the short report of the last library build and signoff run
 source [root flows sample.tcl]
 set corner [lindex $sample_corners 0]
-set output [expr {[llength $argv] ? [lindex $argv 0] : [root reports $corner.md]}]
+set before ""
+set arguments $argv
+if {[set at [lsearch -exact $arguments -before]] >= 0} {
+    set before [lindex $arguments $at+1]
+    if {$before eq ""} {
+        fail USAGE "-before needs a source revision"
+    }
+    set arguments [lreplace $arguments $at $at+1]
+}
+set output [expr {[llength $arguments] ? [lindex $arguments 0] : [root reports $corner.md]}]
 
 set run_path [build reports run.tcl]
 if {![file readable $run_path]} {
@@ -56,6 +65,23 @@ lappend lines "| figure | written | second method | ratio | bound |" "|---|---|-
 foreach check $pins {
     lappend lines [format "| %s | %.5g | %.5g | %.4f | %.2f |" [dict get $check name] [dict get $check figure] \
         [dict get $check second] [dict get $check ratio] [dict get $check limit]]
+}
+
+# The case of T1 in doc/design_review.rst, set beside the library and report
+# committed at an earlier revision.
+if {$before ne ""} {
+    set old_library [liberty::parse [exec git -C [root] show $before:libs/chillvt_$corner.lib] "libs/chillvt_$corner.lib at $before"]
+    set old_report [exec git -C [root] show $before:reports/$corner.md]
+    set new_library [liberty::read [build lib $corner chillvt_$corner.lib]]
+    set point {sky130_fd_sc_hd__nor3_4 Y A cell_rise 0.122474 0.0005}
+    set old [expr {1000 * [report::arc_value $old_library {*}$point]}]
+    set new [expr {1000 * [report::arc_value $new_library {*}$point]}]
+    lappend lines "" "## Change from revision $before" ""
+    lappend lines "Every output edge of a point now starts from the DC operating point of its own initial input vector. The case is nor3_4 A to Y cell_rise with B and C low, at 0.122474 ns and 0.0005 pF. The earlier figures are those of the library and report committed at revision $before." ""
+    lappend lines "| figure | revision $before | this run |" "|---|---|---|"
+    lappend lines [format "| nor3_4 A to Y cell_rise at the case | %.2f ps | %.2f ps (%+.1f%%) |" $old $new [expr {100 * ($new - $old) / $old}]]
+    lappend lines [format "| CPU per table point | %.2f s | %.2f s |" [report::table_point_cpu $old_report] \
+        [expr {[dict get $run table_cpu] / [dict get $run table_points]}]]
 }
 
 write_text $output "[join $lines \n]\n"

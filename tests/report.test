@@ -50,4 +50,16 @@ test report-missing {a missing report fails} -body {
     lindex [error_of {signoff_case absent}] 0
 } -result {CHILLVT REPORT MISSING}
 
+test report-arc-value {a written delay at a point off the grid, by the arc's related pin} -body {
+    set library [::chillvt::liberty::read [file join $cases liberty lookup.lib]]
+    list [format %.5f [::chillvt::report::arc_value $library one Y A cell_rise 0.25 0.0025]] \
+        [error_of {::chillvt::report::arc_value $library one Y B cell_rise 0.25 0.0025}]
+} -result {3.10625 {{CHILLVT REPORT INPUT} {one has no timing group from B to Y}}}
+
+test report-table-point-cpu {the CPU per table point of an earlier report, and none fails} -body {
+    list [::chillvt::report::table_point_cpu "| CPU per table | 19.7 s |\n| CPU per table point | 0.40 s |\n"] \
+        [error_of {::chillvt::report::table_point_cpu "| CPU per table | 19.7 s |\n"}] \
+        [error_of {::chillvt::report::table_point_cpu "| CPU per table point | fast |\n"}]
+} -result {0.40 {{CHILLVT REPORT GARBLED} {the report gives no CPU per table point}} {{CHILLVT REPORT GARBLED} {the report gives no CPU per table point}}}
+
 cleanupTests

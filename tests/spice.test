@@ -271,5 +271,73 @@ test spice-threads {a run alone spends its wall time in one thread} -body {
         [dict size [dict get [lindex $jobs 0] found]]
 } -result {within 1 4}
 
+# The failing case of the review after the first cells (T1): nor3_4 A to Y rise
+# with B and C low, at 0.122474 ns and 0.0005 pF, tt, 1.8 V, 25 C.
+proc t1_deck {folder settle} {
+    set cell sky130_fd_sc_hd__nor3_4
+    ::chillvt::cell::load $cell
+    foreach arc [dict get [::chillvt::cell::get $cell] arcs] {
+        if {[dict get $arc related] eq "A"} {
+            break
+        }
+    }
+    ::chillvt::spice::prepare $folder \
+        [::chillvt::char::arc_deck $cell $arc {B 0 C 0} $::corner [list [list t1 0.122474 0.0005 $settle]]] \
+        [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]
+    return [list $folder $arc]
+}
+
+proc t1_cell_rise {folder arc result} {
+    set measured [::chillvt::char::run_points $folder $result t1 $::chillvt::char::measures]
+    lassign [dict get $measured t1] status data
+    if {$status ne "values"} {
+        error "$folder: $data"
+    }
+    lassign [::chillvt::char::point_values $arc $::corner $data] status values
+    if {$status ne "values"} {
+        error "$folder: $values"
+    }
+    return [dict get $values cell_rise]
+}
+
+# the three runs of the T1 case, made once for the two tests below
+proc t1_figures {} {
+    global work cases corner steps t1
+    if {[info exists t1]} {
+        return $t1
+    }
+    lassign [t1_deck [file join $work t1_short] 1e-9] short arc
+    lassign [t1_deck [file join $work t1_long] 100e-9] long
+    set ramp [::chillvt::char::ramp 0.122474 fall]
+    set step [expr {($ramp + 1e-9) / $steps}]
+    set one [file join $work t1_one_edge]
+    ::chillvt::spice::prepare $one [::chillvt::spice::fill [::chillvt::read_text [file join $cases decks one_edge.sp]] \
+        [dict create MODELS [::chillvt::kit::model_file] SECTION [::chillvt::kit::section tt] RAMP $ramp LOAD 0.5f \
+            STEP [::chillvt::spice::number $step] STOP [::chillvt::spice::number [expr {10e-12 + $ramp + 1e-9}]]]] \
+        [dict create cell.sp [dict get [::chillvt::kit::subcircuit sky130_fd_sc_hd__nor3_4] text]]
+    set results [::chillvt::spice::run [list $short $long $one]]
+
+    set measured [::chillvt::spice::parse_log [::chillvt::read_text [file join $one run.log]] one_edge delay]
+    lassign [dict get $measured one_edge] status data
+    if {$status ne "values"} {
+        error "$one: $data"
+    }
+    set t1 [dict create short [t1_cell_rise $short $arc [dict get $results $short]] \
+        long [t1_cell_rise $long $arc [dict get $results $long]] one_edge [expr {[dict get $data delay] * 1e9}]]
+    return $t1
+}
+
+test spice-dc-start {the table deck gives the T1 cell_rise of a one-edge deck started from the DC state, within 0.5%} -body {
+    set figures [t1_figures]
+    list [agree [dict get $figures short] [dict get $figures one_edge]] \
+        [format "%.4f %.4f" [dict get $figures short] [dict get $figures one_edge]]
+} -match glob -result {1 *}
+
+test spice-settle-free {the T1 cell_rise of the table deck after a settle of 1 ns and of 100 ns agree within 0.5%} -body {
+    set figures [t1_figures]
+    list [agree [dict get $figures short] [dict get $figures long]] \
+        [format "%.4f %.4f" [dict get $figures short] [dict get $figures long]]
+} -match glob -result {1 *}
+
 file delete -force $work
 cleanupTests

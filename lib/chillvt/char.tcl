@@ -39,14 +39,16 @@ proc ::chillvt::char::output_edges {sense} {
     }
 }
 
+# Each input source ramps from start_PIN to end_PIN. The related pin's levels
+# are set again by every edge of a point, and a side pin holds its level.
 proc ::chillvt::char::level_lines {inputs related state vdd} {
     set params {}
     foreach pin $inputs {
         if {$pin eq $related} {
-            lappend params low_$pin=0 high_$pin=$vdd
+            lappend params start_$pin=0 end_$pin=$vdd
         } elseif {[dict exists $state $pin]} {
             set level [expr {[dict get $state $pin] ? $vdd : 0}]
-            lappend params low_$pin=$level high_$pin=$level
+            lappend params start_$pin=$level end_$pin=$level
         } else {
             ::chillvt::fail {ARC STATE} "side state [list $state] gives no level for $pin"
         }
@@ -63,7 +65,9 @@ proc ::chillvt::char::source_lines {inputs} {
     return $lines
 }
 
-# the control lines of one table point, with the times it uses
+# The control lines of one table point. Each output edge is its own transient,
+# which starts from the DC operating point of its own initial input vector, so
+# no edge inherits the charge that another left on the internal nodes.
 proc ::chillvt::char::point_lines {tag arc corner transition load settle} {
     variable steps
     set vdd [dict get $corner vdd]
@@ -71,20 +75,20 @@ proc ::chillvt::char::point_lines {tag arc corner transition load settle} {
     lassign [output_edges [dict get $arc sense]] out1 out2
     set rise [ramp $transition rise]
     set fall [ramp $transition fall]
-    set start1 10e-12
-    set start2 [expr {$start1 + $rise + $settle}]
-    set stop [expr {$start2 + $fall + $settle}]
-    set step [expr {min($rise + $settle, $fall + $settle) / $steps}]
-    set values [dict create TAG $tag RELATED [dict get $arc related] OUTPUT [dict get $arc output] \
+    set start 10e-12
+    set values [dict create TAG $tag RELATED [dict get $arc related] OUTPUT [dict get $arc output] VDD $vdd \
         RISE [::chillvt::spice::number $rise] FALL [::chillvt::spice::number $fall] \
         CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle] \
-        STEP [::chillvt::spice::number $step] STOP [::chillvt::spice::number $stop] \
-        END [::chillvt::spice::number [expr {$stop + 10 * $step}]] \
-        START1 [::chillvt::spice::number [expr {$start1 / 2}]] START2 [::chillvt::spice::number $start2] \
+        START [::chillvt::spice::number [expr {$start / 2}]] \
         IN1 [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}] \
         IN2 [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}] \
         DIR1 $out1 DIR2 $out2]
-    foreach {number edge} [list 1 $out1 2 $out2] {
+    foreach {number edge input} [list 1 $out1 $rise 2 $out2 $fall] {
+        set stop [expr {$start + $input + $settle}]
+        set step [expr {($input + $settle) / $steps}]
+        dict set values STOP$number [::chillvt::spice::number $stop]
+        dict set values STEP$number [::chillvt::spice::number $step]
+        dict set values END$number [::chillvt::spice::number [expr {$stop + 10 * $step}]]
         set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$edge] / 100.0}]
         set upper [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$edge] / 100.0}]
         dict set values OUT$number [expr {$vdd * [dict get $thresholds output_threshold_pct_$edge] / 100.0}]
@@ -351,11 +355,12 @@ proc ::chillvt::char::input_states {inputs} {
     return $states
 }
 
+# alterparam lines that hold each input at its level, 0 or 1
 proc ::chillvt::char::alter_levels {inputs levels vdd} {
     set lines {}
     foreach pin $inputs {
-        lassign [dict get $levels $pin] low high
-        append lines "alterparam low_$pin=[expr {$low * $vdd}]\nalterparam high_$pin=[expr {$high * $vdd}]\n"
+        set level [expr {[dict get $levels $pin] * $vdd}]
+        append lines "alterparam start_$pin=$level\nalterparam end_$pin=$level\n"
     }
     return $lines
 }
@@ -385,20 +390,22 @@ proc ::chillvt::char::capacitance_points {cell corner} {
         set state [lindex [dict get $chosen states] 0]
         set levels [dict create]
         foreach other $inputs {
-            dict set levels $other [expr {$other eq $pin ? {0 1} : [lrepeat 2 [dict get $state $other]]}]
+            dict set levels $other [expr {$other eq $pin ? 0 : [dict get $state $other]}]
         }
         set settle [settle_time $vdd $load]
-        set rise [ramp $transition rise]
-        set fall [ramp $transition fall]
-        set start2 [expr {10e-12 + $rise + $settle}]
-        set stop [expr {$start2 + $fall + $settle}]
+        set values [dict create LEVELS [alter_levels $inputs $levels $vdd] TAG c_$pin PIN $pin VDD $vdd \
+            CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle]]
+        foreach number {1 2} edge {rise fall} {
+            set input [ramp $transition $edge]
+            set stop [expr {10e-12 + $input + $settle}]
+            set step [expr {($input + $settle) / $steps}]
+            dict set values [string toupper $edge] [::chillvt::spice::number $input]
+            dict set values STOP$number [::chillvt::spice::number $stop]
+            dict set values STEP$number [::chillvt::spice::number $step]
+            dict set values END$number [::chillvt::spice::number [expr {$stop + 10 * $step}]]
+        }
         lappend points [dict create tag c_$pin pin $pin state $state transition $transition load $load \
-            text [::chillvt::spice::fill [::chillvt::spice::template capacitance.sp] [dict create \
-                LEVELS [alter_levels $inputs $levels $vdd] TAG c_$pin PIN $pin \
-                RISE [::chillvt::spice::number $rise] FALL [::chillvt::spice::number $fall] \
-                CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle] \
-                STEP [::chillvt::spice::number [expr {min($rise, $fall) / $steps + $settle / $steps}]] \
-                STOP [::chillvt::spice::number $stop] END [::chillvt::spice::number [expr {$stop * 1.001}]] START1 0 START2 [::chillvt::spice::number $start2]]]]
+            text [::chillvt::spice::fill [::chillvt::spice::template capacitance.sp] $values]]
     }
     return $points
 }
@@ -407,13 +414,9 @@ proc ::chillvt::char::leakage_points {cell corner} {
     set inputs [dict get [::chillvt::cell::get $cell] inputs]
     set points {}
     foreach state [input_states $inputs] {
-        set levels [dict create]
-        dict for {pin value} $state {
-            dict set levels $pin [list $value $value]
-        }
         set tag l_[::chillvt::cell::state_name $state]
         lappend points [dict create tag $tag state $state text [::chillvt::spice::fill \
-            [::chillvt::spice::template leakage.sp] [dict create LEVELS [alter_levels $inputs $levels [dict get $corner vdd]] \
+            [::chillvt::spice::template leakage.sp] [dict create LEVELS [alter_levels $inputs $state [dict get $corner vdd]] \
             TAG $tag VDD [dict get $corner vdd]]]]
     }
     return $points
@@ -425,7 +428,7 @@ proc ::chillvt::char::pins_deck {cell corner points} {
     set inputs [dict get $definition inputs]
     set levels {}
     foreach pin $inputs {
-        lappend levels low_$pin=0 high_$pin=0
+        lappend levels start_$pin=0 end_$pin=0
     }
     set loads {}
     foreach output [dict get $definition outputs] {

@@ -87,3 +87,23 @@ proc ::chillvt::report::worst_arc {report} {
     dict set worst items $count
     return $worst
 }
+
+# a delay or transition of a written library at one point, by lookup
+proc ::chillvt::report::arc_value {library cell output related table transition load} {
+    set pin [::chillvt::liberty::group [::chillvt::liberty::group $library cell $cell] pin $output]
+    foreach timing [::chillvt::liberty::groups $pin timing] {
+        if {[::chillvt::liberty::attribute $timing related_pin] eq $related} {
+            return [::chillvt::liberty::table_value $library [::chillvt::liberty::group $timing $table] \
+                [dict create input_net_transition $transition total_output_net_capacitance $load]]
+        }
+    }
+    ::chillvt::fail {REPORT INPUT} "$cell has no timing group from $related to $output"
+}
+
+# the CPU per table point that an earlier report of this flow gives, in s
+proc ::chillvt::report::table_point_cpu {text} {
+    if {![regexp -line {^\| CPU per table point \| ([0-9.]+) s \|$} $text -> value]} {
+        ::chillvt::fail {REPORT GARBLED} "the report gives no CPU per table point"
+    }
+    return $value
+}
