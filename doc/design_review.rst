@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R15) and the cases of the second plan review (S1 and S2). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
+This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2) and the findings of the review after the first cells (T1 to T6). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
 
 Ordinary operation
 ------------------
@@ -139,3 +139,46 @@ Second plan review
      - high
      - Z is held at the rail opposite the driven one, and the on current before TE_B switches must exceed 1000 times the current with the driver off.
      - Not built yet. The rule stands in sow:cell:sky130_fd_sc_hd__ebufn_2, and the second run in sow:proof:disable_arc.
+
+Review after the first cells
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The arc deck timed the second edge of a point after a 1 ns settle, so the stacked nodes of nor3_4 still held the first edge's charge. nor3_4 A to Y rise at 0.122 ns and 0.5 fF was 114.7 ps in the table against 121.8 ps from the DC state.
+     - high
+     - Every edge is its own transient from the DC state of its own initial input vector, in the same deck.
+     - tests/spice.test spice-dc-start (the table deck against a one-edge deck from the DC state, within 0.5%) and spice-settle-free (settles of 1 ns and 100 ns, within 0.5%). Both fail on the deck before the change, with 114.7 ps, 120.0 ps and 121.8 ps. The rebuilt sample and its figures before and after are in reports/tt_025C_1v80.md.
+   * - T2
+     - With the driver off, ebufn_2 Z floats at 0.75 VDD or 0.25 VDD, so an enable edge started from the DC state begins past its own 50% point and every measure fails.
+     - high
+     - The enable edge holds Z at the opposite rail through the operating point and releases it when the edge starts.
+     - Not built yet. The rule stands in sow:cell:sky130_fd_sc_hd__ebufn_2.
+   * - T3
+     - OpenSTA adds the capacitance of a three-state output pin to its own net, so a bench that places the index value on Z counts it twice. A to Z rise is 100.8 ps against 76.5 ps for the real net.
+     - high
+     - The bench of a three-state output places the index minus the written Z capacitance. signoff's ebufn_2 A to Z and enable items stand as 'tool:' rows with the project's own runs standing in.
+     - Not built yet. The rule stands in sow:cell:sky130_fd_sc_hd__ebufn_2, and the timed path through ebufn_2 in sow:build:timed_path_check.
+   * - T4
+     - The shifted lognormal has no maximum when the sample skew is zero or negative, which 62% of 100-sample subsets of nor3_4 fall at 0.74 V show.
+     - medium
+     - Below twice the skew's standard error, early and late sigma come from a normal fit, and the report names the family.
+     - Not built yet. The rule stands in sow:build:mc_delay.
+   * - T5
+     - The budgets counted one transient a point and four Monte Carlo points a group. Recounted, the release run is about 51,000 CPU s.
+     - medium
+     - The budgets are restated from the measured model load and point cost.
+     - The CPU and wall time of each CI stage, printed by scripts/check.sh and given in each issue's closing note. The release run's CPU is pending as sow:release:run.
+   * - T6
+     - The kit's grid is too coarse for the 5% bound between its points. nand2_1 A to Y fall at 1.171 ns and 0.01236 pF interpolates to 256.6 ps against 273.1 ps from a direct run (6.1%).
+     - high
+     - Each table is refined where its own second differences predict more than half of the bound, and the centres of the worst cells are run directly.
+     - Not built yet. The rule stands in sow:build:grid_refinement.

@@ -86,12 +86,16 @@ A deck is filled from a template in decks/ by replacing ``@KEY@`` fields. A fiel
      - the second methods for pin capacitance and leakage
    * - held_output.sp, held_output_point.sp
      - the held-output runs of the second plan review
+   * - device_sweep.sp, device_fresh.sp
+     - the device sweeps and the fresh sweeps of the fit proof
+
+Every output edge of a table point, and every edge of a capacitance point, is a transient of its own. It starts from the DC operating point of its own initial input vector, with the related input at its starting level. A second edge after a first would start from internal nodes that still hold the first edge's charge, and its delay would depend on how long the bench waited. Both transients of a point share one deck and one model load. The settling time after the input ramp stays, as the check that the output reached its rail. The held-output and AC decks and the leakage points time no edge, and the device decks are DC sweeps.
 
 Each point echoes ``point TAG`` before its measures and ``end TAG`` after them. A point fails when its tag is missing or not ended, when a measure prints failed or a value that is not a number, or when the output has not settled within 2% of the supply of its rail at the end of each edge.
 
 Each run has its own folder under build/runs, holding the deck, the cell netlist, the log, time.txt with the user, system and wall time, and a .spiceinit with ``set num_threads=1``. This ngspice build ignores OMP_NUM_THREADS and runs two threads by default, which stalls a 2-core machine. A run fails when ngspice exits non-zero.
 
-Before the delay estimate exists, each edge settles for (1 ns + 30 ns/pF x load) x (1.8 V / VDD)^2 after its input ramp. The maximum internal step is the shorter edge window divided by 1000. A failed point is run again with four times the settling time, at most twice, in the folders retry1 and retry2. A table with a point that fails after that stops the build, and the message names the table.
+Before the delay estimate exists, each edge settles for (1 ns + 30 ns/pF x load) x (1.8 V / VDD)^2 after its input ramp. The maximum internal step is the edge's window divided by 1000. A failed point is run again with four times the settling time, at most twice, in the folders retry1 and retry2. A table with a point that fails after that stops the build, and the message names the table.
 
 Measurements
 ------------
