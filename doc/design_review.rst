@@ -130,7 +130,7 @@ Second plan review
      - fix
      - covered by
    * - S1
-     - A sigma written as a ratio times the nominal delay is zero where the nominal delay is zero, and negative where the delay is negative. The case put nor3_4 fall at 0.74 V, 74 ns input ramp and light load, at such a point. The run in reports/review_cases.md gives 23.3 ns for cell_fall and 51.3 ns for cell_rise there, so the case does not hold at that point. The rule is kept for points where a delay nears zero.
+     - A sigma written as a ratio times the nominal delay is zero where the nominal delay is zero, and negative where the delay is negative. The case put nor3_4 fall at 0.74 V, 74 ns input ramp and light load, at such a point. The run in reports/review_cases.md gives 23.3 ns for cell_fall and 53.2 ns for cell_rise there, so the case does not hold at that point. The rule is kept for points where a delay nears zero.
      - medium
      - Early and late sigma are taken in time units from points that span the grid, with a fit that accepts negative delays, and the written sigma is checked against a separate run at a slow-input, light-load point.
      - Not built yet. The rule stands in sow:build:mc_delay.
