@@ -181,4 +181,4 @@ Review after the first cells
      - The kit's grid is too coarse for the 5% bound between its points. nand2_1 A to Y fall at 1.171 ns and 0.01236 pF interpolates to 256.6 ps against 273.1 ps from a direct run (6.1%).
      - high
      - Each table is refined where its own second differences predict more than half of the bound, and the centres of the worst cells are run directly.
-     - Not built yet. The rule stands in sow:build:grid_refinement.
+     - tests/refine.test: the estimate on a quadratic surface against the true error at cell centres inside and in the last interval, splits just past and just inside the margin on each axis, the choice of the largest estimates in both orders, the round limit, and the case itself on the committed sample (within 5% of 273.1 ps). The refinement of every table and its cost are in reports/tt_025C_1v80.md.

@@ -52,6 +52,26 @@ lappend lines [format "| CPU per table | %.1f s |" [expr {[dict get $run table_c
 lappend lines [format "| CPU per table point | %.2f s |" [expr {[dict get $run table_cpu] / [dict get $run table_points]}]]
 lappend lines [format "| CPU of all decks, tables and pins | %.1f s |" [dict get $run cpu]]
 lappend lines ""
+lappend lines "## Grid refinement" ""
+lappend lines "Each timing group starts on the kit's grid. Where the estimated error of bilinear interpolation in a grid cell passes half of the bound between grid points along an axis, the midpoint of that interval is added and run, for at most $refine::rounds rounds. Then the centres of the $refine::checked cells with the largest estimates and of the last cell are run directly. The errors are given as shares of the bound, 5% or 2 ps, whichever is larger, so a share above 1 misses. CPU is that of the added points and the direct runs." ""
+lappend lines "| timing group | grid | points added | rounds | worst estimate | worst direct run between points | direct runs | CPU (s) |" "|---|---|---|---|---|---|---|---|"
+set refine_cpu 0.0
+foreach cell [dict get $run cells] {
+    foreach group [dict get [read_tables $corner $cell] groups] {
+        set record [dict get $group refinement]
+        set n1 [llength [dict get $group index1]]
+        set n2 [llength [dict get $group index2]]
+        set kit1 [expr {$n1 - [llength [dict get $record added1]]}]
+        set kit2 [expr {$n2 - [llength [dict get $record added2]]}]
+        set refine_cpu [expr {$refine_cpu + [dict get $record cpu]}]
+        lappend lines [format "| %s %s to %s | %d x %d, from %d x %d | %d | %d%s | %.2f | %.2f | %d | %.1f |" \
+            [string map {sky130_fd_sc_hd__ ""} $cell] [dict get $group related] [dict get $group output] $n1 $n2 $kit1 $kit2 \
+            [expr {$n1 * $n2 - $kit1 * $kit2}] [dict get $record rounds] [expr {[dict get $record converged] ? "" : ", not converged"}] \
+            [dict get $record worst] [dict get $record measured] [llength [dict get $record checks]] [dict get $record cpu]]
+    }
+}
+lappend lines "" [format "Refinement cost %.1f CPU s in all." $refine_cpu]
+lappend lines ""
 lappend lines "## Signoff" ""
 lappend lines "| figure | value |" "|---|---|"
 lappend lines "| verdict | [dict get $signoff verdict] |"
@@ -73,13 +93,17 @@ if {$before ne ""} {
     set old_library [liberty::parse [exec git -C [root] show $before:libs/chillvt_$corner.lib] "libs/chillvt_$corner.lib at $before"]
     set old_report [exec git -C [root] show $before:reports/$corner.md]
     set new_library [liberty::read [build lib $corner chillvt_$corner.lib]]
-    set point {sky130_fd_sc_hd__nor3_4 Y A cell_rise 0.122474 0.0005}
-    set old [expr {1000 * [report::arc_value $old_library {*}$point]}]
-    set new [expr {1000 * [report::arc_value $new_library {*}$point]}]
     lappend lines "" "## Change from revision $before" ""
-    lappend lines "Every output edge of a point now starts from the DC operating point of its own initial input vector. The case is nor3_4 A to Y cell_rise with B and C low, at 0.122474 ns and 0.0005 pF. The earlier figures are those of the library and report committed at revision $before." ""
+    lappend lines "Every output edge of a point now starts from the DC operating point of its own initial input vector (T1 in doc/design_review.rst), and grids gain points where interpolation between them misses (T6). The T1 case is nor3_4 A to Y cell_rise with B and C low, at 0.122474 ns and 0.0005 pF, a grid point. The T6 case is nand2_1 A to Y cell_fall with B high, at 1.171 ns and 0.01236 pF, between grid points, where a direct run gave 273.1 ps. The earlier figures are those of the library and report committed at revision $before." ""
     lappend lines "| figure | revision $before | this run |" "|---|---|---|"
-    lappend lines [format "| nor3_4 A to Y cell_rise at the case | %.2f ps | %.2f ps (%+.1f%%) |" $old $new [expr {100 * ($new - $old) / $old}]]
+    foreach {label point} {
+        "nor3_4 A to Y cell_rise at the T1 case" {sky130_fd_sc_hd__nor3_4 Y A cell_rise 0.122474 0.0005}
+        "nand2_1 A to Y cell_fall at the T6 case" {sky130_fd_sc_hd__nand2_1 Y A cell_fall 1.171 0.01236}
+    } {
+        set old [expr {1000 * [report::arc_value $old_library {*}$point]}]
+        set new [expr {1000 * [report::arc_value $new_library {*}$point]}]
+        lappend lines [format "| %s | %.2f ps | %.2f ps (%+.1f%%) |" $label $old $new [expr {100 * ($new - $old) / $old}]]
+    }
     lappend lines [format "| CPU per table point | %.2f s | %.2f s |" [report::table_point_cpu $old_report] \
         [expr {[dict get $run table_cpu] / [dict get $run table_points]}]]
 }

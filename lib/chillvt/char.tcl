@@ -194,13 +194,16 @@ proc ::chillvt::char::arc_jobs {cells corner} {
                 set folder [::chillvt::build runs [dict get $corner name] [short $cell] \
                     [dict get $arc output]_[dict get $arc related]_[dict get $arc sense]_[::chillvt::cell::state_name $state]]
                 set pending {}
+                set grid [dict create]
                 foreach transition $index1 i [lsearch -all $index1 *] {
                     foreach load $index2 j [lsearch -all $index2 *] {
                         lappend pending [list p${i}_$j $transition $load [settle_time [dict get $corner vdd] $load]]
+                        dict set grid [list $transition $load] p${i}_$j
                     }
                 }
                 lappend jobs [dict create cell $cell arc $arc arcnumber $arcnumber state $state \
-                    index1 $index1 index2 $index2 folder $folder pending $pending found {} reasons {}]
+                    index1 $index1 index2 $index2 folder $folder base $folder pending $pending grid $grid \
+                    found {} reasons {} cpu 0.0]
             }
         }
     }
@@ -214,7 +217,6 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
     variable retries
     variable widen
     variable statistics
-    dict incr statistics tables [llength $jobs]
     set other_results [dict create]
     for {set attempt 0} {$attempt <= $retries} {incr attempt} {
         set folders {}
@@ -255,7 +257,9 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
                 set folder $folder/retry$attempt
             }
             set tags [lmap point [dict get $job pending] {lindex $point 0}]
-            set points [run_points $folder [dict get $results $folder] $tags $measures table]
+            set result [dict get $results $folder]
+            set points [run_points $folder $result $tags $measures table]
+            dict set job cpu [expr {[dict get $job cpu] + [dict get $result user] + [dict get $result system]}]
             set again {}
             set reasons {}
             foreach point [dict get $job pending] {
@@ -295,14 +299,20 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
     return [list $jobs $other_results]
 }
 
+# the four tables of one job on its grid, each point found by its values
 proc ::chillvt::char::job_tables {job} {
     set tables [dict create]
     foreach name {cell_rise cell_fall rise_transition fall_transition} {
         set rows {}
-        foreach i [lsearch -all [dict get $job index1] *] {
+        foreach transition [dict get $job index1] {
             set row {}
-            foreach j [lsearch -all [dict get $job index2] *] {
-                lappend row [dict get $job found p${i}_$j $name]
+            foreach load [dict get $job index2] {
+                set key [list $transition $load]
+                if {![dict exists $job grid $key] || ![dict exists $job found [dict get $job grid $key]]} {
+                    ::chillvt::fail {TABLE MISSING} "[short [dict get $job cell]] [dict get $job arc related] to\
+                        [dict get $job arc output] has no point at $transition ns, $load pF"
+                }
+                lappend row [dict get $job found [dict get $job grid $key] $name]
             }
             lappend rows $row
         }
@@ -334,7 +344,7 @@ proc ::chillvt::char::timing_groups {cell jobs} {
             dict set worst $name $indices
         }
         lappend groups [dict create output [dict get $arc output] related [dict get $arc related] \
-            sense [dict get $arc sense] type [dict get $arc type] states $states \
+            sense [dict get $arc sense] type [dict get $arc type] arcnumber $arcnumber states $states \
             index1 [dict get [lindex $mine 0] index1] index2 [dict get [lindex $mine 0] index2] \
             tables $tables worst $worst]
     }
@@ -504,14 +514,21 @@ proc ::chillvt::char_cells {cells corner_name} {
     foreach cell $cells {
         dict set pinruns $cell [char::prepare_pins $cell $corner]
     }
-    lassign [char::run_tables [char::arc_jobs $cells $corner] $corner \
-        [lmap cell $cells {lindex [dict get $pinruns $cell] 0}]] jobs pinresults
+    set jobs [char::arc_jobs $cells $corner]
+    dict incr char::statistics tables [llength $jobs]
+    lassign [char::run_tables $jobs $corner [lmap cell $cells {lindex [dict get $pinruns $cell] 0}]] jobs pinresults
+    lassign [refine::tables $jobs $corner] jobs refinement
 
     set written {}
     foreach cell $cells {
         lassign [dict get $pinruns $cell] folder points
         set pins [char::pin_results $cell $corner $folder [dict get $pinresults $folder] $points]
-        set record [dict create cell $cell corner $corner_name groups [char::timing_groups $cell $jobs] \
+        set groups {}
+        foreach group [char::timing_groups $cell $jobs] {
+            dict set group refinement [dict get $refinement [refine::group_name $cell [dict get $group arcnumber]]]
+            lappend groups $group
+        }
+        set record [dict create cell $cell corner $corner_name groups $groups \
             capacitance [dict get $pins capacitance] leakage [dict get $pins leakage]]
         set path [build tables $corner_name $cell.tcl]
         write_text $path "$record\n"
