@@ -76,8 +76,8 @@ lappend lines "## Signoff" ""
 lappend lines "| figure | value |" "|---|---|"
 lappend lines "| verdict | [dict get $signoff verdict] |"
 lappend lines [format "| median error against the kit's %s tables (bound 25%%) | %.2f%% |" $corner $median]
-lappend lines [format "| worst delay or slew error against signoff's ngspice, over %d items | %.2f%%, %.2f ps (%s: table %.2f ps, ngspice %.2f ps) |" \
-    [dict get $worst items] [dict get $worst error_pct] [dict get $worst error_ps] [dict get $worst name] \
+lappend lines [format "| worst delay or slew error against signoff's ngspice, over %d items, as a share of the bound (5%% or 2 ps) | %.2f, %.2f ps (%s: table %.2f ps, ngspice %.2f ps) |" \
+    [dict get $worst items] [dict get $worst share] [dict get $worst error_ps] [dict get $worst name] \
     [dict get $worst table_ps] [dict get $worst ngspice_ps]]
 lappend lines ""
 lappend lines "## Pin figures against a second method" ""

@@ -113,15 +113,21 @@ test lookup-garbled-point {a value that is not a number, or a wrong count of val
 } -match glob -result {{{CHILLVT LIBERTY LOOKUP} {"abc" is not a number}} {{CHILLVT USAGE} {*two values*}} {{CHILLVT USAGE} {*one value*}}}
 
 # The points are placed on the written inv_1 grid, which is checked first: inside,
-# in the last interval of both axes, and outside on each side of each axis.
-set sta_points {
-    inside {0.2 0.007}
-    last {1.3 0.09}
-    above {2.0 0.2}
-    below {0.005 0.0003}
-    below_above {0.005 0.25}
-    above_below {2.0 0.0003}
+# in the last interval of both axes, and outside on each side of each axis. The
+# point in the last interval is placed from the grid, which refinement can change.
+proc last_interval {index share} {
+    expr {[lindex $index end-1] + $share * ([lindex $index end] - [lindex $index end-1])}
 }
+set inv_library [::chillvt::liberty::read $written -cells sky130_fd_sc_hd__inv_1]
+set inv_timing [::chillvt::liberty::group [::chillvt::liberty::group [::chillvt::liberty::group $inv_library cell sky130_fd_sc_hd__inv_1] pin Y] timing]
+lassign [::chillvt::liberty::template_table $inv_library [::chillvt::liberty::group $inv_timing cell_rise]] inv_index1 inv_index2
+set sta_points [list \
+    inside {0.2 0.007} \
+    last [list [last_interval $inv_index1 0.7] [last_interval $inv_index2 0.4]] \
+    above {2.0 0.2} \
+    below {0.005 0.0003} \
+    below_above {0.005 0.25} \
+    above_below {2.0 0.0003}]
 
 test lookup-sta-points {the OpenSTA points lie where their names say on the written grid} -body {
     set library [::chillvt::liberty::read $written -cells sky130_fd_sc_hd__inv_1]

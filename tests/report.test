@@ -13,17 +13,22 @@ proc signoff_case {name} {
 }
 
 proc summary {worst} {
-    list [dict get $worst name] [format %.3f [dict get $worst error_pct]] [format %.2f [dict get $worst error_ps]] \
+    list [dict get $worst name] [format %.3f [dict get $worst share]] [format %.2f [dict get $worst error_ps]] \
         [dict get $worst ngspice_ps] [dict get $worst items]
 }
 
-test report-worst {the worst item is the largest relative error over every ngspice figure} -body {
+# 3 ps on 100 ps is 0.6 of its 5 ps bound, and 1 ps on 19 ps is 0.5 of the 2 ps floor
+test report-worst {the worst item is the largest share of the bound over every ngspice figure} -body {
     summary [::chillvt::report::worst_arc [signoff_case two_items]]
-} -result {cell/delay/second 5.263 1.00 19.0 2}
+} -result {cell/delay/first 0.600 3.00 100.0 2}
 
 test report-worst-reversed {the same worst with the items in the other order} -body {
     summary [::chillvt::report::worst_arc [signoff_case two_items_reversed]]
-} -result {cell/delay/second 5.263 1.00 19.0 2}
+} -result {cell/delay/first 0.600 3.00 100.0 2}
+
+test report-worst-negative {a negative delay near zero is judged against the 2 ps floor} -body {
+    summary [::chillvt::report::worst_arc [signoff_case negative_delay]]
+} -result {cell/delay/between 0.780 1.56 -1.56 2}
 
 test report-median {the kit median of the corner} -body {
     ::chillvt::report::reference_median [signoff_case two_items] tt_025C_1v80
@@ -35,7 +40,7 @@ test report-median-other-corner {a corner signoff did not judge fails} -body {
 
 test report-garbled-number {an ngspice figure that is not a number fails} -body {
     error_of {::chillvt::report::worst_arc [signoff_case garbled_number]}
-} -result {{CHILLVT REPORT GARBLED} {arcs item cell/delay/first: ngspice figure '1O0.0' is not a positive number}}
+} -result {{CHILLVT REPORT GARBLED} {arcs item cell/delay/first: ngspice figure '1O0.0' is not a number}}
 
 test report-no-sections {a report without arcs or reference fails} -body {
     list [error_of {::chillvt::report::worst_arc [signoff_case no_sections]}] \

@@ -54,7 +54,9 @@ proc ::chillvt::report::reference_median {report corner} {
     return $value
 }
 
-# the largest relative error of signoff's delay and slew items against its own ngspice runs
+# The worst of signoff's delay and slew items against its own ngspice runs, as
+# a share of signoff's bound, 5% or 2 ps, whichever is larger. Near zero a delay
+# can be negative, so every finite figure is taken and the share decides.
 proc ::chillvt::report::worst_arc {report} {
     if {![dict exists $report checks arcs items]} {
         ::chillvt::fail {REPORT GARBLED} "the signoff report has no arcs items"
@@ -70,13 +72,14 @@ proc ::chillvt::report::worst_arc {report} {
             ::chillvt::fail {REPORT GARBLED} "arcs item [dict get $item name] has no table and ngspice figures"
         }
         foreach simulated [dict get $item ngspice_ps] {
-            if {![::chillvt::is_number $simulated] || $simulated <= 0} {
-                ::chillvt::fail {REPORT GARBLED} "arcs item [dict get $item name]: ngspice figure '$simulated' is not a positive number"
+            if {![::chillvt::is_number $simulated]} {
+                ::chillvt::fail {REPORT GARBLED} "arcs item [dict get $item name]: ngspice figure '$simulated' is not a number"
             }
-            set error [expr {abs($table - $simulated) / $simulated * 100.0}]
-            if {![llength $worst] || $error > [dict get $worst error_pct]} {
+            set error [expr {abs($table - $simulated)}]
+            set share [expr {$error / max(0.05 * abs($simulated), 2.0)}]
+            if {![llength $worst] || $share > [dict get $worst share]} {
                 set worst [dict create name [dict get $item name] table_ps $table ngspice_ps $simulated \
-                    error_pct $error error_ps [expr {abs($table - $simulated)}]]
+                    error_ps $error share $share]
             }
         }
         incr count
