@@ -34,7 +34,7 @@ Ordinary operation
      - A subthreshold current anchored on Ioff overstates pfet_01v8_hvt current by 3 to 18 times, because Ioff is junction and GIDL leakage. Transition grids would end too low.
      - medium
      - The subthreshold current is anchored at the fitted threshold.
-     - The fitted thresholds and swings that the estimate anchors on are built (reports/fits.md). The estimate itself is pending as sow:build:estimate_arcs.
+     - estimate::current anchors the subthreshold current at the fitted threshold, and tests/estimate.test requires it continuous there and a decade down at 0.1 V below a 100 mV/decade threshold. reports/estimate.md sets the estimate beside ngspice from 1.8 V down to 0.61 V. The transition grids that it is to set are pending as sow:build:estimate_arcs and sow:corner:near_threshold.
    * - R5
      - The kit header's default_operating_conditions names tt_025C_1v80 in every written library, and OpenSTA warns at a near-threshold corner.
      - medium

@@ -6,7 +6,7 @@ Design
 
 chill-vt is a Tcl 8.6 package, lib/chillvt, driven from tclsh by bin/chillvt. A flow script in flows/ is one command. Each step reads the files of the one before from build/ and writes its own, so any step can be rerun alone.
 
-The built steps are the kit reader, the deck templates and run pool, device sweeps and their subthreshold fits with the fit proof, the cell and arc definitions, table and pin characterisation, and the Liberty reader, writer and lookup. The later steps of the architecture (the delay estimate, Monte Carlo and the remaining proofs) stand on signoff/pending.
+The built steps are the kit reader, the deck templates and run pool, device sweeps and their subthreshold fits with the fit proof, the delay estimate and its report, the cell and arc definitions, table and pin characterisation, and the Liberty reader, writer and lookup. The later steps of the architecture (transient windows and near-threshold grids from the estimate, the near-threshold corners, Monte Carlo and the remaining proofs) stand on signoff/pending.
 
 Every table comes from ngspice 45 runs of the kit's device models (libs.tech/combined/sky130.lib.spice, the plain tt section) on the kit's plain cell netlists (libs.ref/sky130_fd_sc_hd/spice). The kit is read where it is installed, under ``$PDK_ROOT/sky130A``. No value is copied from a shipped Liberty file. A point that fails gives no value.
 
@@ -48,6 +48,9 @@ Commands
    * - fits_report ?PATH?
      - build/reports/fits.tcl, build/devices
      - reports/fits.md and reports/fits/DEVICE.png, or PATH and its fits folder
+   * - estimate_report ?PATH?
+     - build/reports/fits.tcl, build/devices, the kit
+     - reports/estimate.md and reports/estimate.png, or PATH
    * - round_trip INPUT OUTPUT ?CELL ...?
      - a Liberty file
      - OUTPUT in the project's layout, only when it reads back to an equal structure
@@ -149,6 +152,35 @@ fit::subvt gives the figures of one table.
      - none, they are read from the table
 
 The proof runs a second deck for each device and temperature, decks/device_fresh.sp. It spells the subcircuit from the device name it is given and takes L from that subcircuit's own bins, so a mix-up of flavours in device_sweep does not reach it. It sweeps the gate at 1 mV steps at Vds = 0.05 and 1.8 V and runs two operating points for Ion and Ioff. proof::measure measures Vth and swing on it by the same definitions in code of its own. Every figure of every device and temperature is compared with its fresh value within 3%, and each miss is printed by name with both values.
+
+Delay estimate
+--------------
+
+estimate::arc gives the delay and output transition of one arc, side state and input edge at a supply and a load from the fitted device currents alone. The cell's transistors are read from the kit's netlist, and a switch-level solution before and after the edge gives the nodes that switch. Each switching node that drives a gate or the output is a stage, taken in the order the switching reaches it, so buf_1 has two. A stage's pulling network is the set of devices that conduct in the final state and join the node to its rail, nfets to ground for a falling node and pfets to the supply for a rising one. Its effective width is that of a conductance network with each device weighted by W times the fitted L over its own L, so series devices add as 1/W and parallel ones add their widths.
+
+The current a um is taken at Vgs = Vdd and Vds = Vdd / 2. The threshold at that drain voltage is Vth lin - DIBL (Vds - 0.05 V). Below it the current is Icc 10^((Vgs - Vth) / swing sat), anchored at the fitted threshold and never at Ioff. Above it the current is Icc + B (Vgs - Vth)^alpha, where fit::subvt fits alpha by least squares of log(Id - Icc) against log(Vgs - Vth) at Vds = 1.8 V from Vth + 0.1 V up, and B puts the curve through the current at Vgs = 1.8 V. The two laws meet at Vth. The fits at 27 C serve a corner at 25 C. A supply below the bottom of the swing window of a fit used (3 decades of swing below its saturation threshold), or above 1.8 V, stops the estimate and names the device.
+
+A stage's delay is C Vdd / (2 I) and its output transition is C Vdd / I times the share of the swing between the slew thresholds. A ramp input adds (1/2 - (1 - Vth / Vdd) / (1 + alpha)) of its 0 to 100% time, the alpha-power law delay of a ramp input of Sakurai and Newton, and each later stage takes the previous stage's transition as its input. The capacitance of a node is the load where it is the output, 1.25 fF a um of gate width on it, scaled by the gate length over 0.15 um, and 0.3 fF a um of width for each drain or source on it. Both capacitances are judgements. The gate figure is inv_1's written A capacitance, 0.0020564 pF, over its 1.65 um of gate width. The kit's plain netlists give no drain or source areas, so a diffusion node holds about the overlap capacitance, and 0.3 fF a um is taken for it. estimate::arc with the source table takes each current from the swept table instead, by interpolation, so that the fit's share of the error can be told from the method's.
+
+The worked point is inv_1 A rising, Y falling, at 0.76 V and 0.00337533 pF, with the nfet_01v8 fits at 27 C of reports/fits.md and a step input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - value
+   * - Vth at Vds = 0.38 V: 0.69281 - 0.054211 x 0.33
+     - 0.67492 V
+   * - current a um: 6.6667e-7 + 3.3533e-4 x (0.76 - 0.67492)^1.8906
+     - 3.8446e-6 A
+   * - current of the 0.65 um nfet
+     - 2.4990e-6 A
+   * - capacitance: 0.00337533 pF + 0.3 fF/um x (0.65 + 1.0) um
+     - 0.00387033 pF
+   * - delay: 0.00387033 pF x 0.76 V / (2 x 2.4990e-6 A)
+     - 0.5885 ns
+
+tests/estimate.test requires the estimate to give this figure within 1%. reports/estimate.md sets the estimate beside ngspice at nine supplies from 1.8 V down to 0.8 times the larger threshold. It is made by ``bin/chillvt estimate_report``, which names its run.
 
 Liberty reader and lookup
 -------------------------

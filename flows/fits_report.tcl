@@ -92,6 +92,16 @@ foreach entry $results {
         [expr {1e12 * [dict get $fitted ioff]}] [expr {1e12 * [dict get $fresh ioff]}] [difference $entry ioff]]
 }
 
+lappend lines "" "## Above threshold" ""
+lappend lines "At Vds = 1.8 V above threshold the current is Icc + B (Vgs - Vth sat)^alpha. alpha is the least-squares slope of log(Id - Icc) against log(Vgs - Vth sat) over the table points from Vth sat + 0.1 V up, and B puts the curve through the table's current at Vgs = 1.8 V. The residuals are those of the fitted line, in decades. The fresh deck does not measure alpha, and tests/fit.test checks the fit on a made-up power law." ""
+lappend lines "| device | T (C) | alpha | B (uA/um/V^alpha) | points | residual RMS, worst (dec) |" "|---|---|---|---|---|---|"
+foreach entry $results {
+    set alpha [dict get $entry fitted alpha]
+    lappend lines [format "| %s | %s | %.3f | %.1f | %d | %.4f, %+.4f |" [dict get $entry device] [dict get $entry temperature] \
+        [dict get $alpha value] [expr {1e6 * [dict get $alpha scale] / [dict get $entry table width]}] [dict get $alpha points] \
+        [dict get $alpha rms] [dict get $alpha worst]]
+}
+
 # plots
 file mkdir $plots
 lappend lines "" "## Plots" ""

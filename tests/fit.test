@@ -120,5 +120,20 @@ test fit-table-drain {a table without the linear drain voltage fails} -body {
     error_of {::chillvt::fit::subvt [dict replace $table drain {0.1 1.8}]}
 } -result {{CHILLVT FIT INPUT} {the table has no drain voltage of 0.05}}
 
+test fit-alpha {alpha and B of a made-up power law above threshold, and a window one point short fails} -body {
+    set gates {}
+    set currents {}
+    for {set i 0} {$i <= 18} {incr i} {
+        set gate [expr {0.9 + 0.05 * $i}]
+        lappend gates $gate
+        lappend currents [expr {1e-7 + 2e-4 * ($gate - 0.5) ** 1.4}]
+    }
+    set alpha [::chillvt::fit::alpha $gates $currents 1e-7 0.5 case]
+    # from 0.6 V up only the last four points of a short sweep are in the window
+    list [format %.6f [dict get $alpha value]] [format %.6g [dict get $alpha scale]] [dict get $alpha points] \
+        [expr {[dict get $alpha rms] < 1e-9}] \
+        [error_of {::chillvt::fit::alpha {0.5 0.55 0.6 0.65 0.7 0.75} {1e-7 2e-7 3e-7 4e-7 5e-7 6e-7} 1e-7 0.5 case}]
+} -result {1.400000 0.0002 19 1 {{CHILLVT FIT WINDOW} {case: the alpha-power window holds 4 points, at least 5 are needed}}}
+
 file delete -force $work
 cleanupTests

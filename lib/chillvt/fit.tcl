@@ -146,7 +146,42 @@ proc ::chillvt::fit::subvt {table} {
     dict set figures swing_saturation [swing $gates $saturation $icc "$name, Vds $saturation_drain V"]
     dict set figures dibl [expr {1000.0 * ([dict get $figures vth_linear value] - [dict get $figures vth_saturation value])
         / ($saturation_drain - $linear_drain)}]
+    dict set figures alpha [alpha $gates $saturation $icc [dict get $figures vth_saturation value] "$name, Vds $saturation_drain V"]
     dict set figures ion [expr {[lindex $saturation [index_of $gates $on_gate "gate voltage"]] / $width}]
     dict set figures ioff [expr {[lindex $saturation [index_of $gates 0.0 "gate voltage"]] / $width}]
     return $figures
+}
+
+# Above threshold, I = Icc + B (Vgs - Vth)^alpha at the saturation drain
+# voltage. alpha is the least-squares slope of log(I - Icc) against
+# log(Vgs - Vth) over the points from Vth + 0.1 V to the top of the sweep, and B
+# puts the curve through the current at the top, so it meets the on-current
+# and is continuous with the subthreshold law at Vth. Residuals in decades.
+proc ::chillvt::fit::alpha {gates currents current vth name} {
+    variable minimum_points
+    set xs {}
+    set ys {}
+    foreach gate $gates id $currents {
+        if {$gate >= $vth + 0.1 && $id > $current} {
+            lappend xs [expr {log10($gate - $vth)}]
+            lappend ys [expr {log10($id - $current)}]
+        }
+    }
+    set count [llength $xs]
+    if {$count < $minimum_points} {
+        ::chillvt::fail {FIT WINDOW} "$name: the alpha-power window holds $count points, at least $minimum_points are needed"
+    }
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    set exponent [expr {$sxy / $sxx}]
+    set top [expr {[llength $gates] - 1}]
+    set scale [expr {([lindex $currents $top] - $current) / ([lindex $gates $top] - $vth) ** $exponent}]
+    set differences [lmap x $xs y $ys {expr {$y - log10($scale * (10 ** $x) ** $exponent)}}]
+    return [dict merge [dict create value $exponent scale $scale points $count] [residuals $differences]]
 }
