@@ -9,6 +9,7 @@ setup:
 	bash scripts/setup.sh
 
 library: setup
+	./bin/chillvt devices -jobs $(JOBS)
 	./bin/chillvt library -jobs $(JOBS)
 
 check: setup

@@ -34,12 +34,12 @@ Ordinary operation
      - A subthreshold current anchored on Ioff overstates pfet_01v8_hvt current by 3 to 18 times, because Ioff is junction and GIDL leakage. Transition grids would end too low.
      - medium
      - The subthreshold current is anchored at the fitted threshold.
-     - estimate::current anchors the subthreshold current at the fitted threshold, and tests/estimate.test requires it continuous there and a decade down at 0.1 V below a 100 mV/decade threshold. reports/estimate.md sets the estimate beside ngspice from 1.8 V down to 0.61 V. The transition grids that it is to set are pending as sow:build:estimate_arcs and sow:corner:near_threshold.
+     - estimate::current anchors the subthreshold current at the fitted threshold, and tests/estimate.test requires it continuous there and a decade down at 0.1 V below a 100 mV/decade threshold. reports/estimate.md sets the estimate beside ngspice from 1.8 V down to 0.61 V. The estimate sets every transient window and the transition index of tt_025C_0v76, where the sample is built in CI with no retried point (reports/sample.md).
    * - R5
      - The kit header's default_operating_conditions names tt_025C_1v80 in every written library, and OpenSTA warns at a near-threshold corner.
      - medium
      - write_liberty sets default_operating_conditions to the corner's own operating_conditions group.
-     - tests/writer.test on a corner named tt_025C_0v90, and signoff's liberty check at tt_025C_1v80. The check at a near-threshold corner is pending as sow:corner:near_threshold.
+     - tests/writer.test on a corner named tt_025C_0v90, and signoff's liberty check at tt_025C_1v80 and at the near-threshold corner tt_025C_0v76, where OpenSTA reads the sample's library with no warning.
 
 Limits, errors and mode changes
 -------------------------------
@@ -105,7 +105,7 @@ Budgets
      - A near-threshold transition index with a ratio of 3.6 between points missed by 11% between them.
      - high
      - Near-threshold transition indices keep the ratio between neighbours at 2.3 or less and gain points where signoff shows a miss.
-     - signoff's arcs check between points passes at tt_025C_1v80. The near-threshold grids are pending as sow:corner:near_threshold.
+     - tests/estimate.test requires a span of exactly three ratios of 2.3 to take four points and one just past it five. The sample at tt_025C_0v76 starts from the estimated index of 14 points and gains points where refinement asks, and signoff arcs passes there (reports/sample.md). The other two near-threshold corners are pending as sow:corner:near_threshold.
    * - R14
      - The sigma proof at 50 against 200 samples fails by chance in 27 to 38% of seed choices, and a one-seed patch makes both sigmas zero.
      - high
@@ -156,7 +156,7 @@ Review after the first cells
      - The arc deck timed the second edge of a point after a 1 ns settle, so the stacked nodes of nor3_4 still held the first edge's charge. nor3_4 A to Y rise at 0.122 ns and 0.5 fF was 114.7 ps in the table against 121.8 ps from the DC state.
      - high
      - Every edge is its own transient from the DC state of its own initial input vector, in the same deck.
-     - tests/spice.test spice-dc-start (the table deck against a one-edge deck from the DC state, within 0.5%) and spice-settle-free (settles of 1 ns and 100 ns, within 0.5%). Both fail on the deck before the change, with 114.7 ps, 120.0 ps and 121.8 ps. The rebuilt sample and its figures before and after are in reports/tt_025C_1v80.md.
+     - tests/spice.test spice-dc-start (the table deck against a one-edge deck from the DC state, within 0.5%) and spice-settle-free (settles of 1 ns and 100 ns, within 0.5%). Both fail on the deck before the change, with 114.7 ps, 120.0 ps and 121.8 ps. The rebuilt sample and its figures before and after are in reports/sample.md.
    * - T2
      - With the driver off, ebufn_2 Z floats at 0.75 VDD or 0.25 VDD, so an enable edge started from the DC state begins past its own 50% point and every measure fails.
      - high
@@ -181,4 +181,4 @@ Review after the first cells
      - The kit's grid is too coarse for the 5% bound between its points. nand2_1 A to Y fall at 1.171 ns and 0.01236 pF interpolates to 256.6 ps against 273.1 ps from a direct run (6.1%).
      - high
      - Each table is refined where its own second differences predict more than half of the bound, and the centres of the worst cells are run directly.
-     - tests/refine.test: the estimate on a quadratic surface against the true error at cell centres inside and in the last interval, splits just past and just inside the margin on each axis, the choice of the largest estimates in both orders, the round limit, and the case itself on the committed sample (within 5% of 273.1 ps). The refinement of every table and its cost are in reports/tt_025C_1v80.md.
+     - tests/refine.test: the estimate on a quadratic surface against the true error at cell centres inside and in the last interval, splits just past and just inside the margin on each axis, the choice of the largest estimates in both orders, the round limit, and the case itself on the committed sample (within 5% of 273.1 ps). The refinement of every table and its cost are in reports/sample.md.

@@ -100,7 +100,7 @@ Each run has its own folder under build/runs, holding the deck, the cell netlist
 
 After the tables of a corner are built, each timing group's grid is refined. In each grid cell the error of bilinear interpolation is estimated along each axis as one eighth of the squared step times the largest second difference at the cell's corners, on the axis values that lookup interpolates. Where that estimate passes half of the bound between grid points (2.5% or 1 ps, whichever is larger) in any of the four tables, the midpoint of that interval is added to the axis, and the new row or column is run for every side state. There are at most 3 rounds, and a group that still passes its margin after them is logged by name. Then the centres of the 3 cells with the largest estimates and of the last cell of both axes are run directly for every side state, and the worst over the states must lie within 5% or 2 ps of the lookup there. A cell that misses gains the midpoints of both axes at its centre for one more round, and the centres of the four cells around that point are run again. A miss after that stops the build and names the timing group, the point and both values. All tables of one timing group keep the same indices, each written table carries its own index_1 and index_2, and every index starts and ends at the kit's values.
 
-Before the delay estimate exists, each edge settles for (1 ns + 30 ns/pF x load) x (1.8 V / VDD)^2 after its input ramp. The maximum internal step is the edge's window divided by 1000. A failed point is run again with four times the settling time, at most twice, in the folders retry1 and retry2. A table with a point that fails after that stops the build, and the message names the table.
+Each edge settles for four times the estimated delay and output transition of the slower edge of its point after its input ramp, and at least 50 ps, so the windows follow the supply and the load. The estimate needs the fits, so bin/chillvt devices runs before the library. The maximum internal step is the edge's window divided by 1000. A failed point is run again with four times the settling time, at most twice, in the folders retry1 and retry2. A table with a point that fails after that stops the build, and the message names the table.
 
 Measurements
 ------------
@@ -152,6 +152,11 @@ fit::subvt gives the figures of one table.
      - none, they are read from the table
 
 The proof runs a second deck for each device and temperature, decks/device_fresh.sp. It spells the subcircuit from the device name it is given and takes L from that subcircuit's own bins, so a mix-up of flavours in device_sweep does not reach it. It sweeps the gate at 1 mV steps at Vds = 0.05 and 1.8 V and runs two operating points for Ion and Ioff. proof::measure measures Vth and swing on it by the same definitions in code of its own. Every figure of every device and temperature is compared with its fresh value within 3%, and each miss is printed by name with both values.
+
+Corners and grids
+-----------------
+
+The fixed sample is built at tt_025C_1v80 and at tt_025C_0v76. The near-threshold supplies are 1.2, 1.0 and 0.8 times the larger of the fitted saturation thresholds of nfet_01v8 and pfet_01v8_hvt at 27 C, rounded to 10 mV, at 25 C, and corners are named as the kit names its own. With the fits of reports/fits.md the larger threshold is pfet_01v8_hvt's 0.765 V, which gives tt_025C_0v92, tt_025C_0v76 and tt_025C_0v61. At tt_025C_1v80 each arc starts on the kit's grid. At a corner where the kit ships no Liberty the load index is the kit's, and the transition index runs from half the shortest to twice the longest output transition that the cells being built give there by the estimate, over their kit load indices and both edges, in geometric steps no more than 2.3 apart. Refinement then adds points on either grid where interpolation needs them.
 
 Delay estimate
 --------------
@@ -216,7 +221,7 @@ Verification
    * - OpenSTA and Yosys read the library
      - no warning
      - signoff liberty
-   * - inv_1 A capacitance against the mean of a 37-point AC sweep at 1 MHz
+   * - inv_1 A capacitance against the mean of a 181-point AC sweep at 1 kHz, at both corners of the sample
      - ratio within 1.10 either way
      - bin/chillvt check_pins
    * - inv_1 leakage at A = 0 and A = 1 against the off device alone at the same bias
@@ -241,7 +246,7 @@ Verification
      - 1 nV for Vth and 1e-6 mV/decade for the swing
      - tests/fit.test
 
-The figures of the last build are in reports/tt_025C_1v80.md, which names its run. Only SIGNOFF PASS, the last line of ``signoff run signoff/chillvt.toml``, is signed off.
+The figures of the last build are in reports/sample.md, which names its run. Only SIGNOFF PASS, the last line of ``signoff run signoff/chillvt.toml``, is signed off.
 
 Planted faults
 --------------

@@ -22,8 +22,8 @@ echo "== signoff/pending"
 cat signoff/pending
 stage pending tclsh scripts/pending.tcl signoff/pending
 stage tests tclsh tests/all.tcl
-stage sample ./bin/chillvt ci
 stage devices ./bin/chillvt devices
+stage sample ./bin/chillvt ci
 stage signoff signoff run signoff/chillvt.toml
 stage report ./bin/chillvt report build/reports/summary.md
 

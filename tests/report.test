@@ -67,4 +67,14 @@ test report-table-point-cpu {the CPU per table point of an earlier report, and n
         [error_of {::chillvt::report::table_point_cpu "| CPU per table point | fast |\n"}]
 } -result {0.40 {{CHILLVT REPORT GARBLED} {the report gives no CPU per table point}} {{CHILLVT REPORT GARBLED} {the report gives no CPU per table point}}}
 
+test report-worst-corner {the worst item of each corner, and a corner with no item fails} -body {
+    set report [signoff_case two_corners]
+    list [summary [::chillvt::report::worst_arc $report tt_025C_1v80]] [summary [::chillvt::report::worst_arc $report tt_025C_0v76]] \
+        [summary [::chillvt::report::worst_arc $report]] [error_of {::chillvt::report::worst_arc $report tt_025C_0v61}]
+} -result {{cell/tt_025C_1v80/delay/A-Y/fall/grid 0.400 2.00 100.0 1} {cell/tt_025C_0v76/delay/A-Y/fall/grid 0.600 300.00 10000.0 1} {cell/tt_025C_0v76/delay/A-Y/fall/grid 0.600 300.00 10000.0 2} {{CHILLVT REPORT GARBLED} {the signoff report has no delay or slew item at tt_025C_0v61}}}
+
+test report-difference {the figures between two readings, key by key} -body {
+    ::chillvt::report::difference {decks 3 cpu 10.5} {decks 7 cpu 12.0}
+} -result {decks 4 cpu 1.5}
+
 cleanupTests

@@ -125,7 +125,8 @@ test spice-jobs {one job a side state, every grid point pending} -body {
         [lmap job $jobs {llength [dict get $job pending]}] \
         [string equal [dict get $first folder] [file join $work runs tt_025C_1v80 nor3_4 Y_A_negative_unate_B0_C0]] \
         [lindex [dict get $first pending] 0 0] \
-        [expr {[lindex [dict get $first pending] 0 3] == [::chillvt::char::settle_time 1.8 0.0005]}]
+        [expr {[lindex [dict get $first pending] 0 3] == [::chillvt::char::settle_time sky130_fd_sc_hd__nor3_4 \
+            [dict get $first arc] [dict get $first state] $corner [lindex [dict get $first pending] 0 1] 0.0005]}]
 } -result {3 {{B 0 C 0} {A 0 C 0} {A 0 B 0}} {49 49 49} 1 p0_0 1}
 
 test spice-run-exit {a non-zero exit fails the run} -body {
@@ -196,8 +197,8 @@ test spice-run-never-crosses {a wrong sense fails its table after two retries} -
         [string match "tables failed after 2 retries at tt_025C_1v80:\ninv_1 A to Y state none: 1 points, p0_0: *" \
             [lindex $outcome 1]] \
         [file isdirectory $folder/retry1] [file isdirectory $folder/retry2] [file exists $folder/retry3] \
-        [expr {[lindex $settles 1] / [lindex $settles 0]}] [expr {[lindex $settles 2] / [lindex $settles 0]}]
-} -result {2 {CHILLVT TABLE FAILED} 1 1 1 0 4.0 16.0}
+        [format %.3f [expr {[lindex $settles 1] / [lindex $settles 0]}]] [format %.3f [expr {[lindex $settles 2] / [lindex $settles 0]}]]
+} -result {2 {CHILLVT TABLE FAILED} 1 1 1 0 4.000 16.000}
 
 test spice-agree {0.51% apart disagrees and 0.49% agrees, in both orders} -body {
     list [agree 1.0 1.0051] [agree 1.0051 1.0] [agree 1.0 1.0049] [agree 1.0049 1.0] \
@@ -299,6 +300,27 @@ proc t1_cell_rise {folder arc result} {
     }
     return [dict get $values cell_rise]
 }
+
+test spice-settle-estimate {the settling time is four times the estimated delay and transition of the slower edge, with a floor} -body {
+    ::chillvt::cell::load sky130_fd_sc_hd__inv_1
+    set arc [lindex [dict get [::chillvt::cell::get sky130_fd_sc_hd__inv_1] arcs] 0]
+    set fits [::chillvt::estimate::fits]
+    set results {}
+    foreach load {0.0005 0.1} {
+        set longest 0.0
+        foreach rising {1 0} {
+            set estimate [::chillvt::estimate::arc sky130_fd_sc_hd__inv_1 A Y {} $rising 1.8 $load $fits fit 0.1]
+            set longest [expr {max($longest, abs([dict get $estimate delay]) + [dict get $estimate transition])}]
+        }
+        set expected [expr {max(4.0 * $longest * 1e-9, 50e-12)}]
+        lappend results [expr {abs([::chillvt::char::settle_time sky130_fd_sc_hd__inv_1 $arc {} $corner 0.1 $load] - $expected) < 1e-18}]
+    }
+    set saved $::chillvt::char::settle_floor
+    set ::chillvt::char::settle_floor 1e-6
+    lappend results [::chillvt::char::settle_time sky130_fd_sc_hd__inv_1 $arc {} $corner 0.1 0.0005]
+    set ::chillvt::char::settle_floor $saved
+    set results
+} -result {1 1 1e-6}
 
 # the three runs of the T1 case, made once for the two tests below
 proc t1_figures {} {

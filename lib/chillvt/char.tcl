@@ -6,20 +6,29 @@ namespace eval ::chillvt::char {
     variable reltol 1e-4
     # maximum internal step as a share of one edge's window
     variable steps 1000
-    # settling after an input edge before the step 4 estimate exists:
-    # 1 ns plus 30 ns a pF of load, scaled by (1.8 V / vdd) squared
-    variable settle_base 1e-9
-    variable settle_slope 30e-9
+    # settling after an input edge, as a multiple of the estimated delay and
+    # output transition of the slower edge, and never below the floor
+    variable settle_factor 4.0
+    variable settle_floor 50e-12
     # an output counts as settled within 2% of the supply of its rail
     variable settled_share 0.02
     variable statistics [dict create decks 0 points 0 cpu 0.0 wall 0.0 retries 0 tables 0 \
         table_decks 0 table_points 0 table_cpu 0.0]
 }
 
-proc ::chillvt::char::settle_time {vdd load_pf} {
-    variable settle_base
-    variable settle_slope
-    return [expr {($settle_base + $settle_slope * $load_pf) * (1.8 / $vdd) ** 2}]
+# Settling time in s after the input ramp of a point, from the delay
+# estimate of both edges of the arc at its transition and load.
+proc ::chillvt::char::settle_time {cell arc state corner transition load} {
+    variable settle_factor
+    variable settle_floor
+    set fits [::chillvt::estimate::fits]
+    set longest 0.0
+    foreach rising {1 0} {
+        set estimate [::chillvt::estimate::arc $cell [dict get $arc related] [dict get $arc output] $state $rising \
+            [dict get $corner vdd] $load $fits fit $transition]
+        set longest [expr {max($longest, abs([dict get $estimate delay]) + [dict get $estimate transition])}]
+    }
+    return [expr {max($settle_factor * $longest * 1e-9, $settle_floor)}]
 }
 
 # ramp time of a grid transition, 0 to 100% of the swing
@@ -179,6 +188,17 @@ proc ::chillvt::char::point_values {arc corner measured} {
     return [list values $values]
 }
 
+# The starting grid of an arc: the kit's at the corner whose Liberty the kit
+# ships, and elsewhere the estimated transition index of the cells built with
+# it and the kit's load index.
+proc ::chillvt::char::grid {cell arc corner cells} {
+    lassign [::chillvt::cell::grid $cell $arc] index1 index2
+    if {[dict get $corner name] ne $::chillvt::kit::header_corner} {
+        set index1 [::chillvt::estimate::transition_index $corner $cells]
+    }
+    return [list $index1 $index2]
+}
+
 proc ::chillvt::char::short {cell} {
     return [string map {sky130_fd_sc_hd__ ""} $cell]
 }
@@ -189,7 +209,7 @@ proc ::chillvt::char::arc_jobs {cells corner} {
     foreach cell $cells {
         set definition [::chillvt::cell::get $cell]
         foreach arc [dict get $definition arcs] arcnumber [lsearch -all [dict get $definition arcs] *] {
-            lassign [::chillvt::cell::grid $cell $arc] index1 index2
+            lassign [grid $cell $arc $corner $cells] index1 index2
             foreach state [dict get $arc states] {
                 set folder [::chillvt::build runs [dict get $corner name] [short $cell] \
                     [dict get $arc output]_[dict get $arc related]_[dict get $arc sense]_[::chillvt::cell::state_name $state]]
@@ -197,7 +217,7 @@ proc ::chillvt::char::arc_jobs {cells corner} {
                 set grid [dict create]
                 foreach transition $index1 i [lsearch -all $index1 *] {
                     foreach load $index2 j [lsearch -all $index2 *] {
-                        lappend pending [list p${i}_$j $transition $load [settle_time [dict get $corner vdd] $load]]
+                        lappend pending [list p${i}_$j $transition $load [settle_time $cell $arc $state $corner $transition $load]]
                         dict set grid [list $transition $load] p${i}_$j
                     }
                 }
@@ -377,7 +397,7 @@ proc ::chillvt::char::alter_levels {inputs levels vdd} {
 
 # capacitance of each input: the first side state of its first arc, the middle
 # transition of that arc's grid and its smallest load
-proc ::chillvt::char::capacitance_points {cell corner} {
+proc ::chillvt::char::capacitance_points {cell corner cells} {
     variable steps
     set definition [::chillvt::cell::get $cell]
     set inputs [dict get $definition inputs]
@@ -394,7 +414,7 @@ proc ::chillvt::char::capacitance_points {cell corner} {
         if {$chosen eq ""} {
             ::chillvt::fail {PIN STATE} "$cell input $pin switches no output"
         }
-        lassign [::chillvt::cell::grid $cell $chosen] index1 index2
+        lassign [grid $cell $chosen $corner $cells] index1 index2
         set transition [lindex $index1 [expr {[llength $index1] / 2}]]
         set load [lindex $index2 0]
         set state [lindex [dict get $chosen states] 0]
@@ -402,7 +422,7 @@ proc ::chillvt::char::capacitance_points {cell corner} {
         foreach other $inputs {
             dict set levels $other [expr {$other eq $pin ? 0 : [dict get $state $other]}]
         }
-        set settle [settle_time $vdd $load]
+        set settle [settle_time $cell $chosen $state $corner $transition $load]
         set values [dict create LEVELS [alter_levels $inputs $levels $vdd] TAG c_$pin PIN $pin VDD $vdd \
             CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle]]
         foreach number {1 2} edge {rise fall} {
@@ -457,8 +477,8 @@ proc ::chillvt::char::pins_folder {cell corner} {
     return [::chillvt::build runs [dict get $corner name] [short $cell] pins]
 }
 
-proc ::chillvt::char::prepare_pins {cell corner} {
-    set points [concat [capacitance_points $cell $corner] [leakage_points $cell $corner]]
+proc ::chillvt::char::prepare_pins {cell corner cells} {
+    set points [concat [capacitance_points $cell $corner $cells] [leakage_points $cell $corner]]
     set folder [pins_folder $cell $corner]
     ::chillvt::spice::prepare $folder [pins_deck $cell $corner $points] \
         [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]
@@ -512,7 +532,7 @@ proc ::chillvt::char_cells {cells corner_name} {
     # pins decks share the pool with the first round of tables
     set pinruns [dict create]
     foreach cell $cells {
-        dict set pinruns $cell [char::prepare_pins $cell $corner]
+        dict set pinruns $cell [char::prepare_pins $cell $corner $cells]
     }
     set jobs [char::arc_jobs $cells $corner]
     dict incr char::statistics tables [llength $jobs]

@@ -10,6 +10,19 @@ namespace eval ::chillvt::estimate {
     # the temperature of the fits used for a corner at 25 C
     variable fit_temperature 27
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    # the fits file that fits reads, build/reports/fits.tcl when empty
+    variable fits_path ""
+    variable fits_cache {}
+}
+
+# the fits of fits_path, read once
+proc ::chillvt::estimate::fits {} {
+    variable fits_path
+    variable fits_cache
+    if {![llength $fits_cache] || [lindex $fits_cache 0] ne $fits_path} {
+        set fits_cache [list $fits_path [load_fits $fits_path]]
+    }
+    return [lindex $fits_cache 1]
 }
 
 # a SPICE number with its scale suffix, as ngspice reads it
@@ -431,4 +444,46 @@ proc ::chillvt::estimate::arc {cell related output state rising vdd load fits {s
     }
     return [dict create delay $delay transition [dict get [lindex $stages end] transition] \
         edge [dict get [lindex $stages end] edge] stages $stages]
+}
+
+# The transition index of a corner where the kit ships no Liberty: from half
+# the shortest to twice the longest output transition that the cells give by
+# the estimate there, over their kit load indices and both edges, with the
+# input transition of inv_1 at its middle load. Neighbours are at most 2.3 apart.
+proc ::chillvt::estimate::transition_index {corner cells} {
+    variable indices
+    set key [list [dict get $corner name] [lsort $cells]]
+    if {[info exists indices] && [dict exists $indices $key]} {
+        return [dict get $indices $key]
+    }
+    set vdd [dict get $corner vdd]
+    set fits [fits]
+    set inv_load [lindex [lindex [::chillvt::kit::grid sky130_fd_sc_hd__inv_1 Y A] 1] 3]
+    set input [tcl::mathfunc::max {*}[lmap rising {1 0} {
+        dict get [arc sky130_fd_sc_hd__inv_1 A Y {} $rising $vdd $inv_load $fits] transition
+    }]]
+    set shortest ""
+    set longest 0.0
+    foreach cell $cells {
+        foreach arc [dict get [::chillvt::cell::get $cell] arcs] {
+            set loads [lindex [::chillvt::kit::grid $cell [dict get $arc output] [dict get $arc related]] 1]
+            foreach state [dict get $arc states] {
+                foreach load [list [lindex $loads 0] [lindex $loads end]] {
+                    foreach rising {1 0} {
+                        set transition [dict get [arc $cell [dict get $arc related] [dict get $arc output] $state \
+                            $rising $vdd $load $fits fit $input] transition]
+                        if {$shortest eq "" || $transition < $shortest} {
+                            set shortest $transition
+                        }
+                        set longest [expr {max($longest, $transition)}]
+                    }
+                }
+            }
+        }
+    }
+    if {$shortest eq ""} {
+        ::chillvt::fail {ESTIMATE INPUT} "no cell to span a transition index"
+    }
+    dict set indices $key [geometric_index [expr {$shortest / 2.0}] [expr {$longest * 2.0}] 2.3]
+    return [dict get $indices $key]
 }

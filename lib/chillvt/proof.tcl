@@ -1,8 +1,11 @@
 namespace eval ::chillvt::proof {
     # a second method must agree within this ratio, which a factor of 2 cannot meet
     variable bound 1.10
-    variable sweep_points 37
-    variable frequency 1e6
+    variable sweep_points 181
+    # The AC runs far below the output pole of a near-threshold gate. At 1 MHz
+    # the output of inv_1 at 0.76 V lags the input, its Miller charge is lost
+    # and the mean falls 16% short of the charge over swing.
+    variable frequency 1e3
     # the statement's bound for the fitted figures against fresh sweeps
     variable fit_bound 0.03
     variable fresh_step 0.001

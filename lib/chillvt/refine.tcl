@@ -236,7 +236,6 @@ proc ::chillvt::refine::run_grids {corner wanted} {
     variable current
     variable round
     incr round
-    set vdd [dict get $corner vdd]
     set updated {}
     set running {}
     foreach job $current {
@@ -251,7 +250,8 @@ proc ::chillvt::refine::run_grids {corner wanted} {
                     if {![dict exists $job grid [list $transition $load]]} {
                         set tag r${round}_$number
                         incr number
-                        lappend pending [list $tag $transition $load [::chillvt::char::settle_time $vdd $load]]
+                        lappend pending [list $tag $transition $load [::chillvt::char::settle_time [dict get $job cell] \
+                            [dict get $job arc] [dict get $job state] $corner $transition $load]]
                         dict set job grid [list $transition $load] $tag
                     }
                 }
@@ -278,7 +278,6 @@ proc ::chillvt::refine::run_grids {corner wanted} {
 # Returns name -> list of {CENTRE TABLE LOOKUP DIRECT ERROR SHARE}.
 proc ::chillvt::refine::check {corner groups pass} {
     variable current
-    set vdd [dict get $corner vdd]
     set folders {}
     set runs {}
     foreach job $current {
@@ -289,7 +288,8 @@ proc ::chillvt::refine::check {corner groups pass} {
         set points {}
         foreach point [dict get $groups $name centres] number [lsearch -all [dict get $groups $name centres] *] {
             lassign $point transition load
-            lappend points [list c$number $transition $load [::chillvt::char::settle_time $vdd $load]]
+            lappend points [list c$number $transition $load [::chillvt::char::settle_time [dict get $job cell] \
+                [dict get $job arc] [dict get $job state] $corner $transition $load]]
         }
         set folder [file join [dict get $job base] check$pass]
         set cell [dict get $job cell]

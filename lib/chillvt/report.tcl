@@ -12,8 +12,9 @@ proc ::chillvt::report::print_statistics {} {
 }
 
 # figures of this run for the report flow
-proc ::chillvt::report::write_run {path started command corners cells} {
+proc ::chillvt::report::write_run {path started command corners cells by_corner} {
     set figures [statistics]
+    dict set figures by_corner $by_corner
     dict set figures model_loads $::chillvt::spice::model_loads
     dict set figures command $command
     dict set figures corners $corners
@@ -23,6 +24,15 @@ proc ::chillvt::report::write_run {path started command corners cells} {
     dict set figures jobs [::chillvt::spice::job_count]
     dict set figures processors [::chillvt::processor_count]
     ::chillvt::write_text $path "$figures\n"
+}
+
+# the figures of a run between two readings of the statistics
+proc ::chillvt::report::difference {before after} {
+    set result [dict create]
+    dict for {key value} $after {
+        dict set result $key [expr {$value - [dict get $before $key]}]
+    }
+    return $result
 }
 
 # signoff's report.json as a dict
@@ -57,7 +67,7 @@ proc ::chillvt::report::reference_median {report corner} {
 # The worst of signoff's delay and slew items against its own ngspice runs, as
 # a share of signoff's bound, 5% or 2 ps, whichever is larger. Near zero a delay
 # can be negative, so every finite figure is taken and the share decides.
-proc ::chillvt::report::worst_arc {report} {
+proc ::chillvt::report::worst_arc {report {corner ""}} {
     if {![dict exists $report checks arcs items]} {
         ::chillvt::fail {REPORT GARBLED} "the signoff report has no arcs items"
     }
@@ -65,6 +75,9 @@ proc ::chillvt::report::worst_arc {report} {
     set count 0
     foreach item [dict get $report checks arcs items] {
         if {![dict exists $item table_ps]} {
+            continue
+        }
+        if {$corner ne "" && [string first /$corner/ [dict get $item name]] < 0} {
             continue
         }
         set table [dict get $item table_ps]
@@ -85,7 +98,7 @@ proc ::chillvt::report::worst_arc {report} {
         incr count
     }
     if {!$count} {
-        ::chillvt::fail {REPORT GARBLED} "the signoff report has no delay or slew item"
+        ::chillvt::fail {REPORT GARBLED} "the signoff report has no delay or slew item[expr {$corner eq "" ? "" : " at $corner"}]"
     }
     dict set worst items $count
     return $worst
