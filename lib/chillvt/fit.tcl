@@ -21,6 +21,20 @@ proc ::chillvt::fit::index_of {values value what} {
     ::chillvt::fail {FIT INPUT} "the table has no $what of $value"
 }
 
+# least-squares line through points: {SLOPE MEAN_X MEAN_Y}
+proc ::chillvt::fit::line {xs ys} {
+    set count [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    return [list [expr {$sxy / $sxx}] $mean_x $mean_y]
+}
+
 # RMS and worst (largest in magnitude, with its sign) of a list of residuals
 proc ::chillvt::fit::residuals {values} {
     if {![llength $values]} {
@@ -105,15 +119,7 @@ proc ::chillvt::fit::swing {gates currents current name} {
     }
 
     set count [llength $xs]
-    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
-    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    set slope [expr {$sxy / $sxx}]
+    lassign [line $xs $ys] slope mean_x mean_y
     if {$slope <= 0} {
         ::chillvt::fail {FIT WINDOW} "$name: log Id does not rise with the gate voltage in the swing window"
     }
@@ -171,15 +177,7 @@ proc ::chillvt::fit::alpha {gates currents current vth name} {
     if {$count < $minimum_points} {
         ::chillvt::fail {FIT WINDOW} "$name: the alpha-power window holds $count points, at least $minimum_points are needed"
     }
-    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
-    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    set exponent [expr {$sxy / $sxx}]
+    set exponent [lindex [line $xs $ys] 0]
     set top [expr {[llength $gates] - 1}]
     set scale [expr {([lindex $currents $top] - $current) / ([lindex $gates $top] - $vth) ** $exponent}]
     set differences [lmap x $xs y $ys {expr {$y - log10($scale * (10 ** $x) ** $exponent)}}]
