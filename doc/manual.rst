@@ -22,17 +22,17 @@ Commands
      - reads
      - writes
    * - library
-     - cells/, the kit
-     - build/tables/CORNER/CELL.tcl, build/lib/CORNER/chillvt_CORNER.lib, build/reports/run.tcl
+     - cells/, the kit, build/reports/fits.tcl
+     - build/tables/CORNER/CELL.tcl, build/lib/CORNER/chillvt_CORNER.lib, build/reports/run.tcl, for each corner of the sample
    * - check_pins
      - build/tables, the kit
      - build/reports/pins_CORNER.tcl, and fails when a pin figure misses its second method
    * - ci
      - as library and check_pins
      - as library and check_pins
-   * - report ?PATH?
-     - build/reports, build/signoff/chillvt/report.json
-     - reports/CORNER.md, or PATH
+   * - report ?PATH? ?-before REVISION?
+     - build/reports, build/tables, build/signoff/chillvt/report.json, and with -before the library and report committed at REVISION
+     - reports/sample.md, or PATH
    * - review_cases
      - the kit
      - reports/review_cases.md
