@@ -19,7 +19,7 @@ Ordinary operation
      - A path through a221oi_1 C1 with its side inputs tied low is 25 to 37% faster than the worst-side-state table, so a timed path misses by more than 10%.
      - high
      - Each timing group records, per point and per table, which side state was the worst. Timed-path netlists tie their side inputs to that state.
-     - The record is written by char_cells and the worst selection is tested in tests/function.test. The path check is pending as sow:build:timed_path_check, and a221oi_1 as sow:cell:sky130_fd_sc_hd__a221oi_1.
+     - The record is written by char_cells and the worst selection is tested in tests/function.test. a221oi_1 is in the library with the worst of its side states at each point, and signoff's arcs check passes it against the slowest state (reports/library.md). The path check is pending as sow:build:timed_path_check.
    * - R2
      - A disable arc timed by a pull resistor cannot serve every supply. A small resistor holds Z short of the 10% move at 0.89 V, and a large one makes the 1.8 V disable delay the fixture's RC.
      - high

@@ -11,7 +11,7 @@ if {[set at [lsearch -exact $arguments -before]] >= 0} {
 }
 set output [expr {[llength $arguments] ? [lindex $arguments 0] : [root reports sample.md]}]
 
-set run_path [build reports run.tcl]
+set run_path [build reports run_lib.tcl]
 if {![file readable $run_path]} {
     fail {REPORT MISSING} "no run record $run_path: run bin/chillvt library first"
 }
@@ -41,50 +41,7 @@ lappend lines "| cells | [join [lmap cell [dict get $run cells] {string map {sky
 lappend lines "| corners | [join $corners {, }] |"
 lappend lines "| ngspice runs at once | [dict get $run jobs], on [dict get $run processors] processors |"
 lappend lines ""
-lappend lines "## Cost" ""
-lappend lines "Each deck loads the models once. CPU is the user and system time of the ngspice processes. A point is retried with a four times longer window when its output has not settled." ""
-lappend lines "| figure | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"
-foreach {label script} {
-    "model loads" {dict get $figures model_loads}
-    "side-state tables" {format "%d, in %d decks" [dict get $figures tables] [dict get $figures table_decks]}
-    "table points" {dict get $figures table_points}
-    "retried points" {dict get $figures retries}
-    "CPU per table" {format "%.1f s" [expr {[dict get $figures table_cpu] / [dict get $figures tables]}]}
-    "CPU per table point" {format "%.2f s" [expr {[dict get $figures table_cpu] / [dict get $figures table_points]}]}
-    "CPU of all decks, tables and pins" {format "%.1f s" [dict get $figures cpu]}
-} {
-    set cells {}
-    foreach corner $corners {
-        set figures [dict get $run by_corner $corner]
-        lappend cells [eval $script]
-    }
-    lappend lines "| $label | [join $cells { | }] |"
-}
-
-lappend lines ""
-lappend lines "## Grids" ""
-lappend lines "At tt_025C_1v80 each timing group starts on the kit's grid. At a corner where the kit ships no Liberty, the transition index runs from half the shortest to twice the longest output transition that the sample's cells give there by the delay estimate, in steps of at most 2.3, and the load index is the kit's. Where the estimated error of bilinear interpolation in a grid cell passes half of the bound between grid points along an axis, the midpoint of that interval is added and run, for at most $refine::rounds rounds. Then the centres of the $refine::checked cells with the largest estimates and of the last cell are run directly. The errors are given as shares of the bound, 5% or 2 ps, whichever is larger, so a share above 1 misses. CPU is that of the added points and the direct runs."
-foreach corner $corners {
-    lappend lines "" "### $corner" ""
-    lappend lines "| timing group | grid | points added | rounds | worst estimate | worst direct run between points | direct runs | CPU (s) |" "|---|---|---|---|---|---|---|---|"
-    set refine_cpu 0.0
-    foreach cell [dict get $run cells] {
-        foreach group [dict get [read_tables $corner $cell] groups] {
-            set record [dict get $group refinement]
-            set n1 [llength [dict get $group index1]]
-            set n2 [llength [dict get $group index2]]
-            set start1 [expr {$n1 - [llength [dict get $record added1]]}]
-            set start2 [expr {$n2 - [llength [dict get $record added2]]}]
-            set refine_cpu [expr {$refine_cpu + [dict get $record cpu]}]
-            lappend lines [format "| %s %s to %s | %d x %d, from %d x %d | %d | %d%s | %.2f | %.2f | %d | %.1f |" \
-                [string map {sky130_fd_sc_hd__ ""} $cell] [dict get $group related] [dict get $group output] $n1 $n2 $start1 $start2 \
-                [expr {$n1 * $n2 - $start1 * $start2}] [dict get $record rounds] [expr {[dict get $record converged] ? "" : ", not converged"}] \
-                [dict get $record worst] [dict get $record measured] [llength [dict get $record checks]] [dict get $record cpu]]
-        }
-    }
-    lappend lines "" [format "Refinement at %s cost %.1f CPU s in all." $corner $refine_cpu]
-}
-
+lappend lines {*}[report::cost_lines $run] {*}[report::grid_lines $run]
 lappend lines ""
 lappend lines "## Signoff" ""
 lappend lines "| figure | value |" "|---|---|"
@@ -95,7 +52,7 @@ foreach corner $corners {
     } else {
         lappend lines "| median error against the kit's tables at $corner | none, the kit ships no Liberty at this corner |"
     }
-    set worst [report::worst_arc $signoff $corner]
+    set worst [report::worst_arc $signoff */$corner/*]
     lappend lines [format "| worst delay or slew error against signoff's ngspice at %s, over %d items, as a share of the bound (5%% or 2 ps) | %.2f, %.2f ps (%s: table %.2f ps, ngspice %.2f ps) |" \
         $corner [dict get $worst items] [dict get $worst share] [dict get $worst error_ps] [dict get $worst name] \
         [dict get $worst table_ps] [dict get $worst ngspice_ps]]

@@ -1,4 +1,4 @@
-# the cells and corners that flows/ci.tcl and flows/library.tcl build
+# the cells and corners of the fixed sample, which flows/ci.tcl builds, and of the library, which flows/library.tcl builds
 set sample_corners {tt_025C_1v80 tt_025C_0v76}
 set sample_cells {
     sky130_fd_sc_hd__inv_1
@@ -6,3 +6,10 @@ set sample_cells {
     sky130_fd_sc_hd__nand2_1
     sky130_fd_sc_hd__nor3_4
 }
+set library_corners {tt_025C_1v80}
+set library_cells [concat $sample_cells {
+    sky130_fd_sc_hd__xnor2_1
+    sky130_fd_sc_hd__mux2i_1
+    sky130_fd_sc_hd__a221oi_1
+    sky130_fd_sc_hd__fa_2
+}]

@@ -25,6 +25,7 @@ stage tests tclsh tests/all.tcl
 stage devices ./bin/chillvt devices
 stage sample ./bin/chillvt ci
 stage signoff signoff run signoff/chillvt.toml
+stage library signoff run signoff/library.toml
 stage report ./bin/chillvt report build/reports/summary.md
 
 if [ $failed -ne 0 ]; then

@@ -69,12 +69,43 @@ test report-table-point-cpu {the CPU per table point of an earlier report, and n
 
 test report-worst-corner {the worst item of each corner, and a corner with no item fails} -body {
     set report [signoff_case two_corners]
-    list [summary [::chillvt::report::worst_arc $report tt_025C_1v80]] [summary [::chillvt::report::worst_arc $report tt_025C_0v76]] \
-        [summary [::chillvt::report::worst_arc $report]] [error_of {::chillvt::report::worst_arc $report tt_025C_0v61}]
-} -result {{cell/tt_025C_1v80/delay/A-Y/fall/grid 0.400 2.00 100.0 1} {cell/tt_025C_0v76/delay/A-Y/fall/grid 0.600 300.00 10000.0 1} {cell/tt_025C_0v76/delay/A-Y/fall/grid 0.600 300.00 10000.0 2} {{CHILLVT REPORT GARBLED} {the signoff report has no delay or slew item at tt_025C_0v61}}}
+    list [summary [::chillvt::report::worst_arc $report */tt_025C_1v80/*]] [summary [::chillvt::report::worst_arc $report */tt_025C_0v76/*]] \
+        [summary [::chillvt::report::worst_arc $report]] [error_of {::chillvt::report::worst_arc $report */tt_025C_0v61/*}]
+} -result {{cell/tt_025C_1v80/delay/A-Y/fall/grid 0.400 2.00 100.0 1} {cell/tt_025C_0v76/delay/A-Y/fall/grid 0.600 300.00 10000.0 1} {cell/tt_025C_0v76/delay/A-Y/fall/grid 0.600 300.00 10000.0 2} {{CHILLVT REPORT GARBLED} {the signoff report has no delay or slew item named */tt_025C_0v61/*}}}
+
+test report-reference-by-cell {the median error of each cell, odd and even counts, entries in either order} -body {
+    set text "cell,arc,timing_type,table,index,own_ps,kit_ps\none,A-Y,combinational,cell_rise,0 0,110,100\none,A-Y,combinational,cell_rise,0 1,95,100\none,A-Y,combinational,cell_rise,0 2,130,100\ntwo,A-Y,combinational,cell_rise,0 0,90,100\ntwo,A-Y,combinational,cell_rise,0 1,102,100\n"
+    set lines [split [string trim $text] \n]
+    set reversed [join [concat [lrange $lines 0 0] [lreverse [lrange $lines 1 end]]] \n]
+    set results {}
+    foreach case [list $text $reversed] {
+        set figures [::chillvt::report::reference_by_cell $case]
+        lappend results [format "%.1f %d %.1f %d" [dict get $figures one median] [dict get $figures one entries] \
+            [dict get $figures two median] [dict get $figures two entries]]
+    }
+    set results
+} -result {{10.0 3 6.0 2} {10.0 3 6.0 2}}
+
+test report-reference-garbled {a wrong header, a short line, a word for a figure or no entry fails} -body {
+    set header "cell,arc,timing_type,table,index,own_ps,kit_ps"
+    lmap text [list "cell,arc\n" "$header\none,A-Y,combinational,cell_rise,0 0,110\n" \
+        "$header\none,A-Y,combinational,cell_rise,0 0,fast,100\n" "$header\n"] {
+        lindex [error_of {::chillvt::report::reference_by_cell $text}] 1
+    }
+} -match glob -result {{the reference CSV has the header "cell,arc"} {unparsed reference line*} {unparsed reference line*} {the reference CSV has no entry}}
 
 test report-difference {the figures between two readings, key by key} -body {
     ::chillvt::report::difference {decks 3 cpu 10.5} {decks 7 cpu 12.0}
 } -result {decks 4 cpu 1.5}
+
+test report-worst-states {a table is set against the slowest side state, whichever order signoff lists them in} -body {
+    set items {}
+    foreach figures {{53.87 137.37} {137.37 53.87}} {
+        set report [dict create checks [dict create arcs [dict create items [list \
+            [dict create name cell/tt_025C_1v80/delay/C1-Y/rise table_ps 137.38 ngspice_ps $figures]]]]]
+        lappend items [summary [::chillvt::report::worst_arc $report]]
+    }
+    set items
+} -result {{cell/tt_025C_1v80/delay/C1-Y/rise 0.001 0.01 137.37 1} {cell/tt_025C_1v80/delay/C1-Y/rise 0.001 0.01 137.37 1}}
 
 cleanupTests

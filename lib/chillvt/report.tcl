@@ -67,7 +67,7 @@ proc ::chillvt::report::reference_median {report corner} {
 # The worst of signoff's delay and slew items against its own ngspice runs, as
 # a share of signoff's bound, 5% or 2 ps, whichever is larger. Near zero a delay
 # can be negative, so every finite figure is taken and the share decides.
-proc ::chillvt::report::worst_arc {report {corner ""}} {
+proc ::chillvt::report::worst_arc {report {pattern *}} {
     if {![dict exists $report checks arcs items]} {
         ::chillvt::fail {REPORT GARBLED} "the signoff report has no arcs items"
     }
@@ -77,28 +77,32 @@ proc ::chillvt::report::worst_arc {report {corner ""}} {
         if {![dict exists $item table_ps]} {
             continue
         }
-        if {$corner ne "" && [string first /$corner/ [dict get $item name]] < 0} {
+        if {![string match $pattern [dict get $item name]]} {
             continue
         }
         set table [dict get $item table_ps]
         if {![::chillvt::is_number $table] || ![dict exists $item ngspice_ps] || ![llength [dict get $item ngspice_ps]]} {
             ::chillvt::fail {REPORT GARBLED} "arcs item [dict get $item name] has no table and ngspice figures"
         }
-        foreach simulated [dict get $item ngspice_ps] {
+        # The figures are those of the side states. A table holds the slowest
+        # of them, so it is compared with the largest.
+        set figures [dict get $item ngspice_ps]
+        foreach simulated $figures {
             if {![::chillvt::is_number $simulated]} {
                 ::chillvt::fail {REPORT GARBLED} "arcs item [dict get $item name]: ngspice figure '$simulated' is not a number"
             }
-            set error [expr {abs($table - $simulated)}]
-            set share [expr {$error / max(0.05 * abs($simulated), 2.0)}]
-            if {![llength $worst] || $share > [dict get $worst share]} {
-                set worst [dict create name [dict get $item name] table_ps $table ngspice_ps $simulated \
-                    error_ps $error share $share]
-            }
+        }
+        set simulated [tcl::mathfunc::max {*}$figures]
+        set error [expr {abs($table - $simulated)}]
+        set share [expr {$error / max(0.05 * abs($simulated), 2.0)}]
+        if {![llength $worst] || $share > [dict get $worst share]} {
+            set worst [dict create name [dict get $item name] table_ps $table ngspice_ps $simulated \
+                error_ps $error share $share]
         }
         incr count
     }
     if {!$count} {
-        ::chillvt::fail {REPORT GARBLED} "the signoff report has no delay or slew item[expr {$corner eq "" ? "" : " at $corner"}]"
+        ::chillvt::fail {REPORT GARBLED} "the signoff report has no delay or slew item named $pattern"
     }
     dict set worst items $count
     return $worst
@@ -122,4 +126,91 @@ proc ::chillvt::report::table_point_cpu {text} {
         ::chillvt::fail {REPORT GARBLED} "the report gives no CPU per table point"
     }
     return $value
+}
+
+# The median error of each cell's entries in signoff's reference CSV, as
+# |own / kit - 1| in percent. Returns cell -> {median PERCENT entries COUNT}.
+proc ::chillvt::report::reference_by_cell {text} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "cell,arc,timing_type,table,index,own_ps,kit_ps"} {
+        ::chillvt::fail {REPORT GARBLED} "the reference CSV has the header \"[lindex $lines 0]\""
+    }
+    set errors [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        lassign $fields cell arc type table index own kit
+        if {[llength $fields] != 7 || ![::chillvt::is_number $own] || ![::chillvt::is_number $kit] || $kit == 0} {
+            ::chillvt::fail {REPORT GARBLED} "unparsed reference line \"$line\""
+        }
+        dict lappend errors $cell [expr {abs(double($own) / $kit - 1.0) * 100.0}]
+    }
+    if {![dict size $errors]} {
+        ::chillvt::fail {REPORT GARBLED} "the reference CSV has no entry"
+    }
+    set result [dict create]
+    dict for {cell values} $errors {
+        set sorted [lsort -real $values]
+        set count [llength $sorted]
+        set median [expr {$count % 2 ? [lindex $sorted [expr {$count / 2}]]
+            : ([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
+        dict set result $cell [dict create median $median entries $count]
+    }
+    return $result
+}
+
+# the cost table of a run record, a column for each corner
+proc ::chillvt::report::cost_lines {run} {
+    set corners [dict get $run corners]
+    set lines {}
+    lappend lines "## Cost" ""
+    lappend lines "Each deck loads the models once. CPU is the user and system time of the ngspice processes. A point is retried with a four times longer window when its output has not settled." ""
+    lappend lines "| figure | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"
+    foreach {label script} {
+        "model loads" {dict get $figures model_loads}
+        "side-state tables" {format "%d, in %d decks" [dict get $figures tables] [dict get $figures table_decks]}
+        "table points" {dict get $figures table_points}
+        "retried points" {dict get $figures retries}
+        "CPU per table" {format "%.1f s" [expr {[dict get $figures table_cpu] / [dict get $figures tables]}]}
+        "CPU per table point" {format "%.2f s" [expr {[dict get $figures table_cpu] / [dict get $figures table_points]}]}
+        "CPU of all decks, tables and pins" {format "%.1f s" [dict get $figures cpu]}
+    } {
+        set cells {}
+        foreach corner $corners {
+            set figures [dict get $run by_corner $corner]
+            lappend cells [eval $script]
+        }
+        lappend lines "| $label | [join $cells { | }] |"
+    }
+    return $lines
+}
+
+# the grid of every timing group of a run record, corner by corner
+proc ::chillvt::report::grid_lines {run} {
+    set corners [dict get $run corners]
+    set lines {}
+    lappend lines ""
+    lappend lines "## Grids" ""
+    lappend lines "At tt_025C_1v80 each timing group starts on the kit's grid. At a corner where the kit ships no Liberty, the transition index runs from half the shortest to twice the longest output transition that the cells built give there by the delay estimate, in steps of at most 2.3, and the load index is the kit's. Where the estimated error of bilinear interpolation in a grid cell passes half of the bound between grid points along an axis, the midpoint of that interval is added and run, for at most $::chillvt::refine::rounds rounds. Then the centres of the $::chillvt::refine::checked cells with the largest estimates and of the last cell are run directly. The errors are given as shares of the bound, 5% or 2 ps, whichever is larger, so a share above 1 misses. CPU is that of the added points and the direct runs."
+    foreach corner $corners {
+        lappend lines "" "### $corner" ""
+        lappend lines "| timing group | grid | points added | rounds | worst estimate | worst direct run between points | direct runs | CPU (s) |" "|---|---|---|---|---|---|---|---|"
+        set refine_cpu 0.0
+        foreach cell [dict get $run cells] {
+            foreach group [dict get [::chillvt::read_tables $corner $cell] groups] {
+                set record [dict get $group refinement]
+                set n1 [llength [dict get $group index1]]
+                set n2 [llength [dict get $group index2]]
+                set start1 [expr {$n1 - [llength [dict get $record added1]]}]
+                set start2 [expr {$n2 - [llength [dict get $record added2]]}]
+                set refine_cpu [expr {$refine_cpu + [dict get $record cpu]}]
+                lappend lines [format "| %s %s to %s, %s | %d x %d, from %d x %d | %d | %d%s | %.2f | %.2f | %d | %.1f |" \
+                    [string map {sky130_fd_sc_hd__ ""} $cell] [dict get $group related] [dict get $group output] \
+                    [string map {_unate ""} [dict get $group sense]] $n1 $n2 $start1 $start2 \
+                    [expr {$n1 * $n2 - $start1 * $start2}] [dict get $record rounds] [expr {[dict get $record converged] ? "" : ", not converged"}] \
+                    [dict get $record worst] [dict get $record measured] [llength [dict get $record checks]] [dict get $record cpu]]
+            }
+        }
+        lappend lines "" [format "Refinement at %s cost %.1f CPU s in all." $corner $refine_cpu]
+    }
+    return $lines
 }

@@ -184,3 +184,20 @@ proc ::chillvt::write_liberty {corner_name cells path args} {
         "Tables from the ngspice runs of source revision $run in [file tail [build]]/runs/$corner_name."]
     return $path
 }
+
+# Characterises cells at each corner and writes build/FOLDER/CORNER/chillvt_CORNER.lib,
+# with the run's figures, corner by corner, in build/reports/run_FOLDER.tcl.
+proc ::chillvt::build_libraries {cells corners folder command} {
+    set started [clock seconds]
+    set by_corner [dict create]
+    foreach corner $corners {
+        set before [dict merge [report::statistics] [dict create model_loads $spice::model_loads]]
+        char_cells $cells $corner
+        dict set by_corner $corner [report::difference $before \
+            [dict merge [report::statistics] [dict create model_loads $spice::model_loads]]]
+        set path [write_liberty $corner $cells [build $folder $corner chillvt_$corner.lib] -command $command]
+        puts "wrote $path"
+    }
+    report::print_statistics
+    report::write_run [build reports run_$folder.tcl] $started $command $corners $cells $by_corner
+}

@@ -1,6 +1,6 @@
 # chill-vt
 
-chill-vt characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is built for supplies near and below the transistor threshold, where the kit ships no Liberty. It sweeps the kit's devices and fits their subthreshold figures. This stage characterises inv_1, buf_1, nand2_1 and nor3_4 on the kit's plain netlists at tt_025C_1v80 and at the near-threshold corner tt_025C_0v76, whose supply comes from the fitted thresholds, with transient windows and near-threshold grids from a delay estimate. Every table comes from the project's own ngspice runs.
+chill-vt characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is built for supplies near and below the transistor threshold, where the kit ships no Liberty. It sweeps the kit's devices and fits their subthreshold figures. The library holds inv_1, buf_1, nand2_1, nor3_4, xnor2_1, mux2i_1, a221oi_1 and fa_2 at tt_025C_1v80, on the kit's plain netlists. A fixed sample of the first four is also built at the near-threshold corner tt_025C_0v76, whose supply comes from the fitted thresholds. Transient windows and near-threshold grids come from a delay estimate. Every table comes from the project's own ngspice runs.
 
 ## Commands
 
@@ -8,8 +8,8 @@ Two commands do all set-up on a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make library` | installs the Debian packages it uses, checks the tools, sweeps and fits the devices, characterises the default cells at the default corners and writes build/lib/CORNER/chillvt_CORNER.lib |
-| `make check` | the same set-up, then the tests, the device sweeps with their fits and fit proof, the fixed sample built afresh at both corners with its pin checks, and `signoff run signoff/chillvt.toml` on what was just built |
+| `make library` | installs the Debian packages it uses, checks the tools, sweeps and fits the devices, characterises the library's cells and writes build/library/tt_025C_1v80/chillvt_tt_025C_1v80.lib |
+| `make check` | the same set-up, then the tests, the device sweeps with their fits and fit proof, the fixed sample built afresh at both corners with its pin checks, `signoff run signoff/chillvt.toml` on what was just built, and `signoff run signoff/library.toml` on the committed library |
 
 `make library JOBS=4` limits the number of ngspice runs at once. By default it is the processor count. .ci/run calls `make check`.
 
@@ -35,4 +35,4 @@ signoff/pending lists every part of the statement of work that is not built yet 
 
 ## Results
 
-The written libraries of the fixed sample are committed as libs/chillvt_tt_025C_1v80.lib and libs/chillvt_tt_025C_0v76.lib, and signoff compares them with the ones just built. reports/sample.md gives their cost, grids and signoff figures. reports/ holds the short reports, each naming the run that made it. doc/manual.rst describes the method, and doc/design_review.rst the review findings and what covers each.
+The library is committed as libs/library/chillvt_tt_025C_1v80.lib, and reports/library.md gives its cost, grids, signoff figures and the median error of each cell against the kit. The written libraries of the fixed sample are committed as libs/chillvt_tt_025C_1v80.lib and libs/chillvt_tt_025C_0v76.lib, and signoff compares them with the ones just built. reports/sample.md gives their figures. reports/ holds the short reports, each naming the run that made it. doc/manual.rst describes the method, and doc/design_review.rst the review findings and what covers each.
