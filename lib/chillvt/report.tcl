@@ -214,3 +214,15 @@ proc ::chillvt::report::grid_lines {run} {
     }
     return $lines
 }
+
+# the table of a run record: command, revision, cells and corners
+proc ::chillvt::report::run_lines {run} {
+    set lines [list "## Run" "" "| item | value |" "|---|---|"]
+    lappend lines "| command | [dict get $run command] |"
+    lappend lines "| source revision | [dict get $run revision] |"
+    lappend lines "| started | [dict get $run started] |"
+    lappend lines "| cells | [join [lmap cell [dict get $run cells] {string map {sky130_fd_sc_hd__ ""} $cell}] {, }] |"
+    lappend lines "| corners | [join [dict get $run corners] {, }] |"
+    lappend lines "| ngspice runs at once | [dict get $run jobs], on [dict get $run processors] processors |" ""
+    return $lines
+}
