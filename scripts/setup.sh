@@ -17,13 +17,16 @@ fi
 
 status=0
 need() {
-    local tool=$1 expected=$2 version
+    local tool=$1 expected=$2 output version
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH; it must be installed with the kit tools ($expected)" >&2
         status=1
         return
     fi
-    version=$("${@:3}" 2>&1 | head -n 3 | tr '\n' ' ')
+    # The whole output is read before its first lines are taken: head would close
+    # the pipe early, and the tool's SIGPIPE would fail this script under pipefail.
+    output=$("${@:3}" 2>&1) || true
+    version=$(sed -n '1,3p' <<<"$output" | tr '\n' ' ')
     if ! grep -q -- "$expected" <<<"$version"; then
         echo "setup: $tool gives '$version', expected $expected" >&2
         status=1
