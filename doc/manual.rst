@@ -215,9 +215,9 @@ Verification
    * - figure
      - bound
      - checked by
-   * - tables against the kit's tt tables at 1.8 V
+   * - tables against the kit's tt tables at 1.8 V, over the whole library and over the fixed sample
      - median 25% with plain netlists
-     - signoff reference
+     - signoff reference, run by CI on signoff/library.toml and signoff/chillvt.toml
    * - tables against signoff's own runs on and between grid points
      - 5% or 2 ps
      - signoff arcs
