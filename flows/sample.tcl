@@ -5,10 +5,10 @@ set sample_cells {
     sky130_fd_sc_hd__buf_1
     sky130_fd_sc_hd__nand2_1
     sky130_fd_sc_hd__nor3_4
+    sky130_fd_sc_hd__xnor2_1
 }
 set library_corners {tt_025C_1v80}
 set library_cells [concat $sample_cells {
-    sky130_fd_sc_hd__xnor2_1
     sky130_fd_sc_hd__mux2i_1
     sky130_fd_sc_hd__a221oi_1
     sky130_fd_sc_hd__fa_2
