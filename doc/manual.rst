@@ -159,7 +159,7 @@ The proof runs a second deck for each device and temperature, decks/device_fresh
 Corners and grids
 -----------------
 
-The library is built at tt_025C_1v80. The fixed sample, inv_1, buf_1, nand2_1 and nor3_4, is built at tt_025C_1v80 and at tt_025C_0v76 in CI. The near-threshold supplies are 1.2, 1.0 and 0.8 times the larger of the fitted saturation thresholds of nfet_01v8 and pfet_01v8_hvt at 27 C, rounded to 10 mV, at 25 C, and corners are named as the kit names its own. With the fits of reports/fits.md the larger threshold is pfet_01v8_hvt's 0.765 V, which gives tt_025C_0v92, tt_025C_0v76 and tt_025C_0v61. At tt_025C_1v80 each arc starts on the kit's grid. At a corner where the kit ships no Liberty the load index is the kit's, and the transition index runs from half the shortest to twice the longest output transition that the cells being built give there by the estimate, over their kit load indices and both edges, in geometric steps no more than 2.3 apart. Refinement then adds points on either grid where interpolation needs them.
+The library is built at tt_025C_1v80. The fixed sample, inv_1, buf_1, nand2_1, nor3_4 and xnor2_1, is built at tt_025C_1v80 and at tt_025C_0v76 in CI. The near-threshold supplies are 1.2, 1.0 and 0.8 times the larger of the fitted saturation thresholds of nfet_01v8 and pfet_01v8_hvt at 27 C, rounded to 10 mV, at 25 C, and corners are named as the kit names its own. With the fits of reports/fits.md the larger threshold is pfet_01v8_hvt's 0.765 V, which gives tt_025C_0v92, tt_025C_0v76 and tt_025C_0v61. At tt_025C_1v80 each arc starts on the kit's grid. At a corner where the kit ships no Liberty the load index is the kit's, and the transition index runs from half the shortest to twice the longest output transition that the cells being built give there by the estimate, over their kit load indices and both edges, in geometric steps no more than 2.3 apart. Refinement then adds points on either grid where interpolation needs them.
 
 Delay estimate
 --------------
