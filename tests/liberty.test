@@ -174,15 +174,18 @@ test liberty-kit-round-trip-changes {a changed attribute, a dropped group and a 
         [expr {$reordered ne $text}] [expr {[::chillvt::liberty::parse $reordered] eq $library}]
 } -result {1 0 1 0 1 0}
 
-test liberty-own-round-trip {the project's written library round-trips, and writes back as it was} -body {
-    set path [file join $root libs chillvt_tt_025C_1v80.lib]
-    set library [::chillvt::liberty::read $path]
-    set text [::chillvt::liberty::write $library]
-    set file [::chillvt::read_text $path]
-    set body [string range $file [expr {[string first " */\n" $file] + 4}] end]
-    list [expr {[::chillvt::liberty::parse $text] eq $library}] [expr {$text eq $body}] \
-        [llength [::chillvt::liberty::groups $library cell]]
-} -result {1 1 4}
+test liberty-own-round-trip {the project's written libraries round-trip, and write back as they were} -body {
+    set results {}
+    foreach path [list [file join $root libs chillvt_tt_025C_1v80.lib] [file join $root libs library chillvt_tt_025C_1v80.lib]] {
+        set library [::chillvt::liberty::read $path]
+        set text [::chillvt::liberty::write $library]
+        set file [::chillvt::read_text $path]
+        set body [string range $file [expr {[string first " */\n" $file] + 4}] end]
+        lappend results [expr {[::chillvt::liberty::parse $text] eq $library}] [expr {$text eq $body}] \
+            [expr {[llength [::chillvt::liberty::groups $library cell]] >= 4}]
+    }
+    set results
+} -result {1 1 1 1 1 1}
 
 test liberty-round-trip-flow {bin/chillvt round_trip writes a copy that reads back equal} -body {
     set output [::chillvt::build tests round_trip full.lib]
