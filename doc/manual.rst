@@ -23,18 +23,18 @@ Commands
      - writes
    * - library
      - cells/, the kit, build/reports/fits.tcl
-     - build/tables/tt_025C_1v80/CELL.tcl, build/library/tt_025C_1v80/chillvt_tt_025C_1v80.lib and build/reports/run_library.tcl, for the library's cells
+     - build/tables_library/tt_025C_1v80/CELL.tcl, build/library/tt_025C_1v80/chillvt_tt_025C_1v80.lib and build/reports/run_library.tcl, for the library's cells
    * - library_report ?PATH?
-     - build/reports/run_library.tcl, build/tables, build/signoff/library
+     - build/reports/run_library.tcl, build/tables_library, build/signoff/library
      - reports/library.md, or PATH
    * - check_pins
-     - build/tables, the kit
+     - build/tables_lib, the kit
      - build/reports/pins_CORNER.tcl, and fails when a pin figure misses its second method
    * - ci
      - cells/, the kit, build/reports/fits.tcl
-     - build/tables/CORNER/CELL.tcl, build/lib/CORNER/chillvt_CORNER.lib and build/reports/run_lib.tcl for the fixed sample at each of its corners, then as check_pins
+     - build/tables_lib/CORNER/CELL.tcl, build/lib/CORNER/chillvt_CORNER.lib and build/reports/run_lib.tcl for the fixed sample at each of its corners, then as check_pins
    * - report ?PATH? ?-before REVISION?
-     - build/reports/run_lib.tcl, build/tables, build/signoff/chillvt/report.json, and with -before the library and report committed at REVISION
+     - build/reports/run_lib.tcl, build/tables_lib, build/signoff/chillvt/report.json, and with -before the library and report committed at REVISION
      - reports/sample.md, or PATH
    * - review_cases
      - the kit

@@ -1,15 +1,7 @@
 # bin/chillvt library_report ?PATH?: the short report of the library build and its signoff run
 set output [expr {[llength $argv] ? [lindex $argv 0] : [root reports library.md]}]
-set run_path [build reports run_library.tcl]
-if {![file readable $run_path]} {
-    fail {REPORT MISSING} "no run record $run_path: run bin/chillvt library first"
-}
-set run [read_text $run_path]
-foreach key {revision started jobs processors command cells corners by_corner} {
-    if {![dict exists $run $key]} {
-        fail {REPORT GARBLED} "$run_path has no $key"
-    }
-}
+set_option tables tables_library
+set run [report::read_run [build reports run_library.tcl] "bin/chillvt library"]
 set signoff [report::read_signoff [build signoff library report.json]]
 
 set lines {}

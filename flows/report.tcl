@@ -11,22 +11,9 @@ if {[set at [lsearch -exact $arguments -before]] >= 0} {
 }
 set output [expr {[llength $arguments] ? [lindex $arguments 0] : [root reports sample.md]}]
 
-set run_path [build reports run_lib.tcl]
-if {![file readable $run_path]} {
-    fail {REPORT MISSING} "no run record $run_path: run bin/chillvt library first"
-}
-set run [read_text $run_path]
-foreach key {revision started jobs processors decks points retries cpu wall tables table_decks table_points table_cpu model_loads command cells corners by_corner} {
-    if {![dict exists $run $key]} {
-        fail {REPORT GARBLED} "$run_path has no $key"
-    }
-}
+set_option tables tables_lib
+set run [report::read_run [build reports run_lib.tcl] "bin/chillvt ci"]
 set corners [dict get $run corners]
-foreach corner $corners {
-    if {![dict exists $run by_corner $corner]} {
-        fail {REPORT GARBLED} "$run_path has no figures of $corner"
-    }
-}
 set signoff [report::read_signoff [build signoff chillvt report.json]]
 
 set lines {}

@@ -108,4 +108,22 @@ test report-worst-states {a table is set against the slowest side state, whichev
     set items
 } -result {{cell/tt_025C_1v80/delay/C1-Y/rise 0.001 0.01 137.37 1} {cell/tt_025C_1v80/delay/C1-Y/rise 0.001 0.01 137.37 1}}
 
+test report-read-run {a run record lacking a figure of a corner, a missing one or a garbled one fails} -body {
+    set dir [file join /tmp chillvt_run_[pid]]
+    file mkdir $dir
+    set figures {decks 1 points 1 retries 0 cpu 1.0 wall 1.0 tables 1 table_decks 1 table_points 1 table_cpu 1.0 model_loads 1}
+    set run [dict merge $figures [dict create revision r started s jobs 1 processors 1 command c cells x \
+        corners {tt_025C_1v80 tt_025C_0v76} by_corner [dict create tt_025C_1v80 $figures tt_025C_0v76 [dict remove $figures retries]]]]
+    ::chillvt::write_text [file join $dir short.tcl] $run
+    ::chillvt::write_text [file join $dir broken.tcl] "\{ unclosed"
+    set results [list [lindex [error_of {::chillvt::report::read_run [file join $dir short.tcl] "bin/chillvt ci"}] 1] \
+        [lindex [error_of {::chillvt::report::read_run [file join $dir absent.tcl] "bin/chillvt ci"}] 1] \
+        [lindex [error_of {::chillvt::report::read_run [file join $dir broken.tcl] "bin/chillvt ci"}] 1]]
+    dict set run by_corner tt_025C_0v76 $figures
+    ::chillvt::write_text [file join $dir full.tcl] $run
+    lappend results [dict get [::chillvt::report::read_run [file join $dir full.tcl] "bin/chillvt ci"] command]
+    file delete -force $dir
+    set results
+} -match glob -result {{*short.tcl has no retries at tt_025C_0v76} {no run record *absent.tcl: run bin/chillvt ci first} {*broken.tcl is not a run record} c}
+
 cleanupTests

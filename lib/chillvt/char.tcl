@@ -190,11 +190,15 @@ proc ::chillvt::char::point_values {arc corner measured} {
 
 # The starting grid of an arc: the kit's at the corner whose Liberty the kit
 # ships, and elsewhere the estimated transition index of the cells built with
-# it and the kit's load index.
+# it and the kit's load index. The cell script's extra points join either.
 proc ::chillvt::char::grid {cell arc corner cells} {
     lassign [::chillvt::cell::grid $cell $arc] index1 index2
     if {[dict get $corner name] ne $::chillvt::kit::header_corner} {
         set index1 [::chillvt::estimate::transition_index $corner $cells]
+        set extra [dict get [::chillvt::cell::get $cell] index_1]
+        if {[dict exists $extra [dict get $arc output]]} {
+            set index1 [lsort -real -unique [concat $index1 [dict get $extra [dict get $arc output]]]]
+        }
     }
     return [list $index1 $index2]
 }
@@ -550,7 +554,7 @@ proc ::chillvt::char_cells {cells corner_name} {
         }
         set record [dict create cell $cell corner $corner_name groups $groups \
             capacitance [dict get $pins capacitance] leakage [dict get $pins leakage]]
-        set path [build tables $corner_name $cell.tcl]
+        set path [build [option tables] $corner_name $cell.tcl]
         write_text $path "$record\n"
         lappend written $path
     }
@@ -558,7 +562,7 @@ proc ::chillvt::char_cells {cells corner_name} {
 }
 
 proc ::chillvt::read_tables {corner_name cell} {
-    set path [build tables $corner_name $cell.tcl]
+    set path [build [option tables] $corner_name $cell.tcl]
     if {![file exists $path]} {
         fail {TABLE MISSING} "no tables for $cell at $corner_name: $path"
     }

@@ -226,3 +226,29 @@ proc ::chillvt::report::run_lines {run} {
     lappend lines "| ngspice runs at once | [dict get $run jobs], on [dict get $run processors] processors |" ""
     return $lines
 }
+
+# A run record that build_libraries wrote, with every figure of every corner.
+# writer names the command that makes it, for the message when it is missing.
+proc ::chillvt::report::read_run {path writer} {
+    if {![file readable $path]} {
+        ::chillvt::fail {REPORT MISSING} "no run record $path: run $writer first"
+    }
+    set run [::chillvt::read_text $path]
+    if {[catch {dict size $run}]} {
+        ::chillvt::fail {REPORT GARBLED} "$path is not a run record"
+    }
+    set keys {revision started jobs processors decks points retries cpu wall tables table_decks table_points table_cpu model_loads}
+    foreach key [concat $keys command cells corners by_corner] {
+        if {![dict exists $run $key]} {
+            ::chillvt::fail {REPORT GARBLED} "$path has no $key"
+        }
+    }
+    foreach corner [dict get $run corners] {
+        foreach key {decks retries cpu tables table_decks table_points table_cpu model_loads} {
+            if {![dict exists $run by_corner $corner $key]} {
+                ::chillvt::fail {REPORT GARBLED} "$path has no $key at $corner"
+            }
+        }
+    }
+    return $run
+}

@@ -1,6 +1,8 @@
 namespace eval ::chillvt {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable settings [dict create jobs 0 build build]
+    # tables names the folder under build that holds the tables records, one for
+    # each build, so the sample and the library never read each other's tables
+    variable settings [dict create jobs 0 build build tables tables]
 }
 
 proc ::chillvt::root {args} {

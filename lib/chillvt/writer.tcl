@@ -186,8 +186,10 @@ proc ::chillvt::write_liberty {corner_name cells path args} {
 }
 
 # Characterises cells at each corner and writes build/FOLDER/CORNER/chillvt_CORNER.lib,
-# with the run's figures, corner by corner, in build/reports/run_FOLDER.tcl.
+# its tables in build/tables_FOLDER, and the run's figures, corner by corner,
+# in build/reports/run_FOLDER.tcl.
 proc ::chillvt::build_libraries {cells corners folder command} {
+    set_option tables tables_$folder
     set started [clock seconds]
     set by_corner [dict create]
     foreach corner $corners {
