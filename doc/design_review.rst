@@ -23,8 +23,8 @@ Ordinary operation
    * - R2
      - A disable arc timed by a pull resistor cannot serve every supply. A small resistor holds Z short of the 10% move at 0.89 V, and a large one makes the 1.8 V disable delay the fixture's RC.
      - high
-     - A voltage source holds Z, and disable is timed until its current falls to 10% of its on value. S2 corrects the rail at which Z is held.
-     - Pending as sow:cell:sky130_fd_sc_hd__ebufn_2 and sow:proof:disable_arc.
+     - A voltage source holds Z, and disable is timed until its current falls for the last time to 10% of its on value. S2 corrects the rail at which Z is held.
+     - decks/disable_point.sp and char::three_state_values. tests/proof.test fails a point whose current is not below 10% at the end, and covers the on-current rule of S2. bin/chillvt check_three_state, the second ngspice run, sets the disable tables against direct runs at three off-grid points in CI, and reports/sample.md sets one 1.8 V point beside the kit's disable table. At 0.76 V the last crossing lies in the discharge tail of an internal node and jumps between neighbouring input transitions, so that disable arc is left out and listed (reports/sample.md).
    * - R3
      - Sigma from 50 samples against 200 differs by 11.3% in ratio spread, so a 20% bound fails by chance on some arc classes, and fixed seeds make the failure permanent.
      - high
@@ -67,7 +67,7 @@ Limits, errors and mode changes
      - The enabled driver's current falls from 38 uA at 1.8 V to 9 nA at 0.61 V, so no holding resistor serves all supplies. A part that missed afresh had no way out of the library.
      - high
      - As R2. A table whose points still fail after two retries stops the build and names the table. The release run moves a missing part onto the pending list.
-     - The retry test in tests/spice.test, with a measure that never crosses. The release move is pending as sow:build:present_rows.
+     - The retry test in tests/spice.test, with a measure that never crosses. A timing group that still misses between grid points after its extra round of refinement is left out of the written library, and the left_out stage of scripts/check.sh fails unless each such group stands on signoff/pending (tests/pending.test). The release move is pending as sow:build:present_rows.
    * - R9
      - With one seed for every sample both sigmas are zero, so a relative check passes or divides by zero. Seeds S0 and S0 + 1 share 49 of 50 samples.
      - high
@@ -138,7 +138,7 @@ Second plan review
      - The disable arc of ebufn_2 held Z at the driven rail, where the conducting network has no voltage across it. The run in reports/review_cases.md gives a holding current of 0.25 pA at the driven rail against 121 uA at the opposite rail (1.8 V, A = 1), and 0.09 pA against 137 nA at 0.74 V. The case holds.
      - high
      - Z is held at the rail opposite the driven one, and the on current before TE_B switches must exceed 1000 times the current with the driver off.
-     - Not built yet. The rule stands in sow:cell:sky130_fd_sc_hd__ebufn_2, and the second run in sow:proof:disable_arc.
+     - char::three_state_values fails a point whose on current is not 1000 times its off current, or flows the wrong way for the driven level. tests/proof.test covers both, just short of and just past the ratio. bin/chillvt check_three_state runs the disable arcs a second time at off-grid points.
 
 Review after the first cells
 ----------------------------
@@ -161,12 +161,12 @@ Review after the first cells
      - With the driver off, ebufn_2 Z floats at 0.75 VDD or 0.25 VDD, so an enable edge started from the DC state begins past its own 50% point and every measure fails.
      - high
      - The enable edge holds Z at the opposite rail through the operating point and releases it when the edge starts.
-     - Not built yet. The rule stands in sow:cell:sky130_fd_sc_hd__ebufn_2.
+     - decks/three_state.sp holds Z through a switch that opens as TE_B starts to move. tests/spice.test spice-enable-released runs both enable edges of ebufn_2 at 1.8 V and requires Z within 1% of the held rail then, and tests/proof.test requires a point to fail just past 1%.
    * - T3
      - OpenSTA adds the capacitance of a three-state output pin to its own net, so a bench that places the index value on Z counts it twice. A to Z rise is 100.8 ps against 76.5 ps for the real net.
      - high
      - The bench of a three-state output places the index minus the written Z capacitance. signoff's ebufn_2 A to Z and enable items stand as 'tool:' rows with the project's own runs standing in.
-     - Not built yet. The rule stands in sow:cell:sky130_fd_sc_hd__ebufn_2, and the timed path through ebufn_2 in sow:build:timed_path_check.
+     - tests/spice.test spice-bench-load. bin/chillvt check_three_state runs every ebufn_2 timing group at off-grid points with the corrected load, and bin/chillvt check_path times ebufn_2 driving inv_1 in OpenSTA against ngspice of the same two cells within 10%, at both corners of the sample. OpenSTA put 0.0048975 pF on the net, the written Z capacitance plus inv_1's A capacitance. The 'tool:' rows are in signoff/pending, and scripts/pending.tcl accepts them only on arcs items that name bin/chillvt check_three_state (tests/pending.test).
    * - T4
      - The shifted lognormal has no maximum when the sample skew is zero or negative, which 62% of 100-sample subsets of nor3_4 fall at 0.74 V show.
      - medium

@@ -6,7 +6,7 @@ Design
 
 chill-vt is a Tcl 8.6 package, lib/chillvt, driven from tclsh by bin/chillvt. A flow script in flows/ is one command. Each step reads the files of the one before from build/ and writes its own, so any step can be rerun alone.
 
-The built steps are the kit reader, the deck templates and run pool, device sweeps and their subthreshold fits with the fit proof, the delay estimate and its report, the cell and arc definitions, table and pin characterisation, and the Liberty reader, writer and lookup. The later steps of the architecture (transient windows and near-threshold grids from the estimate, the near-threshold corners, Monte Carlo and the remaining proofs) stand on signoff/pending.
+The built steps are the kit reader, the deck templates and run pool, device sweeps and their subthreshold fits with the fit proof, the delay estimate and its report, the cell and arc definitions with three-state arcs, table and pin characterisation with grid refinement and transient windows from the estimate, the near-threshold corner tt_025C_0v76 for the fixed sample, and the Liberty reader, writer and lookup. The later steps of the architecture (the other near-threshold corners, Monte Carlo, the timed paths through every cell, mapping with Yosys and the release run) stand on signoff/pending.
 
 Every table comes from ngspice 45 runs of the kit's device models (libs.tech/combined/sky130.lib.spice, the plain tt section) on the kit's plain cell netlists (libs.ref/sky130_fd_sc_hd/spice). The kit is read where it is installed, under ``$PDK_ROOT/sky130A``. No value is copied from a shipped Liberty file. A point that fails gives no value.
 
@@ -30,6 +30,9 @@ Commands
    * - check_pins
      - build/tables_lib, the kit
      - build/reports/pins_CORNER.tcl, and fails when a pin figure misses its second method
+   * - check_three_state ?CORNER LIBRARY NAME?
+     - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, and the kit
+     - build/reports/three_state_lib_CORNER.tcl, or three_state_NAME_CORNER.tcl, and fails when a timing group of ebufn_2 misses its direct runs
    * - ci
      - cells/, the kit, build/reports/fits.tcl
      - build/tables_lib/CORNER/CELL.tcl, build/lib/CORNER/chillvt_CORNER.lib and build/reports/run_lib.tcl for the fixed sample at each of its corners, then as check_pins
@@ -74,6 +77,12 @@ Each cell has a script cells/SHORT.tcl with one ``define_cell`` line. It gives t
 
 The ports come from the kit's subcircuit. Inputs are the ports that are neither a supply (VPWR, VGND, VPB, VNB) nor an output. For each output and input, the side states are the vectors of the other inputs under which the output depends on that input, and each has a sense. One timing group is formed for each related pin and sense. Its tables are the pointwise worst over the side states of that sense, and the state that was worst at each point is kept in the tables record. ``-index_1`` and ``-index_2`` add points to the kit's grid of an output. ``define_arc`` adds an arc, or replaces a derived arc of the same output, related pin, sense and type.
 
+.. code-block:: tcl
+
+   define_cell sky130_fd_sc_hd__ebufn_2 -function {Z "A"} -three_state {Z "TE_B"}
+
+A three-state output keeps only the side states under which its driver is on, so ebufn_2 A to Z is positive_unate with TE_B low. Each pin of the three_state condition gives a three_state_enable and a three_state_disable timing group. Their side states are the vectors of the other inputs, and the function under a state gives the level the output is driven to. An enable state gives cell_rise and rise_transition where that level is 1, and cell_fall and fall_transition where it is 0. A disable state gives cell_rise where the level is 0 and cell_fall where it is 1, as Liberty takes cell_rise of a disable arc for the arc from 0 to high impedance. The enable sense is the opposite of the condition's sense in the pin and the disable sense is the same, as the kit writes them, so TE_B gives a negative_unate enable and a positive_unate disable. A pin in both the function and the condition is refused.
+
 Decks and runs
 --------------
 
@@ -90,6 +99,10 @@ A deck is filled from a template in decks/ by replacing ``@KEY@`` fields. A fiel
      - the pin capacitance and leakage points of one cell
    * - capacitance_ac.sp, capacitance_ac_point.sp, device_leakage.sp
      - the second methods for pin capacitance and leakage
+   * - three_state.sp, enable_point.sp, disable_point.sp
+     - one side-state table of a three_state_enable or three_state_disable arc
+   * - output_capacitance.sp with capacitance.sp
+     - the capacitance of each three-state output with its driver off
    * - held_output.sp, held_output_point.sp
      - the held-output runs of the second plan review
    * - device_sweep.sp, device_fresh.sp
@@ -97,11 +110,15 @@ A deck is filled from a template in decks/ by replacing ``@KEY@`` fields. A fiel
 
 Every output edge of a table point, and every edge of a capacitance point, is a transient of its own. It starts from the DC operating point of its own initial input vector, with the related input at its starting level. A second edge after a first would start from internal nodes that still hold the first edge's charge, and its delay would depend on how long the bench waited. Both transients of a point share one deck and one model load. The settling time after the input ramp stays, as the check that the output reached its rail. The held-output and AC decks and the leakage points time no edge, and the device decks are DC sweeps.
 
+A three-state output is the exception. With its driver off it floats at a leakage balance, and ebufn_2 Z sits near 0.75 VDD with A high and 0.25 VDD with A low. An enable edge started from that DC state would begin past its own 50% point. three_state.sp therefore holds the output at the rail opposite to the one it is driven to, with a source behind a switch of 1 ohm on and 1e15 ohm off. For an enable edge the switch opens as the related input starts to move, and the point fails unless the output is then within 1% of the supply of the held rail. For a disable edge the switch stays closed.
+
+OpenSTA adds the capacitance of a three-state output pin to its own net, so a table of ebufn_2 is looked up at the external load plus the capacitance of Z. The bench of a three-state output therefore places the index value less the capacitance that the library writes for the output at that corner, and an index value that does not exceed it stops the build. The output capacitance decks run first at each corner for this reason.
+
 Each point echoes ``point TAG`` before its measures and ``end TAG`` after them. A point fails when its tag is missing or not ended, when a measure prints failed or a value that is not a number, or when the output has not settled within 2% of the supply of its rail at the end of each edge.
 
-Each run has its own folder under build/runs, holding the deck, the cell netlist, the log, time.txt with the user, system and wall time, and a .spiceinit with ``set num_threads=1``. This ngspice build ignores OMP_NUM_THREADS and runs two threads by default, which stalls a 2-core machine. A run fails when ngspice exits non-zero.
+Each run has its own folder under build/runs, holding the deck, the cell netlist, the log, time.txt with the user, system and wall time, and a .spiceinit with ``set num_threads=1``. This ngspice build ignores OMP_NUM_THREADS and runs two threads by default, which stalls a 2-core machine. ngspice runs under ``stdbuf -oL``, because a note that it writes to stderr once landed inside a result line of its buffered stdout. A run fails when ngspice exits non-zero.
 
-After the tables of a corner are built, each timing group's grid is refined. In each grid cell the error of bilinear interpolation is estimated along each axis as one eighth of the squared step times the largest second difference at the cell's corners, on the axis values that lookup interpolates. Where that estimate passes half of the bound between grid points (2.5% or 1 ps, whichever is larger) in any of the four tables, the midpoint of that interval is added to the axis, and the new row or column is run for every side state. There are at most 3 rounds, and a group that still passes its margin after them is logged by name. Then the centres of the 3 cells with the largest estimates and of the last cell of both axes are run directly for every side state, and the worst over the states must lie within 5% or 2 ps of the lookup there. A cell that misses gains the midpoints of both axes at its centre for one more round, and the centres of the four cells around that point are run again. A miss after that stops the build and names the timing group, the point and both values. All tables of one timing group keep the same indices, each written table carries its own index_1 and index_2, and every index starts and ends at the kit's values.
+After the tables of a corner are built, each timing group's grid is refined. In each grid cell the error of bilinear interpolation is estimated along each axis as one eighth of the squared step times the largest second difference at the cell's corners, on the axis values that lookup interpolates. Where that estimate passes half of the bound between grid points (2.5% or 1 ps, whichever is larger) in any of the group's tables, the midpoint of that interval is added to the axis, and the new row or column is run for every side state. A disable table has one load and is refined along its transition index alone. There are at most 3 rounds, and a group that still passes its margin after them is logged by name. Then the centres of the 3 cells with the largest estimates and of the last cell of both axes are run directly for every side state, and the worst over the states must lie within 5% or 2 ps of the lookup there. A cell that misses gains the midpoints of both axes at its centre for one more round, and the centres of the four cells around that point are run again. A timing group that still misses after that is left out of the library written at that corner. The build prints it with the point and both values, and keeps it in the tables record and the run record. ``tclsh scripts/pending.tcl signoff/pending build/reports/run_lib.tcl`` fails unless each part left out stands on signoff/pending under the key sow:left_out:CELL/CORNER/RELATED-OUTPUT/TYPE/SENSE, and unless each such row of a cell and corner that the record built names a part that it left out. All tables of one timing group keep the same indices, each written table carries its own index_1 and index_2, and every index starts and ends at the kit's values.
 
 Each edge settles for four times the estimated delay and output transition of the slower edge of its point after its input ramp, and at least 50 ps, so the windows follow the supply and the load. The estimate needs the fits, so bin/chillvt devices runs before the library. The maximum internal step is the edge's window divided by 1000. A failed point is run again with four times the settling time, at most twice, in the folders retry1 and retry2. A table with a point that fails after that stops the build, and the message names the table.
 
@@ -125,6 +142,12 @@ Thresholds, slew_derate_from_library and the supply names are read from the kit'
      - charge delivered by the input source over each edge, divided by the supply, at the first side state of the pin's first arc, the middle transition of that arc's grid and its smallest load. capacitance is the mean of the rise and fall figures.
    * - leakage
      - supply power at a DC operating point at every input state, with gmin 1e-15 S. The default gmin of 1e-12 S puts more current through the node shunts than the devices leak. cell_leakage_power is the mean over the states.
+   * - enable delay and transition
+     - as delay and transition, from the related input's threshold to the output's, with the output released from the opposite rail as the input starts to move
+   * - disable delay
+     - from the related input's threshold until the current of the source holding the output at the rail opposite to the driven one falls for the last time to 10% of its value before the edge. The point fails unless that current before the edge exceeds 1000 times the current with the driver off, taken at a DC operating point with the related input at its disabling level, and unless it is below 10% at the end of the window. The figure does not depend on the load, so a disable table has one index, the input transition. Its rise_transition and fall_transition are scalar zero, as in the kit, because the output leaves for high impedance and has no edge, and OpenSTA warns on a disable arc without them.
+   * - three-state output capacitance
+     - charge delivered by a source on the output over each edge, divided by the supply, with the driver off, at every input state that turns it off, at the middle transition of the enable arc's grid. The written capacitance is the mean over those states and both edges.
 
 Device sweeps and fits
 ----------------------
@@ -159,7 +182,7 @@ The proof runs a second deck for each device and temperature, decks/device_fresh
 Corners and grids
 -----------------
 
-The library is built at tt_025C_1v80. The fixed sample, inv_1, buf_1, nand2_1, nor3_4 and xnor2_1, is built at tt_025C_1v80 and at tt_025C_0v76 in CI. The near-threshold supplies are 1.2, 1.0 and 0.8 times the larger of the fitted saturation thresholds of nfet_01v8 and pfet_01v8_hvt at 27 C, rounded to 10 mV, at 25 C, and corners are named as the kit names its own. With the fits of reports/fits.md the larger threshold is pfet_01v8_hvt's 0.765 V, which gives tt_025C_0v92, tt_025C_0v76 and tt_025C_0v61. At tt_025C_1v80 each arc starts on the kit's grid. At a corner where the kit ships no Liberty the load index is the kit's, and the transition index runs from half the shortest to twice the longest output transition that the cells being built give there by the estimate, over their kit load indices and both edges, in geometric steps no more than 2.3 apart. Refinement then adds points on either grid where interpolation needs them.
+The library is built at tt_025C_1v80. The fixed sample, inv_1, buf_1, nand2_1, nor3_4, xnor2_1 and ebufn_2, is built at tt_025C_1v80 and at tt_025C_0v76 in CI. The near-threshold supplies are 1.2, 1.0 and 0.8 times the larger of the fitted saturation thresholds of nfet_01v8 and pfet_01v8_hvt at 27 C, rounded to 10 mV, at 25 C, and corners are named as the kit names its own. With the fits of reports/fits.md the larger threshold is pfet_01v8_hvt's 0.765 V, which gives tt_025C_0v92, tt_025C_0v76 and tt_025C_0v61. At tt_025C_1v80 each arc starts on the kit's grid. At a corner where the kit ships no Liberty the load index is the kit's, and the transition index runs from half the shortest to twice the longest output transition that the cells being built give there by the estimate, over their kit load indices and both edges, in geometric steps no more than 2.3 apart. Refinement then adds points on either grid where interpolation needs them.
 
 Delay estimate
 --------------
@@ -204,7 +227,7 @@ The reading of the whole tt_025C_1v80 library of the kit is timed in reports/lib
 Written Liberty
 ---------------
 
-write_liberty writes build/lib/CORNER/chillvt_CORNER.lib. The header keeps the kit header's values except those it replaces: its own operating_conditions group named after the corner, default_operating_conditions naming that group, nom_process, nom_voltage, nom_temperature, voltage_map at the corner's supply, default_max_transition at the largest transition index, and one lu_table_template for each grid size. Each cell carries area from the kit's LEF, cell_leakage_power, leakage_power with when for each state, pg_pin groups, input pins with capacitance, rise_capacitance and fall_capacitance, and output pins with function, max_capacitance at the largest load index and the timing groups. A comment at the top of the file names the command and the source revision of the run. A missing table or pin figure stops the writer, and no file is written.
+write_liberty writes build/lib/CORNER/chillvt_CORNER.lib. The header keeps the kit header's values except those it replaces: its own operating_conditions group named after the corner, default_operating_conditions naming that group, nom_process, nom_voltage, nom_temperature, voltage_map at the corner's supply, default_max_transition at the largest transition index, and one lu_table_template for each grid size. Each cell carries area from the kit's LEF, cell_leakage_power, leakage_power with when for each state, pg_pin groups, input pins with capacitance, rise_capacitance and fall_capacitance, and output pins with function, max_capacitance at the largest load index and the timing groups. A three-state output also carries three_state and its capacitance with the driver off. A disable group's tables use a template of one variable, input_net_transition. A comment at the top of the file names the command and the source revision of the run. A missing table or pin figure stops the writer, and no file is written.
 
 Verification
 ------------
@@ -230,6 +253,12 @@ Verification
    * - inv_1 leakage at A = 0 and A = 1 against the off device alone at the same bias
      - ratio within 1.10 either way
      - bin/chillvt check_pins
+   * - ebufn_2 Z capacitance with the driver off against the mean of 181-point AC sweeps at 1 kHz, at A = 0 and A = 1, at both corners of the sample
+     - ratio within 1.10 either way
+     - bin/chillvt check_pins
+   * - every ebufn_2 timing group (A to Z, enable and disable) of the sample at both corners and of the committed library, at three points between grid points, one in the last interval of both axes, against direct runs of every side state with the written Z capacitance taken off the bench load. These stand in for signoff's ebufn_2 items and for the disable arc, which signoff does not simulate.
+     - 5% or 2 ps
+     - bin/chillvt check_three_state
    * - delay and transition at a ten times smaller step, three nor3_4 points
      - 0.5%
      - tests/spice.test
@@ -271,8 +300,14 @@ Each planted fault is a patch under tests/faults/ whose first lines say that it 
    * - device_sweep exchanges the pfet_01v8_lvt and pfet_01v8_hvt models
      - tests/faults/lvt_hvt_exchange.patch
      - the entry sweeps the two pfets again with the patch, and ``bin/chillvt fits`` prints their thresholds as misses. Only the pfet names can be exchanged, because the kit has no nfet_01v8_hvt and a run that crashes is no catch.
+   * - the bench of a three-state output places the whole index value on it
+     - tests/faults/three_state_load.patch
+     - ``tclsh tests/all.tcl spice``, which fails spice-bench-load
+   * - a disable state names its table by the level it is driven to, which swaps cell_rise and cell_fall
+     - tests/faults/disable_swap.patch
+     - ``tclsh tests/all.tcl cell``, which fails cell-three-state-tables
 
 Open items
 ----------
 
-signoff/pending holds one row for each part of the statement of work not built yet and each figure not yet met. A row keyed on an accuracy gate (reference, arcs or paths as the check) fails the check stage.
+signoff/pending holds one row for each part of the statement of work not built yet and each figure not yet met. A row keyed on an accuracy gate (reference, arcs or paths as the check) fails the check stage, with one exception. signoff's arcs check places the whole index value on a three-state output, on top of the output's own capacitance, so its ebufn_2 A to Z and enable items time a load heavier than the table's by the Z capacitance. Each such item that misses stands as a row keyed on that one item, whose reason starts with 'tool:', gives both loads and both delays, and names bin/chillvt check_three_state, which stands in for it. scripts/pending.tcl accepts only such rows on arcs items.

@@ -1,9 +1,10 @@
-# bin/chillvt check_pins: the pin figures of inv_1 against their second methods
+# bin/chillvt check_pins: the pin figures of inv_1 and the capacitance of ebufn_2 Z against their second methods
 source [root flows sample.tcl]
 set_option tables tables_lib
 set failed 0
 foreach corner $sample_corners {
     set checks [check_pins $corner sky130_fd_sc_hd__inv_1 A]
+    lappend checks [check_output_capacitance $corner sky130_fd_sc_hd__ebufn_2 Z]
     write_text [build reports pins_$corner.tcl] "$checks\n"
     foreach check $checks {
         set verdict [expr {[dict get $check pass] ? "pass" : "FAIL"}]

@@ -6,6 +6,7 @@ set sample_cells {
     sky130_fd_sc_hd__nand2_1
     sky130_fd_sc_hd__nor3_4
     sky130_fd_sc_hd__xnor2_1
+    sky130_fd_sc_hd__ebufn_2
 }
 set library_corners {tt_025C_1v80}
 set library_cells [concat $sample_cells {

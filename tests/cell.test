@@ -23,4 +23,37 @@ test cell-a221oi {a221oi_1 inputs are negative unate with every sensitising side
     arcs_of sky130_fd_sc_hd__a221oi_1
 } -result {{A1 Y negative_unate 3} {A2 Y negative_unate 3} {B1 Y negative_unate 3} {B2 Y negative_unate 3} {C1 Y negative_unate 9}}
 
+test cell-ebufn2 {ebufn_2 gives A to Z with the driver on, and TE_B enable and disable arcs over both levels of A} -body {
+    ::chillvt::cell::load sky130_fd_sc_hd__ebufn_2
+    lmap arc [dict get [::chillvt::cell::get sky130_fd_sc_hd__ebufn_2] arcs] {
+        list [dict get $arc related] [dict get $arc type] [dict get $arc sense] [dict get $arc states]
+    }
+} -result {{A combinational positive_unate {{TE_B 0}}} {TE_B three_state_enable negative_unate {{A 0} {A 1}}} {TE_B three_state_disable positive_unate {{A 0} {A 1}}}}
+
+test cell-three-state-tables {an enable state gives the edge it drives to, a disable state cell_rise from 0 and cell_fall from 1} -body {
+    set cell sky130_fd_sc_hd__ebufn_2
+    ::chillvt::cell::load $cell
+    lassign [dict get [::chillvt::cell::get $cell] arcs] combinational enable disable
+    lmap arc [list $enable $disable] {
+        lmap state {{A 0} {A 1}} {::chillvt::char::state_tables $cell $arc $state}
+    }
+} -result {{{cell_fall fall_transition} {cell_rise rise_transition}} {cell_rise cell_fall}}
+
+test cell-three-state-active-high {an active-high enable gives a positive enable and a negative disable sense} -body {
+    set saved $::chillvt::cell::cells
+    ::chillvt::define_cell sky130_fd_sc_hd__ebufn_2 -function {Z "!A"} -three_state {Z "!TE_B"}
+    set result [lmap arc [dict get [::chillvt::cell::get sky130_fd_sc_hd__ebufn_2] arcs] {
+        list [dict get $arc type] [dict get $arc sense] [expr {[dict exists $arc enable_level] ? [dict get $arc enable_level] : "-"}] [dict get $arc states]
+    }]
+    set ::chillvt::cell::cells $saved
+    set result
+} -result {{combinational negative_unate - {{TE_B 1}}} {three_state_enable positive_unate 1 {{A 0} {A 1}}} {three_state_disable negative_unate 1 {{A 0} {A 1}}}}
+
+test cell-three-state-shared-pin {a pin in both the function and the three_state condition is refused} -body {
+    set saved $::chillvt::cell::cells
+    set code [catch {::chillvt::define_cell sky130_fd_sc_hd__ebufn_2 -function {Z "A&TE_B"} -three_state {Z "TE_B"}} message options]
+    set ::chillvt::cell::cells $saved
+    list $code [dict get $options -errorcode]
+} -result {1 {CHILLVT CELL DEFINITION}}
+
 cleanupTests

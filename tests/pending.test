@@ -17,6 +17,16 @@ proc pending {name} {
     return [list 0 $output]
 }
 
+# the same, with run records from tests/cases/pending/runs
+proc pending_with {name args} {
+    global script cases
+    set records [lmap record $args {file join $cases pending runs $record}]
+    if {[catch {exec [info nameofexecutable] $script [file join $cases pending $name] {*}$records 2>@1} output options]} {
+        return [list 1 [string trimright [string map {"child process exited abnormally" ""} $output]]]
+    }
+    return [list 0 $output]
+}
+
 test pending-good {a list of keys and reasons passes and counts its rows} -body {
     pending good
 } -result {0 {pending: 3 rows}}
@@ -62,5 +72,51 @@ test pending-missing {a missing list fails} -body {
     lassign [pending absent] status output
     list $status [string match "pending: cannot read *absent" $output]
 } -result {1 1}
+
+test pending-tool-arcs {a 'tool:' row on an arcs item that names the standing check passes} -body {
+    pending tool_arcs
+} -result {0 {pending: 2 rows
+pending: 2 of them 'tool:' rows on signoff arcs items, with bin/chillvt check_three_state standing in}}
+
+test pending-tool-unnamed {a 'tool:' row on an arcs item that names no standing check fails} -body {
+    pending tool_arcs_unnamed
+} -result {1 {pending: accuracy gate on the pending list: chillvt:arcs:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/rise
+pending: 1 rows}}
+
+test pending-tool-prefix {an arcs row that names the check but does not start with 'tool:' fails} -body {
+    pending tool_arcs_no_prefix
+} -result {1 {pending: accuracy gate on the pending list: chillvt:arcs:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/rise
+pending: 1 rows}}
+
+test pending-tool-whole {a 'tool:' row on the whole arcs check, not one item, fails} -body {
+    pending tool_arcs_whole
+} -result {1 {pending: accuracy gate on the pending list: chillvt:arcs
+pending: 1 rows}}
+
+test pending-tool-reference {a 'tool:' row on the kit median fails} -body {
+    pending tool_reference
+} -result {1 {pending: accuracy gate on the pending list: chillvt:reference
+pending: 1 rows}}
+
+test pending-left-out-listed {a part that the build left out passes when it stands on the list} -body {
+    pending_with left_out left_out.tcl
+} -result {0 {pending: 1 rows
+pending: 1 parts left out in 1 run records}}
+
+test pending-left-out-unlisted {a part that the build left out fails when it is not listed} -body {
+    pending_with good left_out.tcl
+} -match glob -result {1 {pending: left out by the build but not listed: sow:left_out:ebufn_2/tt_025C_0v76/TE_B-Z/three_state_disable/positive_unate
+*}}
+
+test pending-left-out-written {a part listed as left out that the build wrote fails, and one of a cell it did not build is not judged} -body {
+    pending_with left_out_extra left_out.tcl
+} -result {1 {pending: listed as left out but written by the build: sow:left_out:ebufn_2/tt_025C_1v80/TE_B-Z/three_state_disable/positive_unate
+pending: 3 rows
+pending: 1 parts left out in 1 run records}}
+
+test pending-left-out-records {a missing or garbled run record fails} -body {
+    list [pending_with left_out absent.tcl] [lindex [pending_with left_out garbled.tcl] 0]
+} -match glob -result {{1 {pending: cannot read run record *absent.tcl
+*}} 1}
 
 cleanupTests

@@ -63,4 +63,107 @@ test proof-not-number {a missing or garbled value fails} -body {
     }
 } -result [lrepeat 7 {CHILLVT PROOF INPUT}]
 
+# ebufn_2 at 1.8 V and its disable arc
+proc three_state_setup {} {
+    ::chillvt::cell::load sky130_fd_sc_hd__ebufn_2
+    lassign [dict get [::chillvt::cell::get sky130_fd_sc_hd__ebufn_2] arcs] combinational enable disable
+    return [list $enable $disable [::chillvt::corner tt_025C_1v80]]
+}
+
+proc disable_log {tag on off delay} {
+    return "point $tag\noff = $off\non = $on\ndelay = $delay\nfinal = [expr {$on * 0.01}]\nend $tag\n"
+}
+
+test proof-judge-share {a table just past 5% of the direct run above or below misses, and just inside passes} -body {
+    set table {{0.1 0.2} {0.001 0.002} {{1.0 1.0} {1.0 1.0}}}
+    lmap direct {0.95237 0.95239 1.05262 1.05264} {
+        lindex [::chillvt::proof::judge [dict create cell_rise $table] {{o1 0.15 0.0015}} \
+            [dict create o1 [dict create cell_rise $direct]]] 0 end
+    }
+} -result {0 1 1 0}
+
+test proof-judge-floor {below 40 ps the bound is 2 ps, just past it in both orders fails} -body {
+    set table {{0.1 0.2} {0.001 0.002} {{0.020 0.020} {0.020 0.020}}}
+    lmap direct {0.01799 0.01801 0.02199 0.02201} {
+        lindex [::chillvt::proof::judge [dict create cell_rise $table] {{o1 0.15 0.0015}} \
+            [dict create o1 [dict create cell_rise $direct]]] 0 end
+    }
+} -result {0 1 1 0}
+
+test proof-judge-one-index {a disable table of one index is looked up at the transition alone} -body {
+    set table {{0.1 0.2 0.4} {} {{0.010 0.020 0.060}}}
+    set row [lindex [::chillvt::proof::judge [dict create cell_rise $table] {{o3 0.3 0.0032}} \
+        [dict create o3 [dict create cell_rise 0.040]]] 0]
+    list [lindex $row 3] [format %.6f [lindex $row 4]] [expr {[lindex $row 7] < 1e-9}] [lindex $row end]
+} -result {cell_rise 0.040000 1 1}
+
+test proof-judge-missing-table {a table that the direct runs do not give fails} -body {
+    set table {{0.1 0.2} {0.001 0.002} {{1.0 1.0} {1.0 1.0}}}
+    lindex [error_of {::chillvt::proof::judge [dict create cell_fall $table] {{o1 0.15 0.0015}} \
+        [dict create o1 [dict create cell_rise 1.0]]}] 0
+} -result {CHILLVT PROOF FAILED}
+
+test proof-off-grid {three off-grid points, the last inside the last interval of both axes} -body {
+    set points [::chillvt::proof::off_grid_points {0.1 0.2 0.4 0.8} {1 2 4 8 16} 0.5]
+    set last [lindex $points end]
+    list [llength $points] [expr {[lindex $last 1] > 0.4 && [lindex $last 1] < 0.8}] \
+        [expr {[lindex $last 2] > 8 && [lindex $last 2] < 16}] \
+        [lmap point $points {expr {[lindex $point 1] in {0.1 0.2 0.4 0.8} || [lindex $point 2] in {1 2 4 8 16}}}] \
+        [lsort -unique [lmap point [::chillvt::proof::off_grid_points {0.1 0.2 0.4 0.8} {} 0.5] {lindex $point 2}]]
+} -result {3 1 1 {0 0 0} 0.5}
+
+test proof-disable-worst {the worst of two disable states is taken whichever state comes first} -body {
+    lassign [three_state_setup] enable disable corner
+    set low [::chillvt::spice::parse_log [disable_log o1 -1e-4 1e-15 3e-11] {o1} {delay on off final}]
+    set high [::chillvt::spice::parse_log [disable_log o1 -1e-4 1e-15 4e-11] {o1} {delay on off final}]
+    list [dict get [::chillvt::proof::direct_worst sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $low] [list {A 0} $high]]] o1] \
+        [dict get [::chillvt::proof::direct_worst sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $high] [list {A 0} $low]]] o1]
+} -result {{cell_rise 0.04} {cell_rise 0.04}}
+
+test proof-disable-missing {a disable log without its delay measure fails} -body {
+    lassign [three_state_setup] enable disable corner
+    set text "point o1\noff = 1e-15\non = -1e-4\nend o1\n"
+    set measured [::chillvt::spice::parse_log $text {o1} {delay on off final}]
+    lindex [error_of {::chillvt::proof::direct_worst sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $measured]]}] 0
+} -result {CHILLVT PROOF FAILED}
+
+test proof-disable-garbled {a disable log with a value that is not a number fails} -body {
+    lassign [three_state_setup] enable disable corner
+    set measured [::chillvt::spice::parse_log [disable_log o1 -1e-4 1e-15 3.0e-1x] {o1} {delay on off final}]
+    lindex [error_of {::chillvt::proof::direct_worst sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $measured]]}] 0
+} -result {CHILLVT PROOF FAILED}
+
+test proof-disable-on-off {an on current just short of 1000 times the off current fails, and one just past passes} -body {
+    lassign [three_state_setup] enable disable corner
+    lmap off {1.0001e-7 0.9999e-7} {
+        lindex [::chillvt::char::three_state_values sky130_fd_sc_hd__ebufn_2 $disable {A 0} $corner \
+            [dict create on -1e-4 off $off delay 3e-11 final -1e-6]] 0
+    }
+} -result {failed values}
+
+test proof-disable-sign {a holding current that flows the wrong way for the driven level fails} -body {
+    lassign [three_state_setup] enable disable corner
+    list [lindex [::chillvt::char::three_state_values sky130_fd_sc_hd__ebufn_2 $disable {A 0} $corner \
+            [dict create on 1e-4 off 1e-15 delay 3e-11 final 1e-6]] 0] \
+        [lindex [::chillvt::char::three_state_values sky130_fd_sc_hd__ebufn_2 $disable {A 1} $corner \
+            [dict create on -1e-4 off 1e-15 delay 3e-11 final -1e-6]] 0]
+} -result {failed failed}
+
+test proof-disable-final {a holding current just above 10% of its on value at the end fails, and one just below passes} -body {
+    lassign [three_state_setup] enable disable corner
+    lmap final {-1.0001e-5 -0.9999e-5} {
+        lindex [::chillvt::char::three_state_values sky130_fd_sc_hd__ebufn_2 $disable {A 0} $corner \
+            [dict create on -1e-4 off 1e-15 delay 3e-11 final $final]] 0
+    }
+} -result {failed values}
+
+test proof-enable-released {an enable edge must start within 1% of the supply of its held rail} -body {
+    lassign [three_state_setup] enable disable corner
+    set measured [dict create delay 5e-11 first 6e-11 second 8e-11 settled 1.8]
+    lmap released {0.0179 0.0181} {
+        lindex [::chillvt::char::three_state_values sky130_fd_sc_hd__ebufn_2 $enable {A 1} $corner \
+            [dict replace $measured released $released]] 0
+    }
+} -result {values failed}
+
 cleanupTests

@@ -126,10 +126,10 @@ test refine-rounds-limit {a table that never converges stops after the round lim
         [llength [dict get $groups steep index1]] $::chillvt::refine::rounds
 } -result {0 3 3 17 3}
 
-test refine-garbled {a ragged or unsorted table, a table of one column, or a group with no tables back fails} -body {
+test refine-garbled {a ragged or unsorted table, a table of one row, or a group with no tables back fails} -body {
     list [lindex [error_of {::chillvt::refine::estimate {0 1 2} {0 1} {{1 2} {3} {5 6}}}] 0] \
         [error_of {::chillvt::refine::second_differences {0 2 1} {1 2 3}}] \
-        [lindex [error_of {::chillvt::refine::estimate {0 1} {0} {{1} {2}}}] 0] \
+        [lindex [error_of {::chillvt::refine::estimate {0} {0 1} {{1 2}}}] 0] \
         [error_of {::chillvt::refine::rounds [dict create one [dict create index1 {0 1 2} index2 {0 1} \
             tables [dict create cell_rise {{1 1} {2 2} {9 9}}]]] {apply {{wanted} {dict create}}}}]
 } -result {{CHILLVT LIBERTY TABLE} {{CHILLVT REFINE INPUT} {axis "0 2 1" does not increase}} {CHILLVT REFINE INPUT} {{CHILLVT REFINE INPUT} {no refined tables came back for one}}}
@@ -160,5 +160,15 @@ test refine-t6 {the committed sample's nand2_1 A to Y cell_fall at 1.171 ns and 
     set value [::chillvt::report::arc_value $library sky130_fd_sc_hd__nand2_1 Y A cell_fall 1.171 0.01236]
     list [expr {abs($value - 0.2731) <= 0.05 * 0.2731}] [format %.4f $value]
 } -match glob -result {1 *}
+
+test refine-one-column {a disable table of one column is estimated along index_1 alone, and its last cell and centres keep the load} -body {
+    set index1 {0.0 1.0 2.0 4.0}
+    set rows [lmap x $index1 {list [expr {$x * $x}]}]
+    set cells [::chillvt::refine::estimate $index1 {0.003} $rows]
+    list [lmap cell $cells {lrange $cell 0 3}] \
+        [::chillvt::refine::centre $index1 {0.003} {2 0}] \
+        [lindex [::chillvt::refine::chosen_cells $index1 {0.003} [dict create cell_rise $rows]] end] \
+        [lrange [::chillvt::refine::splits $index1 {0.003} [dict create cell_rise $rows]] 0 1]
+} -result {{{0 0 0.25 0.0} {1 0 0.25 0.0} {2 0 1.0 0.0}} {3.0 0.003} {2 0} {{0.5 1.5 3.0} {}}}
 
 cleanupTests

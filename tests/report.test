@@ -108,10 +108,34 @@ test report-worst-states {a table is set against the slowest side state, whichev
     set items
 } -result {{cell/tt_025C_1v80/delay/C1-Y/rise 0.001 0.01 137.37 1} {cell/tt_025C_1v80/delay/C1-Y/rise 0.001 0.01 137.37 1}}
 
+test report-difference-cells {the figures of each cell between two readings, a cell new in the second counting from zero} -body {
+    ::chillvt::report::difference {decks 3 cells {inv_1 {decks 2 cpu 1.5}}} \
+        {decks 7 cells {inv_1 {decks 5 cpu 2.0} ebufn_2 {decks 4 cpu 3.0}}}
+} -result {decks 4 cells {inv_1 {decks 3 cpu 0.5} ebufn_2 {decks 4 cpu 3.0}}}
+
+test report-cell-cost {the cost of each cell, and a record that lacks a cell or its table points fails} -body {
+    set figures {decks 4 cpu 10.0 table_points 20 table_cpu 5.0}
+    set run [dict create corners tt_025C_1v80 cells {sky130_fd_sc_hd__inv_1} \
+        by_corner [dict create tt_025C_1v80 [dict create cells [dict create inv_1 $figures]]]]
+    set lines [::chillvt::report::cell_cost_lines $run]
+    set results [list [lindex $lines end]]
+    dict set run cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1}
+    lappend results [lindex [error_of {::chillvt::report::cell_cost_lines $run}] 1]
+    dict set run cells {sky130_fd_sc_hd__inv_1}
+    dict set run by_corner tt_025C_1v80 cells inv_1 table_points 0
+    lappend results [lindex [error_of {::chillvt::report::cell_cost_lines $run}] 1]
+} -result {{| inv_1 | 4 | 20 | 0.25 | 10.0 |} {the run record has no cost of buf_1 at tt_025C_1v80} {the run record gives inv_1 no table point at tt_025C_1v80}}
+
+test report-folder-cell {the cell of a run folder, and other for a folder outside the runs} -body {
+    list [::chillvt::char::folder_cell build/runs/tt_025C_1v80/ebufn_2/Z_A_positive_unate_TE_B0/refine1] \
+        [::chillvt::char::folder_cell /tmp/x/runs/tt_025C_0v76/inv_1/pins] [::chillvt::char::folder_cell build/review/held] \
+        [::chillvt::char::folder_cell build/runs/tt_025C_1v80]
+} -result {ebufn_2 inv_1 other other}
+
 test report-read-run {a run record lacking a figure of a corner, a missing one or a garbled one fails} -body {
     set dir [file join /tmp chillvt_run_[pid]]
     file mkdir $dir
-    set figures {decks 1 points 1 retries 0 cpu 1.0 wall 1.0 tables 1 table_decks 1 table_points 1 table_cpu 1.0 model_loads 1}
+    set figures {decks 1 points 1 retries 0 cpu 1.0 wall 1.0 tables 1 table_decks 1 table_points 1 table_cpu 1.0 model_loads 1 cells {} left_out {}}
     set run [dict merge $figures [dict create revision r started s jobs 1 processors 1 command c cells x \
         corners {tt_025C_1v80 tt_025C_0v76} by_corner [dict create tt_025C_1v80 $figures tt_025C_0v76 [dict remove $figures retries]]]]
     ::chillvt::write_text [file join $dir short.tcl] $run
@@ -125,5 +149,24 @@ test report-read-run {a run record lacking a figure of a corner, a missing one o
     file delete -force $dir
     set results
 } -match glob -result {{*short.tcl has no retries at tt_025C_0v76} {no run record *absent.tcl: run bin/chillvt ci first} {*broken.tcl is not a run record} c}
+
+test report-three-state {each timing group's worst row, whichever order the rows come in, and a garbled record fails} -body {
+    set dir [file join /tmp chillvt_three_state_[pid]]
+    file mkdir $dir
+    set small {{ebufn_2 A to Z combinational} o1 0.1 0.005 cell_rise 0.100 0.101 -0.001 0.20 1}
+    set large {{ebufn_2 A to Z combinational} o2 0.2 0.008 cell_fall 0.200 0.190 0.010 1.05 0}
+    set results {}
+    foreach rows [list [list $small $large] [list $large $small]] {
+        ::chillvt::write_text [file join $dir record.tcl] [list path x rows $rows]
+        lappend results [lindex [::chillvt::report::three_state_lines [file join $dir record.tcl] tt_025C_1v80] end]
+    }
+    ::chillvt::write_text [file join $dir short.tcl] [list path x rows [list [lrange $small 0 8]]]
+    ::chillvt::write_text [file join $dir empty.tcl] [list path x rows {}]
+    lappend results [lindex [error_of {::chillvt::report::three_state_lines [file join $dir short.tcl] tt_025C_1v80}] 1] \
+        [lindex [error_of {::chillvt::report::three_state_lines [file join $dir empty.tcl] tt_025C_1v80}] 1] \
+        [lindex [error_of {::chillvt::report::three_state_lines [file join $dir absent.tcl] tt_025C_1v80}] 0]
+    file delete -force $dir
+    set results
+} -match glob -result {{| tt_025C_1v80 | ebufn_2 A to Z combinational | 2 | cell_fall | 0.2, 0.008 | 0.2 | 0.19 | 1.05 |} {| tt_025C_1v80 | ebufn_2 A to Z combinational | 2 | cell_fall | 0.2, 0.008 | 0.2 | 0.19 | 1.05 |} {*has a row of 9 fields} {*holds no rows} {CHILLVT REPORT MISSING}}
 
 cleanupTests

@@ -362,4 +362,38 @@ test spice-settle-free {the T1 cell_rise of the table deck after a settle of 1 n
 } -match glob -result {1 *}
 
 file delete -force $work
+test spice-enable-released {ebufn_2 Z starts within 1% of the held rail as TE_B starts to fall, at both levels of A} -body {
+    set cell sky130_fd_sc_hd__ebufn_2
+    ::chillvt::cell::load $cell
+    set enable [lindex [dict get [::chillvt::cell::get $cell] arcs] 1]
+    ::chillvt::char::set_output_capacitance tt_025C_1v80 $cell Z 0.0028
+    set folders {}
+    foreach state {{A 0} {A 1}} {
+        set folder [file join $work enable_[::chillvt::cell::state_name $state]]
+        ::chillvt::spice::prepare $folder [::chillvt::char::arc_deck $cell $enable $state $corner \
+            [list [list e1 0.0531329 0.0059071700 2e-10]]] [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]
+        lappend folders $folder
+    }
+    set results [::chillvt::spice::run $folders]
+    lmap state {{A 0} {A 1}} folder $folders {
+        lassign [dict get [::chillvt::char::run_points $folder [dict get $results $folder] e1 \
+            [::chillvt::char::arc_measures $enable]] e1] status data
+        set held [expr {[dict get $state A] ? 0.0 : 1.8}]
+        list [expr {abs([dict get $data released] - $held) <= 0.018}] \
+            [lindex [::chillvt::char::point_values $enable $corner $data $cell $state] 0]
+    }
+} -result {{1 values} {1 values}}
+
+test spice-bench-load {a three-state output's bench takes its written capacitance off the index, and an index at or below it fails} -body {
+    set cell sky130_fd_sc_hd__ebufn_2
+    ::chillvt::cell::load $cell
+    ::chillvt::cell::load sky130_fd_sc_hd__inv_1
+    ::chillvt::char::set_output_capacitance tt_025C_1v80 $cell Z 0.0028
+    list [format %.7f [::chillvt::char::bench_load $cell Z tt_025C_1v80 0.0032537]] \
+        [::chillvt::char::bench_load sky130_fd_sc_hd__inv_1 Y tt_025C_1v80 0.0005] \
+        [lindex [error_of {::chillvt::char::bench_load $cell Z tt_025C_1v80 0.0028}] 0] \
+        [lindex [error_of {::chillvt::char::bench_load $cell Z tt_025C_0v61 0.0032537}] 0] \
+        [lindex [error_of {::chillvt::char::set_output_capacitance tt_025C_1v80 $cell Z -0.001}] 0]
+} -result {0.0004537 0.0005 {CHILLVT TABLE INPUT} {CHILLVT TABLE INPUT} {CHILLVT TABLE INPUT}}
+
 cleanupTests

@@ -139,4 +139,53 @@ test writer-no-record {a corner without a record fails and writes no file} -body
 } -match glob -result {{{CHILLVT TABLE MISSING} {no tables for sky130_fd_sc_hd__inv_1 at tt_025C_0v90: *}} 0}
 
 file delete -force $work
+# a record of ebufn_2 with an enable group and a disable group of one load
+proc three_state_record {{capacitance {}}} {
+    set grid {index1 {0.01 0.5} index2 {0.0032537 0.05}}
+    set two {{0.05 0.30} {0.09 0.40}}
+    set a [dict merge $grid [dict create output Z related A sense positive_unate type combinational states {{TE_B 0}} \
+        tables [dict create cell_rise $two cell_fall $two rise_transition $two fall_transition $two] worst {} refinement {}]]
+    set enable [dict merge $grid [dict create output Z related TE_B sense negative_unate type three_state_enable \
+        states {{A 0} {A 1}} tables [dict create cell_rise $two cell_fall $two rise_transition $two fall_transition $two] \
+        worst {} refinement {}]]
+    set disable [dict create output Z related TE_B sense positive_unate type three_state_disable states {{A 0} {A 1}} \
+        index1 {0.01 0.5} index2 {0.0032537} tables [dict create cell_rise {{0.045} {0.060}} cell_fall {{0.023} {-0.010}}] \
+        worst {} refinement {}]
+    set pin {capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002}
+    set pins [dict create A $pin TE_B $pin]
+    if {$capacitance ne ""} {
+        dict set pins Z [dict create capacitance $capacitance]
+    }
+    return [dict create cell sky130_fd_sc_hd__ebufn_2 corner $::corner left_out {} groups [list $a $enable $disable] \
+        capacitance $pins leakage {{{A 0 TE_B 0} 0.01} {{A 1 TE_B 0} 0.02} {{A 0 TE_B 1} 0.03} {{A 1 TE_B 1} 0.04}}]
+}
+
+proc write_three_state {name record} {
+    global work corner
+    set build [file join $work $name]
+    ::chillvt::write_text [file join $build tables $corner sky130_fd_sc_hd__ebufn_2.tcl] $record
+    ::chillvt::set_option build $build
+    return [::chillvt::write_liberty $corner {sky130_fd_sc_hd__ebufn_2} [file join $build lib $corner.lib] -run test]
+}
+
+test writer-three-state {Z carries three_state and its capacitance, the disable tables one index and zero scalar transitions} -body {
+    ::chillvt::cell::load sky130_fd_sc_hd__ebufn_2
+    set written [::chillvt::liberty::read [write_three_state three_state [three_state_record 0.0028]]]
+    set pin [::chillvt::liberty::group [::chillvt::liberty::group $written cell sky130_fd_sc_hd__ebufn_2] pin Z]
+    set disable [lindex [::chillvt::liberty::groups $pin timing] 2]
+    list [::chillvt::liberty::attribute $pin three_state] [::chillvt::liberty::attribute $pin capacitance] \
+        [::chillvt::liberty::attribute $disable timing_type] \
+        [lrange [::chillvt::liberty::template_table $written [::chillvt::liberty::group $disable cell_fall]] 0 4] \
+        [::chillvt::liberty::table_value $written [::chillvt::liberty::group $disable cell_rise] \
+            {input_net_transition 0.255 total_output_net_capacitance 0.1}] \
+        [lmap name {rise_transition fall_transition} {
+            ::chillvt::liberty::table_value $written [::chillvt::liberty::group $disable $name] {}
+        }]
+} -result {TE_B 0.0028 three_state_disable {{0.01 0.5} {} {{0.023 -0.01}} input_net_transition {}} 0.0525 {0.0 0.0}}
+
+test writer-three-state-no-capacitance {a three-state output without its capacitance fails} -body {
+    ::chillvt::cell::load sky130_fd_sc_hd__ebufn_2
+    lindex [error_of {write_three_state no_capacitance [three_state_record]}] 0
+} -result {CHILLVT TABLE MISSING}
+
 cleanupTests

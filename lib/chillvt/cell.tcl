@@ -63,10 +63,27 @@ proc ::chillvt::define_cell {name args} {
         dict set functions $output [dict create text $text tree $tree]
     }
 
+    set conditions [dict create]
+    dict for {output text} [dict get $options -three_state] {
+        if {![dict exists $functions $output]} {
+            fail {CELL DEFINITION} "$name: three_state names $output, which has no function"
+        }
+        set tree [function::parse $text]
+        foreach pin [function::pins $tree] {
+            if {$pin ni $inputs} {
+                fail {CELL DEFINITION} "$name: three_state of $output uses $pin, which is not an input"
+            }
+        }
+        dict set conditions $output $tree
+    }
+
     set arcs {}
     dict for {output function} $functions {
         foreach related $inputs {
             set states [function::side_states [dict get $function tree] $related $inputs]
+            if {[dict exists $conditions $output]} {
+                set states [cell::enabled_states [dict get $conditions $output] $related $states]
+            }
             foreach sense [function::senses $states] {
                 set chosen {}
                 foreach state $states {
@@ -78,12 +95,70 @@ proc ::chillvt::define_cell {name args} {
                     type combinational states $chosen]
             }
         }
+        if {[dict exists $conditions $output]} {
+            lappend arcs {*}[cell::three_state_arcs $name $output [dict get $function tree] \
+                [dict get $conditions $output] $inputs]
+        }
     }
 
     dict set cells $name [dict create name $name ports $ports inputs $inputs outputs $outputs \
         functions $functions three_state [dict get $options -three_state] arcs $arcs \
         index_1 [dict get $options -index_1] index_2 [dict get $options -index_2]]
     return $name
+}
+
+# the side states of a three-state output under which the driver is on
+# whichever level the related pin takes
+proc ::chillvt::cell::enabled_states {condition related states} {
+    set kept {}
+    foreach state $states {
+        set on 1
+        foreach level {0 1} {
+            if {[::chillvt::function::evaluate $condition [dict replace [lindex $state 1] $related $level]]} {
+                set on 0
+            }
+        }
+        if {$on} {
+            lappend kept $state
+        }
+    }
+    return $kept
+}
+
+# The three_state_enable and three_state_disable arcs of a three-state output,
+# one each for every pin of the condition and sense. Their side states give
+# the other inputs, and the function under a state gives the edge that the
+# output enables to or disables from. The enable sense is the opposite of the
+# condition's sense in the pin, as the kit writes it.
+proc ::chillvt::cell::three_state_arcs {name output function condition inputs} {
+    set arcs {}
+    foreach related [::chillvt::function::pins $condition] {
+        if {$related in [::chillvt::function::pins $function]} {
+            ::chillvt::fail {CELL DEFINITION} "$name: $related drives both the function and the three_state of $output"
+        }
+        set states [::chillvt::function::side_states $condition $related $inputs]
+        foreach sense [::chillvt::function::senses $states] {
+            set chosen {}
+            foreach state $states {
+                if {[lindex $state 0] eq $sense} {
+                    lappend chosen [lindex $state 1]
+                }
+            }
+            set opposite [expr {$sense eq "positive_unate" ? "negative_unate" : "positive_unate"}]
+            set enable_level [expr {$sense eq "positive_unate" ? 0 : 1}]
+            lappend arcs [dict create output $output related $related sense $opposite \
+                type three_state_enable states $chosen enable_level $enable_level]
+            lappend arcs [dict create output $output related $related sense $sense \
+                type three_state_disable states $chosen enable_level $enable_level]
+        }
+    }
+    return $arcs
+}
+
+# the level that a three-state output is driven to under one side state of its arc
+proc ::chillvt::cell::driven_level {name arc state} {
+    set tree [dict get [get $name] functions [dict get $arc output] tree]
+    return [::chillvt::function::evaluate $tree $state]
 }
 
 # define_arc CELL -output Y -related A -sense SENSE -states {STATE ...} ?-type TYPE?

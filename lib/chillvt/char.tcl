@@ -1,5 +1,20 @@
 namespace eval ::chillvt::char {
     variable measures {delay1 first1 second1 settled1 delay2 first2 second2 settled2}
+    variable three_state_measures {
+        three_state_enable {delay first second settled released}
+        three_state_disable {delay on off final}
+    }
+    # An enable edge must start with the output within this share of the
+    # supply of the rail that its holding source gave it.
+    variable released_share 0.01
+    # The on current of a disable point must pass its off current this many times.
+    variable on_off_ratio 1000.0
+    # A disable point ends when the holding current falls for the last time to
+    # this share of its on value. The edge couples charge into the output, and
+    # at 0.76 V its current passed the 190 nA on current of ebufn_2 at once.
+    variable disable_share 0.1
+    # written capacitance in pF of each three-state output: corner -> cell -> output
+    variable output_capacitance [dict create]
     # each retry widens the settling time four times, at most twice
     variable retries 2
     variable widen 4
@@ -13,7 +28,7 @@ namespace eval ::chillvt::char {
     # an output counts as settled within 2% of the supply of its rail
     variable settled_share 0.02
     variable statistics [dict create decks 0 points 0 cpu 0.0 wall 0.0 retries 0 tables 0 \
-        table_decks 0 table_points 0 table_cpu 0.0]
+        table_decks 0 table_points 0 table_cpu 0.0 cells {}]
 }
 
 # Settling time in s after the input ramp of a point, from the delay
@@ -23,12 +38,72 @@ proc ::chillvt::char::settle_time {cell arc state corner transition load} {
     variable settle_floor
     set fits [::chillvt::estimate::fits]
     set longest 0.0
-    foreach rising {1 0} {
+    set edges {1 0}
+    if {[dict get $arc type] ne "combinational"} {
+        # the disable edge leaves the output floating, so it takes the enable edge's estimate
+        set edges [dict get $arc enable_level]
+    }
+    foreach rising $edges {
         set estimate [::chillvt::estimate::arc $cell [dict get $arc related] [dict get $arc output] $state $rising \
             [dict get $corner vdd] $load $fits fit $transition]
         set longest [expr {max($longest, abs([dict get $estimate delay]) + [dict get $estimate transition])}]
     }
     return [expr {max($settle_factor * $longest * 1e-9, $settle_floor)}]
+}
+
+proc ::chillvt::char::arc_measures {arc} {
+    variable measures
+    variable three_state_measures
+    if {[dict get $arc type] eq "combinational"} {
+        return $measures
+    }
+    return [dict get $three_state_measures [dict get $arc type]]
+}
+
+# the tables that one side state of an arc gives
+proc ::chillvt::char::state_tables {cell arc state} {
+    switch -- [dict get $arc type] {
+        combinational {
+            return {cell_rise cell_fall rise_transition fall_transition}
+        }
+        three_state_enable {
+            set edge [expr {[::chillvt::cell::driven_level $cell $arc $state] ? "rise" : "fall"}]
+            return [list cell_$edge ${edge}_transition]
+        }
+        three_state_disable {
+            # Liberty's cell_rise of a disable arc is the 0 to Z transition
+            return [expr {[::chillvt::cell::driven_level $cell $arc $state] ? "cell_fall" : "cell_rise"}]
+        }
+        default {
+            ::chillvt::fail {ARC TYPE} "arc type [dict get $arc type] is not known"
+        }
+    }
+}
+
+# The load placed on the bench at an index value. OpenSTA adds the capacitance
+# of a three-state output pin to its own net, so such an output gets the index
+# value less the capacitance that the library writes for it.
+proc ::chillvt::char::bench_load {cell output corner_name load} {
+    variable output_capacitance
+    if {![dict exists [::chillvt::cell::get $cell] three_state $output]} {
+        return $load
+    }
+    if {![dict exists $output_capacitance $corner_name $cell $output]} {
+        ::chillvt::fail {TABLE INPUT} "[short $cell] $output has no written capacitance at $corner_name"
+    }
+    set own [dict get $output_capacitance $corner_name $cell $output]
+    if {$load <= $own} {
+        ::chillvt::fail {TABLE INPUT} "[short $cell] $output: load index $load pF does not exceed the output's own $own pF"
+    }
+    return [expr {$load - $own}]
+}
+
+proc ::chillvt::char::set_output_capacitance {corner_name cell output value} {
+    variable output_capacitance
+    if {![::chillvt::is_number $value] || $value <= 0} {
+        ::chillvt::fail {TABLE INPUT} "[short $cell] $output capacitance \"$value\" is not a positive number"
+    }
+    dict set output_capacitance $corner_name $cell $output $value
 }
 
 # ramp time of a grid transition, 0 to 100% of the swing
@@ -116,19 +191,67 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
     variable reltol
     set definition [::chillvt::cell::get $cell]
     set vdd [dict get $corner vdd]
+    set three_state [expr {[dict get $arc type] ne "combinational"}]
     set lines {}
     foreach point $points {
         lassign $point tag transition load settle
-        append lines [point_lines $tag $arc $corner $transition $load $settle]
+        set load [bench_load $cell [dict get $arc output] [dict get $corner name] $load]
+        if {$three_state} {
+            append lines [three_state_lines $tag $cell $arc $state $corner $transition $load $settle]
+        } else {
+            append lines [point_lines $tag $arc $corner $transition $load $settle]
+        }
     }
-    return [::chillvt::spice::fill [::chillvt::spice::template arc.sp] [dict create \
-        CELL $cell RELATED [dict get $arc related] OUTPUT [dict get $arc output] \
+    return [::chillvt::spice::fill [::chillvt::spice::template [expr {$three_state ? "three_state.sp" : "arc.sp"}]] \
+        [dict create CELL $cell RELATED [dict get $arc related] OUTPUT [dict get $arc output] TYPE [dict get $arc type] \
         STATE [::chillvt::cell::state_name $state] CORNER [dict get $corner name] \
         MODELS [::chillvt::kit::model_file] SECTION [::chillvt::kit::section [dict get $corner process]] \
         RELTOL $reltol TEMP [dict get $corner temperature] VDD $vdd \
         LEVELS [level_lines [dict get $definition inputs] [dict get $arc related] $state $vdd] \
         SOURCES [source_lines [dict get $definition inputs]] \
         PORTS [dict get $definition ports] POINTS $lines]]
+}
+
+# The control lines of one point of a three-state arc, one edge of the
+# related pin. The output is held at the rail opposite to the driven one.
+# An enable edge releases it as the related pin starts to move, so that it
+# starts from that rail and not from the leakage balance of the floating
+# output. A disable edge keeps it held and is timed by the holding current.
+proc ::chillvt::char::three_state_lines {tag cell arc state corner transition load settle} {
+    variable steps
+    set vdd [dict get $corner vdd]
+    set thresholds [::chillvt::kit::thresholds]
+    set enable [dict get $arc enable_level]
+    set enabling [expr {[dict get $arc type] eq "three_state_enable"}]
+    set related_edge [expr {$enabling == $enable ? "rise" : "fall"}]
+    set driven [::chillvt::cell::driven_level $cell $arc $state]
+    set output_edge [expr {$driven ? "rise" : "fall"}]
+    set input [ramp $transition $related_edge]
+    set start 10e-12
+    set stop [expr {$start + $input + $settle}]
+    set step [expr {($input + $settle) / $steps}]
+    set from [expr {$related_edge eq "rise" ? 0.0 : $vdd}]
+    set values [dict create TAG $tag RELATED [dict get $arc related] OUTPUT [dict get $arc output] \
+        CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle] \
+        RAMP [::chillvt::spice::number $input] FROM $from TO [expr {$vdd - $from}] \
+        HOLD [expr {$driven ? 0.0 : $vdd}] IN [expr {$vdd * [dict get $thresholds input_threshold_pct_$related_edge] / 100.0}] \
+        INDIRECTION $related_edge SHARE $::chillvt::char::disable_share TSTART [::chillvt::spice::number $start] \
+        START [::chillvt::spice::number [expr {$start / 2}]] \
+        STOP [::chillvt::spice::number $stop] STEP [::chillvt::spice::number $step] \
+        END [::chillvt::spice::number [expr {$stop + 10 * $step}]]]
+    if {[dict get $arc type] eq "three_state_enable"} {
+        set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$output_edge] / 100.0}]
+        set upper [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$output_edge] / 100.0}]
+        dict set values OUT [expr {$vdd * [dict get $thresholds output_threshold_pct_$output_edge] / 100.0}]
+        dict set values DIRECTION $output_edge
+        dict set values FIRST [expr {$output_edge eq "rise" ? $lower : $upper}]
+        dict set values SECOND [expr {$output_edge eq "rise" ? $upper : $lower}]
+        return [::chillvt::spice::fill [::chillvt::spice::template enable_point.sp] $values]
+    }
+    # the holding current flows out of the driven supply, so it falls toward zero from
+    # above when the output is driven high and rises toward it from below when driven low
+    dict set values DIRECTION [expr {$driven ? "fall" : "rise"}]
+    return [::chillvt::spice::fill [::chillvt::spice::template disable_point.sp] $values]
 }
 
 # check a finished run and return its tagged points
@@ -164,11 +287,38 @@ proc ::chillvt::char::account {folder result points kind} {
         dict incr statistics table_points $points
         dict set statistics table_cpu [expr {[dict get $statistics table_cpu] + $cpu}]
     }
+
+    # by cell
+    set cell [folder_cell $folder]
+    if {![dict exists $statistics cells $cell]} {
+        dict set statistics cells $cell [dict create decks 0 cpu 0.0 table_points 0 table_cpu 0.0]
+    }
+    set figures [dict get $statistics cells $cell]
+    dict incr figures decks
+    dict set figures cpu [expr {[dict get $figures cpu] + $cpu}]
+    if {$kind eq "table"} {
+        dict incr figures table_points $points
+        dict set figures table_cpu [expr {[dict get $figures table_cpu] + $cpu}]
+    }
+    dict set statistics cells $cell $figures
+}
+
+# the cell of a run folder, runs/CORNER/CELL/..., or other for a folder elsewhere
+proc ::chillvt::char::folder_cell {folder} {
+    set parts [file split $folder]
+    set position [lsearch -exact $parts runs]
+    if {$position < 0 || [llength $parts] < $position + 3} {
+        return other
+    }
+    return [lindex $parts $position+2]
 }
 
 # derived values of one point, or a reason why it failed
-proc ::chillvt::char::point_values {arc corner measured} {
+proc ::chillvt::char::point_values {arc corner measured {cell ""} {state ""}} {
     variable settled_share
+    if {[dict get $arc type] ne "combinational"} {
+        return [three_state_values $cell $arc $state $corner $measured]
+    }
     set vdd [dict get $corner vdd]
     set derate [dict get [::chillvt::kit::thresholds] slew_derate_from_library]
     set values [dict create]
@@ -188,6 +338,47 @@ proc ::chillvt::char::point_values {arc corner measured} {
     return [list values $values]
 }
 
+proc ::chillvt::char::three_state_values {cell arc state corner measured} {
+    variable settled_share
+    variable released_share
+    variable on_off_ratio
+    variable disable_share
+    set vdd [dict get $corner vdd]
+    set driven [::chillvt::cell::driven_level $cell $arc $state]
+    set table [lindex [state_tables $cell $arc $state] 0]
+    if {[dict get $arc type] eq "three_state_disable"} {
+        set on [dict get $measured on]
+        set off [dict get $measured off]
+        if {($driven && $on <= 0) || (!$driven && $on >= 0)} {
+            return [list failed "holding current [format %.4g $on] A before the edge flows the wrong way"]
+        }
+        if {abs($on) <= $on_off_ratio * abs($off)} {
+            return [list failed "on current [format %.4g $on] A is not [format %g $on_off_ratio] times the off current [format %.4g $off] A"]
+        }
+        if {abs([dict get $measured final]) > $disable_share * abs($on)} {
+            return [list failed "holding current [format %.4g [dict get $measured final]] A at the end, not below [format %g $disable_share] of its on value"]
+        }
+        return [list values [dict create $table [expr {[dict get $measured delay] * 1e9}]]]
+    }
+
+    set held [expr {$driven ? 0.0 : $vdd}]
+    if {abs([dict get $measured released] - $held) > $released_share * $vdd} {
+        return [list failed "output at [format %.4g [dict get $measured released]] V when the edge starts, not at the held rail"]
+    }
+    set rail [expr {$driven ? $vdd : 0.0}]
+    if {abs([dict get $measured settled] - $rail) > $settled_share * $vdd} {
+        return [list failed "output at [format %.4g [dict get $measured settled]] V, not settled at the end of the edge"]
+    }
+    set derate [dict get [::chillvt::kit::thresholds] slew_derate_from_library]
+    set transition [expr {([dict get $measured second] - [dict get $measured first]) / $derate}]
+    if {$transition <= 0} {
+        return [list failed "transition is not positive"]
+    }
+    set edge [expr {$driven ? "rise" : "fall"}]
+    return [list values [dict create cell_$edge [expr {[dict get $measured delay] * 1e9}] \
+        ${edge}_transition [expr {$transition * 1e9}]]]
+}
+
 # The starting grid of an arc: the kit's at the corner whose Liberty the kit
 # ships, and elsewhere the estimated transition index of the cells built with
 # it and the kit's load index. The cell script's extra points join either.
@@ -199,6 +390,10 @@ proc ::chillvt::char::grid {cell arc corner cells} {
         if {[dict exists $extra [dict get $arc output]]} {
             set index1 [lsort -real -unique [concat $index1 [dict get $extra [dict get $arc output]]]]
         }
+    }
+    if {[dict get $arc type] eq "three_state_disable"} {
+        # the held output makes the disable time independent of the load
+        set index2 [lrange $index2 0 0]
     }
     return [list $index1 $index2]
 }
@@ -226,6 +421,7 @@ proc ::chillvt::char::arc_jobs {cells corner} {
                     }
                 }
                 lappend jobs [dict create cell $cell arc $arc arcnumber $arcnumber state $state \
+                    tables [state_tables $cell $arc $state] \
                     index1 $index1 index2 $index2 folder $folder base $folder pending $pending grid $grid \
                     found {} reasons {} cpu 0.0]
             }
@@ -282,7 +478,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
             }
             set tags [lmap point [dict get $job pending] {lindex $point 0}]
             set result [dict get $results $folder]
-            set points [run_points $folder $result $tags $measures table]
+            set points [run_points $folder $result $tags [arc_measures [dict get $job arc]] table]
             dict set job cpu [expr {[dict get $job cpu] + [dict get $result user] + [dict get $result system]}]
             set again {}
             set reasons {}
@@ -290,7 +486,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
                 lassign $point tag transition load settle
                 lassign [dict get $points $tag] status data
                 if {$status eq "values"} {
-                    lassign [point_values [dict get $job arc] $corner $data] status data
+                    lassign [point_values [dict get $job arc] $corner $data $cell [dict get $job state]] status data
                 }
                 if {$status eq "values"} {
                     dict set job found $tag $data
@@ -326,7 +522,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
 # the four tables of one job on its grid, each point found by its values
 proc ::chillvt::char::job_tables {job} {
     set tables [dict create]
-    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+    foreach name [dict get $job tables] {
         set rows {}
         foreach transition [dict get $job index1] {
             set row {}
@@ -345,6 +541,29 @@ proc ::chillvt::char::job_tables {job} {
     return $tables
 }
 
+# Each table of one arc as the pointwise worst over the side states that give
+# it, and at each point the position in jobs of the state that was worst.
+# Returns {TABLES WORST}.
+proc ::chillvt::char::worst_over_states {jobs} {
+    set names {}
+    foreach job $jobs {
+        foreach name [dict get $job tables] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    set tables [dict create]
+    set worst [dict create]
+    foreach name $names {
+        set giving [lsearch -all [lmap job $jobs {expr {$name in [dict get $job tables]}}] 1]
+        lassign [::chillvt::function::worst [lmap position $giving {dict get [job_tables [lindex $jobs $position]] $name}]] rows indices
+        dict set tables $name $rows
+        dict set worst $name [lmap row $indices {lmap index $row {lindex $giving $index}}]
+    }
+    return [list $tables $worst]
+}
+
 # timing groups: each table is the pointwise worst over the arc's side states
 proc ::chillvt::char::timing_groups {cell jobs} {
     set definition [::chillvt::cell::get $cell]
@@ -360,13 +579,7 @@ proc ::chillvt::char::timing_groups {cell jobs} {
             ::chillvt::fail {TABLE MISSING} "$cell arc [dict get $arc related] to [dict get $arc output] has no table"
         }
         set states [lmap job $mine {dict get $job state}]
-        set tables [dict create]
-        set worst [dict create]
-        foreach name {cell_rise cell_fall rise_transition fall_transition} {
-            lassign [::chillvt::function::worst [lmap job $mine {dict get [job_tables $job] $name}]] rows indices
-            dict set tables $name $rows
-            dict set worst $name $indices
-        }
+        lassign [worst_over_states $mine] tables worst
         lappend groups [dict create output [dict get $arc output] related [dict get $arc related] \
             sense [dict get $arc sense] type [dict get $arc type] arcnumber $arcnumber states $states \
             index1 [dict get [lindex $mine 0] index1] index2 [dict get [lindex $mine 0] index2] \
@@ -477,6 +690,125 @@ proc ::chillvt::char::pins_deck {cell corner points} {
         POINTS [join [lmap point $points {dict get $point text}] ""]]]
 }
 
+# The capacitance points of each three-state output, one for every input
+# state that turns its driver off, at the middle transition of its enable
+# arc's grid. A source on the output takes the place of a load.
+proc ::chillvt::char::output_capacitance_points {cell corner cells} {
+    set definition [::chillvt::cell::get $cell]
+    set inputs [dict get $definition inputs]
+    set vdd [dict get $corner vdd]
+    set points {}
+    dict for {output text} [dict get $definition three_state] {
+        set enable {}
+        foreach arc [dict get $definition arcs] {
+            if {[dict get $arc output] eq $output && [dict get $arc type] eq "three_state_enable"} {
+                set enable $arc
+                break
+            }
+        }
+        if {$enable eq ""} {
+            ::chillvt::fail {PIN STATE} "$cell output $output has no enable arc"
+        }
+        lassign [grid $cell $enable $corner $cells] index1 index2
+        set transition [lindex $index1 [expr {[llength $index1] / 2}]]
+        set settle [settle_time $cell $enable [lindex [dict get $enable states] 0] $corner $transition [lindex $index2 0]]
+        set condition [::chillvt::function::parse $text]
+        foreach state [input_states $inputs] {
+            if {![::chillvt::function::evaluate $condition $state]} {
+                continue
+            }
+            set tag c_${output}_[::chillvt::cell::state_name $state]
+            set values [dict create LEVELS [alter_levels $inputs $state $vdd] TAG $tag PIN $output VDD $vdd \
+                CLOAD 0 SETTLE [::chillvt::spice::number $settle]]
+            foreach number {1 2} edge {rise fall} {
+                set input [ramp $transition $edge]
+                set stop [expr {10e-12 + $input + $settle}]
+                set step [expr {($input + $settle) / $::chillvt::char::steps}]
+                dict set values [string toupper $edge] [::chillvt::spice::number $input]
+                dict set values STOP$number [::chillvt::spice::number $stop]
+                dict set values STEP$number [::chillvt::spice::number $step]
+                dict set values END$number [::chillvt::spice::number [expr {$stop + 10 * $step}]]
+            }
+            lappend points [dict create tag $tag pin $output state $state transition $transition \
+                text [::chillvt::spice::fill [::chillvt::spice::template capacitance.sp] $values]]
+        }
+    }
+    return $points
+}
+
+proc ::chillvt::char::output_capacitance_deck {cell corner points} {
+    variable reltol
+    set definition [::chillvt::cell::get $cell]
+    set pins [concat [dict get $definition inputs] [dict keys [dict get $definition three_state]]]
+    set levels {}
+    foreach pin $pins {
+        lappend levels start_$pin=0 end_$pin=0
+    }
+    return [::chillvt::spice::fill [::chillvt::spice::template output_capacitance.sp] [dict create \
+        CELL $cell OUTPUT [join [dict keys [dict get $definition three_state]] { }] CORNER [dict get $corner name] \
+        MODELS [::chillvt::kit::model_file] SECTION [::chillvt::kit::section [dict get $corner process]] \
+        RELTOL $reltol TEMP [dict get $corner temperature] VDD [dict get $corner vdd] \
+        LEVELS ".param [join $levels { }]" SOURCES [source_lines $pins] PORTS [dict get $definition ports] \
+        POINTS [join [lmap point $points {dict get $point text}] ""]]]
+}
+
+# Runs the output capacitance decks of the cells with three-state outputs and
+# keeps each output's capacitance, the mean over its off states and both
+# edges, for the benches of its tables. Returns cell -> output -> figures.
+proc ::chillvt::char::output_capacitances {cells corner} {
+    set runs [dict create]
+    foreach cell $cells {
+        if {![dict size [dict get [::chillvt::cell::get $cell] three_state]]} {
+            continue
+        }
+        set points [output_capacitance_points $cell $corner $cells]
+        set folder [::chillvt::build runs [dict get $corner name] [short $cell] output_capacitance]
+        ::chillvt::spice::prepare $folder [output_capacitance_deck $cell $corner $points] \
+            [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]
+        dict set runs $cell [list $folder $points]
+    }
+    if {![dict size $runs]} {
+        return {}
+    }
+    set results [::chillvt::spice::run [lmap {cell run} $runs {lindex $run 0}]]
+    set figures [dict create]
+    dict for {cell run} $runs {
+        lassign $run folder points
+        set measured [run_points $folder [dict get $results $folder] [lmap point $points {dict get $point tag}] \
+            {charge1 charge2} pins]
+        set found [dict create]
+        foreach point $points {
+            lassign [charge_capacitance $cell $corner $point [dict get $measured [dict get $point tag]]] rise fall
+            dict lappend found [dict get $point pin] [list $rise $fall]
+        }
+        dict for {output pairs} $found {
+            set rise [expr {[::tcl::mathop::+ {*}[lmap pair $pairs {lindex $pair 0}]] / [llength $pairs]}]
+            set fall [expr {[::tcl::mathop::+ {*}[lmap pair $pairs {lindex $pair 1}]] / [llength $pairs]}]
+            set capacitance [expr {($rise + $fall) / 2}]
+            set_output_capacitance [dict get $corner name] $cell $output $capacitance
+            dict set figures $cell $output [dict create capacitance $capacitance rise_capacitance $rise \
+                fall_capacitance $fall states [lmap point $points {dict get $point state}] \
+                transition [dict get [lindex $points 0] transition]]
+        }
+    }
+    return $figures
+}
+
+# rise and fall capacitance in pF of one charge point, from charge over swing
+proc ::chillvt::char::charge_capacitance {cell corner point measured} {
+    set vdd [dict get $corner vdd]
+    lassign $measured status data
+    if {$status ne "values"} {
+        ::chillvt::fail {PIN FAILED} "$cell at [dict get $corner name], [dict get $point tag]: $data"
+    }
+    set rise [expr {-[dict get $data charge1] / $vdd * 1e12}]
+    set fall [expr {[dict get $data charge2] / $vdd * 1e12}]
+    if {$rise <= 0 || $fall <= 0} {
+        ::chillvt::fail {PIN FAILED} "$cell pin [dict get $point pin]: charge over swing is not positive ($rise, $fall pF)"
+    }
+    return [list $rise $fall]
+}
+
 proc ::chillvt::char::pins_folder {cell corner} {
     return [::chillvt::build runs [dict get $corner name] [short $cell] pins]
 }
@@ -505,11 +837,7 @@ proc ::chillvt::char::pin_results {cell corner folder result points} {
             ::chillvt::fail {PIN FAILED} "$cell at [dict get $corner name], $tag: $data"
         }
         if {[string match c_* $tag]} {
-            set rise [expr {-[dict get $data charge1] / $vdd * 1e12}]
-            set fall [expr {[dict get $data charge2] / $vdd * 1e12}]
-            if {$rise <= 0 || $fall <= 0} {
-                ::chillvt::fail {PIN FAILED} "$cell input [dict get $point pin]: charge over swing is not positive ($rise, $fall pF)"
-            }
+            lassign [charge_capacitance $cell $corner $point [dict get $measured $tag]] rise fall
             dict set capacitance [dict get $point pin] [dict create rise_capacitance $rise fall_capacitance $fall \
                 capacitance [expr {($rise + $fall) / 2}] state [dict get $point state] \
                 transition [dict get $point transition] load [dict get $point load]]
@@ -533,6 +861,9 @@ proc ::chillvt::char_cells {cells corner_name} {
     }
     ::chillvt::kit::liberty $cells
 
+    # three-state outputs first, because their capacitance sets the bench loads
+    set outputs [char::output_capacitances $cells $corner]
+
     # pins decks share the pool with the first round of tables
     set pinruns [dict create]
     foreach cell $cells {
@@ -547,18 +878,36 @@ proc ::chillvt::char_cells {cells corner_name} {
     foreach cell $cells {
         lassign [dict get $pinruns $cell] folder points
         set pins [char::pin_results $cell $corner $folder [dict get $pinresults $folder] $points]
+        if {[dict exists $outputs $cell]} {
+            dict set pins capacitance [dict merge [dict get $pins capacitance] [dict get $outputs $cell]]
+        }
+        # a group that misses between grid points after refinement is left out
         set groups {}
+        set left_out {}
         foreach group [char::timing_groups $cell $jobs] {
-            dict set group refinement [dict get $refinement [refine::group_name $cell [dict get $group arcnumber]]]
+            set record [dict get $refinement [refine::group_name $cell [dict get $group arcnumber]]]
+            dict set group refinement $record
+            if {[llength [dict get $record misses]]} {
+                lappend left_out [dict create key [char::part_key $cell $corner_name $group] \
+                    misses [lmap row [dict get $record misses] {refine::miss_text $row}] \
+                    measured [dict get $record measured]]
+                continue
+            }
             lappend groups $group
         }
-        set record [dict create cell $cell corner $corner_name groups $groups \
+        set record [dict create cell $cell corner $corner_name groups $groups left_out $left_out \
             capacitance [dict get $pins capacitance] leakage [dict get $pins leakage]]
         set path [build [option tables] $corner_name $cell.tcl]
         write_text $path "$record\n"
         lappend written $path
     }
     return $written
+}
+
+# the name of a timing group on the pending list, when it is left out
+proc ::chillvt::char::part_key {cell corner_name group} {
+    return [format "%s/%s/%s-%s/%s/%s" [short $cell] $corner_name [dict get $group related] \
+        [dict get $group output] [dict get $group type] [dict get $group sense]]
 }
 
 proc ::chillvt::read_tables {corner_name cell} {
@@ -570,7 +919,7 @@ proc ::chillvt::read_tables {corner_name cell} {
     if {[catch {dict size $record}]} {
         fail {TABLE MISSING} "$path is not a tables record"
     }
-    foreach key {cell corner groups capacitance leakage} {
+    foreach key {cell corner groups left_out capacitance leakage} {
         if {![dict exists $record $key]} {
             fail {TABLE MISSING} "$path has no $key"
         }

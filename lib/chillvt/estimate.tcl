@@ -450,6 +450,8 @@ proc ::chillvt::estimate::arc {cell related output state rising vdd load fits {s
 # the shortest to twice the longest output transition that the cells give by
 # the estimate there, over their kit load indices and both edges, with the
 # input transition of inv_1 at its middle load. Neighbours are at most 2.3 apart.
+# Three-state arcs drive through the same output stages as their cell's
+# combinational arcs, and are left out.
 proc ::chillvt::estimate::transition_index {corner cells} {
     variable indices
     set key [list [dict get $corner name] [lsort $cells]]
@@ -466,6 +468,9 @@ proc ::chillvt::estimate::transition_index {corner cells} {
     set longest 0.0
     foreach cell $cells {
         foreach arc [dict get [::chillvt::cell::get $cell] arcs] {
+            if {[dict get $arc type] ne "combinational"} {
+                continue
+            }
             set loads [lindex [::chillvt::kit::grid $cell [dict get $arc output] [dict get $arc related]] 1]
             foreach state [dict get $arc states] {
                 foreach load [list [lindex $loads 0] [lindex $loads end]] {

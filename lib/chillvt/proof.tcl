@@ -77,6 +77,66 @@ proc ::chillvt::proof::capacitance_deck {cell pin corner} {
     return [list $deck $tags]
 }
 
+# the same for a three-state output with its driver off, at one input state
+proc ::chillvt::proof::output_capacitance_deck {cell output state corner} {
+    variable sweep_points
+    variable frequency
+    set definition [::chillvt::cell::get $cell]
+    set vdd [dict get $corner vdd]
+    set sources "v$output $output 0 dc 0 ac 1\n"
+    foreach pin [dict get $definition inputs] {
+        append sources "v$pin $pin 0 [expr {[dict get $state $pin] * $vdd}]\n"
+    }
+    set points ""
+    set tags {}
+    for {set step 0} {$step < $sweep_points} {incr step} {
+        lappend tags s$step
+        append points [::chillvt::spice::fill [::chillvt::spice::template capacitance_ac_point.sp] [dict create \
+            PIN $output LEVEL [expr {$vdd * $step / ($sweep_points - 1.0)}] TAG s$step FREQUENCY $frequency]]
+    }
+    set deck [::chillvt::spice::fill [::chillvt::spice::template capacitance_ac.sp] [dict create \
+        CELL $cell PIN $output CORNER [dict get $corner name] MODELS [::chillvt::kit::model_file] \
+        SECTION [::chillvt::kit::section [dict get $corner process]] RELTOL $::chillvt::char::reltol \
+        TEMP [dict get $corner temperature] VDD $vdd SOURCES $sources \
+        PORTS [dict get $definition ports] LOADS "" POINTS $points]]
+    return [list $deck $tags]
+}
+
+# check_output_capacitance: the written capacitance of a three-state output
+# against the mean of its small-signal sweeps over the states that turn it off
+proc ::chillvt::check_output_capacitance {corner_name cell output} {
+    set corner [corner $corner_name]
+    cell::load $cell
+    set record [read_tables $corner_name $cell]
+    set states [dict get $record capacitance $output states]
+    set folders {}
+    set runs {}
+    foreach state $states {
+        lassign [proof::output_capacitance_deck $cell $output $state $corner] deck tags
+        set folder [proof::folder $corner_name capacitance_${output}_[cell::state_name $state]]
+        spice::prepare $folder $deck [dict create cell.sp [dict get [kit::subcircuit $cell] text]]
+        lappend folders $folder
+        lappend runs [list $folder $tags]
+    }
+    set results [spice::run $folders]
+    set means {}
+    foreach run $runs {
+        lassign $run folder tags
+        set values [char::run_points $folder [dict get $results $folder] $tags {capacitance}]
+        set sweep {}
+        foreach tag $tags {
+            lassign [dict get $values $tag] status data
+            if {$status ne "values"} {
+                fail {PROOF FAILED} "$folder $tag: $data"
+            }
+            lappend sweep [expr {[dict get $data capacitance] * 1e12}]
+        }
+        lappend means [proof::mean_over_sweep $sweep]
+    }
+    return [proof::compare "[char::short $cell] $output capacitance (pF) with the driver off against the small-signal sweeps" \
+        [dict get $record capacitance $output capacitance] [expr {[::tcl::mathop::+ {*}$means] / [llength $means]}]]
+}
+
 # trapezoidal mean of equally spaced samples
 proc ::chillvt::proof::mean_over_sweep {values} {
     if {[llength $values] < 2} {
@@ -356,4 +416,154 @@ proc ::chillvt::check_fits {devices temperatures} {
         ::chillvt::fail {PROOF FAILED} "[llength $misses] fitted figures miss their fresh sweeps: [join $misses {, }]"
     }
     return $results
+}
+
+# The timing group of a written library that matches an arc of the cell definition.
+proc ::chillvt::proof::timing_group {library cell arc} {
+    set pin [::chillvt::liberty::group [::chillvt::liberty::group $library cell $cell] pin [dict get $arc output]]
+    foreach timing [::chillvt::liberty::groups $pin timing] {
+        if {[::chillvt::liberty::attribute $timing related_pin] eq [dict get $arc related]
+                && [::chillvt::liberty::attribute $timing timing_type] eq [dict get $arc type]
+                && [::chillvt::liberty::attribute $timing timing_sense] eq [dict get $arc sense]} {
+            return $timing
+        }
+    }
+    ::chillvt::fail {PROOF INPUT} "$cell has no [dict get $arc type] timing group from [dict get $arc related] to [dict get $arc output]"
+}
+
+# Three off-grid points {TAG TRANSITION LOAD} of a table's axes: inside the
+# second interval, inside a middle one, and inside the last interval of both
+# axes. A table of one index takes the load given.
+proc ::chillvt::proof::off_grid_points {index1 index2 load} {
+    set points {}
+    foreach tag {o1 o2 o3} choice {1 middle last} fraction1 {0.35 0.6 0.5} fraction2 {0.65 0.4 0.5} {
+        set values {}
+        foreach axis [list $index1 $index2] fraction [list $fraction1 $fraction2] {
+            if {![llength $axis]} {
+                lappend values $load
+                continue
+            }
+            if {[llength $axis] < 3} {
+                ::chillvt::fail {PROOF INPUT} "axis \"$axis\" has too few points for three off-grid points"
+            }
+            set last [expr {[llength $axis] - 2}]
+            set interval [dict get [dict create 1 1 middle [expr {[llength $axis] / 2 - 1}] last $last] $choice]
+            lappend values [expr {[lindex $axis $interval] + $fraction * ([lindex $axis $interval+1] - [lindex $axis $interval])}]
+        }
+        lappend points [list $tag {*}$values]
+    }
+    return $points
+}
+
+# The worst value of each table at each point over the side states of an arc,
+# from one parsed log a state. runs is a list of {STATE MEASURED}, MEASURED being
+# what spice::parse_log returns. A point that failed in any state fails.
+proc ::chillvt::proof::direct_worst {cell arc corner runs} {
+    set worst [dict create]
+    foreach run $runs {
+        lassign $run state measured
+        dict for {tag result} $measured {
+            lassign $result status data
+            if {$status eq "values"} {
+                lassign [::chillvt::char::point_values $arc $corner $data $cell $state] status data
+            }
+            if {$status ne "values"} {
+                ::chillvt::fail {PROOF FAILED} "[::chillvt::char::short $cell] [dict get $arc related] to [dict get $arc output]\
+                    [dict get $arc type] state [::chillvt::cell::state_name $state], $tag: $data"
+            }
+            dict for {table value} $data {
+                if {![dict exists $worst $tag $table] || $value > [dict get $worst $tag $table]} {
+                    dict set worst $tag $table $value
+                }
+            }
+        }
+    }
+    return $worst
+}
+
+# Each table of a timing group against the direct worst at each point, by
+# 5% or 2 ps, whichever is larger. tables is name -> {INDEX1 INDEX2 ROWS},
+# points a list of {TAG TRANSITION LOAD}. Returns one row a point and table:
+# {TAG TRANSITION LOAD TABLE LOOKUP DIRECT ERROR SHARE PASS}.
+proc ::chillvt::proof::judge {tables points direct} {
+    set rows {}
+    foreach point $points {
+        lassign $point tag transition load
+        dict for {name table} $tables {
+            if {![dict exists $direct $tag $name]} {
+                ::chillvt::fail {PROOF FAILED} "the direct runs give no $name at $tag"
+            }
+            set reference [dict get $direct $tag $name]
+            set value [expr {[llength [lindex $table 1]] ? [::chillvt::liberty::lookup $table $transition $load]
+                : [::chillvt::liberty::lookup $table $transition]}]
+            set error [expr {$value - $reference}]
+            set share [expr {abs($error) / [::chillvt::refine::bound $reference]}]
+            lappend rows [list $tag $transition $load $name $value $reference $error $share [expr {$share <= 1.0}]]
+        }
+    }
+    return $rows
+}
+
+# check_three_state: every timing group of a cell with a three-state output,
+# looked up in a written library at three off-grid points against direct
+# ngspice runs of every side state. The bench takes the output capacitance
+# that the library writes. Returns the rows of proof::judge, each with its
+# group. The groups named in left_out, by char::part_key, are not run.
+proc ::chillvt::check_three_state {corner_name cell path {left_out {}}} {
+    set corner [corner $corner_name]
+    cell::load $cell
+    set definition [cell::get $cell]
+    set library [liberty::read $path -cells [list $cell]]
+    set cellgroup [liberty::group $library cell $cell]
+    dict for {output condition} [dict get $definition three_state] {
+        char::set_output_capacitance $corner_name $cell $output \
+            [liberty::attribute [liberty::group $cellgroup pin $output] capacitance]
+    }
+
+    set runs {}
+    set folders {}
+    foreach arc [dict get $definition arcs] number [lsearch -all [dict get $definition arcs] *] {
+        if {[char::part_key $cell $corner_name $arc] in $left_out} {
+            continue
+        }
+        set timing [proof::timing_group $library $cell $arc]
+        set tables [dict create]
+        foreach name [lsort -unique [concat {*}[lmap state [dict get $arc states] {char::state_tables $cell $arc $state}]]] {
+            lassign [liberty::template_table $library [liberty::group $timing $name]] index1 index2 rows
+            dict set tables $name [list $index1 $index2 $rows]
+        }
+        lassign [dict get $tables [lindex [dict keys $tables] 0]] index1 index2
+        set points [proof::off_grid_points $index1 $index2 [lindex [char::grid $cell $arc $corner [list $cell]] 1 0]]
+        foreach state [dict get $arc states] {
+            set deck_points [lmap point $points {
+                lassign $point tag transition load
+                list $tag $transition $load [char::settle_time $cell $arc $state $corner $transition $load]
+            }]
+            set folder [proof::folder $corner_name three_state/[char::short $cell]_${number}_[cell::state_name $state]]
+            spice::prepare $folder [char::arc_deck $cell $arc $state $corner $deck_points] \
+                [dict create cell.sp [dict get [kit::subcircuit $cell] text]]
+            lappend folders $folder
+            lappend runs [list $number $arc $state $folder $points $tables]
+        }
+    }
+    set results [spice::run $folders]
+
+    set logs [dict create]
+    set groups [dict create]
+    foreach run $runs {
+        lassign $run number arc state folder points tables
+        set tags [lmap point $points {lindex $point 0}]
+        dict lappend logs $number [list $state [char::run_points $folder [dict get $results $folder] $tags \
+            [char::arc_measures $arc] check]]
+        dict set groups $number [list $arc $points $tables]
+    }
+    set rows {}
+    dict for {number group} $groups {
+        lassign $group arc points tables
+        set name "[char::short $cell] [dict get $arc related] to [dict get $arc output] [dict get $arc type]"
+        foreach row [proof::judge $tables $points [proof::direct_worst $cell $arc $corner [dict get $logs $number]]] {
+            lappend rows [list $name {*}$row]
+        }
+    }
+    return $rows
 }

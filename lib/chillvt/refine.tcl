@@ -1,5 +1,4 @@
 namespace eval ::chillvt::refine {
-    variable tables {cell_rise cell_fall rise_transition fall_transition}
     # refinement rounds, counted
     variable rounds 3
     # A grid cell is split where the estimate passes half of the specification's
@@ -53,7 +52,7 @@ proc ::chillvt::refine::bound {value} {
 # VALUE being the mean of its corners.
 proc ::chillvt::refine::estimate {index1 index2 rows} {
     ::chillvt::liberty::check_shape estimate $index1 $index2 $rows
-    if {[llength $index1] < 2 || [llength $index2] < 2} {
+    if {[llength $index1] < 2 || [llength $index2] < 1} {
         ::chillvt::fail {REFINE INPUT} "a table of [llength $index1] by [llength $index2] points has no cell"
     }
     set down {}
@@ -62,22 +61,26 @@ proc ::chillvt::refine::estimate {index1 index2 rows} {
     }
     set across [lmap row $rows {second_differences $index2 $row}]
 
+    # a table of one column, such as a disable arc's, has cells along index_1 only
+    set columns [expr {max([llength $index2] - 1, 1)}]
     set cells {}
     for {set i 0} {$i < [llength $index1] - 1} {incr i} {
         set step1 [expr {[lindex $index1 $i+1] - [lindex $index1 $i]}]
-        for {set j 0} {$j < [llength $index2] - 1} {incr j} {
-            set step2 [expr {[lindex $index2 $j+1] - [lindex $index2 $j]}]
+        for {set j 0} {$j < $columns} {incr j} {
+            set corners2 [expr {[llength $index2] > 1 ? [list $j [expr {$j + 1}]] : 0}]
+            set step2 [expr {[llength $index2] > 1 ? [lindex $index2 $j+1] - [lindex $index2 $j] : 0.0}]
             set curve1 0.0
             set curve2 0.0
             set sum 0.0
             foreach a [list $i [expr {$i + 1}]] {
-                foreach b [list $j [expr {$j + 1}]] {
+                foreach b $corners2 {
                     set curve1 [expr {max($curve1, abs([lindex $down $b $a]))}]
                     set curve2 [expr {max($curve2, abs([lindex $across $a $b]))}]
                     set sum [expr {$sum + [lindex $rows $a $b]}]
                 }
             }
-            lappend cells [list $i $j [expr {$step1 ** 2 / 8.0 * $curve1}] [expr {$step2 ** 2 / 8.0 * $curve2}] [expr {$sum / 4.0}]]
+            lappend cells [list $i $j [expr {$step1 ** 2 / 8.0 * $curve1}] [expr {$step2 ** 2 / 8.0 * $curve2}] \
+                [expr {$sum / (2.0 * [llength $corners2])}]]
         }
     }
     return $cells
@@ -176,7 +179,7 @@ proc ::chillvt::refine::chosen_cells {index1 index2 tables} {
     }
     set ranked [lsort -real -decreasing -index 1 [lsort -index 0 $ranked]]
     set cells [lmap item [lrange $ranked 0 $checked-1] {lindex $item 0}]
-    set last [list [expr {[llength $index1] - 2}] [expr {[llength $index2] - 2}]]
+    set last [list [expr {[llength $index1] - 2}] [expr {max([llength $index2] - 2, 0)}]]
     if {$last ni $cells} {
         lappend cells $last
     }
@@ -185,6 +188,9 @@ proc ::chillvt::refine::chosen_cells {index1 index2 tables} {
 
 proc ::chillvt::refine::centre {index1 index2 cell} {
     lassign $cell i j
+    if {[llength $index2] == 1} {
+        return [list [expr {([lindex $index1 $i] + [lindex $index1 $i+1]) / 2.0}] [lindex $index2 0]]
+    }
     return [list [expr {([lindex $index1 $i] + [lindex $index1 $i+1]) / 2.0}] \
         [expr {([lindex $index2 $j] + [lindex $index2 $j+1]) / 2.0}]]
 }
@@ -216,16 +222,13 @@ proc ::chillvt::refine::group_name {cell arcnumber} {
 
 # the worst tables over the side states of each group of jobs
 proc ::chillvt::refine::worst_tables {jobs} {
-    variable tables
     set found [dict create]
     foreach job $jobs {
-        dict lappend found [group_name [dict get $job cell] [dict get $job arcnumber]] [::chillvt::char::job_tables $job]
+        dict lappend found [group_name [dict get $job cell] [dict get $job arcnumber]] $job
     }
     set result [dict create]
-    dict for {name list} $found {
-        foreach table $tables {
-            dict set result $name $table [lindex [::chillvt::function::worst [lmap item $list {dict get $item $table}]] 0]
-        }
+    dict for {name mine} $found {
+        dict set result $name [lindex [::chillvt::char::worst_over_states $mine] 0]
     }
     return $result
 }
@@ -309,11 +312,11 @@ proc ::chillvt::refine::check {corner groups pass} {
         dict set check_cpu $name [expr {([dict exists $check_cpu $name] ? [dict get $check_cpu $name] : 0.0)
             + [dict get $result user] + [dict get $result system]}]
         set tags [lmap point $points {lindex $point 0}]
-        set measured [::chillvt::char::run_points $folder $result $tags $::chillvt::char::measures check]
+        set measured [::chillvt::char::run_points $folder $result $tags [::chillvt::char::arc_measures [dict get $job arc]] check]
         foreach tag $tags {
             lassign [dict get $measured $tag] status data
             if {$status eq "values"} {
-                lassign [::chillvt::char::point_values [dict get $job arc] $corner $data] status data
+                lassign [::chillvt::char::point_values [dict get $job arc] $corner $data [dict get $job cell] [dict get $job state]] status data
             }
             if {$status ne "values"} {
                 ::chillvt::fail {REFINE FAILED} "$folder $tag: $data"
@@ -341,7 +344,8 @@ proc ::chillvt::refine::check {corner groups pass} {
 # Refines the tables of every timing group, then runs the centres of its
 # chosen cells directly. A cell that misses gains the midpoints around it for
 # one more round, and the centres of the four cells around that point are run
-# again. Returns {JOBS RECORDS} with one record a group.
+# again. Returns {JOBS RECORDS} with one record a group. A group that still
+# misses keeps those runs in its record's misses, for the caller to leave out.
 proc ::chillvt::refine::tables {jobs corner} {
     variable current
     variable round
@@ -398,8 +402,9 @@ proc ::chillvt::refine::tables {jobs corner} {
         foreach point $missed {
             set i [lsearch -exact -real $index1 [lindex $point 0]]
             set j [lsearch -exact -real $index2 [lindex $point 1]]
+            set columns [expr {[llength $index2] > 1 ? [list [expr {$j - 1}] $j] : 0}]
             foreach a [list [expr {$i - 1}] $i] {
-                foreach b [list [expr {$j - 1}] $j] {
+                foreach b $columns {
                     lappend centres [centre $index1 $index2 [list $a $b]]
                 }
             }
@@ -429,7 +434,6 @@ proc ::chillvt::refine::tables {jobs corner} {
         dict set records $name cpu [expr {[dict get $records $name cpu] + $spent}]
         dict set records $name points [expr {[llength [dict get $job index1]] * [llength [dict get $job index2]]}]
     }
-    set misses {}
     dict for {name record} $records {
         set measured 0.0
         foreach row [dict get $records $name checks] {
@@ -437,13 +441,15 @@ proc ::chillvt::refine::tables {jobs corner} {
         }
         dict set records $name measured $measured
         foreach row [dict get $records $name misses] {
-            lassign $row point table value reference error share
-            lappend misses [format "%s %s at %.4g ns, %.4g pF: table %.4g ns, direct %.4g ns" \
-                $name $table {*}$point $value $reference]
+            ::chillvt::log "$name misses between grid points after refinement: [miss_text $row]"
         }
     }
-    if {[llength $misses]} {
-        ::chillvt::fail {REFINE MISSED} "interpolation misses between grid points after refinement:\n[join $misses \n]"
-    }
     return [list $current $records]
+}
+
+# one direct run that misses, {CENTRE TABLE LOOKUP DIRECT ERROR SHARE}, in words
+proc ::chillvt::refine::miss_text {row} {
+    lassign $row point table value reference error share
+    return [format "%s at %.4g ns, %.4g pF: table %.4g ns, direct %.4g ns, %.2f times the bound" \
+        $table {*}$point $value $reference $share]
 }

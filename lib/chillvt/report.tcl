@@ -30,6 +30,16 @@ proc ::chillvt::report::write_run {path started command corners cells by_corner}
 proc ::chillvt::report::difference {before after} {
     set result [dict create]
     dict for {key value} $after {
+        if {$key eq "cells"} {
+            dict set result cells [dict create]
+            dict for {cell figures} $value {
+                dict for {name figure} $figures {
+                    set earlier [expr {[dict exists $before cells $cell $name] ? [dict get $before cells $cell $name] : 0}]
+                    dict set result cells $cell $name [expr {$figure - $earlier}]
+                }
+            }
+            continue
+        }
         dict set result $key [expr {$value - [dict get $before $key]}]
     }
     return $result
@@ -184,6 +194,113 @@ proc ::chillvt::report::cost_lines {run} {
     return $lines
 }
 
+# the cost of each cell of a run record, corner by corner
+proc ::chillvt::report::cell_cost_lines {run} {
+    set lines {}
+    lappend lines "" "## Cost by cell" ""
+    lappend lines "A model load is one ngspice deck, with its tables, pin figures, refinement points or direct runs. CPU per table point counts the table decks only, refinement included."
+    foreach corner [dict get $run corners] {
+        lappend lines "" "### $corner" ""
+        lappend lines "| cell | model loads | table points | CPU per table point (s) | CPU of all its decks (s) |" "|---|---|---|---|---|"
+        foreach cell [dict get $run cells] {
+            set short [string map {sky130_fd_sc_hd__ ""} $cell]
+            if {![dict exists $run by_corner $corner cells $short]} {
+                ::chillvt::fail {REPORT GARBLED} "the run record has no cost of $short at $corner"
+            }
+            set figures [dict get $run by_corner $corner cells $short]
+            if {[dict get $figures table_points] <= 0} {
+                ::chillvt::fail {REPORT GARBLED} "the run record gives $short no table point at $corner"
+            }
+            lappend lines [format "| %s | %d | %d | %.2f | %.1f |" $short [dict get $figures decks] \
+                [dict get $figures table_points] [expr {[dict get $figures table_cpu] / [dict get $figures table_points]}] \
+                [dict get $figures cpu]]
+        }
+    }
+    return $lines
+}
+
+# One point of each disable table of a written library at the kit's nominal
+# corner beside the kit's own disable table at the same input transition and
+# its first load. The kit times the arc its own way, so the ratio is reported
+# and not bound. Returns {TABLE TRANSITION LOAD OWN KIT RATIO} a table.
+proc ::chillvt::report::disable_points {path cell transition} {
+    set corner $::chillvt::kit::header_corner
+    set own [::chillvt::liberty::read $path -cells [list $cell]]
+    set kit [::chillvt::kit::liberty [list $cell]]
+    set rows {}
+    set found {}
+    foreach {name library} [list own $own kit $kit] {
+        set pin [::chillvt::liberty::group [::chillvt::liberty::group $library cell $cell] pin Z]
+        foreach timing [::chillvt::liberty::groups $pin timing] {
+            if {[::chillvt::liberty::attribute $timing timing_type] eq "three_state_disable"} {
+                dict set found $name $timing
+            }
+        }
+        if {![dict exists $found $name]} {
+            ::chillvt::fail {REPORT INPUT} "the $name library has no disable arc of $cell"
+        }
+    }
+    foreach table {cell_rise cell_fall} {
+        set kit_group [::chillvt::liberty::group [dict get $found kit] $table]
+        set load [lindex [::chillvt::liberty::template_table $kit $kit_group] 1 0]
+        set point [dict create input_net_transition $transition total_output_net_capacitance $load]
+        set own_value [::chillvt::liberty::table_value $own [::chillvt::liberty::group [dict get $found own] $table] $point]
+        set kit_value [::chillvt::liberty::table_value $kit $kit_group $point]
+        if {$kit_value == 0} {
+            ::chillvt::fail {REPORT INPUT} "the kit's $table of $cell is zero at $transition ns"
+        }
+        lappend rows [list $table $transition $load $own_value $kit_value [expr {$own_value / $kit_value}]]
+    }
+    return $rows
+}
+
+proc ::chillvt::report::disable_lines {path cell transition} {
+    set lines {}
+    lappend lines "" "## Disable arc beside the kit" ""
+    lappend lines "The disable time runs from the TE_B threshold until the current of a source holding Z at the rail opposite to the driven one falls to 10% of its value before the edge. The kit's figure comes from its own bench, so the ratio is not bound. cell_rise is the arc from 0 to high impedance and cell_fall the arc from 1." ""
+    lappend lines "| table | input transition (ns) | kit load (pF) | this library (ns) | kit (ns) | ratio |" "|---|---|---|---|---|---|"
+    foreach row [disable_points $path $cell $transition] {
+        lappend lines [format "| %s | %.4g | %.4g | %.4g | %.4g | %.2f |" {*}$row]
+    }
+    return $lines
+}
+
+# The rows of a check_three_state record, the worst table of each timing group.
+proc ::chillvt::report::three_state_lines {path corner} {
+    if {![file readable $path]} {
+        ::chillvt::fail {REPORT MISSING} "no three-state check $path: run bin/chillvt check_three_state first"
+    }
+    set record [::chillvt::read_text $path]
+    if {[catch {dict get $record rows} rows] || ![llength $rows]} {
+        ::chillvt::fail {REPORT GARBLED} "$path holds no rows"
+    }
+    set worst [dict create]
+    foreach row $rows {
+        if {[llength $row] != 10} {
+            ::chillvt::fail {REPORT GARBLED} "$path has a row of [llength $row] fields"
+        }
+        set group [lindex $row 0]
+        if {![dict exists $worst $group] || [lindex $row 8] > [lindex [dict get $worst $group] 8]} {
+            dict set worst $group $row
+        }
+    }
+    set lines {}
+    lappend lines "| corner | timing group | points | worst table | at (ns, pF) | table (ns) | direct (ns) | share of bound |" \
+        "|---|---|---|---|---|---|---|---|"
+    dict for {group row} $worst {
+        lassign $row name tag transition load table value reference error share pass
+        set count [llength [lsort -unique [lmap item $rows {expr {[lindex $item 0] eq $group ? [lindex $item 1] : [continue]}}]]]
+        lappend lines [format "| %s | %s | %d | %s | %.4g, %.4g | %.5g | %.5g | %.2f |" $corner $group $count $table \
+            $transition $load $value $reference $share]
+    }
+    if {[dict exists $record left_out]} {
+        foreach key [dict get $record left_out] {
+            lappend lines "| $corner | $key | left out of the library, on signoff/pending | | | | | |"
+        }
+    }
+    return $lines
+}
+
 # the grid of every timing group of a run record, corner by corner
 proc ::chillvt::report::grid_lines {run} {
     set corners [dict get $run corners]
@@ -211,6 +328,14 @@ proc ::chillvt::report::grid_lines {run} {
             }
         }
         lappend lines "" [format "Refinement at %s cost %.1f CPU s in all." $corner $refine_cpu]
+        set left_out [dict get $run by_corner $corner left_out]
+        if {[llength $left_out]} {
+            lappend lines "" "These timing groups still missed between grid points after their extra round, and are left out of the library written at $corner. Each stands on signoff/pending." ""
+            lappend lines "| timing group | worst direct run between points | misses |" "|---|---|---|"
+            foreach part $left_out {
+                lappend lines [format "| %s | %.2f | %s |" [dict get $part key] [dict get $part measured] [join [dict get $part misses] {; }]]
+            }
+        }
     }
     return $lines
 }
@@ -244,7 +369,7 @@ proc ::chillvt::report::read_run {path writer} {
         }
     }
     foreach corner [dict get $run corners] {
-        foreach key {decks retries cpu tables table_decks table_points table_cpu model_loads} {
+        foreach key {decks retries cpu tables table_decks table_points table_cpu model_loads cells left_out} {
             if {![dict exists $run by_corner $corner $key]} {
                 ::chillvt::fail {REPORT GARBLED} "$path has no $key at $corner"
             }

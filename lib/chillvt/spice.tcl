@@ -59,6 +59,9 @@ proc ::chillvt::spice::run {folders} {
     if {[auto_execok time] eq "" && ![file executable /usr/bin/time]} {
         ::chillvt::fail {TOOL MISSING} "/usr/bin/time is not installed"
     }
+    if {[auto_execok stdbuf] eq ""} {
+        ::chillvt::fail {TOOL MISSING} "stdbuf is not on PATH"
+    }
     set finished [dict create]
     set queue $folders
     set limit [job_count]
@@ -80,8 +83,10 @@ proc ::chillvt::spice::run {folders} {
 proc ::chillvt::spice::start {folder} {
     variable running
     variable simulator
-    # the folder goes to the shell as an argument, so no quoting of its name can break
-    set command {cd "$1" && exec /usr/bin/time -f '%U %S %e' -o time.txt "$2" -b deck.sp > run.log 2>&1}
+    # The folder goes to the shell as an argument, so no quoting of its name can break.
+    # ngspice writes notes to stderr unbuffered, and one landed inside a buffered
+    # result line of stdout, so stdout is line-buffered.
+    set command {cd "$1" && exec /usr/bin/time -f '%U %S %e' -o time.txt stdbuf -oL "$2" -b deck.sp > run.log 2>&1}
     set channel [open |[list sh -c $command sh $folder $simulator] r]
     fconfigure $channel -blocking 0
     dict set running $channel $folder

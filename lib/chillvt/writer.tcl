@@ -15,7 +15,19 @@ proc ::chillvt::writer::simple {name value} {
 }
 
 proc ::chillvt::writer::template_name {index1 index2} {
+    if {![llength $index2]} {
+        return del_1_[llength $index1]
+    }
     return del_1_[llength $index1]_[llength $index2]
+}
+
+# The written axes of a timing group. A disable arc holds its output, so its
+# tables have one load and are written over the input transition alone.
+proc ::chillvt::writer::group_axes {group} {
+    if {[dict get $group type] eq "three_state_disable"} {
+        return [list [dict get $group index1] {}]
+    }
+    return [list [dict get $group index1] [dict get $group index2]]
 }
 
 proc ::chillvt::writer::header {corner templates max_transition} {
@@ -49,11 +61,15 @@ proc ::chillvt::writer::header {corner templates max_transition} {
         [::chillvt::liberty::simple tree_type balanced_tree 1]] {}]
     foreach {template axes} $templates {
         lassign $axes index1 index2
-        lappend groups [::chillvt::liberty::make_group lu_table_template [list $template] [list \
-            [::chillvt::liberty::simple variable_1 input_net_transition 1] \
-            [::chillvt::liberty::simple variable_2 total_output_net_capacitance 1] \
-            [::chillvt::liberty::complex index_1 [list [join [lmap x $index1 {number $x}] {, }]] 1] \
-            [::chillvt::liberty::complex index_2 [list [join [lmap x $index2 {number $x}] {, }]] 1]] {}]
+        set axes_statements [list [::chillvt::liberty::simple variable_1 input_net_transition 1]]
+        if {[llength $index2]} {
+            lappend axes_statements [::chillvt::liberty::simple variable_2 total_output_net_capacitance 1]
+        }
+        lappend axes_statements [::chillvt::liberty::complex index_1 [list [join [lmap x $index1 {number $x}] {, }]] 1]
+        if {[llength $index2]} {
+            lappend axes_statements [::chillvt::liberty::complex index_2 [list [join [lmap x $index2 {number $x}] {, }]] 1]
+        }
+        lappend groups [::chillvt::liberty::make_group lu_table_template [list $template] $axes_statements {}]
     }
     foreach group [::chillvt::liberty::groups $kit] {
         if {[::chillvt::liberty::type $group] ni [concat $dropped_groups cell]} {
@@ -79,16 +95,30 @@ proc ::chillvt::writer::pg_pins {} {
 }
 
 proc ::chillvt::writer::timing_group {group} {
-    set index1 [dict get $group index1]
-    set index2 [dict get $group index2]
+    lassign [group_axes $group] index1 index2
     set template [template_name $index1 $index2]
+    set names {cell_rise cell_fall rise_transition fall_transition}
+    if {[dict get $group type] eq "three_state_disable"} {
+        # the output leaves the driven rail for high impedance and has no transition
+        set names {cell_rise cell_fall}
+    }
     set tables {}
-    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+    foreach name $names {
         if {![dict exists $group tables $name]} {
             ::chillvt::fail {TABLE MISSING} "timing group [dict get $group related] to [dict get $group output] has no $name"
         }
-        lappend tables [::chillvt::liberty::make_table $name $template $index1 $index2 \
-            [dict get $group tables $name]]
+        set rows [dict get $group tables $name]
+        if {![llength $index2]} {
+            set rows [list [lmap row $rows {lindex $row 0}]]
+        }
+        lappend tables [::chillvt::liberty::make_table $name $template $index1 $index2 $rows]
+    }
+    if {[dict get $group type] eq "three_state_disable"} {
+        # OpenSTA warns on a disable arc without transitions, and the kit writes a
+        # scalar zero, because the output leaves for high impedance and has no edge
+        foreach name {rise_transition fall_transition} {
+            lappend tables [list $name scalar [list [list complex values {0} {1}]] {}]
+        }
     }
     return [::chillvt::liberty::make_group timing {} [list \
         [simple related_pin [dict get $group related]] \
@@ -147,7 +177,11 @@ proc ::chillvt::writer::cell_group {record} {
             [simple max_capacitance [number $largest]] \
             [simple related_ground_pin VGND] [simple related_power_pin VPWR]]
         if {[dict exists $definition three_state $output]} {
-            lappend pinstatements [::chillvt::liberty::simple three_state [dict get $definition three_state $output] 1]
+            if {![dict exists $record capacitance $output]} {
+                ::chillvt::fail {TABLE MISSING} "$cell three-state output $output has no capacitance"
+            }
+            lappend pinstatements [simple capacitance [number [dict get $record capacitance $output capacitance]]] \
+                [::chillvt::liberty::simple three_state [dict get $definition three_state $output] 1]
         }
         lappend groups [::chillvt::liberty::make_group pin [list $output] $pinstatements $timings]
     }
@@ -167,8 +201,7 @@ proc ::chillvt::write_liberty {corner_name cells path args} {
     foreach record $records {
         cell::load [dict get $record cell]
         foreach group [dict get $record groups] {
-            set index1 [dict get $group index1]
-            set index2 [dict get $group index2]
+            lassign [writer::group_axes $group] index1 index2
             dict set templates [writer::template_name $index1 $index2] [list $index1 $index2]
             set largest [expr {max($largest, [lindex $index1 end])}]
         }
@@ -197,6 +230,14 @@ proc ::chillvt::build_libraries {cells corners folder command} {
         char_cells $cells $corner
         dict set by_corner $corner [report::difference $before \
             [dict merge [report::statistics] [dict create model_loads $spice::model_loads]]]
+        set left_out {}
+        foreach cell $cells {
+            foreach part [dict get [read_tables $corner $cell] left_out] {
+                puts "left out [dict get $part key]: [join [dict get $part misses] {; }]"
+                lappend left_out $part
+            }
+        }
+        dict set by_corner $corner left_out $left_out
         set path [write_liberty $corner $cells [build $folder $corner chillvt_$corner.lib] -command $command]
         puts "wrote $path"
     }

@@ -1,6 +1,7 @@
 # test input written for the writer test, not a characterisation result
 cell sky130_fd_sc_hd__inv_1
 corner tt_025C_0v90
+left_out {}
 groups {
     {
         output Y related A sense negative_unate type combinational states {{}}

@@ -1,0 +1,1 @@
+corners {tt_025C_1v80 tt_025C_0v76} cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__ebufn_2} by_corner {tt_025C_1v80 {left_out {}} tt_025C_0v76 {left_out {{key ebufn_2/tt_025C_0v76/TE_B-Z/three_state_disable/positive_unate misses {{cell_fall at 6.982 ns, 0.003254 pF: table 3.771 ns, direct 1.958 ns, 46.33 times the bound}} measured 46.33}}}}
