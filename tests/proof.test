@@ -166,4 +166,9 @@ test proof-enable-released {an enable edge must start within 1% of the supply of
     }
 } -result {values failed}
 
+test proof-three-state-needs-cell {a three-state point without its cell fails} -body {
+    lassign [three_state_setup] enable disable corner
+    lindex [error_of {::chillvt::char::point_values $disable $corner [dict create on -1e-4 off 1e-15 delay 3e-11 final -1e-6]}] 0
+} -result {CHILLVT ARC STATE}
+
 cleanupTests

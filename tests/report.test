@@ -128,7 +128,7 @@ test report-cell-cost {the cost of each cell, and a record that lacks a cell or 
 
 test report-folder-cell {the cell of a run folder, and other for a folder outside the runs} -body {
     list [::chillvt::char::folder_cell build/runs/tt_025C_1v80/ebufn_2/Z_A_positive_unate_TE_B0/refine1] \
-        [::chillvt::char::folder_cell /tmp/x/runs/tt_025C_0v76/inv_1/pins] [::chillvt::char::folder_cell build/review/held] \
+        [::chillvt::char::folder_cell other/runs/tt_025C_0v76/inv_1/pins] [::chillvt::char::folder_cell build/review/held] \
         [::chillvt::char::folder_cell build/runs/tt_025C_1v80]
 } -result {ebufn_2 inv_1 other other}
 

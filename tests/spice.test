@@ -396,4 +396,21 @@ test spice-bench-load {a three-state output's bench takes its written capacitanc
         [lindex [error_of {::chillvt::char::set_output_capacitance tt_025C_1v80 $cell Z -0.001}] 0]
 } -result {0.0004537 0.0005 {CHILLVT TABLE INPUT} {CHILLVT TABLE INPUT} {CHILLVT TABLE INPUT}}
 
+test spice-run-tables-cells {a three-state table and another cell's table after it, in one pool, each take their own cell} -body {
+    set cell sky130_fd_sc_hd__ebufn_2
+    ::chillvt::char::set_output_capacitance tt_025C_1v80 $cell Z 0.0028
+    set jobs {}
+    foreach name [list $cell sky130_fd_sc_hd__inv_1] {
+        set job [lindex [::chillvt::char::arc_jobs [list $name] $corner] [expr {$name eq $cell ? 1 : 0}]]
+        dict set job pending [list [list p0_0 0.0531329 0.0059071700 2e-10]]
+        dict set job grid [dict create {0.0531329 0.0059071700} p0_0]
+        dict set job index1 0.0531329
+        dict set job index2 0.0059071700
+        dict set job folder [file join $work cells_[::chillvt::char::short $name]]
+        lappend jobs $job
+    }
+    lassign [::chillvt::char::run_tables $jobs $corner] done
+    lmap job $done {lsort [dict keys [dict get $job found p0_0]]}
+} -result {{cell_fall fall_transition} {cell_fall cell_rise fall_transition rise_transition}}
+
 cleanupTests

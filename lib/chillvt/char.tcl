@@ -313,10 +313,14 @@ proc ::chillvt::char::folder_cell {folder} {
     return [lindex $parts $position+2]
 }
 
-# derived values of one point, or a reason why it failed
+# derived values of one point, or a reason why it failed; a three-state arc's
+# values depend on the cell and side state of the point
 proc ::chillvt::char::point_values {arc corner measured {cell ""} {state ""}} {
     variable settled_share
     if {[dict get $arc type] ne "combinational"} {
+        if {$cell eq ""} {
+            ::chillvt::fail {ARC STATE} "a point of a [dict get $arc type] arc needs its cell and side state"
+        }
         return [three_state_values $cell $arc $state $corner $measured]
     }
     set vdd [dict get $corner vdd]
@@ -486,7 +490,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
                 lassign $point tag transition load settle
                 lassign [dict get $points $tag] status data
                 if {$status eq "values"} {
-                    lassign [point_values [dict get $job arc] $corner $data $cell [dict get $job state]] status data
+                    lassign [point_values [dict get $job arc] $corner $data [dict get $job cell] [dict get $job state]] status data
                 }
                 if {$status eq "values"} {
                     dict set job found $tag $data
@@ -612,6 +616,25 @@ proc ::chillvt::char::alter_levels {inputs levels vdd} {
     return $lines
 }
 
+# the first arc of a cell with a side state whose fields hold the values given
+proc ::chillvt::char::first_arc {cell fields} {
+    foreach arc [dict get [::chillvt::cell::get $cell] arcs] {
+        if {![llength [dict get $arc states]]} {
+            continue
+        }
+        set match 1
+        dict for {key value} $fields {
+            if {[dict get $arc $key] ne $value} {
+                set match 0
+            }
+        }
+        if {$match} {
+            return $arc
+        }
+    }
+    ::chillvt::fail {PIN STATE} "[short $cell] has no arc of [join [dict values $fields]] with a side state"
+}
+
 # capacitance of each input: the first side state of its first arc, the middle
 # transition of that arc's grid and its smallest load
 proc ::chillvt::char::capacitance_points {cell corner cells} {
@@ -621,16 +644,7 @@ proc ::chillvt::char::capacitance_points {cell corner cells} {
     set vdd [dict get $corner vdd]
     set points {}
     foreach pin $inputs {
-        set chosen {}
-        foreach arc [dict get $definition arcs] {
-            if {[dict get $arc related] eq $pin && [llength [dict get $arc states]]} {
-                set chosen $arc
-                break
-            }
-        }
-        if {$chosen eq ""} {
-            ::chillvt::fail {PIN STATE} "$cell input $pin switches no output"
-        }
+        set chosen [first_arc $cell [dict create related $pin]]
         lassign [grid $cell $chosen $corner $cells] index1 index2
         set transition [lindex $index1 [expr {[llength $index1] / 2}]]
         set load [lindex $index2 0]
@@ -699,16 +713,7 @@ proc ::chillvt::char::output_capacitance_points {cell corner cells} {
     set vdd [dict get $corner vdd]
     set points {}
     dict for {output text} [dict get $definition three_state] {
-        set enable {}
-        foreach arc [dict get $definition arcs] {
-            if {[dict get $arc output] eq $output && [dict get $arc type] eq "three_state_enable"} {
-                set enable $arc
-                break
-            }
-        }
-        if {$enable eq ""} {
-            ::chillvt::fail {PIN STATE} "$cell output $output has no enable arc"
-        }
+        set enable [first_arc $cell [dict create output $output type three_state_enable]]
         lassign [grid $cell $enable $corner $cells] index1 index2
         set transition [lindex $index1 [expr {[llength $index1] / 2}]]
         set settle [settle_time $cell $enable [lindex [dict get $enable states] 0] $corner $transition [lindex $index2 0]]

@@ -42,21 +42,7 @@ proc ::chillvt::path::sta_paths {library transition load folder} {
             "report_checks -from \[get_ports A\] -${edge}_to \[get_ports Y\] -unconstrained -fields {cap slew} -digits 8"
     }
     lappend lines "puts \"chillvt end\""
-    ::chillvt::write_text [file join $folder run.tcl] "[join $lines \n]\n"
-
-    set program $::chillvt::sta::program
-    if {[auto_execok $program] eq ""} {
-        ::chillvt::fail {STA MISSING} "$program is not on the PATH"
-    }
-    set here [pwd]
-    cd $folder
-    set status [catch {exec $program -no_init -no_splash -exit run.tcl 2>@1} output]
-    cd $here
-    ::chillvt::write_text [file join $folder sta.txt] $output
-    if {$status} {
-        ::chillvt::fail {STA FAILED} "$program failed in $folder: [string range $output 0 400]"
-    }
-    set paths [parse_paths $output]
+    set paths [parse_paths [::chillvt::sta::run_script $folder $lines]]
 
     # transition and load as OpenSTA used them
     dict for {edge path} $paths {

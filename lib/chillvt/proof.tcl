@@ -38,11 +38,7 @@ proc ::chillvt::proof::folder {corner name} {
 # capacitance of one input as the mean over a DC sweep of its small-signal
 # capacitance, to set beside the written charge over swing
 proc ::chillvt::proof::capacitance_deck {cell pin corner} {
-    variable sweep_points
-    variable frequency
     set definition [::chillvt::cell::get $cell]
-    set inputs [dict get $definition inputs]
-    set vdd [dict get $corner vdd]
     set state {}
     foreach arc [dict get $definition arcs] {
         if {[dict get $arc related] eq $pin} {
@@ -50,17 +46,30 @@ proc ::chillvt::proof::capacitance_deck {cell pin corner} {
             break
         }
     }
-    set sources ""
-    foreach other $inputs {
-        if {$other eq $pin} {
-            append sources "v$pin $pin 0 dc 0 ac 1\n"
-        } else {
-            append sources "v$other $other 0 [expr {[dict get $state $other] * $vdd}]\n"
-        }
-    }
     set loads ""
     foreach output [dict get $definition outputs] {
         append loads "cload_$output $output 0 1f\n"
+    }
+    return [sweep_deck $cell $pin $state $corner $loads]
+}
+
+# the same for a three-state output with its driver off, at one input state
+proc ::chillvt::proof::output_capacitance_deck {cell output state corner} {
+    return [sweep_deck $cell $output $state $corner ""]
+}
+
+# An AC deck that sweeps the DC level of pin over the supply, the other inputs
+# held at their levels in state. Returns {DECK TAGS}.
+proc ::chillvt::proof::sweep_deck {cell pin state corner loads} {
+    variable sweep_points
+    variable frequency
+    set definition [::chillvt::cell::get $cell]
+    set vdd [dict get $corner vdd]
+    set sources "v$pin $pin 0 dc 0 ac 1\n"
+    foreach other [dict get $definition inputs] {
+        if {$other ne $pin} {
+            append sources "v$other $other 0 [expr {[dict get $state $other] * $vdd}]\n"
+        }
     }
     set points ""
     set tags {}
@@ -74,31 +83,6 @@ proc ::chillvt::proof::capacitance_deck {cell pin corner} {
         SECTION [::chillvt::kit::section [dict get $corner process]] RELTOL $::chillvt::char::reltol \
         TEMP [dict get $corner temperature] VDD $vdd SOURCES $sources \
         PORTS [dict get $definition ports] LOADS $loads POINTS $points]]
-    return [list $deck $tags]
-}
-
-# the same for a three-state output with its driver off, at one input state
-proc ::chillvt::proof::output_capacitance_deck {cell output state corner} {
-    variable sweep_points
-    variable frequency
-    set definition [::chillvt::cell::get $cell]
-    set vdd [dict get $corner vdd]
-    set sources "v$output $output 0 dc 0 ac 1\n"
-    foreach pin [dict get $definition inputs] {
-        append sources "v$pin $pin 0 [expr {[dict get $state $pin] * $vdd}]\n"
-    }
-    set points ""
-    set tags {}
-    for {set step 0} {$step < $sweep_points} {incr step} {
-        lappend tags s$step
-        append points [::chillvt::spice::fill [::chillvt::spice::template capacitance_ac_point.sp] [dict create \
-            PIN $output LEVEL [expr {$vdd * $step / ($sweep_points - 1.0)}] TAG s$step FREQUENCY $frequency]]
-    }
-    set deck [::chillvt::spice::fill [::chillvt::spice::template capacitance_ac.sp] [dict create \
-        CELL $cell PIN $output CORNER [dict get $corner name] MODELS [::chillvt::kit::model_file] \
-        SECTION [::chillvt::kit::section [dict get $corner process]] RELTOL $::chillvt::char::reltol \
-        TEMP [dict get $corner temperature] VDD $vdd SOURCES $sources \
-        PORTS [dict get $definition ports] LOADS "" POINTS $points]]
     return [list $deck $tags]
 }
 

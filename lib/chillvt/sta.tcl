@@ -31,7 +31,6 @@ proc ::chillvt::sta::design {library cell} {
 # Returns one dictionary a point and an output edge: point, edge, delay,
 # slew, transition and load as OpenSTA used them, and the two table names.
 proc ::chillvt::sta::delay_calculation {path cell from to points folder} {
-    variable program
     set library [::chillvt::liberty::read $path -cells [list $cell]]
     file mkdir $folder
     ::chillvt::write_text [file join $folder top.v] [design $library $cell]
@@ -52,8 +51,14 @@ proc ::chillvt::sta::delay_calculation {path cell from to points folder} {
         incr number
     }
     lappend lines "puts \"chillvt end\""
-    ::chillvt::write_text [file join $folder run.tcl] "[join $lines \n]\n"
+    return [parse_dcalc [run_script $folder $lines] [llength $points]]
+}
 
+# Runs OpenSTA on the script lines in folder, keeping the script as run.tcl and
+# its output as sta.txt. Returns the output.
+proc ::chillvt::sta::run_script {folder lines} {
+    variable program
+    ::chillvt::write_text [file join $folder run.tcl] "[join $lines \n]\n"
     if {[auto_execok $program] eq ""} {
         ::chillvt::fail {STA MISSING} "$program is not on the PATH"
     }
@@ -65,7 +70,7 @@ proc ::chillvt::sta::delay_calculation {path cell from to points folder} {
     if {$status} {
         ::chillvt::fail {STA FAILED} "$program failed in $folder: [string range $output 0 400]"
     }
-    return [parse_dcalc $output [llength $points]]
+    return $output
 }
 
 # Reads the report_dcalc output of delay_calculation. Every point must hold
