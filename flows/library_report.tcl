@@ -11,7 +11,7 @@ lappend lines {*}[report::run_lines $run]
 lappend lines {*}[report::cost_lines $run] {*}[report::cell_cost_lines $run]
 lappend lines ""
 lappend lines "## Signoff" ""
-lappend lines "The verdict of signoff on the library is [dict get $signoff verdict]. The specification bounds only the median over the whole library against the kit's tables, 25% for plain netlists. The median of each cell is given beside it, from signoff's reference CSV, and is not bound."
+lappend lines "The verdict of signoff on the library is [dict get $signoff verdict]. The specification bounds only the median over the whole library against the kit's tables, 25% for plain netlists. The median of each cell is given beside it, from signoff's reference CSV, and is not bound. The worst item of a cell leaves out the items that stand as 'tool:' rows, because signoff times them with the whole index value on the three-state output."
 foreach corner [dict get $run corners] {
     set path [build signoff library models reference.$corner.csv]
     if {![file readable $path]} {
@@ -20,16 +20,17 @@ foreach corner [dict get $run corners] {
     set medians [report::reference_by_cell [read_text $path]]
     lappend lines "" "### $corner" ""
     lappend lines [format "The library's median error against the kit's tables is %.2f%%." [report::reference_median $signoff $corner]] ""
-    lappend lines "| cell | median error against the kit | entries | worst delay or slew against signoff's ngspice, as a share of the bound (5% or 2 ps) | at |" \
-        "|---|---|---|---|---|"
+    lappend lines "| cell | median error against the kit | entries | worst delay or slew against signoff's ngspice, as a share of the bound (5% or 2 ps) | at | items standing as 'tool:' rows |" \
+        "|---|---|---|---|---|---|"
     foreach cell [dict get $run cells] {
         if {![dict exists $medians $cell]} {
             fail {REPORT GARBLED} "$path has no entry of $cell"
         }
         set worst [report::worst_arc $signoff $cell/$corner/*]
-        lappend lines [format "| %s | %.2f%% | %d | %.2f, %.2f ps | %s: table %.2f ps, ngspice %.2f ps |" \
+        lappend lines [format "| %s | %.2f%% | %d | %.2f, %.2f ps | %s: table %.2f ps, ngspice %.2f ps | %d |" \
             [string map {sky130_fd_sc_hd__ ""} $cell] [dict get $medians $cell median] [dict get $medians $cell entries] \
-            [dict get $worst share] [dict get $worst error_ps] [dict get $worst name] [dict get $worst table_ps] [dict get $worst ngspice_ps]]
+            [dict get $worst share] [dict get $worst error_ps] [dict get $worst name] [dict get $worst table_ps] [dict get $worst ngspice_ps] \
+            [dict get $worst tool_items]]
     }
 }
 lappend lines "" "## Three-state arcs against direct runs" ""

@@ -35,6 +35,8 @@ foreach corner $corners {
     lappend lines [format "| worst delay or slew error against signoff's ngspice at %s, over %d items, as a share of the bound (5%% or 2 ps) | %.2f, %.2f ps (%s: table %.2f ps, ngspice %.2f ps) |" \
         $corner [dict get $worst items] [dict get $worst share] [dict get $worst error_ps] [dict get $worst name] \
         [dict get $worst table_ps] [dict get $worst ngspice_ps]]
+    lappend lines [format "| items at %s that stand as 'tool:' rows on signoff/pending, timed by signoff at the index value on Z | %d |" \
+        $corner [dict get $worst tool_items]]
 }
 lappend lines ""
 lappend lines "## Pin figures against a second method" ""
@@ -57,6 +59,13 @@ foreach corner $corners {
     set three_state [report::three_state_lines [build reports three_state_lib_$corner.tcl] $corner]
     lappend lines {*}[expr {$first ? $three_state : [lrange $three_state 2 end]}]
     set first 0
+}
+lappend lines "" "## Timed path from ebufn_2 into inv_1" ""
+lappend lines "bin/chillvt check_path times A to Y through ebufn_2 driving inv_1, with TE_B low, in OpenSTA on the written library and in ngspice on the same two kit netlists. OpenSTA loads the net between them with the written Z capacitance and inv_1's A capacitance. The bound is 10%, and the difference is that of OpenSTA from ngspice." ""
+lappend lines "| corner | load on Y, in inv_1 inputs | edge | input transition (ns) | load on Y (pF) | OpenSTA's load on Z (pF) | OpenSTA (ns) | ngspice (ns) | difference |" \
+    "|---|---|---|---|---|---|---|---|---|"
+foreach corner $corners {
+    lappend lines {*}[report::path_lines [build reports path_$corner.tcl]]
 }
 lappend lines {*}[report::disable_lines [build lib $kit::header_corner chillvt_$kit::header_corner.lib] \
     sky130_fd_sc_hd__ebufn_2 0.0531329]

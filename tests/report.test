@@ -169,4 +169,27 @@ test report-three-state {each timing group's worst row, whichever order the rows
     set results
 } -match glob -result {{| tt_025C_1v80 | ebufn_2 A to Z combinational | 2 | cell_fall | 0.2, 0.008 | 0.2 | 0.19 | 1.05 |} {| tt_025C_1v80 | ebufn_2 A to Z combinational | 2 | cell_fall | 0.2, 0.008 | 0.2 | 0.19 | 1.05 |} {*has a row of 9 fields} {*holds no rows} {CHILLVT REPORT MISSING}}
 
+test report-worst-tool {an item that stands as a 'tool:' row is counted apart and is not the worst, in either order} -body {
+    set tool [dict create name cell/delay/tool table_ps 100.0 ngspice_ps {130.0} pending "tool: another load"]
+    set other [dict create name cell/delay/other table_ps 100.0 ngspice_ps {101.0} pending "a row of another kind"]
+    set judged [dict create name cell/delay/judged table_ps 100.0 ngspice_ps {102.0}]
+    lmap items [list [list $tool $other $judged] [list $judged $other $tool]] {
+        set worst [::chillvt::report::worst_arc [dict create checks [dict create arcs [dict create items $items]]]]
+        list [dict get $worst name] [dict get $worst items] [dict get $worst tool_items]
+    }
+} -result {{cell/delay/judged 2 1} {cell/delay/judged 2 1}}
+
+test report-path {a path row gives OpenSTA's difference from ngspice with its sign, and a row without a figure fails} -body {
+    set dir [file join /tmp chillvt_path_report_[pid]]
+    file mkdir $dir
+    set row {corner tt_025C_1v80 point fanout4 edge fall sta 0.19 spice 0.2 difference 0.05 bound 0.10 pass 1 transition 0.28 load 0.0082 z_load 0.0049}
+    ::chillvt::write_text [file join $dir good.tcl] [list $row]
+    ::chillvt::write_text [file join $dir short.tcl] [list [dict remove $row z_load]]
+    set results [list [lindex [::chillvt::report::path_lines [file join $dir good.tcl]] 0] \
+        [lindex [error_of {::chillvt::report::path_lines [file join $dir short.tcl]}] 1] \
+        [lindex [error_of {::chillvt::report::path_lines [file join $dir absent.tcl]}] 0]]
+    file delete -force $dir
+    set results
+} -match glob -result {{| tt_025C_1v80 | fanout4 | Y fall | 0.28 | 0.0082 | 0.0049 | 0.19 | 0.2 | -5.00% |} {*has a row without z_load} {CHILLVT REPORT MISSING}}
+
 cleanupTests

@@ -106,19 +106,24 @@ proc ::chillvt::check_output_capacitance {corner_name cell output} {
     set means {}
     foreach run $runs {
         lassign $run folder tags
-        set values [char::run_points $folder [dict get $results $folder] $tags {capacitance}]
-        set sweep {}
-        foreach tag $tags {
-            lassign [dict get $values $tag] status data
-            if {$status ne "values"} {
-                fail {PROOF FAILED} "$folder $tag: $data"
-            }
-            lappend sweep [expr {[dict get $data capacitance] * 1e12}]
-        }
-        lappend means [proof::mean_over_sweep $sweep]
+        lappend means [proof::sweep_mean $folder [dict get $results $folder] $tags]
     }
     return [proof::compare "[char::short $cell] $output capacitance (pF) with the driver off against the small-signal sweeps" \
         [dict get $record capacitance $output capacitance] [expr {[::tcl::mathop::+ {*}$means] / [llength $means]}]]
+}
+
+# the mean capacitance in pF of a finished sweep run
+proc ::chillvt::proof::sweep_mean {folder result tags} {
+    set values [::chillvt::char::run_points $folder $result $tags {capacitance}]
+    set sweep {}
+    foreach tag $tags {
+        lassign [dict get $values $tag] status data
+        if {$status ne "values"} {
+            ::chillvt::fail {PROOF FAILED} "$folder $tag: $data"
+        }
+        lappend sweep [expr {[dict get $data capacitance] * 1e12}]
+    }
+    return [mean_over_sweep $sweep]
 }
 
 # trapezoidal mean of equally spaced samples
@@ -177,17 +182,8 @@ proc ::chillvt::check_pins {corner_name cell pin} {
     }
     set results [spice::run [concat [list $capfolder] $leakfolders]]
 
-    set values [char::run_points $capfolder [dict get $results $capfolder] $tags {capacitance}]
-    set sweep {}
-    foreach tag $tags {
-        lassign [dict get $values $tag] status data
-        if {$status ne "values"} {
-            fail {PROOF FAILED} "$capfolder $tag: $data"
-        }
-        lappend sweep [expr {[dict get $data capacitance] * 1e12}]
-    }
     set checks [list [proof::compare "$cell $pin capacitance (pF) against the small-signal sweep" \
-        [dict get $record capacitance $pin capacitance] [proof::mean_over_sweep $sweep]]]
+        [dict get $record capacitance $pin capacitance] [proof::sweep_mean $capfolder [dict get $results $capfolder] $tags]]]
 
     foreach level {0 1} folder $leakfolders {
         set values [char::run_points $folder [dict get $results $folder] device {power}]

@@ -12,14 +12,14 @@ proc ::chillvt::report::print_statistics {} {
 }
 
 # figures of this run for the report flow
-proc ::chillvt::report::write_run {path started command corners cells by_corner} {
+proc ::chillvt::report::write_run {path started revision command corners cells by_corner} {
     set figures [statistics]
     dict set figures by_corner $by_corner
     dict set figures model_loads $::chillvt::spice::model_loads
     dict set figures command $command
     dict set figures corners $corners
     dict set figures cells $cells
-    dict set figures revision [::chillvt::git_revision]
+    dict set figures revision $revision
     dict set figures started [clock format $started -format %Y-%m-%dT%H:%M:%SZ -gmt 1]
     dict set figures jobs [::chillvt::spice::job_count]
     dict set figures processors [::chillvt::processor_count]
@@ -83,11 +83,17 @@ proc ::chillvt::report::worst_arc {report {pattern *}} {
     }
     set worst {}
     set count 0
+    set tool_items 0
     foreach item [dict get $report checks arcs items] {
         if {![dict exists $item table_ps]} {
             continue
         }
         if {![string match $pattern [dict get $item name]]} {
+            continue
+        }
+        # an item that stands as a 'tool:' row is timed at another load than the table's
+        if {[dict exists $item pending] && [string match tool:* [dict get $item pending]]} {
+            incr tool_items
             continue
         }
         set table [dict get $item table_ps]
@@ -115,6 +121,7 @@ proc ::chillvt::report::worst_arc {report {pattern *}} {
         ::chillvt::fail {REPORT GARBLED} "the signoff report has no delay or slew item named $pattern"
     }
     dict set worst items $count
+    dict set worst tool_items $tool_items
     return $worst
 }
 
@@ -257,7 +264,7 @@ proc ::chillvt::report::disable_points {path cell transition} {
 proc ::chillvt::report::disable_lines {path cell transition} {
     set lines {}
     lappend lines "" "## Disable arc beside the kit" ""
-    lappend lines "The disable time runs from the TE_B threshold until the current of a source holding Z at the rail opposite to the driven one falls to 10% of its value before the edge. The kit's figure comes from its own bench, so the ratio is not bound. cell_rise is the arc from 0 to high impedance and cell_fall the arc from 1." ""
+    lappend lines "The disable time runs from the TE_B threshold until the current of a source holding Z at the rail opposite to the driven one falls for the last time to 10% of its value before the edge. The kit's figure comes from its own bench, so the ratio is not bound. cell_rise is the arc from 0 to high impedance and cell_fall the arc from 1." ""
     lappend lines "| table | input transition (ns) | kit load (pF) | this library (ns) | kit (ns) | ratio |" "|---|---|---|---|---|---|"
     foreach row [disable_points $path $cell $transition] {
         lappend lines [format "| %s | %.4g | %.4g | %.4g | %.4g | %.2f |" {*}$row]
@@ -297,6 +304,30 @@ proc ::chillvt::report::three_state_lines {path corner} {
         foreach key [dict get $record left_out] {
             lappend lines "| $corner | $key | left out of the library, on signoff/pending | | | | | |"
         }
+    }
+    return $lines
+}
+
+# The rows of a check_path record of one corner, one an output edge and point.
+proc ::chillvt::report::path_lines {path} {
+    if {![file readable $path]} {
+        ::chillvt::fail {REPORT MISSING} "no path check $path: run bin/chillvt check_path first"
+    }
+    set rows [::chillvt::read_text $path]
+    if {[catch {llength $rows}] || ![llength $rows]} {
+        ::chillvt::fail {REPORT GARBLED} "$path holds no rows"
+    }
+    set lines {}
+    foreach row $rows {
+        foreach key {corner point edge transition load z_load sta spice difference} {
+            if {[catch {dict get $row $key} value] || ($key ni {corner point edge} && ![::chillvt::is_number $value])} {
+                ::chillvt::fail {REPORT GARBLED} "$path has a row without $key"
+            }
+        }
+        lappend lines [format "| %s | %s | Y %s | %.4g | %.4g | %.4g | %.5g | %.5g | %+.2f%% |" \
+            [dict get $row corner] [dict get $row point] [dict get $row edge] [dict get $row transition] \
+            [dict get $row load] [dict get $row z_load] [dict get $row sta] [dict get $row spice] \
+            [expr {100 * ([dict get $row sta] - [dict get $row spice]) / [dict get $row spice]}]]
     }
     return $lines
 }

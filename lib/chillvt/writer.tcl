@@ -224,6 +224,8 @@ proc ::chillvt::write_liberty {corner_name cells path args} {
 proc ::chillvt::build_libraries {cells corners folder command} {
     set_option tables tables_$folder
     set started [clock seconds]
+    # the source as the run loaded it, before any later edit
+    set revision [git_revision]
     set by_corner [dict create]
     foreach corner $corners {
         set before [dict merge [report::statistics] [dict create model_loads $spice::model_loads]]
@@ -242,5 +244,5 @@ proc ::chillvt::build_libraries {cells corners folder command} {
         puts "wrote $path"
     }
     report::print_statistics
-    report::write_run [build reports run_$folder.tcl] $started $command $corners $cells $by_corner
+    report::write_run [build reports run_$folder.tcl] $started $revision $command $corners $cells $by_corner
 }
