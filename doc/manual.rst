@@ -25,11 +25,14 @@ Commands
      - cells/, the kit, build/reports/fits.tcl
      - build/tables_library/tt_025C_1v80/CELL.tcl, build/library/tt_025C_1v80/chillvt_tt_025C_1v80.lib and build/reports/run_library.tcl, for the library's cells
    * - library_report ?PATH?
-     - build/reports/run_library.tcl, build/tables_library, build/signoff/library
+     - build/reports/run_library.tcl, build/tables_library, build/signoff/library, build/reports/three_state_library_tt_025C_1v80.tcl, build/library
      - reports/library.md, or PATH
    * - check_pins
      - build/tables_lib, the kit
      - build/reports/pins_CORNER.tcl, and fails when a pin figure misses its second method
+   * - check_path
+     - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, the kit
+     - build/reports/path_CORNER.tcl, and fails when OpenSTA's path delay through ebufn_2 and inv_1 misses ngspice by more than 10%
    * - check_three_state ?CORNER LIBRARY NAME?
      - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, and the kit
      - build/reports/three_state_lib_CORNER.tcl, or three_state_NAME_CORNER.tcl, and fails when a timing group of ebufn_2 misses its direct runs
@@ -37,7 +40,7 @@ Commands
      - cells/, the kit, build/reports/fits.tcl
      - build/tables_lib/CORNER/CELL.tcl, build/lib/CORNER/chillvt_CORNER.lib and build/reports/run_lib.tcl for the fixed sample at each of its corners, then as check_pins
    * - report ?PATH? ?-before REVISION?
-     - build/reports/run_lib.tcl, build/tables_lib, build/signoff/chillvt/report.json, and with -before the library and report committed at REVISION
+     - build/reports/run_lib.tcl, build/tables_lib, build/signoff/chillvt/report.json, build/reports/pins_CORNER.tcl, three_state_lib_CORNER.tcl and path_CORNER.tcl, and with -before the library and report committed at REVISION
      - reports/sample.md, or PATH
    * - review_cases
      - the kit
@@ -259,6 +262,9 @@ Verification
    * - every ebufn_2 timing group (A to Z, enable and disable) of the sample at both corners and of the committed library, at three points between grid points, one in the last interval of both axes, against direct runs of every side state with the written Z capacitance taken off the bench load. These stand in for signoff's ebufn_2 items and for the disable arc, which signoff does not simulate.
      - 5% or 2 ps
      - bin/chillvt check_three_state
+   * - OpenSTA's path delay from A to Y through ebufn_2 driving inv_1, TE_B low, against ngspice of the same two kit netlists, Y rising and falling, at the middle transition of the A to Z index and 4 and 20 times inv_1's A capacitance on Y, at both corners of the sample
+     - 10%
+     - bin/chillvt check_path
    * - delay and transition at a ten times smaller step, three nor3_4 points
      - 0.5%
      - tests/spice.test
