@@ -56,4 +56,24 @@ test cell-three-state-shared-pin {a pin in both the function and the three_state
     list $code [dict get $options -errorcode]
 } -result {1 {CHILLVT CELL DEFINITION}}
 
+# a job of one point row by two load columns, giving the tables named
+proc fake_job {tables values} {
+    set found [dict create]
+    foreach tag {p0_0 p0_1} column {0 1} {
+        foreach name $tables {
+            dict set found $tag $name [lindex $values $column]
+        }
+    }
+    dict create tables $tables index1 {0.1} index2 {0.001 0.002} \
+        grid [dict create {0.1 0.001} p0_0 {0.1 0.002} p0_1] found $found
+}
+
+test cell-worst-over-states {each table is the worst of the states that give it, and the recorded state is a position among all of them, in both orders} -body {
+    set both [fake_job {cell_rise cell_fall} {0.30 0.10}]
+    set rise [fake_job {cell_rise} {0.20 0.40}]
+    lmap jobs [list [list $both $rise] [list $rise $both]] {
+        ::chillvt::char::worst_over_states $jobs
+    }
+} -result {{{cell_rise {{0.30 0.40}} cell_fall {{0.30 0.10}}} {cell_rise {{0 1}} cell_fall {{0 0}}}} {{cell_rise {{0.30 0.40}} cell_fall {{0.30 0.10}}} {cell_rise {{1 0}} cell_fall {{1 1}}}}}
+
 cleanupTests
