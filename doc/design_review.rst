@@ -166,7 +166,7 @@ Review after the first cells
      - OpenSTA adds the capacitance of a three-state output pin to its own net, so a bench that places the index value on Z counts it twice. A to Z rise is 100.8 ps against 76.5 ps for the real net.
      - high
      - The bench of a three-state output places the index minus the written Z capacitance. signoff's ebufn_2 A to Z and enable items stand as 'tool:' rows with the project's own runs standing in.
-     - tests/spice.test spice-bench-load. bin/chillvt check_three_state runs every ebufn_2 timing group at off-grid points with the corrected load, and bin/chillvt check_path times ebufn_2 driving inv_1 in OpenSTA against ngspice of the same two cells within 10%, at both corners of the sample. OpenSTA put 0.0048975 pF on the net, the written Z capacitance plus inv_1's A capacitance. The 'tool:' rows are in signoff/pending, and scripts/pending.tcl accepts them only on arcs items that name bin/chillvt check_three_state (tests/pending.test).
+     - tests/spice.test spice-bench-load. bin/chillvt check_three_state runs every ebufn_2 timing group at off-grid points with the corrected load, and bin/chillvt check_path times ebufn_2 driving inv_1 in OpenSTA against ngspice of the same two cells within 10%, at both corners of the sample. In reports/sample.md OpenSTA puts 0.004897 pF on the net at 1.8 V, the written Z capacitance plus inv_1's A capacitance. The 'tool:' rows are in signoff/pending, and scripts/pending.tcl accepts them only on arcs items that name bin/chillvt check_three_state (tests/pending.test).
    * - T4
      - The shifted lognormal has no maximum when the sample skew is zero or negative, which 62% of 100-sample subsets of nor3_4 fall at 0.74 V show.
      - medium

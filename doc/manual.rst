@@ -123,7 +123,7 @@ Each run has its own folder under build/runs, holding the deck, the cell netlist
 
 After the tables of a corner are built, each timing group's grid is refined. In each grid cell the error of bilinear interpolation is estimated along each axis as one eighth of the squared step times the largest second difference at the cell's corners, on the axis values that lookup interpolates. Where that estimate passes half of the bound between grid points (2.5% or 1 ps, whichever is larger) in any of the group's tables, the midpoint of that interval is added to the axis, and the new row or column is run for every side state. A disable table has one load and is refined along its transition index alone. There are at most 3 rounds, and a group that still passes its margin after them is logged by name. Then the centres of the 3 cells with the largest estimates and of the last cell of both axes are run directly for every side state, and the worst over the states must lie within 5% or 2 ps of the lookup there. A cell that misses gains the midpoints of both axes at its centre for one more round, and the centres of the four cells around that point are run again. A timing group that still misses after that is left out of the library written at that corner. The build prints it with the point and both values, and keeps it in the tables record and the run record. ``tclsh scripts/pending.tcl signoff/pending build/reports/run_lib.tcl`` fails unless each part left out stands on signoff/pending under the key sow:left_out:CELL/CORNER/RELATED-OUTPUT/TYPE/SENSE, and unless each such row of a cell and corner that the record built names a part that it left out. All tables of one timing group keep the same indices, each written table carries its own index_1 and index_2, and every index starts and ends at the kit's values.
 
-Each edge settles for four times the estimated delay and output transition of the slower edge of its point after its input ramp, and at least 50 ps, so the windows follow the supply and the load. The estimate needs the fits, so bin/chillvt devices runs before the library. The maximum internal step is the edge's window divided by 1000. A failed point is run again with four times the settling time, at most twice, in the folders retry1 and retry2. A table with a point that fails after that stops the build, and the message names the table.
+Each edge settles for four times the estimated delay and output transition of the slower edge of its point after its input ramp, and at least 50 ps, so the windows follow the supply and the load. A point of a three-state arc takes the estimate of its enabling edge, because the estimate finds no path for an output left floating. The estimate needs the fits, so bin/chillvt devices runs before the library. The maximum internal step is the edge's window divided by 1000. A failed point is run again with four times the settling time, at most twice, in the folders retry1 and retry2. A table with a point that fails after that stops the build, and the message names the table.
 
 Measurements
 ------------
