@@ -316,4 +316,4 @@ Each planted fault is a patch under tests/faults/ whose first lines say that it 
 Open items
 ----------
 
-signoff/pending holds one row for each part of the statement of work not built yet and each figure not yet met. A row keyed on an accuracy gate (reference, arcs or paths as the check) fails the check stage, with one exception. signoff's arcs check places the whole index value on a three-state output, on top of the output's own capacitance, so its ebufn_2 A to Z and enable items time a load heavier than the table's by the Z capacitance. Each such item that misses stands as a row keyed on that one item, whose reason starts with 'tool:', gives both loads and both delays, and names bin/chillvt check_three_state, which stands in for it. scripts/pending.tcl accepts only such rows on arcs items.
+signoff/pending holds one row for each part of the statement of work not built yet and each figure not yet met. A row keyed on an accuracy gate (reference, arcs or paths as the check) fails the check stage, with one exception. signoff's arcs check places the whole index value on a three-state output, on top of the output's own capacitance, so its ebufn_2 A to Z and enable items time a load heavier than the table's by the Z capacitance. Each such item that misses stands as a row keyed on that one item, whose reason starts with 'tool:', gives both loads and both delays, and names bin/chillvt check_three_state, which stands in for it. scripts/pending.tcl accepts only such rows on arcs items, and only on items of ebufn_2, the cell that check runs.

@@ -12,8 +12,10 @@ close $channel
 # the kit median, the tables between points and the timed paths are never pending
 set gates {reference arcs paths}
 # A signoff arcs item that signoff cannot judge may stand as a 'tool:' row
-# when the reason names the project's own check that stands in for it.
+# when the reason names the project's own check that stands in for it, and
+# the item is of a cell that the check runs.
 set stand_in {bin/chillvt check_three_state}
+set stand_in_cells {sky130_fd_sc_hd__ebufn_2}
 set wrong {}
 set rows 0
 set tool_rows 0
@@ -30,7 +32,7 @@ foreach line $lines {
     dict set listed $key $reason
     set parts [split $key :]
     if {[lindex $parts 1] eq "arcs" && [llength $parts] > 2 && [string match tool:* $reason]
-            && [string first $stand_in $reason] >= 0} {
+            && [string first $stand_in $reason] >= 0 && [lindex [split [lindex $parts 2] /] 0] in $stand_in_cells} {
         incr tool_rows
     } elseif {[lindex $parts 1] in $gates} {
         lappend wrong "accuracy gate on the pending list: $key"

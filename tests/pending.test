@@ -119,4 +119,9 @@ test pending-left-out-records {a missing or garbled run record fails} -body {
 } -match glob -result {{1 {pending: cannot read run record *absent.tcl
 *}} 1}
 
+test pending-tool-other-cell {a 'tool:' row on an arcs item of a cell that the standing check does not run fails} -body {
+    pending tool_arcs_other_cell
+} -result {1 {pending: accuracy gate on the pending list: chillvt:arcs:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/delay/A-Y/rise
+pending: 1 rows}}
+
 cleanupTests
