@@ -33,11 +33,9 @@ foreach corner [dict get $run corners] {
             [dict get $worst tool_items]]
     }
 }
-lappend lines "" "## Three-state arcs against direct runs" ""
-lappend lines "bin/chillvt check_three_state runs every timing group of ebufn_2 in the committed library at three points between grid points, one of them in the last interval of both axes, for every side state, with the written Z capacitance taken off the bench load. It sets the worst over the states against the written tables, by 5% or 2 ps, whichever is larger, so a share above 1 misses. These runs stand in for signoff's ebufn_2 items, whose bench puts the whole index value on Z, and for the disable arc, which signoff does not simulate." ""
-foreach corner [dict get $run corners] {
-    lappend lines {*}[report::three_state_lines [build reports three_state_library_$corner.tcl] $corner]
-}
+lappend lines {*}[report::three_state_section [lmap corner [dict get $run corners] {
+    list $corner [build reports three_state_library_$corner.tcl]
+}]]
 lappend lines {*}[report::disable_lines [build library $kit::header_corner chillvt_$kit::header_corner.lib] \
     sky130_fd_sc_hd__ebufn_2 0.0531329]
 lappend lines "" {*}[report::grid_lines $run]

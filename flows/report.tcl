@@ -52,14 +52,7 @@ foreach corner $corners {
     }
 }
 
-lappend lines "" "## Three-state arcs against direct runs" ""
-lappend lines "bin/chillvt check_three_state runs every timing group of ebufn_2 at three points between grid points, one of them in the last interval of both axes, for every side state, with the written Z capacitance taken off the bench load. It sets the worst over the states against the written tables, by 5% or 2 ps, whichever is larger, so a share above 1 misses. These runs stand in for signoff's ebufn_2 items, whose bench puts the whole index value on Z, and for the disable arc, which signoff does not simulate." ""
-set first 1
-foreach corner $corners {
-    set three_state [report::three_state_lines [build reports three_state_lib_$corner.tcl] $corner]
-    lappend lines {*}[expr {$first ? $three_state : [lrange $three_state 2 end]}]
-    set first 0
-}
+lappend lines {*}[report::three_state_section [lmap corner $corners {list $corner [build reports three_state_lib_$corner.tcl]}]]
 lappend lines "" "## Timed path from ebufn_2 into inv_1" ""
 lappend lines "bin/chillvt check_path times A to Y through ebufn_2 driving inv_1, with TE_B low, in OpenSTA on the written library and in ngspice on the same two kit netlists. OpenSTA loads the net between them with the written Z capacitance and inv_1's A capacitance. The bound is 10%, and the difference is that of OpenSTA from ngspice." ""
 lappend lines "| corner | load on Y, in inv_1 inputs | edge | input transition (ns) | load on Y (pF) | OpenSTA's load on Z (pF) | OpenSTA (ns) | ngspice (ns) | difference |" \

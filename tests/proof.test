@@ -116,22 +116,22 @@ test proof-disable-worst {the worst of two disable states is taken whichever sta
     lassign [three_state_setup] enable disable corner
     set low [::chillvt::spice::parse_log [disable_log o1 -1e-4 1e-15 3e-11] {o1} {delay on off final}]
     set high [::chillvt::spice::parse_log [disable_log o1 -1e-4 1e-15 4e-11] {o1} {delay on off final}]
-    list [dict get [::chillvt::proof::direct_worst sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $low] [list {A 0} $high]]] o1] \
-        [dict get [::chillvt::proof::direct_worst sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $high] [list {A 0} $low]]] o1]
+    list [dict get [::chillvt::char::worst_points sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $low] [list {A 0} $high]]] o1] \
+        [dict get [::chillvt::char::worst_points sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $high] [list {A 0} $low]]] o1]
 } -result {{cell_rise 0.04} {cell_rise 0.04}}
 
 test proof-disable-missing {a disable log without its delay measure fails} -body {
     lassign [three_state_setup] enable disable corner
     set text "point o1\noff = 1e-15\non = -1e-4\nend o1\n"
     set measured [::chillvt::spice::parse_log $text {o1} {delay on off final}]
-    lindex [error_of {::chillvt::proof::direct_worst sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $measured]]}] 0
-} -result {CHILLVT PROOF FAILED}
+    lindex [error_of {::chillvt::char::worst_points sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $measured]]}] 0
+} -result {CHILLVT POINT FAILED}
 
 test proof-disable-garbled {a disable log with a value that is not a number fails} -body {
     lassign [three_state_setup] enable disable corner
     set measured [::chillvt::spice::parse_log [disable_log o1 -1e-4 1e-15 3.0e-1x] {o1} {delay on off final}]
-    lindex [error_of {::chillvt::proof::direct_worst sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $measured]]}] 0
-} -result {CHILLVT PROOF FAILED}
+    lindex [error_of {::chillvt::char::worst_points sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $measured]]}] 0
+} -result {CHILLVT POINT FAILED}
 
 test proof-disable-on-off {an on current just short of 1000 times the off current fails, and one just past passes} -body {
     lassign [three_state_setup] enable disable corner

@@ -568,6 +568,33 @@ proc ::chillvt::char::worst_over_states {jobs} {
     return [list $tables $worst]
 }
 
+# The worst value of each table at each point over the side states of an arc,
+# from one parsed log a state. runs is a list of {STATE MEASURED}, MEASURED being
+# what spice::parse_log returns. A point that failed in any state fails.
+# Returns tag -> table -> value.
+proc ::chillvt::char::worst_points {cell arc corner runs} {
+    set worst [dict create]
+    foreach run $runs {
+        lassign $run state measured
+        dict for {tag result} $measured {
+            lassign $result status data
+            if {$status eq "values"} {
+                lassign [point_values $arc $corner $data $cell $state] status data
+            }
+            if {$status ne "values"} {
+                ::chillvt::fail {POINT FAILED} "[short $cell] [dict get $arc related] to [dict get $arc output]\
+                    [dict get $arc type] state [::chillvt::cell::state_name $state], $tag: $data"
+            }
+            dict for {table value} $data {
+                if {![dict exists $worst $tag $table] || $value > [dict get $worst $tag $table]} {
+                    dict set worst $tag $table $value
+                }
+            }
+        }
+    }
+    return $worst
+}
+
 # timing groups: each table is the pointwise worst over the arc's side states
 proc ::chillvt::char::timing_groups {cell jobs} {
     set definition [::chillvt::cell::get $cell]
@@ -635,10 +662,27 @@ proc ::chillvt::char::first_arc {cell fields} {
     ::chillvt::fail {PIN STATE} "[short $cell] has no arc of [join [dict values $fields]] with a side state"
 }
 
+# The control lines of one charge point: the source on pin ramps up and then
+# down, each edge a transient of its own, with the other pins at their levels.
+proc ::chillvt::char::charge_point {tag pin levels vdd transition load settle} {
+    variable steps
+    set values [dict create LEVELS $levels TAG $tag PIN $pin VDD $vdd \
+        CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle]]
+    foreach number {1 2} edge {rise fall} {
+        set input [ramp $transition $edge]
+        set stop [expr {10e-12 + $input + $settle}]
+        set step [expr {($input + $settle) / $steps}]
+        dict set values [string toupper $edge] [::chillvt::spice::number $input]
+        dict set values STOP$number [::chillvt::spice::number $stop]
+        dict set values STEP$number [::chillvt::spice::number $step]
+        dict set values END$number [::chillvt::spice::number [expr {$stop + 10 * $step}]]
+    }
+    return [::chillvt::spice::fill [::chillvt::spice::template capacitance.sp] $values]
+}
+
 # capacitance of each input: the first side state of its first arc, the middle
 # transition of that arc's grid and its smallest load
 proc ::chillvt::char::capacitance_points {cell corner cells} {
-    variable steps
     set definition [::chillvt::cell::get $cell]
     set inputs [dict get $definition inputs]
     set vdd [dict get $corner vdd]
@@ -654,19 +698,8 @@ proc ::chillvt::char::capacitance_points {cell corner cells} {
             dict set levels $other [expr {$other eq $pin ? 0 : [dict get $state $other]}]
         }
         set settle [settle_time $cell $chosen $state $corner $transition $load]
-        set values [dict create LEVELS [alter_levels $inputs $levels $vdd] TAG c_$pin PIN $pin VDD $vdd \
-            CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle]]
-        foreach number {1 2} edge {rise fall} {
-            set input [ramp $transition $edge]
-            set stop [expr {10e-12 + $input + $settle}]
-            set step [expr {($input + $settle) / $steps}]
-            dict set values [string toupper $edge] [::chillvt::spice::number $input]
-            dict set values STOP$number [::chillvt::spice::number $stop]
-            dict set values STEP$number [::chillvt::spice::number $step]
-            dict set values END$number [::chillvt::spice::number [expr {$stop + 10 * $step}]]
-        }
         lappend points [dict create tag c_$pin pin $pin state $state transition $transition load $load \
-            text [::chillvt::spice::fill [::chillvt::spice::template capacitance.sp] $values]]
+            text [charge_point c_$pin $pin [alter_levels $inputs $levels $vdd] $vdd $transition $load $settle]]
     }
     return $points
 }
@@ -723,19 +756,8 @@ proc ::chillvt::char::output_capacitance_points {cell corner cells} {
                 continue
             }
             set tag c_${output}_[::chillvt::cell::state_name $state]
-            set values [dict create LEVELS [alter_levels $inputs $state $vdd] TAG $tag PIN $output VDD $vdd \
-                CLOAD 0 SETTLE [::chillvt::spice::number $settle]]
-            foreach number {1 2} edge {rise fall} {
-                set input [ramp $transition $edge]
-                set stop [expr {10e-12 + $input + $settle}]
-                set step [expr {($input + $settle) / $::chillvt::char::steps}]
-                dict set values [string toupper $edge] [::chillvt::spice::number $input]
-                dict set values STOP$number [::chillvt::spice::number $stop]
-                dict set values STEP$number [::chillvt::spice::number $step]
-                dict set values END$number [::chillvt::spice::number [expr {$stop + 10 * $step}]]
-            }
             lappend points [dict create tag $tag pin $output state $state transition $transition \
-                text [::chillvt::spice::fill [::chillvt::spice::template capacitance.sp] $values]]
+                text [charge_point $tag $output [alter_levels $inputs $state $vdd] $vdd $transition 0 $settle]]
         }
     }
     return $points
@@ -791,9 +813,10 @@ proc ::chillvt::char::output_capacitances {cells corner} {
             set fall [expr {[::tcl::mathop::+ {*}[lmap pair $pairs {lindex $pair 1}]] / [llength $pairs]}]
             set capacitance [expr {($rise + $fall) / 2}]
             set_output_capacitance [dict get $corner name] $cell $output $capacitance
+            set mine [lmap point $points {expr {[dict get $point pin] eq $output ? $point : [continue]}}]
             dict set figures $cell $output [dict create capacitance $capacitance rise_capacitance $rise \
-                fall_capacitance $fall states [lmap point $points {dict get $point state}] \
-                transition [dict get [lindex $points 0] transition]]
+                fall_capacitance $fall states [lmap point $mine {dict get $point state}] \
+                transition [dict get [lindex $mine 0] transition]]
         }
     }
     return $figures

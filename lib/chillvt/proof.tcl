@@ -435,32 +435,6 @@ proc ::chillvt::proof::off_grid_points {index1 index2 load} {
     return $points
 }
 
-# The worst value of each table at each point over the side states of an arc,
-# from one parsed log a state. runs is a list of {STATE MEASURED}, MEASURED being
-# what spice::parse_log returns. A point that failed in any state fails.
-proc ::chillvt::proof::direct_worst {cell arc corner runs} {
-    set worst [dict create]
-    foreach run $runs {
-        lassign $run state measured
-        dict for {tag result} $measured {
-            lassign $result status data
-            if {$status eq "values"} {
-                lassign [::chillvt::char::point_values $arc $corner $data $cell $state] status data
-            }
-            if {$status ne "values"} {
-                ::chillvt::fail {PROOF FAILED} "[::chillvt::char::short $cell] [dict get $arc related] to [dict get $arc output]\
-                    [dict get $arc type] state [::chillvt::cell::state_name $state], $tag: $data"
-            }
-            dict for {table value} $data {
-                if {![dict exists $worst $tag $table] || $value > [dict get $worst $tag $table]} {
-                    dict set worst $tag $table $value
-                }
-            }
-        }
-    }
-    return $worst
-}
-
 # Each table of a timing group against the direct worst at each point, by
 # 5% or 2 ps, whichever is larger. tables is name -> {INDEX1 INDEX2 ROWS},
 # points a list of {TAG TRANSITION LOAD}. Returns one row a point and table:
@@ -541,7 +515,7 @@ proc ::chillvt::check_three_state {corner_name cell path {left_out {}}} {
     dict for {number group} $groups {
         lassign $group arc points tables
         set name "[char::short $cell] [dict get $arc related] to [dict get $arc output] [dict get $arc type]"
-        foreach row [proof::judge $tables $points [proof::direct_worst $cell $arc $corner [dict get $logs $number]]] {
+        foreach row [proof::judge $tables $points [char::worst_points $cell $arc $corner [dict get $logs $number]]] {
             lappend rows [list $name {*}$row]
         }
     }

@@ -306,27 +306,21 @@ proc ::chillvt::refine::check {corner groups pass} {
 
     variable check_cpu
     set direct [dict create]
+    set measured [dict create]
+    set arcs [dict create]
     foreach run $runs {
         lassign $run folder job name points
         set result [dict get $results $folder]
         dict set check_cpu $name [expr {([dict exists $check_cpu $name] ? [dict get $check_cpu $name] : 0.0)
             + [dict get $result user] + [dict get $result system]}]
         set tags [lmap point $points {lindex $point 0}]
-        set measured [::chillvt::char::run_points $folder $result $tags [::chillvt::char::arc_measures [dict get $job arc]] check]
-        foreach tag $tags {
-            lassign [dict get $measured $tag] status data
-            if {$status eq "values"} {
-                lassign [::chillvt::char::point_values [dict get $job arc] $corner $data [dict get $job cell] [dict get $job state]] status data
-            }
-            if {$status ne "values"} {
-                ::chillvt::fail {REFINE FAILED} "$folder $tag: $data"
-            }
-            dict for {table value} $data {
-                if {![dict exists $direct $name $tag $table] || $value > [dict get $direct $name $tag $table]} {
-                    dict set direct $name $tag $table $value
-                }
-            }
-        }
+        dict lappend measured $name [list [dict get $job state] [::chillvt::char::run_points $folder $result $tags \
+            [::chillvt::char::arc_measures [dict get $job arc]] check]]
+        dict set arcs $name [list [dict get $job cell] [dict get $job arc]]
+    }
+    dict for {name list} $measured {
+        lassign [dict get $arcs $name] cell arc
+        dict set direct $name [::chillvt::char::worst_points $cell $arc $corner $list]
     }
 
     set outcome [dict create]

@@ -272,6 +272,19 @@ proc ::chillvt::report::disable_lines {path cell transition} {
     return $lines
 }
 
+# The section of the reports on check_three_state, from its records, a list of {CORNER PATH}.
+proc ::chillvt::report::three_state_section {records} {
+    set lines [list "" "## Three-state arcs against direct runs" ""]
+    lappend lines "bin/chillvt check_three_state runs every timing group of ebufn_2 at three points between grid points, one of them in the last interval of both axes, for every side state, with the written Z capacitance taken off the bench load. It sets the worst over the states against the written tables, by 5% or 2 ps, whichever is larger, so a share above 1 misses. These runs stand in for signoff's ebufn_2 items, whose bench puts the whole index value on Z, and for the disable arc, which signoff does not simulate." ""
+    lappend lines "| corner | timing group | points | worst table | at (ns, pF) | table (ns) | direct (ns) | share of bound |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach record $records {
+        lassign $record corner path
+        lappend lines {*}[three_state_lines $path $corner]
+    }
+    return $lines
+}
+
 # The rows of a check_three_state record, the worst table of each timing group.
 proc ::chillvt::report::three_state_lines {path corner} {
     if {![file readable $path]} {
@@ -292,8 +305,6 @@ proc ::chillvt::report::three_state_lines {path corner} {
         }
     }
     set lines {}
-    lappend lines "| corner | timing group | points | worst table | at (ns, pF) | table (ns) | direct (ns) | share of bound |" \
-        "|---|---|---|---|---|---|---|---|"
     dict for {group row} $worst {
         lassign $row name tag transition load table value reference error share pass
         set count [llength [lsort -unique [lmap item $rows {expr {[lindex $item 0] eq $group ? [lindex $item 1] : [continue]}}]]]

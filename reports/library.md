@@ -67,7 +67,7 @@ The library's median error against the kit's tables is 11.43%.
 
 ## Three-state arcs against direct runs
 
-bin/chillvt check_three_state runs every timing group of ebufn_2 in the committed library at three points between grid points, one of them in the last interval of both axes, for every side state, with the written Z capacitance taken off the bench load. It sets the worst over the states against the written tables, by 5% or 2 ps, whichever is larger, so a share above 1 misses. These runs stand in for signoff's ebufn_2 items, whose bench puts the whole index value on Z, and for the disable arc, which signoff does not simulate.
+bin/chillvt check_three_state runs every timing group of ebufn_2 at three points between grid points, one of them in the last interval of both axes, for every side state, with the written Z capacitance taken off the bench load. It sets the worst over the states against the written tables, by 5% or 2 ps, whichever is larger, so a share above 1 misses. These runs stand in for signoff's ebufn_2 items, whose bench puts the whole index value on Z, and for the disable arc, which signoff does not simulate.
 
 | corner | timing group | points | worst table | at (ns, pF) | table (ns) | direct (ns) | share of bound |
 |---|---|---|---|---|---|---|---|
