@@ -22,10 +22,10 @@ Two commands do all set-up on a fresh machine, from the repository's root.
 | OpenSTA (`sta`) | 3.1 as installed | reading the written Liberty, through signoff, and the delay calculation that the lookup test compares with |
 | Yosys | 0.69 as installed | reading the written Liberty, through signoff |
 | signoff | as installed | the project's sign-off |
-| GNU time, git, patch | Debian packages | run times of each ngspice run, the source revision, planted faults |
+| GNU time, coreutils, git, patch | Debian packages | run times of each ngspice run, stdbuf for line-buffered ngspice output, the source revision, planted faults |
 | gnuplot | Debian package gnuplot-nox | the plots of reports/fits.md, drawn by `bin/chillvt fits_report` only. Set-up does not install it, because CI draws no plot. |
 
-The kit is read where it is installed, from `$PDK_ROOT/sky130A`. Set-up installs tcl, tcl8.6, tcllib, time, git and patch with apt when they are missing and it runs as root. It stops with a message naming the tool when ngspice 45, sta, yosys or signoff is not on PATH, when ngspice is not version 45, or when `$PDK_ROOT` does not hold sky130_fd_sc_hd. Nothing is built or checked after such a stop.
+The kit is read where it is installed, from `$PDK_ROOT/sky130A`. Set-up installs tcl, tcl8.6, tcllib, time, coreutils, git and patch with apt when they are missing and it runs as root. It stops with a message naming the tool when ngspice 45, sta, yosys or signoff is not on PATH, when ngspice is not version 45, or when `$PDK_ROOT` does not hold sky130_fd_sc_hd. Nothing is built or checked after such a stop.
 
 ## Sign-off
 
