@@ -8,10 +8,14 @@ reset
 echo "point @TAG@"
 tran @STEP1@ @END1@ 0 @STEP1@
 meas tran charge1 integ i(v@PIN@) from=0 to=@STOP1@
+meas tran first1 when v(@NODE@)=@LOWER@ cross=1
+meas tran second1 when v(@NODE@)=@UPPER@ cross=1
 alterparam start_@PIN@=@VDD@
 alterparam end_@PIN@=0
 alterparam ramp=@FALL@
 reset
 tran @STEP2@ @END2@ 0 @STEP2@
 meas tran charge2 integ i(v@PIN@) from=0 to=@STOP2@
+meas tran first2 when v(@NODE@)=@LOWER@ cross=1
+meas tran second2 when v(@NODE@)=@UPPER@ cross=1
 echo "end @TAG@"

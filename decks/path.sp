@@ -30,6 +30,10 @@ meas tran path_delay trig v(A) val=@IN1@ td=@START@ rise=1 targ v(Y) val=@OUT1@ 
 meas tran stage_delay trig v(A) val=@IN1@ td=@START@ rise=1 targ v(z) val=@STAGE1@ td=@START@ rise=1
 meas tran y_end find v(Y) at=@STOP1@
 meas tran z_end find v(z) at=@STOP1@
+meas tran y_first when v(Y)=@Y_FIRST1@ td=@START@ @EDGE1@=1
+meas tran y_second when v(Y)=@Y_SECOND1@ td=@START@ @EDGE1@=1
+meas tran z_first when v(z)=@Z_FIRST1@ td=@START@ rise=1
+meas tran z_second when v(z)=@Z_SECOND1@ td=@START@ rise=1
 echo "end @TAG1@"
 alterparam start_A=@VDD@
 alterparam end_A=0
@@ -41,6 +45,10 @@ meas tran path_delay trig v(A) val=@IN2@ td=@START@ fall=1 targ v(Y) val=@OUT2@ 
 meas tran stage_delay trig v(A) val=@IN2@ td=@START@ fall=1 targ v(z) val=@STAGE2@ td=@START@ fall=1
 meas tran y_end find v(Y) at=@STOP2@
 meas tran z_end find v(z) at=@STOP2@
+meas tran y_first when v(Y)=@Y_FIRST2@ td=@START@ @EDGE2@=1
+meas tran y_second when v(Y)=@Y_SECOND2@ td=@START@ @EDGE2@=1
+meas tran z_first when v(z)=@Z_FIRST2@ td=@START@ fall=1
+meas tran z_second when v(z)=@Z_SECOND2@ td=@START@ fall=1
 echo "end @TAG2@"
 .endc
 .end

@@ -53,18 +53,26 @@ Path Type: max
 chillvt end
 }
 
-# the measure lines of a path deck's log at 1.8 V
+# the measure lines of a path deck's log at 1.8 V, 0.2823 ns and 0.008226 pF, with a 2 ns settle
 set log {point fall
-path_delay          =  1.933786e-10 targ=  4.386376e-10 trig=  2.452590e-10
-stage_delay         =  1.402429e-10 targ=  3.855019e-10 trig=  2.452590e-10
+path_delay          =  1.933831e-10 targ=  4.386421e-10 trig=  2.452590e-10
+stage_delay         =  1.402616e-10 targ=  3.855206e-10 trig=  2.452590e-10
 y_end               =  4.642605e-09
 z_end               =  1.800000e+00
+y_first             =  4.163924e-10
+y_second            =  4.611504e-10
+z_first             =  3.675375e-10
+z_second            =  4.086268e-10
 end fall
 point rise
-path_delay          =  2.939613e-10 targ=  5.392203e-10 trig=  2.452590e-10
-stage_delay         =  2.076817e-10 targ=  4.529407e-10 trig=  2.452590e-10
+path_delay          =  2.939642e-10 targ=  5.392232e-10 trig=  2.452590e-10
+stage_delay         =  2.076807e-10 targ=  4.529397e-10 trig=  2.452590e-10
 y_end               =  1.800000e+00
-z_end               =  9.285210e-09
+z_end               =  9.285209e-09
+y_first             =  4.981620e-10
+y_second            =  5.920455e-10
+z_first             =  4.388395e-10
+z_second            =  4.651576e-10
 end rise
 }
 
@@ -215,11 +223,11 @@ test path-log {both edges of a log give their delays in ns} -body {
     lmap edge {rise fall} {
         list $edge [format %.7f [dict get $delays $edge delay]] [format %.7f [dict get $delays $edge stage]]
     }
-} -result {{rise 0.2939613 0.2076817} {fall 0.1933786 0.1402429}}
+} -result {{rise 0.2939642 0.2076807} {fall 0.1933831 0.1402616}}
 
 test path-log-missing {a missing measure, a failed measure or a missing edge fails} -body {
-    list [error_of {log_delays [regsub -line {^stage_delay .*2.076817e-10.*$} $log ""]}] \
-        [error_of {log_delays [regsub -line {^path_delay .*1.933786e-10.*$} $log "meas tran path_delay failed!"]}] \
+    list [error_of {log_delays [regsub -line {^stage_delay .*2.076807e-10.*$} $log ""]}] \
+        [error_of {log_delays [regsub -line {^path_delay .*1.933831e-10.*$} $log "meas tran path_delay failed!"]}] \
         [error_of {log_delays [string range $log 0 [string first "point rise" $log]-1]]}]
 } -match glob -result {{{CHILLVT PATH FAILED} {ngspice edge rise of Y: point rise has no value for stage_delay}} {{CHILLVT PATH FAILED} {ngspice edge fall of Y: *failed*}} {{CHILLVT PATH FAILED} {ngspice edge rise of Y: point rise is missing from the log}}}
 
@@ -229,13 +237,13 @@ test path-log-settled {an output 1.9% of the supply off its rail passes, 2.1% fa
         [error_of {log_delays [string map {"y_end               =  1.800000e+00" "y_end = 1.7622"} $log]}] \
         [catch {log_delays [string map {"y_end               =  4.642605e-09" "y_end = 0.0342"} $log]}] \
         [error_of {log_delays [string map {"y_end               =  4.642605e-09" "y_end = 0.0378"} $log]}] \
-        [error_of {log_delays [string map {"z_end               =  9.285210e-09" "z_end = 0.0378"} $log]}]
+        [error_of {log_delays [string map {"z_end               =  9.285209e-09" "z_end = 0.0378"} $log]}]
 } -match glob -result {0 {{CHILLVT PATH FAILED} {edge rise of Y: y at 1.762 V, not settled*}} 0 {{CHILLVT PATH FAILED} {edge fall of Y: y at 0.0378 V, not settled*}} {{CHILLVT PATH FAILED} {edge rise of Y: z at 0.0378 V, not settled*}}}
 
 test path-log-negative {a negative or zero ngspice path delay fails} -body {
-    list [error_of {log_delays [string map {"=  1.933786e-10 targ" "= -1.933786e-10 targ"} $log]}] \
-        [error_of {log_delays [string map {"=  2.939613e-10 targ" "= 0 targ"} $log]}]
-} -match glob -result {{{CHILLVT PATH FAILED} {edge fall of Y: ngspice path delay -0.1933786 ns is not positive}} {{CHILLVT PATH FAILED} {edge rise of Y: ngspice path delay 0.0 ns is not positive}}}
+    list [error_of {log_delays [string map {"=  1.933831e-10 targ" "= -1.933831e-10 targ"} $log]}] \
+        [error_of {log_delays [string map {"=  2.939642e-10 targ" "= 0 targ"} $log]}]
+} -match glob -result {{{CHILLVT PATH FAILED} {edge fall of Y: ngspice path delay -0.1933831 ns is not positive}} {{CHILLVT PATH FAILED} {edge rise of Y: ngspice path delay 0.0 ns is not positive}}}
 
 test path-deck {the deck connects the buffer's Z to the inverter's A on net z, and each edge starts from its DC state} -body {
     set deck [::chillvt::path::deck $corner 0.2 0.01 1e-9]

@@ -71,7 +71,20 @@ proc three_state_setup {} {
 }
 
 proc disable_log {tag on off delay} {
-    return "point $tag\noff = $off\non = $on\ndelay = $delay\nfinal = [expr {$on * 0.01}]\nend $tag\n"
+    return "point $tag\noff = $off\non = $on\ndelay = $delay\nfirst = 2e-11\nsecond = 3e-11\nfinal = [expr {$on * 0.01}]\nend $tag\n"
+}
+
+# a job of one side state whose point o1 comes from a disable log
+proc disable_job {disable corner log} {
+    lassign [dict get [::chillvt::spice::parse_log $log {o1} [::chillvt::char::arc_measures $disable]] o1] status data
+    if {$status ne "values"} {
+        return -code error -errorcode {CHILLVT POINT FAILED} $data
+    }
+    lassign [::chillvt::char::point_values $disable $corner $data sky130_fd_sc_hd__ebufn_2 {A 0}] status data
+    if {$status ne "values"} {
+        return -code error -errorcode {CHILLVT POINT FAILED} $data
+    }
+    return [dict create found [dict create o1 $data]]
 }
 
 test proof-judge-share {a table just past 5% of the direct run above or below misses, and just inside passes} -body {
@@ -114,24 +127,21 @@ test proof-off-grid {three off-grid points, the last inside the last interval of
 
 test proof-disable-worst {the worst of two disable states is taken whichever state comes first} -body {
     lassign [three_state_setup] enable disable corner
-    set low [::chillvt::spice::parse_log [disable_log o1 -1e-4 1e-15 3e-11] {o1} {delay on off final}]
-    set high [::chillvt::spice::parse_log [disable_log o1 -1e-4 1e-15 4e-11] {o1} {delay on off final}]
-    list [dict get [::chillvt::char::worst_points sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $low] [list {A 0} $high]]] o1] \
-        [dict get [::chillvt::char::worst_points sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $high] [list {A 0} $low]]] o1]
+    set low [disable_job $disable $corner [disable_log o1 -1e-4 1e-15 3e-11]]
+    set high [disable_job $disable $corner [disable_log o1 -1e-4 1e-15 4e-11]]
+    list [dict get [::chillvt::char::worst_found [list $low $high]] o1] \
+        [dict get [::chillvt::char::worst_found [list $high $low]] o1]
 } -result {{cell_rise 0.04} {cell_rise 0.04}}
 
 test proof-disable-missing {a disable log without its delay measure fails} -body {
     lassign [three_state_setup] enable disable corner
-    set text "point o1\noff = 1e-15\non = -1e-4\nend o1\n"
-    set measured [::chillvt::spice::parse_log $text {o1} {delay on off final}]
-    lindex [error_of {::chillvt::char::worst_points sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $measured]]}] 0
-} -result {CHILLVT POINT FAILED}
+    error_of {disable_job $disable $corner "point o1\noff = 1e-15\non = -1e-4\nfirst = 2e-11\nsecond = 3e-11\nfinal = -1e-6\nend o1\n"}
+} -result {{CHILLVT POINT FAILED} {point o1 has no value for delay}}
 
 test proof-disable-garbled {a disable log with a value that is not a number fails} -body {
     lassign [three_state_setup] enable disable corner
-    set measured [::chillvt::spice::parse_log [disable_log o1 -1e-4 1e-15 3.0e-1x] {o1} {delay on off final}]
-    lindex [error_of {::chillvt::char::worst_points sky130_fd_sc_hd__ebufn_2 $disable $corner [list [list {A 0} $measured]]}] 0
-} -result {CHILLVT POINT FAILED}
+    error_of {disable_job $disable $corner [disable_log o1 -1e-4 1e-15 3.0e-1x]}
+} -result {{CHILLVT POINT FAILED} {delay is not a number: 3.0e-1x}}
 
 test proof-disable-on-off {an on current just short of 1000 times the off current fails, and one just past passes} -body {
     lassign [three_state_setup] enable disable corner

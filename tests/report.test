@@ -135,7 +135,7 @@ test report-folder-cell {the cell of a run folder, and other for a folder outsid
 test report-read-run {a run record lacking a figure of a corner, a missing one or a garbled one fails} -body {
     set dir [file join /tmp chillvt_run_[pid]]
     file mkdir $dir
-    set figures {decks 1 points 1 retries 0 cpu 1.0 wall 1.0 tables 1 table_decks 1 table_points 1 table_cpu 1.0 model_loads 1 cells {} left_out {}}
+    set figures {decks 1 points 1 retries 0 step_reruns 0 cpu 1.0 wall 1.0 tables 1 table_decks 1 table_points 1 table_cpu 1.0 model_loads 1 cells {} left_out {}}
     set run [dict merge $figures [dict create revision r started s jobs 1 processors 1 command c cells x \
         corners {tt_025C_1v80 tt_025C_0v76} by_corner [dict create tt_025C_1v80 $figures tt_025C_0v76 [dict remove $figures retries]]]]
     ::chillvt::write_text [file join $dir short.tcl] $run

@@ -189,14 +189,14 @@ test spice-run-never-crosses {a wrong sense fails its table after two retries} -
     dict set job arc sense positive_unate
     set outcome [error_of {::chillvt::char::run_tables [list $job] $corner}]
     set settles {}
-    foreach deck [list $folder/deck.sp $folder/retry1/deck.sp $folder/retry2/deck.sp] {
+    foreach deck [list $folder/deck.sp $folder/pass1/deck.sp $folder/pass2/deck.sp] {
         regexp -line {^alterparam tsettle=(\S+)$} [::chillvt::read_text $deck] -> settle
         lappend settles $settle
     }
     list $::chillvt::char::retries [lindex $outcome 0] \
         [string match "tables failed after 2 retries at tt_025C_1v80:\ninv_1 A to Y state none: 1 points, p0_0: *" \
             [lindex $outcome 1]] \
-        [file isdirectory $folder/retry1] [file isdirectory $folder/retry2] [file exists $folder/retry3] \
+        [file isdirectory $folder/pass1] [file isdirectory $folder/pass2] [file exists $folder/pass3] \
         [format %.3f [expr {[lindex $settles 1] / [lindex $settles 0]}]] [format %.3f [expr {[lindex $settles 2] / [lindex $settles 0]}]]
 } -result {2 {CHILLVT TABLE FAILED} 1 1 1 0 4.000 16.000}
 

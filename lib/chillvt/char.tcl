@@ -2,7 +2,7 @@ namespace eval ::chillvt::char {
     variable measures {delay1 first1 second1 settled1 delay2 first2 second2 settled2}
     variable three_state_measures {
         three_state_enable {delay first second settled released}
-        three_state_disable {delay on off final}
+        three_state_disable {delay on off final first second}
     }
     # An enable edge must start with the output within this share of the
     # supply of the rail that its holding source gave it.
@@ -15,19 +15,30 @@ namespace eval ::chillvt::char {
     variable disable_share 0.1
     # written capacitance in pF of each three-state output: corner -> cell -> output
     variable output_capacitance [dict create]
+    variable charge_measures {charge1 charge2 first1 second1 first2 second2}
     # each retry widens the settling time four times, at most twice
     variable retries 2
     variable widen 4
     variable reltol 1e-4
     # maximum internal step as a share of one edge's window
     variable steps 1000
+    # A point whose step was coarser than a twentieth of an output edge that it
+    # measured runs again at a fortieth of that edge, at most twice. At 0.76 V
+    # buf_1 regenerates a 16.7 ns fall from a 388 ns ramp in a 5.3 us window,
+    # and the window's step left 3 steps on the edge and the transition 5.3% high.
+    variable step_check 20.0
+    variable step_rerun 40.0
+    variable step_reruns 2
+    # the holding current's fall that stands for a disable point's edge, as
+    # shares of its on value
+    variable disable_edge {0.9 0.5}
     # settling after an input edge, as a multiple of the estimated delay and
     # output transition of the slower edge, and never below the floor
     variable settle_factor 4.0
     variable settle_floor 50e-12
     # an output counts as settled within 2% of the supply of its rail
     variable settled_share 0.02
-    variable statistics [dict create decks 0 points 0 cpu 0.0 wall 0.0 retries 0 tables 0 \
+    variable statistics [dict create decks 0 points 0 cpu 0.0 wall 0.0 retries 0 step_reruns 0 tables 0 \
         table_decks 0 table_points 0 table_cpu 0.0 cells {}]
 }
 
@@ -151,9 +162,9 @@ proc ::chillvt::char::source_lines {inputs} {
 
 # The control lines of one table point. Each output edge is its own transient,
 # which starts from the DC operating point of its own initial input vector, so
-# no edge inherits the charge that another left on the internal nodes.
-proc ::chillvt::char::point_lines {tag arc corner transition load settle} {
-    variable steps
+# no edge inherits the charge that another left on the internal nodes. steps
+# holds the maximum step of each transient.
+proc ::chillvt::char::point_lines {tag arc corner transition load settle steps} {
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
     lassign [output_edges [dict get $arc sense]] out1 out2
@@ -167,9 +178,8 @@ proc ::chillvt::char::point_lines {tag arc corner transition load settle} {
         IN1 [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}] \
         IN2 [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}] \
         DIR1 $out1 DIR2 $out2]
-    foreach {number edge input} [list 1 $out1 $rise 2 $out2 $fall] {
+    foreach number {1 2} edge [list $out1 $out2] input [list $rise $fall] step $steps {
         set stop [expr {$start + $input + $settle}]
-        set step [expr {($input + $settle) / $steps}]
         dict set values STOP$number [::chillvt::spice::number $stop]
         dict set values STEP$number [::chillvt::spice::number $step]
         dict set values END$number [::chillvt::spice::number [expr {$stop + 10 * $step}]]
@@ -187,6 +197,73 @@ proc ::chillvt::char::point_lines {tag arc corner transition load settle} {
     return [::chillvt::spice::fill [::chillvt::spice::template point.sp] $values]
 }
 
+# the edge of the related pin of a three-state arc
+proc ::chillvt::char::related_edge {arc} {
+    set enabling [expr {[dict get $arc type] eq "three_state_enable"}]
+    return [expr {$enabling == [dict get $arc enable_level] ? "rise" : "fall"}]
+}
+
+# the window's maximum step in s of each transient of a point of arc
+proc ::chillvt::char::window_steps {arc transition settle} {
+    variable steps
+    set inputs {rise fall}
+    if {[dict get $arc type] ne "combinational"} {
+        set inputs [list [related_edge $arc]]
+    }
+    return [lmap input $inputs {expr {([ramp $transition $input] + $settle) / $steps}}]
+}
+
+# The output edge in s of each transient of a point, from its measures, pairs
+# naming the measures of each transient's edge.
+proc ::chillvt::char::measured_edges {measured {pairs {{first1 second1} {first2 second2}}}} {
+    return [lmap pair $pairs {
+        lassign $pair first second
+        foreach name $pair {
+            if {![dict exists $measured $name] || ![::chillvt::is_number [dict get $measured $name]]} {
+                ::chillvt::fail {STEP INPUT} "the point has no edge measure $name"
+            }
+        }
+        expr {abs([dict get $measured $second] - [dict get $measured $first])}
+    }]
+}
+
+# The measures of the edge of each transient of an arc's point: the output
+# between the slew thresholds, and for a disable point the holding current
+# between the shares of disable_edge.
+proc ::chillvt::char::edge_measures {arc} {
+    if {[dict get $arc type] eq "combinational"} {
+        return {{first1 second1} {first2 second2}}
+    }
+    return {{first second}}
+}
+
+# The maximum steps of a point's rerun, one a transient, or an empty list when
+# no step was coarser than 1/step_check of the edge that its transient measured.
+# A transient that is fine enough keeps its step.
+proc ::chillvt::char::finer_steps {steps edges} {
+    variable step_check
+    variable step_rerun
+    if {[llength $steps] != [llength $edges] || ![llength $steps]} {
+        ::chillvt::fail {STEP INPUT} "[llength $steps] steps for [llength $edges] measured edges"
+    }
+    set finer {}
+    set rerun 0
+    foreach step $steps edge $edges {
+        foreach {name value} [list step $step edge $edge] {
+            if {![::chillvt::is_number $value] || $value <= 0} {
+                ::chillvt::fail {STEP INPUT} "$name \"$value\" s is not a positive number"
+            }
+        }
+        if {$step > $edge / $step_check} {
+            lappend finer [expr {$edge / $step_rerun}]
+            set rerun 1
+        } else {
+            lappend finer $step
+        }
+    }
+    return [expr {$rerun ? $finer : {}}]
+}
+
 proc ::chillvt::char::arc_deck {cell arc state corner points} {
     variable reltol
     set definition [::chillvt::cell::get $cell]
@@ -194,12 +271,15 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
     set three_state [expr {[dict get $arc type] ne "combinational"}]
     set lines {}
     foreach point $points {
-        lassign $point tag transition load settle
+        lassign $point tag transition load settle steps
+        if {![llength $steps]} {
+            set steps [window_steps $arc $transition $settle]
+        }
         set load [bench_load $cell [dict get $arc output] [dict get $corner name] $load]
         if {$three_state} {
-            append lines [three_state_lines $tag $cell $arc $state $corner $transition $load $settle]
+            append lines [three_state_lines $tag $cell $arc $state $corner $transition $load $settle [lindex $steps 0]]
         } else {
-            append lines [point_lines $tag $arc $corner $transition $load $settle]
+            append lines [point_lines $tag $arc $corner $transition $load $settle $steps]
         }
     }
     return [::chillvt::spice::fill [::chillvt::spice::template [expr {$three_state ? "three_state.sp" : "arc.sp"}]] \
@@ -217,25 +297,23 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
 # An enable edge releases it as the related pin starts to move, so that it
 # starts from that rail and not from the leakage balance of the floating
 # output. A disable edge keeps it held and is timed by the holding current.
-proc ::chillvt::char::three_state_lines {tag cell arc state corner transition load settle} {
-    variable steps
+proc ::chillvt::char::three_state_lines {tag cell arc state corner transition load settle step} {
+    variable disable_edge
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
-    set enable [dict get $arc enable_level]
-    set enabling [expr {[dict get $arc type] eq "three_state_enable"}]
-    set related_edge [expr {$enabling == $enable ? "rise" : "fall"}]
+    set related_edge [related_edge $arc]
     set driven [::chillvt::cell::driven_level $cell $arc $state]
     set output_edge [expr {$driven ? "rise" : "fall"}]
     set input [ramp $transition $related_edge]
     set start 10e-12
     set stop [expr {$start + $input + $settle}]
-    set step [expr {($input + $settle) / $steps}]
     set from [expr {$related_edge eq "rise" ? 0.0 : $vdd}]
     set values [dict create TAG $tag RELATED [dict get $arc related] OUTPUT [dict get $arc output] \
         CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle] \
         RAMP [::chillvt::spice::number $input] FROM $from TO [expr {$vdd - $from}] \
         HOLD [expr {$driven ? 0.0 : $vdd}] IN [expr {$vdd * [dict get $thresholds input_threshold_pct_$related_edge] / 100.0}] \
         INDIRECTION $related_edge SHARE $::chillvt::char::disable_share TSTART [::chillvt::spice::number $start] \
+        EDGE_FIRST [lindex $disable_edge 0] EDGE_SECOND [lindex $disable_edge 1] \
         START [::chillvt::spice::number [expr {$start / 2}]] \
         STOP [::chillvt::spice::number $stop] STEP [::chillvt::spice::number $step] \
         END [::chillvt::spice::number [expr {$stop + 10 * $step}]]]
@@ -282,9 +360,10 @@ proc ::chillvt::char::account {folder result points kind} {
     set cpu [expr {[dict get $result user] + [dict get $result system]}]
     dict set statistics cpu [expr {[dict get $statistics cpu] + $cpu}]
     dict set statistics wall [expr {[dict get $statistics wall] + [dict get $result wall]}]
-    if {$kind eq "table"} {
+    # a table's later passes rerun points that it counts once
+    if {$kind in {table rerun}} {
         dict incr statistics table_decks
-        dict incr statistics table_points $points
+        dict incr statistics table_points [expr {$kind eq "table" ? $points : 0}]
         dict set statistics table_cpu [expr {[dict get $statistics table_cpu] + $cpu}]
     }
 
@@ -296,8 +375,8 @@ proc ::chillvt::char::account {folder result points kind} {
     set figures [dict get $statistics cells $cell]
     dict incr figures decks
     dict set figures cpu [expr {[dict get $figures cpu] + $cpu}]
-    if {$kind eq "table"} {
-        dict incr figures table_points $points
+    if {$kind in {table rerun}} {
+        dict incr figures table_points [expr {$kind eq "table" ? $points : 0}]
         dict set figures table_cpu [expr {[dict get $figures table_cpu] + $cpu}]
     }
     dict set statistics cells $cell $figures
@@ -427,46 +506,49 @@ proc ::chillvt::char::arc_jobs {cells corner} {
                 lappend jobs [dict create cell $cell arc $arc arcnumber $arcnumber state $state \
                     tables [state_tables $cell $arc $state] \
                     index1 $index1 index2 $index2 folder $folder base $folder pending $pending grid $grid \
-                    found {} reasons {} cpu 0.0]
+                    found {} lost {} counts {} cpu 0.0]
             }
         }
     }
     return $jobs
 }
 
-# run every table, retrying failed points with a longer settling time;
-# other folders run in the pool of the first round, and their results come back too
-proc ::chillvt::char::run_tables {jobs corner {others {}}} {
-    variable measures
+# Runs the pending points of every job. A point that fails is retried with a
+# longer settling time, and a point whose step was coarse against an output
+# edge that it measured runs again at a finer step. Pass N of a job runs in
+# its folder's passN. Other folders run in the pool of the first pass, and their
+# results come back too. kind is table or check, and the later passes of a
+# table add CPU to the table's cost but no points. Each job keeps the steps
+# that each of its points ran at, tag -> steps. Returns {JOBS OTHERS}.
+proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
     variable retries
     variable widen
+    variable step_reruns
+    variable step_check
     variable statistics
     set other_results [dict create]
-    for {set attempt 0} {$attempt <= $retries} {incr attempt} {
+    # a point runs at most once more a retry and once more a step rerun
+    for {set pass 0} {$pass <= $retries + $step_reruns} {incr pass} {
         set folders {}
         foreach job $jobs {
             if {![llength [dict get $job pending]]} {
                 continue
             }
-            set folder [dict get $job folder]
-            if {$attempt} {
-                set folder $folder/retry$attempt
-                dict incr statistics retries [llength [dict get $job pending]]
-            }
+            set folder [pass_folder [dict get $job folder] $pass]
             set cell [dict get $job cell]
             ::chillvt::spice::prepare $folder \
                 [arc_deck $cell [dict get $job arc] [dict get $job state] $corner [dict get $job pending]] \
                 [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]
             lappend folders $folder
         }
-        if {$attempt == 0} {
+        if {$pass == 0} {
             lappend folders {*}$others
         }
         if {![llength $folders]} {
             break
         }
         set results [::chillvt::spice::run $folders]
-        if {$attempt == 0} {
+        if {$pass == 0} {
             set other_results [dict filter $results script {folder result} {expr {$folder in $others}}]
         }
 
@@ -476,34 +558,58 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
                 lappend updated $job
                 continue
             }
-            set folder [dict get $job folder]
-            if {$attempt} {
-                set folder $folder/retry$attempt
-            }
+            set folder [pass_folder [dict get $job folder] $pass]
             set tags [lmap point [dict get $job pending] {lindex $point 0}]
             set result [dict get $results $folder]
-            set points [run_points $folder $result $tags [arc_measures [dict get $job arc]] table]
+            set points [run_points $folder $result $tags [arc_measures [dict get $job arc]] \
+                [expr {$kind eq "table" && $pass ? "rerun" : $kind}]]
             dict set job cpu [expr {[dict get $job cpu] + [dict get $result user] + [dict get $result system]}]
             set again {}
-            set reasons {}
+            set failures 0
             foreach point [dict get $job pending] {
-                lassign $point tag transition load settle
+                lassign $point tag transition load settle steps
+                set counts [expr {[dict exists $job counts $tag] ? [dict get $job counts $tag] : {0 0}}]
+                lassign $counts failed reruns
                 lassign [dict get $points $tag] status data
+                set measured $data
                 if {$status eq "values"} {
                     lassign [point_values [dict get $job arc] $corner $data [dict get $job cell] [dict get $job state]] status data
                 }
-                if {$status eq "values"} {
-                    dict set job found $tag $data
-                } else {
-                    lappend again [list $tag $transition $load [expr {$settle * $widen}]]
-                    lappend reasons "$tag: $data"
+                if {$status ne "values"} {
+                    incr failures
+                    dict set job counts $tag [list [incr failed] $reruns]
+                    if {$failed > $retries} {
+                        dict set job lost $tag "$tag: $data"
+                    } else {
+                        dict incr statistics retries
+                        lappend again [list $tag $transition $load [expr {$settle * $widen}] $steps]
+                    }
+                    continue
                 }
+
+                # step against the measured edges
+                if {![llength $steps]} {
+                    set steps [window_steps [dict get $job arc] $transition $settle]
+                }
+                set finer [finer_steps $steps [measured_edges $measured [edge_measures [dict get $job arc]]]]
+                if {[llength $finer]} {
+                    if {$reruns >= $step_reruns} {
+                        dict set job lost $tag "$tag: a step of [::chillvt::spice::number [tcl::mathfunc::max {*}$steps]] s\
+                            is still coarser than 1/[format %g $step_check] of the edges it measured after $reruns reruns"
+                    } else {
+                        dict incr statistics step_reruns
+                        dict set job counts $tag [list $failed [incr reruns]]
+                        lappend again [list $tag $transition $load $settle $finer]
+                    }
+                    continue
+                }
+                dict set job found $tag $data
+                dict set job steps $tag $steps
             }
-            if {[llength $again]} {
-                ::chillvt::log "$folder: [llength $again] points failed, first [lindex $reasons 0]"
+            if {$failures} {
+                ::chillvt::log "$folder: $failures points failed"
             }
             dict set job pending $again
-            dict set job reasons $reasons
             lappend updated $job
         }
         set jobs $updated
@@ -511,16 +617,23 @@ proc ::chillvt::char::run_tables {jobs corner {others {}}} {
 
     set failed {}
     foreach job $jobs {
-        if {[llength [dict get $job pending]]} {
+        foreach point [dict get $job pending] {
+            dict set job lost [lindex $point 0] "[lindex $point 0]: still pending after [expr {$retries + $step_reruns + 1}] passes"
+        }
+        if {[dict exists $job lost] && [dict size [dict get $job lost]]} {
             lappend failed "[short [dict get $job cell]] [dict get $job arc related] to [dict get $job arc output]\
-                state [::chillvt::cell::state_name [dict get $job state]]: [llength [dict get $job pending]]\
-                points, [lindex [dict get $job reasons] 0]"
+                state [::chillvt::cell::state_name [dict get $job state]]: [dict size [dict get $job lost]]\
+                points, [lindex [dict values [dict get $job lost]] 0]"
         }
     }
     if {[llength $failed]} {
         ::chillvt::fail {TABLE FAILED} "tables failed after $retries retries at [dict get $corner name]:\n[join $failed \n]"
     }
     return [list $jobs $other_results]
+}
+
+proc ::chillvt::char::pass_folder {folder pass} {
+    return [expr {$pass ? [file join $folder pass$pass] : $folder}]
 }
 
 # the four tables of one job on its grid, each point found by its values
@@ -569,23 +682,12 @@ proc ::chillvt::char::worst_over_states {jobs} {
 }
 
 # The worst value of each table at each point over the side states of an arc,
-# from one parsed log a state. runs is a list of {STATE MEASURED}, MEASURED being
-# what spice::parse_log returns. A point that failed in any state fails.
-# Returns tag -> table -> value.
-proc ::chillvt::char::worst_points {cell arc corner runs} {
+# from the jobs of those states that run_tables returns. Returns tag -> table -> value.
+proc ::chillvt::char::worst_found {jobs} {
     set worst [dict create]
-    foreach run $runs {
-        lassign $run state measured
-        dict for {tag result} $measured {
-            lassign $result status data
-            if {$status eq "values"} {
-                lassign [point_values $arc $corner $data $cell $state] status data
-            }
-            if {$status ne "values"} {
-                ::chillvt::fail {POINT FAILED} "[short $cell] [dict get $arc related] to [dict get $arc output]\
-                    [dict get $arc type] state [::chillvt::cell::state_name $state], $tag: $data"
-            }
-            dict for {table value} $data {
+    foreach job $jobs {
+        dict for {tag values} [dict get $job found] {
+            dict for {table value} $values {
                 if {![dict exists $worst $tag $table] || $value > [dict get $worst $tag $table]} {
                     dict set worst $tag $table $value
                 }
@@ -662,22 +764,37 @@ proc ::chillvt::char::first_arc {cell fields} {
     ::chillvt::fail {PIN STATE} "[short $cell] has no arc of [join [dict values $fields]] with a side state"
 }
 
-# The control lines of one charge point: the source on pin ramps up and then
-# down, each edge a transient of its own, with the other pins at their levels.
-proc ::chillvt::char::charge_point {tag pin levels vdd transition load settle} {
-    variable steps
-    set values [dict create LEVELS $levels TAG $tag PIN $pin VDD $vdd \
-        CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle]]
-    foreach number {1 2} edge {rise fall} {
-        set input [ramp $transition $edge]
+# The control lines of one charge point: the source on its pin ramps up and
+# then down, each edge a transient of its own, with the other pins at their
+# levels. The point's node is the one whose edge sets the step.
+proc ::chillvt::char::charge_text {point} {
+    set thresholds [::chillvt::kit::thresholds]
+    set vdd [dict get $point vdd]
+    set settle [dict get $point settle]
+    set values [dict create LEVELS [dict get $point levels] TAG [dict get $point tag] PIN [dict get $point pin] VDD $vdd \
+        NODE [dict get $point node] CLOAD [::chillvt::spice::number [expr {[dict get $point load] * 1e-12}]] \
+        SETTLE [::chillvt::spice::number $settle] \
+        LOWER [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}] \
+        UPPER [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]]
+    foreach number {1 2} edge {rise fall} step [dict get $point steps] {
+        set input [ramp [dict get $point transition] $edge]
         set stop [expr {10e-12 + $input + $settle}]
-        set step [expr {($input + $settle) / $steps}]
         dict set values [string toupper $edge] [::chillvt::spice::number $input]
         dict set values STOP$number [::chillvt::spice::number $stop]
         dict set values STEP$number [::chillvt::spice::number $step]
         dict set values END$number [::chillvt::spice::number [expr {$stop + 10 * $step}]]
     }
     return [::chillvt::spice::fill [::chillvt::spice::template capacitance.sp] $values]
+}
+
+# A charge point with its text, at the window's step of each edge. node is the
+# output that the input edge moves, or the pin itself where it moves no output.
+proc ::chillvt::char::charge_point {tag pin node levels vdd transition load settle} {
+    variable steps
+    set point [dict create tag $tag pin $pin node $node levels $levels vdd $vdd transition $transition \
+        load $load settle $settle steps [lmap edge {rise fall} {expr {([ramp $transition $edge] + $settle) / $steps}}]]
+    dict set point text [charge_text $point]
+    return $point
 }
 
 # capacitance of each input: the first side state of its first arc, the middle
@@ -698,8 +815,8 @@ proc ::chillvt::char::capacitance_points {cell corner cells} {
             dict set levels $other [expr {$other eq $pin ? 0 : [dict get $state $other]}]
         }
         set settle [settle_time $cell $chosen $state $corner $transition $load]
-        lappend points [dict create tag c_$pin pin $pin state $state transition $transition load $load \
-            text [charge_point c_$pin $pin [alter_levels $inputs $levels $vdd] $vdd $transition $load $settle]]
+        lappend points [dict merge [charge_point c_$pin $pin [dict get $chosen output] [alter_levels $inputs $levels $vdd] \
+            $vdd $transition $load $settle] [dict create state $state]]
     }
     return $points
 }
@@ -756,8 +873,8 @@ proc ::chillvt::char::output_capacitance_points {cell corner cells} {
                 continue
             }
             set tag c_${output}_[::chillvt::cell::state_name $state]
-            lappend points [dict create tag $tag pin $output state $state transition $transition \
-                text [charge_point $tag $output [alter_levels $inputs $state $vdd] $vdd $transition 0 $settle]]
+            lappend points [dict merge [charge_point $tag $output $output [alter_levels $inputs $state $vdd] \
+                $vdd $transition 0 $settle] [dict create state $state]]
         }
     }
     return $points
@@ -798,11 +915,16 @@ proc ::chillvt::char::output_capacitances {cells corner} {
         return {}
     }
     set results [::chillvt::spice::run [lmap {cell run} $runs {lindex $run 0}]]
+    set finished [dict create]
+    dict for {cell run} $runs {
+        lassign $run folder points
+        dict set finished $cell [list $folder [dict get $results $folder] $points ::chillvt::char::output_capacitance_deck]
+    }
+    set charges [charge_measures $finished $corner]
     set figures [dict create]
     dict for {cell run} $runs {
         lassign $run folder points
-        set measured [run_points $folder [dict get $results $folder] [lmap point $points {dict get $point tag}] \
-            {charge1 charge2} pins]
+        set measured [dict get $charges $cell]
         set found [dict create]
         foreach point $points {
             lassign [charge_capacitance $cell $corner $point [dict get $measured [dict get $point tag]]] rise fall
@@ -849,17 +971,85 @@ proc ::chillvt::char::prepare_pins {cell corner cells} {
     return [list $folder $points]
 }
 
-# capacitance in pF from charge over swing; leakage in nW
-proc ::chillvt::char::pin_results {cell corner folder result points} {
-    set vdd [dict get $corner vdd]
+# The measures of the charge points of finished runs. Every point whose step
+# was coarse against the edge of its node runs again at a finer step, in a deck
+# of the cell's coarse points alone, at most step_reruns times. runs is cell ->
+# {FOLDER RESULT POINTS DECK}, DECK being the command that writes a deck of
+# charge points for a cell and corner. Points without steps are not charge
+# points and are left out. Returns cell -> tag -> {STATUS DATA}, as parse_log.
+proc ::chillvt::char::charge_measures {runs corner} {
+    variable charge_measures
+    variable step_reruns
+    variable step_check
+    variable statistics
+    set measured [dict create]
+    set checking [dict create]
+    dict for {cell run} $runs {
+        lassign $run folder result points
+        set charges [lmap point $points {expr {[dict exists $point steps] ? $point : [continue]}}]
+        dict set measured $cell [run_points $folder $result [lmap point $charges {dict get $point tag}] $charge_measures pins]
+        dict set checking $cell $charges
+    }
+
+    for {set pass 1} {$pass <= $step_reruns + 1} {incr pass} {
+        set reruns [dict create]
+        dict for {cell points} $checking {
+            set coarse {}
+            foreach point $points {
+                set tag [dict get $point tag]
+                lassign [dict get $measured $cell $tag] status data
+                if {$status ne "values"} {
+                    continue
+                }
+                set finer [finer_steps [dict get $point steps] [measured_edges $data]]
+                if {![llength $finer]} {
+                    continue
+                }
+                if {$pass > $step_reruns} {
+                    ::chillvt::fail {PIN FAILED} "$cell at [dict get $corner name], $tag: a step of\
+                        [::chillvt::spice::number [tcl::mathfunc::max {*}[dict get $point steps]]] s is still coarser than\
+                        1/[format %g $step_check] of the edges it measured after $step_reruns reruns"
+                }
+                dict set point steps $finer
+                dict set point text [charge_text $point]
+                lappend coarse $point
+            }
+            if {[llength $coarse]} {
+                lassign [dict get $runs $cell] folder result points deck
+                set folder [pass_folder $folder $pass]
+                ::chillvt::spice::prepare $folder [{*}$deck $cell $corner $coarse] \
+                    [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]
+                dict set reruns $cell [list $folder $coarse]
+                dict incr statistics step_reruns [llength $coarse]
+            }
+        }
+        if {![dict size $reruns]} {
+            break
+        }
+        set results [::chillvt::spice::run [lmap {cell rerun} $reruns {lindex $rerun 0}]]
+        set checking [dict create]
+        dict for {cell rerun} $reruns {
+            lassign $rerun folder points
+            dict set measured $cell [dict merge [dict get $measured $cell] [run_points $folder [dict get $results $folder] \
+                [lmap point $points {dict get $point tag}] $charge_measures pins]]
+            dict set checking $cell $points
+        }
+    }
+    return $measured
+}
+
+# capacitance in pF from charge over swing, from the measures of
+# charge_measures; leakage in nW from the log of the pins deck
+proc ::chillvt::char::pin_results {cell corner folder points measured} {
+    set leaktags [lmap point $points {expr {[string match l_* [dict get $point tag]] ? [dict get $point tag] : [continue]}}]
+    set measured [dict merge $measured [::chillvt::spice::parse_log [::chillvt::read_text $folder/run.log] $leaktags {power}]]
     set capacitance [dict create]
     set leakage {}
-    set captags [lmap point $points {expr {[string match c_* [dict get $point tag]] ? [dict get $point tag] : [continue]}}]
-    set leaktags [lmap point $points {expr {[string match l_* [dict get $point tag]] ? [dict get $point tag] : [continue]}}]
-    set measured [run_points $folder $result $captags {charge1 charge2} pins]
-    set measured [dict merge $measured [::chillvt::spice::parse_log [::chillvt::read_text $folder/run.log] $leaktags {power}]]
     foreach point $points {
         set tag [dict get $point tag]
+        if {![dict exists $measured $tag]} {
+            ::chillvt::fail {PIN FAILED} "$cell at [dict get $corner name], $tag: no measures"
+        }
         lassign [dict get $measured $tag] status data
         if {$status ne "values"} {
             ::chillvt::fail {PIN FAILED} "$cell at [dict get $corner name], $tag: $data"
@@ -902,10 +1092,17 @@ proc ::chillvt::char_cells {cells corner_name} {
     lassign [char::run_tables $jobs $corner [lmap cell $cells {lindex [dict get $pinruns $cell] 0}]] jobs pinresults
     lassign [refine::tables $jobs $corner] jobs refinement
 
+    set finished [dict create]
+    dict for {cell run} $pinruns {
+        lassign $run folder points
+        dict set finished $cell [list $folder [dict get $pinresults $folder] $points ::chillvt::char::pins_deck]
+    }
+    set charges [char::charge_measures $finished $corner]
+
     set written {}
     foreach cell $cells {
         lassign [dict get $pinruns $cell] folder points
-        set pins [char::pin_results $cell $corner $folder [dict get $pinresults $folder] $points]
+        set pins [char::pin_results $cell $corner $folder $points [dict get $charges $cell]]
         if {[dict exists $outputs $cell]} {
             dict set pins capacitance [dict merge [dict get $pins capacitance] [dict get $outputs $cell]]
         }

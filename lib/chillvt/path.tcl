@@ -8,7 +8,7 @@ namespace eval ::chillvt::path {
     # path delay and output slew of the slower edge, and never less than the floor.
     variable settle_factor 4.0
     variable settle_floor 200e-12
-    variable measures {path_delay stage_delay y_end z_end}
+    variable measures {path_delay stage_delay y_end z_end y_first y_second z_first z_second}
     # Y edge -> edge of A and of the net z between the cells
     variable input_edges {rise fall fall rise}
 }
@@ -174,13 +174,17 @@ proc ::chillvt::path::nodes {cell nets} {
     }] { }]
 }
 
-proc ::chillvt::path::deck {corner transition load settle} {
+# The deck of both edges, steps holding the maximum step of each transient in
+# s, or empty for the window's step.
+proc ::chillvt::path::deck {corner transition load settle {steps {}}} {
     variable driver
     variable receiver
     variable input_edges
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
-    set steps $::chillvt::char::steps
+    if {![llength $steps]} {
+        set steps [window_steps $transition $settle]
+    }
     set start 10e-12
     set values [dict create DRIVER $driver RECEIVER $receiver CORNER [dict get $corner name] \
         MODELS [::chillvt::kit::model_file] SECTION [::chillvt::kit::section [dict get $corner process]] \
@@ -191,11 +195,9 @@ proc ::chillvt::path::deck {corner transition load settle} {
         RECEIVER_PORTS [nodes $receiver {A z Y Y}] \
         START [::chillvt::spice::number [expr {$start / 2}]]]
     # the deck ramps A up in its first edge and down in its second
-    foreach number {1 2} input {rise fall} {
-        set edge [lindex [dict filter $input_edges value $input] 0]
+    foreach number {1 2} input {rise fall} edge [transient_edges] step $steps {
         set ramp [::chillvt::char::ramp $transition $input]
         set stop [expr {$start + $ramp + $settle}]
-        set step [expr {($ramp + $settle) / $steps}]
         dict set values TAG$number $edge
         dict set values EDGE$number $edge
         dict set values RAMP$number [::chillvt::spice::number $ramp]
@@ -205,6 +207,12 @@ proc ::chillvt::path::deck {corner transition load settle} {
         dict set values IN$number [expr {$vdd * [dict get $thresholds input_threshold_pct_$input] / 100.0}]
         dict set values OUT$number [expr {$vdd * [dict get $thresholds output_threshold_pct_$edge] / 100.0}]
         dict set values STAGE$number [expr {$vdd * [dict get $thresholds output_threshold_pct_$input] / 100.0}]
+        foreach node {Y Z} node_edge [list $edge $input] {
+            set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$node_edge] / 100.0}]
+            set upper [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$node_edge] / 100.0}]
+            dict set values ${node}_FIRST$number [expr {$node_edge eq "rise" ? $lower : $upper}]
+            dict set values ${node}_SECOND$number [expr {$node_edge eq "rise" ? $upper : $lower}]
+        }
     }
     return [::chillvt::spice::fill [::chillvt::spice::template path.sp] $values]
 }
@@ -248,10 +256,48 @@ proc ::chillvt::path::simulate {corner transition load settle folder} {
     foreach cell [list $driver $receiver] {
         dict set files $cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]
     }
-    ::chillvt::spice::prepare $folder [deck $corner $transition $load $settle] $files
-    set results [::chillvt::spice::run [list $folder]]
-    set measured [::chillvt::char::run_points $folder [dict get $results $folder] {rise fall} $measures]
-    return [spice_delays $corner $measured]
+    set steps [window_steps $transition $settle]
+    set run $folder
+    for {set pass 0} {$pass <= $::chillvt::char::step_reruns} {incr pass} {
+        set run [::chillvt::char::pass_folder $folder $pass]
+        ::chillvt::spice::prepare $run [deck $corner $transition $load $settle $steps] $files
+        set results [::chillvt::spice::run [list $run]]
+        set measured [::chillvt::char::run_points $run [dict get $results $run] {rise fall} $measures]
+        set finer [finer_steps $steps $measured]
+        if {![llength $finer]} {
+            return [spice_delays $corner $measured]
+        }
+        set steps $finer
+    }
+    ::chillvt::fail {PATH FAILED} "$run: a step is still coarser than 1/[format %g $::chillvt::char::step_check]\
+        of the edges of Y and z after $::chillvt::char::step_reruns reruns"
+}
+
+# the edge of Y that each transient of the deck gives, A rising first
+proc ::chillvt::path::transient_edges {} {
+    variable input_edges
+    return [lmap input {rise fall} {lindex [dict filter $input_edges value $input] 0}]
+}
+
+proc ::chillvt::path::window_steps {transition settle} {
+    return [lmap input {rise fall} {
+        expr {([::chillvt::char::ramp $transition $input] + $settle) / $::chillvt::char::steps}
+    }]
+}
+
+# The steps of a rerun, or an empty list, from the shorter of the edges of Y
+# and z in each transient. A transient whose edge failed to measure is left
+# to spice_delays, which fails on it.
+proc ::chillvt::path::finer_steps {steps measured} {
+    set edges {}
+    foreach edge [transient_edges] {
+        lassign [dict get $measured $edge] status data
+        if {$status ne "values"} {
+            return {}
+        }
+        lappend edges [tcl::mathfunc::min {*}[::chillvt::char::measured_edges $data {{y_first y_second} {z_first z_second}}]]
+    }
+    return [::chillvt::char::finer_steps $steps $edges]
 }
 
 # One row of the check: the relative difference of OpenSTA's delay to

@@ -474,8 +474,8 @@ proc ::chillvt::check_three_state {corner_name cell path {left_out {}}} {
             [liberty::attribute [liberty::group $cellgroup pin $output] capacitance]
     }
 
-    set runs {}
-    set folders {}
+    set jobs {}
+    set groups [dict create]
     foreach arc [dict get $definition arcs] number [lsearch -all [dict get $definition arcs] *] {
         if {[char::part_key $cell $corner_name $arc] in $left_out} {
             continue
@@ -489,33 +489,24 @@ proc ::chillvt::check_three_state {corner_name cell path {left_out {}}} {
         lassign [dict get $tables [lindex [dict keys $tables] 0]] index1 index2
         set points [proof::off_grid_points $index1 $index2 [lindex [char::grid $cell $arc $corner [list $cell]] 1 0]]
         foreach state [dict get $arc states] {
-            set deck_points [lmap point $points {
+            set pending [lmap point $points {
                 lassign $point tag transition load
                 list $tag $transition $load [char::settle_time $cell $arc $state $corner $transition $load]
             }]
-            set folder [proof::folder $corner_name three_state/[char::short $cell]_${number}_[cell::state_name $state]]
-            spice::prepare $folder [char::arc_deck $cell $arc $state $corner $deck_points] \
-                [dict create cell.sp [dict get [kit::subcircuit $cell] text]]
-            lappend folders $folder
-            lappend runs [list $number $arc $state $folder $points $tables]
+            lappend jobs [dict create cell $cell arc $arc arcnumber $number state $state pending $pending \
+                folder [proof::folder $corner_name three_state/[char::short $cell]_${number}_[cell::state_name $state]] \
+                found {} lost {} counts {} cpu 0.0]
         }
-    }
-    set results [spice::run $folders]
-
-    set logs [dict create]
-    set groups [dict create]
-    foreach run $runs {
-        lassign $run number arc state folder points tables
-        set tags [lmap point $points {lindex $point 0}]
-        dict lappend logs $number [list $state [char::run_points $folder [dict get $results $folder] $tags \
-            [char::arc_measures $arc] check]]
         dict set groups $number [list $arc $points $tables]
     }
+    lassign [char::run_tables $jobs $corner {} check] jobs
+
     set rows {}
     dict for {number group} $groups {
         lassign $group arc points tables
         set name "[char::short $cell] [dict get $arc related] to [dict get $arc output] [dict get $arc type]"
-        foreach row [proof::judge $tables $points [char::worst_points $cell $arc $corner [dict get $logs $number]]] {
+        set mine [lmap job $jobs {expr {[dict get $job arcnumber] == $number ? $job : [continue]}}]
+        foreach row [proof::judge $tables $points [char::worst_found $mine]] {
             lappend rows [list $name {*}$row]
         }
     }

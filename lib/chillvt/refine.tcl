@@ -281,8 +281,8 @@ proc ::chillvt::refine::run_grids {corner wanted} {
 # Returns name -> list of {CENTRE TABLE LOOKUP DIRECT ERROR SHARE}.
 proc ::chillvt::refine::check {corner groups pass} {
     variable current
-    set folders {}
-    set runs {}
+    variable check_cpu
+    set jobs {}
     foreach job $current {
         set name [group_name [dict get $job cell] [dict get $job arcnumber]]
         if {![dict exists $groups $name]} {
@@ -294,33 +294,21 @@ proc ::chillvt::refine::check {corner groups pass} {
             lappend points [list c$number $transition $load [::chillvt::char::settle_time [dict get $job cell] \
                 [dict get $job arc] [dict get $job state] $corner $transition $load]]
         }
-        set folder [file join [dict get $job base] check$pass]
-        set cell [dict get $job cell]
-        ::chillvt::spice::prepare $folder \
-            [::chillvt::char::arc_deck $cell [dict get $job arc] [dict get $job state] $corner $points] \
-            [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]
-        lappend folders $folder
-        lappend runs [list $folder $job $name $points]
+        lappend jobs [dict merge $job [dict create pending $points folder [file join [dict get $job base] check$pass] \
+            found {} lost {} counts {} cpu 0.0]]
     }
-    set results [::chillvt::spice::run $folders]
+    lassign [::chillvt::char::run_tables $jobs $corner {} check] jobs
 
-    variable check_cpu
-    set direct [dict create]
-    set measured [dict create]
-    set arcs [dict create]
-    foreach run $runs {
-        lassign $run folder job name points
-        set result [dict get $results $folder]
+    set states [dict create]
+    foreach job $jobs {
+        set name [group_name [dict get $job cell] [dict get $job arcnumber]]
         dict set check_cpu $name [expr {([dict exists $check_cpu $name] ? [dict get $check_cpu $name] : 0.0)
-            + [dict get $result user] + [dict get $result system]}]
-        set tags [lmap point $points {lindex $point 0}]
-        dict lappend measured $name [list [dict get $job state] [::chillvt::char::run_points $folder $result $tags \
-            [::chillvt::char::arc_measures [dict get $job arc]] check]]
-        dict set arcs $name [list [dict get $job cell] [dict get $job arc]]
+            + [dict get $job cpu]}]
+        dict lappend states $name $job
     }
-    dict for {name list} $measured {
-        lassign [dict get $arcs $name] cell arc
-        dict set direct $name [::chillvt::char::worst_points $cell $arc $corner $list]
+    set direct [dict create]
+    dict for {name mine} $states {
+        dict set direct $name [::chillvt::char::worst_found $mine]
     }
 
     set outcome [dict create]

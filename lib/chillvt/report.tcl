@@ -6,8 +6,8 @@ proc ::chillvt::report::statistics {} {
 
 proc ::chillvt::report::print_statistics {} {
     set figures [statistics]
-    puts [format "decks %d (one model load each), points %d, retried points %d, ngspice CPU %.1f s, summed wall %.1f s" \
-        [dict get $figures decks] [dict get $figures points] [dict get $figures retries] \
+    puts [format "decks %d (one model load each), points %d, retried points %d, points rerun at a finer step %d, ngspice CPU %.1f s, summed wall %.1f s" \
+        [dict get $figures decks] [dict get $figures points] [dict get $figures retries] [dict get $figures step_reruns] \
         [dict get $figures cpu] [dict get $figures wall]]
 }
 
@@ -180,13 +180,14 @@ proc ::chillvt::report::cost_lines {run} {
     set corners [dict get $run corners]
     set lines {}
     lappend lines "## Cost" ""
-    lappend lines "Each deck loads the models once. CPU is the user and system time of the ngspice processes. A point is retried with a four times longer window when its output has not settled." ""
+    lappend lines "Each deck loads the models once. CPU is the user and system time of the ngspice processes. A point is retried with a four times longer window when its output has not settled. A point runs again at a step of 1/[format %g $::chillvt::char::step_rerun] of an output edge that it measured when its step was coarser than 1/[format %g $::chillvt::char::step_check] of that edge. Table points count each grid point once, and their CPU includes every rerun." ""
     lappend lines "| figure | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"
     foreach {label script} {
         "model loads" {dict get $figures model_loads}
         "side-state tables" {format "%d, in %d decks" [dict get $figures tables] [dict get $figures table_decks]}
         "table points" {dict get $figures table_points}
         "retried points" {dict get $figures retries}
+        "points rerun at a finer step, tables, direct runs and pins" {dict get $figures step_reruns}
         "CPU per table" {format "%.1f s" [expr {[dict get $figures table_cpu] / [dict get $figures tables]}]}
         "CPU per table point" {format "%.2f s" [expr {[dict get $figures table_cpu] / [dict get $figures table_points]}]}
         "CPU of all decks, tables and pins" {format "%.1f s" [dict get $figures cpu]}
@@ -404,14 +405,14 @@ proc ::chillvt::report::read_run {path writer} {
     if {[catch {dict size $run}]} {
         ::chillvt::fail {REPORT GARBLED} "$path is not a run record"
     }
-    set keys {revision started jobs processors decks points retries cpu wall tables table_decks table_points table_cpu model_loads}
+    set keys {revision started jobs processors decks points retries step_reruns cpu wall tables table_decks table_points table_cpu model_loads}
     foreach key [concat $keys command cells corners by_corner] {
         if {![dict exists $run $key]} {
             ::chillvt::fail {REPORT GARBLED} "$path has no $key"
         }
     }
     foreach corner [dict get $run corners] {
-        foreach key {decks retries cpu tables table_decks table_points table_cpu model_loads cells left_out} {
+        foreach key {decks retries step_reruns cpu tables table_decks table_points table_cpu model_loads cells left_out} {
             if {![dict exists $run by_corner $corner $key]} {
                 ::chillvt::fail {REPORT GARBLED} "$path has no $key at $corner"
             }

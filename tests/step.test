@@ -1,0 +1,135 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set work [file join /tmp chillvt_step_[pid]_[clock clicks]]
+file mkdir $work
+::chillvt::set_option build $work
+::chillvt::set_option jobs 3
+
+proc error_of {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error, result \"$message\""
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# two figures agree when they differ by at most 0.5% of the smaller
+proc agree {first second} {
+    expr {abs($first - $second) <= 0.005 * min(abs($first), abs($second))}
+}
+
+# A job of one side state of the arc from related to output, with points
+# {TAG TRANSITION LOAD}, each at the settling time of the estimate.
+proc step_job {cell corner_name related output sense state points folder} {
+    set corner [::chillvt::corner $corner_name]
+    ::chillvt::cell::load $cell
+    set definition [::chillvt::cell::get $cell]
+    foreach arc [dict get $definition arcs] number [lsearch -all [dict get $definition arcs] *] {
+        if {[dict get $arc related] eq $related && [dict get $arc output] eq $output
+                && [dict get $arc sense] eq $sense && [dict get $arc type] eq "combinational"} {
+            break
+        }
+    }
+    set pending [lmap point $points {
+        lassign $point tag transition load
+        list $tag $transition $load [::chillvt::char::settle_time $cell $arc $state $corner $transition $load]
+    }]
+    return [dict create cell $cell arc $arc arcnumber $number state $state pending $pending folder $folder \
+        found {} lost {} counts {} cpu 0.0 corner $corner]
+}
+
+# Runs jobs of one corner through run_tables, and then each point again at a
+# tenth of the steps it was taken at. Returns one line a table that disagrees.
+proc tenth_disagreements {jobs} {
+    set corner [dict get [lindex $jobs 0] corner]
+    lassign [::chillvt::char::run_tables $jobs $corner] jobs
+    set tenths [lmap job $jobs {
+        set pending [lmap point [dict get $job pending_first] {
+            lassign $point tag transition load settle
+            list $tag $transition $load $settle [lmap step [dict get $job steps $tag] {expr {$step / 10}}]
+        }]
+        dict merge $job [dict create pending $pending folder [file join [dict get $job folder] tenth] found {} steps {}]
+    }]
+    lassign [::chillvt::char::run_tables $tenths $corner] tenths
+    set lines {}
+    foreach job $jobs tenth $tenths {
+        dict for {tag values} [dict get $job found] {
+            dict for {name value} $values {
+                set fine [dict get $tenth found $tag $name]
+                if {![agree $value $fine]} {
+                    lappend lines [format "%s %s %s: %.5g ns, %.5g ns at a tenth of the step" \
+                        [::chillvt::char::short [dict get $job cell]] $tag $name $value $fine]
+                }
+            }
+        }
+    }
+    return $lines
+}
+
+proc first_pending {job} {
+    dict set job pending_first [dict get $job pending]
+    return $job
+}
+
+test step-finer-limit {a step just past a twentieth of its edge is rerun at a fortieth, and one just inside is kept} -body {
+    list [::chillvt::char::finer_steps {1.001e-12} {20e-12}] [::chillvt::char::finer_steps {0.999e-12} {20e-12}] \
+        [::chillvt::char::finer_steps {1.001e-12 0.999e-12} {20e-12 20e-12}] \
+        [::chillvt::char::finer_steps {0.999e-12 1.001e-12} {20e-12 20e-12}]
+} -result {5e-13 {} {5e-13 0.999e-12} {0.999e-12 5e-13}}
+
+test step-finer-keeps {only the coarse transient of a point gets the finer step, in either position} -body {
+    list [::chillvt::char::finer_steps {1e-9 1e-12} {4e-9 1e-9}] [::chillvt::char::finer_steps {1e-12 1e-9} {1e-9 4e-9}]
+} -result {{1e-10 1e-12} {1e-12 1e-10}}
+
+test step-finer-garbled {a missing, garbled, zero or negative step or edge fails} -body {
+    list [lindex [error_of {::chillvt::char::finer_steps {1e-12} {}}] 0] \
+        [lindex [error_of {::chillvt::char::finer_steps {} {}}] 0] \
+        [error_of {::chillvt::char::finer_steps {1e-12} {2.0e-1x}}] \
+        [lindex [error_of {::chillvt::char::finer_steps {0} {1e-9}}] 0] \
+        [lindex [error_of {::chillvt::char::finer_steps {1e-12} {-1e-9}}] 0]
+} -result {{CHILLVT STEP INPUT} {CHILLVT STEP INPUT} {{CHILLVT STEP INPUT} {edge "2.0e-1x" s is not a positive number}} {CHILLVT STEP INPUT} {CHILLVT STEP INPUT}}
+
+test step-edges {the edges of a point from its slew measures in either direction, and a missing measure fails} -body {
+    set measured {first1 1.0e-9 second1 1.5e-9 first2 3.0e-9 second2 2.0e-9}
+    list [lmap edge [::chillvt::char::measured_edges $measured] {format %.4g $edge}] \
+        [format %.4g [::chillvt::char::measured_edges {first 2e-9 second 2.25e-9} {{first second}}]] \
+        [error_of {::chillvt::char::measured_edges [dict remove $measured second2]}] \
+        [lindex [error_of {::chillvt::char::measured_edges [dict replace $measured first1 1.0.0]}] 0]
+} -result {{5e-10 1e-09} 2.5e-10 {{CHILLVT STEP INPUT} {the point has no edge measure second2}} {CHILLVT STEP INPUT}}
+
+# Finding U1. Two-stage cells regenerate a fast output edge from a slow input,
+# and the window's step was coarse against it. Slow-input and fast-input
+# points of buf_1 and ebufn_2 A to Z at the kit's heaviest load at 0.76 V,
+# and of fa_2 CIN to SUM at its lightest load at 1.8 V, agree within 0.5%
+# with runs at a tenth of the steps that the rule took them at.
+test step-middle-corner {buf_1 and ebufn_2 at 0.76 V agree with a tenth of their step within 0.5%} -body {
+    # Z capacitance at 0.76 V as the sample library at 8054d62 writes it
+    ::chillvt::char::set_output_capacitance tt_025C_0v76 sky130_fd_sc_hd__ebufn_2 Z 0.002065960526
+    set jobs [list \
+        [first_pending [step_job sky130_fd_sc_hd__buf_1 tt_025C_0v76 A X positive_unate {} \
+            {{slow 1881.245 0.130015} {fast 0.0907799 0.130015}} [file join $work buf_1]]] \
+        [first_pending [step_job sky130_fd_sc_hd__ebufn_2 tt_025C_0v76 A Z positive_unate {TE_B 0} \
+            {{slow 1881.245 0.128191} {fast 0.0907799 0.128191}} [file join $work ebufn_2]]]]
+    tenth_disagreements $jobs
+} -result {}
+
+test step-nominal {fa_2 CIN to SUM at 1.8 V agrees with a tenth of its step within 0.5%} -body {
+    ::chillvt::kit::liberty sky130_fd_sc_hd__fa_2
+    set jobs [list [first_pending [step_job sky130_fd_sc_hd__fa_2 tt_025C_1v80 CIN SUM negative_unate {A 0 B 1} \
+        {{slow 1.5 0.0005} {fast 0.01 0.0005}} [file join $work fa_2]]]]
+    tenth_disagreements $jobs
+} -result {}
+
+# The grid entry of finding U1, held to a value that a fine-step run gave and
+# no table produced.
+test step-case {buf_1 fall_transition at the U1 grid entry is within 0.5% of its fine-step value} -body {
+    set case [::chillvt::read_text [file join $cases steps buf_1_fall_transition.tcl]]
+    set job [step_job [dict get $case cell] [dict get $case corner] [dict get $case related] [dict get $case output] \
+        [dict get $case sense] [dict get $case state] \
+        [list [list u1 [dict get $case transition] [dict get $case load]]] [file join $work case]]
+    lassign [::chillvt::char::run_tables [list $job] [dict get $job corner]] jobs
+    set value [dict get [lindex $jobs 0] found u1 [dict get $case table]]
+    list [agree $value [dict get $case value]] [format %.4f $value]
+} -match glob -result {1 *}
+
+file delete -force $work
+cleanupTests
