@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2) and the findings of the review after the first cells (T1 to T6). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
+This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6) and those of the review before the near-threshold library that are built (U1 and U3). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
 
 Ordinary operation
 ------------------
@@ -99,8 +99,8 @@ Budgets
    * - R12
      - A fixed 20 ps step gave a nor3_4 fall transition 21% off at 1.8 V, and a fixed step makes a near-threshold table cost seven times more.
      - high
-     - The maximum step is the window divided by 1000.
-     - The step test in tests/spice.test, which reruns three nor3_4 points at a ten times smaller step and requires agreement within 0.5%.
+     - The maximum step starts at the window divided by 1000, and U1 adds a rerun where that is coarse against the output edge.
+     - The step test in tests/spice.test, which runs three nor3_4 points at the window's step and at a ten times smaller one and requires agreement within 0.5%, and the step tests of U1.
    * - R13
      - A near-threshold transition index with a ratio of 3.6 between points missed by 11% between them.
      - high
@@ -182,3 +182,26 @@ Review after the first cells
      - high
      - Each table is refined where its own second differences predict more than half of the bound, and the centres of the worst cells are run directly.
      - tests/refine.test: the estimate on a quadratic surface against the true error at cell centres inside and in the last interval, splits just past and just inside the margin on each axis, the choice of the largest estimates in both orders, the round limit, and the case itself on the committed sample (within 5% of 273.1 ps). The refinement of every table and its cost are in reports/sample.md.
+
+Review before the near-threshold library
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The maximum step was a thousandth of the window, and the window follows an estimate that is 58% slow at 0.76 V. buf_1 A to X fall_transition at 388.2265 ns and 0.0514623 pF was 17.557 ns in the table, run at a step of 5.27 ns, against 16.671 ns at any step of 0.2 ns or less. The slow-input fall transitions of buf_1 and ebufn_2 were 4 to 5% high across that corner, and fa_2 SUM at 1.8 V was 1.5% high.
+     - high
+     - A point whose step was coarser than a twentieth of an output edge that it measured runs again at a fortieth of that edge (char::finer_steps), in every transient of the build and its checks. reports/step_study.md gives the convergence that sets both shares.
+     - tests/step.test step-middle-corner and step-nominal run slow-input and fast-input points of buf_1 and ebufn_2 A to Z at 0.76 V and of fa_2 CIN to SUM at 1.8 V under the rule, and again at a tenth of their steps, within 0.5%. With the rerun taken out they fail (fault window_step in signoff/chillvt.toml): buf_1 at 1881 ns gives 61.14 ns against 58.26 ns, ebufn_2 64.91 ns against 63.12 ns, and fa_2 rise_transition 24.83 ps against 24.38 ps. step-case holds the U1 grid entry to 16.671 ns from tests/cases/steps in a direct run, and bin/chillvt check_cases holds the sample's table there in CI. The rebuilt sample and its figures before and after are in reports/sample.md.
+   * - U3
+     - A step of a twentieth of the estimated output transition is too costly, because the estimate ignores the input ramp. buf_1 fall at 388.2 ns and 0.5 fF is estimated at 0.204 ns against 10.38 ns in the table, which would force 215,000 steps on that point and take CI on 2 cores past 60 minutes.
+     - high
+     - Each point runs at the window's step first and is rerun only where that step was coarse against the edge that it measured. Table points count each grid point once, with the CPU of every rerun.
+     - The count of rerun points and the CPU per table point before and after, at each corner, in reports/sample.md and reports/library.md, and the CI stage times in the closing note of the issue.

@@ -24,9 +24,15 @@ Commands
    * - library
      - cells/, the kit, build/reports/fits.tcl
      - build/tables_library/tt_025C_1v80/CELL.tcl, build/library/tt_025C_1v80/chillvt_tt_025C_1v80.lib and build/reports/run_library.tcl, for the library's cells
-   * - library_report ?PATH?
-     - build/reports/run_library.tcl, build/tables_library, build/signoff/library, build/reports/three_state_library_tt_025C_1v80.tcl, build/library
+   * - library_report ?PATH? ?-before REVISION?
+     - build/reports/run_library.tcl, build/tables_library, build/signoff/library, build/reports/three_state_library_tt_025C_1v80.tcl, build/library, and with -before the report committed at REVISION
      - reports/library.md, or PATH
+   * - check_cases
+     - tests/cases/steps, build/lib/CORNER/chillvt_CORNER.lib at the corner of each case
+     - build/reports/cases_lib.tcl, and fails when a table misses its fine-step case by more than 0.5%
+   * - step_study ?PATH?
+     - tests/cases/steps/buf_1_fall_transition.tcl, the kit, build/reports/fits.tcl
+     - reports/step_study.md, or PATH
    * - check_pins
      - build/tables_lib, the kit
      - build/reports/pins_CORNER.tcl, and fails when a pin figure misses its second method
@@ -40,7 +46,7 @@ Commands
      - cells/, the kit, build/reports/fits.tcl
      - build/tables_lib/CORNER/CELL.tcl, build/lib/CORNER/chillvt_CORNER.lib and build/reports/run_lib.tcl for the fixed sample at each of its corners, then as check_pins
    * - report ?PATH? ?-before REVISION?
-     - build/reports/run_lib.tcl, build/tables_lib, build/signoff/chillvt/report.json, build/reports/pins_CORNER.tcl, three_state_lib_CORNER.tcl and path_CORNER.tcl, and with -before the library and report committed at REVISION
+     - build/reports/run_lib.tcl, build/tables_lib, build/signoff/chillvt/report.json, build/reports/pins_CORNER.tcl, three_state_lib_CORNER.tcl, path_CORNER.tcl and cases_lib.tcl, and with -before the libraries and report committed at REVISION
      - reports/sample.md, or PATH
    * - review_cases
      - the kit
@@ -123,7 +129,13 @@ Each run has its own folder under build/runs, holding the deck, the cell netlist
 
 After the tables of a corner are built, each timing group's grid is refined. In each grid cell the error of bilinear interpolation is estimated along each axis as one eighth of the squared step times the largest second difference at the cell's corners, on the axis values that lookup interpolates. Where that estimate passes half of the bound between grid points (2.5% or 1 ps, whichever is larger) in any of the group's tables, the midpoint of that interval is added to the axis, and the new row or column is run for every side state. A disable table has one load and is refined along its transition index alone. There are at most 3 rounds, and a group that still passes its margin after them is logged by name. Then the centres of the 3 cells with the largest estimates and of the last cell of both axes are run directly for every side state, and the worst over the states must lie within 5% or 2 ps of the lookup there. A cell that misses gains the midpoints of both axes at its centre for one more round, and the centres of the four cells around that point are run again. A timing group that still misses after that is left out of the library written at that corner. The build prints it with the point and both values, and keeps it in the tables record and the run record. ``tclsh scripts/pending.tcl signoff/pending build/reports/run_lib.tcl`` fails unless each part left out stands on signoff/pending under the key sow:left_out:CELL/CORNER/RELATED-OUTPUT/TYPE/SENSE, and unless each such row of a cell and corner that the record built names a part that it left out. All tables of one timing group keep the same indices, each written table carries its own index_1 and index_2, and every index starts and ends at the kit's values.
 
-Each edge settles for four times the estimated delay and output transition of the slower edge of its point after its input ramp, and at least 50 ps, so the windows follow the supply and the load. A point of a three-state arc takes the estimate of its enabling edge, because the estimate finds no path for an output left floating. The estimate needs the fits, so bin/chillvt devices runs before the library. The maximum internal step is the edge's window divided by 1000. A failed point is run again with four times the settling time, at most twice, in the folders retry1 and retry2. A table with a point that fails after that stops the build, and the message names the table.
+Each edge settles for four times the estimated delay and output transition of the slower edge of its point after its input ramp, and at least 50 ps, so the windows follow the supply and the load. A point of a three-state arc takes the estimate of its enabling edge, because the estimate finds no path for an output left floating. The estimate needs the fits, so bin/chillvt devices runs before the library.
+
+Each transient first runs with a maximum internal step of a thousandth of its window, the input ramp and the settling time. On a slow input that window is long against the output edge that a cell of two stages regenerates. At 0.76 V, buf_1 A to X at 388.2 ns and 51.5 fF falls in 16.7 ns within a window of 5.3 us. The window's step of 5.27 ns left about three steps on that edge, and the table's fall_transition was 5.3% high (finding U1 in doc/design_review.rst). After a point has run, each output edge that it measured is set beside the step of its transient. An output edge is the time between the slew thresholds. Where the step was coarser than a twentieth of the edge, the point runs again with that transient's step at a fortieth of the edge, and its other transient keeps its step. reports/step_study.md runs the U1 point at fixed shares of its edge. A tenth of the edge is 0.88% off the converged value, a twentieth 0.21% and a fortieth 0.05%. A point kept at its first step is therefore within about 0.2%, and a rerun point within about 0.05%. The rerun's step also stays within a twentieth when the first run measured the edge up to twice too long. A point is rerun for its step at most twice, and a point that would need a third rerun fails its table. The estimate cannot set the step in advance, because it ignores the input ramp. It gives buf_1's fall at 388.2 ns and 0.5 fF as 0.204 ns against 10.38 ns in the table, and a twentieth of that would force about 215,000 steps on the point (finding U3).
+
+The rule holds for every transient of the build and of its checks: table and refinement points, the direct runs between grid points, the charge points of the pin and three-state output capacitances, the three-state points and the path check. A charge point measures the output that its input moves. Where one of its edges moves no output, as on the enable pin of a three-state output or on that output with its driver off, it measures its own pin. A disable point keeps its output held, so its edge is the time that the holding current takes to fall from 90% to 50% of its on value. A path run measures the edges of Y and of the net z and takes the shorter. The estimate report and the review cases run their own decks at the window's step.
+
+A failed point is run again with four times the settling time, at most twice. Each later pass of a table runs in the folder passN of the table's folder, with its retried and its rerun points together. A point that still fails after its retries, or that still needs a finer step after two reruns, stops the build, and the message names the table. Table points count each grid point once, and their CPU includes every rerun, so the CPU per table point in the reports compares with earlier runs.
 
 Measurements
 ------------
@@ -265,9 +277,15 @@ Verification
    * - OpenSTA's path delay from A to Y through ebufn_2 driving inv_1, TE_B low, against ngspice of the same two kit netlists, Y rising and falling, at the middle transition of the A to Z index and 4 and 20 times inv_1's A capacitance on Y, at both corners of the sample
      - 10%
      - bin/chillvt check_path
-   * - delay and transition at a ten times smaller step, three nor3_4 points
+   * - delay and transition at a ten times smaller step, three nor3_4 points at the window's step
      - 0.5%
      - tests/spice.test
+   * - delay and transition of slow-input and fast-input points of buf_1 and ebufn_2 A to Z at 0.76 V and fa_2 CIN to SUM at 1.8 V, against runs at a tenth of the steps that the step rule took them at
+     - 0.5%
+     - tests/step.test
+   * - buf_1 A to X fall_transition at the U1 grid entry against 16.671 ns from a fine-step run, tests/cases/steps, in a direct run and in the sample's library at 0.76 V
+     - 0.5%
+     - tests/step.test and bin/chillvt check_cases
    * - ngspice user time against wall time of one deck
      - 10%
      - tests/spice.test
@@ -312,6 +330,9 @@ Each planted fault is a patch under tests/faults/ whose first lines say that it 
    * - a disable state names its table by the level it is driven to, which swaps cell_rise and cell_fall
      - tests/faults/disable_swap.patch
      - ``tclsh tests/all.tcl cell``, which fails cell-three-state-tables
+   * - no point is rerun at a finer step, so every transient keeps the window's step
+     - tests/faults/window_step.patch
+     - ``tclsh tests/all.tcl step``, which fails step-middle-corner
 
 Open items
 ----------

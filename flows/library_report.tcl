@@ -1,5 +1,14 @@
-# bin/chillvt library_report ?PATH?: the short report of the library build and its signoff run
-set output [expr {[llength $argv] ? [lindex $argv 0] : [root reports library.md]}]
+# bin/chillvt library_report ?PATH? ?-before REVISION?: the short report of the library build and its signoff run
+set before ""
+set arguments $argv
+if {[set at [lsearch -exact $arguments -before]] >= 0} {
+    set before [lindex $arguments $at+1]
+    if {$before eq ""} {
+        fail USAGE "-before needs a source revision"
+    }
+    set arguments [lreplace $arguments $at $at+1]
+}
+set output [expr {[llength $arguments] ? [lindex $arguments 0] : [root reports library.md]}]
 set_option tables tables_library
 set run [report::read_run [build reports run_library.tcl] "bin/chillvt library"]
 set signoff [report::read_signoff [build signoff library report.json]]
@@ -39,6 +48,9 @@ lappend lines {*}[report::three_state_section [lmap corner [dict get $run corner
 lappend lines {*}[report::disable_lines [build library $kit::header_corner chillvt_$kit::header_corner.lib] \
     sky130_fd_sc_hd__ebufn_2 0.0531329]
 lappend lines "" {*}[report::grid_lines $run]
+if {$before ne ""} {
+    lappend lines {*}[report::change_lines $run $before [exec git -C [root] show $before:reports/library.md] {}]
+}
 
 write_text $output "[join $lines \n]\n"
 puts "wrote $output"

@@ -63,26 +63,26 @@ foreach corner $corners {
 lappend lines {*}[report::disable_lines [build lib $kit::header_corner chillvt_$kit::header_corner.lib] \
     sky130_fd_sc_hd__ebufn_2 0.0531329]
 
-# The case of T1 in doc/design_review.rst, set beside the library and report
-# committed at an earlier revision.
+# the cases of tests/cases/steps, and the change from an earlier revision
+lappend lines "" "## Tables against fine-step runs" ""
+lappend lines "bin/chillvt check_cases looks up each case of tests/cases/steps in the library of its corner. A case is one table value at one point from an ngspice run at a step far finer than the rule gives. The bound is [format %g [expr {100 * $proof::case_bound}]]%, the step test's." ""
+lappend lines "| corner | case | table (ns) | fine-step run (ns) | difference | bound |" "|---|---|---|---|---|---|"
+lappend lines {*}[report::case_lines [build reports cases_lib.tcl]]
 if {$before ne ""} {
-    set corner $kit::header_corner
-    set old_library [liberty::parse [exec git -C [root] show $before:libs/chillvt_$corner.lib] "libs/chillvt_$corner.lib at $before"]
-    set old_report [exec git -C [root] show $before:reports/$corner.md]
-    set new_library [liberty::read [build lib $corner chillvt_$corner.lib]]
-    lappend lines "" "## Change from revision $before" ""
-    lappend lines "Every output edge of a point now starts from the DC operating point of its own initial input vector (T1 in doc/design_review.rst), and grids gain points where interpolation between them misses (T6). The T1 case is nor3_4 A to Y cell_rise with B and C low, at 0.122474 ns and 0.0005 pF, a grid point. The T6 case is nand2_1 A to Y cell_fall with B high, at 1.171 ns and 0.01236 pF, between grid points, where a direct run gave 273.1 ps. The earlier figures are those of the library and report committed at revision $before." ""
-    lappend lines "| figure | revision $before | this run |" "|---|---|---|"
-    foreach {label point} {
-        "nor3_4 A to Y cell_rise at the T1 case" {sky130_fd_sc_hd__nor3_4 Y A cell_rise 0.122474 0.0005}
-        "nand2_1 A to Y cell_fall at the T6 case" {sky130_fd_sc_hd__nand2_1 Y A cell_fall 1.171 0.01236}
-    } {
-        set old [expr {1000 * [report::arc_value $old_library {*}$point]}]
-        set new [expr {1000 * [report::arc_value $new_library {*}$point]}]
-        lappend lines [format "| %s | %.2f ps | %.2f ps (%+.1f%%) |" $label $old $new [expr {100 * ($new - $old) / $old}]]
+    set rows {}
+    foreach path [lsort [glob -directory [root tests cases steps] *.tcl]] {
+        set case [read_text $path]
+        set corner [dict get $case corner]
+        set old_path [build before $before chillvt_$corner.lib]
+        write_text $old_path [exec git -C [root] show $before:libs/chillvt_$corner.lib]
+        set figures {}
+        foreach library [list $old_path [build lib $corner chillvt_$corner.lib]] {
+            set row [proof::check_case $case $library]
+            lappend figures [format "%.5g ns (%+.2f%%)" [dict get $row figure] [expr {100 * [dict get $row difference]}]]
+        }
+        lappend rows [list "[dict get $row name] at $corner, against [dict get $case value] ns from a fine-step run" {*}$figures]
     }
-    lappend lines [format "| CPU per table point | %.2f s | %.2f s |" [report::table_point_cpu $old_report] \
-        [expr {[dict get $run by_corner $corner table_cpu] / [dict get $run by_corner $corner table_points]}]]
+    lappend lines {*}[report::change_lines $run $before [exec git -C [root] show $before:reports/sample.md] $rows]
 }
 
 write_text $output "[join $lines \n]\n"

@@ -28,6 +28,7 @@ stage left_out tclsh scripts/pending.tcl signoff/pending build/reports/run_lib.t
 stage three_state ./bin/chillvt check_three_state
 stage three_state_library ./bin/chillvt check_three_state tt_025C_1v80 libs/library/chillvt_tt_025C_1v80.lib library
 stage path ./bin/chillvt check_path
+stage cases ./bin/chillvt check_cases
 stage signoff signoff run signoff/chillvt.toml
 stage library signoff run signoff/library.toml
 stage report ./bin/chillvt report build/reports/summary.md

@@ -181,4 +181,65 @@ test proof-three-state-needs-cell {a three-state point without its cell fails} -
     lindex [error_of {::chillvt::char::point_values $disable $corner [dict create on -1e-4 off 1e-15 delay 3e-11 final -1e-6]}] 0
 } -result {CHILLVT ARC STATE}
 
+# A made-up library of one cell whose fall_transition is 10 ns over its grid,
+# so a lookup anywhere gives 10 ns.
+proc case_library {folder} {
+    set path [file join $folder case.lib]
+    file mkdir $folder
+    ::chillvt::write_text $path {library (case) {
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    capacitive_load_unit (1, pf);
+    lu_table_template (grid) {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("1, 2");
+        index_2 ("0.01, 0.02");
+    }
+    cell (nokit_buf) {
+        pin (A) {
+            direction : input;
+        }
+        pin (X) {
+            direction : output;
+            function : "A";
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                fall_transition (grid) {
+                    index_1 ("1, 2");
+                    index_2 ("0.01, 0.02");
+                    values ("10, 10", "10, 10");
+                }
+            }
+        }
+    }
+}
+}
+    return $path
+}
+
+proc step_case {value} {
+    dict create cell nokit_buf corner tt_025C_0v76 related A output X sense positive_unate state {} \
+        table fall_transition transition 1.5 load 0.015 value $value
+}
+
+test proof-case-bound {a table 0.5% off its fine-step case above or below misses, and just inside passes} -body {
+    set path [case_library [file join /tmp chillvt_case_[pid]]]
+    lmap value {9.950 9.951 10.050 10.051} {
+        dict get [::chillvt::proof::check_case [step_case $value] $path] pass
+    }
+} -result {0 1 1 0}
+
+test proof-case-garbled {a case without its value, with a garbled value or naming no timing group fails} -body {
+    set path [case_library [file join /tmp chillvt_case_[pid]]]
+    list [error_of {::chillvt::proof::check_case [dict remove [step_case 10.0] value] $path}] \
+        [lindex [error_of {::chillvt::proof::check_case [step_case 10.0x] $path}] 0] \
+        [lindex [error_of {::chillvt::proof::check_case [dict replace [step_case 10.0] sense negative_unate] $path}] 0] \
+        [lindex [error_of {::chillvt::proof::check_case "cell nokit_buf \{" $path}] 0]
+} -cleanup {
+    file delete -force [file join /tmp chillvt_case_[pid]]
+} -result {{{CHILLVT PROOF INPUT} {the case has no value}} {CHILLVT PROOF INPUT} {CHILLVT PROOF INPUT} {CHILLVT PROOF INPUT}}
+
 cleanupTests

@@ -61,11 +61,15 @@ test report-arc-value {a written delay at a point off the grid, by the arc's rel
         [error_of {::chillvt::report::arc_value $library one Y B cell_rise 0.25 0.0025}]
 } -result {3.10625 {{CHILLVT REPORT INPUT} {one has no timing group from B to Y}}}
 
-test report-table-point-cpu {the CPU per table point of an earlier report, and none fails} -body {
-    list [::chillvt::report::table_point_cpu "| CPU per table | 19.7 s |\n| CPU per table point | 0.40 s |\n"] \
-        [error_of {::chillvt::report::table_point_cpu "| CPU per table | 19.7 s |\n"}] \
-        [error_of {::chillvt::report::table_point_cpu "| CPU per table point | fast |\n"}]
-} -result {0.40 {{CHILLVT REPORT GARBLED} {the report gives no CPU per table point}} {{CHILLVT REPORT GARBLED} {the report gives no CPU per table point}}}
+test report-table-point-cpu {the CPU per table point of each corner of an earlier report, and a missing or garbled one fails} -body {
+    set text "| figure | tt_025C_1v80 | tt_025C_0v76 |\n|---|---|---|\n| CPU per table | 19.7 s | 30.1 s |\n| CPU per table point | 0.24 s | 0.19 s |\n"
+    list [::chillvt::report::table_point_cpu $text] \
+        [::chillvt::report::table_point_cpu "| figure | tt_025C_1v80 |\n| CPU per table point | 0.40 s |\n"] \
+        [error_of {::chillvt::report::table_point_cpu "| figure | tt_025C_1v80 |\n| CPU per table | 19.7 s |\n"}] \
+        [error_of {::chillvt::report::table_point_cpu "| figure | tt_025C_1v80 |\n| CPU per table point | fast |\n"}] \
+        [lindex [error_of {::chillvt::report::table_point_cpu "| figure | tt_025C_1v80 |\n| CPU per table point | 0.24 s | 0.19 s |\n"}] 0] \
+        [lindex [error_of {::chillvt::report::table_point_cpu "| CPU per table point | 0.40 s |\n"}] 0]
+} -result {{tt_025C_1v80 0.24 tt_025C_0v76 0.19} {tt_025C_1v80 0.40} {{CHILLVT REPORT GARBLED} {the report gives no CPU per table point}} {{CHILLVT REPORT GARBLED} {the CPU per table point at tt_025C_1v80 is "fast"}} {CHILLVT REPORT GARBLED} {CHILLVT REPORT GARBLED}}
 
 test report-worst-corner {the worst item of each corner, and a corner with no item fails} -body {
     set report [signoff_case two_corners]

@@ -527,7 +527,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
     variable step_check
     variable statistics
     set other_results [dict create]
-    # a point runs at most once more a retry and once more a step rerun
+    # a point runs once, and once more for each retry and each step rerun
     for {set pass 0} {$pass <= $retries + $step_reruns} {incr pass} {
         set folders {}
         foreach job $jobs {
@@ -815,7 +815,9 @@ proc ::chillvt::char::capacitance_points {cell corner cells} {
             dict set levels $other [expr {$other eq $pin ? 0 : [dict get $state $other]}]
         }
         set settle [settle_time $cell $chosen $state $corner $transition $load]
-        lappend points [dict merge [charge_point c_$pin $pin [dict get $chosen output] [alter_levels $inputs $levels $vdd] \
+        # an edge that disables a three-state output moves no output, so the pin's own edge sets the step
+        set node [expr {[dict get $chosen type] eq "combinational" ? [dict get $chosen output] : $pin}]
+        lappend points [dict merge [charge_point c_$pin $pin $node [alter_levels $inputs $levels $vdd] \
             $vdd $transition $load $settle] [dict create state $state]]
     }
     return $points

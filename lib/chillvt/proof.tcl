@@ -9,6 +9,8 @@ namespace eval ::chillvt::proof {
     # the statement's bound for the fitted figures against fresh sweeps
     variable fit_bound 0.03
     variable fresh_step 0.001
+    # a table against a fine-step run at a case, as the step test bounds a step
+    variable case_bound 0.005
 }
 
 # ratio check of a figure against its second method; fails on a missing or
@@ -511,4 +513,27 @@ proc ::chillvt::check_three_state {corner_name cell path {left_out {}}} {
         }
     }
     return $rows
+}
+
+# A case of tests/cases/steps, the value of one table at one point from a
+# fine-step run, against the lookup of a written library there. Returns the
+# row of proof::relative, with the case's point.
+proc ::chillvt::proof::check_case {case path} {
+    variable case_bound
+    foreach key {cell corner related output sense state table transition load value} {
+        if {[catch {dict exists $case $key} present] || !$present} {
+            ::chillvt::fail {PROOF INPUT} "the case has no $key"
+        }
+    }
+    set cell [dict get $case cell]
+    set library [::chillvt::liberty::read $path -cells [list $cell]]
+    set arc [dict create output [dict get $case output] related [dict get $case related] \
+        type combinational sense [dict get $case sense]]
+    set timing [timing_group $library $cell $arc]
+    set table [::chillvt::liberty::template_table $library [::chillvt::liberty::group $timing [dict get $case table]]]
+    set value [::chillvt::liberty::lookup $table [dict get $case transition] [dict get $case load]]
+    set name "[::chillvt::char::short $cell] [dict get $case related] to [dict get $case output]\
+        [dict get $case table] at [dict get $case transition] ns, [dict get $case load] pF"
+    return [dict merge [relative $name $value [dict get $case value] $case_bound] \
+        [dict create corner [dict get $case corner] transition [dict get $case transition] load [dict get $case load]]]
 }

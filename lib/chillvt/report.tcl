@@ -137,12 +137,30 @@ proc ::chillvt::report::arc_value {library cell output related table transition 
     ::chillvt::fail {REPORT INPUT} "$cell has no timing group from $related to $output"
 }
 
-# the CPU per table point that an earlier report of this flow gives, in s
+# The CPU per table point in s of each corner that the cost table of an
+# earlier report gives. Returns corner -> value.
 proc ::chillvt::report::table_point_cpu {text} {
-    if {![regexp -line {^\| CPU per table point \| ([0-9.]+) s \|$} $text -> value]} {
-        ::chillvt::fail {REPORT GARBLED} "the report gives no CPU per table point"
+    set corners {}
+    foreach line [split $text \n] {
+        if {[regexp {^\| figure \|(.*)\|$} $line -> header]} {
+            set corners [lmap name [split $header |] {string trim $name}]
+        }
+        if {[regexp {^\| CPU per table point \|(.*)\|$} $line -> row]} {
+            set values [lmap value [split $row |] {string trim $value}]
+            if {![llength $corners] || [llength $values] != [llength $corners]} {
+                ::chillvt::fail {REPORT GARBLED} "the CPU per table point has [llength $values] values for [llength $corners] corners"
+            }
+            set result [dict create]
+            foreach corner $corners value $values {
+                if {![regexp {^([0-9.]+) s$} $value -> number] || ![::chillvt::is_number $number]} {
+                    ::chillvt::fail {REPORT GARBLED} "the CPU per table point at $corner is \"$value\""
+                }
+                dict set result $corner $number
+            }
+            return $result
+        }
     }
-    return $value
+    ::chillvt::fail {REPORT GARBLED} "the report gives no CPU per table point"
 }
 
 # The median error of each cell's entries in signoff's reference CSV, as
@@ -419,4 +437,48 @@ proc ::chillvt::report::read_run {path writer} {
         }
     }
     return $run
+}
+
+# The section of a report that sets this run beside the report committed at
+# an earlier revision: CPU per table point at each corner, and rows of
+# {LABEL BEFORE NOW} that the caller adds.
+proc ::chillvt::report::change_lines {run before old_report rows} {
+    set old [table_point_cpu $old_report]
+    set lines [list "" "## Change from revision $before" ""]
+    lappend lines "The earlier figures are those of the report and libraries committed at revision $before." ""
+    lappend lines "| figure | revision $before | this run |" "|---|---|---|"
+    foreach corner [dict get $run corners] {
+        set figures [dict get $run by_corner $corner]
+        if {![dict exists $old $corner]} {
+            ::chillvt::fail {REPORT GARBLED} "the report at $before gives no CPU per table point at $corner"
+        }
+        lappend lines [format "| CPU per table point at %s | %.2f s | %.2f s |" $corner [dict get $old $corner] \
+            [expr {[dict get $figures table_cpu] / [dict get $figures table_points]}]]
+    }
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    return $lines
+}
+
+# The rows of bin/chillvt check_cases, one a case.
+proc ::chillvt::report::case_lines {path} {
+    if {![file readable $path]} {
+        ::chillvt::fail {REPORT MISSING} "no case check $path: run bin/chillvt check_cases first"
+    }
+    set rows [::chillvt::read_text $path]
+    if {[catch {llength $rows}] || ![llength $rows]} {
+        ::chillvt::fail {REPORT GARBLED} "$path holds no rows"
+    }
+    set lines {}
+    foreach row $rows {
+        foreach key {corner name figure second difference limit} {
+            if {[catch {dict get $row $key} value] || ($key ni {corner name} && ![::chillvt::is_number $value])} {
+                ::chillvt::fail {REPORT GARBLED} "$path has a row without $key"
+            }
+        }
+        lappend lines [format "| %s | %s | %.5g | %.5g | %+.3f%% | %g%% |" [dict get $row corner] [dict get $row name] \
+            [dict get $row figure] [dict get $row second] [expr {100 * [dict get $row difference]}] [expr {100 * [dict get $row limit]}]]
+    }
+    return $lines
 }
