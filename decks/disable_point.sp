@@ -16,9 +16,8 @@ tran @STEP@ @END@ 0 @STEP@
 meas tran on find i(vhold) at=@START@
 let target = on * @SHARE@
 meas tran delay trig v(@RELATED@) val=@IN@ td=@START@ @INDIRECTION@=1 targ i(vhold) val=$&target td=@START@ @DIRECTION@=last
-let edge_first = on * @EDGE_FIRST@
-let edge_second = on * @EDGE_SECOND@
-meas tran first when i(vhold)=$&edge_first td=@START@ @DIRECTION@=1
-meas tran second when i(vhold)=$&edge_second td=@START@ @DIRECTION@=1
+let edge = on * @EDGE_SHARE@
+meas tran first when i(vhold)=$&edge td=@START@ @DIRECTION@=1
+meas tran second when i(vhold)=$&target td=@START@ @DIRECTION@=last
 meas tran final find i(vhold) at=@STOP@
 echo "end @TAG@"

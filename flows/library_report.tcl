@@ -1,13 +1,5 @@
 # bin/chillvt library_report ?PATH? ?-before REVISION?: the short report of the library build and its signoff run
-set before ""
-set arguments $argv
-if {[set at [lsearch -exact $arguments -before]] >= 0} {
-    set before [lindex $arguments $at+1]
-    if {$before eq ""} {
-        fail USAGE "-before needs a source revision"
-    }
-    set arguments [lreplace $arguments $at $at+1]
-}
+lassign [report::before_option $argv] before arguments
 set output [expr {[llength $arguments] ? [lindex $arguments 0] : [root reports library.md]}]
 set_option tables tables_library
 set run [report::read_run [build reports run_library.tcl] "bin/chillvt library"]

@@ -1,14 +1,6 @@
 # bin/chillvt report ?PATH? ?-before REVISION?: the short report of the last library build and signoff run
 source [root flows sample.tcl]
-set before ""
-set arguments $argv
-if {[set at [lsearch -exact $arguments -before]] >= 0} {
-    set before [lindex $arguments $at+1]
-    if {$before eq ""} {
-        fail USAGE "-before needs a source revision"
-    }
-    set arguments [lreplace $arguments $at $at+1]
-}
+lassign [report::before_option $argv] before arguments
 set output [expr {[llength $arguments] ? [lindex $arguments 0] : [root reports sample.md]}]
 
 set_option tables tables_lib

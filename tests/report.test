@@ -196,4 +196,24 @@ test report-path {a path row gives OpenSTA's difference from ngspice with its si
     set results
 } -match glob -result {{| tt_025C_1v80 | fanout4 | Y fall | 0.28 | 0.0082 | 0.0049 | 0.19 | 0.2 | -5.00% |} {*has a row without z_load} {CHILLVT REPORT MISSING}}
 
+test report-cases {a case row gives the table's difference from its fine-step run, and a row without a figure or an empty record fails} -body {
+    set dir [file join /tmp chillvt_case_report_[pid]]
+    file mkdir $dir
+    set row {corner tt_025C_0v76 name {buf_1 A to X fall_transition at 388.2265 ns, 0.0514623 pF} figure 16.70 second 16.671 difference 0.00174 limit 0.005 pass 1}
+    ::chillvt::write_text [file join $dir good.tcl] [list $row]
+    ::chillvt::write_text [file join $dir short.tcl] [list [dict remove $row difference]]
+    ::chillvt::write_text [file join $dir empty.tcl] ""
+    set results [list [lindex [::chillvt::report::case_lines [file join $dir good.tcl]] 0] \
+        [lindex [error_of {::chillvt::report::case_lines [file join $dir short.tcl]}] 1] \
+        [lindex [error_of {::chillvt::report::case_lines [file join $dir empty.tcl]}] 1] \
+        [lindex [error_of {::chillvt::report::case_lines [file join $dir absent.tcl]}] 0]]
+    file delete -force $dir
+    set results
+} -match glob -result {{| tt_025C_0v76 | buf_1 A to X fall_transition at 388.2265 ns, 0.0514623 pF | 16.7 | 16.671 | +0.174% | 0.5% |} {*has a row without difference} {*holds no rows} {CHILLVT REPORT MISSING}}
+
+test report-before {-before takes the revision after it from anywhere in the arguments, and fails without one} -body {
+    list [::chillvt::report::before_option {out.md -before abc123}] [::chillvt::report::before_option {-before abc123 out.md}] \
+        [::chillvt::report::before_option {out.md}] [error_of {::chillvt::report::before_option {out.md -before}}]
+} -result {{abc123 out.md} {abc123 out.md} {{} out.md} {{CHILLVT USAGE} {-before needs a source revision}}}
+
 cleanupTests

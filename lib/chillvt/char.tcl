@@ -29,9 +29,10 @@ namespace eval ::chillvt::char {
     variable step_check 20.0
     variable step_rerun 40.0
     variable step_reruns 2
-    # the holding current's fall that stands for a disable point's edge, as
-    # shares of its on value
-    variable disable_edge {0.9 0.5}
+    # A disable point's edge for the step rule runs from the holding current's
+    # first crossing of this share of its on value to the crossing that ends
+    # its delay.
+    variable disable_edge_share 0.5
     # settling after an input edge, as a multiple of the estimated delay and
     # output transition of the slower edge, and never below the floor
     variable settle_factor 4.0
@@ -228,13 +229,27 @@ proc ::chillvt::char::measured_edges {measured {pairs {{first1 second1} {first2 
 }
 
 # The measures of the edge of each transient of an arc's point: the output
-# between the slew thresholds, and for a disable point the holding current
-# between the shares of disable_edge.
+# between the slew thresholds, and for a disable point the fall of the holding
+# current from disable_edge_share of its on value to the end of the delay.
 proc ::chillvt::char::edge_measures {arc} {
     if {[dict get $arc type] eq "combinational"} {
         return {{first1 second1} {first2 second2}}
     }
     return {{first second}}
+}
+
+# The edge in s of each transient of a point of arc at an input transition in
+# ns, for the step rule. The holding current of a disable point can step with
+# the charge that the input couples in at a corner of its ramp, which ngspice's
+# breakpoints resolve, so that edge is never taken shorter than the input's
+# own transition.
+proc ::chillvt::char::point_edges {arc measured transition} {
+    set edges [measured_edges $measured [edge_measures $arc]]
+    if {[dict get $arc type] ne "three_state_disable"} {
+        return $edges
+    }
+    set input [expr {$transition * 1e-9 * [dict get [::chillvt::kit::thresholds] slew_derate_from_library]}]
+    return [lmap edge $edges {expr {max($edge, $input)}}]
 }
 
 # The maximum steps of a point's rerun, one a transient, or an empty list when
@@ -298,7 +313,6 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
 # starts from that rail and not from the leakage balance of the floating
 # output. A disable edge keeps it held and is timed by the holding current.
 proc ::chillvt::char::three_state_lines {tag cell arc state corner transition load settle step} {
-    variable disable_edge
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
     set related_edge [related_edge $arc]
@@ -313,7 +327,7 @@ proc ::chillvt::char::three_state_lines {tag cell arc state corner transition lo
         RAMP [::chillvt::spice::number $input] FROM $from TO [expr {$vdd - $from}] \
         HOLD [expr {$driven ? 0.0 : $vdd}] IN [expr {$vdd * [dict get $thresholds input_threshold_pct_$related_edge] / 100.0}] \
         INDIRECTION $related_edge SHARE $::chillvt::char::disable_share TSTART [::chillvt::spice::number $start] \
-        EDGE_FIRST [lindex $disable_edge 0] EDGE_SECOND [lindex $disable_edge 1] \
+        EDGE_SHARE $::chillvt::char::disable_edge_share \
         START [::chillvt::spice::number [expr {$start / 2}]] \
         STOP [::chillvt::spice::number $stop] STEP [::chillvt::spice::number $step] \
         END [::chillvt::spice::number [expr {$stop + 10 * $step}]]]
@@ -591,7 +605,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
                 if {![llength $steps]} {
                     set steps [window_steps [dict get $job arc] $transition $settle]
                 }
-                set finer [finer_steps $steps [measured_edges $measured [edge_measures [dict get $job arc]]]]
+                set finer [finer_steps $steps [point_edges [dict get $job arc] $measured $transition]]
                 if {[llength $finer]} {
                     if {$reruns >= $step_reruns} {
                         dict set job lost $tag "$tag: a step of [::chillvt::spice::number [tcl::mathfunc::max {*}$steps]] s\

@@ -338,22 +338,31 @@ proc ::chillvt::report::three_state_lines {path corner} {
     return $lines
 }
 
-# The rows of a check_path record of one corner, one an output edge and point.
-proc ::chillvt::report::path_lines {path} {
+# The rows of a check record, each a dict with every key of keys and a number
+# under each key not in words. writer names the command that writes it.
+proc ::chillvt::report::read_rows {path writer keys words} {
     if {![file readable $path]} {
-        ::chillvt::fail {REPORT MISSING} "no path check $path: run bin/chillvt check_path first"
+        ::chillvt::fail {REPORT MISSING} "no record $path: run $writer first"
     }
     set rows [::chillvt::read_text $path]
     if {[catch {llength $rows}] || ![llength $rows]} {
         ::chillvt::fail {REPORT GARBLED} "$path holds no rows"
     }
-    set lines {}
     foreach row $rows {
-        foreach key {corner point edge transition load z_load sta spice difference} {
-            if {[catch {dict get $row $key} value] || ($key ni {corner point edge} && ![::chillvt::is_number $value])} {
+        foreach key $keys {
+            if {[catch {dict get $row $key} value] || ($key ni $words && ![::chillvt::is_number $value])} {
                 ::chillvt::fail {REPORT GARBLED} "$path has a row without $key"
             }
         }
+    }
+    return $rows
+}
+
+# The rows of a check_path record of one corner, one an output edge and point.
+proc ::chillvt::report::path_lines {path} {
+    set lines {}
+    foreach row [read_rows $path "bin/chillvt check_path" {corner point edge transition load z_load sta spice difference} \
+            {corner point edge}] {
         lappend lines [format "| %s | %s | Y %s | %.4g | %.4g | %.4g | %.5g | %.5g | %+.2f%% |" \
             [dict get $row corner] [dict get $row point] [dict get $row edge] [dict get $row transition] \
             [dict get $row load] [dict get $row z_load] [dict get $row sta] [dict get $row spice] \
@@ -463,22 +472,23 @@ proc ::chillvt::report::change_lines {run before old_report rows} {
 
 # The rows of bin/chillvt check_cases, one a case.
 proc ::chillvt::report::case_lines {path} {
-    if {![file readable $path]} {
-        ::chillvt::fail {REPORT MISSING} "no case check $path: run bin/chillvt check_cases first"
-    }
-    set rows [::chillvt::read_text $path]
-    if {[catch {llength $rows}] || ![llength $rows]} {
-        ::chillvt::fail {REPORT GARBLED} "$path holds no rows"
-    }
     set lines {}
-    foreach row $rows {
-        foreach key {corner name figure second difference limit} {
-            if {[catch {dict get $row $key} value] || ($key ni {corner name} && ![::chillvt::is_number $value])} {
-                ::chillvt::fail {REPORT GARBLED} "$path has a row without $key"
-            }
-        }
+    foreach row [read_rows $path "bin/chillvt check_cases" {corner name figure second difference limit} {corner name}] {
         lappend lines [format "| %s | %s | %.5g | %.5g | %+.3f%% | %g%% |" [dict get $row corner] [dict get $row name] \
             [dict get $row figure] [dict get $row second] [expr {100 * [dict get $row difference]}] [expr {100 * [dict get $row limit]}]]
     }
     return $lines
+}
+
+# the value of -before in a report flow's arguments, and the arguments without it
+proc ::chillvt::report::before_option {arguments} {
+    set before ""
+    if {[set at [lsearch -exact $arguments -before]] >= 0} {
+        set before [lindex $arguments $at+1]
+        if {$before eq ""} {
+            ::chillvt::fail USAGE "-before needs a source revision"
+        }
+        set arguments [lreplace $arguments $at $at+1]
+    }
+    return [list $before $arguments]
 }
