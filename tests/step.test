@@ -96,6 +96,30 @@ test step-edges {the edges of a point from its slew measures in either direction
         [lindex [error_of {::chillvt::char::measured_edges [dict replace $measured first1 1.0.0]}] 0]
 } -result {{5e-10 1e-09} 2.5e-10 {{CHILLVT STEP INPUT} {the point has no edge measure second2}} {CHILLVT STEP INPUT}}
 
+test step-disable-floor {a disable point's edge is never shorter than its input's transition, and an output edge may be} -body {
+    ::chillvt::cell::load sky130_fd_sc_hd__ebufn_2
+    lassign [dict get [::chillvt::cell::get sky130_fd_sc_hd__ebufn_2] arcs] combinational enable disable
+    set derate [dict get [::chillvt::kit::thresholds] slew_derate_from_library]
+    set held {first 1.0e-9 second 1.5e-9}
+    list [format %.4g [::chillvt::char::point_edges $disable $held 0.4]] \
+        [expr {[::chillvt::char::point_edges $disable $held 0.6] == 0.6e-9 * $derate}] \
+        [lmap edge [::chillvt::char::point_edges $combinational {first1 1.0e-9 second1 1.5e-9 first2 2.0e-9 second2 2.1e-9} 10.0] {
+            format %.4g $edge
+        }]
+} -result {5e-10 1 {5e-10 1e-10}}
+
+test step-rerun-stops {a rerun ends one edge after its later crossing or its ramp, within the first window, and a disable point keeps its window} -body {
+    ::chillvt::cell::load sky130_fd_sc_hd__ebufn_2
+    lassign [dict get [::chillvt::cell::get sky130_fd_sc_hd__ebufn_2] arcs] combinational enable disable
+    # a transition of 0.6 ns ramps for 1 ns, from 10 ps to 1.01 ns
+    set ramp [::chillvt::char::ramp 0.6 rise]
+    set measured {first1 2.0e-9 second1 2.5e-9 first2 0.6e-9 second2 0.5e-9}
+    list [format %.4g $ramp] [lmap stop [::chillvt::char::rerun_stops $combinational $measured 0.6 10e-9] {format %.4g $stop}] \
+        [lmap stop [::chillvt::char::rerun_stops $combinational $measured 0.6 1.2e-9] {format %.4g $stop}] \
+        [lmap stop [::chillvt::char::rerun_stops $enable {first 2.0e-9 second 2.5e-9} 0.6 10e-9] {format %.4g $stop}] \
+        [::chillvt::char::rerun_stops $disable {first 2.0e-9 second 2.5e-9} 0.6 10e-9]
+} -result {1e-09 {3e-09 1.11e-09} {2.21e-09 1.11e-09} 3e-09 {}}
+
 # Finding U1. Two-stage cells regenerate a fast output edge from a slow input,
 # and the window's step was coarse against it. Slow-input and fast-input
 # points of buf_1 and ebufn_2 A to Z at the kit's heaviest load at 0.76 V,

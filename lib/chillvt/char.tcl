@@ -164,8 +164,9 @@ proc ::chillvt::char::source_lines {inputs} {
 # The control lines of one table point. Each output edge is its own transient,
 # which starts from the DC operating point of its own initial input vector, so
 # no edge inherits the charge that another left on the internal nodes. steps
-# holds the maximum step of each transient.
-proc ::chillvt::char::point_lines {tag arc corner transition load settle steps} {
+# holds the maximum step of each transient, and stops, where it is not empty,
+# the time at which each transient ends.
+proc ::chillvt::char::point_lines {tag arc corner transition load settle steps {stops {}}} {
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
     lassign [output_edges [dict get $arc sense]] out1 out2
@@ -179,8 +180,10 @@ proc ::chillvt::char::point_lines {tag arc corner transition load settle steps} 
         IN1 [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}] \
         IN2 [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}] \
         DIR1 $out1 DIR2 $out2]
-    foreach number {1 2} edge [list $out1 $out2] input [list $rise $fall] step $steps {
-        set stop [expr {$start + $input + $settle}]
+    foreach number {1 2} edge [list $out1 $out2] input [list $rise $fall] step $steps stop $stops {
+        if {$stop eq ""} {
+            set stop [expr {$start + $input + $settle}]
+        }
         dict set values STOP$number [::chillvt::spice::number $stop]
         dict set values STEP$number [::chillvt::spice::number $step]
         dict set values END$number [::chillvt::spice::number [expr {$stop + 10 * $step}]]
@@ -279,6 +282,28 @@ proc ::chillvt::char::finer_steps {steps edges} {
     return [expr {$rerun ? $finer : {}}]
 }
 
+# The time at which each transient of a point's rerun ends: one edge after
+# the later of its last slew crossing and the end of its input ramp, and
+# never past the window of the first run. Only the edge is measured again, and
+# the first run's window showed the output settled. A disable point ends at
+# the last crossing of its holding current, which a shorter window could move,
+# so it keeps its window. Returns an empty list for the whole window.
+proc ::chillvt::char::rerun_stops {arc measured transition settle} {
+    if {[dict get $arc type] eq "three_state_disable"} {
+        return {}
+    }
+    set start 10e-12
+    set inputs {rise fall}
+    if {[dict get $arc type] ne "combinational"} {
+        set inputs [list [related_edge $arc]]
+    }
+    return [lmap pair [edge_measures $arc] input $inputs edge [measured_edges $measured [edge_measures $arc]] {
+        set ramp [ramp $transition $input]
+        set crossed [tcl::mathfunc::max {*}[lmap name $pair {dict get $measured $name}] [expr {$start + $ramp}]]
+        expr {min($crossed + $edge, $start + $ramp + $settle)}
+    }]
+}
+
 proc ::chillvt::char::arc_deck {cell arc state corner points} {
     variable reltol
     set definition [::chillvt::cell::get $cell]
@@ -286,15 +311,16 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
     set three_state [expr {[dict get $arc type] ne "combinational"}]
     set lines {}
     foreach point $points {
-        lassign $point tag transition load settle steps
+        lassign $point tag transition load settle steps stops
         if {![llength $steps]} {
             set steps [window_steps $arc $transition $settle]
         }
         set load [bench_load $cell [dict get $arc output] [dict get $corner name] $load]
         if {$three_state} {
-            append lines [three_state_lines $tag $cell $arc $state $corner $transition $load $settle [lindex $steps 0]]
+            append lines [three_state_lines $tag $cell $arc $state $corner $transition $load $settle [lindex $steps 0] \
+                [lindex $stops 0]]
         } else {
-            append lines [point_lines $tag $arc $corner $transition $load $settle $steps]
+            append lines [point_lines $tag $arc $corner $transition $load $settle $steps $stops]
         }
     }
     return [::chillvt::spice::fill [::chillvt::spice::template [expr {$three_state ? "three_state.sp" : "arc.sp"}]] \
@@ -312,7 +338,7 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
 # An enable edge releases it as the related pin starts to move, so that it
 # starts from that rail and not from the leakage balance of the floating
 # output. A disable edge keeps it held and is timed by the holding current.
-proc ::chillvt::char::three_state_lines {tag cell arc state corner transition load settle step} {
+proc ::chillvt::char::three_state_lines {tag cell arc state corner transition load settle step {stop {}}} {
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
     set related_edge [related_edge $arc]
@@ -320,7 +346,9 @@ proc ::chillvt::char::three_state_lines {tag cell arc state corner transition lo
     set output_edge [expr {$driven ? "rise" : "fall"}]
     set input [ramp $transition $related_edge]
     set start 10e-12
-    set stop [expr {$start + $input + $settle}]
+    if {$stop eq ""} {
+        set stop [expr {$start + $input + $settle}]
+    }
     set from [expr {$related_edge eq "rise" ? 0.0 : $vdd}]
     set values [dict create TAG $tag RELATED [dict get $arc related] OUTPUT [dict get $arc output] \
         CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle] \
@@ -581,11 +609,15 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
             set again {}
             set failures 0
             foreach point [dict get $job pending] {
-                lassign $point tag transition load settle steps
+                lassign $point tag transition load settle steps stops
                 set counts [expr {[dict exists $job counts $tag] ? [dict get $job counts $tag] : {0 0}}]
                 lassign $counts failed reruns
                 lassign [dict get $points $tag] status data
                 set measured $data
+                if {$status eq "values" && [llength $stops]} {
+                    # a rerun ends after its edge, so its output settled in the first run's window
+                    set data [dict merge $data [dict filter [dict get $job settled $tag] key settled*]]
+                }
                 if {$status eq "values"} {
                     lassign [point_values [dict get $job arc] $corner $data [dict get $job cell] [dict get $job state]] status data
                 }
@@ -613,7 +645,11 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
                     } else {
                         dict incr statistics step_reruns
                         dict set job counts $tag [list $failed [incr reruns]]
-                        lappend again [list $tag $transition $load $settle $finer]
+                        if {![llength $stops]} {
+                            dict set job settled $tag $measured
+                        }
+                        lappend again [list $tag $transition $load $settle $finer \
+                            [rerun_stops [dict get $job arc] $measured $transition $settle]]
                     }
                     continue
                 }
