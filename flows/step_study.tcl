@@ -63,5 +63,43 @@ foreach run $runs folder $folders {
         [expr {100 * ($value / [dict get $case value] - 1)}] [dict get $data cell_$edge] \
         [expr {[dict get $result user] + [dict get $result system]}]]
 }
+# A point of signoff's arcs check of the sample at 0.76 V, between grid points,
+# under the window's step, under the rule and at a fixed fine step. The
+# difference is from the fine run.
+set transition 1015.0
+set load 0.04369
+set settle [char::settle_time $cell $arc [dict get $case state] $corner $transition $load]
+set window [char::window_steps $arc $transition $settle]
+set job [dict create cell $cell arc $arc arcnumber 0 state [dict get $case state] \
+    pending [list [list s $transition $load $settle]] folder [build study signoff_rule] found {} lost {} counts {} cpu 0.0]
+lassign [char::run_tables [list $job] $corner {} check] jobs
+set rule [dict get [lindex $jobs 0] found s $table]
+set figures [dict create]
+set folders {}
+foreach {name steps} [list window $window fine [lrepeat [llength $window] 50e-12]] {
+    set folder [build study signoff_$name]
+    spice::prepare $folder [char::arc_deck $cell $arc [dict get $case state] $corner \
+        [list [list s $transition $load $settle $steps]]] [dict create cell.sp [dict get [kit::subcircuit $cell] text]]
+    lappend folders $folder
+}
+set results [spice::run $folders]
+foreach name {window fine} folder $folders {
+    lassign [dict get [char::run_points $folder [dict get $results $folder] s $char::measures check] s] status data
+    if {$status eq "values"} {
+        lassign [char::point_values $arc $corner $data] status data
+    }
+    if {$status ne "values"} {
+        fail {RUN FAILED} "$folder: $data"
+    }
+    dict set figures $name [dict get $data $table]
+}
+set fine [dict get $figures fine]
+lappend lines "" [format "The second point is %s %s at %s ns and %s pF, where signoff's arcs check of the sample times one item between grid points. Its row in signoff's report of the run gives signoff's own figure, for comparison with these." \
+    [char::short $cell] $table $transition $load] ""
+lappend lines "| run | $table (ns) | difference from the 0.05 ns run |" "|---|---|---|"
+foreach {label value} [list "the window's step, [format %.4g [expr {[lindex $window $transient] * 1e9}]] ns" [dict get $figures window] \
+        "the step rule" $rule "a maximum step of 0.05 ns" $fine] {
+    lappend lines [format "| %s | %.5f | %+.2f%% |" $label $value [expr {100 * ($value / $fine - 1)}]]
+}
 write_text $output "[join $lines \n]\n"
 puts "wrote $output"

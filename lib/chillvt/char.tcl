@@ -607,7 +607,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
                 [expr {$kind eq "table" && $pass ? "rerun" : $kind}]]
             dict set job cpu [expr {[dict get $job cpu] + [dict get $result user] + [dict get $result system]}]
             set again {}
-            set failures 0
+            set reasons {}
             foreach point [dict get $job pending] {
                 lassign $point tag transition load settle steps stops
                 set counts [expr {[dict exists $job counts $tag] ? [dict get $job counts $tag] : {0 0}}]
@@ -622,7 +622,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
                     lassign [point_values [dict get $job arc] $corner $data [dict get $job cell] [dict get $job state]] status data
                 }
                 if {$status ne "values"} {
-                    incr failures
+                    lappend reasons "$tag: $data"
                     dict set job counts $tag [list [incr failed] $reruns]
                     if {$failed > $retries} {
                         dict set job lost $tag "$tag: $data"
@@ -656,8 +656,8 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
                 dict set job found $tag $data
                 dict set job steps $tag $steps
             }
-            if {$failures} {
-                ::chillvt::log "$folder: $failures points failed"
+            if {[llength $reasons]} {
+                ::chillvt::log "$folder: [llength $reasons] points failed, first [lindex $reasons 0]"
             }
             dict set job pending $again
             lappend updated $job

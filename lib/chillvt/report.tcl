@@ -205,7 +205,7 @@ proc ::chillvt::report::cost_lines {run} {
         "side-state tables" {format "%d, in %d decks" [dict get $figures tables] [dict get $figures table_decks]}
         "table points" {dict get $figures table_points}
         "retried points" {dict get $figures retries}
-        "points rerun at a finer step, tables, direct runs and pins" {dict get $figures step_reruns}
+        "points rerun at a finer step, in tables, direct runs and pin decks" {dict get $figures step_reruns}
         "CPU per table" {format "%.1f s" [expr {[dict get $figures table_cpu] / [dict get $figures tables]}]}
         "CPU per table point" {format "%.2f s" [expr {[dict get $figures table_cpu] / [dict get $figures table_points]}]}
         "CPU of all decks, tables and pins" {format "%.1f s" [dict get $figures cpu]}
