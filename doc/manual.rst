@@ -302,6 +302,8 @@ Verification
      - 1 nV for Vth and 1e-6 mV/decade for the swing
      - tests/fit.test
 
+signoff's own runs carry a step bias at slow inputs near threshold. At buf_1 A to X fall_transition at 1015 ns and 43.69 fF, between grid points of the sample at 0.76 V, signoff's arcs item in its run on the sample built at 2014a9a gives 31.93 ns. reports/step_study.md gives 30.469 ns at a maximum step of 0.05 ns and 30.483 ns under the step rule there, so signoff's figure is 4.8% high. Its items at such points pass with less margin than the 5% bound suggests, and the table is the nearer of the two to the converged value.
+
 The figures of the last build are in reports/sample.md, which names its run. Only SIGNOFF PASS, the last line of ``signoff run signoff/chillvt.toml``, is signed off.
 
 Planted faults
