@@ -35,4 +35,4 @@ signoff/pending lists every part of the statement of work that is not built yet 
 
 ## Results
 
-The library is committed as libs/library/chillvt_tt_025C_1v80.lib, and reports/library.md gives its cost, grids, signoff figures and the median error of each cell against the kit. The written libraries of the fixed sample are committed as libs/chillvt_tt_025C_1v80.lib and libs/chillvt_tt_025C_0v76.lib, and signoff compares them with the ones just built. reports/sample.md gives their figures. reports/ holds the short reports, each naming the run that made it. doc/manual.rst describes the method, and doc/design_review.rst the review findings and what covers each.
+The library is committed as libs/library/chillvt_tt_025C_1v80.lib, and reports/library.md gives its cost, grids, signoff figures and the median error of each cell against the kit. The written libraries of the fixed sample are committed as libs/chillvt_tt_025C_1v80.lib and libs/chillvt_tt_025C_0v76.lib, and signoff compares them with the ones just built. reports/sample.md gives their figures, and reports/step_study.md the step convergence behind the step rule. reports/ holds the short reports, each naming the run that made it. doc/manual.rst describes the method, and doc/design_review.rst the review findings and what covers each.
