@@ -3,7 +3,9 @@ source [file join [file dirname [info script]] setup.tcl]
 set work [file join /tmp chillvt_step_[pid]_[clock clicks]]
 file mkdir $work
 ::chillvt::set_option build $work
-::chillvt::set_option jobs 3
+# One run at a time, because signoff runs this file for the window_step fault
+# beside tests/spice.test, whose thread test needs a machine that is not full.
+::chillvt::set_option jobs 1
 
 proc error_of {script} {
     if {![catch {uplevel 1 $script} message options]} {
@@ -38,16 +40,19 @@ proc step_job {cell corner_name related output sense state points folder} {
 }
 
 # Runs jobs of one corner through run_tables, and then each point again at a
-# tenth of the steps it was taken at. Returns one line a table that disagrees.
+# tenth of the steps it was taken at, over the same window. Returns one line a
+# table that disagrees.
 proc tenth_disagreements {jobs} {
     set corner [dict get [lindex $jobs 0] corner]
     lassign [::chillvt::char::run_tables $jobs $corner] jobs
     set tenths [lmap job $jobs {
         set pending [lmap point [dict get $job pending_first] {
             lassign $point tag transition load settle
-            list $tag $transition $load $settle [lmap step [dict get $job steps $tag] {expr {$step / 10}}]
+            list $tag $transition $load $settle [lmap step [dict get $job steps $tag] {expr {$step / 10}}] \
+                [dict get $job stops $tag]
         }]
-        dict merge $job [dict create pending $pending folder [file join [dict get $job folder] tenth] found {} steps {}]
+        dict merge $job [dict create pending $pending folder [file join [dict get $job folder] tenth] found {} \
+            steps {} stops {} counts {}]
     }]
     lassign [::chillvt::char::run_tables $tenths $corner] tenths
     set lines {}

@@ -561,7 +561,9 @@ proc ::chillvt::char::arc_jobs {cells corner} {
 # its folder's passN. Other folders run in the pool of the first pass, and their
 # results come back too. kind is table or check, and the later passes of a
 # table add CPU to the table's cost but no points. Each job keeps the steps
-# that each of its points ran at, tag -> steps. Returns {JOBS OTHERS}.
+# and the stops that each of its points ran at, tag -> steps and tag -> stops,
+# and the first run's measures of each rerun point, tag -> settled. Returns
+# {JOBS OTHERS}.
 proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
     variable retries
     variable widen
@@ -655,6 +657,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
                 }
                 dict set job found $tag $data
                 dict set job steps $tag $steps
+                dict set job stops $tag $stops
             }
             if {[llength $reasons]} {
                 ::chillvt::log "$folder: [llength $reasons] points failed, first [lindex $reasons 0]"

@@ -295,7 +295,7 @@ proc ::chillvt::refine::check {corner groups pass} {
                 [dict get $job arc] [dict get $job state] $corner $transition $load]]
         }
         lappend jobs [dict merge $job [dict create pending $points folder [file join [dict get $job base] check$pass] \
-            found {} lost {} counts {} steps {} settled {} cpu 0.0]]
+            found {} lost {} counts {} steps {} stops {} settled {} cpu 0.0]]
     }
     lassign [::chillvt::char::run_tables $jobs $corner {} check] jobs
 
