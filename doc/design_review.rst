@@ -203,5 +203,5 @@ Review before the near-threshold library
    * - U3
      - A step of a twentieth of the estimated output transition is too costly, because the estimate ignores the input ramp. buf_1 fall at 388.2 ns and 0.5 fF is estimated at 0.204 ns against 10.38 ns in the table, which would force 215,000 steps on that point and take CI on 2 cores past 60 minutes.
      - high
-     - Each point runs at the window's step first and is rerun only where that step was coarse against the edge that it measured. Table points count each grid point once, with the CPU of every rerun.
+     - Each point runs at the window's step first and is rerun only where that step was coarse against the edge that it measured, and a rerun ends one edge after that edge. Table points count each grid point once, with the CPU of every rerun.
      - The count of rerun points and the CPU per table point before and after, at each corner, in reports/sample.md and reports/library.md, and the CI stage times in the closing note of the issue.
