@@ -35,8 +35,8 @@ proc step_job {cell corner_name related output sense state points folder} {
         lassign $point tag transition load
         list $tag $transition $load [::chillvt::char::settle_time $cell $arc $state $corner $transition $load]
     }]
-    return [dict create cell $cell arc $arc arcnumber $number state $state pending $pending folder $folder \
-        found {} lost {} counts {} cpu 0.0 corner $corner]
+    return [dict merge [dict create cell $cell arc $arc arcnumber $number state $state corner $corner] \
+        [::chillvt::char::run_fields $pending $folder]]
 }
 
 # Runs jobs of one corner through run_tables, and then each point again at a
@@ -51,8 +51,8 @@ proc tenth_disagreements {jobs} {
             list $tag $transition $load $settle [lmap step [dict get $job steps $tag] {expr {$step / 10}}] \
                 [dict get $job stops $tag]
         }]
-        dict merge $job [dict create pending $pending folder [file join [dict get $job folder] tenth] found {} \
-            steps {} stops {} counts {}]
+        dict merge $job [::chillvt::char::run_fields $pending [file join [dict get $job folder] tenth]] \
+            [dict create settled [dict get $job settled]]
     }]
     lassign [::chillvt::char::run_tables $tenths $corner] tenths
     set lines {}

@@ -545,10 +545,9 @@ proc ::chillvt::char::arc_jobs {cells corner} {
                         dict set grid [list $transition $load] p${i}_$j
                     }
                 }
-                lappend jobs [dict create cell $cell arc $arc arcnumber $arcnumber state $state \
-                    tables [state_tables $cell $arc $state] \
-                    index1 $index1 index2 $index2 folder $folder base $folder pending $pending grid $grid \
-                    found {} lost {} counts {} cpu 0.0]
+                lappend jobs [dict merge [dict create cell $cell arc $arc arcnumber $arcnumber state $state \
+                    tables [state_tables $cell $arc $state] index1 $index1 index2 $index2 base $folder grid $grid] \
+                    [run_fields $pending $folder]]
             }
         }
     }
@@ -683,6 +682,13 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
         ::chillvt::fail {TABLE FAILED} "tables failed after $retries retries at [dict get $corner name]:\n[join $failed \n]"
     }
     return [list $jobs $other_results]
+}
+
+# The fields of a job that run_tables reads and fills, for points pending in
+# folder, with nothing found yet. A job also names its cell, arc, arcnumber
+# and state.
+proc ::chillvt::char::run_fields {pending folder} {
+    return [dict create pending $pending folder $folder found {} lost {} counts {} steps {} stops {} settled {} cpu 0.0]
 }
 
 proc ::chillvt::char::pass_folder {folder pass} {

@@ -495,9 +495,8 @@ proc ::chillvt::check_three_state {corner_name cell path {left_out {}}} {
                 lassign $point tag transition load
                 list $tag $transition $load [char::settle_time $cell $arc $state $corner $transition $load]
             }]
-            lappend jobs [dict create cell $cell arc $arc arcnumber $number state $state pending $pending \
-                folder [proof::folder $corner_name three_state/[char::short $cell]_${number}_[cell::state_name $state]] \
-                found {} lost {} counts {} cpu 0.0]
+            lappend jobs [dict merge [dict create cell $cell arc $arc arcnumber $number state $state] [char::run_fields $pending \
+                [proof::folder $corner_name three_state/[char::short $cell]_${number}_[cell::state_name $state]]]]
         }
         dict set groups $number [list $arc $points $tables]
     }

@@ -294,8 +294,7 @@ proc ::chillvt::refine::check {corner groups pass} {
             lappend points [list c$number $transition $load [::chillvt::char::settle_time [dict get $job cell] \
                 [dict get $job arc] [dict get $job state] $corner $transition $load]]
         }
-        lappend jobs [dict merge $job [dict create pending $points folder [file join [dict get $job base] check$pass] \
-            found {} lost {} counts {} steps {} stops {} settled {} cpu 0.0]]
+        lappend jobs [dict merge $job [::chillvt::char::run_fields $points [file join [dict get $job base] check$pass]]]
     }
     lassign [::chillvt::char::run_tables $jobs $corner {} check] jobs
 
