@@ -1,5 +1,5 @@
 * chillvt three-state output capacitance: @CELL@ @OUTPUT@ with its driver off, corner @CORNER@
-.lib "@MODELS@" @SECTION@
+.include "@MODELS@"
 .include "cell.sp"
 .option scale=1e-6
 .option klu method=gear reltol=@RELTOL@ chgtol=1e-16 noinit

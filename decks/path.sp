@@ -1,5 +1,5 @@
 * chillvt path check: @DRIVER@ A to @RECEIVER@ Y, corner @CORNER@
-.lib "@MODELS@" @SECTION@
+.include "@MODELS@"
 .include "@DRIVER@.sp"
 .include "@RECEIVER@.sp"
 .option scale=1e-6

@@ -139,5 +139,30 @@ test kit-thresholds-garbled {a threshold that is not a number fails in the reade
         [with_kit $short {error_of {::chillvt::kit::thresholds}}]
 } -match glob -result {{{CHILLVT LIBERTY SYNTAX} {*/garbled/*/sky130_fd_sc_hd__tt_025C_1v80.lib:2: input_threshold_pct_rise value "fifty" is not a number}} {{CHILLVT LIBERTY MISSING} {library ("small") has no attribute slew_derate_from_library}}}
 
+test kit-subset-devices {the model subset keeps the wanted subcircuits, those they instantiate, and every other statement in order} -body {
+    set text [::chillvt::kit::subset_text {{.param MC_MM_SWITCH=0}} [list [file join $cases models top.spice]] dev_a]
+    list [regexp -all -line {^\.subckt\s+(\S+)} $text] [regexp -inline -all -line {^\.subckt\s+\S+} $text] \
+        [regexp -inline -all -line {^\.(?:param|model)\s+\S+} $text]
+} -result {2 {{.subckt dev_a} {.subckt dev_core}} {{.param MC_MM_SWITCH=0} {.param top_first=1} {.param inner_width=1} {.param inner_after=2} {.model core_model} {.model top_diode}}}
+
+test kit-subset-other-device {a device that instantiates nothing keeps itself alone} -body {
+    set text [::chillvt::kit::subset_text {} [list [file join $cases models top.spice]] DEV_B]
+    regexp -inline -all -line {^\.subckt\s+\S+} $text
+} -result {{.subckt dev_b}}
+
+test kit-subset-missing-device {a device that no file defines fails} -body {
+    error_of {::chillvt::kit::subset_text {} [list [file join $cases models top.spice]] dev_c}
+} -result {{CHILLVT KIT MODELS} {no subcircuit dev_c in the model files top.spice}}
+
+test kit-subset-garbled {an unclosed subcircuit, an include loop, a .lib inside a file and a missing include each fail} -body {
+    lmap name {unclosed loop nested_lib missing_include} {
+        lrange [error_of {::chillvt::kit::subset_text {} [list [file join $cases models $name.spice]] dev_a}] 0 0
+    }
+} -result {{{CHILLVT KIT MODELS}} {{CHILLVT KIT MODELS}} {{CHILLVT KIT MODELS}} {{CHILLVT FILE MISSING}}}
+
+test kit-instance-names {the subcircuit of an instance is its last word before the first parameter, over continuation lines} -body {
+    ::chillvt::kit::instance_names "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\nx1 a b\n+ c d dev_b\n+ w=1\nM2 a b c d nmos"
+} -result {dev_b sky130_fd_pr__nfet_01v8}
+
 file delete -force $work
 cleanupTests

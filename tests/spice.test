@@ -56,12 +56,29 @@ proc agree {first second} {
     expr {abs($first - $second) <= 0.005 * min(abs($first), abs($second))}
 }
 
-# a single-threaded run spends its wall time in user time, within 10%
-proc within_tenth {user wall} {
-    if {![::chillvt::is_number $user] || ![::chillvt::is_number $wall] || $wall <= 0} {
-        return 0
+# The thread count of a run of tests/cases/decks/threads.sp, from the Threads
+# line that its shell prints. The count must be one, as a whole number alone.
+proc thread_count {log} {
+    set lines [regexp -all -inline -line {^.*Threads:.*$} $log]
+    if {[llength $lines] != 1 || ![regexp {Threads:\s*(\d+)\s*$} [lindex $lines 0] -> count]} {
+        error "no single Threads line with a count in the log"
     }
-    expr {abs($user - $wall) <= 0.1 * $wall}
+    return $count
+}
+
+# runs the thread deck in folder, with the .spiceinit that spiceinit gives or with spiceinit text
+proc threads_run {folder {spiceinit {}}} {
+    ::chillvt::spice::prepare $folder [::chillvt::spice::fill [::chillvt::read_text [file join $::cases decks threads.sp]] \
+        [dict create MODELS [::chillvt::kit::cell_models tt sky130_fd_sc_hd__inv_1]]] \
+        [dict create threads.sh [::chillvt::read_text [file join $::cases decks threads.sh]]]
+    if {$spiceinit ne ""} {
+        ::chillvt::write_text [file join $folder .spiceinit] $spiceinit
+    }
+    set result [dict get [::chillvt::spice::run [list $folder]] $folder]
+    if {[dict get $result exit] != 0} {
+        error "ngspice exited with [dict get $result exit] in $folder"
+    }
+    return [thread_count [::chillvt::read_text [file join $folder run.log]]]
 }
 
 test spice-log-good {two tagged points come back as numbers} -body {
@@ -254,23 +271,18 @@ test spice-steps {nor3_4 at 1000 and 10000 steps an edge agrees within 0.5%} -bo
     set ::chillvt::char::steps $steps
 } -result {{p0_6 p3_3 p6_0} {}}
 
-test spice-ratio {user 11% off the wall time fails and 9% passes, above and below} -body {
-    list [within_tenth 11.1 10.0] [within_tenth 8.9 10.0] [within_tenth 10.9 10.0] [within_tenth 9.1 10.0] \
-        [within_tenth {} 10.0] [within_tenth 10.0 0.00]
-} -result {0 0 1 1 0 0}
+test spice-thread-count {the thread count is one whole number on one Threads line, and a missing or garbled line fails} -body {
+    list [thread_count "x\nThreads:\t1\ny"] [thread_count "Threads:\t2"] [error_of {thread_count "no line"}] \
+        [error_of {thread_count "Threads:\ttwo"}] [error_of {thread_count "Threads:\t1\nThreads:\t1"}]
+} -match glob -result {1 2 {NONE {no single Threads line*}} {NONE {no single Threads line*}} {NONE {no single Threads line*}}}
 
-# Finding R6 found runs on a second thread, which shows as more user time than
-# wall time. The run goes alone so that no other run stretches its wall time.
-test spice-threads {a run alone spends its wall time in one thread} -body {
-    set folder [file join $work threads]
-    set job [grid_job sky130_fd_sc_hd__nor3_4 {0 6} {0 6} $folder]
-    lassign [::chillvt::char::run_tables [list $job] $corner] jobs
-    set lines [split [string trim [::chillvt::read_text [file join $folder time.txt]]] \n]
-    lassign [lindex $lines end] user system wall
-    list [expr {[within_tenth $user $wall] ? "within" : "user $user s, system $system s, wall $wall s"}] \
-        [expr {"set num_threads=1" in [split [::chillvt::read_text [file join $folder .spiceinit]] \n]}] \
-        [dict size [dict get [lindex $jobs 0] found]]
-} -result {within 1 4}
+# Finding R6 found runs on a second thread. The count is read from the running
+# ngspice process, so a busy machine cannot change it.
+test spice-threads {a run of the pool holds one thread, and the same run with two threads shows two} -body {
+    list [threads_run [file join $work threads]] [string match "*set num_threads=1*" \
+        [::chillvt::read_text [file join $work threads .spiceinit]]] \
+        [threads_run [file join $work threads_two] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=2\n"]
+} -result {1 1 2}
 
 # The failing case of the review after the first cells (T1): nor3_4 A to Y rise
 # with B and C low, at 0.122474 ns and 0.0005 pF, tt, 1.8 V, 25 C.
@@ -360,6 +372,29 @@ test spice-settle-free {the T1 cell_rise of the table deck after a settle of 1 n
     list [agree [dict get $figures short] [dict get $figures long]] \
         [format "%.4f %.4f" [dict get $figures short] [dict get $figures long]]
 } -match glob -result {1 *}
+
+test spice-model-subset {a deck on the model subset prints the same measures, to the last digit, as on the whole section} -body {
+    set job [grid_job sky130_fd_sc_hd__nor3_4 {0 6} {0} [file join $work subset]]
+    set folder [prepare_job $job]
+    set deck [::chillvt::read_text [file join $folder deck.sp]]
+    set subset [::chillvt::kit::cell_models tt sky130_fd_sc_hd__nor3_4]
+    set whole [file join $work whole]
+    ::chillvt::spice::prepare $whole [string map [list ".include \"$subset\"" \
+        ".lib \"[::chillvt::kit::model_file]\" tt"] $deck] [dict create cell.sp [::chillvt::read_text [file join $folder cell.sp]]]
+    set results [::chillvt::spice::run [list $folder $whole]]
+    set logs [lmap run [list $folder $whole] {
+        regexp -all -inline -line {^(?:point|delay|first|second|settled)\S*\s.*$} [::chillvt::read_text [file join $run run.log]]
+    }]
+    list [expr {[lindex $logs 0] eq [lindex $logs 1]}] [llength [lindex $logs 0]] \
+        [string match "*sky130.lib.spice*" [::chillvt::read_text [file join $whole deck.sp]]]
+} -result {1 18 1}
+
+test spice-missing-vector {a point that reads a measure of an earlier plot fails on ngspice's warning} -body {
+    set folder [file join $work missing_vector]
+    ::chillvt::spice::prepare $folder [::chillvt::read_text [file join $cases decks missing_vector.sp]] {}
+    set results [::chillvt::spice::run [list $folder]]
+    dict get [::chillvt::char::run_points $folder [dict get $results $folder] late {first1 second1}] late
+} -result {failed {Warning from checkvalid: vector second1 is not available or has zero length.}}
 
 file delete -force $work
 test spice-enable-released {ebufn_2 Z starts within 1% of the held rail as TE_B starts to fall, at both levels of A} -body {

@@ -160,5 +160,70 @@ test step-case {buf_1 fall_transition at the U1 grid entry is within 0.5% of its
     list [agree $value [dict get $case value]] [format %.4f $value]
 } -match glob -result {1 *}
 
+# The deck of step_runs' tests: one RC edge a point, at the point's step. The
+# edge of the point never does not reach its levels.
+proc rc_deck {name points} {
+    set lines ""
+    foreach point $points {
+        set step [::chillvt::spice::number [lindex [dict get $point steps] 0]]
+        set scale [expr {[dict get $point tag] eq "never" ? 10 : 1}]
+        append lines "echo \"point [dict get $point tag]\"\ntran $step 2n 0 $step\n" \
+            "meas tran first when v(out)=[expr {0.2 * $scale}] rise=1\n" \
+            "meas tran second when v(out)=[expr {0.8 * $scale}] rise=1\n" \
+            "echo \"end [dict get $point tag]\"\n"
+    }
+    return [list [::chillvt::spice::fill [::chillvt::read_text [file join $::cases decks rc_edge.sp]] \
+        [dict create POINTS $lines]] {}]
+}
+
+# passes a point with its edge, and asks for one retry of a point that has tries left
+proc rc_judge {name point status data} {
+    if {$status ne "values"} {
+        return [dict create verdict failed reason $data]
+    }
+    if {[dict exists $point tries] && [dict get $point tries] > 0} {
+        return [dict create verdict retry reason "[dict get $point tries] tries left" \
+            point [dict replace $point tries [expr {[dict get $point tries] - 1}]]]
+    }
+    return [dict create verdict values values $data edges [list [expr {[dict get $data second] - [dict get $data first]}]] \
+        rerun $point]
+}
+
+proc rc_runs {points {retries 0} {judge rc_judge}} {
+    set folder [file join $::work rc_[incr ::rc_count]]
+    dict get [lindex [::chillvt::char::step_runs [dict create rc [dict create folder $folder points $points \
+        measures {first second} kind check later check]] rc_deck $judge $retries] 0] rc
+}
+
+test step-runs-rerun {the runner reruns a point whose step is coarser than a twentieth of its edge at a fortieth of it, and keeps a fine one} -body {
+    set outcome [rc_runs {{tag coarse steps 50e-12} {tag fine steps 1e-12}}]
+    set edge [dict get $outcome found coarse values second]
+    set edge [expr {$edge - [dict get $outcome found coarse values first]}]
+    list [format %.1f [expr {$edge * 1e12}]] \
+        [expr {abs([lindex [dict get $outcome found coarse point steps] 0] * 40 / $edge - 1) < 0.05}] \
+        [dict get $outcome found fine point steps] [dict size [dict get $outcome lost]] \
+        [file isdirectory [file join $work rc_$::rc_count pass1]]
+} -result {138.6 1 1e-12 0 1}
+
+test step-runs-retry {a point that asks for a retry runs again while retries are left, and is lost after} -body {
+    list [dict keys [dict get [rc_runs {{tag once steps 1e-12 tries 1}} 1] found]] \
+        [dict get [rc_runs {{tag twice steps 1e-12 tries 2}} 1] lost]
+} -result {once {twice {twice: 1 tries left}}}
+
+test step-runs-limit {a point still coarse after its reruns is lost, naming its step} -body {
+    set saved $::chillvt::char::step_reruns
+    set ::chillvt::char::step_reruns 0
+    set outcome [rc_runs {{tag coarse steps 50e-12}}]
+    set ::chillvt::char::step_reruns $saved
+    dict get $outcome lost
+} -result {coarse {coarse: a step of 5e-11 s is still coarser than 1/20 of the edges it measured after 0 reruns}}
+
+test step-runs-garbled {a failed measure is lost with its reason, and a verdict the runner does not know fails} -body {
+    proc odd_judge {name point status data} {
+        return [dict create verdict maybe]
+    }
+    list [dict get [rc_runs {{tag never steps 1e-12}}] lost] [error_of {rc_runs {{tag odd steps 1e-12}} 0 odd_judge}]
+} -match glob -result {{never {never: *out of interval}} {{CHILLVT STEP INPUT} {odd: the judge gave no verdict that the runner knows, maybe}}}
+
 file delete -force $work
 cleanupTests

@@ -326,7 +326,7 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
     return [::chillvt::spice::fill [::chillvt::spice::template [expr {$three_state ? "three_state.sp" : "arc.sp"}]] \
         [dict create CELL $cell RELATED [dict get $arc related] OUTPUT [dict get $arc output] TYPE [dict get $arc type] \
         STATE [::chillvt::cell::state_name $state] CORNER [dict get $corner name] \
-        MODELS [::chillvt::kit::model_file] SECTION [::chillvt::kit::section [dict get $corner process]] \
+        MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] [list $cell]] \
         RELTOL $reltol TEMP [dict get $corner temperature] VDD $vdd \
         LEVELS [level_lines [dict get $definition inputs] [dict get $arc related] $state $vdd] \
         SOURCES [source_lines [dict get $definition inputs]] \
@@ -383,7 +383,7 @@ proc ::chillvt::char::run_points {folder result tags measures {kind other}} {
     set text [::chillvt::read_text $log]
     set first [string first "\npoint " $text]
     set head [expr {$first < 0 ? $text : [string range $text 0 [expr {$first - 1}]]}]
-    if {[regexp -line {^.*(Error|error:|could not find).*$} $head line]} {
+    if {[regexp -line {^.*(Error|error:|could not find|not available).*$} $head line]} {
         ::chillvt::fail {RUN FAILED} "ngspice: [string trim $line] in $log"
     }
     account $folder $result [llength $tags] $kind
@@ -554,141 +554,238 @@ proc ::chillvt::char::arc_jobs {cells corner} {
     return $jobs
 }
 
-# Runs the pending points of every job. A point that fails is retried with a
-# longer settling time, and a point whose step was coarse against an output
-# edge that it measured runs again at a finer step. Pass N of a job runs in
-# its folder's passN. Other folders run in the pool of the first pass, and their
-# results come back too. kind is table or check, and the later passes of a
-# table add CPU to the table's cost but no points. Each job keeps the steps
-# and the stops that each of its points ran at, tag -> steps and tag -> stops,
-# and the first run's measures of each rerun point, tag -> settled. Returns
-# {JOBS OTHERS}.
-proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
-    variable retries
-    variable widen
+# Runs batches of points under the step rule, every batch's pass in one pool.
+# batches is name -> {folder FOLDER points POINTS measures NAMES kind KIND
+# later KIND ?first RESULT?}. Each point is a dict with its tag and steps, the
+# maximum step in s of each of its transients. kind names the first pass and
+# later the passes after it for the cost figures, and first is the finished
+# run of a first pass that the caller ran in its own pool. deck is called as
+# {*}$deck NAME POINTS and returns {DECK FILES}. judge is called as {*}$judge
+# NAME POINT STATUS DATA, with STATUS and DATA as parse_log gives them, and
+# returns a dict whose verdict is one of these:
+#   values: the point passed with values, its output edge in s of each
+#       transient is edges, and rerun is the point as a finer step reruns it
+#   retry: the point runs again as point, at most retries times
+#   failed: the point is lost for reason
+# A point whose step was coarser than 1/step_check of an edge runs again at
+# 1/step_rerun of it, at most step_reruns times. others are folders that run in
+# the first pass's pool. Returns {OUTCOME OTHER_RESULTS}, OUTCOME being name ->
+# {found {TAG {values VALUES point POINT}} lost {TAG REASON} cpu CPU}.
+proc ::chillvt::char::step_runs {batches deck judge {retries 0} {others {}}} {
     variable step_reruns
     variable step_check
     variable statistics
+    set outcome [dict create]
+    set pending [dict create]
+    set counts [dict create]
+    dict for {name batch} $batches {
+        dict set outcome $name [dict create found {} lost {} cpu 0.0]
+        dict set pending $name [dict get $batch points]
+    }
     set other_results [dict create]
+
     # a point runs once, and once more for each retry and each step rerun
     for {set pass 0} {$pass <= $retries + $step_reruns} {incr pass} {
+        set runs [dict create]
         set folders {}
-        foreach job $jobs {
-            if {![llength [dict get $job pending]]} {
+        dict for {name batch} $batches {
+            if {![llength [dict get $pending $name]]} {
                 continue
             }
-            set folder [pass_folder [dict get $job folder] $pass]
-            set cell [dict get $job cell]
-            ::chillvt::spice::prepare $folder \
-                [arc_deck $cell [dict get $job arc] [dict get $job state] $corner [dict get $job pending]] \
-                [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]
+            set folder [pass_folder [dict get $batch folder] $pass]
+            if {$pass == 0 && [dict exists $batch first]} {
+                dict set runs $name [list $folder [dict get $batch first]]
+                continue
+            }
+            lassign [{*}$deck $name [dict get $pending $name]] text files
+            ::chillvt::spice::prepare $folder $text $files
             lappend folders $folder
+            dict set runs $name [list $folder {}]
         }
         if {$pass == 0} {
             lappend folders {*}$others
         }
-        if {![llength $folders]} {
+        if {![llength $folders] && ![dict size $runs]} {
             break
         }
-        set results [::chillvt::spice::run $folders]
+        set results [expr {[llength $folders] ? [::chillvt::spice::run $folders] : {}}]
         if {$pass == 0} {
             set other_results [dict filter $results script {folder result} {expr {$folder in $others}}]
         }
 
-        set updated {}
-        foreach job $jobs {
-            if {![llength [dict get $job pending]]} {
-                lappend updated $job
-                continue
+        dict for {name run} $runs {
+            lassign $run folder result
+            set batch [dict get $batches $name]
+            if {$result eq ""} {
+                set result [dict get $results $folder]
+                dict set outcome $name cpu [expr {[dict get $outcome $name cpu] + [dict get $result user] + [dict get $result system]}]
             }
-            set folder [pass_folder [dict get $job folder] $pass]
-            set tags [lmap point [dict get $job pending] {lindex $point 0}]
-            set result [dict get $results $folder]
-            set points [run_points $folder $result $tags [arc_measures [dict get $job arc]] \
-                [expr {$kind eq "table" && $pass ? "rerun" : $kind}]]
-            dict set job cpu [expr {[dict get $job cpu] + [dict get $result user] + [dict get $result system]}]
+            set tags [lmap point [dict get $pending $name] {dict get $point tag}]
+            set points [run_points $folder $result $tags [dict get $batch measures] \
+                [dict get $batch [expr {$pass ? "later" : "kind"}]]]
             set again {}
             set reasons {}
-            foreach point [dict get $job pending] {
-                lassign $point tag transition load settle steps stops
-                set counts [expr {[dict exists $job counts $tag] ? [dict get $job counts $tag] : {0 0}}]
-                lassign $counts failed reruns
-                lassign [dict get $points $tag] status data
-                set measured $data
-                if {$status eq "values" && [llength $stops]} {
-                    # a rerun ends after its edge, so its output settled in the first run's window
-                    set data [dict merge $data [dict filter [dict get $job settled $tag] key settled*]]
-                }
-                if {$status eq "values"} {
-                    lassign [point_values [dict get $job arc] $corner $data [dict get $job cell] [dict get $job state]] status data
-                }
-                if {$status ne "values"} {
-                    lappend reasons "$tag: $data"
-                    dict set job counts $tag [list [incr failed] $reruns]
-                    if {$failed > $retries} {
-                        dict set job lost $tag "$tag: $data"
-                    } else {
-                        dict incr statistics retries
-                        lappend again [list $tag $transition $load [expr {$settle * $widen}] $steps]
+            foreach point [dict get $pending $name] {
+                set tag [dict get $point tag]
+                lassign [expr {[dict exists $counts $name $tag] ? [dict get $counts $name $tag] : {0 0}}] failed reruns
+                set verdict [{*}$judge $name $point {*}[dict get $points $tag]]
+                switch -- [dict get $verdict verdict] {
+                    retry - failed {
+                        lappend reasons "$tag: [dict get $verdict reason]"
+                        dict set counts $name $tag [list [incr failed] $reruns]
+                        if {[dict get $verdict verdict] eq "failed" || $failed > $retries} {
+                            dict set outcome $name lost $tag "$tag: [dict get $verdict reason]"
+                        } else {
+                            dict incr statistics retries
+                            lappend again [dict get $verdict point]
+                        }
+                        continue
                     }
-                    continue
+                    values {}
+                    default {
+                        ::chillvt::fail {STEP INPUT} "$tag: the judge gave no verdict that the runner knows, [dict get $verdict verdict]"
+                    }
                 }
 
                 # step against the measured edges
-                if {![llength $steps]} {
-                    set steps [window_steps [dict get $job arc] $transition $settle]
+                set finer [finer_steps [dict get $point steps] [dict get $verdict edges]]
+                if {![llength $finer]} {
+                    dict set outcome $name found $tag [dict create values [dict get $verdict values] point $point]
+                } elseif {$reruns >= $step_reruns} {
+                    dict set outcome $name lost $tag "$tag: a step of\
+                        [::chillvt::spice::number [tcl::mathfunc::max {*}[dict get $point steps]]] s is still coarser\
+                        than 1/[format %g $step_check] of the edges it measured after $reruns reruns"
+                } else {
+                    dict incr statistics step_reruns
+                    dict set counts $name $tag [list $failed [incr reruns]]
+                    lappend again [dict replace [dict get $verdict rerun] steps $finer]
                 }
-                set finer [finer_steps $steps [point_edges [dict get $job arc] $measured $transition]]
-                if {[llength $finer]} {
-                    if {$reruns >= $step_reruns} {
-                        dict set job lost $tag "$tag: a step of [::chillvt::spice::number [tcl::mathfunc::max {*}$steps]] s\
-                            is still coarser than 1/[format %g $step_check] of the edges it measured after $reruns reruns"
-                    } else {
-                        dict incr statistics step_reruns
-                        dict set job counts $tag [list $failed [incr reruns]]
-                        if {![llength $stops]} {
-                            dict set job settled $tag $measured
-                        }
-                        lappend again [list $tag $transition $load $settle $finer \
-                            [rerun_stops [dict get $job arc] $measured $transition $settle]]
-                    }
-                    continue
-                }
-                dict set job found $tag $data
-                dict set job steps $tag $steps
-                dict set job stops $tag $stops
             }
             if {[llength $reasons]} {
                 ::chillvt::log "$folder: [llength $reasons] points failed, first [lindex $reasons 0]"
             }
-            dict set job pending $again
-            lappend updated $job
+            dict set pending $name $again
         }
-        set jobs $updated
     }
 
-    set failed {}
-    foreach job $jobs {
-        foreach point [dict get $job pending] {
-            dict set job lost [lindex $point 0] "[lindex $point 0]: still pending after [expr {$retries + $step_reruns + 1}] passes"
+    dict for {name points} $pending {
+        foreach point $points {
+            dict set outcome $name lost [dict get $point tag] \
+                "[dict get $point tag]: still pending after [expr {$retries + $step_reruns + 1}] passes"
         }
-        if {[dict exists $job lost] && [dict size [dict get $job lost]]} {
+    }
+    return [list $outcome $other_results]
+}
+
+# Runs the pending points of every job through step_runs. A point that fails
+# is retried with a longer settling time. Pass N of a job runs in its folder's
+# passN. Other folders run in the pool of the first pass, and their results
+# come back too. kind is table or check, and the later passes of a table add
+# CPU to the table's cost but no points. Each job keeps the steps and the
+# stops that each of its points ran at, tag -> steps and tag -> stops, and the
+# first run's measures of each rerun point, tag -> settled. Returns {JOBS
+# OTHERS}.
+proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
+    variable retries
+    set batches [dict create]
+    foreach job $jobs number [lsearch -all $jobs *] {
+        set points {}
+        foreach entry [dict get $job pending] {
+            lassign $entry tag transition load settle steps stops
+            set point [dict create tag $tag transition $transition load $load settle $settle steps $steps stops $stops \
+                window [expr {![llength $steps]}]]
+            if {![llength $steps]} {
+                dict set point steps [window_steps [dict get $job arc] $transition $settle]
+            }
+            if {[llength $stops]} {
+                dict set point settled [dict get $job settled $tag]
+            }
+            lappend points $point
+        }
+        dict set batches $number [dict create folder [dict get $job folder] points $points \
+            measures [arc_measures [dict get $job arc]] kind $kind later [expr {$kind eq "table" ? "rerun" : $kind}]]
+    }
+    lassign [step_runs $batches [list ::chillvt::char::table_deck $jobs $corner] \
+        [list ::chillvt::char::table_judge $jobs $corner] $retries $others] outcome other_results
+
+    set updated {}
+    set failed {}
+    foreach job $jobs number [lsearch -all $jobs *] {
+        set result [dict get $outcome $number]
+        dict set job cpu [expr {[dict get $job cpu] + [dict get $result cpu]}]
+        dict for {tag found} [dict get $result found] {
+            set point [dict get $found point]
+            dict set job found $tag [dict get $found values]
+            dict set job steps $tag [dict get $point steps]
+            dict set job stops $tag [dict get $point stops]
+            if {[dict exists $point settled]} {
+                dict set job settled $tag [dict get $point settled]
+            }
+        }
+        dict set job lost [dict merge [dict get $job lost] [dict get $result lost]]
+        dict set job pending {}
+        if {[dict size [dict get $job lost]]} {
             lappend failed "[short [dict get $job cell]] [dict get $job arc related] to [dict get $job arc output]\
                 state [::chillvt::cell::state_name [dict get $job state]]: [dict size [dict get $job lost]]\
                 points, [lindex [dict values [dict get $job lost]] 0]"
         }
+        lappend updated $job
     }
     if {[llength $failed]} {
         ::chillvt::fail {TABLE FAILED} "tables failed after $retries retries at [dict get $corner name]:\n[join $failed \n]"
     }
-    return [list $jobs $other_results]
+    return [list $updated $other_results]
+}
+
+# the deck of the points of job number name, as step_runs asks for it
+proc ::chillvt::char::table_deck {jobs corner name points} {
+    set job [lindex $jobs $name]
+    set cell [dict get $job cell]
+    set entries [lmap point $points {
+        list [dict get $point tag] [dict get $point transition] [dict get $point load] [dict get $point settle] \
+            [dict get $point steps] [dict get $point stops]
+    }]
+    return [list [arc_deck $cell [dict get $job arc] [dict get $job state] $corner $entries] \
+        [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]]
+}
+
+# The verdict on one point of job number name, for step_runs. A point that
+# fails runs again over a window widen times longer, and a point at the
+# window's steps takes the new window's steps. A rerun at a finer step ends
+# after its edge, so its output settled in the first run's window.
+proc ::chillvt::char::table_judge {jobs corner name point status data} {
+    variable widen
+    set job [lindex $jobs $name]
+    set arc [dict get $job arc]
+    set measured $data
+    if {$status eq "values" && [llength [dict get $point stops]]} {
+        set data [dict merge $data [dict filter [dict get $point settled] key settled*]]
+    }
+    if {$status eq "values"} {
+        lassign [point_values $arc $corner $data [dict get $job cell] [dict get $job state]] status data
+    }
+    if {$status ne "values"} {
+        set settle [expr {[dict get $point settle] * $widen}]
+        set retry [dict replace $point settle $settle stops {}]
+        if {[dict get $point window]} {
+            dict set retry steps [window_steps $arc [dict get $point transition] $settle]
+        }
+        return [dict create verdict retry reason $data point $retry]
+    }
+    set rerun [dict replace $point window 0 \
+        stops [rerun_stops $arc $measured [dict get $point transition] [dict get $point settle]]]
+    if {![llength [dict get $point stops]]} {
+        dict set rerun settled $measured
+    }
+    return [dict create verdict values values $data edges [point_edges $arc $measured [dict get $point transition]] \
+        rerun $rerun]
 }
 
 # The fields of a job that run_tables reads and fills, for points pending in
 # folder, with nothing found yet. A job also names its cell, arc, arcnumber
 # and state.
 proc ::chillvt::char::run_fields {pending folder} {
-    return [dict create pending $pending folder $folder found {} lost {} counts {} steps {} stops {} settled {} cpu 0.0]
+    return [dict create pending $pending folder $folder found {} lost {} steps {} stops {} settled {} cpu 0.0]
 }
 
 proc ::chillvt::char::pass_folder {folder pass} {
@@ -907,8 +1004,8 @@ proc ::chillvt::char::pins_deck {cell corner points} {
         append loads "cload_$output $output 0 {cload}\n"
     }
     return [::chillvt::spice::fill [::chillvt::spice::template pins.sp] [dict create \
-        CELL $cell CORNER [dict get $corner name] MODELS [::chillvt::kit::model_file] \
-        SECTION [::chillvt::kit::section [dict get $corner process]] RELTOL $reltol \
+        CELL $cell CORNER [dict get $corner name] \
+        MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] [list $cell]] RELTOL $reltol \
         TEMP [dict get $corner temperature] VDD [dict get $corner vdd] \
         LEVELS ".param [join $levels { }]" SOURCES [source_lines $inputs] \
         PORTS [dict get $definition ports] LOADS $loads \
@@ -951,7 +1048,7 @@ proc ::chillvt::char::output_capacitance_deck {cell corner points} {
     }
     return [::chillvt::spice::fill [::chillvt::spice::template output_capacitance.sp] [dict create \
         CELL $cell OUTPUT [join [dict keys [dict get $definition three_state]] { }] CORNER [dict get $corner name] \
-        MODELS [::chillvt::kit::model_file] SECTION [::chillvt::kit::section [dict get $corner process]] \
+        MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] [list $cell]] \
         RELTOL $reltol TEMP [dict get $corner temperature] VDD [dict get $corner vdd] \
         LEVELS ".param [join $levels { }]" SOURCES [source_lines $pins] PORTS [dict get $definition ports] \
         POINTS [join [lmap point $points {dict get $point text}] ""]]]
@@ -1034,69 +1131,44 @@ proc ::chillvt::char::prepare_pins {cell corner cells} {
 
 # The measures of the charge points of finished runs. Every point whose step
 # was coarse against the edge of its node runs again at a finer step, in a deck
-# of the cell's coarse points alone, at most step_reruns times. runs is cell ->
-# {FOLDER RESULT POINTS DECK}, DECK being the command that writes a deck of
-# charge points for a cell and corner. Points without steps are not charge
-# points and are left out. Returns cell -> tag -> {STATUS DATA}, as parse_log.
+# of the cell's coarse points alone. runs is cell -> {FOLDER RESULT POINTS
+# DECK}, DECK being the command that writes a deck of charge points for a cell
+# and corner. Points without steps are not charge points and are left out.
+# Returns cell -> tag -> {STATUS DATA}, as parse_log.
 proc ::chillvt::char::charge_measures {runs corner} {
     variable charge_measures
-    variable step_reruns
-    variable step_check
-    variable statistics
-    set measured [dict create]
-    set checking [dict create]
+    set batches [dict create]
     dict for {cell run} $runs {
         lassign $run folder result points
-        set charges [lmap point $points {expr {[dict exists $point steps] ? $point : [continue]}}]
-        dict set measured $cell [run_points $folder $result [lmap point $charges {dict get $point tag}] $charge_measures pins]
-        dict set checking $cell $charges
+        dict set batches $cell [dict create folder $folder first $result measures $charge_measures kind pins later pins \
+            points [lmap point $points {expr {[dict exists $point steps] ? $point : [continue]}}]]
     }
-
-    for {set pass 1} {$pass <= $step_reruns + 1} {incr pass} {
-        set reruns [dict create]
-        dict for {cell points} $checking {
-            set coarse {}
-            foreach point $points {
-                set tag [dict get $point tag]
-                lassign [dict get $measured $cell $tag] status data
-                if {$status ne "values"} {
-                    continue
-                }
-                set finer [finer_steps [dict get $point steps] [measured_edges $data]]
-                if {![llength $finer]} {
-                    continue
-                }
-                if {$pass > $step_reruns} {
-                    ::chillvt::fail {PIN FAILED} "$cell at [dict get $corner name], $tag: a step of\
-                        [::chillvt::spice::number [tcl::mathfunc::max {*}[dict get $point steps]]] s is still coarser than\
-                        1/[format %g $step_check] of the edges it measured after $step_reruns reruns"
-                }
-                dict set point steps $finer
-                dict set point text [charge_text $point]
-                lappend coarse $point
-            }
-            if {[llength $coarse]} {
-                lassign [dict get $runs $cell] folder result points deck
-                set folder [pass_folder $folder $pass]
-                ::chillvt::spice::prepare $folder [{*}$deck $cell $corner $coarse] \
-                    [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]
-                dict set reruns $cell [list $folder $coarse]
-                dict incr statistics step_reruns [llength $coarse]
-            }
+    lassign [step_runs $batches [list ::chillvt::char::charge_deck $runs $corner] ::chillvt::char::charge_judge] outcome
+    set measured [dict create]
+    dict for {cell result} $outcome {
+        dict set measured $cell [dict create]
+        dict for {tag found} [dict get $result found] {
+            dict set measured $cell $tag [list values [dict get $found values]]
         }
-        if {![dict size $reruns]} {
-            break
-        }
-        set results [::chillvt::spice::run [lmap {cell rerun} $reruns {lindex $rerun 0}]]
-        set checking [dict create]
-        dict for {cell rerun} $reruns {
-            lassign $rerun folder points
-            dict set measured $cell [dict merge [dict get $measured $cell] [run_points $folder [dict get $results $folder] \
-                [lmap point $points {dict get $point tag}] $charge_measures pins]]
-            dict set checking $cell $points
+        dict for {tag reason} [dict get $result lost] {
+            dict set measured $cell $tag [list failed [string range $reason [string length "$tag: "] end]]
         }
     }
     return $measured
+}
+
+# a deck of charge points of one cell, as step_runs asks for it
+proc ::chillvt::char::charge_deck {runs corner cell points} {
+    set deck [lindex [dict get $runs $cell] 3]
+    set points [lmap point $points {dict replace $point text [charge_text $point]}]
+    return [list [{*}$deck $cell $corner $points] [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]]
+}
+
+proc ::chillvt::char::charge_judge {cell point status data} {
+    if {$status ne "values"} {
+        return [dict create verdict failed reason $data]
+    }
+    return [dict create verdict values values $data edges [measured_edges $data] rerun $point]
 }
 
 # capacitance in pF from charge over swing, from the measures of

@@ -2,6 +2,8 @@ namespace eval ::chillvt::kit {
     variable library sky130_fd_sc_hd
     variable header_corner tt_025C_1v80
     variable cache [dict create]
+    # model subsets that this process wrote, path -> 1
+    variable written [dict create]
 }
 
 proc ::chillvt::kit::pdk {args} {
@@ -136,8 +138,9 @@ proc ::chillvt::kit::grid {cell output related} {
     ::chillvt::fail {KIT CELL} "the kit's $cell has no timing group on $output related to $related"
 }
 
-# model sections of the combined model file: name -> {class CLASS includes FILES},
-# with CLASS process_mc, mismatch or plain by the section's switches
+# model sections of the combined model file: name -> {class CLASS includes
+# FILES parameters LINES}, with CLASS process_mc, mismatch or plain by the
+# section's switches, and LINES the section's own .param lines
 proc ::chillvt::kit::model_sections {} {
     return [remember model_sections {
         set sections {}
@@ -147,8 +150,16 @@ proc ::chillvt::kit::model_sections {} {
             if {[regexp {^\.lib\s+(\S+)\s*$} $line -> name]} {
                 set switches [dict create MC_PR_SWITCH 0 MC_MM_SWITCH 0]
                 set includes {}
-            } elseif {$name ne "" && [regexp -nocase {^\.param\s+(MC_PR_SWITCH|MC_MM_SWITCH)\s*=\s*(\S+)} $line -> switch value]} {
-                dict set switches [string toupper $switch] $value
+                set parameters {}
+            } elseif {$name ne "" && [regexp -nocase {^\.param\s} $line]} {
+                # the subset of cell_models writes a section's parameters before its files
+                if {[llength $includes]} {
+                    ::chillvt::fail {KIT MODELS} "section $name sets a parameter after its first .include in [model_file]"
+                }
+                lappend parameters $line
+                if {[regexp -nocase {^\.param\s+(MC_PR_SWITCH|MC_MM_SWITCH)\s*=\s*(\S+)} $line -> switch value]} {
+                    dict set switches [string toupper $switch] $value
+                }
             } elseif {$name ne "" && [regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> include]} {
                 lappend includes [file join $folder $include]
             } elseif {$name ne "" && [regexp {^\.endl\s+(\S+)} $line -> ending]} {
@@ -161,7 +172,7 @@ proc ::chillvt::kit::model_sections {} {
                 } elseif {[dict get $switches MC_MM_SWITCH] == 1} {
                     set class mismatch
                 }
-                dict set sections $name [dict create class $class includes $includes]
+                dict set sections $name [dict create class $class includes $includes parameters $parameters]
                 set name ""
             }
         }
@@ -277,4 +288,138 @@ proc ::chillvt::kit::shortest_bin {bins width name} {
         ::chillvt::fail {KIT MODELS} "no bin of $name holds W = $width um"
     }
     return [expr {round($smallest * 1e9) / 1000.0}]
+}
+
+# The statements of a model file in order, with its includes read in place:
+# {subcircuit NAME TEXT} for each subcircuit and {text TEXT} for the lines
+# between them. within holds the files that include this one.
+proc ::chillvt::kit::model_units {path {within {}}} {
+    if {$path in $within} {
+        ::chillvt::fail {KIT MODELS} "$path includes itself through [lindex $within end]"
+    }
+    set units {}
+    set text ""
+    set name ""
+    set depth 0
+    foreach line [split [::chillvt::read_text $path] \n] {
+        if {$depth} {
+            append body $line \n
+            if {[regexp -nocase {^\.subckt\s} $line]} {
+                incr depth
+            } elseif {[regexp -nocase {^\.ends\M} $line] && ![incr depth -1]} {
+                lappend units [list subcircuit $name $body]
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            lappend units [list text $text]
+            set text ""
+            set body "$line\n"
+            set depth 1
+        } elseif {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> include]} {
+            lappend units [list text $text]
+            set text ""
+            lappend units {*}[model_units [file join [file dirname $path] $include] [concat $within [list $path]]]
+        } elseif {[regexp -nocase {^\.(lib|endl)\M} $line]} {
+            ::chillvt::fail {KIT MODELS} "$path holds a .lib statement inside an included file, which the model subset does not read"
+        } else {
+            append text $line \n
+        }
+    }
+    if {$depth} {
+        ::chillvt::fail {KIT MODELS} "no .ends after .subckt $name in $path"
+    }
+    lappend units [list text $text]
+    return [lmap unit $units {expr {[lindex $unit 0] eq "text" && [string trim [lindex $unit 1]] eq "" ? [continue] : $unit}}]
+}
+
+# the subcircuits that the instance lines of a netlist name
+proc ::chillvt::kit::instance_names {text} {
+    set names {}
+    regsub -all {\n\+} $text " " joined
+    foreach line [split $joined \n] {
+        if {![regexp {^[Xx]\S*\s+(.*)$} $line -> rest]} {
+            continue
+        }
+        set name ""
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            set name $word
+        }
+        lappend names $name
+    }
+    return [lsort -unique $names]
+}
+
+# The text of a section's files with only the subcircuits that devices need,
+# directly or through their own instances, and every other statement in its
+# order. A missing device fails.
+proc ::chillvt::kit::subset_text {parameters includes devices} {
+    set units {}
+    foreach path $includes {
+        lappend units {*}[model_units $path]
+    }
+    set bodies [dict create]
+    foreach unit $units {
+        lassign $unit kind name body
+        if {$kind eq "subcircuit"} {
+            dict set bodies [string tolower $name] $body
+        }
+    }
+    set wanted {}
+    set queue [lmap device $devices {string tolower $device}]
+    while {[llength $queue]} {
+        set queue [lassign $queue name]
+        if {$name in $wanted} {
+            continue
+        }
+        if {![dict exists $bodies $name]} {
+            ::chillvt::fail {KIT MODELS} "no subcircuit $name in the model files [join [lmap path $includes {file tail $path}] {, }]"
+        }
+        lappend wanted $name
+        foreach inner [instance_names [dict get $bodies $name]] {
+            if {[dict exists $bodies [string tolower $inner]]} {
+                lappend queue [string tolower $inner]
+            }
+        }
+    }
+    set text "[join $parameters \n]\n"
+    foreach unit $units {
+        lassign $unit kind name body
+        if {$kind eq "text"} {
+            append text $name
+        } elseif {[string tolower $name] in $wanted} {
+            append text $body
+        }
+    }
+    return $text
+}
+
+# The model file that a deck of the cells includes at a section: the section
+# without the device subcircuits that the cells do not instantiate, written
+# once a build in build/models. The whole tt section takes 3.3 s of CPU to
+# load, nearly all of it in the 22 subcircuits of models_fet.spice, and the
+# subset gives the same measures to the last printed digit.
+proc ::chillvt::kit::cell_models {section cells} {
+    variable written
+    set devices {}
+    foreach cell $cells {
+        lappend devices {*}[instance_names [dict get [subcircuit $cell] text]]
+    }
+    set devices [lsort -unique $devices]
+    set path [::chillvt::build models $section [join [lmap device $devices {string map {sky130_fd_pr__ ""} $device}] -].spice]
+    # a test can empty the build folder between decks, so the file is written again when it is gone
+    if {![file exists $path] || ![dict exists $written $path]} {
+        if {![dict exists [model_sections] $section]} {
+            ::chillvt::fail {KIT MODELS} "no model section $section in [model_file]"
+        }
+        set definition [dict get [model_sections] $section]
+        ::chillvt::write_text $path "* generated by chillvt from section $section of [model_file],\
+            with the subcircuits of [join $devices {, }]\n[subset_text [dict get $definition parameters] \
+            [dict get $definition includes] $devices]"
+        dict set written $path 1
+    }
+    return $path
 }

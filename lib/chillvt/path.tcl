@@ -187,7 +187,7 @@ proc ::chillvt::path::deck {corner transition load settle {steps {}}} {
     }
     set start 10e-12
     set values [dict create DRIVER $driver RECEIVER $receiver CORNER [dict get $corner name] \
-        MODELS [::chillvt::kit::model_file] SECTION [::chillvt::kit::section [dict get $corner process]] \
+        MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] [list $driver $receiver]] \
         RELTOL $::chillvt::char::reltol TEMP [dict get $corner temperature] VDD $vdd \
         CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] \
         SOURCES [::chillvt::char::source_lines {A TE_B}] \
@@ -249,28 +249,46 @@ proc ::chillvt::path::spice_delays {corner measured} {
 }
 
 proc ::chillvt::path::simulate {corner transition load settle folder} {
+    variable measures
+    set window [window_steps $transition $settle]
+    set points [lmap tag [transient_edges] step $window {dict create tag $tag steps [list $step]}]
+    set batches [dict create path [dict create folder $folder points $points measures $measures kind other later other]]
+    lassign [::chillvt::char::step_runs $batches \
+        [list ::chillvt::path::step_deck $corner $transition $load $settle $window] ::chillvt::path::judge] outcome
+    set measured [dict create]
+    dict for {tag found} [dict get $outcome path found] {
+        dict set measured $tag [list values [dict get $found values]]
+    }
+    dict for {tag reason} [dict get $outcome path lost] {
+        dict set measured $tag [list failed "[string range $reason [string length "$tag: "] end] in $folder"]
+    }
+    return [spice_delays $corner $measured]
+}
+
+# The path deck of the pending transients, as step_runs asks for it. The deck
+# runs both transients, and one that is not pending runs at the window's step.
+proc ::chillvt::path::step_deck {corner transition load settle window name points} {
     variable driver
     variable receiver
-    variable measures
+    set steps [lmap tag [transient_edges] step $window {
+        set position [lsearch -exact [lmap point $points {dict get $point tag}] $tag]
+        expr {$position < 0 ? $step : [lindex [dict get [lindex $points $position] steps] 0]}
+    }]
     set files [dict create]
     foreach cell [list $driver $receiver] {
         dict set files $cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]
     }
-    set steps [window_steps $transition $settle]
-    set run $folder
-    for {set pass 0} {$pass <= $::chillvt::char::step_reruns} {incr pass} {
-        set run [::chillvt::char::pass_folder $folder $pass]
-        ::chillvt::spice::prepare $run [deck $corner $transition $load $settle $steps] $files
-        set results [::chillvt::spice::run [list $run]]
-        set measured [::chillvt::char::run_points $run [dict get $results $run] {rise fall} $measures]
-        set finer [finer_steps $steps $measured]
-        if {![llength $finer]} {
-            return [spice_delays $corner $measured]
-        }
-        set steps $finer
+    return [list [deck $corner $transition $load $settle $steps] $files]
+}
+
+# The verdict on one transient for step_runs: its edge for the step rule is
+# the shorter of the edges of Y and z.
+proc ::chillvt::path::judge {name point status data} {
+    if {$status ne "values"} {
+        return [dict create verdict failed reason $data]
     }
-    ::chillvt::fail {PATH FAILED} "$run: a step is still coarser than 1/[format %g $::chillvt::char::step_check]\
-        of the edges of Y and z after $::chillvt::char::step_reruns reruns"
+    set edges [::chillvt::char::measured_edges $data {{y_first y_second} {z_first z_second}}]
+    return [dict create verdict values values $data edges [list [tcl::mathfunc::min {*}$edges]] rerun $point]
 }
 
 # the edge of Y that each transient of the deck gives, A rising first
@@ -283,21 +301,6 @@ proc ::chillvt::path::window_steps {transition settle} {
     return [lmap input {rise fall} {
         expr {([::chillvt::char::ramp $transition $input] + $settle) / $::chillvt::char::steps}
     }]
-}
-
-# The steps of a rerun, or an empty list, from the shorter of the edges of Y
-# and z in each transient. A transient whose edge failed to measure is left
-# to spice_delays, which fails on it.
-proc ::chillvt::path::finer_steps {steps measured} {
-    set edges {}
-    foreach edge [transient_edges] {
-        lassign [dict get $measured $edge] status data
-        if {$status ne "values"} {
-            return {}
-        }
-        lappend edges [tcl::mathfunc::min {*}[::chillvt::char::measured_edges $data {{y_first y_second} {z_first z_second}}]]
-    }
-    return [::chillvt::char::finer_steps $steps $edges]
 }
 
 # One row of the check: the relative difference of OpenSTA's delay to

@@ -145,7 +145,8 @@ proc ::chillvt::spice::parse_log {text tags measures} {
             set tag ""
             continue
         }
-        if {[regexp {failed|[Ee]rror|out of interval} $line]} {
+        # ngspice only warns when an expression reads a vector of an earlier plot, and goes on
+        if {[regexp {failed|[Ee]rror|out of interval|not available|[Ww]arning from checkvalid} $line]} {
             dict with points $tag {lappend errors [string trim $line]}
             continue
         }

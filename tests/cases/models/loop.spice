@@ -1,0 +1,2 @@
+.param loop=1
+.include "loop.spice"

@@ -1,0 +1,1 @@
+.lib "top.spice" tt
