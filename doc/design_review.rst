@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6) and those of the review before the near-threshold library that are built (U1 and U3). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
+This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6) those of the review before the near-threshold library that are built (U1 and U3), and those of the review of the step rule's cost (V1 to V5). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
 
 Ordinary operation
 ------------------
@@ -205,3 +205,41 @@ Review before the near-threshold library
      - high
      - Each point runs at the window's step first and is rerun only where that step was coarse against the edge that it measured, and a rerun ends one edge after that edge. Table points count each grid point once, with the CPU of every rerun.
      - The count of rerun points and the CPU per table point before and after, at each corner, in reports/sample.md and reports/library.md, and the CI stage times in the closing note of the issue.
+
+Review of the step rule's cost
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A target of a quarter of the points rerun cannot be met. Every group at 0.76 V starts from 14 x 7 points, so 1400 of 3643 table points are start points with no measured neighbour, and at the measured share of 86% they alone would be rerun at about 33%.
+     - high
+     - The target is CPU per table point at 0.76 V, at most 0.25 s on the developers' host, with the points rerun reported beside it. It is met by loading a model subset of the cell's devices, which moves no value, so the share rerun does not change.
+     - The cost table of reports/sample.md, with the change from revision e829f48, and the paired run of both revisions in the closing note of the issue.
+   * - V2
+     - A rerun decided inside the deck's .control block after the next tran reads a vector of the previous plot. ngspice printed only "Warning from checkvalid: vector second1 is not available or has zero length" and took the else branch, so the coarse 17.557 ns would have stood.
+     - high
+     - No deck decides a rerun. The runner decides in Tcl after each pass, and the log parser fails a point on that warning.
+     - tests/spice.test spice-missing-vector runs tests/cases/decks/missing_vector.sp, which reads a measure of an earlier plot, and requires the point to fail with the warning.
+   * - V3
+     - A first step taken from the neighbours' edges, run over the whole window for the settled check, needs about 12,650 time points at U1 against 1049 and 1409 for the two runs of the rule, 3.5 to 6 times the CPU.
+     - medium
+     - Not taken. The model subset met the target without a first step from the neighbours, so no run ends early and no settled check moves.
+     - reports/step_study.md gives the cost of each way that was run at U1 and at the smallest load.
+   * - V4
+     - A tighter reltol does not remove the step bias, because chgtol = 1e-16 sets the floor on small nodes, and trtol 1 and reltol 1e-6 fail on a 0.5 fF load.
+     - medium
+     - reltol stays 1e-4 and trtol stays at ngspice's default. trtol was run at the window's step at the U1 point and at the smallest load of the same input, and is not used.
+     - reports/step_study.md, section Ways to cut the cost, and the step test, which keeps its 0.5% against a tenth of the steps.
+   * - V5
+     - Restated from the stage times at e829f48 with the lines of the open issues, CI on 2 cores came to about 59 minutes before the ring and the input-edge drivers.
+     - high
+     - The cost repair comes first, and each later issue reports its stage times on 2 cores.
+     - The stage times of .ci/run on a clean clone with 2 processors in the closing note of the issue.

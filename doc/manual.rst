@@ -95,7 +95,9 @@ A three-state output keeps only the side states under which its driver is on, so
 Decks and runs
 --------------
 
-A deck is filled from a template in decks/ by replacing ``@KEY@`` fields. A field left unfilled stops the build. Every deck loads one model section with ``.lib``, includes the cell's subcircuit, and carries ``.option scale=1e-6`` because the kit gives sizes in microns.
+A deck is filled from a template in decks/ by replacing ``@KEY@`` fields. A field left unfilled stops the build. Every deck loads one model section, includes the cell's subcircuit, and carries ``.option scale=1e-6`` because the kit gives sizes in microns.
+
+A deck of a cell's tables, pins, output capacitance or path includes the model subset of its section, which kit::cell_models writes once a build to build/models/SECTION/DEVICES.spice. The subset holds the section's own parameters and every statement of its files in their order, with their includes read in place, except the device subcircuits that the cell's transistors do not instantiate, directly or through another subcircuit. Loading the whole tt section takes about 3.3 CPU s, nearly all of it in the 22 device subcircuits of continuous/models_fet.spice, and the subset of nfet_01v8 and pfet_01v8_hvt loads in about 0.1 s. A deck on the subset prints the same measures as on the whole section to the last printed digit, and tests/spice.test spice-model-subset holds that on two nor3_4 points. The device sweeps and the second methods of the checks (the AC capacitance sweeps, the device leakage and the fresh device sweeps) load the whole section with ``.lib``, so a fault in the subset cannot reach the methods that check the tables.
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +125,9 @@ A three-state output is the exception. With its driver off it floats at a leakag
 
 OpenSTA adds the capacitance of a three-state output pin to its own net, so a table of ebufn_2 is looked up at the external load plus the capacitance of Z. The bench of a three-state output therefore places the index value less the capacitance that the library writes for the output at that corner, and an index value that does not exceed it stops the build. The output capacitance decks run first at each corner for this reason.
 
-Each point echoes ``point TAG`` before its measures and ``end TAG`` after them. A point fails when its tag is missing or not ended, when a measure prints failed or a value that is not a number, or when the output has not settled within 2% of the supply of its rail at the end of each edge.
+Each point echoes ``point TAG`` before its measures and ``end TAG`` after them. A point fails when its tag is missing or not ended, when a measure prints failed or a value that is not a number, when ngspice warns that a vector is not available, or when the output has not settled within 2% of the supply of its rail at the end of each edge. ngspice gives only that warning when an expression in the ``.control`` block reads a measure of an earlier plot after the next ``tran``, and then goes on with the expression's else branch (tests/cases/decks/missing_vector.sp, finding V2).
 
-Each run has its own folder under build/runs, holding the deck, the cell netlist, the log, time.txt with the user, system and wall time, and a .spiceinit with ``set num_threads=1``. This ngspice build ignores OMP_NUM_THREADS and runs two threads by default, which stalls a 2-core machine. ngspice runs under ``stdbuf -oL``, because a note that it writes to stderr once landed inside a result line of its buffered stdout. A run fails when ngspice exits non-zero.
+Each run has its own folder under build/runs, holding the deck, the cell netlist, the log, time.txt with the user, system and wall time, and a .spiceinit with ``set num_threads=1``. This ngspice build ignores OMP_NUM_THREADS and runs two threads by default, which stalls a 2-core machine. tests/spice.test spice-threads runs a deck that prints the Threads line of its own ngspice process after a transient, and requires one thread from the pool's .spiceinit and two from one that sets ``num_threads=2``. ngspice runs under ``stdbuf -oL``, because a note that it writes to stderr once landed inside a result line of its buffered stdout. A run fails when ngspice exits non-zero.
 
 After the tables of a corner are built, each timing group's grid is refined. In each grid cell the error of bilinear interpolation is estimated along each axis as one eighth of the squared step times the largest second difference at the cell's corners, on the axis values that lookup interpolates. Where that estimate passes half of the bound between grid points (2.5% or 1 ps, whichever is larger) in any of the group's tables, the midpoint of that interval is added to the axis, and the new row or column is run for every side state. A disable table has one load and is refined along its transition index alone. There are at most 3 rounds, and a group that still passes its margin after them is logged by name. Then the centres of the 3 cells with the largest estimates and of the last cell of both axes are run directly for every side state, and the worst over the states must lie within 5% or 2 ps of the lookup there. A cell that misses gains the midpoints of both axes at its centre for one more round, and the centres of the four cells around that point are run again. A timing group that still misses after that is left out of the library written at that corner. The build prints it with the point and both values, and keeps it in the tables record and the run record. ``tclsh scripts/pending.tcl signoff/pending build/reports/run_lib.tcl`` fails unless each part left out stands on signoff/pending under the key sow:left_out:CELL/CORNER/RELATED-OUTPUT/TYPE/SENSE, and unless each such row of a cell and corner that the record built names a part that it left out. All tables of one timing group keep the same indices, each written table carries its own index_1 and index_2, and every index starts and ends at the kit's values.
 
@@ -135,9 +137,11 @@ Each transient first runs with a maximum internal step of a thousandth of its wi
 
 A rerun transient of a table or enable point ends one edge after the later of its last slew crossing and the end of its input ramp, and not after its first window. Only the edge is measured again, and the first run already showed the output settled at the end of the whole window, so the rerun takes that run's settled check. A disable point's rerun keeps its whole window, because its delay ends at the last crossing of the holding current, which a shorter window could move. At 0.76 V nearly every point of the sample is rerun. With whole windows the sample at revision 7188fa2 cost 0.87 CPU s a table point at 0.76 V, and with the shorter reruns at 2014a9a it costs 0.34 s (reports/sample.md).
 
-The rule holds for every transient of the build and of its checks: table and refinement points, the direct runs between grid points, the charge points of the pin and three-state output capacitances, the three-state points and the path check. A charge point measures the output that its input moves. Where one of its edges moves no output, as on the enable pin of a three-state output or on that output with its driver off, it measures its own pin. A disable point keeps its output held, so its edge runs from the first time that the holding current falls to half of its on value to the crossing that ends its delay. That edge is never taken shorter than the input's own transition, because the input can couple a step of current into the holding source at a corner of its ramp, and ngspice places a time point at each such corner. A path run measures the edges of Y and of the net z and takes the shorter. The estimate report and the review cases run their own decks at the window's step.
+The rule holds for every transient of the build and of its checks: table and refinement points, the direct runs between grid points, the charge points of the pin and three-state output capacitances, the three-state points and the path check. A charge point measures the output that its input moves. Where one of its edges moves no output, as on the enable pin of a three-state output or on that output with its driver off, it measures its own pin. A disable point keeps its output held, so its edge runs from the first time that the holding current falls to half of its on value to the crossing that ends its delay. That edge is never taken shorter than the input's own transition, because the input can couple a step of current into the holding source at a corner of its ramp, and ngspice places a time point at each such corner. A path run measures the edges of Y and of the net z and takes the shorter. The estimate report and the review cases run their points under the rule too.
 
-A failed point is run again with four times the settling time, at most twice. Each later pass of a table runs in the folder passN of the table's folder, with its retried and its rerun points together. A point that still fails after its retries, or that still needs a finer step after two reruns, stops the build, and the message names the table. Table points count each grid point once, and their CPU includes every rerun, so the CPU per table point in the reports compares with earlier runs.
+One runner, char::step_runs, takes every point of the build and of its checks through the rule. Its callers give it batches of points, each point with its maximum step for each transient, a command that writes the deck of a batch's pending points, and a command that judges one point from its measures. The judge passes the point with its values and the output edge of each transient, asks for a retry with a changed point, or fails it. The runner runs every batch's pass in one pool, compares each passed point's steps with its edges, and reruns the coarse ones. run_tables judges table, refinement and direct points, charge_measures the charge points of the pins and of three-state outputs, and path::simulate the two transients of the path check.
+
+A failed table point is run again with four times the settling time, at most twice. Each later pass of a batch runs in the folder passN of its folder, with its retried and its rerun points together. A point that still fails after its retries, or that still needs a finer step after two reruns, stops the build, and the message names the table. Table points count each grid point once, and their CPU includes every rerun, so the CPU per table point in the reports compares with earlier runs.
 
 Measurements
 ------------

@@ -21,22 +21,24 @@ proc median {values} {
     return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
 }
 
-# every timing group and side state of the sample, both input edges, two loads
+# every combinational timing group and side state of the sample, both input edges, two loads
 set cases {}
 foreach cell $sample_cells {
     cell::load $cell
-    foreach arc [dict get [cell::get $cell] arcs] {
+    foreach arc [dict get [cell::get $cell] arcs] number [lsearch -all [dict get [cell::get $cell] arcs] *] {
+        if {[dict get $arc type] ne "combinational"} {
+            continue
+        }
         lassign [kit::grid $cell [dict get $arc output] [dict get $arc related]] index1 index2
         set loads [list [lindex $index2 0] [lindex $index2 [expr {[llength $index2] / 2}]]]
         foreach state [dict get $arc states] {
-            lappend cases [dict create cell $cell arc $arc state $state loads $loads]
+            lappend cases [dict create cell $cell arc $arc arcnumber $number state $state loads $loads]
         }
     }
 }
 
 # ngspice of each case at each supply, the input transition that of inv_1's
 # estimated output at the middle load, the window from the estimate
-set folders {}
 set runs {}
 foreach vdd $supplies {
     set corner [corner [estimate::corner_name $vdd]]
@@ -61,61 +63,89 @@ foreach vdd $supplies {
             lappend points [list l$number $transition $load [expr {10 * abs($longest) * 1e-9 + 2 * $transition * 1e-9}]]
         }
         set folder [build estimate [estimate::corner_name $vdd] [char::short [dict get $case cell]]_[dict get $arc related]_[cell::state_name [dict get $case state]]]
-        spice::prepare $folder [char::arc_deck [dict get $case cell] $arc [dict get $case state] $corner $points] \
-            [dict create cell.sp [dict get [kit::subcircuit [dict get $case cell]] text]]
-        lappend folders $folder
         lappend runs [dict create folder $folder vdd $vdd corner $corner case $case points $points estimates $estimates transition $transition]
     }
 }
-set started [clock milliseconds]
-set results [spice::run $folders]
+
+# each point under the step rule, and once more at the window's step alone,
+# which the report used before the rule
 set cpu 0.0
-dict for {folder result} $results {
-    set cpu [expr {$cpu + [dict get $result user] + [dict get $result system]}]
+set decks 0
+set found [dict create]
+foreach vdd $supplies {
+    set mine [lmap run $runs {expr {[dict get $run vdd] == $vdd ? $run : [continue]}}]
+    set jobs [lmap run $mine {
+        set case [dict get $run case]
+        dict merge [dict create cell [dict get $case cell] arc [dict get $case arc] arcnumber [dict get $case arcnumber] \
+            state [dict get $case state]] [char::run_fields [dict get $run points] [dict get $run folder]]
+    }]
+    set before [dict get $char::statistics decks]
+    lassign [char::run_tables $jobs [dict get [lindex $mine 0] corner] {} check] jobs
+    incr decks [expr {[dict get $char::statistics decks] - $before}]
+    foreach run $mine job $jobs {
+        dict set found [dict get $run folder] [dict get $job found]
+        set cpu [expr {$cpu + [dict get $job cpu]}]
+    }
+}
+set window_found [dict create]
+set folders {}
+foreach run $runs {
+    set case [dict get $run case]
+    set folder [file join [dict get $run folder] window]
+    spice::prepare $folder [char::arc_deck [dict get $case cell] [dict get $case arc] [dict get $case state] \
+        [dict get $run corner] [dict get $run points]] [dict create cell.sp [dict get [kit::subcircuit [dict get $case cell]] text]]
+    lappend folders $folder
+}
+set results [spice::run $folders]
+foreach run $runs folder $folders {
+    set measured [char::run_points $folder [dict get $results $folder] {l0 l1} $char::measures check]
+    foreach number {0 1} {
+        lassign [dict get $measured l$number] status data
+        if {$status eq "values"} {
+            lassign [char::point_values [dict get $run case arc] [dict get $run corner] $data] status data
+        }
+        if {$status ne "values"} {
+            fail {RUN FAILED} "$folder l$number at the window's step: $data"
+        }
+        dict set window_found [dict get $run folder] l$number $data
+    }
 }
 
 # estimate against ngspice, as the ratio of the two
-set rows {}
-set failed {}
-foreach run $runs {
-    set case [dict get $run case]
-    set arc [dict get $case arc]
-    set folder [dict get $run folder]
-    set measured [char::run_points $folder [dict get $results $folder] {l0 l1} $char::measures]
-    foreach number {0 1} load [dict get $case loads] {
-        lassign [dict get $measured l$number] status data
-        if {$status eq "values"} {
-            lassign [char::point_values $arc [dict get $run corner] $data] status data
-        }
-        if {$status ne "values"} {
-            lappend failed [format "%s V, %s %s to %s, state %s, %.4g pF: %s" [dict get $run vdd] [char::short [dict get $case cell]] \
-                [dict get $arc related] [dict get $arc output] [cell::state_name [dict get $case state]] $load $data]
-            continue
-        }
-        foreach rising {1 0} {
-            set fitted [dict get $run estimates $number $rising fit]
-            set tabled [dict get $run estimates $number $rising table]
-            set edge [dict get $fitted edge]
-            set simulated [dict get $data cell_$edge]
-            lappend rows [dict create vdd [dict get $run vdd] cell [char::short [dict get $case cell]] related [dict get $arc related] \
-                output [dict get $arc output] state [cell::state_name [dict get $case state]] load $load position $number edge $edge \
-                ngspice $simulated fit [dict get $fitted delay] table [dict get $tabled delay]]
+proc estimate_rows {runs found} {
+    set rows {}
+    foreach run $runs {
+        set case [dict get $run case]
+        set arc [dict get $case arc]
+        foreach number {0 1} load [dict get $case loads] {
+            set data [dict get $found [dict get $run folder] l$number]
+            foreach rising {1 0} {
+                set fitted [dict get $run estimates $number $rising fit]
+                set tabled [dict get $run estimates $number $rising table]
+                set edge [dict get $fitted edge]
+                lappend rows [dict create vdd [dict get $run vdd] cell [::chillvt::char::short [dict get $case cell]] \
+                    related [dict get $arc related] output [dict get $arc output] \
+                    state [::chillvt::cell::state_name [dict get $case state]] load $load position $number edge $edge \
+                    ngspice [dict get $data cell_$edge] fit [dict get $fitted delay] table [dict get $tabled delay]]
+            }
         }
     }
+    return $rows
 }
+set rows [estimate_rows $runs $found]
+set window_rows [estimate_rows $runs $window_found]
 
 set lines {}
 lappend lines "# Delay estimate against ngspice" ""
 lappend lines "Generated by bin/chillvt estimate_report at source revision [git_revision], from the fits of the bin/chillvt devices run at revision $fits_run. Edit the flow, not this file." ""
-lappend lines "The estimate gives each stage from the related pin to the output the delay C Vdd / (2 I), with I the current of its pulling network at Vgs = Vdd and Vds = Vdd / 2, as doc/manual.rst describes. The fit column takes I from the fitted subthreshold and alpha-power laws, and the table column from the swept table directly, so the difference between them is the fit's share of the error. ngspice runs each timing group and side state of [join [lmap cell $sample_cells {char::short $cell}] {, }], both edges, at the kit's smallest and middle load. The input transition is the larger estimated output transition of inv_1 at its middle load at that supply. The error is the estimate over ngspice minus one. No bound is claimed." ""
+lappend lines "The estimate gives each stage from the related pin to the output the delay C Vdd / (2 I), with I the current of its pulling network at Vgs = Vdd and Vds = Vdd / 2, as doc/manual.rst describes. The fit column takes I from the fitted subthreshold and alpha-power laws, and the table column from the swept table directly, so the difference between them is the fit's share of the error. ngspice runs each combinational timing group and side state of [join [lmap cell $sample_cells {char::short $cell}] {, }] under the step rule, both edges, at the kit's smallest and middle load. The input transition is the larger estimated output transition of inv_1 at its middle load at that supply. The error is the estimate over ngspice minus one. No bound is claimed." ""
 lappend lines "The near-threshold supplies are [join $near {, }] V: 1.2, 1.0 and 0.8 times the larger fitted saturation threshold of nfet_01v8 and pfet_01v8_hvt at 27 C." ""
 lappend lines "| supply (V) | input transition (ns) | points | fit: median error | fit: worst error | at | table: median error | table: worst error | at |" \
     "|---|---|---|---|---|---|---|---|---|"
 foreach vdd $supplies {
     set mine [lmap row $rows {expr {[dict get $row vdd] == $vdd ? $row : [continue]}}]
     if {![llength $mine]} {
-        lappend lines "| $vdd | | 0 | | | every point failed | | | |"
-        continue
+        fail {RUN FAILED} "no point of the report ran at $vdd V"
     }
     foreach run $runs {
         if {[dict get $run vdd] == $vdd} {
@@ -139,14 +169,24 @@ foreach vdd $supplies {
     }
     lappend lines "$line |"
 }
-lappend lines "" "The median is of the signed errors. ngspice took [format %.1f $cpu] CPU s over [llength $folders] decks."
-if {[llength $failed]} {
-    lappend lines "" "These points failed to switch or to settle in ngspice and have no error:" ""
-    foreach item $failed {
-        lappend lines "- $item"
+lappend lines "" "The median is of the signed errors. Under the step rule ngspice took [format %.1f $cpu] CPU s over $decks decks, and every point switched and settled."
+lappend lines "" "## The step rule against the window's step" ""
+lappend lines "Before the step rule the same points ran at the window's step alone, a thousandth of the window. This run repeats them so, and gives the median error of the fitted estimate both ways." ""
+lappend lines "| supply (V) | fit: median error under the step rule | fit: median error at the window's step | largest change of one ngspice delay |" "|---|---|---|---|"
+foreach vdd $supplies {
+    set medians {}
+    foreach table [list $rows $window_rows] {
+        set mine [lmap row $table {expr {[dict get $row vdd] == $vdd ? $row : [continue]}}]
+        lappend medians [median [lmap row $mine {expr {[dict get $row fit] / [dict get $row ngspice] - 1}}]]
     }
-} else {
-    lappend lines "" "Every point switched and settled in ngspice."
+    set change 0.0
+    foreach row $rows window $window_rows {
+        if {[dict get $row vdd] == $vdd} {
+            set change [expr {max($change, abs([dict get $window ngspice] / [dict get $row ngspice] - 1))}]
+        }
+    }
+    lappend lines [format "| %s | %+.1f%% | %+.1f%% | %.2f%% |" $vdd [expr {100 * [lindex $medians 0]}] \
+        [expr {100 * [lindex $medians 1]}] [expr {100 * $change}]]
 }
 
 # plot of inv_1 and nor3_4 A to Y at the middle load

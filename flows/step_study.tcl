@@ -21,6 +21,8 @@ if {$transient < 0 || [dict get $arc related] ne [dict get $case related]} {
 # the edge of the case's table as the converged value gives it
 set transition [dict get $case transition]
 set load [dict get $case load]
+set transition_u1 $transition
+set load_u1 $load
 set settle [char::settle_time $cell $arc [dict get $case state] $corner $transition $load]
 set window [char::window_steps $arc $transition $settle]
 set span [expr {[dict get $case value] * 1e-9 * [dict get [kit::thresholds] slew_derate_from_library]}]
@@ -100,6 +102,68 @@ lappend lines "| run | $table (ns) | difference from the 0.05 ns run |" "|---|--
 foreach {label value} [list "the window's step, [format %.4g [expr {[lindex $window $transient] * 1e9}]] ns" [dict get $figures window] \
         "the step rule" $rule "a maximum step of 0.05 ns" $fine] {
     lappend lines [format "| %s | %.5f | %+.2f%% |" $label $value [expr {100 * ($value / $fine - 1)}]]
+}
+# Ways to cut the cost, at the U1 point and at the smallest load of the same
+# input. Each way runs one deck of the point alone. The model subset changes
+# what the deck loads, and trtol is ngspice's truncation error control, whose
+# default is 7. The reference is a maximum step of 0.05 ns on the subset.
+set ways {}
+foreach load [list $load_u1 [lindex [lindex [char::grid $cell $arc $corner [list $cell]] 1] 0]] {
+    set settle [char::settle_time $cell $arc [dict get $case state] $corner $transition_u1 $load]
+    set window [char::window_steps $arc $transition_u1 $settle]
+    set point [list s $transition_u1 $load $settle]
+    set job [dict merge [dict create cell $cell arc $arc arcnumber 0 state [dict get $case state]] \
+        [char::run_fields [list $point] [build study ways_rule_$load]]]
+    lassign [char::run_tables [list $job] $corner {} check] jobs
+    set rule [lindex $jobs 0]
+    set rule_value [dict get $rule found s $table]
+    set rule_cpu [dict get $rule cpu]
+    set runs {}
+    foreach {name steps option models} [list \
+            fine [lrepeat [llength $window] 50e-12] "" subset \
+            whole $window "" whole \
+            subset $window "" subset \
+            trtol_1 $window trtol=1 subset \
+            trtol_0.1 $window trtol=0.1 subset] {
+        set folder [build study ways_${name}_$load]
+        set deck [char::arc_deck $cell $arc [dict get $case state] $corner [list [concat $point [list $steps]]]]
+        if {$option ne ""} {
+            set deck [string map [list " noinit" " noinit $option"] $deck]
+        }
+        if {$models eq "whole"} {
+            set deck [string map [list ".include \"[kit::cell_models [dict get $corner process] [list $cell]]\"" \
+                ".lib \"[kit::model_file]\" [dict get $corner process]"] $deck]
+        }
+        spice::prepare $folder $deck [dict create cell.sp [dict get [kit::subcircuit $cell] text]]
+        lappend runs $name $folder
+    }
+    set results [spice::run [dict values $runs]]
+    set figures [dict create]
+    dict for {name folder} $runs {
+        set result [dict get $results $folder]
+        dict set figures $name [list [dict get [study_values $folder $result $arc $corner] $table] \
+            [expr {[dict get $result user] + [dict get $result system]}]]
+    }
+    lappend ways [list $load $window $figures $rule_value $rule_cpu]
+}
+lappend lines "" "## Ways to cut the cost" ""
+lappend lines [format "Each way below runs the case's point, and the same input at the smallest load of the grid, in one deck of its own. The model subset is the section without the device subcircuits that the cell does not instantiate (kit::cell_models), and the whole section is the kit's .lib of it. trtol is ngspice's truncation error control, whose default is 7. The step rule runs the point at the window's step and reruns it at a fortieth of its measured edge. The difference is from a maximum step of 0.05 ns. CPU is that of the whole deck, both edges, with the rule's rerun deck included in its row."] ""
+lappend lines "| load (pF) | way | models | maximum step (ns) | $table (ns) | difference | CPU (s) |" "|---|---|---|---|---|---|---|"
+foreach way $ways {
+    lassign $way load window figures rule_value rule_cpu
+    set fine [lindex [dict get $figures fine] 0]
+    set step [format %.4g [expr {[lindex $window $transient] * 1e9}]]
+    foreach {name label models shown} [list \
+            whole "the window's step" "whole section" $step \
+            subset "the window's step" subset $step \
+            trtol_1 "the window's step, trtol 1" subset $step \
+            trtol_0.1 "the window's step, trtol 0.1" subset $step \
+            rule "the step rule" subset "rule" \
+            fine "fixed step" subset 0.05] {
+        lassign [expr {$name eq "rule" ? [list $rule_value $rule_cpu] : [dict get $figures $name]}] value cpu
+        lappend lines [format "| %s | %s | %s | %s | %.5f | %+.2f%% | %.2f |" $load $label $models $shown $value \
+            [expr {100 * ($value / $fine - 1)}] $cpu]
+    }
 }
 write_text $output "[join $lines \n]\n"
 puts "wrote $output"

@@ -608,7 +608,10 @@ proc ::chillvt::char::step_runs {batches deck judge {retries 0} {others {}}} {
         if {![llength $folders] && ![dict size $runs]} {
             break
         }
-        set results [expr {[llength $folders] ? [::chillvt::spice::run $folders] : {}}]
+        set results [dict create]
+        if {[llength $folders]} {
+            set results [::chillvt::spice::run $folders]
+        }
         if {$pass == 0} {
             set other_results [dict filter $results script {folder result} {expr {$folder in $others}}]
         }

@@ -198,7 +198,7 @@ proc ::chillvt::report::cost_lines {run} {
     set corners [dict get $run corners]
     set lines {}
     lappend lines "## Cost" ""
-    lappend lines "Each deck loads the models once. CPU is the user and system time of the ngspice processes. A point is retried with a four times longer window when its output has not settled. A point runs again at a step of 1/[format %g $::chillvt::char::step_rerun] of an output edge that it measured when its step was coarser than 1/[format %g $::chillvt::char::step_check] of that edge. Table points count each grid point once, and their CPU includes every rerun." ""
+    lappend lines "Each deck loads the models once, as the subset of the section that holds the devices of its cells. CPU is the user and system time of the ngspice processes. A point is retried with a four times longer window when its output has not settled. A point runs again at a step of 1/[format %g $::chillvt::char::step_rerun] of an output edge that it measured when its step was coarser than 1/[format %g $::chillvt::char::step_check] of that edge. Table points count each grid point once, and their CPU includes every rerun." ""
     lappend lines "| figure | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"
     foreach {label script} {
         "model loads" {dict get $figures model_loads}

@@ -1,6 +1,6 @@
 # chill-vt
 
-chill-vt characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is built for supplies near and below the transistor threshold, where the kit ships no Liberty. It sweeps the kit's devices and fits their subthreshold figures. The library holds inv_1, buf_1, nand2_1, nor3_4, xnor2_1, mux2i_1, a221oi_1, fa_2 and the three-state buffer ebufn_2 at tt_025C_1v80, on the kit's plain netlists. A fixed sample of inv_1, buf_1, nand2_1, nor3_4, xnor2_1 and ebufn_2 is also built at the near-threshold corner tt_025C_0v76, whose supply comes from the fitted thresholds. Transient windows and near-threshold grids come from a delay estimate, and a point whose step was coarse against an output edge that it measured runs again at a finer step. Every table comes from the project's own ngspice runs.
+chill-vt characterises sky130_fd_sc_hd cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is built for supplies near and below the transistor threshold, where the kit ships no Liberty. It sweeps the kit's devices and fits their subthreshold figures. The library holds inv_1, buf_1, nand2_1, nor3_4, xnor2_1, mux2i_1, a221oi_1, fa_2 and the three-state buffer ebufn_2 at tt_025C_1v80, on the kit's plain netlists. A fixed sample of inv_1, buf_1, nand2_1, nor3_4, xnor2_1 and ebufn_2 is also built at the near-threshold corner tt_025C_0v76, whose supply comes from the fitted thresholds. Transient windows and near-threshold grids come from a delay estimate, and a point whose step was coarse against an output edge that it measured runs again at a finer step. Each deck of a cell loads only the kit's model subcircuits of the devices that the cell instantiates. Every table comes from the project's own ngspice runs.
 
 ## Commands
 
