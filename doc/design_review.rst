@@ -57,7 +57,7 @@ Limits, errors and mode changes
      - This ngspice build ignores OMP_NUM_THREADS and runs two threads, so parallel runs stall a 2-core machine.
      - high
      - Every run folder has a .spiceinit with ``set num_threads=1``.
-     - The thread test in tests/spice.test, which requires one deck's user time within 10% of its wall time.
+     - tests/spice.test spice-threads reads the Threads line of a running ngspice process of the pool and requires one, and the same deck with ``num_threads=2`` shows two. The earlier test held user time to wall time within 10% and failed once in CI on a busy 2-core machine.
    * - R7
      - pfet_01v8_lvt has no model bin below L = 0.35 um, so a sweep at 0.15 um fails to load, and an lvt and hvt exchange of nfets can only crash. At 125 C a Vgs sweep from 0 V leaves no point in the swing window.
      - high

@@ -294,8 +294,17 @@ Verification
    * - buf_1 A to X fall_transition at the U1 grid entry against 16.671 ns from a fine-step run, tests/cases/steps, in a direct run and in the sample's library at 0.76 V
      - 0.5%
      - tests/step.test and bin/chillvt check_cases
-   * - ngspice user time against wall time of one deck
-     - 10%
+   * - threads of a running ngspice process of the pool, from its own Threads line, and of the same deck with two threads set
+     - one, and two
+     - tests/spice.test
+   * - measures of two nor3_4 points on the model subset against the same deck on the whole tt section
+     - equal to the last printed digit
+     - tests/spice.test
+   * - the step runner on an RC edge of 138.6 ps: a point at 50 ps rerun at a fortieth of its edge, a point at 1 ps kept, a retry while retries are left, a point still coarse after its reruns, a failed measure and an unknown verdict
+     - within 5% of a fortieth, and the verdicts named
+     - tests/step.test
+   * - a point whose deck reads a measure of an earlier plot
+     - fails on ngspice's warning
      - tests/spice.test
    * - lookup against OpenSTA's delay calculation on inv_1 of libs/chillvt_tt_025C_1v80.lib, at six points inside, in the last interval and outside the grid
      - 0.1%

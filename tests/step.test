@@ -3,9 +3,6 @@ source [file join [file dirname [info script]] setup.tcl]
 set work [file join /tmp chillvt_step_[pid]_[clock clicks]]
 file mkdir $work
 ::chillvt::set_option build $work
-# One run at a time, because signoff runs this file for the window_step fault
-# beside tests/spice.test, whose thread test needs a machine that is not full.
-::chillvt::set_option jobs 1
 
 proc error_of {script} {
     if {![catch {uplevel 1 $script} message options]} {
