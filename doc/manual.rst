@@ -23,7 +23,7 @@ Commands
      - writes
    * - library
      - cells/, the kit, build/reports/fits.tcl
-     - build/tables_library/tt_025C_1v80/CELL.tcl, build/library/tt_025C_1v80/chillvt_tt_025C_1v80.lib and build/reports/run_library.tcl, for the library's cells
+     - build/tables_library/tt_025C_1v80/CELL.tcl, build/library/tt_025C_1v80/chillvt_tt_025C_1v80.lib and build/reports/run_library.tcl, for the library's cells, and the model subset build/models/SECTION/DEVICES.spice
    * - library_report ?PATH? ?-before REVISION?
      - build/reports/run_library.tcl, build/tables_library, build/signoff/library, build/reports/three_state_library_tt_025C_1v80.tcl, build/library, and with -before the report committed at REVISION
      - reports/library.md, or PATH
@@ -44,7 +44,7 @@ Commands
      - build/reports/three_state_lib_CORNER.tcl, or three_state_NAME_CORNER.tcl, and fails when a timing group of ebufn_2 misses its direct runs
    * - ci
      - cells/, the kit, build/reports/fits.tcl
-     - build/tables_lib/CORNER/CELL.tcl, build/lib/CORNER/chillvt_CORNER.lib and build/reports/run_lib.tcl for the fixed sample at each of its corners, then as check_pins
+     - build/tables_lib/CORNER/CELL.tcl, build/lib/CORNER/chillvt_CORNER.lib and build/reports/run_lib.tcl for the fixed sample at each of its corners, and the model subset build/models/SECTION/DEVICES.spice, then as check_pins
    * - report ?PATH? ?-before REVISION?
      - build/reports/run_lib.tcl, build/tables_lib, build/signoff/chillvt/report.json, build/reports/pins_CORNER.tcl, three_state_lib_CORNER.tcl, path_CORNER.tcl and cases_lib.tcl, and with -before the libraries and report committed at REVISION
      - reports/sample.md, or PATH
