@@ -1,6 +1,7 @@
 # bin/chillvt estimate_report ?PATH?: the delay estimate beside ngspice as the supply drops
 set output [expr {[llength $argv] ? [lindex $argv 0] : [root reports estimate.md]}]
 set plot [file join [file dirname $output] estimate.png]
+file mkdir [file dirname $output]
 if {[auto_execok gnuplot] eq ""} {
     fail {TOOL MISSING} "gnuplot is not on the PATH"
 }
@@ -105,17 +106,8 @@ foreach run $runs {
 }
 set results [spice::run $folders]
 foreach run $runs folder $folders {
-    set measured [char::run_points $folder [dict get $results $folder] {l0 l1} $char::measures check]
-    foreach number {0 1} {
-        lassign [dict get $measured l$number] status data
-        if {$status eq "values"} {
-            lassign [char::point_values [dict get $run case arc] [dict get $run corner] $data] status data
-        }
-        if {$status ne "values"} {
-            fail {RUN FAILED} "$folder l$number at the window's step: $data"
-        }
-        dict set window_found [dict get $run folder] l$number $data
-    }
+    dict set window_found [dict get $run folder] \
+        [char::run_values $folder [dict get $results $folder] {l0 l1} [dict get $run case arc] [dict get $run corner]]
 }
 
 # estimate against ngspice, as the ratio of the two

@@ -44,14 +44,7 @@ set results [spice::run $folders]
 
 # the tables of a study run, which the step rule does not touch
 proc study_values {folder result arc corner} {
-    lassign [dict get [char::run_points $folder $result s $char::measures check] s] status data
-    if {$status eq "values"} {
-        lassign [char::point_values $arc $corner $data] status data
-    }
-    if {$status ne "values"} {
-        fail {RUN FAILED} "$folder: $data"
-    }
-    return $data
+    return [dict get [char::run_values $folder $result s $arc $corner] s]
 }
 
 set lines {}

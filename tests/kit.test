@@ -154,11 +154,11 @@ test kit-subset-missing-device {a device that no file defines fails} -body {
     error_of {::chillvt::kit::subset_text {} [list [file join $cases models top.spice]] dev_c}
 } -result {{CHILLVT KIT MODELS} {no subcircuit dev_c in the model files top.spice}}
 
-test kit-subset-garbled {an unclosed subcircuit, an include loop, a .lib inside a file and a missing include each fail} -body {
-    lmap name {unclosed loop nested_lib missing_include} {
+test kit-subset-garbled {an unclosed subcircuit, an include loop, a .lib inside a file, an include inside a subcircuit and a missing include each fail} -body {
+    lmap name {unclosed loop nested_lib include_in_subcircuit missing_include} {
         lrange [error_of {::chillvt::kit::subset_text {} [list [file join $cases models $name.spice]] dev_a}] 0 0
     }
-} -result {{{CHILLVT KIT MODELS}} {{CHILLVT KIT MODELS}} {{CHILLVT KIT MODELS}} {{CHILLVT FILE MISSING}}}
+} -result {{{CHILLVT KIT MODELS}} {{CHILLVT KIT MODELS}} {{CHILLVT KIT MODELS}} {{CHILLVT KIT MODELS}} {{CHILLVT FILE MISSING}}}
 
 test kit-instance-names {the subcircuit of an instance is its last word before the first parameter, over continuation lines} -body {
     ::chillvt::kit::instance_names "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\nx1 a b\n+ c d dev_b\n+ w=1\nM2 a b c d nmos"

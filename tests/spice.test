@@ -194,6 +194,19 @@ test spice-run-no-time {a run without its recorded times fails} -body {
     error_of {::chillvt::char::run_points $folder {exit 0 user {} system {} wall {}} {p0_0 p0_1} $::chillvt::char::measures}
 } -match glob -result {{CHILLVT RUN FAILED} {no run time was recorded in */no_time/time.txt}}
 
+test spice-run-values {a finished run gives the values of its points, and a failed measure or a missing point stops it} -body {
+    set arc {output Y related A sense negative_unate type combinational states {{}}}
+    set result {exit 0 user 0.1 system 0.0 wall 0.1}
+    foreach name {two_points measure_failed} {
+        file mkdir [file join $work values_$name]
+        file copy -force [file join $cases logs $name.txt] [file join $work values_$name run.log]
+    }
+    set values [::chillvt::char::run_values [file join $work values_two_points] $result {p0_0 p0_1} $arc $corner]
+    list [dict keys $values] [format %.6g [dict get $values p0_0 cell_fall]] \
+        [lindex [error_of {::chillvt::char::run_values [file join $work values_measure_failed] $result {p0_0 p0_1} $arc $corner}] 0] \
+        [error_of {::chillvt::char::run_values [file join $work values_two_points] $result {p0_0 p0_2} $arc $corner}]
+} -match glob -result {{p0_0 p0_1} 0.010253 {CHILLVT RUN FAILED} {{CHILLVT RUN FAILED} {*values_two_points p0_2: point p0_2 is missing from the log}}}
+
 test spice-run-no-jobs {no table and no other folder runs nothing} -body {
     ::chillvt::char::run_tables {} $corner
 } -result {{} {}}

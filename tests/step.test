@@ -205,7 +205,7 @@ test step-runs-rerun {the runner reruns a point whose step is coarser than a twe
 test step-runs-retry {a point that asks for a retry runs again while retries are left, and is lost after} -body {
     list [dict keys [dict get [rc_runs {{tag once steps 1e-12 tries 1}} 1] found]] \
         [dict get [rc_runs {{tag twice steps 1e-12 tries 2}} 1] lost]
-} -result {once {twice {twice: 1 tries left}}}
+} -result {once {twice {1 tries left}}}
 
 test step-runs-limit {a point still coarse after its reruns is lost, naming its step} -body {
     set saved $::chillvt::char::step_reruns
@@ -213,14 +213,14 @@ test step-runs-limit {a point still coarse after its reruns is lost, naming its 
     set outcome [rc_runs {{tag coarse steps 50e-12}}]
     set ::chillvt::char::step_reruns $saved
     dict get $outcome lost
-} -result {coarse {coarse: a step of 5e-11 s is still coarser than 1/20 of the edges it measured after 0 reruns}}
+} -result {coarse {a step of 5e-11 s is still coarser than 1/20 of the edges it measured after 0 reruns}}
 
 test step-runs-garbled {a failed measure is lost with its reason, and a verdict the runner does not know fails} -body {
     proc odd_judge {name point status data} {
         return [dict create verdict maybe]
     }
     list [dict get [rc_runs {{tag never steps 1e-12}}] lost] [error_of {rc_runs {{tag odd steps 1e-12}} 0 odd_judge}]
-} -match glob -result {{never {never: *out of interval}} {{CHILLVT STEP INPUT} {odd: the judge gave no verdict that the runner knows, maybe}}}
+} -match glob -result {{never {*out of interval}} {{CHILLVT STEP INPUT} {odd: the judge gave no verdict that the runner knows, maybe}}}
 
 file delete -force $work
 cleanupTests

@@ -637,7 +637,7 @@ proc ::chillvt::char::step_runs {batches deck judge {retries 0} {others {}}} {
                         lappend reasons "$tag: [dict get $verdict reason]"
                         dict set counts $name $tag [list [incr failed] $reruns]
                         if {[dict get $verdict verdict] eq "failed" || $failed > $retries} {
-                            dict set outcome $name lost $tag "$tag: [dict get $verdict reason]"
+                            dict set outcome $name lost $tag [dict get $verdict reason]
                         } else {
                             dict incr statistics retries
                             lappend again [dict get $verdict point]
@@ -655,7 +655,7 @@ proc ::chillvt::char::step_runs {batches deck judge {retries 0} {others {}}} {
                 if {![llength $finer]} {
                     dict set outcome $name found $tag [dict create values [dict get $verdict values] point $point]
                 } elseif {$reruns >= $step_reruns} {
-                    dict set outcome $name lost $tag "$tag: a step of\
+                    dict set outcome $name lost $tag "a step of\
                         [::chillvt::spice::number [tcl::mathfunc::max {*}[dict get $point steps]]] s is still coarser\
                         than 1/[format %g $step_check] of the edges it measured after $reruns reruns"
                 } else {
@@ -674,7 +674,7 @@ proc ::chillvt::char::step_runs {batches deck judge {retries 0} {others {}}} {
     dict for {name points} $pending {
         foreach point $points {
             dict set outcome $name lost [dict get $point tag] \
-                "[dict get $point tag]: still pending after [expr {$retries + $step_reruns + 1}] passes"
+                "still pending after [expr {$retries + $step_reruns + 1}] passes"
         }
     }
     return [list $outcome $other_results]
@@ -725,7 +725,9 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
                 dict set job settled $tag [dict get $point settled]
             }
         }
-        dict set job lost [dict merge [dict get $job lost] [dict get $result lost]]
+        dict for {tag reason} [dict get $result lost] {
+            dict set job lost $tag "$tag: $reason"
+        }
         dict set job pending {}
         if {[dict size [dict get $job lost]]} {
             lappend failed "[short [dict get $job cell]] [dict get $job arc related] to [dict get $job arc output]\
@@ -782,6 +784,24 @@ proc ::chillvt::char::table_judge {jobs corner name point status data} {
     }
     return [dict create verdict values values $data edges [point_edges $arc $measured [dict get $point transition]] \
         rerun $rerun]
+}
+
+# The values of the combinational points tags of a finished run that no step
+# rule touches, tag -> values. A point that fails stops the caller.
+proc ::chillvt::char::run_values {folder result tags arc corner} {
+    variable measures
+    set values [dict create]
+    dict for {tag point} [run_points $folder $result $tags $measures check] {
+        lassign $point status data
+        if {$status eq "values"} {
+            lassign [point_values $arc $corner $data] status data
+        }
+        if {$status ne "values"} {
+            ::chillvt::fail {RUN FAILED} "$folder $tag: $data"
+        }
+        dict set values $tag $data
+    }
+    return $values
 }
 
 # The fields of a job that run_tables reads and fills, for points pending in
@@ -1154,7 +1174,7 @@ proc ::chillvt::char::charge_measures {runs corner} {
             dict set measured $cell $tag [list values [dict get $found values]]
         }
         dict for {tag reason} [dict get $result lost] {
-            dict set measured $cell $tag [list failed [string range $reason [string length "$tag: "] end]]
+            dict set measured $cell $tag [list failed $reason]
         }
     }
     return $measured

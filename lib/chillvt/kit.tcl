@@ -304,6 +304,9 @@ proc ::chillvt::kit::model_units {path {within {}}} {
     foreach line [split [::chillvt::read_text $path] \n] {
         if {$depth} {
             append body $line \n
+            if {[regexp -nocase {^\.(include|lib)\M} $line]} {
+                ::chillvt::fail {KIT MODELS} "$path reads another file inside .subckt $name, which the model subset does not follow"
+            }
             if {[regexp -nocase {^\.subckt\s} $line]} {
                 incr depth
             } elseif {[regexp -nocase {^\.ends\M} $line] && ![incr depth -1]} {
@@ -320,8 +323,8 @@ proc ::chillvt::kit::model_units {path {within {}}} {
             lappend units [list text $text]
             set text ""
             lappend units {*}[model_units [file join [file dirname $path] $include] [concat $within [list $path]]]
-        } elseif {[regexp -nocase {^\.(lib|endl)\M} $line]} {
-            ::chillvt::fail {KIT MODELS} "$path holds a .lib statement inside an included file, which the model subset does not read"
+        } elseif {[regexp -nocase {^\.(lib|endl)\M} $line -> statement]} {
+            ::chillvt::fail {KIT MODELS} "$path holds a .$statement statement inside an included file, which the model subset does not read"
         } else {
             append text $line \n
         }

@@ -260,7 +260,7 @@ proc ::chillvt::path::simulate {corner transition load settle folder} {
         dict set measured $tag [list values [dict get $found values]]
     }
     dict for {tag reason} [dict get $outcome path lost] {
-        dict set measured $tag [list failed "[string range $reason [string length "$tag: "] end] in $folder"]
+        dict set measured $tag [list failed "$reason in $folder"]
     }
     return [spice_delays $corner $measured]
 }
