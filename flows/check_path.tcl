@@ -1,16 +1,35 @@
-# bin/chillvt check_path: OpenSTA's path delay of ebufn_2 driving inv_1 against ngspice of the same two cells
+# bin/chillvt check_path ?CORNER LIBRARY NAME?: the fixed paths of sta/paths.tcl
+# timed by OpenSTA against ngspice of the same chains of kit netlists, in the
+# fixed sample's libraries or in the library given, with the rows in
+# build/reports/paths_NAME_CORNER.tcl.
 source [root flows sample.tcl]
+if {[llength $arguments] == 3} {
+    set checks [list $arguments]
+} elseif {![llength $arguments]} {
+    set checks [lmap corner $sample_corners {list $corner [build lib $corner chillvt_$corner.lib] lib}]
+} else {
+    fail USAGE "bin/chillvt check_path ?CORNER LIBRARY NAME?"
+}
+
 set failed 0
-foreach corner $sample_corners {
-    set rows [path::check_corner [build lib $corner chillvt_$corner.lib] $corner]
-    write_text [build reports path_$corner.tcl] "$rows\n"
+foreach check $checks {
+    lassign $check corner path name
+    lassign [path::check_library $path $corner $name] rows untimed
+    write_text [build reports paths_${name}_$corner.tcl] "[list path $path untimed $untimed rows $rows]\n"
     foreach row $rows {
         puts [path::row_line $row]
         if {![dict get $row pass]} {
             set failed 1
         }
     }
+    set worst [path::worst $rows]
+    puts [format "worst  %s %s %s: difference %+.2f%%" $corner [dict get $worst path] [dict get $worst run] \
+        [expr {100 * [dict get $worst difference]}]]
+    foreach group $untimed {
+        puts "FAIL  $corner $group lies on no path"
+        set failed 1
+    }
 }
 if {$failed} {
-    fail {PATH FAILED} "an OpenSTA path delay misses ngspice by more than its bound"
+    fail {PATH FAILED} "a timed path misses ngspice by more than its bound, or a timing group lies on no path"
 }

@@ -5,6 +5,7 @@ file mkdir $work
 ::chillvt::set_option build $work
 ::chillvt::set_option jobs 2
 set corner [::chillvt::corner tt_025C_1v80]
+set folder [file join $cases paths]
 
 proc error_of {script} {
     if {![catch {uplevel 1 $script} message options]} {
@@ -13,82 +14,33 @@ proc error_of {script} {
     return [list [dict get $options -errorcode] $message]
 }
 
-# The report that OpenSTA 3.1.0 wrote for sta_paths on a written tt_025C_1v80 library at 0.282311 ns and 0.008225755556 pF.
-set report {chillvt path rise
-Startpoint: A (input port)
-Endpoint: Y (output port)
-Path Group: unconstrained
-Path Type: max
-
-          Cap          Slew         Delay          Time   Description
------------------------------------------------------------------------------------------------
-                               0.00000000    0.00000000 v input external delay
-   0.00133113    0.28231099    0.00000000    0.00000000 v A (in)
-   0.00489747    0.02652101    0.20963237    0.20963237 v buffer/Z (sky130_fd_sc_hd__ebufn_2)
-   0.00822576    0.09235948    0.08375223    0.29338461 ^ inverter/Y (sky130_fd_sc_hd__inv_1)
-                 0.09235948    0.00000000    0.29338461 ^ Y (out)
-                                             0.29338461   data arrival time
------------------------------------------------------------------------------------------------
-(Path is unconstrained)
-
-
-chillvt path fall
-Startpoint: A (input port)
-Endpoint: Y (output port)
-Path Group: unconstrained
-Path Type: max
-
-          Cap          Slew         Delay          Time   Description
------------------------------------------------------------------------------------------------
-                               0.00000000    0.00000000 ^ input external delay
-   0.00133134    0.28231099    0.00000000    0.00000000 ^ A (in)
-   0.00489761    0.04330619    0.14149909    0.14149909 ^ buffer/Z (sky130_fd_sc_hd__ebufn_2)
-   0.00822576    0.03832418    0.04846709    0.18996619 v inverter/Y (sky130_fd_sc_hd__inv_1)
-                 0.03832418    0.00000000    0.18996619 v Y (out)
-                                             0.18996619   data arrival time
------------------------------------------------------------------------------------------------
-(Path is unconstrained)
-
-
-chillvt end
+# A made-up library whose tables hold one value over their grid, so each
+# path's delay is the sum of its stages' values.
+proc constant_group {related sense type rise fall} {
+    return "timing () {
+                related_pin : \"$related\";
+                timing_sense : $sense;
+                timing_type : $type;
+                cell_rise (grid) {
+                    values (\"$rise, $rise\", \"$rise, $rise\", \"$rise, $rise\");
+                }
+                cell_fall (grid) {
+                    values (\"$fall, $fall\", \"$fall, $fall\", \"$fall, $fall\");
+                }
+                rise_transition (grid) {
+                    values (\"0.09, 0.09\", \"0.09, 0.09\", \"0.09, 0.09\");
+                }
+                fall_transition (grid) {
+                    values (\"0.06, 0.06\", \"0.06, 0.06\", \"0.06, 0.06\");
+                }
+            }"
 }
-
-# the measure lines of a path deck's log at 1.8 V, 0.2823 ns and 0.008226 pF, with a 2 ns settle
-set log {point fall
-path_delay          =  1.933831e-10 targ=  4.386421e-10 trig=  2.452590e-10
-stage_delay         =  1.402616e-10 targ=  3.855206e-10 trig=  2.452590e-10
-y_end               =  4.642605e-09
-z_end               =  1.800000e+00
-y_first             =  4.163924e-10
-y_second            =  4.611504e-10
-z_first             =  3.675375e-10
-z_second            =  4.086268e-10
-end fall
-point rise
-path_delay          =  2.939642e-10 targ=  5.392232e-10 trig=  2.452590e-10
-stage_delay         =  2.076807e-10 targ=  4.529397e-10 trig=  2.452590e-10
-y_end               =  1.800000e+00
-z_end               =  9.285209e-09
-y_first             =  4.981620e-10
-y_second            =  5.920455e-10
-z_first             =  4.388395e-10
-z_second            =  4.651576e-10
-end rise
-}
-
-proc log_delays {text} {
-    ::chillvt::path::spice_delays $::corner \
-        [::chillvt::spice::parse_log $text {rise fall} $::chillvt::path::measures]
-}
-
-# A made-up library of the two cells with tables that hold one value over
-# their grid, so each stage delay is known without a lookup.
-set library [file join $work path_case.lib]
-::chillvt::write_text $library {library (path_case) {
+set library_path [file join $work path_case.lib]
+::chillvt::write_text $library_path "library (path_case) {
     delay_model : table_lookup;
-    time_unit : "1ns";
-    voltage_unit : "1V";
-    current_unit : "1mA";
+    time_unit : \"1ns\";
+    voltage_unit : \"1V\";
+    current_unit : \"1mA\";
     capacitive_load_unit (1, pf);
     input_threshold_pct_rise : 50;
     input_threshold_pct_fall : 50;
@@ -102,8 +54,35 @@ set library [file join $work path_case.lib]
     lu_table_template (grid) {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
-        index_1 ("0.1, 0.3, 0.9");
-        index_2 ("0.001, 0.1");
+        index_1 (\"0.1, 0.3, 0.9\");
+        index_2 (\"0.001, 0.1\");
+    }
+    cell (sky130_fd_sc_hd__inv_1) {
+        pin (A) {
+            direction : input;
+            capacitance : 0.002;
+        }
+        pin (Y) {
+            direction : output;
+            function : \"(!A)\";
+            [constant_group A negative_unate combinational 0.17 0.07]
+        }
+    }
+    cell (sky130_fd_sc_hd__nand2_1) {
+        pin (A) {
+            direction : input;
+            capacitance : 0.0023;
+        }
+        pin (B) {
+            direction : input;
+            capacitance : 0.0024;
+        }
+        pin (Y) {
+            direction : output;
+            function : \"(!A) | (!B)\";
+            [constant_group A negative_unate combinational 0.23 0.19]
+            [constant_group B negative_unate combinational 0.23 0.19]
+        }
     }
     cell (sky130_fd_sc_hd__ebufn_2) {
         pin (A) {
@@ -116,58 +95,63 @@ set library [file join $work path_case.lib]
         }
         pin (Z) {
             direction : output;
-            function : "A";
-            three_state : "TE_B";
+            function : \"A\";
+            three_state : \"TE_B\";
             capacitance : 0.003;
-            timing () {
-                related_pin : "A";
-                timing_sense : positive_unate;
-                timing_type : combinational;
-                cell_rise (grid) {
-                    values ("0.11, 0.11", "0.11, 0.11", "0.11, 0.11");
-                }
-                cell_fall (grid) {
-                    values ("0.13, 0.13", "0.13, 0.13", "0.13, 0.13");
-                }
-                rise_transition (grid) {
-                    index_1 ("0.05, 0.2, 1.5");
-                    values ("0.05, 0.05", "0.05, 0.05", "0.05, 0.05");
-                }
-                fall_transition (grid) {
-                    values ("0.04, 0.04", "0.04, 0.04", "0.04, 0.04");
-                }
-            }
-        }
-    }
-    cell (sky130_fd_sc_hd__inv_1) {
-        pin (A) {
-            direction : input;
-            capacitance : 0.002;
-        }
-        pin (Y) {
-            direction : output;
-            function : "(!A)";
-            timing () {
-                related_pin : "A";
-                timing_sense : negative_unate;
-                timing_type : combinational;
-                cell_rise (grid) {
-                    values ("0.17, 0.17", "0.17, 0.17", "0.17, 0.17");
-                }
-                cell_fall (grid) {
-                    values ("0.07, 0.07", "0.07, 0.07", "0.07, 0.07");
-                }
-                rise_transition (grid) {
-                    values ("0.09, 0.09", "0.09, 0.09", "0.09, 0.09");
-                }
-                fall_transition (grid) {
-                    values ("0.06, 0.06", "0.06, 0.06", "0.06, 0.06");
-                }
-            }
+            [constant_group A positive_unate combinational 0.11 0.13]
+            [constant_group TE_B negative_unate three_state_enable 0.31 0.29]
+            [constant_group TE_B positive_unate three_state_disable 0.05 0.04]
         }
     }
 }
+"
+set library [::chillvt::liberty::read $library_path]
+
+# The side states beside the made-up library. nand2_1 A to Y is given two
+# made-up states, B high and a second one, so the choice between them shows.
+set grid {index1 {0.1 0.3 0.9} index2 {0.001 0.1}}
+set zeros {{0 0} {0 0} {0 0}}
+set states_text [list corner tt_025C_1v80 cells [list \
+    sky130_fd_sc_hd__inv_1 [list [dict merge [dict create related A output Y type combinational sense negative_unate \
+        states {{}} worst [dict create cell_rise $zeros cell_fall $zeros]] $grid]] \
+    sky130_fd_sc_hd__nand2_1 [list \
+        [dict merge [dict create related A output Y type combinational sense negative_unate \
+            states {{B 1} {B 1 C 0}} worst [dict create cell_rise {{0 1} {1 0} {0 0}} cell_fall $zeros]] $grid] \
+        [dict merge [dict create related B output Y type combinational sense negative_unate \
+            states {{A 1}} worst [dict create cell_rise $zeros cell_fall $zeros]] $grid]] \
+    sky130_fd_sc_hd__ebufn_2 [list \
+        [dict merge [dict create related A output Z type combinational sense positive_unate \
+            states {{TE_B 0}} worst [dict create cell_rise $zeros cell_fall $zeros]] $grid] \
+        [dict merge [dict create related TE_B output Z type three_state_enable sense negative_unate \
+            states {{A 0} {A 1}} worst [dict create cell_rise {{1 1} {1 1} {1 1}} cell_fall $zeros]] $grid]]]]
+::chillvt::write_text [file rootname $library_path].states.tcl "# made up for tests/path.test\n$states_text\n"
+set states [::chillvt::path::read_states $library_path tt_025C_1v80]
+
+set paths [::chillvt::path::list_paths [file join $folder paths.tcl]]
+lassign [::chillvt::path::applicable $library $paths $folder] applied untimed
+set chain [lindex $applied 0]
+set enable [lindex $applied 1]
+
+proc run_named {stages name} {
+    foreach run [::chillvt::path::runs $stages] {
+        if {[dict get $run name] eq $name} {
+            return $run
+        }
+    }
 }
+
+# OpenSTA on the made-up library, both paths, each run with B or A high
+proc sta_report {path levels} {
+    set runs [lmap run [::chillvt::path::runs [dict get $path stages]] {dict merge $run [dict create levels $levels]}]
+    set all [dict create]
+    foreach run $runs {
+        dict set all [dict get $run name] $levels
+    }
+    set lines [::chillvt::path::sta_lines $::library_path [dict get $path file] [dict get $path name] [dict get $path stages] 0.2 0.01 $runs $all ""]
+    return [list $runs [::chillvt::sta::run_script [::chillvt::build tests sta_[dict get $path name]] $lines] $lines]
+}
+lassign [sta_report $chain {u2_a 1}] chain_runs chain_report chain_lines
+lassign [sta_report $enable {u1_a 1}] enable_runs enable_report
 
 test path-limit {10.01% apart fails and 9.99% passes, with OpenSTA above and below ngspice} -body {
     lmap pair {{1.1001 1} {1.0999 1} {0.8999 1} {0.9001 1}} {
@@ -175,122 +159,229 @@ test path-limit {10.01% apart fails and 9.99% passes, with OpenSTA above and bel
     }
 } -result {0 1 0 1}
 
-test path-compare-row {a row holds both delays and their relative difference} -body {
-    set row [::chillvt::path::compare fall 0.2 0.25 0.10]
-    list [dict get $row edge] [dict get $row sta] [dict get $row spice] [format %.6f [dict get $row difference]] \
-        [dict get $row bound] [dict get $row pass]
-} -result {fall 0.2 0.25 0.200000 0.10 0}
-
 test path-compare-input {a missing, zero or negative ngspice delay, or a missing OpenSTA delay, fails} -body {
-    list [error_of {::chillvt::path::compare rise 0.2 "" 0.10}] \
-        [error_of {::chillvt::path::compare rise 0.2 0 0.10}] \
-        [error_of {::chillvt::path::compare rise 0.2 -0.2 0.10}] \
-        [error_of {::chillvt::path::compare rise "" 0.2 0.10}]
-} -match glob -result {{{CHILLVT PATH FAILED} {*ngspice delay "" is not*}} {{CHILLVT PATH FAILED} {*ngspice delay "0" is not*}} {{CHILLVT PATH FAILED} {*ngspice delay "-0.2" is not*}} {{CHILLVT PATH FAILED} {*OpenSTA delay "" is not*}}}
+    list [lindex [error_of {::chillvt::path::compare rise 1.0 "" 0.1}] 0] \
+        [lindex [error_of {::chillvt::path::compare rise 1.0 0 0.1}] 0] \
+        [lindex [error_of {::chillvt::path::compare rise 1.0 -0.5 0.1}] 0] \
+        [lindex [error_of {::chillvt::path::compare rise "" 1.0 0.1}] 0]
+} -result {{CHILLVT PATH FAILED} {CHILLVT PATH FAILED} {CHILLVT PATH FAILED} {CHILLVT PATH FAILED}}
 
-test path-report {both paths are read from the report, each from A to Y} -body {
-    set paths [::chillvt::path::parse_paths $report]
-    lmap edge {rise fall} {
-        set path [dict get $paths $edge]
-        list $edge [format %.8f [dict get $path delay]] [dict get $path stage] [dict get $path z_load] \
-            [dict get $path load] [dict get $path transition] [dict get $path slew]
+test path-worst {the worst path is the one of largest difference in size, given in either order} -body {
+    set first [dict create path a difference -0.04]
+    set second [dict create path b difference 0.03]
+    set third [dict create path c difference -0.07]
+    list [dict get [::chillvt::path::worst [list $first $second]] path] \
+        [dict get [::chillvt::path::worst [list $second $first]] path] \
+        [dict get [::chillvt::path::worst [list $third $first $second]] path] \
+        [dict get [::chillvt::path::worst [list $second $first $third]] path] \
+        [lindex [error_of {::chillvt::path::worst {}}] 0]
+} -result {a a c c {CHILLVT PATH INPUT}}
+
+test path-list {the project's list names a netlist for every path, and a garbled list fails} -body {
+    set project [::chillvt::path::list_paths]
+    set bad [file join $work bad_paths.tcl]
+    ::chillvt::write_text $bad "chain {{u1 A Y}}\n"
+    set sense [file join $work sense_paths.tcl]
+    ::chillvt::write_text $sense "chain {{u1 A Y non_unate}}\n"
+    set open [file join $work open_paths.tcl]
+    ::chillvt::write_text $open "chain \{\{u1 A Y negative_unate\}\n"
+    list [llength [lmap name [dict keys $project] {expr {[file exists [::chillvt::root sta paths $name.v]] ? $name : [continue]}}]] \
+        [dict size $project] [lindex [error_of {::chillvt::path::list_paths $bad}] 0] \
+        [lindex [error_of {::chillvt::path::list_paths $sense}] 0] [lindex [error_of {::chillvt::path::list_paths $open}] 0]
+} -result {14 14 {CHILLVT PATH LIST} {CHILLVT PATH LIST} {CHILLVT PATH LIST}}
+
+test path-netlist {a netlist is read whole, and a garbled statement, an undeclared net or a missing end fails} -body {
+    set netlist [::chillvt::path::read_netlist [file join $folder chain.v]]
+    set text [::chillvt::read_text [file join $folder chain.v]]
+    set cases {}
+    foreach {from to} {{.B(n1)} {.B n1} {.B(n1)} {.B(n9)} endmodule {} {wire n1,} {wire n1 n3,}} {
+        set file [file join $work netlist_case.v]
+        ::chillvt::write_text $file [string map [list $from $to] $text]
+        lappend cases [lindex [error_of {::chillvt::path::read_netlist $file}] 0]
     }
-} -result {{rise 0.29338461 0.20963237 0.00489747 0.00822576 0.28231099 0.09235948} {fall 0.18996619 0.14149909 0.00489761 0.00822576 0.28231099 0.03832418}}
+    list [dict get $netlist module] [dict get $netlist inputs] [llength [dict get $netlist instances]] \
+        [lindex [dict get $netlist instances] 1] $cases
+} -result {chain {in u2_a} 4 {u2 sky130_fd_sc_hd__nand2_1 {A u2_a B n1 Y n2}} {{CHILLVT PATH NETLIST} {CHILLVT PATH NETLIST} {CHILLVT PATH NETLIST} {CHILLVT PATH NETLIST}}}
 
-test path-report-garbled {a garbled figure, a stray line, a warning or a wrong edge fails} -body {
-    list [error_of {::chillvt::path::parse_paths [string map {"0.20963237    0.20963237" "0.2096x237    0.20963237"} $report]}] \
-        [error_of {::chillvt::path::parse_paths [string map {"Path Type: max" "Path Type: min"} $report]}] \
-        [error_of {::chillvt::path::parse_paths [string map {"(Path is unconstrained)" "(Path is unconstrained)\nsomething else"} $report]}] \
-        [error_of {::chillvt::path::parse_paths "Warning: top.v line 1, module not found\n$report"}] \
-        [error_of {::chillvt::path::parse_paths [string map {"0.29338461 ^ Y (out)" "0.29338461 v Y (out)"} $report]}] \
-        [error_of {::chillvt::path::parse_paths [string map {"Startpoint: A" "Startpoint: TE_B"} $report]}]
-} -match glob -result {{{CHILLVT STA REPORT} {unparsed line "*0.2096x237*"}} {{CHILLVT STA REPORT} {unparsed line "Path Type: min"}} {{CHILLVT STA REPORT} {unparsed line "something else"}} {{CHILLVT STA REPORT} {OpenSTA says: Warning*}} {{CHILLVT STA REPORT} {path to Y rise has Y (out) fall, not rise}} {{CHILLVT STA REPORT} {path to Y rise has no startpoint*}}}
-
-test path-report-missing {a missing section, point, figure, arrival time or end fails} -body {
-    set fall [string first "chillvt path fall" $report]
-    set end [string first "chillvt end" $report]
-    list [error_of {::chillvt::path::parse_paths [string replace $report $fall [expr {$end - 1}]]}] \
-        [error_of {::chillvt::path::parse_paths [string map {"chillvt path fall\n" ""} $report]}] \
-        [error_of {::chillvt::path::parse_paths [regsub -line {^.*\^ buffer/Z.*$} $report ""]}] \
-        [error_of {::chillvt::path::parse_paths [string map {"   0.00489747    0.02652101" "                 0.02652101"} $report]}] \
-        [error_of {::chillvt::path::parse_paths [regsub -line {^ +0.18996619 +data arrival time$} $report ""]}] \
-        [error_of {::chillvt::path::parse_paths [string map {"chillvt end" ""} $report]}] \
-        [error_of {::chillvt::path::parse_paths ""}]
-} -match glob -result {{{CHILLVT STA REPORT} {the report has no path to Y fall}} {{CHILLVT STA REPORT} {*twice}} {{CHILLVT STA REPORT} {path to Y fall has no point buffer/Z*}} {{CHILLVT STA REPORT} {path to Y rise has no cap at buffer/Z*}} {{CHILLVT STA REPORT} {path to Y fall has no data arrival time}} {{CHILLVT STA REPORT} {*ends before*}} {{CHILLVT STA REPORT} {*ends before*}}}
-
-test path-log {both edges of a log give their delays in ns} -body {
-    set delays [log_delays $log]
-    lmap edge {rise fall} {
-        list $edge [format %.7f [dict get $delays $edge delay]] [format %.7f [dict get $delays $edge stage]]
+test path-bind {the stages run from in to out with their side ports, and a break in the rules fails} -body {
+    set text [::chillvt::read_text [file join $folder chain.v]]
+    set stages [dict get $paths chain]
+    set results [list [lmap stage [dict get $chain stages] {
+        list [dict get $stage instance] [dict get $stage net] [dict get $stage sides] [dict get $stage type]}]]
+    foreach {from to} {
+        {.A(u2_a)} {.A(in)}
+        {.A(n2), .Y(out)} {.A(n1), .Y(out)}
+        {inv_1 load} {nand2_1 load}
+        {.A(out), .Y(load_y)} {.A(n2), .Y(load_y)}
+        {input in, u2_a;} {input in, u2_a, spare;}
+    } {
+        set file [file join $work chain.v]
+        ::chillvt::write_text $file [string map [list $from $to] [string map {{input in, u2_a;} {input in, u2_a;}} $text]]
+        if {$from eq {input in, u2_a;}} {
+            ::chillvt::write_text $file [string map {{chain (in, u2_a, out)} {chain (in, u2_a, spare, out)} {input in, u2_a;} {input in, u2_a, spare;}} $text]
+        }
+        lappend results [error_of {::chillvt::path::bind chain $stages [::chillvt::path::read_netlist $file] $library}]
     }
-} -result {{rise 0.2939642 0.2076807} {fall 0.1933831 0.1402616}}
+    set enable_text [::chillvt::read_text [file join $folder enable.v]]
+    lappend results [lindex [error_of {::chillvt::path::bind enable {{u1 TE_B Z positive_unate} {u2 A Y negative_unate}} \
+        [::chillvt::path::read_netlist [file join $folder enable.v]] $library}] 1]
+    set late [file join $work late.v]
+    ::chillvt::write_text $late {module late (in, u2_a, out);
+  input in, u2_a;
+  output out;
+  wire n1, load_y;
+  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__ebufn_2 u2 (.A(u2_a), .TE_B(n1), .Z(out));
+  sky130_fd_sc_hd__inv_1 load (.A(out), .Y(load_y));
+endmodule
+}
+    lappend results [lindex [error_of {::chillvt::path::bind late {{u1 A Y negative_unate} {u2 TE_B Z negative_unate}} \
+        [::chillvt::path::read_netlist $late] $library}] 1]
+} -match glob -result {{{u1 n1 {} combinational} {u2 n2 {A u2_a} combinational} {u3 out {} combinational}} {{CHILLVT PATH NETLIST} {*side input u2 A is on in*}} {{CHILLVT PATH NETLIST} {*u3 A is not on net n2}} {{CHILLVT PATH NETLIST} {*instance load is neither a stage nor an inv_1 load on out}} {{CHILLVT PATH NETLIST} {*instance load is neither a stage nor an inv_1 load on out}} {{CHILLVT PATH NETLIST} {*input ports spare drive no side input}} {*is a three_state_disable arc, which moves no path} {*the enable stage u2 must be the first*}}
 
-test path-log-missing {a missing measure, a failed measure or a missing edge fails} -body {
-    list [error_of {log_delays [regsub -line {^stage_delay .*2.076807e-10.*$} $log ""]}] \
-        [error_of {log_delays [regsub -line {^path_delay .*1.933831e-10.*$} $log "meas tran path_delay failed!"]}] \
-        [error_of {log_delays [string range $log 0 [string first "point rise" $log]-1]]}]
-} -match glob -result {{{CHILLVT PATH FAILED} {ngspice edge rise of Y: point rise has no value for stage_delay}} {{CHILLVT PATH FAILED} {ngspice edge fall of Y: *failed*}} {{CHILLVT PATH FAILED} {ngspice edge rise of Y: point rise is missing from the log}}}
+test path-runs {a chain runs with the input rising and falling, an enable path with its enabling edge and both output edges} -body {
+    list [lmap run [::chillvt::path::runs [dict get $chain stages]] {list [dict get $run name] [dict get $run edges]}] \
+        [lmap run [::chillvt::path::runs [dict get $enable stages]] {list [dict get $run name] [dict get $run input] [dict get $run edges]}]
+} -result {{{rise_fall {fall rise fall}} {fall_rise {rise fall rise}}} {{fall_fall fall {rise fall}} {fall_rise fall {fall rise}}}}
 
-test path-log-settled {an output 1.9% of the supply off its rail passes, 2.1% fails, on either net} -body {
-    # 2% of 1.8 V is 36 mV
-    list [catch {log_delays [string map {"y_end               =  1.800000e+00" "y_end = 1.7658"} $log]}] \
-        [error_of {log_delays [string map {"y_end               =  1.800000e+00" "y_end = 1.7622"} $log]}] \
-        [catch {log_delays [string map {"y_end               =  4.642605e-09" "y_end = 0.0342"} $log]}] \
-        [error_of {log_delays [string map {"y_end               =  4.642605e-09" "y_end = 0.0378"} $log]}] \
-        [error_of {log_delays [string map {"z_end               =  9.285209e-09" "z_end = 0.0378"} $log]}]
-} -match glob -result {0 {{CHILLVT PATH FAILED} {edge rise of Y: y at 1.762 V, not settled*}} 0 {{CHILLVT PATH FAILED} {edge fall of Y: y at 0.0378 V, not settled*}} {{CHILLVT PATH FAILED} {edge rise of Y: z at 0.0378 V, not settled*}}}
+test path-coverage {every timing group but a disable arc must lie on a path, and one list misses what the other times} -body {
+    lassign [::chillvt::path::applicable $library [dict filter $paths key chain] $folder] only missing
+    list $untimed [llength $only] $missing
+} -result {{nand2_1/A-Y/negative_unate ebufn_2/A-Z/positive_unate} 1 {nand2_1/A-Y/negative_unate ebufn_2/A-Z/positive_unate ebufn_2/TE_B-Z/negative_unate}}
 
-test path-log-negative {a negative or zero ngspice path delay fails} -body {
-    list [error_of {log_delays [string map {"=  1.933831e-10 targ" "= -1.933831e-10 targ"} $log]}] \
-        [error_of {log_delays [string map {"=  2.939642e-10 targ" "= 0 targ"} $log]}]
-} -match glob -result {{{CHILLVT PATH FAILED} {edge fall of Y: ngspice path delay -0.1933831 ns is not positive}} {{CHILLVT PATH FAILED} {edge rise of Y: ngspice path delay 0.0 ns is not positive}}}
-
-test path-deck {the deck connects the buffer's Z to the inverter's A on net z, and each edge starts from its DC state} -body {
-    set deck [::chillvt::path::deck $corner 0.2 0.01 1e-9]
-    list [regexp -line -inline {^xdriver .*$} $deck] [regexp -line -inline {^xreceiver .*$} $deck] \
-        [regexp -all {\nreset\n} $deck] [regexp -all {\ntran } $deck] [regexp -line -inline {^cload .*$} $deck] \
-        [regexp -line -inline {^alterparam ramp=.*$} $deck]
-} -result {{{xdriver A TE_B VGND VNB VPB VPWR z sky130_fd_sc_hd__ebufn_2}} {{xreceiver z VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1}} 2 2 {{cload Y 0 {cload}}} {{alterparam ramp=3.33333e-10}}}
-
-test path-points {the flow's points take the middle transition of the A to Z index and 4 and 20 inverter inputs} -body {
-    ::chillvt::path::points $library
-} -result {{fanout4 0.2 0.008} {fanout20 0.2 0.04}}
-
-test path-points-missing {a library without the A to Z timing group or the receiver fails} -body {
-    set text [::chillvt::read_text $library]
-    set other [file join $work path_other.lib]
-    ::chillvt::write_text $other [string map {{related_pin : "A";} {related_pin : "B";}} $text]
-    set missing [file join $work path_missing.lib]
-    ::chillvt::write_text $missing [string map {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2} $text]
-    list [error_of {::chillvt::path::points $other}] [error_of {::chillvt::path::points $missing}] \
-        [lindex [error_of {::chillvt::path::points [file join $work no_such.lib]}] 0]
-} -match glob -result {{{CHILLVT PATH INPUT} {*has 0 timing groups related to A*}} {{CHILLVT LIBERTY CELL} {*has no cell sky130_fd_sc_hd__inv_1}} {CHILLVT FILE MISSING}}
-
-test path-sta {OpenSTA adds the capacitance of Z to the net z and sums the stage delays of the made-up library} -body {
-    set paths [::chillvt::path::sta_paths $library 0.2 0.01 [::chillvt::build tests path_sta]]
-    lmap edge {rise fall} {
-        set path [dict get $paths $edge]
-        list $edge [format %.6f [dict get $path delay]] [format %.6f [dict get $path stage]] \
-            [format %.6f [dict get $path z_load]] [format %.6f [dict get $path slew]]
+test path-state {the state worst at the nearest grid point on a log scale, off the grid in both axes and in the last interval} -body {
+    set stage [dict create cell sky130_fd_sc_hd__nand2_1 related A output Y type combinational sense negative_unate sides {B u1_b}]
+    lmap point {{0.25 0.05} {0.15 0.05} {0.12 0.002} {0.8 0.08} {0.95 0.0005}} {
+        ::chillvt::path::worst_state $states $stage rise {*}$point
     }
-} -result {{rise 0.300000 0.130000 0.005000 0.090000} {fall 0.180000 0.110000 0.005000 0.060000}}
+} -result {{B 1} {B 1 C 0} {B 1} {B 1} {B 1}}
+
+test path-state-missing {a missing record, another corner, a missing table or cell, a state out of range or without a side pin fails} -body {
+    set stage [dict create cell sky130_fd_sc_hd__nand2_1 related A output Y type combinational sense negative_unate sides {B u1_b}]
+    set other [file join $work other.lib]
+    set garbled [file join $work garbled.lib]
+    ::chillvt::write_text [file join $work garbled.states.tcl] "corner tt_025C_1v80 cells \{\n"
+    set broken [dict create sky130_fd_sc_hd__nand2_1 [list [dict create related A output Y type combinational \
+        sense negative_unate states {{B 1}} index1 {0.1 0.3 0.9} index2 {0.001 0.1} worst {cell_rise {{0 3} {0 0} {0 0}}}]]]
+    list [lindex [error_of {::chillvt::path::read_states $other tt_025C_1v80}] 0] \
+        [lindex [error_of {::chillvt::path::read_states $garbled tt_025C_1v80}] 0] \
+        [lindex [error_of {::chillvt::path::read_states $library_path tt_025C_0v76}] 1] \
+        [lindex [error_of {::chillvt::path::worst_state $broken $stage fall}] 1] \
+        [lindex [error_of {::chillvt::path::worst_state $broken $stage rise 0.1 0.1}] 1] \
+        [lindex [error_of {::chillvt::path::worst_state $states [dict replace $stage cell sky130_fd_sc_hd__inv_2] rise}] 1] \
+        [lindex [error_of {::chillvt::path::worst_state $states [dict replace $stage sides {B u1_b D u1_d}] rise}] 1]
+} -match glob -result {{CHILLVT PATH STATES} {CHILLVT PATH STATES} {*is of corner tt_025C_1v80, not tt_025C_0v76} {*has no cell_fall of*} {*gives no state at row 0, column 1} {*has no cell sky130_fd_sc_hd__inv_2} {*gives no level for D}}
+
+test path-sta {OpenSTA sums the made-up stages of each run, with the case analysis set and unset around each report} -body {
+    set report [::chillvt::path::parse_report $chain_report]
+    set enables [::chillvt::path::parse_report $enable_report]
+    list [lmap run $chain_runs {format %.6f [dict get [::chillvt::path::sta_run $report $run [dict get $chain stages] 0.2 0.01] delay]}] \
+        [lmap run $enable_runs {format %.6f [dict get [::chillvt::path::sta_run $enables $run [dict get $enable stages] 0.2 0.01] delay]}] \
+        [lsearch -all -inline -glob $chain_lines *case_analysis*]
+} -result {{0.370000 0.530000} {0.380000 0.460000} {{set_case_analysis 1 [get_ports u2_a]} {unset_case_analysis [get_ports u2_a]} {set_case_analysis 1 [get_ports u2_a]} {unset_case_analysis [get_ports u2_a]}}}
+
+test path-report-garbled {a garbled figure, a stray line, a warning, a wrong edge or point fails} -body {
+    set run [lindex $chain_runs 0]
+    lmap change [list {0.07000000 0.x7000000} "Path Type: max" "Warning: library" {v u1/Y} {v u3/Y}] \
+        replacement [list {} "Path Type: max\nnot a report line" "Warning: something odd" {^ u1/Y} {v u9/Y}] {
+        if {$change eq {0.07000000 0.x7000000}} {
+            set text [regsub {0\.07000000} $chain_report 0.x7000000]
+        } else {
+            set text [string map [list $change $replacement] $chain_report]
+        }
+        if {$change eq "Warning: library"} {
+            set text "Warning: something odd\n$chain_report"
+        }
+        lindex [error_of {::chillvt::path::sta_run [::chillvt::path::parse_report $text] $run [dict get $chain stages] 0.2 0.01}] 0
+    }
+} -result {{CHILLVT STA REPORT} {CHILLVT STA REPORT} {CHILLVT STA REPORT} {CHILLVT STA REPORT} {CHILLVT STA REPORT}}
+
+test path-report-missing {a missing section, point, arrival time or end fails} -body {
+    set run [lindex $chain_runs 1]
+    set second [string first "chillvt path fall_rise" $chain_report]
+    list [error_of {::chillvt::path::sta_run [::chillvt::path::parse_report [string range $chain_report 0 $second-1]] $run [dict get $chain stages] 0.2 0.01}] \
+        [lindex [error_of {::chillvt::path::sta_run [::chillvt::path::parse_report [regsub -all -line {^.*u2/Y.*$} $chain_report ""]] $run [dict get $chain stages] 0.2 0.01}] 1] \
+        [lindex [error_of {::chillvt::path::sta_run [::chillvt::path::parse_report [regsub -all -line {^.*data arrival time$} $chain_report ""]] $run [dict get $chain stages] 0.2 0.01}] 1] \
+        [lindex [error_of {::chillvt::path::sta_run [::chillvt::path::parse_report [string map {{chillvt end} {}} $chain_report]] $run [dict get $chain stages] 0.2 0.01}] 1] \
+        [lindex [error_of {::chillvt::path::sta_run [::chillvt::path::parse_report $chain_report] $run [dict get $chain stages] 0.3 0.01}] 1]
+} -match glob -result {{{CHILLVT STA REPORT} {the report ends before its last path}} {path fall_rise has 5 points, not 6} {path fall_rise has no data arrival time at the time of out} {the report ends before its last path} {path fall_rise: OpenSTA used transition 0.1999999*, not 0.3}}
+
+test path-lookup {a stage whose OpenSTA delay is 0.11% off its table fails and 0.09% passes} -body {
+    set run [lindex $chain_runs 0]
+    set figures [lmap delay {0.07 0.23 0.07} {dict create transition 0.2 load 0.004 delay $delay slew 0.06}]
+    set close [lreplace $figures 1 1 [dict replace [lindex $figures 1] delay [expr {0.23 * 1.0009}]]]
+    set far [lreplace $figures 1 1 [dict replace [lindex $figures 1] delay [expr {0.23 * 1.0011}]]]
+    lmap case [list $figures $close $far] {
+        lmap row [::chillvt::path::lookup_rows $library [dict get $chain stages] $run [dict create stages $case]] {dict get $row pass}
+    }
+} -result {{1 1 1} {1 1 1} {1 0 1}}
+
+# measures of a three-stage run at 1.8 V, made up, with the input crossing at 1 ns
+set measured [dict create input_time 1e-9 at_0 1.1e-9 first_0 1.05e-9 second_0 1.15e-9 end_0 0.0 \
+    at_1 1.3e-9 first_1 1.2e-9 second_1 1.4e-9 end_1 1.8 at_2 1.35e-9 first_2 1.3e-9 second_2 1.4e-9 end_2 0.0]
+
+test path-spice-run {the path and stage delays come from the crossings of each net} -body {
+    set result [::chillvt::path::spice_run $corner [dict get $chain stages] [lindex $chain_runs 0] values $measured]
+    list [format %.4f [dict get $result delay]] [lmap delay [dict get $result stages] {format %.4f $delay}]
+} -result {0.3500 {0.1000 0.2000 0.0500}}
+
+test path-spice-failed {a net that does not switch or settle, a held net off its rail, or a negative delay fails} -body {
+    set run [lindex $chain_runs 0]
+    set stages [dict get $chain stages]
+    set enable_run [lindex [::chillvt::path::runs [dict get $enable stages]] 0]
+    set two [dict create input_time 1e-9 released 0.0 at_0 1.1e-9 end_0 1.8 at_1 1.2e-9 end_1 0.0]
+    list [lindex [error_of {::chillvt::path::spice_run $corner $stages $run failed "at_1: out of interval"}] 1] \
+        [::chillvt::path::spice_run $corner $stages $run values [dict replace $measured end_1 [expr {1.8 * 0.981}]]] \
+        [lindex [error_of {::chillvt::path::spice_run $corner $stages $run values [dict replace $measured end_1 [expr {1.8 * 0.979}]]}] 1] \
+        [lindex [error_of {::chillvt::path::spice_run $corner $stages $run values [dict replace $measured at_2 0.9e-9]}] 1] \
+        [format %.4f [dict get [::chillvt::path::spice_run $corner [dict get $enable stages] $enable_run values [dict replace $two released 0.0179]] delay]] \
+        [lindex [error_of {::chillvt::path::spice_run $corner [dict get $enable stages] $enable_run values [dict replace $two released 0.0181]}] 1]
+} -match glob -result {{run rise_fall: at_1: out of interval} {delay 0.35* stages *} {run rise_fall: net n2 at 1.762 V, not settled at the end} {*path delay -0.1* ns is not positive} 0.2000 {run fall_fall: the held net was at 0.0181 V when the input started, not at its rail}}
+
+test path-deck {the deck ties each side port to its run's level, holds an enable net, and starts each run from its DC state} -body {
+    set runs [lmap run $enable_runs {dict merge $run [dict create levels [dict create u1_a [expr {[dict get $run name] eq "fall_fall"}]]]}]
+    set deck [::chillvt::path::deck enable [dict get $enable netlist] [dict get $enable stages] $runs $corner 0.2 0.01 {n1 0.002} 1e-9 {1e-12 1e-12}]
+    list [regexp -line -inline {^xu1 .*$} $deck] [regexp -all -line -inline {^alterparam (?:level|vhold).*$} $deck] \
+        [regexp -all {\nreset\n} $deck] [regexp -line -inline {^shold .*$} $deck] [regexp -line -inline {^cwire_.*$} $deck] \
+        [regexp -line -inline {^vu1_a .*$} $deck]
+} -result {{{xu1 u1_a in VGND VNB VPB VPWR n1 sky130_fd_sc_hd__ebufn_2}} {{alterparam level_u1_a=1.8} {alterparam vhold=0} {alterparam level_u1_a=0.0} {alterparam vhold=1.8}} 2 {{shold n1 hold release 0 holding}} {{cwire_n1 n1 0 2e-15}} {{vu1_a u1_a 0 {level_u1_a}}}}
+
+test path-spef {a net's capacitance sits on its driver, each other pin hung by a milliohm, and a net of one pin fails} -body {
+    set text [::chillvt::path::spef_text $library [dict get $chain netlist] {n1 0.002}]
+    set one [error_of {::chillvt::path::spef_text $library [dict get $chain netlist] {load_y 0.002}}]
+    list [string range $text [string first "*D_NET" $text] end] [lindex $one 0]
+} -result {{*D_NET n1 0.002
+*CONN
+*I u1:Y O
+*I u2:B I
+*CAP
+1 u1:Y 0.002
+*RES
+1 u1:Y u2:B 0.001
+*END
+} {CHILLVT PATH INPUT}}
 
 test path-sta-missing {a missing OpenSTA program fails} -body {
     set saved $::chillvt::sta::program
     set ::chillvt::sta::program no_such_sta_program
-    set result [error_of {::chillvt::path::sta_paths $library 0.2 0.01 [::chillvt::build tests path_sta_missing]}]
+    set result [error_of {sta_report $chain {u2_a 1}}]
     set ::chillvt::sta::program $saved
     set result
 } -match glob -result {{CHILLVT STA MISSING} *no_such_sta_program*}
 
-test path-spice {ngspice of the two kit cells settles both edges, each path longer than its first stage} -body {
-    set delays [::chillvt::path::simulate $corner 0.2 0.01 1e-9 [::chillvt::build tests path_spice]]
-    lmap edge {rise fall} {
-        set delay [dict get $delays $edge delay]
-        set stage [dict get $delays $edge stage]
-        list $edge [expr {$delay > 0}] [expr {$stage > 0 && $stage < $delay}]
+test path-kit {one path of the committed 1.8 V sample runs in OpenSTA and ngspice, with every stage switching} -body {
+    set kit_library_path [::chillvt::root libs chillvt_tt_025C_1v80.lib]
+    set kit_library [::chillvt::liberty::read $kit_library_path]
+    lassign [::chillvt::path::applicable $kit_library [dict filter [::chillvt::path::list_paths] key nand_nor_b]] kit_paths
+    lassign [::chillvt::path::point $kit_library] transition load
+    set rows [::chillvt::path::check $kit_library_path $kit_library [::chillvt::path::read_states $kit_library_path tt_025C_1v80] \
+        tt_025C_1v80 [lindex $kit_paths 0] $transition $load [::chillvt::build tests path_kit]]
+    lmap row $rows {
+        list [dict get $row run] [dict get $row lookup_pass] [llength [dict get $row stages]] \
+            [expr {[lsearch -exact [lmap stage [dict get $row stages] {expr {[dict get $stage spice] > 0}}] 0] < 0}] \
+            [dict get $row levels]
     }
-} -result {{rise 1 1} {fall 1 1}}
+} -result {{rise_fall 1 3 1 {u1_a 1 u2_a 0 u2_c 0}} {fall_rise 1 3 1 {u1_a 1 u2_a 0 u2_c 0}}}
 
 file delete -force $work
 cleanupTests

@@ -204,18 +204,23 @@ test report-worst-tool {an item that stands as a 'tool:' row is counted apart an
     }
 } -result {{cell/delay/judged 2 1} {cell/delay/judged 2 1}}
 
-test report-path {a path row gives OpenSTA's difference from ngspice with its sign, and a row without a figure fails} -body {
+test report-path {a path row gives OpenSTA's difference from ngspice with its sign, the worst by name in either order, and a row without a figure fails} -body {
     set dir [file join /tmp chillvt_path_report_[pid]]
     file mkdir $dir
-    set row {corner tt_025C_1v80 point fanout4 edge fall sta 0.19 spice 0.2 difference 0.05 bound 0.10 pass 1 transition 0.28 load 0.0082 z_load 0.0049}
-    ::chillvt::write_text [file join $dir good.tcl] [list $row]
-    ::chillvt::write_text [file join $dir short.tcl] [list [dict remove $row z_load]]
-    set results [list [lindex [::chillvt::report::path_lines [file join $dir good.tcl]] 0] \
+    set row {corner tt_025C_1v80 path chain spef 0 run rise_fall sta 0.19 spice 0.2 difference -0.05 bound 0.10 pass 1 stages {a b c}}
+    set other [dict replace $row path other run fall_rise difference 0.06 sta 0.212]
+    ::chillvt::write_text [file join $dir good.tcl] [list path x untimed {} rows [list $row $other]]
+    ::chillvt::write_text [file join $dir reverse.tcl] [list path x untimed {inv_1/A-Y/negative_unate} rows [list $other $row]]
+    ::chillvt::write_text [file join $dir short.tcl] [list path x untimed {} rows [list [dict remove $row spice]]]
+    ::chillvt::write_text [file join $dir empty.tcl] [list path x untimed {} rows {}]
+    set results [list [::chillvt::report::path_lines [file join $dir good.tcl]] \
+        [lrange [::chillvt::report::path_lines [file join $dir reverse.tcl]] 2 end] \
         [lindex [error_of {::chillvt::report::path_lines [file join $dir short.tcl]}] 1] \
+        [lindex [error_of {::chillvt::report::path_lines [file join $dir empty.tcl]}] 0] \
         [lindex [error_of {::chillvt::report::path_lines [file join $dir absent.tcl]}] 0]]
     file delete -force $dir
     set results
-} -match glob -result {{| tt_025C_1v80 | fanout4 | Y fall | 0.28 | 0.0082 | 0.0049 | 0.19 | 0.2 | -5.00% |} {*has a row without z_load} {CHILLVT REPORT MISSING}}
+} -match glob -result {{{| tt_025C_1v80 | chain | rise to fall | 3 | 0.19 | 0.2 | -5.00% |} {| tt_025C_1v80 | other | fall to rise | 3 | 0.212 | 0.2 | +6.00% |} {| tt_025C_1v80 | worst: other | fall to rise | | | | +6.00% |}} {{| tt_025C_1v80 | worst: other | fall to rise | | | | +6.00% |} {| tt_025C_1v80 | no path through inv_1/A-Y/negative_unate | | | | | |}} {*has a row without spice} {CHILLVT REPORT GARBLED} {CHILLVT REPORT MISSING}}
 
 test report-cases {a case row gives the table's difference from its fine-step run, and a row without a figure or an empty record fails} -body {
     set dir [file join /tmp chillvt_case_report_[pid]]

@@ -1,83 +1,446 @@
 namespace eval ::chillvt::path {
-    variable driver sky130_fd_sc_hd__ebufn_2
-    variable receiver sky130_fd_sc_hd__inv_1
     variable bound 0.10
-    # Loads of the flow's points, as multiples of the receiver's input capacitance.
-    variable fanouts {4 20}
+    # OpenSTA's stage delay against the own lookup of the same table, the
+    # bound of the lookup test
+    variable lookup_bound 0.001
     # The transient after the input ramp lasts this multiple of the OpenSTA
-    # path delay and output slew of the slower edge, and never less than the floor.
+    # path delay and output slew of the slower run, and never less than the floor.
     variable settle_factor 4.0
     variable settle_floor 200e-12
-    variable measures {path_delay stage_delay y_end z_end y_first y_second z_first z_second}
-    # Y edge -> edge of A and of the net z between the cells
-    variable input_edges {rise fall fall rise}
+    # the net out drives one inv_1 and this many inv_1 inputs more as a capacitor
+    variable end_fanout 3
+    # the path that is also timed with a wire capacitance in pF on each net, from a SPEF file
+    variable spef_path mixed
+    variable wire_capacitance 0.002
+    variable receiver sky130_fd_sc_hd__inv_1
 }
 
-proc ::chillvt::path::design {} {
-    variable driver
-    variable receiver
-    return [join [list "module top (A, TE_B, Y);" "  input A;" "  input TE_B;" "  output Y;" "  wire z;" \
-        "  $driver buffer (.A(A), .TE_B(TE_B), .Z(z));" \
-        "  $receiver inverter (.A(z), .Y(Y));" endmodule] \n]\n
-}
-
-# OpenSTA's path from A to Y for each edge of Y, with TE_B held at 0 by case analysis.
-# Returns Y edge -> {delay transition slew stage z_load load} in ns and pF,
-# with transition the slew at A and z_load the load that OpenSTA puts on the net z.
-proc ::chillvt::path::sta_paths {library transition load folder} {
-    foreach value [list $transition $load] {
-        if {![::chillvt::is_number $value] || $value <= 0} {
-            ::chillvt::fail {PATH INPUT} "transition $transition ns and load $load pF must be positive numbers"
+# The fixed path list of sta/paths.tcl: name -> stages, each stage
+# {INSTANCE RELATED OUTPUT SENSE}.
+proc ::chillvt::path::list_paths {{path ""}} {
+    if {$path eq ""} {
+        set path [::chillvt::root sta paths.tcl]
+    }
+    set text [join [lsearch -all -inline -not -regexp [split [::chillvt::read_text $path] \n] {^\s*#}] \n]
+    if {[catch {dict size $text}]} {
+        ::chillvt::fail {PATH LIST} "$path is not a list of names and stages"
+    }
+    dict for {name stages} $text {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            ::chillvt::fail {PATH LIST} "path name \"$name\" in $path is not a lower-case word"
         }
-    }
-    file delete -force $folder
-    file mkdir $folder
-    ::chillvt::write_text [file join $folder top.v] [design]
-    set lines [list "read_liberty [file normalize $library]" "read_verilog top.v" "link_design top" \
-        "set_case_analysis 0 \[get_ports TE_B\]" \
-        "set_input_transition $transition \[get_ports A\]" \
-        "set_load $load \[get_ports Y\]"]
-    foreach edge {rise fall} {
-        lappend lines "puts \"chillvt path $edge\"" \
-            "report_checks -from \[get_ports A\] -${edge}_to \[get_ports Y\] -unconstrained -fields {cap slew} -digits 8"
-    }
-    lappend lines "puts \"chillvt end\""
-    set paths [parse_paths [::chillvt::sta::run_script $folder $lines]]
-
-    # transition and load as OpenSTA used them
-    dict for {edge path} $paths {
-        # OpenSTA holds its values in single precision
-        foreach {key value} [list transition $transition load $load] {
-            if {abs([dict get $path $key] / $value - 1.0) > 1e-6} {
-                ::chillvt::fail {STA REPORT} "path to Y $edge: OpenSTA used $key [dict get $path $key], not $value"
+        if {![llength $stages]} {
+            ::chillvt::fail {PATH LIST} "path $name in $path has no stage"
+        }
+        foreach stage $stages {
+            if {[llength $stage] != 4 || [lindex $stage 3] ni {positive_unate negative_unate}} {
+                ::chillvt::fail {PATH LIST} "path $name in $path: stage \"$stage\" is not instance, input, output and sense"
             }
         }
     }
-    return $paths
+    return $text
 }
 
-# Reads the two path reports of sta_paths. Every line must be one that is
-# known, and each section must hold the whole path with its edges.
-proc ::chillvt::path::parse_paths {text} {
-    variable driver
+# A structural Verilog module of cell instances with named connections.
+# Returns {module NAME inputs PORTS outputs PORTS wires NETS instances
+# {{NAME CELL {PIN NET ...}} ...}}.
+proc ::chillvt::path::read_netlist {path} {
+    set text [regsub -all {//[^\n]*} [::chillvt::read_text $path] ""]
+    set netlist [dict create module "" inputs {} outputs {} wires {} instances {}]
+    set ended 0
+    foreach statement [split $text \;] {
+        set statement [string trim [regsub -all {\s+} $statement " "]]
+        if {$statement eq ""} {
+            continue
+        }
+        if {$ended} {
+            ::chillvt::fail {PATH NETLIST} "$path: \"$statement\" after endmodule"
+        }
+        if {[regexp {^(.*) endmodule$} $statement -> last]} {
+            set statement [string trim $last]
+            set ended 1
+        } elseif {$statement eq "endmodule"} {
+            set ended 1
+            continue
+        }
+        if {[regexp {^module (\w+) \(([\w ,]*)\)$} $statement -> name ports]} {
+            if {[dict get $netlist module] ne ""} {
+                ::chillvt::fail {PATH NETLIST} "$path holds a second module $name"
+            }
+            dict set netlist module $name
+            dict set netlist ports [lmap port [split $ports ,] {string trim $port}]
+        } elseif {[regexp {^(input|output|wire) ([\w ,]+)$} $statement -> kind names]} {
+            dict lappend netlist [expr {$kind eq "wire" ? "wires" : "${kind}s"}] {*}[lmap name [split $names ,] {string trim $name}]
+        } elseif {[regexp {^(\w+) (\w+) \((.*)\)$} $statement -> cell instance connections]} {
+            set pins [dict create]
+            foreach connection [split $connections ,] {
+                if {![regexp {^\s*\.(\w+)\((\w+)\)\s*$} $connection -> pin net]} {
+                    ::chillvt::fail {PATH NETLIST} "$path: instance $instance has the connection \"[string trim $connection]\""
+                }
+                if {[dict exists $pins $pin]} {
+                    ::chillvt::fail {PATH NETLIST} "$path: instance $instance connects $pin twice"
+                }
+                dict set pins $pin $net
+            }
+            dict lappend netlist instances [list $instance $cell $pins]
+        } else {
+            ::chillvt::fail {PATH NETLIST} "$path: unparsed statement \"$statement\""
+        }
+    }
+    if {!$ended || [dict get $netlist module] eq ""} {
+        ::chillvt::fail {PATH NETLIST} "$path holds no whole module"
+    }
+    set declared [concat [dict get $netlist inputs] [dict get $netlist outputs]]
+    if {[lsort $declared] ne [lsort [dict get $netlist ports]]} {
+        ::chillvt::fail {PATH NETLIST} "$path: ports \"[dict get $netlist ports]\" are not the inputs and outputs declared"
+    }
+    set nets [concat $declared [dict get $netlist wires]]
+    foreach instance [dict get $netlist instances] {
+        dict for {pin net} [lindex $instance 2] {
+            if {$net ni $nets} {
+                ::chillvt::fail {PATH NETLIST} "$path: net $net of [lindex $instance 0] is not declared"
+            }
+        }
+    }
+    return $netlist
+}
+
+# The pins and the timing groups of a cell in a parsed library, as
+# {pins {PIN {direction D capacitance C}} groups {{related R output O sense S type T group G} ...}}.
+proc ::chillvt::path::cell_view {library cell} {
+    set found [::chillvt::liberty::groups $library cell $cell]
+    if {[llength $found] != 1} {
+        ::chillvt::fail {PATH LIBRARY} "the library has no cell $cell"
+    }
+    set pins [dict create]
+    set groups {}
+    foreach pin [::chillvt::liberty::groups [lindex $found 0] pin] {
+        set name [::chillvt::liberty::name $pin]
+        set capacitance [expr {[::chillvt::liberty::has $pin capacitance] ? [::chillvt::liberty::attribute $pin capacitance] : ""}]
+        dict set pins $name [dict create direction [::chillvt::liberty::attribute $pin direction] capacitance $capacitance]
+        foreach timing [::chillvt::liberty::groups $pin timing] {
+            lappend groups [dict create related [::chillvt::liberty::attribute $timing related_pin] output $name \
+                sense [::chillvt::liberty::attribute $timing timing_sense] \
+                type [::chillvt::liberty::attribute $timing timing_type] group $timing]
+        }
+    }
+    return [dict create pins $pins groups $groups]
+}
+
+# The stages of one path in its netlist and the library, each
+# {instance I cell C related R output O sense S type T input NET net NET sides {PIN PORT} group G}.
+# Fails unless the stages run from port in to port out, every other input of
+# a stage is an input port of its own, every other output of a stage drives
+# nothing, the net out drives inv_1 inputs alone, and each stage is one
+# timing group of the library that a path can time.
+proc ::chillvt::path::bind {name stages netlist library} {
     variable receiver
-    variable input_edges
+    if {[dict get $netlist module] ne $name} {
+        ::chillvt::fail {PATH NETLIST} "the netlist of path $name holds module [dict get $netlist module]"
+    }
+    foreach port {in out} kind {inputs outputs} {
+        if {$port ni [dict get $netlist $kind]} {
+            ::chillvt::fail {PATH NETLIST} "path $name has no port $port in its $kind"
+        }
+    }
+    set instances [dict create]
+    set readers [dict create]
+    foreach instance [dict get $netlist instances] {
+        lassign $instance instance_name cell pins
+        dict set instances $instance_name [list $cell $pins]
+    }
+
+    set bound_stages {}
+    set net in
+    set side_ports {}
+    set staged {}
+    foreach stage $stages {
+        lassign $stage instance related output sense
+        if {![dict exists $instances $instance]} {
+            ::chillvt::fail {PATH NETLIST} "path $name has no instance $instance"
+        }
+        lassign [dict get $instances $instance] cell pins
+        set view [cell_view $library $cell]
+        set matches {}
+        foreach group [dict get $view groups] {
+            if {[dict get $group related] eq $related && [dict get $group output] eq $output && [dict get $group sense] eq $sense} {
+                lappend matches $group
+            }
+        }
+        if {[llength $matches] != 1} {
+            ::chillvt::fail {PATH LIBRARY} "path $name: $cell has [llength $matches] timing groups from $related to $output $sense"
+        }
+        set group [lindex $matches 0]
+        set type [dict get $group type]
+        if {$type ni {combinational three_state_enable}} {
+            ::chillvt::fail {PATH LIBRARY} "path $name: $cell $related to $output $sense is a $type arc, which moves no path"
+        }
+        if {![dict exists $pins $related] || [dict get $pins $related] ne $net} {
+            ::chillvt::fail {PATH NETLIST} "path $name: $instance $related is not on net $net"
+        }
+        if {![dict exists $pins $output]} {
+            ::chillvt::fail {PATH NETLIST} "path $name: $instance $output is not connected"
+        }
+        set sides [dict create]
+        dict for {pin direction} [dict map {pin value} [dict get $view pins] {dict get $value direction}] {
+            if {![dict exists $pins $pin]} {
+                ::chillvt::fail {PATH NETLIST} "path $name: $instance $pin is not connected"
+            }
+            set pin_net [dict get $pins $pin]
+            if {$pin eq $related || $pin eq $output} {
+                continue
+            }
+            if {$direction eq "input"} {
+                if {$pin_net in {in out} || $pin_net ni [dict get $netlist inputs] || $pin_net in $side_ports} {
+                    ::chillvt::fail {PATH NETLIST} "path $name: side input $instance $pin is on $pin_net, not on an input port of its own"
+                }
+                lappend side_ports $pin_net
+                dict set sides $pin $pin_net
+            } else {
+                dict set readers $pin_net unused
+            }
+        }
+        if {$type eq "three_state_enable" && [llength $bound_stages]} {
+            ::chillvt::fail {PATH NETLIST} "path $name: the enable stage $instance must be the first, so that its bench releases the output as the input starts"
+        }
+        lappend staged $instance
+        set net [dict get $pins $output]
+        lappend bound_stages [dict create instance $instance cell $cell related $related output $output \
+            sense $sense type $type input [dict get $pins $related] net $net sides $sides \
+            group [dict get $group group]]
+    }
+    if {$net ne "out"} {
+        ::chillvt::fail {PATH NETLIST} "path $name ends on net $net, not on out"
+    }
+    set unused_ports [lmap port [dict get $netlist inputs] {expr {$port eq "in" || $port in $side_ports ? [continue] : $port}}]
+    if {[llength $unused_ports]} {
+        ::chillvt::fail {PATH NETLIST} "path $name: input ports [join $unused_ports {, }] drive no side input"
+    }
+
+    # every other instance an inv_1 load on out, and no other reader of a stage's net
+    set loads 0
+    dict for {instance definition} $instances {
+        if {$instance in $staged} {
+            continue
+        }
+        lassign $definition cell pins
+        if {$cell ne $receiver || ![dict exists $pins A] || [dict get $pins A] ne "out"} {
+            ::chillvt::fail {PATH NETLIST} "path $name: instance $instance is neither a stage nor an inv_1 load on out"
+        }
+        incr loads
+    }
+    if {!$loads} {
+        ::chillvt::fail {PATH NETLIST} "path $name: out drives no inv_1 load"
+    }
+    set stage_nets [lmap stage $bound_stages {dict get $stage net}]
+    foreach instance [dict get $netlist instances] {
+        lassign $instance instance_name cell pins
+        dict for {pin pin_net} $pins {
+            if {[dict exists $readers $pin_net] && !($instance_name in $staged)} {
+                ::chillvt::fail {PATH NETLIST} "path $name: the unused output net $pin_net drives $instance_name"
+            }
+        }
+    }
+    set counts [dict create]
+    foreach instance [dict get $netlist instances] {
+        dict for {pin pin_net} [lindex $instance 2] {
+            dict incr counts $pin_net
+        }
+    }
+    dict for {unused kind} $readers {
+        if {[dict get $counts $unused] != 1} {
+            ::chillvt::fail {PATH NETLIST} "path $name: the unused output net $unused has other pins on it"
+        }
+    }
+    foreach stage_net [lrange $stage_nets 0 end-1] {
+        if {[dict get $counts $stage_net] != 2} {
+            ::chillvt::fail {PATH NETLIST} "path $name: net $stage_net has [dict get $counts $stage_net] pins, not a driver and the next stage"
+        }
+    }
+    return $bound_stages
+}
+
+# The runs of a path, each {name NAME input EDGE edges {STAGE_EDGE ...}}:
+# the input rising and falling, or with an enable stage first, the input
+# edge that enables it and both edges of its output.
+proc ::chillvt::path::runs {stages} {
+    set first [lindex $stages 0]
+    if {[dict get $first type] eq "three_state_enable"} {
+        set input [expr {[dict get $first sense] eq "negative_unate" ? "fall" : "rise"}]
+        set starts [list [list $input rise] [list $input fall]]
+    } else {
+        set starts {{rise rise} {fall fall}}
+    }
+    set runs {}
+    foreach start $starts {
+        lassign $start input edge
+        set edges {}
+        foreach stage $stages {
+            if {[dict get $stage type] ne "three_state_enable"} {
+                set edge [expr {[dict get $stage sense] eq "positive_unate" ? $input : [opposite $input]}]
+            }
+            lappend edges $edge
+            set input $edge
+        }
+        lappend runs [dict create name [lindex $start 0]_$edge input [lindex $start 0] edges $edges]
+    }
+    return $runs
+}
+
+proc ::chillvt::path::opposite {edge} {
+    return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# The worst side states beside a written library, as ROOT.states.tcl holds
+# them: cell -> groups.
+proc ::chillvt::path::read_states {library_path corner_name} {
+    set path [file rootname $library_path].states.tcl
+    if {![file exists $path]} {
+        ::chillvt::fail {PATH STATES} "no side-state record $path beside the library"
+    }
+    set text [join [lsearch -all -inline -not -regexp [split [::chillvt::read_text $path] \n] {^#}] \n]
+    if {[catch {dict size $text}] || ![dict exists $text corner] || ![dict exists $text cells]} {
+        ::chillvt::fail {PATH STATES} "$path is not a side-state record"
+    }
+    if {[dict get $text corner] ne $corner_name} {
+        ::chillvt::fail {PATH STATES} "$path is of corner [dict get $text corner], not $corner_name"
+    }
+    return [dict get $text cells]
+}
+
+# The side state of a stage that the delay table of its output edge records
+# as worst at the grid point nearest to the stage's input transition and
+# load, with each axis taken on a log scale, or with no transition and load,
+# at the table's first point.
+proc ::chillvt::path::worst_state {states stage edge {transition ""} {load ""}} {
+    set cell [dict get $stage cell]
+    if {![dict exists $states $cell]} {
+        ::chillvt::fail {PATH STATES} "the side-state record has no cell $cell"
+    }
+    set found {}
+    foreach group [dict get $states $cell] {
+        if {[dict get $group related] eq [dict get $stage related] && [dict get $group output] eq [dict get $stage output]
+                && [dict get $group type] eq [dict get $stage type] && [dict get $group sense] eq [dict get $stage sense]} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        ::chillvt::fail {PATH STATES} "the side-state record has [llength $found] groups of $cell [dict get $stage related] to [dict get $stage output]"
+    }
+    set group [lindex $found 0]
+    set table cell_$edge
+    if {![dict exists $group worst $table]} {
+        ::chillvt::fail {PATH STATES} "the side-state record has no $table of $cell [dict get $stage related] to [dict get $stage output]"
+    }
+    set row 0
+    set column 0
+    if {$transition ne ""} {
+        set row [nearest [dict get $group index1] $transition]
+        set column [nearest [dict get $group index2] $load]
+    }
+    set position [lindex [dict get $group worst $table] $row $column]
+    if {![string is integer -strict $position] || $position < 0 || $position >= [llength [dict get $group states]]} {
+        ::chillvt::fail {PATH STATES} "the side-state record of $cell $table gives no state at row $row, column $column"
+    }
+    set state [lindex [dict get $group states] $position]
+    foreach pin [dict keys [dict get $stage sides]] {
+        if {![dict exists $state $pin]} {
+            ::chillvt::fail {PATH STATES} "the worst state of $cell $table gives no level for $pin"
+        }
+    }
+    return $state
+}
+
+proc ::chillvt::path::nearest {index value} {
+    if {![llength $index]} {
+        return 0
+    }
+    if {![::chillvt::is_number $value] || $value <= 0} {
+        ::chillvt::fail {PATH INPUT} "\"$value\" is not a positive axis value"
+    }
+    set best 0
+    set distance Inf
+    foreach point $index position [lsearch -all $index *] {
+        set next [expr {abs(log($point / $value))}]
+        if {$next < $distance} {
+            set best $position
+            set distance $next
+        }
+    }
+    return $best
+}
+
+# The side ports of a run and their levels, from a state for each stage.
+proc ::chillvt::path::port_levels {stages states} {
+    set levels [dict create]
+    foreach stage $stages state $states {
+        dict for {pin port} [dict get $stage sides] {
+            dict set levels $port [dict get $state $pin]
+        }
+    }
+    return $levels
+}
+
+# OpenSTA's script of a path's runs, each with its case analysis.
+proc ::chillvt::path::sta_lines {library netlist name stages transition load runs levels spef} {
+    set lines [list "read_liberty [file normalize $library]" "read_verilog [file normalize $netlist]" "link_design $name"]
+    if {$spef ne ""} {
+        lappend lines "read_spef [file normalize $spef]"
+    }
+    lappend lines {*}[disable_lines $stages]
+    lappend lines "set_input_transition $transition \[get_ports in\]" "set_load $load \[get_ports out\]"
+    foreach run $runs {
+        set run_levels [dict get $levels [dict get $run name]]
+        dict for {port level} $run_levels {
+            lappend lines "set_case_analysis $level \[get_ports $port\]"
+        }
+        lappend lines "puts \"chillvt path [dict get $run name]\"" \
+            "report_checks -[dict get $run input]_from \[get_ports in\] -[lindex [dict get $run edges] end]_to \[get_ports out\] -unconstrained -fields {cap slew} -digits 8"
+        dict for {port level} $run_levels {
+            lappend lines "unset_case_analysis \[get_ports $port\]"
+        }
+    }
+    lappend lines "puts \"chillvt end\""
+    return $lines
+}
+
+# OpenSTA carries into an output the worst transition of every arc into
+# it, arcs that case analysis disables included, so the arcs from each
+# stage's side inputs and its arc of the other sense are disabled outright.
+proc ::chillvt::path::disable_lines {stages} {
+    set lines {}
+    foreach stage $stages {
+        set instance [dict get $stage instance]
+        set output [dict get $stage output]
+        foreach pin [dict keys [dict get $stage sides]] {
+            lappend lines "set_disable_timing -from $pin -to $output \[get_cells $instance\]"
+        }
+        lappend lines "foreach edge \[get_timing_edges -from \[get_pins $instance/[dict get $stage related]\] -to \[get_pins $instance/$output\]\] \{" \
+            "    if \{\[get_property \$edge sense\] ne \"[dict get $stage sense]\"\} \{set_disable_timing \$edge\}" "\}"
+    }
+    return $lines
+}
+
+# Reads the path reports of sta_lines into run -> {startpoint S endpoint E
+# arrival A points {{DESCRIPTION EDGE CAP SLEW DELAY TIME} ...}}. Every line
+# must be one that is known.
+proc ::chillvt::path::parse_report {text} {
     set paths [dict create]
-    set edge ""
+    set run ""
     set ended 0
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[regexp {^chillvt path (rise|fall)$} $line -> next]} {
+        if {[regexp {^chillvt path (\S+)$} $line -> next]} {
             if {$ended || [dict exists $paths $next]} {
                 ::chillvt::fail {STA REPORT} "path section $next out of order"
             }
-            set edge $next
-            dict set paths $edge [dict create]
+            set run $next
+            dict set paths $run [dict create points {}]
             continue
         }
         if {$line eq "chillvt end"} {
             set ended 1
-            set edge ""
+            set run ""
             continue
         }
         if {[regexp -nocase {warning|error} $line]} {
@@ -86,13 +449,13 @@ proc ::chillvt::path::parse_paths {text} {
         if {$line eq ""} {
             continue
         }
-        if {$edge eq ""} {
+        if {$run eq ""} {
             ::chillvt::fail {STA REPORT} "line \"$line\" outside a path section"
         }
         if {[regexp {^(Startpoint|Endpoint): (.*)$} $line -> key value]} {
-            dict set paths $edge [string tolower $key] $value
+            dict set paths $run [string tolower $key] $value
         } elseif {[regexp {^(\S+) +data arrival time$} $line -> value]} {
-            dict set paths $edge arrival $value
+            dict set paths $run arrival $value
         } elseif {[regexp {^(.*?) ([v^]) (.+)$} $line -> numbers mark description]
                 && [llength [set numbers [regexp -all -inline {\S+} $numbers]]] in {2 3 4}} {
             # a point leaves the columns that it has no figure for blank at the left
@@ -102,10 +465,9 @@ proc ::chillvt::path::parse_paths {text} {
                     ::chillvt::fail {STA REPORT} "unparsed line \"$line\""
                 }
             }
-            if {[dict exists $paths $edge point $description]} {
-                ::chillvt::fail {STA REPORT} "path $edge lists \"$description\" twice"
-            }
-            dict set paths $edge point $description [list [expr {$mark eq "^" ? "rise" : "fall"}] {*}$figures]
+            set points [dict get $paths $run points]
+            lappend points [list $description [expr {$mark eq "^" ? "rise" : "fall"}] {*}$figures]
+            dict set paths $run points $points
         } elseif {![regexp {^(Path Group: unconstrained|Path Type: max|Cap +Slew +Delay +Time +Description|-+|\(Path is unconstrained\))$} $line]} {
             ::chillvt::fail {STA REPORT} "unparsed line \"$line\""
         }
@@ -113,292 +475,509 @@ proc ::chillvt::path::parse_paths {text} {
     if {!$ended} {
         ::chillvt::fail {STA REPORT} "the report ends before its last path"
     }
+    return $paths
+}
 
-    set results [dict create]
-    foreach edge {rise fall} {
-        if {![dict exists $paths $edge]} {
-            ::chillvt::fail {STA REPORT} "the report has no path to Y $edge"
-        }
-        set path [dict get $paths $edge]
-        foreach {key wanted} {startpoint {A (input port)} endpoint {Y (output port)}} {
-            if {![dict exists $path $key] || [dict get $path $key] ne $wanted} {
-                ::chillvt::fail {STA REPORT} "path to Y $edge has no $key $wanted"
-            }
-        }
-        set input [dict get $input_edges $edge]
-        # point -> edge and the columns that it must fill
-        set wanted [dict create "A (in)" [list $input {slew time}] \
-            "buffer/Z ($driver)" [list $input {cap slew delay time}] \
-            "inverter/Y ($receiver)" [list $edge {cap slew delay time}] \
-            "Y (out)" [list $edge {slew delay time}]]
-        set figures [dict create]
-        dict for {point want} $wanted {
-            lassign $want point_edge columns
-            if {![dict exists $path point $point]} {
-                ::chillvt::fail {STA REPORT} "path to Y $edge has no point $point"
-            }
-            set row [lassign [dict get $path point $point] found]
-            if {$found ne $point_edge} {
-                ::chillvt::fail {STA REPORT} "path to Y $edge has $point $found, not $point_edge"
-            }
-            foreach column {cap slew delay time} value $row {
-                if {$column in $columns && $value eq ""} {
-                    ::chillvt::fail {STA REPORT} "path to Y $edge has no $column at $point"
-                }
-                dict set figures $point $column $value
-            }
-        }
-        if {![dict exists $path arrival] || ![::chillvt::is_number [dict get $path arrival]]} {
-            ::chillvt::fail {STA REPORT} "path to Y $edge has no data arrival time"
-        }
-        set start [dict get $figures "A (in)" time]
-        set end [dict get $figures "Y (out)" time]
-        if {abs([dict get $path arrival] - $end) > 1e-6} {
-            ::chillvt::fail {STA REPORT} "path to Y $edge arrives at [dict get $path arrival], not at the time $end of Y"
-        }
-        dict set results $edge [dict create delay [expr {$end - $start}] \
-            transition [dict get $figures "A (in)" slew] slew [dict get $figures "Y (out)" slew] \
-            stage [dict get $figures "buffer/Z ($driver)" delay] \
-            z_load [dict get $figures "buffer/Z ($driver)" cap] \
-            load [dict get $figures "inverter/Y ($receiver)" cap]]
+# OpenSTA's figures of each stage of one run, from its parsed report:
+# {delay D slew S stages {{transition T load L delay D slew S} ...}} in ns and pF.
+proc ::chillvt::path::sta_run {report run stages transition load} {
+    set name [dict get $run name]
+    if {![dict exists $report $name]} {
+        ::chillvt::fail {STA REPORT} "the report has no path $name"
     }
-    return $results
+    set path [dict get $report $name]
+    foreach {key wanted} {startpoint {in (input port)} endpoint {out (output port)}} {
+        if {![dict exists $path $key] || [dict get $path $key] ne $wanted} {
+            ::chillvt::fail {STA REPORT} "path $name has no $key $wanted"
+        }
+    }
+    set points [dict get $path points]
+    set wanted [list [list "input external delay" [dict get $run input] {delay time}] \
+        [list "in (in)" [dict get $run input] {slew time}]]
+    foreach stage $stages edge [dict get $run edges] {
+        lappend wanted [list "[dict get $stage instance]/[dict get $stage output] ([dict get $stage cell])" $edge {cap slew delay time}]
+    }
+    lappend wanted [list "out (out)" [lindex [dict get $run edges] end] {slew delay time}]
+    if {[llength $points] != [llength $wanted]} {
+        ::chillvt::fail {STA REPORT} "path $name has [llength $points] points, not [llength $wanted]"
+    }
+    set figures {}
+    foreach point $points want $wanted {
+        lassign $want description edge columns
+        set row [lassign $point found_description found_edge]
+        if {$found_description ne $description || $found_edge ne $edge} {
+            ::chillvt::fail {STA REPORT} "path $name has \"$found_description\" $found_edge where $description $edge belongs"
+        }
+        foreach column {cap slew delay time} value $row {
+            if {$column in $columns && $value eq ""} {
+                ::chillvt::fail {STA REPORT} "path $name has no $column at $description"
+            }
+        }
+        lappend figures [lassign $row]
+    }
+    if {![dict exists $path arrival] || abs([dict get $path arrival] - [lindex $figures end 3]) > 1e-6} {
+        ::chillvt::fail {STA REPORT} "path $name has no data arrival time at the time of out"
+    }
+
+    # transition and load as OpenSTA used them, in single precision
+    if {abs([lindex $figures 1 1] / $transition - 1.0) > 1e-6} {
+        ::chillvt::fail {STA REPORT} "path $name: OpenSTA used transition [lindex $figures 1 1], not $transition"
+    }
+    set rows {}
+    for {set position 2} {$position < [llength $figures] - 1} {incr position} {
+        lassign [lindex $figures $position] cap slew delay
+        lappend rows [dict create transition [lindex $figures $position-1 1] load $cap delay $delay slew $slew]
+    }
+    return [dict create delay [expr {[lindex $figures end 3] - [lindex $figures 1 3]}] \
+        slew [lindex $figures end 1] stages $rows]
 }
 
-# Instance nodes of a kit subcircuit, each port on the net that nets names
-# for it, and any other port on its own name, as the supplies are.
-proc ::chillvt::path::nodes {cell nets} {
-    set ports [dict get [::chillvt::kit::subcircuit $cell] ports]
-    return [join [lmap port $ports {
-        expr {[dict exists $nets $port] ? [dict get $nets $port] : $port}
-    }] { }]
+# Each stage's OpenSTA delay against the own lookup of its table at
+# OpenSTA's transition and load. A stage timed from another library's
+# table, or read from the wrong line, misses.
+proc ::chillvt::path::lookup_rows {library stages run sta} {
+    variable lookup_bound
+    set rows {}
+    foreach stage $stages edge [dict get $run edges] figures [dict get $sta stages] {
+        set table [::chillvt::liberty::group [dict get $stage group] cell_$edge]
+        set value [::chillvt::liberty::table_value $library $table [dict create \
+            input_net_transition [dict get $figures transition] total_output_net_capacitance [dict get $figures load]]]
+        set delay [dict get $figures delay]
+        set difference [expr {abs($delay - $value) / max(abs($value), 1e-9)}]
+        lappend rows [dict create instance [dict get $stage instance] edge $edge sta $delay lookup $value \
+            difference $difference pass [expr {$difference <= $lookup_bound}]]
+    }
+    return $rows
 }
 
-# The deck of both edges, steps holding the maximum step of each transient in
-# s, or empty for the window's step.
-proc ::chillvt::path::deck {corner transition load settle {steps {}}} {
-    variable driver
-    variable receiver
-    variable input_edges
+# The ngspice deck of a path's runs. Each run starts from its own DC state.
+# A three-state net of an enable stage is held at the rail opposite its edge
+# through the operating point and released as the input ramp starts.
+proc ::chillvt::path::deck {name netlist stages runs corner transition load capacitances settle steps} {
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
-    if {![llength $steps]} {
-        set steps [window_steps $transition $settle]
-    }
+    set cells [lsort -unique [lmap instance [dict get $netlist instances] {lindex $instance 1}]]
     set start 10e-12
-    set values [dict create DRIVER $driver RECEIVER $receiver CORNER [dict get $corner name] \
-        MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] [list $driver $receiver]] \
-        RELTOL $::chillvt::char::reltol TEMP [dict get $corner temperature] VDD $vdd \
-        CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] \
-        SOURCES [::chillvt::char::source_lines {A TE_B}] \
-        DRIVER_PORTS [nodes $driver {A A TE_B TE_B Z z}] \
-        RECEIVER_PORTS [nodes $receiver {A z Y Y}] \
-        START [::chillvt::spice::number [expr {$start / 2}]]]
-    # the deck ramps A up in its first edge and down in its second
-    foreach number {1 2} input {rise fall} edge [transient_edges] step $steps {
+    set side_ports [lsearch -all -inline -not [dict get $netlist inputs] in]
+
+    set instances {}
+    foreach instance [dict get $netlist instances] {
+        lassign $instance instance_name cell pins
+        set ports [dict get [::chillvt::kit::subcircuit $cell] ports]
+        lappend instances "x$instance_name [join [lmap port $ports {
+            expr {[dict exists $pins $port] ? [dict get $pins $port] : $port}
+        }]] $cell"
+    }
+    set capacitors [list "cload out 0 {cload}"]
+    dict for {net value} $capacitances {
+        lappend capacitors "cwire_$net $net 0 [::chillvt::spice::number [expr {$value * 1e-12}]]"
+    }
+    set sources [::chillvt::char::source_lines in]
+    foreach port $side_ports {
+        append sources "v$port $port 0 {level_$port}\n"
+    }
+    set hold ""
+    if {[dict get [lindex $stages 0] type] eq "three_state_enable"} {
+        set held [dict get [lindex $stages 0] net]
+        set hold [join [list "vhold hold 0 {vhold}" "vrelease release 0 pwl(0 1 {tstart} 1 {tstart+1f} 0)" \
+            "shold $held hold release 0 holding" ".model holding sw vt=0.5 vh=0 ron=1 roff=1e15"] \n]
+    }
+
+    set control {}
+    foreach run $runs step $steps {
+        set input [dict get $run input]
         set ramp [::chillvt::char::ramp $transition $input]
         set stop [expr {$start + $ramp + $settle}]
-        dict set values TAG$number $edge
-        dict set values EDGE$number $edge
-        dict set values RAMP$number [::chillvt::spice::number $ramp]
-        dict set values STOP$number [::chillvt::spice::number $stop]
-        dict set values STEP$number [::chillvt::spice::number $step]
-        dict set values END$number [::chillvt::spice::number [expr {$stop + 10 * $step}]]
-        dict set values IN$number [expr {$vdd * [dict get $thresholds input_threshold_pct_$input] / 100.0}]
-        dict set values OUT$number [expr {$vdd * [dict get $thresholds output_threshold_pct_$edge] / 100.0}]
-        dict set values STAGE$number [expr {$vdd * [dict get $thresholds output_threshold_pct_$input] / 100.0}]
-        foreach node {Y Z} node_edge [list $edge $input] {
-            set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$node_edge] / 100.0}]
-            set upper [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$node_edge] / 100.0}]
-            dict set values ${node}_FIRST$number [expr {$node_edge eq "rise" ? $lower : $upper}]
-            dict set values ${node}_SECOND$number [expr {$node_edge eq "rise" ? $upper : $lower}]
+        set levels [dict get $run levels]
+        lappend control "alterparam start_in=[expr {$input eq "rise" ? 0 : $vdd}]" \
+            "alterparam end_in=[expr {$input eq "rise" ? $vdd : 0}]" \
+            "alterparam ramp=[::chillvt::spice::number $ramp]"
+        foreach port $side_ports {
+            lappend control "alterparam level_$port=[expr {[dict get $levels $port] * $vdd}]"
         }
+        if {$hold ne ""} {
+            lappend control "alterparam vhold=[expr {[lindex [dict get $run edges] 0] eq "rise" ? 0 : $vdd}]"
+        }
+        set end [::chillvt::spice::number [expr {$stop + 10 * $step}]]
+        set td [::chillvt::spice::number [expr {$start / 2}]]
+        lappend control reset "echo \"point [dict get $run name]\"" \
+            "tran [::chillvt::spice::number $step] $end 0 [::chillvt::spice::number $step]" \
+            "meas tran input_time when v(in)=[expr {$vdd * [dict get $thresholds input_threshold_pct_$input] / 100.0}] td=$td $input=1"
+        if {$hold ne ""} {
+            lappend control "meas tran released find v([dict get [lindex $stages 0] net]) at=[::chillvt::spice::number $start]"
+        }
+        foreach stage $stages edge [dict get $run edges] number [lsearch -all $stages *] {
+            set net [dict get $stage net]
+            set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$edge] / 100.0}]
+            set upper [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$edge] / 100.0}]
+            lappend control \
+                "meas tran at_$number when v($net)=[expr {$vdd * [dict get $thresholds output_threshold_pct_$edge] / 100.0}] td=$td $edge=1" \
+                "meas tran first_$number when v($net)=[expr {$edge eq "rise" ? $lower : $upper}] td=$td $edge=1" \
+                "meas tran second_$number when v($net)=[expr {$edge eq "rise" ? $upper : $lower}] td=$td $edge=1" \
+                "meas tran end_$number find v($net) at=[::chillvt::spice::number $stop]"
+        }
+        lappend control "echo \"end [dict get $run name]\""
     }
+
+    set values [dict create NAME $name CORNER [dict get $corner name] \
+        MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] $cells] \
+        INCLUDES [join [lmap cell $cells {format ".include \"%s.sp\"" $cell}] \n] \
+        RELTOL $::chillvt::char::reltol TEMP [dict get $corner temperature] VDD $vdd \
+        CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] \
+        PARAMETERS [join [lmap port $side_ports {format ".param level_%s=0" $port}] \n] \
+        SOURCES $sources INSTANCES [join $instances \n] CAPACITORS [join $capacitors \n] HOLD $hold \
+        CONTROL [join $control \n]]
     return [::chillvt::spice::fill [::chillvt::spice::template path.sp] $values]
 }
 
-# The ngspice delays of both edges of Y from the measures of parse_log.
-# Returns Y edge -> {delay stage} in ns.
-proc ::chillvt::path::spice_delays {corner measured} {
-    variable input_edges
+proc ::chillvt::path::measures {stages} {
+    set names {input_time}
+    if {[dict get [lindex $stages 0] type] eq "three_state_enable"} {
+        lappend names released
+    }
+    foreach number [lsearch -all $stages *] {
+        lappend names at_$number first_$number second_$number end_$number
+    }
+    return $names
+}
+
+# ngspice's figures of one run from its measures: {delay D stages {D ...}} in ns.
+# Fails unless every net of the path switched and settled at its rail, and a
+# held three-state net was at its rail when the input started.
+proc ::chillvt::path::spice_run {corner stages run status data} {
     set vdd [dict get $corner vdd]
-    set share $::chillvt::char::settled_share
-    set results [dict create]
-    foreach edge {rise fall} {
-        if {![dict exists $measured $edge]} {
-            ::chillvt::fail {PATH FAILED} "ngspice gave no edge $edge of Y"
-        }
-        lassign [dict get $measured $edge] status data
-        if {$status ne "values"} {
-            ::chillvt::fail {PATH FAILED} "ngspice edge $edge of Y: $data"
-        }
-        foreach node {y z} node_edge [list $edge [dict get $input_edges $edge]] {
-            set rail [expr {$node_edge eq "rise" ? $vdd : 0.0}]
-            set value [dict get $data ${node}_end]
-            if {abs($value - $rail) > $share * $vdd} {
-                ::chillvt::fail {PATH FAILED} "edge $edge of Y: $node at [format %.4g $value] V, not settled at the end"
-            }
-        }
-        set delay [expr {[dict get $data path_delay] * 1e9}]
-        if {$delay <= 0} {
-            ::chillvt::fail {PATH FAILED} "edge $edge of Y: ngspice path delay $delay ns is not positive"
-        }
-        dict set results $edge [dict create delay $delay stage [expr {[dict get $data stage_delay] * 1e9}]]
-    }
-    return $results
-}
-
-proc ::chillvt::path::simulate {corner transition load settle folder} {
-    variable measures
-    set window [window_steps $transition $settle]
-    set points [lmap tag [transient_edges] step $window {dict create tag $tag steps [list $step]}]
-    set batches [dict create path [dict create folder $folder points $points measures $measures kind other later other]]
-    lassign [::chillvt::char::step_runs $batches \
-        [list ::chillvt::path::step_deck $corner $transition $load $settle $window] ::chillvt::path::judge] outcome
-    set measured [dict create]
-    dict for {tag found} [dict get $outcome path found] {
-        dict set measured $tag [list values [dict get $found values]]
-    }
-    dict for {tag reason} [dict get $outcome path lost] {
-        dict set measured $tag [list failed "$reason in $folder"]
-    }
-    return [spice_delays $corner $measured]
-}
-
-# The path deck of the pending transients, as step_runs asks for it. The deck
-# runs both transients, and one that is not pending runs at the window's step.
-proc ::chillvt::path::step_deck {corner transition load settle window name points} {
-    variable driver
-    variable receiver
-    set steps [lmap tag [transient_edges] step $window {
-        set position [lsearch -exact [lmap point $points {dict get $point tag}] $tag]
-        expr {$position < 0 ? $step : [lindex [dict get [lindex $points $position] steps] 0]}
-    }]
-    set files [dict create]
-    foreach cell [list $driver $receiver] {
-        dict set files $cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]
-    }
-    return [list [deck $corner $transition $load $settle $steps] $files]
-}
-
-# The verdict on one transient for step_runs: its edge for the step rule is
-# the shorter of the edges of Y and z.
-proc ::chillvt::path::judge {name point status data} {
+    set name [dict get $run name]
     if {$status ne "values"} {
-        return [dict create verdict failed reason $data]
+        ::chillvt::fail {PATH FAILED} "run $name: $data"
     }
-    set edges [::chillvt::char::measured_edges $data {{y_first y_second} {z_first z_second}}]
-    return [dict create verdict values values $data edges [list [tcl::mathfunc::min {*}$edges]] rerun $point]
-}
-
-# the edge of Y that each transient of the deck gives, A rising first
-proc ::chillvt::path::transient_edges {} {
-    variable input_edges
-    return [lmap input {rise fall} {lindex [dict filter $input_edges value $input] 0}]
-}
-
-proc ::chillvt::path::window_steps {transition settle} {
-    return [lmap input {rise fall} {
-        expr {([::chillvt::char::ramp $transition $input] + $settle) / $::chillvt::char::steps}
-    }]
+    if {[dict exists $data released]} {
+        set held [expr {[lindex [dict get $run edges] 0] eq "rise" ? 0.0 : $vdd}]
+        if {abs([dict get $data released] - $held) > $::chillvt::char::released_share * $vdd} {
+            ::chillvt::fail {PATH FAILED} "run $name: the held net was at [format %.4g [dict get $data released]] V when the input started, not at its rail"
+        }
+    }
+    set times [list [dict get $data input_time]]
+    foreach stage $stages edge [dict get $run edges] number [lsearch -all $stages *] {
+        set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+        if {abs([dict get $data end_$number] - $rail) > $::chillvt::char::settled_share * $vdd} {
+            ::chillvt::fail {PATH FAILED} "run $name: net [dict get $stage net] at [format %.4g [dict get $data end_$number]] V, not settled at the end"
+        }
+        lappend times [dict get $data at_$number]
+    }
+    set delays {}
+    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+        lappend delays [expr {($later - $earlier) * 1e9}]
+    }
+    set delay [expr {([lindex $times end] - [lindex $times 0]) * 1e9}]
+    if {$delay <= 0} {
+        ::chillvt::fail {PATH FAILED} "run $name: ngspice path delay $delay ns is not positive"
+    }
+    return [dict create delay $delay stages $delays]
 }
 
 # One row of the check: the relative difference of OpenSTA's delay to
 # ngspice's, against the bound.
 proc ::chillvt::path::compare {edge sta spice bound} {
     if {![::chillvt::is_number $spice] || $spice <= 0} {
-        ::chillvt::fail {PATH FAILED} "edge $edge: ngspice delay \"$spice\" is not a positive number"
+        ::chillvt::fail {PATH FAILED} "$edge: ngspice delay \"$spice\" is not a positive number"
     }
     if {![::chillvt::is_number $sta]} {
-        ::chillvt::fail {PATH FAILED} "edge $edge: OpenSTA delay \"$sta\" is not a number"
+        ::chillvt::fail {PATH FAILED} "$edge: OpenSTA delay \"$sta\" is not a number"
     }
     if {![::chillvt::is_number $bound] || $bound <= 0} {
         ::chillvt::fail {PATH INPUT} "bound \"$bound\" is not a positive number"
     }
-    set difference [expr {abs(double($sta) - $spice) / $spice}]
-    return [dict create edge $edge sta $sta spice $spice difference $difference bound $bound \
-        pass [expr {$difference <= $bound}]]
+    set difference [expr {(double($sta) - $spice) / $spice}]
+    return [dict create run $edge sta $sta spice $spice difference $difference bound $bound \
+        pass [expr {abs($difference) <= $bound}]]
 }
 
-# The path check of one point: OpenSTA on the library, then ngspice on the kit
-# netlists of the same two cells, for both edges of Y. Returns one row an edge.
-proc ::chillvt::path::check {library corner_name transition load folder} {
+# The row of rows with the largest difference in size, the first on a tie.
+proc ::chillvt::path::worst {rows} {
+    if {![llength $rows]} {
+        ::chillvt::fail {PATH INPUT} "no path rows to take the worst of"
+    }
+    set found [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {abs([dict get $row difference]) > abs([dict get $found difference])} {
+            set found $row
+        }
+    }
+    return $found
+}
+
+# The timing groups of a library that a path times, as CELL/RELATED-OUTPUT/SENSE,
+# every group but a disable arc.
+proc ::chillvt::path::library_groups {library} {
+    set names {}
+    foreach cell [::chillvt::liberty::groups $library cell] {
+        set cell_name [::chillvt::liberty::name $cell]
+        foreach group [dict get [cell_view $library $cell_name] groups] {
+            if {[dict get $group type] ne "three_state_disable"} {
+                lappend names [group_name $cell_name $group]
+            }
+        }
+    }
+    return $names
+}
+
+proc ::chillvt::path::group_name {cell group} {
+    return "[::chillvt::char::short $cell]/[dict get $group related]-[dict get $group output]/[dict get $group sense]"
+}
+
+# The paths of the list whose cells the library has, each {name N file FILE
+# netlist NETLIST stages STAGES} with its netlist read from folder, and the
+# library's timing groups that none of them times.
+proc ::chillvt::path::applicable {library paths {folder ""}} {
+    if {$folder eq ""} {
+        set folder [::chillvt::root sta paths]
+    }
+    set cells [lmap cell [::chillvt::liberty::groups $library cell] {::chillvt::liberty::name $cell}]
+    set chosen {}
+    set timed {}
+    dict for {name stages} $paths {
+        set file [file join $folder $name.v]
+        set netlist [read_netlist $file]
+        set missing [lmap instance [dict get $netlist instances] {
+            expr {[lindex $instance 1] in $cells ? [continue] : [lindex $instance 1]}
+        }]
+        if {[llength $missing]} {
+            continue
+        }
+        set bound_stages [bind $name $stages $netlist $library]
+        foreach stage $bound_stages {
+            lappend timed [group_name [dict get $stage cell] $stage]
+        }
+        lappend chosen [dict create name $name file $file netlist $netlist stages $bound_stages]
+    }
+    set untimed [lmap group [library_groups $library] {expr {$group in $timed ? [continue] : $group}}]
+    return [list $chosen $untimed]
+}
+
+# A SPEF file of the path's netlist with a capacitance in pF on each net
+# named, each other pin joined to the first by a resistor of a milliohm.
+proc ::chillvt::path::spef_text {library netlist capacitances} {
+    set lines [list {*SPEF "IEEE 1481-1998"} "*DESIGN \"[dict get $netlist module]\"" {*DATE "0"} {*VENDOR "chillvt"} \
+        {*PROGRAM "chillvt"} {*VERSION "0"} {*DESIGN_FLOW "PIN_CAP NONE"} {*DIVIDER /} {*DELIMITER :} \
+        {*BUS_DELIMITER [ ]} {*T_UNIT 1 NS} {*C_UNIT 1 PF} {*R_UNIT 1 OHM} {*L_UNIT 1 HENRY} "" {*PORTS}]
+    foreach port [dict get $netlist inputs] {
+        lappend lines "$port I"
+    }
+    foreach port [dict get $netlist outputs] {
+        lappend lines "$port O"
+    }
+    dict for {net value} $capacitances {
+        set connections {}
+        if {$net in [dict get $netlist inputs]} {
+            lappend connections "*P $net I"
+        } elseif {$net in [dict get $netlist outputs]} {
+            lappend connections "*P $net O"
+        }
+        foreach instance [dict get $netlist instances] {
+            lassign $instance instance_name cell pins
+            dict for {pin pin_net} $pins {
+                if {$pin_net eq $net} {
+                    set direction [dict get [cell_view $library $cell] pins $pin direction]
+                    lappend connections "*I $instance_name:$pin [expr {$direction eq "input" ? "I" : "O"}]"
+                }
+            }
+        }
+        if {[llength $connections] < 2} {
+            ::chillvt::fail {PATH INPUT} "net $net of [dict get $netlist module] has [llength $connections] pins"
+        }
+        set value [::chillvt::liberty::format_number $value]
+        # OpenSTA leaves out the pins that no resistor joins to the driver, so
+        # each other pin hangs on the first by a resistor of a milliohm
+        set nodes [lmap connection $connections {lindex $connection 1}]
+        set resistors {}
+        foreach node [lrange $nodes 1 end] number [lsearch -all [lrange $nodes 1 end] *] {
+            lappend resistors "[expr {$number + 1}] [lindex $nodes 0] $node 0.001"
+        }
+        lappend lines "" "*D_NET $net $value" "*CONN" {*}$connections "*CAP" "1 [lindex $nodes 0] $value" \
+            "*RES" {*}$resistors "*END"
+    }
+    return "[join $lines \n]\n"
+}
+
+# One path at one corner: OpenSTA twice, the second time with each stage's
+# side inputs at the state worst at its point, then ngspice of the same chain
+# of kit netlists. Returns one row a run.
+proc ::chillvt::path::check {library_path library states corner_name path transition load folder {capacitances {}}} {
     variable bound
     variable settle_factor
     variable settle_floor
     set corner [::chillvt::corner $corner_name]
+    set name [dict get $path name]
+    set stages [dict get $path stages]
+    set runs [runs $stages]
+    file delete -force $folder
+    file mkdir $folder
+    set spef ""
+    if {[dict size $capacitances]} {
+        set spef [file join $folder $name.spef]
+        ::chillvt::write_text $spef [spef_text $library [dict get $path netlist] $capacitances]
+    }
 
-    # OpenSTA paths, which set the settling time
-    set paths [sta_paths $library $transition $load [file join $folder sta]]
+    # a first state that gives each stage's edge, for OpenSTA's points
+    set levels [dict create]
+    foreach run $runs {
+        set first_states [lmap stage $stages edge [dict get $run edges] {worst_state $states $stage $edge}]
+        dict set levels [dict get $run name] [port_levels $stages $first_states]
+    }
+    set report [parse_report [::chillvt::sta::run_script [file join $folder first] \
+        [sta_lines $library_path [dict get $path file] $name $stages $transition $load $runs $levels $spef]]]
+
+    # the worst states at the points that OpenSTA gives
+    set chosen {}
+    foreach run $runs {
+        set sta [sta_run $report $run $stages $transition $load]
+        set run_states [lmap stage $stages edge [dict get $run edges] figures [dict get $sta stages] {
+            worst_state $states $stage $edge [dict get $figures transition] [dict get $figures load]
+        }]
+        dict set levels [dict get $run name] [port_levels $stages $run_states]
+        lappend chosen [dict merge $run [dict create levels [dict get $levels [dict get $run name]]]]
+    }
+    set runs $chosen
+    set report [parse_report [::chillvt::sta::run_script [file join $folder sta] \
+        [sta_lines $library_path [dict get $path file] $name $stages $transition $load $runs $levels $spef]]]
     set longest 0.0
-    dict for {edge path} $paths {
-        set longest [expr {max($longest, [dict get $path delay] + [dict get $path slew])}]
+    set sta_runs [dict create]
+    foreach run $runs {
+        set sta [sta_run $report $run $stages $transition $load]
+        dict set sta_runs [dict get $run name] $sta
+        set longest [expr {max($longest, [dict get $sta delay] + [dict get $sta slew])}]
     }
     set settle [expr {max($settle_factor * $longest * 1e-9, $settle_floor)}]
-    set delays [simulate $corner $transition $load $settle [file join $folder spice]]
 
-    # one row an edge of Y
+    # ngspice of the chain
+    set spice_runs [simulate $name [dict get $path netlist] $stages $runs $corner $transition $load $capacitances \
+        $settle [file join $folder spice]]
     set rows {}
-    foreach edge {rise fall} {
-        set path [dict get $paths $edge]
-        set row [compare $edge [dict get $path delay] [dict get $delays $edge delay] $bound]
-        lappend rows [dict merge $row [dict create transition $transition load $load settle $settle \
-            sta_stage [dict get $path stage] spice_stage [dict get $delays $edge stage] \
-            z_load [dict get $path z_load]]]
+    foreach run $runs {
+        set run_name [dict get $run name]
+        set sta [dict get $sta_runs $run_name]
+        set spice [dict get $spice_runs $run_name]
+        set row [compare $run_name [dict get $sta delay] [dict get $spice delay] $bound]
+        set lookups [lookup_rows $library $stages $run $sta]
+        set stage_rows [lmap stage $stages figures [dict get $sta stages] spice_delay [dict get $spice stages] lookup $lookups {
+            dict create instance [dict get $stage instance] cell [::chillvt::char::short [dict get $stage cell]] \
+                arc "[dict get $stage related]-[dict get $stage output]" edge [dict get $lookup edge] \
+                transition [dict get $figures transition] load [dict get $figures load] \
+                sta [dict get $figures delay] spice $spice_delay lookup [dict get $lookup lookup] \
+                lookup_pass [dict get $lookup pass]
+        }]
+        set lookup_pass [expr {[lsearch -exact [lmap lookup $lookups {dict get $lookup pass}] 0] < 0}]
+        lappend rows [dict merge [dict create corner $corner_name path $name spef [expr {$spef ne ""}]] $row \
+            [dict create pass [expr {[dict get $row pass] && $lookup_pass}] lookup_pass $lookup_pass \
+            levels [dict get $run levels] transition $transition load $load settle $settle stages $stage_rows]]
     }
     return $rows
 }
 
-# The points of the flow in one written library: the middle of the driver's
-# A to Z transition index, with the receiver's A capacitance times each fanout.
-proc ::chillvt::path::points {library} {
-    variable driver
-    variable receiver
-    variable fanouts
-    set group [::chillvt::liberty::read $library -cells [list $driver $receiver]]
-    set pin [::chillvt::liberty::group [::chillvt::liberty::group $group cell $driver] pin Z]
-    set timing {}
-    foreach candidate [::chillvt::liberty::groups $pin timing] {
-        if {[::chillvt::liberty::attribute $candidate related_pin] eq "A"} {
-            lappend timing $candidate
-        }
-    }
-    if {[llength $timing] != 1} {
-        ::chillvt::fail {PATH INPUT} "$driver Z has [llength $timing] timing groups related to A in $library, expected one"
-    }
-    set table [::chillvt::liberty::template_table $group [::chillvt::liberty::group [lindex $timing 0] rise_transition]]
-    set position [lsearch -exact [lrange $table 3 4] input_net_transition]
-    if {$position < 0} {
-        ::chillvt::fail {PATH INPUT} "$driver A to Z rise_transition in $library has no input_net_transition index"
-    }
-    set index [lindex $table $position]
-    set transition [lindex $index [expr {[llength $index] / 2}]]
-    set input [::chillvt::liberty::group [::chillvt::liberty::group $group cell $receiver] pin A]
-    set capacitance [::chillvt::liberty::attribute $input capacitance]
-    if {![::chillvt::is_number $capacitance] || $capacitance <= 0} {
-        ::chillvt::fail {PATH INPUT} "$receiver A capacitance \"$capacitance\" in $library is not a positive number"
-    }
-    return [lmap fanout $fanouts {
-        list fanout$fanout $transition [expr {$fanout * $capacitance}]
+proc ::chillvt::path::simulate {name netlist stages runs corner transition load capacitances settle folder} {
+    set window [lmap run $runs {
+        expr {([::chillvt::char::ramp $transition [dict get $run input]] + $settle) / $::chillvt::char::steps}
     }]
+    set points [lmap run $runs step $window {dict create tag [dict get $run name] steps [list $step]}]
+    set batches [dict create path [dict create folder $folder points $points measures [measures $stages] kind other later other]]
+    lassign [::chillvt::char::step_runs $batches \
+        [list ::chillvt::path::step_deck $name $netlist $stages $runs $corner $transition $load $capacitances $settle $window] \
+        ::chillvt::path::judge] outcome
+    set results [dict create]
+    foreach run $runs {
+        set tag [dict get $run name]
+        if {[dict exists $outcome path found $tag]} {
+            set measured [list values [dict get $outcome path found $tag values]]
+        } elseif {[dict exists $outcome path lost $tag]} {
+            set measured [list failed "[dict get $outcome path lost $tag] in $folder"]
+        } else {
+            set measured [list failed "no result in $folder"]
+        }
+        dict set results $tag [spice_run $corner $stages $run {*}$measured]
+    }
+    return $results
 }
 
-# every point of one corner's library, each row with its corner and point
-proc ::chillvt::path::check_corner {library corner_name} {
+# The path deck of the pending runs, as step_runs asks for it. A run that is
+# not pending runs at the window's step.
+proc ::chillvt::path::step_deck {name netlist stages runs corner transition load capacitances settle window batch points} {
+    set tags [lmap point $points {dict get $point tag}]
+    set steps [lmap run $runs step $window {
+        set position [lsearch -exact $tags [dict get $run name]]
+        expr {$position < 0 ? $step : [lindex [dict get [lindex $points $position] steps] 0]}
+    }]
+    set files [dict create]
+    foreach cell [lsort -unique [lmap instance [dict get $netlist instances] {lindex $instance 1}]] {
+        dict set files $cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]
+    }
+    return [list [deck $name $netlist $stages $runs $corner $transition $load $capacitances $settle $steps] $files]
+}
+
+# The verdict on one run for step_runs: its edge for the step rule is the
+# shortest edge of the path's nets.
+proc ::chillvt::path::judge {name point status data} {
+    if {$status ne "values"} {
+        return [dict create verdict failed reason $data]
+    }
+    set pairs {}
+    for {set number 0} {[dict exists $data first_$number]} {incr number} {
+        lappend pairs [list first_$number second_$number]
+    }
+    set edges [::chillvt::char::measured_edges $data $pairs]
+    return [dict create verdict values values $data edges [list [tcl::mathfunc::min {*}$edges]] rerun $point]
+}
+
+# The input transition and end load of the paths in one library: the middle
+# of inv_1's A to Y transition index, and end_fanout times inv_1's A capacitance.
+proc ::chillvt::path::point {library} {
+    variable receiver
+    variable end_fanout
+    set view [cell_view $library $receiver]
+    set group [lsearch -inline -index 1 [lmap group [dict get $view groups] {list [dict get $group group] [dict get $group related]}] A]
+    if {![llength $group]} {
+        ::chillvt::fail {PATH INPUT} "$receiver has no timing group from A"
+    }
+    lassign [::chillvt::liberty::template_table $library [::chillvt::liberty::group [lindex $group 0] cell_rise]] index1 index2 rows variable1
+    if {$variable1 ne "input_net_transition"} {
+        ::chillvt::fail {PATH INPUT} "$receiver A to Y cell_rise has $variable1 on its first index"
+    }
+    set capacitance [dict get $view pins A capacitance]
+    if {![::chillvt::is_number $capacitance] || $capacitance <= 0} {
+        ::chillvt::fail {PATH INPUT} "$receiver A capacitance \"$capacitance\" is not a positive number"
+    }
+    return [list [lindex $index1 [expr {[llength $index1] / 2}]] [expr {$end_fanout * $capacitance}]]
+}
+
+# Every applicable path of one corner's library, and the SPEF variant of
+# spef_path. Returns {ROWS UNTIMED}.
+proc ::chillvt::path::check_library {library_path corner_name name} {
+    variable spef_path
+    variable wire_capacitance
+    set library [::chillvt::liberty::read $library_path]
+    set states [read_states $library_path $corner_name]
+    lassign [point $library] transition load
+    set base [::chillvt::build runs $corner_name paths $name]
+    lassign [applicable $library [list_paths]] paths untimed
     set rows {}
-    foreach point [points $library] {
-        lassign $point name transition load
-        set folder [::chillvt::build runs $corner_name path $name]
-        foreach row [check $library $corner_name $transition $load $folder] {
-            lappend rows [dict merge [dict create corner $corner_name point $name] $row]
+    foreach path $paths {
+        lappend rows {*}[check $library_path $library $states $corner_name $path $transition $load \
+            [file join $base [dict get $path name]]]
+        if {[dict get $path name] eq $spef_path} {
+            set capacitances [dict create]
+            foreach net [concat in [lmap stage [dict get $path stages] {dict get $stage net}]] {
+                dict set capacitances $net $wire_capacitance
+            }
+            lappend rows {*}[check $library_path $library $states $corner_name $path $transition $load \
+                [file join $base [dict get $path name]_spef] $capacitances]
         }
     }
-    return $rows
+    return [list $rows $untimed]
 }
 
 proc ::chillvt::path::row_line {row} {
-    return [format "%s  %s %s Y %s: OpenSTA %.5f ns, ngspice %.5f ns, difference %.2f%%, bound %.0f%%" \
-        [expr {[dict get $row pass] ? "pass" : "FAIL"}] [dict get $row corner] [dict get $row point] \
-        [dict get $row edge] [dict get $row sta] [dict get $row spice] \
-        [expr {100 * [dict get $row difference]}] [expr {100 * [dict get $row bound]}]]
+    return [format "%s  %s %s%s %s: OpenSTA %.5f ns, ngspice %.5f ns, difference %+.2f%%, bound %.0f%%%s" \
+        [expr {[dict get $row pass] ? "pass" : "FAIL"}] [dict get $row corner] [dict get $row path] \
+        [expr {[dict get $row spef] ? " with SPEF" : ""}] [dict get $row run] [dict get $row sta] [dict get $row spice] \
+        [expr {100 * [dict get $row difference]}] [expr {100 * [dict get $row bound]}] \
+        [expr {[dict get $row lookup_pass] ? "" : ", a stage's OpenSTA delay is not its table's"}]]
 }

@@ -393,15 +393,32 @@ proc ::chillvt::report::read_rows {path writer keys words} {
     return $rows
 }
 
-# The rows of a check_path record of one corner, one an output edge and point.
+# The rows of a check_path record of one corner, one a path and run, and the
+# worst of them by name.
 proc ::chillvt::report::path_lines {path} {
+    if {![file readable $path]} {
+        ::chillvt::fail {REPORT MISSING} "no record $path: run bin/chillvt check_path first"
+    }
+    set record [::chillvt::read_text $path]
+    if {[catch {dict get $record rows} rows] || ![llength $rows] || [catch {dict get $record untimed} untimed]} {
+        ::chillvt::fail {REPORT GARBLED} "$path holds no rows"
+    }
     set lines {}
-    foreach row [read_rows $path "bin/chillvt check_path" {corner point edge transition load z_load sta spice difference} \
-            {corner point edge}] {
-        lappend lines [format "| %s | %s | Y %s | %.4g | %.4g | %.4g | %.5g | %.5g | %+.2f%% |" \
-            [dict get $row corner] [dict get $row point] [dict get $row edge] [dict get $row transition] \
-            [dict get $row load] [dict get $row z_load] [dict get $row sta] [dict get $row spice] \
-            [expr {100 * ([dict get $row sta] - [dict get $row spice]) / [dict get $row spice]}]]
+    foreach row $rows {
+        foreach key {corner path spef run stages sta spice difference} {
+            if {[catch {dict get $row $key} value] || ($key ni {corner path run stages} && ![::chillvt::is_number $value])} {
+                ::chillvt::fail {REPORT GARBLED} "$path has a row without $key"
+            }
+        }
+        lappend lines [format "| %s | %s%s | %s | %d | %.5g | %.5g | %+.2f%% |" [dict get $row corner] [dict get $row path] \
+            [expr {[dict get $row spef] ? " with SPEF" : ""}] [string map {_ " to "} [dict get $row run]] \
+            [llength [dict get $row stages]] [dict get $row sta] [dict get $row spice] [expr {100 * [dict get $row difference]}]]
+    }
+    set worst [::chillvt::path::worst $rows]
+    lappend lines [format "| %s | worst: %s | %s | | | | %+.2f%% |" [dict get $worst corner] [dict get $worst path] \
+        [string map {_ " to "} [dict get $worst run]] [expr {100 * [dict get $worst difference]}]]
+    foreach group $untimed {
+        lappend lines "| [dict get $worst corner] | no path through $group | | | | | |"
     }
     return $lines
 }
