@@ -5,9 +5,9 @@
 .option klu method=gear reltol=@RELTOL@ chgtol=1e-16 noinit
 .temp @TEMP@
 
-.param vdd=@VDD@ ramp=1n cload=@CLOAD@ tstart=10p vhold=0
+.param vdd=@VDD@ ramp=1n tstart=10p vhold=0
 .param tend='tstart+ramp'
-.param start_in=0 end_in=0
+.param start_@START@=0 end_@START@=0
 @PARAMETERS@
 
 vpwr VPWR 0 {vdd}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6) those of the review before the near-threshold library that are built (U1 to U3), and those of the review of the step rule's cost (V1 to V5). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
+This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6) those of the review before the near-threshold library that are built (U1 to U4 and U7), and those of the review of the step rule's cost (V1 to V7). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
 
 Ordinary operation
 ------------------
@@ -19,7 +19,7 @@ Ordinary operation
      - A path through a221oi_1 C1 with its side inputs tied low is 25 to 37% faster than the worst-side-state table, so a timed path misses by more than 10%.
      - high
      - Each timing group records, per point and per table, which side state was the worst. Timed-path netlists tie their side inputs to that state.
-     - The record is written by char_cells and the worst selection is tested in tests/function.test. a221oi_1 is in the library with the worst of its side states at each point, and signoff's arcs check passes it against the slowest state (reports/library.md). The path check is pending as sow:build:timed_path_check.
+     - The record is written by char_cells and the worst selection is tested in tests/function.test. a221oi_1 is in the library with the worst of its side states at each point, and signoff's arcs check passes it against the slowest state (reports/library.md). bin/chillvt check_path ties the side ports of every timed path to the state that ROOT.states.tcl records as worst at the grid point nearest to each stage's point, in CI at both sample corners and in the committed library, where and_or_inputs passes through each input of a221oi_1 and adder_sum_a, adder_sum_b and adder_carry through every group of fa_2. tests/path.test path-state picks the state off the grid in both axes and in the last interval.
    * - R2
      - A disable arc timed by a pull resistor cannot serve every supply. A small resistor holds Z short of the 10% move at 0.89 V, and a large one makes the 1.8 V disable delay the fixture's RC.
      - high
@@ -210,6 +210,16 @@ Review before the near-threshold library
      - high
      - Each point runs at the window's step first and is rerun only where that step was coarse against the edge that it measured, and a rerun ends one edge after that edge. Table points count each grid point once, with the CPU of every rerun.
      - The count of rerun points and the CPU per table point before and after, at each corner, in reports/sample.md and reports/library.md, and the CI stage times in the closing note of the issue.
+   * - U4
+     - A timed path through ebufn_2 TE_B to Z started from the DC state has Z floating, so the inv_1 after it is already at its final rail and the path has no edge. A disable arc moves nothing downstream.
+     - high
+     - The path bench holds the output of an enable stage at the rail opposite its edge through the operating point and releases it as the input ramp starts, with the cell bench's 1% test. A disable arc is not a path arc and keeps its own checks.
+     - The path buffer_enable in bin/chillvt check_path at both sample corners and in the committed library, both output edges. tests/path.test path-spice-failed fails a held net 1.01% of the supply off its rail and passes one at 0.99%, and path-bind refuses a disable arc as a stage and an enable stage that is not the first.
+   * - U7
+     - Yosys 0.69's abc prints a notice that the network is combinational for any combinational design, and one that fa_2 is a multi-output cell for any library holding it, so a rule of no warning fails every library or invites a blanket filter.
+     - medium
+     - fa_2 is passed to abc as a cell not to use, and the one known notice is matched by its exact line. Any other warning fails.
+     - tests/synth.test sets a made-up warning line beside the known notice, and bin/chillvt check_synth maps synth/small.v onto both sample libraries and the committed library in CI.
 
 Review of the step rule's cost
 ------------------------------
@@ -248,3 +258,13 @@ Review of the step rule's cost
      - high
      - The cost repair comes first, and each later issue reports its stage times on 2 cores.
      - The stage times of .ci/run on a clean clone with 2 processors in the closing note of the issue.
+   * - V6
+     - OpenSTA links an instance to the first library read that defines its cell but times it with the last one read, so a flow that reads the kit's library beside the written one can be timed with the kit's tables while it reports the written one.
+     - high
+     - The timed paths read the written library alone, and each stage's delay in OpenSTA's report is set against the own lookup of the written table at OpenSTA's transition and load.
+     - bin/chillvt check_path fails a stage more than 0.1% from its lookup, and tests/path.test path-lookup fails a stage 0.11% off and passes one 0.09% off. No path test reads two libraries.
+   * - V7
+     - OpenSTA carries into a pin the worst transition of every arc into it. Case analysis does not stop it: with A held high at 0.76 V, xnor2_1's output took the 21.5 ns rise transition of A to Y at a zero input transition instead of 9.2 ns on B to Y, and the path xnor_b was 16.3% slow against ngspice.
+     - medium
+     - The path script disables each stage's arcs from its side inputs and its arc of the other sense with set_disable_timing, so every timed path is the single-arc chain that the tables describe. The mapped design's path is timed the same way, and its critical path without case analysis is reported beside it.
+     - bin/chillvt check_path at both sample corners and in the committed library, and bin/chillvt check_synth, whose report gives the critical path's arrival beside the chosen path's.

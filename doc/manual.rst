@@ -6,7 +6,7 @@ Design
 
 chill-vt is a Tcl 8.6 package, lib/chillvt, driven from tclsh by bin/chillvt. A flow script in flows/ is one command. Each step reads the files of the one before from build/ and writes its own, so any step can be rerun alone.
 
-The built steps are the kit reader, the deck templates and run pool, device sweeps and their subthreshold fits with the fit proof, the delay estimate and its report, the cell and arc definitions with three-state arcs, table and pin characterisation with grid refinement and transient windows from the estimate, the near-threshold corner tt_025C_0v76 for the fixed sample, and the Liberty reader, writer and lookup. The later steps of the architecture (the other near-threshold corners, Monte Carlo, the timed paths through every cell, mapping with Yosys and the release run) stand on signoff/pending.
+The built steps are the kit reader, the deck templates and run pool, device sweeps and their subthreshold fits with the fit proof, the delay estimate and its report, the cell and arc definitions with three-state arcs, table and pin characterisation with grid refinement and transient windows from the estimate, the near-threshold corner tt_025C_0v76 for the fixed sample, and the Liberty reader, writer and lookup. The timed paths through every timing group of each written library, mapping with Yosys, and the SDF and SPEF checks are built. The later steps of the architecture (the other near-threshold corners, Monte Carlo and the release run) stand on signoff/pending.
 
 Every table comes from ngspice 45 runs of the kit's device models (libs.tech/combined/sky130.lib.spice, the plain tt section) on the kit's plain cell netlists (libs.ref/sky130_fd_sc_hd/spice). The kit is read where it is installed, under ``$PDK_ROOT/sky130A``. No value is copied from a shipped Liberty file. A point that fails gives no value.
 
@@ -25,7 +25,7 @@ Commands
      - cells/, the kit, build/reports/fits.tcl
      - build/library/tt_025C_1v80/chillvt_tt_025C_1v80.lib, with its tables in build/library/tables, its runs in build/library/runs and its run record build/library/run.tcl, for the library's cells, and the model subset build/models/SECTION/DEVICES.spice
    * - library_report ?PATH? ?-before REVISION?
-     - build/library/run.tcl, build/library/tables, build/signoff/library, build/reports/three_state_library_tt_025C_1v80.tcl, build/library, and with -before the report committed at REVISION
+     - build/library/run.tcl, build/library/tables, build/signoff/library, build/reports/three_state_library_tt_025C_1v80.tcl, paths_library_tt_025C_1v80.tcl and synth_library_tt_025C_1v80.tcl, build/library, and with -before the report committed at REVISION
      - reports/library.md, or PATH
    * - check_cases
      - tests/cases/steps, build/lib/CORNER/chillvt_CORNER.lib at the corner of each case
@@ -39,9 +39,12 @@ Commands
    * - check_pins
      - build/lib/tables, the kit
      - build/reports/pins_CORNER.tcl, and fails when a pin figure misses its second method
-   * - check_path
-     - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, the kit
-     - build/reports/path_CORNER.tcl, and fails when OpenSTA's path delay through ebufn_2 and inv_1 misses ngspice by more than 10%
+   * - check_path ?CORNER LIBRARY NAME?
+     - sta/paths.tcl, sta/paths, build/lib/CORNER/chillvt_CORNER.lib and chillvt_CORNER.states.tcl at each corner of the sample, or LIBRARY and the states beside it, and the kit
+     - build/reports/paths_lib_CORNER.tcl, or paths_NAME_CORNER.tcl, and fails when a path misses ngspice by more than 10% or a timing group lies on no path
+   * - check_synth ?CORNER LIBRARY NAME?
+     - synth/small.v, build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, and the kit
+     - build/reports/synth_lib_CORNER.tcl, or synth_NAME_CORNER.tcl, and fails when Yosys warns or maps onto a cell that the library lacks, OpenSTA warns, the SDF misses the tables, or the mapped path misses ngspice by more than 10%
    * - check_three_state ?CORNER LIBRARY NAME?
      - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, and the kit
      - build/reports/three_state_lib_CORNER.tcl and disable_hold_lib_CORNER.tcl, or three_state_NAME_CORNER.tcl and disable_hold_NAME_CORNER.tcl, and fails when a timing group of ebufn_2 misses its direct runs or a disable table misses its capacitor hold
@@ -49,7 +52,7 @@ Commands
      - cells/, the kit, build/reports/fits.tcl
      - build/lib/CORNER/chillvt_CORNER.lib, with its tables in build/lib/tables, its runs in build/lib/runs and its run record build/lib/run.tcl, for the fixed sample at each of its corners, and the model subset build/models/SECTION/DEVICES.spice, then as check_pins
    * - report ?PATH? ?-before REVISION?
-     - build/lib/run.tcl, build/lib/tables, build/signoff/chillvt/report.json, build/reports/pins_CORNER.tcl, three_state_lib_CORNER.tcl, path_CORNER.tcl and cases_lib.tcl, and with -before the libraries and report committed at REVISION
+     - build/lib/run.tcl, build/lib/tables, build/signoff/chillvt/report.json, build/reports/pins_CORNER.tcl, three_state_lib_CORNER.tcl, paths_lib_CORNER.tcl, synth_lib_CORNER.tcl and cases_lib.tcl, and with -before the libraries and report committed at REVISION
      - reports/sample.md, or PATH
    * - review_cases
      - the kit
@@ -156,9 +159,9 @@ At 0.76 V nearly every point of the sample is rerun. With whole windows the samp
 
 reports/step_study.md also runs ngspice's truncation error control at the window's step, at the U1 point and at the smallest load of the same input. trtol 0.1 gives +0.33% and +0.18% from the converged value, at the cost of the window's run alone. It is not used. The step rule compares the maximum step with the edge, and a control by trtol would need a rule on the steps that ngspice took instead, with a convergence run over every cell and corner, while +0.33% leaves little of the step test's 0.5%. Two other ways were not run: a first step taken from the measured edges of a point's neighbours, which finding V3 costs at 3.5 to 6 times the two runs of the rule where the run keeps its whole window, and a first pass over part of the start grid to seed the rest.
 
-The rule holds for every transient of the build and of its checks: table and refinement points, the direct runs between grid points, the charge points of the pin and three-state output capacitances, the three-state points and the path check. A charge point measures the output that its input moves. Where one of its edges moves no output, as on the enable pin of a three-state output or on that output with its driver off, it measures its own pin. A disable point keeps its output held, so its edge runs from the first time that the holding current falls to half of its on value to the moment at which its lag reaches t_C (Disable time). That edge is never taken shorter than the input's own transition, because the input can couple a step of current into the holding source at a corner of its ramp, and ngspice places a time point at each such corner. A path run measures the edges of Y and of the net z and takes the shorter. The estimate report and the review cases run their points under the rule too.
+The rule holds for every transient of the build and of its checks: table and refinement points, the direct runs between grid points, the charge points of the pin and three-state output capacitances, the three-state points and the path check. A charge point measures the output that its input moves. Where one of its edges moves no output, as on the enable pin of a three-state output or on that output with its driver off, it measures its own pin. A disable point keeps its output held, so its edge runs from the first time that the holding current falls to half of its on value to the moment at which its lag reaches t_C (Disable time). That edge is never taken shorter than the input's own transition, because the input can couple a step of current into the holding source at a corner of its ramp, and ngspice places a time point at each such corner. A path run measures the edge of every net of its path and takes the shortest. The estimate report and the review cases run their points under the rule too.
 
-One runner, char::step_runs, takes every point of the build and of its checks through the rule. Its callers give it batches of points, each point with its maximum step for each transient, a command that writes the deck of a batch's pending points, and a command that judges one point from its measures. The judge passes the point with its values and the output edge of each transient, asks for a retry with a changed point, or fails it. The runner runs every batch's pass in one pool, compares each passed point's steps with its edges, and reruns the coarse ones. run_tables judges table, refinement and direct points, charge_measures the charge points of the pins and of three-state outputs, and path::simulate the two transients of the path check.
+One runner, char::step_runs, takes every point of the build and of its checks through the rule. Its callers give it batches of points, each point with its maximum step for each transient, a command that writes the deck of a batch's pending points, and a command that judges one point from its measures. The judge passes the point with its values and the output edge of each transient, asks for a retry with a changed point, or fails it. The runner runs every batch's pass in one pool, compares each passed point's steps with its edges, and reruns the coarse ones. run_tables judges table, refinement and direct points, charge_measures the charge points of the pins and of three-state outputs, and path::simulate the runs of a timed path or of a mapped design.
 
 A failed table point is run again with four times the settling time, at most twice. Each later pass of a batch runs in the folder passN of its folder, with its retried and its rerun points together. A point that still fails after its retries, or that still needs a finer step after two reruns, stops the build, and the message names the table. The build logs each pass's retried points to stderr as points to retry, with the first one's reason, and names them again when their retry passes. Only a point lost after its retries is logged as failed. Table points count each grid point once, and their CPU includes every rerun, so the CPU per table point in the reports compares with earlier runs.
 
@@ -201,6 +204,52 @@ The lag is the integral of a bounded current, so a step in the current only bend
 The definition and its constants, char::disable_step_share and the table's load, are the same at every corner. The deck disable_point.sp computes the lag with ngspice's integ, takes its last rising crossing of t_C, and prints the delay.
 
 bin/chillvt disable_study sweeps both disable tables of ebufn_2 at the three near-threshold supplies and sets each point against the line through its neighbours, with the rule before this one and the last fall to 50% of the on value measured in the same transients. In its run at d6af75c (reports/disable_study.md) the lag is continuous at all three supplies. The rule before jumps on cell_fall at all three, and the last fall to 50% misses at 0.92 V near an input transition of 0.14 ns (share 1.05), still after 10 rounds of midpoints.
+
+Timed paths
+-----------
+
+sta/paths.tcl lists the fixed paths, and sta/paths holds each path's structural netlist. A path starts at the input port in, passes through its stages in series and ends on the port out, which drives one inv_1 input. The list gives each stage as an instance, its input pin, its output pin and its timing sense. Every other input of a stage is an input port of its own, and every other output of a stage drives nothing. path::bind refuses a netlist that breaks one of these rules, a stage that the library has no timing group for, and a disable arc, which moves nothing downstream (finding U4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - stages
+   * - inverters
+     - eleven inv_1 in an open chain, each loaded by the next one's input
+   * - nand_nor_a, nand_nor_b, nor_c
+     - nand2_1 A and B, nor3_4 A, B and C, buf_1 and inv_1
+   * - xnor_a, xnor_b
+     - xnor2_1 A and B in both senses, with inv_1 and buf_1
+   * - buffer_data, buffer_enable
+     - ebufn_2 A to Z, and TE_B to Z enabling, each into inv_1
+   * - mixed
+     - eight stages of inv_1, nand2_1, nor3_4, xnor2_1, buf_1 and ebufn_2
+   * - and_or_inputs
+     - a221oi_1 through A1, A2, B1, B2 and C1 in turn
+   * - mux_inputs
+     - mux2i_1 through A0, A1 and S in both senses
+   * - adder_sum_a, adder_sum_b, adder_carry
+     - fa_2 to SUM from A, B and CIN in both senses, and to COUT from each
+
+bin/chillvt check_path times every path whose cells the library holds, and fails when a timing group of the library other than a disable arc lies on no path. The input is driven by a ramp whose transition is the middle value of inv_1's A to Y transition index, and out carries three inv_1 A capacitances beside its inv_1. Each path runs with the input rising and falling. A path whose first stage is an enable runs with the input edge that enables it, once with the other input high and once low, so that both output edges are timed.
+
+OpenSTA reads the library and the netlist, sets the input transition, the load and the case analysis of the side ports, and reports the path from in to out for the run's two edges. OpenSTA carries into a pin the worst transition of every arc into it, including the arcs that case analysis disables. With A held high, xnor2_1's B to Y rising output took the 21.5 ns transition of A to Y at a zero input transition at 0.76 V, against 9.2 ns on its own arc, and the next stage was then timed at 14.7 ns against 8.6 ns in ngspice, which put the path 16.3% slow. The script therefore also disables each stage's arcs from its side inputs and its arc of the other sense with set_disable_timing, so that every path is the single-arc chain that the tables describe (finding V7). Each stage's delay in the report is set against the own lookup of its table at OpenSTA's input transition and load, within 0.1%, so a stage timed from another library's table or read from the wrong line fails (finding V6).
+
+The side ports are tied to the state that the tables record as worst. The build writes ROOT.states.tcl beside each library with each timing group's side states and, at each point of its cell_rise and cell_fall tables, which state was the worst. OpenSTA runs once with a state that gives each stage's edge, and each stage's state is then the worst at the grid point nearest to OpenSTA's input transition and load for that stage, each axis on a log scale. OpenSTA runs again with those states, and that report is the one compared (finding R1).
+
+ngspice runs the same chain of kit netlists with the same ramp, loads and side levels, each run from its own DC state. The output of an enable stage floats in its DC state, so it is held at the rail opposite its edge through the operating point and released as the input ramp starts, and a run fails unless it is within 1% of that rail then, as in the cell bench. A run fails unless every net of the path crosses its threshold with its edge and settles within 2% of its rail. The path delay runs from the input's threshold to the threshold of out. The transient runs for four times OpenSTA's path delay and output transition after the ramp, under the step rule of the shortest edge of the path's nets. The bound is 10% of the ngspice delay, each path and run.
+
+The mixed path is timed a second time with 2 fF on each of its nets. path::spef_text writes the capacitances as a SPEF file that OpenSTA reads, with each net's capacitance on its driver pin and each other pin joined to it by a milliohm, because OpenSTA leaves out the pins that no resistor joins to the driver. ngspice places the same capacitances on the same nets.
+
+Mapping, SDF and SPEF
+---------------------
+
+synth/small.v is a small combinational design of the project's own: a 4-bit ripple adder, a 2-to-1 mux stage that chooses between the sum and the a input, and an xnor comparator of the mux output with a reference. bin/chillvt check_synth maps it with Yosys (synth -flatten, then abc on the written library with fa_2 given as a cell not to use) onto each written library. The check fails on a Yosys warning other than abc's notice that the network is combinational, matched by its exact line (finding U7), on a mapped cell that the library lacks or that abc was told not to use, and on a constant that no tie cell of the library drives.
+
+OpenSTA reads the mapped netlist with the library, with the middle value of inv_1's transition index on every input and four inv_1 A capacitances on every output, and reports the 20 slowest paths with no warning. It writes SDF for the design and reads it back with no warning. The first stage of the critical path whose arc is unate and whose cell_rise and cell_fall differ by more than 10% is set against its tables: the SDF's IOPATH rise and fall against the own lookup of cell_rise and cell_fall at that instance's input transition and load, within 1%, which catches rise and fall exchanged. OpenSTA writes the two arcs of a pin that is not unate, such as xnor2_1 A to Y, as two IOPATH lines without edges and reads the later one back for both, so the critical path read back with the SDF is slower than without it.
+
+The slowest of the 20 paths that levels of the other inputs can make switch, with every net of the path moving as the report gives, is then timed again by OpenSTA with those levels as case analysis and the arcs off the path disabled, as on the timed paths, and against ngspice of the whole mapped netlist with the other inputs held at their levels. At 1.8 V the critical path itself cannot switch, because its xnor2_1 arc needs a level of b that stops the carry from moving, and the third path is taken. The bound is 10%.
 
 Device sweeps and fits
 ----------------------
@@ -325,9 +374,21 @@ Verification
    * - the disable measure on the waveforms of tests/cases/disable. A tail bump that ends just above or just below 10% of the on value must move the lag by less than 20 ps. A driver that stops at once is set against its hand figure, and a current that never falls and a garbled measure line must fail. The capacitor hold's arithmetic is set against a hand figure driven high and low.
      - 2 ps against the hand figures
      - tests/disable.test
-   * - OpenSTA's path delay from A to Y through ebufn_2 driving inv_1, TE_B low, against ngspice of the same two kit netlists, Y rising and falling, at the middle transition of the A to Z index and 4 and 20 times inv_1's A capacitance on Y, at both corners of the sample
-     - 10%
+   * - OpenSTA's delay of each fixed path through every timing group but the disable arcs, side inputs at the worst recorded state, against ngspice of the same chain of kit netlists, the input rising and falling, at both corners of the sample and in the committed library, and the mixed path again with the capacitances of a SPEF file
+     - 10% a path and run
      - bin/chillvt check_path
+   * - OpenSTA's stage delays on every path against the own lookup of the same tables
+     - 0.1%
+     - bin/chillvt check_path
+   * - synth/small.v mapped by Yosys and abc onto each written library, and read by OpenSTA with its critical path reported
+     - only the library's cells, no warning but abc's notice of a combinational network
+     - bin/chillvt check_synth
+   * - the slowest path of the mapped design that its other inputs can switch, OpenSTA against ngspice of the whole mapped netlist, at both corners of the sample and in the committed library
+     - 10%
+     - bin/chillvt check_synth
+   * - the SDF that OpenSTA writes for the mapped design, read back with no warning, and one instance's IOPATH rise and fall against the lookup of its tables
+     - 1%
+     - bin/chillvt check_synth
    * - delay and transition at a ten times smaller step, three nor3_4 points at the window's step
      - 0.5%
      - tests/spice.test

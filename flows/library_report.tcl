@@ -39,6 +39,9 @@ lappend lines {*}[report::three_state_section [lmap corner [dict get $run corner
 }]]
 lappend lines {*}[report::disable_lines [build library $kit::header_corner chillvt_$kit::header_corner.lib] \
     sky130_fd_sc_hd__ebufn_2 0.0531329]
+lappend lines {*}[report::path_section [lmap corner [dict get $run corners] {
+    list $corner [build reports paths_library_$corner.tcl] [build reports synth_library_$corner.tcl]
+}]]
 lappend lines "" {*}[report::grid_lines $run]
 if {$before ne ""} {
     lappend lines {*}[report::change_lines $run $before [exec git -C [root] show $before:reports/library.md] {}]

@@ -45,13 +45,9 @@ foreach corner $corners {
 }
 
 lappend lines {*}[report::three_state_section [lmap corner $corners {list $corner [build reports three_state_lib_$corner.tcl]}]]
-lappend lines "" "## Timed paths" ""
-lappend lines "bin/chillvt check_path times each path of sta/paths.tcl whose cells the library holds in OpenSTA on the written library and in ngspice on the same chain of kit netlists, the input rising and falling, with the side inputs tied to the state that the tables record as worst at each stage's point. The mixed path is also timed with a wire capacitance of [format %g [expr {1000 * $path::wire_capacitance}]] fF on each of its nets, read by OpenSTA from a SPEF file. The bound is [format %g [expr {100 * $path::bound}]]%, and the difference is that of OpenSTA from ngspice." ""
-lappend lines "| corner | path | input to output | stages | OpenSTA (ns) | ngspice (ns) | difference |" \
-    "|---|---|---|---|---|---|---|"
-foreach corner $corners {
-    lappend lines {*}[report::path_lines [build reports paths_lib_$corner.tcl]]
-}
+lappend lines {*}[report::path_section [lmap corner $corners {
+    list $corner [build reports paths_lib_$corner.tcl] [build reports synth_lib_$corner.tcl]
+}]]
 lappend lines {*}[report::disable_lines [build lib $kit::header_corner chillvt_$kit::header_corner.lib] \
     sky130_fd_sc_hd__ebufn_2 0.0531329]
 

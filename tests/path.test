@@ -340,11 +340,11 @@ test path-spice-failed {a net that does not switch or settle, a held net off its
 
 test path-deck {the deck ties each side port to its run's level, holds an enable net, and starts each run from its DC state} -body {
     set runs [lmap run $enable_runs {dict merge $run [dict create levels [dict create u1_a [expr {[dict get $run name] eq "fall_fall"}]]]}]
-    set deck [::chillvt::path::deck enable [dict get $enable netlist] [dict get $enable stages] $runs $corner 0.2 0.01 {n1 0.002} 1e-9 {1e-12 1e-12}]
+    set deck [::chillvt::path::deck enable [dict get $enable netlist] [dict get $enable stages] $runs $corner 0.2 {{out 0.01} {n1 0.002}} 1e-9 {1e-12 1e-12}]
     list [regexp -line -inline {^xu1 .*$} $deck] [regexp -all -line -inline {^alterparam (?:level|vhold).*$} $deck] \
-        [regexp -all {\nreset\n} $deck] [regexp -line -inline {^shold .*$} $deck] [regexp -line -inline {^cwire_.*$} $deck] \
+        [regexp -all {\nreset\n} $deck] [regexp -line -inline {^shold .*$} $deck] [regexp -all -line -inline {^c\d.*$} $deck] \
         [regexp -line -inline {^vu1_a .*$} $deck]
-} -result {{{xu1 u1_a in VGND VNB VPB VPWR n1 sky130_fd_sc_hd__ebufn_2}} {{alterparam level_u1_a=1.8} {alterparam vhold=0} {alterparam level_u1_a=0.0} {alterparam vhold=1.8}} 2 {{shold n1 hold release 0 holding}} {{cwire_n1 n1 0 2e-15}} {{vu1_a u1_a 0 {level_u1_a}}}}
+} -result {{{xu1 u1_a in VGND VNB VPB VPWR n1 sky130_fd_sc_hd__ebufn_2}} {{alterparam level_u1_a=1.8} {alterparam vhold=0} {alterparam level_u1_a=0.0} {alterparam vhold=1.8}} 2 {{shold n1 hold release 0 holding}} {{c0 out 0 1e-14} {c1 n1 0 2e-15}} {{vu1_a u1_a 0 {level_u1_a}}}}
 
 test path-spef {a net's capacitance sits on its driver, each other pin hung by a milliohm, and a net of one pin fails} -body {
     set text [::chillvt::path::spef_text $library [dict get $chain netlist] {n1 0.002}]
@@ -360,6 +360,15 @@ test path-spef {a net's capacitance sits on its driver, each other pin hung by a
 1 u1:Y u2:B 0.001
 *END
 } {CHILLVT PATH INPUT}}
+
+test path-spice-netlist {a mapped netlist's buses become SPICE nodes, an open pin a node of its own, and a constant fails} -body {
+    set parsed [dict create module top inputs {{a[0]} b} outputs {{y[1]}} assigns {{{y[1]} n.2}} \
+        instances {{u1 sky130_fd_sc_hd__nand2_1 {A {a[0]} B b Y n.2}} {u2 sky130_fd_sc_hd__fa_2 {A b B b CIN b COUT {} SUM n3}}}]
+    set netlist [::chillvt::path::spice_netlist $parsed]
+    set tied [dict replace $parsed instances {{u1 sky130_fd_sc_hd__nand2_1 {A 1'b1 B b Y n2}}}]
+    list [dict get $netlist inputs] [dict get $netlist outputs] [dict get $netlist assigns] [dict get $netlist instances] \
+        [lindex [error_of {::chillvt::path::spice_netlist $tied}] 1]
+} -result {{a_0 b} y_1 {{y_1 n_2}} {{u1 sky130_fd_sc_hd__nand2_1 {A a_0 B b Y n_2}} {u2 sky130_fd_sc_hd__fa_2 {A b B b CIN b COUT open_u2_COUT SUM n3}}} {u1 A is tied to a constant, which the bench does not drive}}
 
 test path-sta-missing {a missing OpenSTA program fails} -body {
     set saved $::chillvt::sta::program

@@ -222,6 +222,19 @@ test report-path {a path row gives OpenSTA's difference from ngspice with its si
     set results
 } -match glob -result {{{| tt_025C_1v80 | chain | rise to fall | 3 | 0.19 | 0.2 | -5.00% |} {| tt_025C_1v80 | other | fall to rise | 3 | 0.212 | 0.2 | +6.00% |} {| tt_025C_1v80 | worst: other | fall to rise | | | | +6.00% |}} {{| tt_025C_1v80 | worst: other | fall to rise | | | | +6.00% |} {| tt_025C_1v80 | no path through inv_1/A-Y/negative_unate | | | | | |}} {*has a row without spice} {CHILLVT REPORT GARBLED} {CHILLVT REPORT MISSING}}
 
+test report-synth {a check_synth row gives the cells, the critical path and the timed path against ngspice, and a record without its ngspice row fails} -body {
+    set dir [file join /tmp chillvt_synth_report_[pid]]
+    file mkdir $dir
+    set record {cells {inv_1 15 nand2_1 27} path {arrival 1.169} rank 3 spice {sta 1.09876 spice 1.08385 difference 0.01375}}
+    ::chillvt::write_text [file join $dir good.tcl] $record
+    ::chillvt::write_text [file join $dir failed.tcl] [dict replace $record spice {}]
+    set results [list [::chillvt::report::synth_line tt_025C_1v80 [file join $dir good.tcl]] \
+        [lindex [error_of {::chillvt::report::synth_line tt_025C_1v80 [file join $dir failed.tcl]}] 1] \
+        [lindex [error_of {::chillvt::report::synth_line tt_025C_1v80 [file join $dir absent.tcl]}] 0]]
+    file delete -force $dir
+    set results
+} -match glob -result {{| tt_025C_1v80 | 42 | 1.169 | 3 | 1.0988 | 1.0838 | +1.38% |} {*has no spice} {CHILLVT REPORT MISSING}}
+
 test report-cases {a case row gives the table's difference from its fine-step run, and a row without a figure or an empty record fails} -body {
     set dir [file join /tmp chillvt_case_report_[pid]]
     file mkdir $dir

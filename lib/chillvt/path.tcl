@@ -478,26 +478,27 @@ proc ::chillvt::path::parse_report {text} {
     return $paths
 }
 
-# OpenSTA's figures of each stage of one run, from its parsed report:
-# {delay D slew S stages {{transition T load L delay D slew S} ...}} in ns and pF.
-proc ::chillvt::path::sta_run {report run stages transition load} {
+# OpenSTA's figures of each stage of one run from the port start to the port
+# end, from its parsed report: {delay D slew S stages {{transition T load L
+# delay D slew S} ...}} in ns and pF.
+proc ::chillvt::path::sta_run {report run stages transition load {start in} {end out}} {
     set name [dict get $run name]
     if {![dict exists $report $name]} {
         ::chillvt::fail {STA REPORT} "the report has no path $name"
     }
     set path [dict get $report $name]
-    foreach {key wanted} {startpoint {in (input port)} endpoint {out (output port)}} {
+    foreach {key wanted} [list startpoint "$start (input port)" endpoint "$end (output port)"] {
         if {![dict exists $path $key] || [dict get $path $key] ne $wanted} {
             ::chillvt::fail {STA REPORT} "path $name has no $key $wanted"
         }
     }
     set points [dict get $path points]
     set wanted [list [list "input external delay" [dict get $run input] {delay time}] \
-        [list "in (in)" [dict get $run input] {slew time}]]
+        [list "$start (in)" [dict get $run input] {slew time}]]
     foreach stage $stages edge [dict get $run edges] {
         lappend wanted [list "[dict get $stage instance]/[dict get $stage output] ([dict get $stage cell])" $edge {cap slew delay time}]
     }
-    lappend wanted [list "out (out)" [lindex [dict get $run edges] end] {slew delay time}]
+    lappend wanted [list "$end (out)" [lindex [dict get $run edges] end] {slew delay time}]
     if {[llength $points] != [llength $wanted]} {
         ::chillvt::fail {STA REPORT} "path $name has [llength $points] points, not [llength $wanted]"
     }
@@ -550,15 +551,16 @@ proc ::chillvt::path::lookup_rows {library stages run sta} {
     return $rows
 }
 
-# The ngspice deck of a path's runs. Each run starts from its own DC state.
-# A three-state net of an enable stage is held at the rail opposite its edge
+# The ngspice deck of a path's runs from the input port entry, with each
+# capacitor {NET PF} to ground. Each run starts from its own DC state. A
+# three-state net of an enable stage is held at the rail opposite its edge
 # through the operating point and released as the input ramp starts.
-proc ::chillvt::path::deck {name netlist stages runs corner transition load capacitances settle steps} {
+proc ::chillvt::path::deck {name netlist stages runs corner transition capacitors settle steps {entry in}} {
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
     set cells [lsort -unique [lmap instance [dict get $netlist instances] {lindex $instance 1}]]
     set start 10e-12
-    set side_ports [lsearch -all -inline -not [dict get $netlist inputs] in]
+    set side_ports [lsearch -all -inline -not [dict get $netlist inputs] $entry]
 
     set instances {}
     foreach instance [dict get $netlist instances] {
@@ -568,11 +570,15 @@ proc ::chillvt::path::deck {name netlist stages runs corner transition load capa
             expr {[dict exists $pins $port] ? [dict get $pins $port] : $port}
         }]] $cell"
     }
-    set capacitors [list "cload out 0 {cload}"]
-    dict for {net value} $capacitances {
-        lappend capacitors "cwire_$net $net 0 [::chillvt::spice::number [expr {$value * 1e-12}]]"
+    # an assign joins two nets by a source of 0 V
+    set assigns [expr {[dict exists $netlist assigns] ? [dict get $netlist assigns] : {}}]
+    foreach assign $assigns number [lsearch -all $assigns *] {
+        lappend instances "vassign$number [join $assign] 0"
     }
-    set sources [::chillvt::char::source_lines in]
+    set lines [lmap capacitor $capacitors number [lsearch -all $capacitors *] {
+        format "c%d %s 0 %s" $number [lindex $capacitor 0] [::chillvt::spice::number [expr {[lindex $capacitor 1] * 1e-12}]]
+    }]
+    set sources [::chillvt::char::source_lines $entry]
     foreach port $side_ports {
         append sources "v$port $port 0 {level_$port}\n"
     }
@@ -589,8 +595,8 @@ proc ::chillvt::path::deck {name netlist stages runs corner transition load capa
         set ramp [::chillvt::char::ramp $transition $input]
         set stop [expr {$start + $ramp + $settle}]
         set levels [dict get $run levels]
-        lappend control "alterparam start_in=[expr {$input eq "rise" ? 0 : $vdd}]" \
-            "alterparam end_in=[expr {$input eq "rise" ? $vdd : 0}]" \
+        lappend control "alterparam start_$entry=[expr {$input eq "rise" ? 0 : $vdd}]" \
+            "alterparam end_$entry=[expr {$input eq "rise" ? $vdd : 0}]" \
             "alterparam ramp=[::chillvt::spice::number $ramp]"
         foreach port $side_ports {
             lappend control "alterparam level_$port=[expr {[dict get $levels $port] * $vdd}]"
@@ -602,7 +608,7 @@ proc ::chillvt::path::deck {name netlist stages runs corner transition load capa
         set td [::chillvt::spice::number [expr {$start / 2}]]
         lappend control reset "echo \"point [dict get $run name]\"" \
             "tran [::chillvt::spice::number $step] $end 0 [::chillvt::spice::number $step]" \
-            "meas tran input_time when v(in)=[expr {$vdd * [dict get $thresholds input_threshold_pct_$input] / 100.0}] td=$td $input=1"
+            "meas tran input_time when v($entry)=[expr {$vdd * [dict get $thresholds input_threshold_pct_$input] / 100.0}] td=$td $input=1"
         if {$hold ne ""} {
             lappend control "meas tran released find v([dict get [lindex $stages 0] net]) at=[::chillvt::spice::number $start]"
         }
@@ -623,9 +629,8 @@ proc ::chillvt::path::deck {name netlist stages runs corner transition load capa
         MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] $cells] \
         INCLUDES [join [lmap cell $cells {format ".include \"%s.sp\"" $cell}] \n] \
         RELTOL $::chillvt::char::reltol TEMP [dict get $corner temperature] VDD $vdd \
-        CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] \
-        PARAMETERS [join [lmap port $side_ports {format ".param level_%s=0" $port}] \n] \
-        SOURCES $sources INSTANCES [join $instances \n] CAPACITORS [join $capacitors \n] HOLD $hold \
+        START $entry PARAMETERS [join [lmap port $side_ports {format ".param level_%s=0" $port}] \n] \
+        SOURCES $sources INSTANCES [join $instances \n] CAPACITORS [join $lines \n] HOLD $hold \
         CONTROL [join $control \n]]
     return [::chillvt::spice::fill [::chillvt::spice::template path.sp] $values]
 }
@@ -850,7 +855,11 @@ proc ::chillvt::path::check {library_path library states corner_name path transi
     set settle [expr {max($settle_factor * $longest * 1e-9, $settle_floor)}]
 
     # ngspice of the chain
-    set spice_runs [simulate $name [dict get $path netlist] $stages $runs $corner $transition $load $capacitances \
+    set capacitors [list [list out $load]]
+    dict for {net value} $capacitances {
+        lappend capacitors [list $net $value]
+    }
+    set spice_runs [simulate $name [dict get $path netlist] $stages $runs $corner $transition $capacitors \
         $settle [file join $folder spice]]
     set rows {}
     foreach run $runs {
@@ -874,14 +883,14 @@ proc ::chillvt::path::check {library_path library states corner_name path transi
     return $rows
 }
 
-proc ::chillvt::path::simulate {name netlist stages runs corner transition load capacitances settle folder} {
+proc ::chillvt::path::simulate {name netlist stages runs corner transition capacitors settle folder {start in}} {
     set window [lmap run $runs {
         expr {([::chillvt::char::ramp $transition [dict get $run input]] + $settle) / $::chillvt::char::steps}
     }]
     set points [lmap run $runs step $window {dict create tag [dict get $run name] steps [list $step]}]
     set batches [dict create path [dict create folder $folder points $points measures [measures $stages] kind other later other]]
     lassign [::chillvt::char::step_runs $batches \
-        [list ::chillvt::path::step_deck $name $netlist $stages $runs $corner $transition $load $capacitances $settle $window] \
+        [list ::chillvt::path::step_deck $name $netlist $stages $runs $corner $transition $capacitors $settle $window $start] \
         ::chillvt::path::judge] outcome
     set results [dict create]
     foreach run $runs {
@@ -900,7 +909,7 @@ proc ::chillvt::path::simulate {name netlist stages runs corner transition load 
 
 # The path deck of the pending runs, as step_runs asks for it. A run that is
 # not pending runs at the window's step.
-proc ::chillvt::path::step_deck {name netlist stages runs corner transition load capacitances settle window batch points} {
+proc ::chillvt::path::step_deck {name netlist stages runs corner transition capacitors settle window start batch points} {
     set tags [lmap point $points {dict get $point tag}]
     set steps [lmap run $runs step $window {
         set position [lsearch -exact $tags [dict get $run name]]
@@ -910,7 +919,7 @@ proc ::chillvt::path::step_deck {name netlist stages runs corner transition load
     foreach cell [lsort -unique [lmap instance [dict get $netlist instances] {lindex $instance 1}]] {
         dict set files $cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]
     }
-    return [list [deck $name $netlist $stages $runs $corner $transition $load $capacitances $settle $steps] $files]
+    return [list [deck $name $netlist $stages $runs $corner $transition $capacitors $settle $steps $start] $files]
 }
 
 # The verdict on one run for step_runs: its edge for the step rule is the
@@ -980,4 +989,110 @@ proc ::chillvt::path::row_line {row} {
         [expr {[dict get $row spef] ? " with SPEF" : ""}] [dict get $row run] [dict get $row sta] [dict get $row spice] \
         [expr {100 * [dict get $row difference]}] [expr {100 * [dict get $row bound]}] \
         [expr {[dict get $row lookup_pass] ? "" : ", a stage's OpenSTA delay is not its table's"}]]
+}
+
+# A bit of a mapped netlist as a SPICE node, buses taken apart
+proc ::chillvt::path::node_name {bit} {
+    return [string map {[ _ ] "" . _} $bit]
+}
+
+# A netlist that synth::parse_netlist read, in the form of read_netlist
+# with SPICE node names, each pin left open on a node of its own.
+proc ::chillvt::path::spice_netlist {parsed} {
+    set instances {}
+    foreach instance [dict get $parsed instances] {
+        lassign $instance name cell pins
+        set nodes [dict create]
+        foreach {pin bit} $pins {
+            if {$bit in {1'b0 1'b1}} {
+                ::chillvt::fail {PATH NETLIST} "$name $pin is tied to a constant, which the bench does not drive"
+            }
+            dict set nodes $pin [expr {$bit eq "" ? "open_[node_name $name]_$pin" : [node_name $bit]}]
+        }
+        lappend instances [list $name $cell $nodes]
+    }
+    return [dict create module [dict get $parsed module] \
+        inputs [lmap bit [dict get $parsed inputs] {node_name $bit}] \
+        outputs [lmap bit [dict get $parsed outputs] {node_name $bit}] wires {} instances $instances \
+        assigns [lmap assign [dict get $parsed assigns] {lmap bit $assign {node_name $bit}}]]
+}
+
+# One path of a mapped design, given as stages {instance I cell C from PIN
+# to PIN from_edge E to_edge E}, with every other input at its level: OpenSTA
+# on the mapped netlist with the same case analysis and the arcs off the
+# path disabled, against ngspice of the whole mapped netlist. Returns one row.
+proc ::chillvt::path::design_check {library_path library corner_name netlist_path path_stages start end levels transition load folder} {
+    variable bound
+    variable settle_factor
+    variable settle_floor
+    set corner [::chillvt::corner $corner_name]
+    set parsed [::chillvt::synth::parse_netlist [::chillvt::read_text $netlist_path]]
+    set netlist [spice_netlist $parsed]
+    set name [dict get $parsed module]
+    set instances [dict create]
+    foreach instance [dict get $netlist instances] {
+        dict set instances [lindex $instance 0] [lindex $instance 2]
+    }
+
+    # the stages as bind gives them
+    set stages {}
+    set edges {}
+    foreach stage $path_stages {
+        set instance [dict get $stage instance]
+        set cell [dict get $stage cell]
+        set sides [dict create]
+        dict for {pin detail} [dict get [cell_view $library $cell] pins] {
+            if {[dict get $detail direction] eq "input" && $pin ne [dict get $stage from]} {
+                dict set sides $pin [dict get $instances $instance $pin]
+            }
+        }
+        set sense [expr {[dict get $stage from_edge] eq [dict get $stage to_edge] ? "positive_unate" : "negative_unate"}]
+        set groups [lmap group [dict get [cell_view $library $cell] groups] {
+            expr {[dict get $group related] eq [dict get $stage from] && [dict get $group output] eq [dict get $stage to]
+                && [dict get $group sense] eq $sense ? [dict get $group group] : [continue]}
+        }]
+        if {[llength $groups] != 1} {
+            ::chillvt::fail {PATH LIBRARY} "$instance: $cell has [llength $groups] timing groups from [dict get $stage from] to [dict get $stage to] $sense"
+        }
+        lappend stages [dict create instance $instance cell $cell related [dict get $stage from] output [dict get $stage to] \
+            sense $sense type combinational net [dict get $instances $instance [dict get $stage to]] sides $sides \
+            group [lindex $groups 0]]
+        lappend edges [dict get $stage to_edge]
+    }
+    set input [dict get [lindex $path_stages 0] from_edge]
+    set run [dict create name ${input}_[lindex $edges end] input $input edges $edges]
+    set spice_levels [dict create]
+    dict for {port level} $levels {
+        dict set spice_levels [node_name $port] $level
+    }
+
+    # OpenSTA with the other inputs held and the arcs off the path disabled
+    file delete -force $folder
+    file mkdir $folder
+    set lines [list "read_liberty [file normalize $library_path]" "read_verilog [file normalize $netlist_path]" "link_design $name"]
+    lappend lines {*}[disable_lines $stages] \
+        "set_input_transition $transition \[all_inputs\]" "set_load $load \[all_outputs\]"
+    dict for {port level} $levels {
+        lappend lines "set_case_analysis $level \[get_ports [list $port]\]"
+    }
+    lappend lines "puts \"chillvt path [dict get $run name]\"" \
+        "report_checks -${input}_from \[get_ports [list $start]\] -[lindex $edges end]_to \[get_ports [list $end]\] -unconstrained -fields {cap slew} -digits 8" \
+        "puts \"chillvt end\""
+    set sta [sta_run [parse_report [::chillvt::sta::run_script [file join $folder sta] $lines]] $run $stages $transition $load $start $end]
+    set settle [expr {max($settle_factor * ([dict get $sta delay] + [dict get $sta slew]) * 1e-9, $settle_floor)}]
+
+    # ngspice of the whole netlist
+    set capacitors [lmap port [dict get $netlist outputs] {list $port $load}]
+    set spice [dict get [simulate $name $netlist $stages [list [dict replace $run levels $spice_levels]] $corner $transition \
+        $capacitors $settle [file join $folder spice] [node_name $start]] [dict get $run name]]
+    set row [compare [dict get $run name] [dict get $sta delay] [dict get $spice delay] $bound]
+    set lookups [lookup_rows $library $stages $run $sta]
+    set lookup_pass [expr {[lsearch -exact [lmap lookup $lookups {dict get $lookup pass}] 0] < 0}]
+    return [dict merge [dict create corner $corner_name path $name spef 0] $row [dict create \
+        pass [expr {[dict get $row pass] && $lookup_pass}] lookup_pass $lookup_pass levels $levels \
+        transition $transition load $load settle $settle \
+        stages [lmap stage $stages figures [dict get $sta stages] spice_delay [dict get $spice stages] {
+            dict create instance [dict get $stage instance] cell [::chillvt::char::short [dict get $stage cell]] \
+                arc "[dict get $stage related]-[dict get $stage output]" sta [dict get $figures delay] spice $spice_delay
+        }]]]
 }

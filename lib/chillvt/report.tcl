@@ -423,6 +423,41 @@ proc ::chillvt::report::path_lines {path} {
     return $lines
 }
 
+# The section of the timed paths and of the mapped design, from the records
+# of check_path and check_synth of each corner, given as {CORNER PATHS SYNTH}.
+proc ::chillvt::report::path_section {records} {
+    set lines [list "" "## Timed paths" "" \
+        "bin/chillvt check_path times each path of sta/paths.tcl whose cells the library holds in OpenSTA on the written library and in ngspice on the same chain of kit netlists, the input rising and falling, with the side inputs tied to the state that the tables record as worst at each stage's point. The mixed path is also timed with a wire capacitance of [format %g [expr {1000 * $::chillvt::path::wire_capacitance}]] fF on each of its nets, read by OpenSTA from a SPEF file. The bound is [format %g [expr {100 * $::chillvt::path::bound}]]%, and the difference is that of OpenSTA from ngspice." "" \
+        "| corner | path | input to output | stages | OpenSTA (ns) | ngspice (ns) | difference |" "|---|---|---|---|---|---|---|"]
+    foreach record $records {
+        lappend lines {*}[path_lines [lindex $record 1]]
+    }
+    lappend lines "" "## Mapped design" "" \
+        "bin/chillvt check_synth maps synth/small.v with Yosys onto the library, reports its critical path in OpenSTA, and times the slowest of its 20 slowest paths that levels of the other inputs make switch in OpenSTA and in ngspice of the whole mapped netlist." "" \
+        "| corner | cells | critical path (ns) | path timed, by rank | OpenSTA (ns) | ngspice (ns) | difference |" "|---|---|---|---|---|---|---|"
+    foreach record $records {
+        lappend lines [synth_line [lindex $record 0] [lindex $record 2]]
+    }
+    return $lines
+}
+
+# one row of a check_synth record
+proc ::chillvt::report::synth_line {corner path} {
+    if {![file readable $path]} {
+        ::chillvt::fail {REPORT MISSING} "no record $path: run bin/chillvt check_synth first"
+    }
+    set record [::chillvt::read_text $path]
+    foreach key {cells path rank spice} {
+        if {[catch {dict get $record $key} value] || $value eq ""} {
+            ::chillvt::fail {REPORT GARBLED} "$path has no $key"
+        }
+    }
+    set spice [dict get $record spice]
+    return [format "| %s | %d | %.5g | %d | %.5g | %.5g | %+.2f%% |" $corner \
+        [tcl::mathop::+ {*}[dict values [dict get $record cells]]] [dict get $record path arrival] [dict get $record rank] \
+        [dict get $spice sta] [dict get $spice spice] [expr {100 * [dict get $spice difference]}]]
+}
+
 # the grid of every timing group of a run record, corner by corner
 proc ::chillvt::report::grid_lines {run} {
     set corners [dict get $run corners]

@@ -9,7 +9,7 @@ Two commands do all set-up on a fresh machine, from the repository's root.
 | command | what it does |
 |---|---|
 | `make library` | installs the Debian packages it uses, checks the tools, sweeps and fits the devices, characterises the library's cells and writes build/library/tt_025C_1v80/chillvt_tt_025C_1v80.lib |
-| `make check` | the same set-up, then the tests, the device sweeps with their fits and fit proof, the fixed sample built afresh at both corners with its pin checks, the ebufn_2 timing groups against direct runs and its timed path into inv_1 against ngspice, the cases of tests/cases/steps against the sample's tables, `signoff run signoff/chillvt.toml` on what was just built, and `signoff run signoff/library.toml` on the committed library |
+| `make check` | the same set-up, then the tests, the device sweeps with their fits and fit proof, the fixed sample built afresh at both corners with its pin checks, the ebufn_2 timing groups against direct runs, the timed paths of sta/paths.tcl through every timing group against ngspice in the sample and in the committed library, synth/small.v mapped by Yosys onto each of them with its SDF and a sensitized path against ngspice, the cases of tests/cases/steps against the sample's tables, `signoff run signoff/chillvt.toml` on what was just built, and `signoff run signoff/library.toml` on the committed library |
 
 `make library JOBS=4` limits the number of ngspice runs at once. JOBS takes a positive whole number, and by default it is the processor count. A build writes into build/library.partial and replaces build/library only when it is complete, so a stopped build leaves the last library, its tables and its runs as they were. .ci/run calls `make check`.
 
@@ -19,8 +19,8 @@ Two commands do all set-up on a fresh machine, from the repository's root.
 |---|---|---|
 | tclsh with tcllib | Tcl 8.6, tcllib 2.0 | the package, its flows and tests |
 | ngspice | 45 | every simulation |
-| OpenSTA (`sta`) | 3.1 as installed | reading the written Liberty, through signoff, and the delay calculation that the lookup test compares with |
-| Yosys | 0.69 as installed | reading the written Liberty, through signoff |
+| OpenSTA (`sta`) | 3.1 as installed | reading the written Liberty, through signoff, the delay calculation that the lookup test compares with, the timed paths, and the SDF of the mapped design |
+| Yosys | 0.69 as installed | reading the written Liberty, through signoff, and mapping synth/small.v onto each written library with abc |
 | signoff | as installed | the project's sign-off |
 | GNU time, coreutils, procps, git, patch | Debian packages | run times of each ngspice run, stdbuf for line-buffered ngspice output, pkill to stop the other runs when one fails, the source revision, planted faults |
 | gnuplot | Debian package gnuplot-nox | the plots of reports/fits.md, drawn by `bin/chillvt fits_report` only. Set-up does not install it, because CI draws no plot. |
@@ -35,4 +35,4 @@ signoff/pending lists every part of the statement of work that is not built yet 
 
 ## Results
 
-The library is committed as libs/library/chillvt_tt_025C_1v80.lib, and reports/library.md gives its cost, grids, signoff figures and the median error of each cell against the kit. The written libraries of the fixed sample are committed as libs/chillvt_tt_025C_1v80.lib and libs/chillvt_tt_025C_0v76.lib, and signoff compares them with the ones just built. reports/sample.md gives their figures, and reports/step_study.md the step convergence behind the step rule. reports/ holds the short reports, each naming the run that made it. doc/manual.rst describes the method, and doc/design_review.rst the review findings and what covers each.
+The library is committed as libs/library/chillvt_tt_025C_1v80.lib, and reports/library.md gives its cost, grids, signoff figures and the median error of each cell against the kit. The written libraries of the fixed sample are committed as libs/chillvt_tt_025C_1v80.lib and libs/chillvt_tt_025C_0v76.lib, and signoff compares them with the ones just built. Beside each library, ROOT.states.tcl records the side state that was worst at each point of each delay table, which the timed paths tie their side inputs to. reports/sample.md gives their figures, and reports/step_study.md the step convergence behind the step rule. reports/ holds the short reports, each naming the run that made it. doc/manual.rst describes the method, and doc/design_review.rst the review findings and what covers each.
