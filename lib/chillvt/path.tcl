@@ -456,18 +456,8 @@ proc ::chillvt::path::parse_report {text} {
             dict set paths $run [string tolower $key] $value
         } elseif {[regexp {^(\S+) +data arrival time$} $line -> value]} {
             dict set paths $run arrival $value
-        } elseif {[regexp {^(.*?) ([v^]) (.+)$} $line -> numbers mark description]
-                && [llength [set numbers [regexp -all -inline {\S+} $numbers]]] in {2 3 4}} {
-            # a point leaves the columns that it has no figure for blank at the left
-            set figures [lrange [list {} {} {*}$numbers] end-3 end]
-            foreach figure $figures {
-                if {$figure ne "" && ![::chillvt::is_number $figure]} {
-                    ::chillvt::fail {STA REPORT} "unparsed line \"$line\""
-                }
-            }
-            set points [dict get $paths $run points]
-            lappend points [list $description [expr {$mark eq "^" ? "rise" : "fall"}] {*}$figures]
-            dict set paths $run points $points
+        } elseif {[llength [set point [::chillvt::sta::report_point $line]]]} {
+            dict set paths $run points [linsert [dict get $paths $run points] end $point]
         } elseif {![regexp {^(Path Group: unconstrained|Path Type: max|Cap +Slew +Delay +Time +Description|-+|\(Path is unconstrained\))$} $line]} {
             ::chillvt::fail {STA REPORT} "unparsed line \"$line\""
         }

@@ -149,3 +149,21 @@ proc ::chillvt::sta::parse_dcalc {text count} {
     }
     return $results
 }
+
+# One point line of a report_checks path: {DESCRIPTION EDGE CAP SLEW DELAY
+# TIME}, with the columns that the point has no figure for empty, or nothing
+# when the line is not a point.
+proc ::chillvt::sta::report_point {line} {
+    if {![regexp {^(.*?) ([v^]) (.+)$} $line -> numbers mark description]
+            || [llength [set numbers [regexp -all -inline {\S+} $numbers]]] ni {2 3 4}} {
+        return {}
+    }
+    # a point leaves the columns that it has no figure for blank at the left
+    set figures [lrange [list {} {} {*}$numbers] end-3 end]
+    foreach figure $figures {
+        if {$figure ne "" && ![::chillvt::is_number $figure]} {
+            ::chillvt::fail {STA REPORT} "unparsed line \"$line\""
+        }
+    }
+    return [list $description [expr {$mark eq "^" ? "rise" : "fall"}] {*}$figures]
+}

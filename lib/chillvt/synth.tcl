@@ -657,16 +657,8 @@ proc ::chillvt::synth::parse_report {text sections} {
                     dict set figures $key $port
                 } elseif {[regexp {^(\S+) +data arrival time$} $line -> value]} {
                     dict set figures arrival $value
-                } elseif {[regexp {^(.*?) ([v^]) (.+)$} $line -> numbers mark description]
-                        && [llength [set numbers [regexp -all -inline {\S+} $numbers]]] in {2 3 4}} {
-                    # a point leaves the columns that it has no figure for blank at the left
-                    set row [lrange [list {} {} {*}$numbers] end-3 end]
-                    foreach figure $row {
-                        if {$figure ne "" && ![::chillvt::is_number $figure]} {
-                            ::chillvt::fail {STA REPORT} "unparsed line \"$line\""
-                        }
-                    }
-                    lappend points [list $description [expr {$mark eq "^" ? "rise" : "fall"}] {*}$row]
+                } elseif {[llength [set point [::chillvt::sta::report_point $line]]]} {
+                    lappend points $point
                 } elseif {![regexp {^(Path Group: unconstrained|Path Type: max|Cap +Slew +Delay +Time +Description|-+|\(Path is unconstrained\))$} $line]} {
                     ::chillvt::fail {STA REPORT} "unparsed line \"$line\""
                 }
@@ -1019,16 +1011,9 @@ proc ::chillvt::synth::sensitize {library_path netlist_path record} {
     }
 
     set others [lsearch -all -inline -exact -not $inputs $start]
-    set count [llength $others]
     set initial [expr {[dict get $record start_edge] eq "rise" ? 0 : 1}]
     set furthest 0
-    for {set number 0} {$number < (1 << $count)} {incr number} {
-        set levels [dict create]
-        set bit [expr {$count - 1}]
-        foreach name $others {
-            dict set levels $name [expr {($number >> $bit) & 1}]
-            incr bit -1
-        }
+    foreach levels [::chillvt::char::input_states $others] {
         set before [simulate $model [dict replace $levels $start $initial]]
         set after [simulate $model [dict replace $levels $start [expr {1 - $initial}]]]
         set switched 0
