@@ -264,7 +264,7 @@ Review of the step rule's cost
      - The timed paths read the written library alone, and each stage's delay in OpenSTA's report is set against the own lookup of the written table at OpenSTA's transition and load.
      - bin/chillvt check_path fails a stage more than 0.1% from its lookup, and tests/path.test path-lookup fails a stage 0.11% off and passes one 0.09% off. No path test reads two libraries.
    * - V7
-     - OpenSTA carries into a pin the worst transition of every arc into it. Case analysis does not stop it: with A held high at 0.76 V, xnor2_1's output took the 21.5 ns rise transition of A to Y at a zero input transition instead of 9.2 ns on B to Y, and the path xnor_b was 16.3% slow against ngspice.
+     - OpenSTA carries into a pin the worst transition of every arc into it. Case analysis does not stop it. In a run of the path check without the disabled arcs, on the sample built at 15dea24, with A held high at 0.76 V, xnor2_1's output took the 21.5 ns rise transition of A to Y at a zero input transition instead of 9.2 ns on B to Y, and the path xnor_b was 16.3% slow against ngspice.
      - medium
      - The path script disables each stage's arcs from its side inputs and its arc of the other sense with set_disable_timing, so every timed path is the single-arc chain that the tables describe. The mapped design's path is timed the same way, and its critical path without case analysis is reported beside it.
      - bin/chillvt check_path at both sample corners and in the committed library, and bin/chillvt check_synth, whose report gives the critical path's arrival beside the chosen path's.

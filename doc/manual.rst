@@ -234,7 +234,7 @@ sta/paths.tcl lists the fixed paths, and sta/paths holds each path's structural 
 
 bin/chillvt check_path times every path whose cells the library holds, and fails when a timing group of the library other than a disable arc lies on no path. The input is driven by a ramp whose transition is the middle value of inv_1's A to Y transition index, and out carries three inv_1 A capacitances beside its inv_1. Each path runs with the input rising and falling. A path whose first stage is an enable runs with the input edge that enables it, once with the other input high and once low, so that both output edges are timed.
 
-OpenSTA reads the library and the netlist, sets the input transition, the load and the case analysis of the side ports, and reports the path from in to out for the run's two edges. OpenSTA carries into a pin the worst transition of every arc into it, including the arcs that case analysis disables. With A held high, xnor2_1's B to Y rising output took the 21.5 ns transition of A to Y at a zero input transition at 0.76 V, against 9.2 ns on its own arc, and the next stage was then timed at 14.7 ns against 8.6 ns in ngspice, which put the path 16.3% slow. The script therefore also disables each stage's arcs from its side inputs and its arc of the other sense with set_disable_timing, so that every path is the single-arc chain that the tables describe (finding V7). Each stage's delay in the report is set against the own lookup of its table at OpenSTA's input transition and load, within 0.1%, so a stage timed from another library's table or read from the wrong line fails (finding V6).
+OpenSTA reads the library and the netlist, sets the input transition, the load and the case analysis of the side ports, and reports the path from in to out for the run's two edges. OpenSTA carries into a pin the worst transition of every arc into it, including the arcs that case analysis disables. In a run of the check without the disabled arcs, on the sample built at 15dea24, with A held high, xnor2_1's B to Y rising output took the 21.5 ns transition of A to Y at a zero input transition at 0.76 V, against 9.2 ns on its own arc, and the next stage was then timed at 14.7 ns against 8.6 ns in ngspice, which put the path 16.3% slow. The script therefore also disables each stage's arcs from its side inputs and its arc of the other sense with set_disable_timing, so that every path is the single-arc chain that the tables describe (finding V7). Each stage's delay in the report is set against the own lookup of its table at OpenSTA's input transition and load, within 0.1%, so a stage timed from another library's table or read from the wrong line fails (finding V6).
 
 The side ports are tied to the state that the tables record as worst. The build writes ROOT.states.tcl beside each library with each timing group's side states and, at each point of its cell_rise and cell_fall tables, which state was the worst. OpenSTA runs once with a state that gives each stage's edge, and each stage's state is then the worst at the grid point nearest to OpenSTA's input transition and load for that stage, each axis on a log scale. OpenSTA runs again with those states, and that report is the one compared (finding R1).
 
