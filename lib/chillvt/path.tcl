@@ -128,7 +128,8 @@ proc ::chillvt::path::cell_view {library cell} {
 }
 
 # The stages of one path in its netlist and the library, each
-# {instance I cell C related R output O sense S type T input NET net NET sides {PIN PORT} group G}.
+# {instance I cell C related R output O sense S type T net NET sides {PIN PORT} group G},
+# with net the stage's output net.
 # Fails unless the stages run from port in to port out, every other input of
 # a stage is an input port of its own, every other output of a stage drives
 # nothing, the net out drives inv_1 inputs alone, and each stage is one
@@ -144,7 +145,7 @@ proc ::chillvt::path::bind {name stages netlist library} {
         }
     }
     set instances [dict create]
-    set readers [dict create]
+    set unused_nets {}
     foreach instance [dict get $netlist instances] {
         lassign $instance instance_name cell pins
         dict set instances $instance_name [list $cell $pins]
@@ -197,7 +198,7 @@ proc ::chillvt::path::bind {name stages netlist library} {
                 lappend side_ports $pin_net
                 dict set sides $pin $pin_net
             } else {
-                dict set readers $pin_net unused
+                lappend unused_nets $pin_net
             }
         }
         if {$type eq "three_state_enable" && [llength $bound_stages]} {
@@ -206,8 +207,7 @@ proc ::chillvt::path::bind {name stages netlist library} {
         lappend staged $instance
         set net [dict get $pins $output]
         lappend bound_stages [dict create instance $instance cell $cell related $related output $output \
-            sense $sense type $type input [dict get $pins $related] net $net sides $sides \
-            group [dict get $group group]]
+            sense $sense type $type net $net sides $sides group [dict get $group group]]
     }
     if {$net ne "out"} {
         ::chillvt::fail {PATH NETLIST} "path $name ends on net $net, not on out"
@@ -217,7 +217,7 @@ proc ::chillvt::path::bind {name stages netlist library} {
         ::chillvt::fail {PATH NETLIST} "path $name: input ports [join $unused_ports {, }] drive no side input"
     }
 
-    # every other instance an inv_1 load on out, and no other reader of a stage's net
+    # every other instance an inv_1 load on out, and no other pin on a stage's net
     set loads 0
     dict for {instance definition} $instances {
         if {$instance in $staged} {
@@ -233,21 +233,13 @@ proc ::chillvt::path::bind {name stages netlist library} {
         ::chillvt::fail {PATH NETLIST} "path $name: out drives no inv_1 load"
     }
     set stage_nets [lmap stage $bound_stages {dict get $stage net}]
-    foreach instance [dict get $netlist instances] {
-        lassign $instance instance_name cell pins
-        dict for {pin pin_net} $pins {
-            if {[dict exists $readers $pin_net] && !($instance_name in $staged)} {
-                ::chillvt::fail {PATH NETLIST} "path $name: the unused output net $pin_net drives $instance_name"
-            }
-        }
-    }
     set counts [dict create]
     foreach instance [dict get $netlist instances] {
         dict for {pin pin_net} [lindex $instance 2] {
             dict incr counts $pin_net
         }
     }
-    dict for {unused kind} $readers {
+    foreach unused $unused_nets {
         if {[dict get $counts $unused] != 1} {
             ::chillvt::fail {PATH NETLIST} "path $name: the unused output net $unused has other pins on it"
         }
