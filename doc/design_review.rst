@@ -19,7 +19,7 @@ Ordinary operation
      - A path through a221oi_1 C1 with its side inputs tied low is 25 to 37% faster than the worst-side-state table, so a timed path misses by more than 10%.
      - high
      - Each timing group records, per point and per table, which side state was the worst. Timed-path netlists tie their side inputs to that state.
-     - The record is written by char_cells and the worst selection is tested in tests/function.test. a221oi_1 is in the library with the worst of its side states at each point, and signoff's arcs check passes it against the slowest state (reports/library.md). bin/chillvt check_path ties the side ports of every timed path to the state that ROOT.states.tcl records as worst at the grid point nearest to each stage's point, in CI at both sample corners and in the committed library, where and_or_inputs passes through each input of a221oi_1 and adder_sum_a, adder_sum_b and adder_carry through every group of fa_2. tests/path.test path-state picks the state off the grid in both axes and in the last interval.
+     - The record is written by char_cells and the worst selection is tested in tests/function.test. a221oi_1 is in the library with the worst of its side states at each point, and signoff's arcs check passes it against the slowest state (reports/library.md). bin/chillvt check_path ties the side ports of every timed path to the state that ROOT.states.tcl records as worst at the grid point nearest to each stage's point, in CI at both sample corners and in the committed library, where and_or_inputs passes through each input of a221oi_1 and adder_sum_a, adder_sum_b and adder_carry through every group of fa_2. tests/path.test path-state picks the state off the grid in both axes and in the last interval, and fails with the state of the table's first point (fault path_state in signoff/chillvt.toml).
    * - R2
      - A disable arc timed by a pull resistor cannot serve every supply. A small resistor holds Z short of the 10% move at 0.89 V, and a large one makes the 1.8 V disable delay the fixture's RC.
      - high
@@ -219,7 +219,7 @@ Review before the near-threshold library
      - Yosys 0.69's abc prints a notice that the network is combinational for any combinational design, and one that fa_2 is a multi-output cell for any library holding it, so a rule of no warning fails every library or invites a blanket filter.
      - medium
      - fa_2 is passed to abc as a cell not to use, and the one known notice is matched by its exact line. Any other warning fails.
-     - tests/synth.test sets a made-up warning line beside the known notice, and bin/chillvt check_synth maps synth/small.v onto both sample libraries and the committed library in CI.
+     - tests/synth.test sets a made-up warning line beside the known notice and fails when every abc warning passes (fault abc_warnings in signoff/chillvt.toml), and bin/chillvt check_synth maps synth/small.v onto both sample libraries and the committed library in CI.
 
 Review of the step rule's cost
 ------------------------------

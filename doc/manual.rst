@@ -459,6 +459,12 @@ Each planted fault is a patch under tests/faults/ whose first lines say that it 
    * - the disable delay does not take off the time in which the on current moves the table's load by 10% of the supply
      - tests/faults/disable_lead.patch
      - ``tclsh tests/all.tcl disable``, which fails disable-abrupt
+   * - a timed path takes the side state that was worst at the first point of each delay table, whatever its stage's transition and load
+     - tests/faults/path_state.patch
+     - ``tclsh tests/all.tcl path``, which fails path-state
+   * - the mapping check passes every warning line of abc, not only the known notice
+     - tests/faults/abc_warnings.patch
+     - ``tclsh tests/all.tcl synth``, which fails synth-log
 
 Open items
 ----------

@@ -101,6 +101,12 @@ test synth-log {the known notice of abc passes, and any other warning fails} -bo
         [error_of {::chillvt::synth::check_log [string map {"Re-integrating ABC results." "ERROR: ABC failed."} $log]}]
 } -match glob -result {{} 1 {{CHILLVT SYNTH LOG} {Yosys says: Warning: Replacing memory*}} {{CHILLVT SYNTH LOG} {Yosys says: ABC: Warning: Detected 1 multi-output cells*}} {{CHILLVT SYNTH LOG} {Yosys says: ABC: Warning: The network is combinational*}} {{CHILLVT SYNTH LOG} {Yosys says: 3.1.2. ERROR: ABC failed.}}}
 
+test synth-log-path {a folder whose name holds warning or error in a path of the log passes, and the words alone fail} -body {
+    list [::chillvt::synth::check_log "1. Executing Verilog-2005 frontend: /tmp/abc_warnings/errors_x/small.v\n$log"] \
+        [lindex [error_of {::chillvt::synth::check_log "warning\n$log"}] 0] \
+        [lindex [error_of {::chillvt::synth::check_log "Error (ABC)\n$log"}] 0]
+} -result {{} {CHILLVT SYNTH LOG} {CHILLVT SYNTH LOG}}
+
 test synth-log-end {a log that stops before the end of its script fails} -body {
     error_of {::chillvt::synth::check_log [string range $log 0 [string first "End of script" $log]-1]}
 } -result {{CHILLVT SYNTH LOG} {the Yosys log ends before the end of its script}}

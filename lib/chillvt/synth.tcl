@@ -130,7 +130,8 @@ proc ::chillvt::synth::check_log {text} {
         if {$line eq $notice} {
             continue
         }
-        if {[regexp -nocase {warning|error} $line]} {
+        # a word of its own, so that a folder named like warnings_study in a path does not count
+        if {[regexp -nocase {(^|[^/\w])(warning|error)([^/\w]|$)} $line]} {
             ::chillvt::fail {SYNTH LOG} "Yosys says: [string trim $line]"
         }
         if {[string match "End of script.*" $line]} {
