@@ -161,7 +161,7 @@ reports/step_study.md also runs ngspice's truncation error control at the window
 
 The rule holds for every transient of the build and of its checks: table and refinement points, the direct runs between grid points, the charge points of the pin and three-state output capacitances, the three-state points and the path check. A charge point measures the output that its input moves. Where one of its edges moves no output, as on the enable pin of a three-state output or on that output with its driver off, it measures its own pin. A disable point keeps its output held, so its edge runs from the first time that the holding current falls to half of its on value to the moment at which its lag reaches t_C (Disable time). That edge is never taken shorter than the input's own transition, because the input can couple a step of current into the holding source at a corner of its ramp, and ngspice places a time point at each such corner. A path run measures the edge of every net of its path and takes the shortest. The estimate report and the review cases run their points under the rule too.
 
-One runner, char::step_runs, takes every point of the build and of its checks through the rule. Its callers give it batches of points, each point with its maximum step for each transient, a command that writes the deck of a batch's pending points, and a command that judges one point from its measures. The judge passes the point with its values and the output edge of each transient, asks for a retry with a changed point, or fails it. The runner runs every batch's pass in one pool, compares each passed point's steps with its edges, and reruns the coarse ones. run_tables judges table, refinement and direct points, charge_measures the charge points of the pins and of three-state outputs, and path::simulate the runs of a timed path or of a mapped design.
+One runner, char::step_runs, takes every point of the build and of its checks through the rule. Its callers give it batches of points, each point with its maximum step for each transient, a command that writes the deck of a batch's pending points, and a command that judges one point from its measures. The judge passes the point with its values and the output edge of each transient, asks for a retry with a changed point, or fails it. The runner runs every batch's pass in one pool, compares each passed point's steps with its edges, and reruns the coarse ones. run_tables judges table, refinement and direct points, charge_measures the charge points of the pins and of three-state outputs, and path::simulate the runs of every timed path of a library in one pool, or of a mapped design.
 
 A failed table point is run again with four times the settling time, at most twice. Each later pass of a batch runs in the folder passN of its folder, with its retried and its rerun points together. A point that still fails after its retries, or that still needs a finer step after two reruns, stops the build, and the message names the table. The build logs each pass's retried points to stderr as points to retry, with the first one's reason, and names them again when their retry passes. Only a point lost after its retries is logged as failed. Table points count each grid point once, and their CPU includes every rerun, so the CPU per table point in the reports compares with earlier runs.
 

@@ -790,10 +790,16 @@ proc ::chillvt::path::spef_text {library netlist capacitances} {
 # side inputs at the state worst at its point, then ngspice of the same chain
 # of kit netlists. Returns one row a run.
 proc ::chillvt::path::check {library_path library states corner_name path transition load folder {capacitances {}}} {
-    variable bound
+    set job [prepare $library_path $library $states $corner_name $path $transition $load $folder $capacitances]
+    set results [simulate [list $job] [::chillvt::corner $corner_name] $transition]
+    return [finish $library $corner_name $job [dict get $results $folder]]
+}
+
+# The OpenSTA half of check: a job of the path for simulate, with OpenSTA's
+# figures of each run.
+proc ::chillvt::path::prepare {library_path library states corner_name path transition load folder capacitances} {
     variable settle_factor
     variable settle_floor
-    set corner [::chillvt::corner $corner_name]
     set name [dict get $path name]
     set stages [dict get $path stages]
     set runs [runs $stages]
@@ -834,19 +840,23 @@ proc ::chillvt::path::check {library_path library states corner_name path transi
         dict set sta_runs [dict get $run name] $sta
         set longest [expr {max($longest, [dict get $sta delay] + [dict get $sta slew])}]
     }
-    set settle [expr {max($settle_factor * $longest * 1e-9, $settle_floor)}]
-
-    # ngspice of the chain
     set capacitors [list [list out $load]]
     dict for {net value} $capacitances {
         lappend capacitors [list $net $value]
     }
-    set spice_runs [simulate $name [dict get $path netlist] $stages $runs $corner $transition $capacitors \
-        $settle [file join $folder spice]]
+    return [dict create name $name netlist [dict get $path netlist] stages $stages runs $runs sta $sta_runs \
+        capacitors $capacitors settle [expr {max($settle_factor * $longest * 1e-9, $settle_floor)}] \
+        folder $folder entry in spef [expr {$spef ne ""}] transition $transition load $load]
+}
+
+# The rows of a prepared job from its ngspice figures, one a run.
+proc ::chillvt::path::finish {library corner_name job spice_runs} {
+    variable bound
+    set stages [dict get $job stages]
     set rows {}
-    foreach run $runs {
+    foreach run [dict get $job runs] {
         set run_name [dict get $run name]
-        set sta [dict get $sta_runs $run_name]
+        set sta [dict get $job sta $run_name]
         set spice [dict get $spice_runs $run_name]
         set row [compare $run_name [dict get $sta delay] [dict get $spice delay] $bound]
         set lookups [lookup_rows $library $stages $run $sta]
@@ -858,50 +868,63 @@ proc ::chillvt::path::check {library_path library states corner_name path transi
                 lookup_pass [dict get $lookup pass]
         }]
         set lookup_pass [expr {[lsearch -exact [lmap lookup $lookups {dict get $lookup pass}] 0] < 0}]
-        lappend rows [dict merge [dict create corner $corner_name path $name spef [expr {$spef ne ""}]] $row \
+        lappend rows [dict merge [dict create corner $corner_name path [dict get $job name] spef [dict get $job spef]] $row \
             [dict create pass [expr {[dict get $row pass] && $lookup_pass}] lookup_pass $lookup_pass \
-            levels [dict get $run levels] transition $transition load $load settle $settle stages $stage_rows]]
+            levels [dict get $run levels] transition [dict get $job transition] load [dict get $job load] \
+            settle [dict get $job settle] stages $stage_rows]]
     }
     return $rows
 }
 
-proc ::chillvt::path::simulate {name netlist stages runs corner transition capacitors settle folder {start in}} {
-    set window [lmap run $runs {
-        expr {([::chillvt::char::ramp $transition [dict get $run input]] + $settle) / $::chillvt::char::steps}
-    }]
-    set points [lmap run $runs step $window {dict create tag [dict get $run name] steps [list $step]}]
-    set batches [dict create path [dict create folder $folder points $points measures [measures $stages] kind other later other]]
-    lassign [::chillvt::char::step_runs $batches \
-        [list ::chillvt::path::step_deck $name $netlist $stages $runs $corner $transition $capacitors $settle $window $start] \
+# ngspice of every job in one pool, each job a deck of its runs in the
+# folder spice of its own folder. Returns folder -> run -> {delay D stages {D ...}}.
+proc ::chillvt::path::simulate {jobs corner transition} {
+    set batches [dict create]
+    set by_folder [dict create]
+    foreach job $jobs {
+        set window [lmap run [dict get $job runs] {
+            expr {([::chillvt::char::ramp $transition [dict get $run input]] + [dict get $job settle]) / $::chillvt::char::steps}
+        }]
+        dict set job window $window
+        dict set by_folder [dict get $job folder] $job
+        set points [lmap run [dict get $job runs] step $window {dict create tag [dict get $run name] steps [list $step]}]
+        dict set batches [dict get $job folder] [dict create folder [file join [dict get $job folder] spice] points $points \
+            measures [measures [dict get $job stages]] kind other later other]
+    }
+    lassign [::chillvt::char::step_runs $batches [list ::chillvt::path::step_deck $by_folder $corner $transition] \
         ::chillvt::path::judge] outcome
     set results [dict create]
-    foreach run $runs {
-        set tag [dict get $run name]
-        if {[dict exists $outcome path found $tag]} {
-            set measured [list values [dict get $outcome path found $tag values]]
-        } elseif {[dict exists $outcome path lost $tag]} {
-            set measured [list failed "[dict get $outcome path lost $tag] in $folder"]
-        } else {
-            set measured [list failed "no result in $folder"]
+    dict for {folder job} $by_folder {
+        foreach run [dict get $job runs] {
+            set tag [dict get $run name]
+            if {[dict exists $outcome $folder found $tag]} {
+                set measured [list values [dict get $outcome $folder found $tag values]]
+            } elseif {[dict exists $outcome $folder lost $tag]} {
+                set measured [list failed "[dict get $outcome $folder lost $tag] in $folder/spice"]
+            } else {
+                set measured [list failed "no result in $folder/spice"]
+            }
+            dict set results $folder $tag [spice_run $corner [dict get $job stages] $run {*}$measured]
         }
-        dict set results $tag [spice_run $corner $stages $run {*}$measured]
     }
     return $results
 }
 
-# The path deck of the pending runs, as step_runs asks for it. A run that is
-# not pending runs at the window's step.
-proc ::chillvt::path::step_deck {name netlist stages runs corner transition capacitors settle window start batch points} {
+# The deck of one job's pending runs, as step_runs asks for it. A run that
+# is not pending runs at the window's step.
+proc ::chillvt::path::step_deck {jobs corner transition folder points} {
+    set job [dict get $jobs $folder]
     set tags [lmap point $points {dict get $point tag}]
-    set steps [lmap run $runs step $window {
+    set steps [lmap run [dict get $job runs] step [dict get $job window] {
         set position [lsearch -exact $tags [dict get $run name]]
         expr {$position < 0 ? $step : [lindex [dict get [lindex $points $position] steps] 0]}
     }]
     set files [dict create]
-    foreach cell [lsort -unique [lmap instance [dict get $netlist instances] {lindex $instance 1}]] {
+    foreach cell [lsort -unique [lmap instance [dict get $job netlist instances] {lindex $instance 1}]] {
         dict set files $cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]
     }
-    return [list [deck $name $netlist $stages $runs $corner $transition $capacitors $settle $steps $start] $files]
+    return [list [deck [dict get $job name] [dict get $job netlist] [dict get $job stages] [dict get $job runs] $corner \
+        $transition [dict get $job capacitors] [dict get $job settle] $steps [dict get $job entry]] $files]
 }
 
 # The verdict on one run for step_runs: its edge for the step rule is the
@@ -949,18 +972,25 @@ proc ::chillvt::path::check_library {library_path corner_name name} {
     lassign [point $library] transition load
     set base [::chillvt::build runs $corner_name paths $name]
     lassign [applicable $library [list_paths]] paths untimed
-    set rows {}
+    set jobs {}
     foreach path $paths {
-        lappend rows {*}[check $library_path $library $states $corner_name $path $transition $load \
-            [file join $base [dict get $path name]]]
+        lappend jobs [prepare $library_path $library $states $corner_name $path $transition $load \
+            [file join $base [dict get $path name]] {}]
         if {[dict get $path name] eq $spef_path} {
             set capacitances [dict create]
             foreach net [concat in [lmap stage [dict get $path stages] {dict get $stage net}]] {
                 dict set capacitances $net $wire_capacitance
             }
-            lappend rows {*}[check $library_path $library $states $corner_name $path $transition $load \
+            lappend jobs [prepare $library_path $library $states $corner_name $path $transition $load \
                 [file join $base [dict get $path name]_spef] $capacitances]
         }
+    }
+
+    # every path's ngspice runs in one pool
+    set results [simulate $jobs [::chillvt::corner $corner_name] $transition]
+    set rows {}
+    foreach job $jobs {
+        lappend rows {*}[finish $library $corner_name $job [dict get $results [dict get $job folder]]]
     }
     return [list $rows $untimed]
 }
@@ -1065,8 +1095,10 @@ proc ::chillvt::path::design_check {library_path library corner_name netlist_pat
 
     # ngspice of the whole netlist
     set capacitors [lmap port [dict get $netlist outputs] {list $port $load}]
-    set spice [dict get [simulate $name $netlist $stages [list [dict replace $run levels $spice_levels]] $corner $transition \
-        $capacitors $settle [file join $folder spice] [node_name $start]] [dict get $run name]]
+    set job [dict create name $name netlist $netlist stages $stages runs [list [dict replace $run levels $spice_levels]] \
+        capacitors [lmap port [dict get $netlist outputs] {list $port $load}] settle $settle folder $folder \
+        entry [node_name $start]]
+    set spice [dict get [simulate [list $job] $corner $transition] $folder [dict get $run name]]
     set row [compare [dict get $run name] [dict get $sta delay] [dict get $spice delay] $bound]
     set lookups [lookup_rows $library $stages $run $sta]
     set lookup_pass [expr {[lsearch -exact [lmap lookup $lookups {dict get $lookup pass}] 0] < 0}]
