@@ -9,13 +9,6 @@ set corner tt_025C_1v80
 set real_ngspice [auto_execok ngspice]
 set path $::env(PATH)
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 # every file under folder, relative path -> contents
 proc snapshot {folder} {
     set files [dict create]

@@ -4,13 +4,6 @@ set synthetic [file join $cases devices synthetic.tcl]
 set work [file join /tmp chillvt_device_[pid]_[clock clicks]]
 file mkdir $work
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 test device-section-includes {a section lists the model files it includes, in order} -body {
     set includes [dict get [::chillvt::kit::model_sections] tt includes]
     list [expr {[llength $includes] > 3}] [file tail [lindex $includes 0]] \

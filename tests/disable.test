@@ -3,13 +3,6 @@ set work [file join /tmp chillvt_disable_[pid]_[clock clicks]]
 file mkdir $work
 ::chillvt::set_option build $work
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 set cell sky130_fd_sc_hd__ebufn_2
 ::chillvt::cell::load $cell
 lassign [dict get [::chillvt::cell::get $cell] arcs] combinational enable disable

@@ -3,13 +3,6 @@ source [file join [file dirname [info script]] setup.tcl]
 set work [file join /tmp chillvt_estimate_[pid]_[clock clicks]]
 file mkdir $work
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }

@@ -3,13 +3,6 @@ source [file join [file dirname [info script]] setup.tcl]
 set work [file join /tmp chillvt_kit_[pid]_[clock clicks]]
 file mkdir $work
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 # run a script against a kit root of the test's own, then restore the
 # installed kit; the kit cache is emptied both ways so no file is mixed
 proc with_kit {kitroot script} {

@@ -5,13 +5,6 @@ set timing [::chillvt::liberty::group [::chillvt::liberty::group [::chillvt::lib
 set cell_rise [::chillvt::liberty::table [::chillvt::liberty::group $timing cell_rise]]
 set written [file join $root libs chillvt_tt_025C_1v80.lib]
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 proc near {value expected} {
     expr {abs($value - $expected) <= 1e-12 * max(1.0, abs($expected))}
 }

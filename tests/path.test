@@ -7,13 +7,6 @@ file mkdir $work
 set corner [::chillvt::corner tt_025C_1v80]
 set folder [file join $cases paths]
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 # A made-up library whose tables hold one value over their grid, so each
 # path's delay is the sum of its stages' values.
 proc constant_group {related sense type rise fall} {

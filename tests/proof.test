@@ -1,12 +1,5 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 # pass flags of a ratio as figure over second and as second over figure
 proc both_orders {figure second args} {
     list [dict get [::chillvt::proof::compare check $figure $second {*}$args] pass] \

@@ -1,12 +1,5 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }

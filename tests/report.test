@@ -1,12 +1,5 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 proc signoff_case {name} {
     global cases
     return [::chillvt::report::read_signoff [file join $cases signoff $name.json]]

@@ -8,13 +8,6 @@ set corner [::chillvt::corner tt_025C_1v80]
 set simulator $::chillvt::spice::simulator
 set steps $::chillvt::char::steps
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 proc parse_case {name tags} {
     ::chillvt::spice::parse_log [::chillvt::read_text [file join $::cases logs $name]] \
         $tags $::chillvt::char::measures

@@ -4,13 +4,6 @@ set work [file join /tmp chillvt_step_[pid]_[clock clicks]]
 file mkdir $work
 ::chillvt::set_option build $work
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 # two figures agree when they differ by at most 0.5% of the smaller
 proc agree {first second} {
     expr {abs($first - $second) <= 0.005 * min(abs($first), abs($second))}

@@ -7,13 +7,6 @@ set here [file join $cases synth]
 set library [file join $here cells.lib]
 set cells [::chillvt::synth::library_cells [::chillvt::liberty::read $library]]
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 # The ABC pass of a Yosys 0.69 log of synth/small.v on libs/chillvt_tt_025C_1v80.lib, to the end of the script.
 set log [::chillvt::read_text [file join $here yosys.txt]]
 set notice {ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").}

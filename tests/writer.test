@@ -6,13 +6,6 @@ set record_file [file join $cases tables $corner inv_1.tcl]
 set work [file join /tmp chillvt_writer_[pid]_[clock clicks]]
 file mkdir $work
 
-proc error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error, result \"$message\""
-    }
-    return [list [dict get $options -errorcode] $message]
-}
-
 # The case file opens with a comment line, which read_tables would take as
 # part of the record, so the copy keeps only the lines after the comments.
 proc record_text {path} {

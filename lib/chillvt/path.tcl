@@ -48,6 +48,8 @@ proc ::chillvt::path::read_netlist {path} {
     set text [regsub -all {//[^\n]*} [::chillvt::read_text $path] ""]
     set netlist [dict create module "" inputs {} outputs {} wires {} instances {}]
     set ended 0
+
+    # one statement a semicolon
     foreach statement [split $text \;] {
         set statement [string trim [regsub -all {\s+} $statement " "]]
         if {$statement eq ""} {
@@ -90,6 +92,8 @@ proc ::chillvt::path::read_netlist {path} {
     if {!$ended || [dict get $netlist module] eq ""} {
         ::chillvt::fail {PATH NETLIST} "$path holds no whole module"
     }
+
+    # ports and nets declared
     set declared [concat [dict get $netlist inputs] [dict get $netlist outputs]]
     if {[lsort $declared] ne [lsort [dict get $netlist ports]]} {
         ::chillvt::fail {PATH NETLIST} "$path: ports \"[dict get $netlist ports]\" are not the inputs and outputs declared"
@@ -157,6 +161,7 @@ proc ::chillvt::path::bind {name stages netlist library} {
     set staged {}
     foreach stage $stages {
         lassign $stage instance related output sense
+        # the stage's one timing group
         if {![dict exists $instances $instance]} {
             ::chillvt::fail {PATH NETLIST} "path $name has no instance $instance"
         }
@@ -182,6 +187,8 @@ proc ::chillvt::path::bind {name stages netlist library} {
         if {![dict exists $pins $output]} {
             ::chillvt::fail {PATH NETLIST} "path $name: $instance $output is not connected"
         }
+
+        # side inputs on ports of their own
         set sides [dict create]
         dict for {pin direction} [dict map {pin value} [dict get $view pins] {dict get $value direction}] {
             if {![dict exists $pins $pin]} {
@@ -209,6 +216,8 @@ proc ::chillvt::path::bind {name stages netlist library} {
         lappend bound_stages [dict create instance $instance cell $cell related $related output $output \
             sense $sense type $type net $net sides $sides group [dict get $group group]]
     }
+
+    # end on out, every input port used
     if {$net ne "out"} {
         ::chillvt::fail {PATH NETLIST} "path $name ends on net $net, not on out"
     }
@@ -232,6 +241,8 @@ proc ::chillvt::path::bind {name stages netlist library} {
     if {!$loads} {
         ::chillvt::fail {PATH NETLIST} "path $name: out drives no inv_1 load"
     }
+
+    # pins on each net
     set stage_nets [lmap stage $bound_stages {dict get $stage net}]
     set counts [dict create]
     foreach instance [dict get $netlist instances] {
@@ -362,7 +373,7 @@ proc ::chillvt::path::nearest {index value} {
     return $best
 }
 
-# The side ports of a run and their levels, from a state for each stage.
+# side port levels of a run
 proc ::chillvt::path::port_levels {stages states} {
     set levels [dict create]
     foreach stage $stages state $states {
@@ -474,6 +485,8 @@ proc ::chillvt::path::sta_run {report run stages transition load {start in} {end
             ::chillvt::fail {STA REPORT} "path $name has no $key $wanted"
         }
     }
+
+    # the points wanted, in order
     set points [dict get $path points]
     set wanted [list [list "input external delay" [dict get $run input] {delay time}] \
         [list "$start (in)" [dict get $run input] {slew time}]]
@@ -506,6 +519,8 @@ proc ::chillvt::path::sta_run {report run stages transition load {start in} {end
     if {abs([lindex $figures 1 1] / $transition - 1.0) > 1e-6} {
         ::chillvt::fail {STA REPORT} "path $name: OpenSTA used transition [lindex $figures 1 1], not $transition"
     }
+
+    # stage figures
     set rows {}
     for {set position 2} {$position < [llength $figures] - 1} {incr position} {
         lassign [lindex $figures $position] cap slew delay
@@ -544,6 +559,8 @@ proc ::chillvt::path::deck {name netlist stages runs corner transition capacitor
     set start 10e-12
     set side_ports [lsearch -all -inline -not [dict get $netlist inputs] $entry]
 
+
+    # instances, capacitors and sources
     set instances {}
     foreach instance [dict get $netlist instances] {
         lassign $instance instance_name cell pins
@@ -571,6 +588,8 @@ proc ::chillvt::path::deck {name netlist stages runs corner transition capacitor
             "shold $held hold release 0 holding" ".model holding sw vt=0.5 vh=0 ron=1 roff=1e15"] \n]
     }
 
+
+    # one transient a run
     set control {}
     foreach run $runs step $steps {
         set input [dict get $run input]
@@ -594,6 +613,7 @@ proc ::chillvt::path::deck {name netlist stages runs corner transition capacitor
         if {$hold ne ""} {
             lappend control "meas tran released find v([dict get [lindex $stages 0] net]) at=[::chillvt::spice::number $start]"
         }
+        # each net's threshold, slew points and end
         foreach stage $stages edge [dict get $run edges] number [lsearch -all $stages *] {
             set net [dict get $stage net]
             set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$edge] / 100.0}]
@@ -643,6 +663,8 @@ proc ::chillvt::path::spice_run {corner stages run status data} {
             ::chillvt::fail {PATH FAILED} "run $name: the held net was at [format %.4g [dict get $data released]] V when the input started, not at its rail"
         }
     }
+
+    # each net settled, and its crossing
     set times [list [dict get $data input_time]]
     foreach stage $stages edge [dict get $run edges] number [lsearch -all $stages *] {
         set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
@@ -741,9 +763,9 @@ proc ::chillvt::path::applicable {library paths {folder ""}} {
     return [list $chosen $untimed]
 }
 
-# A SPEF file of the path's netlist with a capacitance in pF on each net
-# named, each other pin joined to the first by a resistor of a milliohm.
+# A SPEF file of the path's netlist with a capacitance in pF on each net named.
 proc ::chillvt::path::spef_text {library netlist capacitances} {
+    # header and ports
     set lines [list {*SPEF "IEEE 1481-1998"} "*DESIGN \"[dict get $netlist module]\"" {*DATE "0"} {*VENDOR "chillvt"} \
         {*PROGRAM "chillvt"} {*VERSION "0"} {*DESIGN_FLOW "PIN_CAP NONE"} {*DIVIDER /} {*DELIMITER :} \
         {*BUS_DELIMITER [ ]} {*T_UNIT 1 NS} {*C_UNIT 1 PF} {*R_UNIT 1 OHM} {*L_UNIT 1 HENRY} "" {*PORTS}]
@@ -753,6 +775,8 @@ proc ::chillvt::path::spef_text {library netlist capacitances} {
     foreach port [dict get $netlist outputs] {
         lappend lines "$port O"
     }
+
+    # one net a capacitance
     dict for {net value} $capacitances {
         set connections {}
         if {$net in [dict get $netlist inputs]} {
@@ -881,6 +905,8 @@ proc ::chillvt::path::finish {library corner_name job spice_runs} {
 proc ::chillvt::path::simulate {jobs corner transition} {
     set batches [dict create]
     set by_folder [dict create]
+
+    # one batch a job
     foreach job $jobs {
         set window [lmap run [dict get $job runs] {
             expr {([::chillvt::char::ramp $transition [dict get $run input]] + [dict get $job settle]) / $::chillvt::char::steps}
@@ -893,6 +919,8 @@ proc ::chillvt::path::simulate {jobs corner transition} {
     }
     lassign [::chillvt::char::step_runs $batches [list ::chillvt::path::step_deck $by_folder $corner $transition] \
         ::chillvt::path::judge] outcome
+
+    # figures of each run
     set results [dict create]
     dict for {folder job} $by_folder {
         foreach run [dict get $job runs] {
