@@ -262,7 +262,7 @@ Review of the step rule's cost
      - OpenSTA links an instance to the first library read that defines its cell but times it with the last one read, so a flow that reads the kit's library beside the written one can be timed with the kit's tables while it reports the written one.
      - high
      - The timed paths read the written library alone, and each stage's delay in OpenSTA's report is set against the own lookup of the written table at OpenSTA's transition and load.
-     - bin/chillvt check_path fails a stage more than 0.1% from its lookup, and tests/path.test path-lookup fails a stage 0.11% off and passes one 0.09% off. No path test reads two libraries.
+     - bin/chillvt check_path fails a stage more than 0.1% from its lookup, and tests/path.test path-lookup fails a stage 0.11% off and passes one 0.09% off. path-second-library times nand_nor_b with the kit's tt_025C_1v80 library read after the written one, and every stage then fails its lookup, while each passes with the written library alone.
    * - V7
      - OpenSTA carries into a pin the worst transition of every arc into it. Case analysis does not stop it. In a run of the path check without the disabled arcs, on the sample built at 15dea24, with A held high at 0.76 V, xnor2_1's output took the 21.5 ns rise transition of A to Y at a zero input transition instead of 9.2 ns on B to Y, and the path xnor_b was 16.3% slow against ngspice.
      - medium

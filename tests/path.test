@@ -371,6 +371,26 @@ test path-sta-missing {a missing OpenSTA program fails} -body {
     set result
 } -match glob -result {{CHILLVT STA MISSING} *no_such_sta_program*}
 
+test path-second-library {OpenSTA that reads the kit's library after the written one times the stages with the kit's tables, and the lookup check fails them} -body {
+    set written [::chillvt::root libs chillvt_tt_025C_1v80.lib]
+    set written_library [::chillvt::liberty::read $written]
+    lassign [::chillvt::path::applicable $written_library [dict filter [::chillvt::path::list_paths] key nand_nor_b]] kit_paths
+    set path [lindex $kit_paths 0]
+    set run [dict merge [lindex [::chillvt::path::runs [dict get $path stages]] 0] [dict create levels {u1_a 1 u2_a 0 u2_c 0}]]
+    set results {}
+    foreach extra [list {} [::chillvt::kit::liberty_file tt_025C_1v80]] {
+        set lines [::chillvt::path::sta_lines $written [dict get $path file] nand_nor_b [dict get $path stages] 0.282311 0.006 \
+            [list $run] [dict create [dict get $run name] [dict get $run levels]] ""]
+        if {$extra ne ""} {
+            set lines [linsert $lines 1 "read_liberty $extra"]
+        }
+        set report [::chillvt::path::parse_report [::chillvt::sta::run_script [::chillvt::build tests path_second] $lines]]
+        set sta [::chillvt::path::sta_run $report $run [dict get $path stages] 0.282311 0.006]
+        lappend results [lmap row [::chillvt::path::lookup_rows $written_library [dict get $path stages] $run $sta] {dict get $row pass}]
+    }
+    set results
+} -result {{1 1 1} {0 0 0}}
+
 test path-kit {one path of the committed 1.8 V sample runs in OpenSTA and ngspice, with every stage switching} -body {
     set kit_library_path [::chillvt::root libs chillvt_tt_025C_1v80.lib]
     set kit_library [::chillvt::liberty::read $kit_library_path]
