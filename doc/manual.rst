@@ -208,7 +208,7 @@ bin/chillvt disable_study sweeps both disable tables of ebufn_2 at the three nea
 Timed paths
 -----------
 
-sta/paths.tcl lists the fixed paths, and sta/paths holds each path's structural netlist. A path starts at the input port in, passes through its stages in series and ends on the port out, which drives one inv_1 input. The list gives each stage as an instance, its input pin, its output pin and its timing sense. Every other input of a stage is an input port of its own, and every other output of a stage drives nothing. path::bind refuses a netlist that breaks one of these rules, a stage that the library has no timing group for, and a disable arc, which moves nothing downstream (finding U4).
+sta/paths.tcl lists the fixed paths, and sta/paths holds each path's structural netlist, laid out as Yosys's write_verilog lays out a mapped netlist, so that one reader, synth::parse_netlist, reads both. A path starts at the input port in, passes through its stages in series and ends on the port out, which drives one inv_1 input. The list gives each stage as an instance, its input pin, its output pin and its timing sense. Every other input of a stage is an input port of its own, and every other output of a stage drives nothing. path::bind refuses a netlist that breaks one of these rules, a stage that the library has no timing group for, and a disable arc, which moves nothing downstream (finding U4).
 
 .. list-table::
    :header-rows: 1

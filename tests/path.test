@@ -187,7 +187,7 @@ test path-netlist {a netlist is read whole, and a garbled statement, an undeclar
     set netlist [::chillvt::path::read_netlist [file join $folder chain.v]]
     set text [::chillvt::read_text [file join $folder chain.v]]
     set cases {}
-    foreach {from to} {{.B(n1)} {.B n1} {.B(n1)} {.B(n9)} endmodule {} {wire n1,} {wire n1 n3,}} {
+    foreach {from to} {{.B(n1)} {.B n1} {.B(n1)} {.B(n9)} endmodule {} {wire n1;} {wire n1 n3;}} {
         set file [file join $work netlist_case.v]
         ::chillvt::write_text $file [string map [list $from $to] $text]
         lappend cases [lindex [error_of {::chillvt::path::read_netlist $file}] 0]
@@ -201,31 +201,39 @@ test path-bind {the stages run from in to out with their side ports, and a break
     set stages [dict get $paths chain]
     set results [list [lmap stage [dict get $chain stages] {
         list [dict get $stage instance] [dict get $stage net] [dict get $stage sides] [dict get $stage type]}]]
-    foreach {from to} {
-        {.A(u2_a)} {.A(in)}
-        {.A(n2), .Y(out)} {.A(n1), .Y(out)}
-        {inv_1 load} {nand2_1 load}
-        {.A(out), .Y(load_y)} {.A(n2), .Y(load_y)}
-        {input in, u2_a;} {input in, u2_a, spare;}
+    foreach change {
+        {{.A(u2_a)} {.A(in)}}
+        {{.A(n2)} {.A(n1)}}
+        {{inv_1 load} {nand2_1 load}}
+        {{.A(out)} {.A(n2)}}
+        {{chain(in, u2_a, out)} {chain(in, u2_a, spare, out)} {input u2_a;} "input u2_a;\n  input spare;"}
     } {
         set file [file join $work chain.v]
-        ::chillvt::write_text $file [string map [list $from $to] [string map {{input in, u2_a;} {input in, u2_a;}} $text]]
-        if {$from eq {input in, u2_a;}} {
-            ::chillvt::write_text $file [string map {{chain (in, u2_a, out)} {chain (in, u2_a, spare, out)} {input in, u2_a;} {input in, u2_a, spare;}} $text]
-        }
+        ::chillvt::write_text $file [string map $change $text]
         lappend results [error_of {::chillvt::path::bind chain $stages [::chillvt::path::read_netlist $file] $library}]
     }
-    set enable_text [::chillvt::read_text [file join $folder enable.v]]
     lappend results [lindex [error_of {::chillvt::path::bind enable {{u1 TE_B Z positive_unate} {u2 A Y negative_unate}} \
         [::chillvt::path::read_netlist [file join $folder enable.v]] $library}] 1]
     set late [file join $work late.v]
-    ::chillvt::write_text $late {module late (in, u2_a, out);
-  input in, u2_a;
+    ::chillvt::write_text $late {module late(in, u2_a, out);
+  input in;
+  input u2_a;
   output out;
-  wire n1, load_y;
-  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(n1));
-  sky130_fd_sc_hd__ebufn_2 u2 (.A(u2_a), .TE_B(n1), .Z(out));
-  sky130_fd_sc_hd__inv_1 load (.A(out), .Y(load_y));
+  wire n1;
+  wire load_y;
+  sky130_fd_sc_hd__inv_1 u1 (
+    .A(in),
+    .Y(n1)
+  );
+  sky130_fd_sc_hd__ebufn_2 u2 (
+    .A(u2_a),
+    .TE_B(n1),
+    .Z(out)
+  );
+  sky130_fd_sc_hd__inv_1 load (
+    .A(out),
+    .Y(load_y)
+  );
 endmodule
 }
     lappend results [lindex [error_of {::chillvt::path::bind late {{u1 A Y negative_unate} {u2 TE_B Z negative_unate}} \

@@ -41,72 +41,15 @@ proc ::chillvt::path::list_paths {{path ""}} {
     return $text
 }
 
-# A structural Verilog module of cell instances with named connections.
-# Returns {module NAME inputs PORTS outputs PORTS wires NETS instances
-# {{NAME CELL {PIN NET ...}} ...}}.
+# A path's structural netlist, as synth::parse_netlist reads it, with its
+# nets as SPICE nodes.
 proc ::chillvt::path::read_netlist {path} {
-    set text [regsub -all {//[^\n]*} [::chillvt::read_text $path] ""]
-    set netlist [dict create module "" inputs {} outputs {} wires {} instances {}]
-    set ended 0
-
-    # one statement a semicolon
-    foreach statement [split $text \;] {
-        set statement [string trim [regsub -all {\s+} $statement " "]]
-        if {$statement eq ""} {
-            continue
-        }
-        if {$ended} {
-            ::chillvt::fail {PATH NETLIST} "$path: \"$statement\" after endmodule"
-        }
-        if {[regexp {^(.*) endmodule$} $statement -> last]} {
-            set statement [string trim $last]
-            set ended 1
-        } elseif {$statement eq "endmodule"} {
-            set ended 1
-            continue
-        }
-        if {[regexp {^module (\w+) \(([\w ,]*)\)$} $statement -> name ports]} {
-            if {[dict get $netlist module] ne ""} {
-                ::chillvt::fail {PATH NETLIST} "$path holds a second module $name"
-            }
-            dict set netlist module $name
-            dict set netlist ports [lmap port [split $ports ,] {string trim $port}]
-        } elseif {[regexp {^(input|output|wire) ([\w ,]+)$} $statement -> kind names]} {
-            dict lappend netlist [expr {$kind eq "wire" ? "wires" : "${kind}s"}] {*}[lmap name [split $names ,] {string trim $name}]
-        } elseif {[regexp {^(\w+) (\w+) \((.*)\)$} $statement -> cell instance connections]} {
-            set pins [dict create]
-            foreach connection [split $connections ,] {
-                if {![regexp {^\s*\.(\w+)\((\w+)\)\s*$} $connection -> pin net]} {
-                    ::chillvt::fail {PATH NETLIST} "$path: instance $instance has the connection \"[string trim $connection]\""
-                }
-                if {[dict exists $pins $pin]} {
-                    ::chillvt::fail {PATH NETLIST} "$path: instance $instance connects $pin twice"
-                }
-                dict set pins $pin $net
-            }
-            dict lappend netlist instances [list $instance $cell $pins]
-        } else {
-            ::chillvt::fail {PATH NETLIST} "$path: unparsed statement \"$statement\""
-        }
+    try {
+        set parsed [::chillvt::synth::parse_netlist [::chillvt::read_text $path]]
+    } trap {CHILLVT SYNTH NETLIST} message {
+        ::chillvt::fail {PATH NETLIST} "$path: $message"
     }
-    if {!$ended || [dict get $netlist module] eq ""} {
-        ::chillvt::fail {PATH NETLIST} "$path holds no whole module"
-    }
-
-    # ports and nets declared
-    set declared [concat [dict get $netlist inputs] [dict get $netlist outputs]]
-    if {[lsort $declared] ne [lsort [dict get $netlist ports]]} {
-        ::chillvt::fail {PATH NETLIST} "$path: ports \"[dict get $netlist ports]\" are not the inputs and outputs declared"
-    }
-    set nets [concat $declared [dict get $netlist wires]]
-    foreach instance [dict get $netlist instances] {
-        dict for {pin net} [lindex $instance 2] {
-            if {$net ni $nets} {
-                ::chillvt::fail {PATH NETLIST} "$path: net $net of [lindex $instance 0] is not declared"
-            }
-        }
-    }
-    return $netlist
+    return [spice_netlist $parsed]
 }
 
 # The pins and the timing groups of a cell in a parsed library, as
@@ -1036,8 +979,8 @@ proc ::chillvt::path::node_name {bit} {
     return [string map {[ _ ] "" . _} $bit]
 }
 
-# A netlist that synth::parse_netlist read, in the form of read_netlist
-# with SPICE node names, each pin left open on a node of its own.
+# A netlist that synth::parse_netlist read, with SPICE node names, each pin
+# left open on a node of its own.
 proc ::chillvt::path::spice_netlist {parsed} {
     set instances {}
     foreach instance [dict get $parsed instances] {
@@ -1053,7 +996,7 @@ proc ::chillvt::path::spice_netlist {parsed} {
     }
     return [dict create module [dict get $parsed module] \
         inputs [lmap bit [dict get $parsed inputs] {node_name $bit}] \
-        outputs [lmap bit [dict get $parsed outputs] {node_name $bit}] wires {} instances $instances \
+        outputs [lmap bit [dict get $parsed outputs] {node_name $bit}] instances $instances \
         assigns [lmap assign [dict get $parsed assigns] {lmap bit $assign {node_name $bit}}]]
 }
 
