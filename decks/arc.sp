@@ -6,7 +6,6 @@
 .temp @TEMP@
 
 .param vdd=@VDD@ ramp=1n cload=1f tstart=10p tsettle=1n
-.param tend='tstart+ramp'
 @LEVELS@
 
 vpwr VPWR 0 {vdd}

@@ -6,7 +6,6 @@
 .temp @TEMP@
 
 .param vdd=@VDD@ ramp=1n tstart=10p vhold=0
-.param tend='tstart+ramp'
 .param start_@START@=0 end_@START@=0
 @PARAMETERS@
 

@@ -57,7 +57,7 @@ for {set round 0} {$round <= $study_rounds} {incr round} {
             set points {}
             foreach transition $pending {
                 set settle [expr {$char::widen * [char::settle_time $cell $arc $state $corner $transition $load]}]
-                set ramp [char::ramp $transition [char::related_edge $arc]]
+                set ramp [char::ramp $transition [char::related_edge $arc] [dict get $corner name]]
                 set step [expr {min($ramp / 50, ($ramp + $settle) / 4000)}]
                 lappend points [list s[llength $points] $transition $load $settle [list $step]]
             }

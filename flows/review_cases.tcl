@@ -40,7 +40,9 @@ foreach arc [dict get [cell::get $cell] arcs] {
 }
 set load [lindex [cell::grid $cell $arc] 1 0]
 set ramps {37 74 148 296}
-set ramp_per_transition [expr {[char::ramp 1.0 rise] * 1e9}]
+# the review ran these cases with straight ramps, before the written input edge
+edge::use tt_025C_0v74 [edge::ramp_record tt_025C_0v74]
+set ramp_per_transition [expr {[char::ramp 1.0 rise tt_025C_0v74] * 1e9}]
 set points {}
 foreach ramp $ramps {
     lappend points [list ramp$ramp [expr {$ramp / $ramp_per_transition}] $load 400e-9]

@@ -126,13 +126,10 @@ proc ::chillvt::char::set_output_capacitance {corner_name cell output value} {
     dict set output_capacitance $corner_name $cell $output $value
 }
 
-# ramp time of a grid transition, 0 to 100% of the swing
-proc ::chillvt::char::ramp {transition_ns edge} {
-    set thresholds [::chillvt::kit::thresholds]
-    set lower [dict get $thresholds slew_lower_threshold_pct_$edge]
-    set upper [dict get $thresholds slew_upper_threshold_pct_$edge]
-    set derate [dict get $thresholds slew_derate_from_library]
-    return [expr {$transition_ns * 1e-9 * $derate * 100.0 / ($upper - $lower)}]
+# time in s from the first to the last point of the corner's input edge at
+# a grid transition
+proc ::chillvt::char::ramp {transition_ns edge corner_name} {
+    return [::chillvt::edge::span [::chillvt::edge::read $corner_name] $edge $transition_ns]
 }
 
 proc ::chillvt::char::output_edges {sense} {
@@ -143,7 +140,8 @@ proc ::chillvt::char::output_edges {sense} {
     }
 }
 
-# Each input source ramps from start_PIN to end_PIN. The related pin's levels
+# Each input source moves from start_PIN to end_PIN along the corner's input
+# edge, rising or falling as the levels go. The related pin's levels
 # are set again by every edge of a point, and a side pin holds its level.
 proc ::chillvt::char::level_lines {inputs related state vdd} {
     set params {}
@@ -160,11 +158,11 @@ proc ::chillvt::char::level_lines {inputs related state vdd} {
     return ".param [join $params { }]"
 }
 
-proc ::chillvt::char::source_lines {inputs} {
-    set template [::chillvt::spice::template input.sp]
+proc ::chillvt::char::source_lines {inputs corner_name} {
+    set record [::chillvt::edge::read $corner_name]
     set lines {}
     foreach pin $inputs {
-        append lines [::chillvt::spice::fill $template [dict create PIN $pin]]
+        append lines [::chillvt::edge::source_line $pin $record]
     }
     return $lines
 }
@@ -178,8 +176,8 @@ proc ::chillvt::char::point_lines {tag arc corner transition load settle steps {
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
     lassign [output_edges [dict get $arc sense]] out1 out2
-    set rise [ramp $transition rise]
-    set fall [ramp $transition fall]
+    set rise [ramp $transition rise [dict get $corner name]]
+    set fall [ramp $transition fall [dict get $corner name]]
     set start 10e-12
     set values [dict create TAG $tag RELATED [dict get $arc related] OUTPUT [dict get $arc output] VDD $vdd \
         RISE [::chillvt::spice::number $rise] FALL [::chillvt::spice::number $fall] \
@@ -216,13 +214,13 @@ proc ::chillvt::char::related_edge {arc} {
 }
 
 # the window's maximum step in s of each transient of a point of arc
-proc ::chillvt::char::window_steps {arc transition settle} {
+proc ::chillvt::char::window_steps {arc transition settle corner_name} {
     variable steps
     set inputs {rise fall}
     if {[dict get $arc type] ne "combinational"} {
         set inputs [list [related_edge $arc]]
     }
-    return [lmap input $inputs {expr {([ramp $transition $input] + $settle) / $steps}}]
+    return [lmap input $inputs {expr {([ramp $transition $input $corner_name] + $settle) / $steps}}]
 }
 
 # The output edge in s of each transient of a point, from its measures, pairs
@@ -298,7 +296,7 @@ proc ::chillvt::char::finer_steps {steps edges} {
 # window, because its delay ends at the last crossing of the driver's lag and
 # its final check is made at the end of the window. Returns an empty list for
 # the whole window.
-proc ::chillvt::char::rerun_stops {arc measured transition settle} {
+proc ::chillvt::char::rerun_stops {arc measured transition settle corner_name} {
     if {[dict get $arc type] eq "three_state_disable"} {
         return {}
     }
@@ -308,7 +306,7 @@ proc ::chillvt::char::rerun_stops {arc measured transition settle} {
         set inputs [list [related_edge $arc]]
     }
     return [lmap pair [edge_measures $arc] input $inputs edge [measured_edges $measured [edge_measures $arc]] {
-        set ramp [ramp $transition $input]
+        set ramp [ramp $transition $input $corner_name]
         set crossed [tcl::mathfunc::max {*}[lmap name $pair {dict get $measured $name}] [expr {$start + $ramp}]]
         expr {min($crossed + $edge, $start + $ramp + $settle)}
     }]
@@ -320,7 +318,7 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
     foreach point $points {
         lassign $point tag transition load settle steps stops
         if {![llength $steps]} {
-            set steps [window_steps $arc $transition $settle]
+            set steps [window_steps $arc $transition $settle [dict get $corner name]]
         }
         if {$three_state} {
             append lines [three_state_lines $tag $cell $arc $state $corner $transition $load $settle [lindex $steps 0] \
@@ -349,7 +347,7 @@ proc ::chillvt::char::bench_deck {cell arc state corner lines {tolerance ""}} {
         MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] [list $cell]] \
         RELTOL $tolerance TEMP [dict get $corner temperature] VDD $vdd \
         LEVELS [level_lines [dict get $definition inputs] [dict get $arc related] $state $vdd] \
-        SOURCES [source_lines [dict get $definition inputs]] \
+        SOURCES [source_lines [dict get $definition inputs] [dict get $corner name]] \
         PORTS [dict get $definition ports] POINTS $lines]]
 }
 
@@ -368,7 +366,7 @@ proc ::chillvt::char::three_state_lines {tag cell arc state corner transition lo
     set related_edge [related_edge $arc]
     set driven [::chillvt::cell::driven_level $cell $arc $state]
     set output_edge [expr {$driven ? "rise" : "fall"}]
-    set input [ramp $transition $related_edge]
+    set input [ramp $transition $related_edge [dict get $corner name]]
     set start 10e-12
     if {$stop eq ""} {
         set stop [expr {$start + $input + $settle}]
@@ -736,7 +734,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
             set point [dict create tag $tag transition $transition load $load settle $settle steps $steps stops $stops \
                 window [expr {![llength $steps]}]]
             if {![llength $steps]} {
-                dict set point steps [window_steps [dict get $job arc] $transition $settle]
+                dict set point steps [window_steps [dict get $job arc] $transition $settle [dict get $corner name]]
             }
             if {[llength $stops]} {
                 dict set point settled [dict get $job settled $tag]
@@ -811,12 +809,12 @@ proc ::chillvt::char::table_judge {jobs corner name point status data} {
         set settle [expr {[dict get $point settle] * $widen}]
         set retry [dict replace $point settle $settle stops {}]
         if {[dict get $point window]} {
-            dict set retry steps [window_steps $arc [dict get $point transition] $settle]
+            dict set retry steps [window_steps $arc [dict get $point transition] $settle [dict get $corner name]]
         }
         return [dict create verdict retry reason $data point $retry]
     }
     set rerun [dict replace $point window 0 \
-        stops [rerun_stops $arc $measured [dict get $point transition] [dict get $point settle]]]
+        stops [rerun_stops $arc $measured [dict get $point transition] [dict get $point settle] [dict get $corner name]]]
     if {![llength [dict get $point stops]]} {
         dict set rerun settled $measured
     }
@@ -994,7 +992,7 @@ proc ::chillvt::char::charge_text {point} {
         LOWER [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}] \
         UPPER [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]]
     foreach number {1 2} edge {rise fall} step [dict get $point steps] {
-        set input [ramp [dict get $point transition] $edge]
+        set input [ramp [dict get $point transition] $edge [dict get $point corner]]
         set stop [expr {10e-12 + $input + $settle}]
         dict set values [string toupper $edge] [::chillvt::spice::number $input]
         dict set values STOP$number [::chillvt::spice::number $stop]
@@ -1006,10 +1004,12 @@ proc ::chillvt::char::charge_text {point} {
 
 # A charge point with its text, at the window's step of each edge. node is the
 # output that the input edge moves, or the pin itself where it moves no output.
-proc ::chillvt::char::charge_point {tag pin node levels vdd transition load settle} {
+proc ::chillvt::char::charge_point {tag pin node levels corner transition load settle} {
     variable steps
-    set point [dict create tag $tag pin $pin node $node levels $levels vdd $vdd transition $transition \
-        load $load settle $settle steps [lmap edge {rise fall} {expr {([ramp $transition $edge] + $settle) / $steps}}]]
+    set vdd [dict get $corner vdd]
+    set corner_name [dict get $corner name]
+    set point [dict create tag $tag pin $pin node $node levels $levels vdd $vdd corner $corner_name transition $transition \
+        load $load settle $settle steps [lmap edge {rise fall} {expr {([ramp $transition $edge $corner_name] + $settle) / $steps}}]]
     dict set point text [charge_text $point]
     return $point
 }
@@ -1035,7 +1035,7 @@ proc ::chillvt::char::capacitance_points {cell corner cells} {
         # an edge that disables a three-state output moves no output, so the pin's own edge sets the step
         set node [expr {[dict get $chosen type] eq "combinational" ? [dict get $chosen output] : $pin}]
         lappend points [dict merge [charge_point c_$pin $pin $node [alter_levels $inputs $levels $vdd] \
-            $vdd $transition $load $settle] [dict create state $state]]
+            $corner $transition $load $settle] [dict create state $state]]
     }
     return $points
 }
@@ -1068,7 +1068,7 @@ proc ::chillvt::char::pins_deck {cell corner points} {
         CELL $cell CORNER [dict get $corner name] \
         MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] [list $cell]] RELTOL $reltol \
         TEMP [dict get $corner temperature] VDD [dict get $corner vdd] \
-        LEVELS ".param [join $levels { }]" SOURCES [source_lines $inputs] \
+        LEVELS ".param [join $levels { }]" SOURCES [source_lines $inputs [dict get $corner name]] \
         PORTS [dict get $definition ports] LOADS $loads \
         POINTS [join [lmap point $points {dict get $point text}] ""]]]
 }
@@ -1093,7 +1093,7 @@ proc ::chillvt::char::output_capacitance_points {cell corner cells} {
             }
             set tag c_${output}_[::chillvt::cell::state_name $state]
             lappend points [dict merge [charge_point $tag $output $output [alter_levels $inputs $state $vdd] \
-                $vdd $transition 0 $settle] [dict create state $state]]
+                $corner $transition 0 $settle] [dict create state $state]]
         }
     }
     return $points
@@ -1111,7 +1111,7 @@ proc ::chillvt::char::output_capacitance_deck {cell corner points} {
         CELL $cell OUTPUT [join [dict keys [dict get $definition three_state]] { }] CORNER [dict get $corner name] \
         MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] [list $cell]] \
         RELTOL $reltol TEMP [dict get $corner temperature] VDD [dict get $corner vdd] \
-        LEVELS ".param [join $levels { }]" SOURCES [source_lines $pins] PORTS [dict get $definition ports] \
+        LEVELS ".param [join $levels { }]" SOURCES [source_lines $pins [dict get $corner name]] PORTS [dict get $definition ports] \
         POINTS [join [lmap point $points {dict get $point text}] ""]]]
 }
 

@@ -151,13 +151,19 @@ proc ::chillvt::edge::ramp_times {edge} {
 }
 
 # The median and the middle of the range of several edges' times, level by
-# level. Each is monotonic where every edge is, and is stretched again to a
-# slew time of 1.
+# level, each edge taken from its crossing of the input threshold, where a
+# delay starts. Each is monotonic where every edge is, and is stretched again
+# to a slew time of 1.
 proc ::chillvt::edge::combine {how edge shapes} {
     variable levels
     if {![llength $shapes]} {
         ::chillvt::fail {EDGE RECORD} "no edges to combine"
     }
+    set middle_level [expr {[dict get [::chillvt::kit::thresholds] input_threshold_pct_$edge] / 100.0}]
+    set shapes [lmap shape $shapes {
+        set reference [time_at $levels $shape $middle_level]
+        lmap time $shape {expr {$time - $reference}}
+    }]
     set times {}
     foreach index [lsearch -all $levels *] {
         set values [lsort -real [lmap shape $shapes {lindex $shape $index}]]
@@ -293,4 +299,15 @@ proc ::chillvt::edge::from_library {library corner_name} {
         dict set record $edge $times
     }
     return [check $record "the library's waveforms"]
+}
+
+# Sets the input edge of a corner for this run, in place of edges/CORNER.tcl.
+proc ::chillvt::edge::use {corner_name record} {
+    variable records
+    dict set records $corner_name [check $record "the edge given for $corner_name"]
+}
+
+# a straight ramp as a record of corner_name
+proc ::chillvt::edge::ramp_record {corner_name} {
+    return [record $corner_name ramp [ramp_times rise] [ramp_times fall]]
 }

@@ -4,6 +4,8 @@ namespace eval ::chillvt::matrix {
     variable heavy_load 0.02
     # a stage whose table delay misses the driven stage by more than this share stands on signoff/pending
     variable bound 0.05
+    # a listed stage's row gives its error within this many percentage points
+    variable listed_error_slack 0.5
     # the candidate edges, in the order that the report prints them
     variable candidates {ramp inv_1 median midrange}
     # The chain's source is a ramp of this time in s, 0 to 100%, into two
@@ -114,12 +116,14 @@ proc ::chillvt::matrix::deck_header {title corner cells} {
         "" "vpwr VPWR 0 $vdd" "vpb VPB 0 $vdd" "vgnd VGND 0 0" "vnb VNB 0 0"]
 }
 
-# the crossing measures of a net's edge at each measured level
+# The crossing measures of a net's edge at each measured level. Each takes
+# the last crossing, because the driver's input couples a dip of more than
+# 0.1% of the swing into its output before the edge starts (buf_1 at 0.76 V).
 proc ::chillvt::matrix::crossing_lines {net edge vdd td} {
     set lines {}
     foreach level [::chillvt::edge::measured_levels] number [lsearch -all [::chillvt::edge::measured_levels] *] {
         set value [expr {$edge eq "rise" ? $level * $vdd : (1.0 - $level) * $vdd}]
-        lappend lines "meas tran c$number when v($net)=[format %.6g $value] td=$td $edge=1"
+        lappend lines "meas tran c$number when v($net)=[format %.6g $value] td=$td $edge=last"
     }
     return $lines
 }
@@ -364,7 +368,7 @@ proc ::chillvt::matrix::candidate_records {stages found corner_name} {
         }
     }
     set records [dict create]
-    dict set records ramp [::chillvt::edge::record $corner_name ramp [::chillvt::edge::ramp_times rise] [::chillvt::edge::ramp_times fall]]
+    dict set records ramp [::chillvt::edge::ramp_record $corner_name]
     dict set records inv_1 [::chillvt::edge::record $corner_name inv_1 [dict get $reference rise] [dict get $reference fall]]
     foreach how {median midrange} {
         dict set records $how [::chillvt::edge::record $corner_name $how \
@@ -425,7 +429,7 @@ proc ::chillvt::matrix::run_benches {stages found records corner folder} {
 proc ::chillvt::matrix::receiver_pins {corner transition folder} {
     variable receivers
     variable window_steps
-    set ramp [::chillvt::edge::record [dict get $corner name] ramp [::chillvt::edge::ramp_times rise] [::chillvt::edge::ramp_times fall]]
+    set ramp [::chillvt::edge::ramp_record [dict get $corner name]]
     set folders [dict create]
     set chosen [dict create]
     foreach cell $receivers {
@@ -557,7 +561,7 @@ proc ::chillvt::matrix::choose {rows} {
 }
 
 # The rows outside the bound as pending keys: key -> error.
-proc ::chillvt::matrix::misses {rows corner_name} {
+proc ::chillvt::matrix::misses {rows name corner_name} {
     variable bound
     set misses [dict create]
     foreach row $rows {
@@ -565,14 +569,63 @@ proc ::chillvt::matrix::misses {rows corner_name} {
             ::chillvt::fail {MATRIX ROW} "stage [dict get $row name] has no table error"
         }
         if {abs([dict get $row table_error]) > $bound} {
-            dict set misses [pending_key $row $corner_name] [dict get $row table_error]
+            dict set misses [pending_key $name $corner_name [dict get $row name]] [dict get $row table_error]
         }
     }
     return $misses
 }
 
-proc ::chillvt::matrix::pending_key {row corner_name} {
-    return "sow:driver_matrix:$corner_name/[dict get $row name]"
+proc ::chillvt::matrix::pending_key {name corner_name stage} {
+    return "sow:driver_matrix:$name/$corner_name/$stage"
+}
+
+# the driver matrix rows of a pending list: key -> reason
+proc ::chillvt::matrix::listed {path} {
+    set listed [dict create]
+    foreach line [split [::chillvt::read_text $path] \n] {
+        if {[regexp {^(sow:driver_matrix:\S+)\s+(\S.*)$} $line -> key reason]} {
+            dict set listed $key $reason
+        } elseif {[string match sow:driver_matrix:* $line]} {
+            ::chillvt::fail {PENDING ROW} "not a row of a key and a reason: $line"
+        }
+    }
+    return $listed
+}
+
+# The problems of a run's misses against the listed rows of its library and
+# corner: a miss that is not listed or whose row gives another error, and a
+# listed stage that does not miss.
+proc ::chillvt::matrix::compare_listed {misses listed name corner_name} {
+    variable listed_error_slack
+    set problems {}
+    dict for {key value} $misses {
+        if {![dict exists $listed $key]} {
+            lappend problems [format "%s misses by %+.2f%% and is not on signoff/pending" $key [expr {100 * $value}]]
+            continue
+        }
+        if {![regexp {([-+]?[0-9.]+)%} [dict get $listed $key] -> given]
+                || abs($given - 100 * $value) > $listed_error_slack} {
+            lappend problems [format "%s misses by %+.2f%%, and its row on signoff/pending gives another error" \
+                $key [expr {100 * $value}]]
+        }
+    }
+    dict for {key reason} $listed {
+        if {[string match [pending_key $name $corner_name *] $key] && ![dict exists $misses $key]} {
+            lappend problems "$key is on signoff/pending but the stage is within the bound"
+        }
+    }
+    return $problems
+}
+
+proc ::chillvt::matrix::row_line {row} {
+    set line [format "%-6s %-46s transition %.5g ns  driven %.5g ns" \
+        [expr {abs([dict get $row table_error]) > $::chillvt::matrix::bound ? "MISS" : "ok"}] \
+        [dict get $row name] [dict get $row transition] [dict get $row real]]
+    append line [format "  table %+.2f%%" [expr {100 * [dict get $row table_error]}]]
+    foreach method $::chillvt::matrix::candidates {
+        append line [format "  %s %+.2f%%" $method [expr {100 * [dict get $row errors $method]}]]
+    }
+    return $line
 }
 
 # Runs the matrix of the drivers at a corner into folder: the chains, the
@@ -589,4 +642,71 @@ proc ::chillvt::matrix::run {drivers corner folder} {
     lassign [run_benches $stages $found $records $corner $folder] benches bench_cpu
     return [dict create stages $stages found $found records $records benches $benches receivers $pins \
         cpu [expr {$chain_cpu + $bench_cpu}]]
+}
+
+# The period in ns of an odd ring of inv_1 from a library's tables: each
+# stage loaded by one inv_1 input, the rising and falling transitions taken
+# where each stage's output transition equals its input's.
+proc ::chillvt::matrix::ring_library {library stages} {
+    set view [::chillvt::path::cell_view $library sky130_fd_sc_hd__inv_1]
+    set load [dict get $view pins A capacitance]
+    set groups [dict get $view groups]
+    if {[llength $groups] != 1} {
+        ::chillvt::fail {MATRIX LIBRARY} "inv_1 has [llength $groups] timing groups"
+    }
+    set group [dict get [lindex $groups 0] group]
+    set lookup {{table transition} {
+        upvar library library load load group group
+        ::chillvt::liberty::table_value $library [::chillvt::liberty::group $group $table] \
+            [dict create input_net_transition $transition total_output_net_capacitance $load]
+    }}
+    set fall [apply $lookup fall_transition 1.0]
+    set rise 0.0
+    for {set round 0} {$round < 200} {incr round} {
+        set rise_next [apply $lookup rise_transition $fall]
+        set fall_next [apply $lookup fall_transition $rise_next]
+        set moved [expr {abs($rise_next - $rise) + abs($fall_next - $fall)}]
+        lassign [list $rise_next $fall_next] rise fall
+        if {$moved < 1e-9 * ($rise + $fall)} {
+            return [expr {$stages * ([apply $lookup cell_rise $fall] + [apply $lookup cell_fall $rise])}]
+        }
+    }
+    ::chillvt::fail {MATRIX LIBRARY} "the ring's transitions did not settle in 200 rounds"
+}
+
+# The period in ns of the same ring in ngspice, between the third and fourth
+# rising edges of one node, from an operating point with that node held low.
+proc ::chillvt::matrix::ring_spice {corner stages estimate transition folder} {
+    set inverter sky130_fd_sc_hd__inv_1
+    set vdd [dict get $corner vdd]
+    set lines [deck_header "ring of $stages inv_1" $corner [list $inverter]]
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        lappend lines [instance_line ring$stage $inverter [list A r$stage Y r[expr {($stage + 1) % $stages}]]]
+    }
+    set window [expr {6 * $estimate * 1e-9}]
+    set step [expr {$transition * 1e-9 / 40}]
+    lappend lines ".ic v(r0)=0" "" ".control" "echo \"point ring\"" \
+        "tran [::chillvt::spice::number $step] [::chillvt::spice::number $window] 0 [::chillvt::spice::number $step]" \
+        "meas tran third when v(r0)=[expr {$vdd / 2}] rise=3" "meas tran fourth when v(r0)=[expr {$vdd / 2}] rise=4" \
+        "echo \"end ring\"" ".endc" ".end"
+    set path [file join $folder ring]
+    ::chillvt::spice::prepare $path "[join $lines \n]\n" [files [list $inverter]]
+    set result [dict get [::chillvt::spice::run [list $path]] $path]
+    lassign [dict get [::chillvt::spice::parse_log [::chillvt::read_text [file join $path run.log]] ring {third fourth}] ring] status data
+    if {$status ne "values"} {
+        ::chillvt::fail {MATRIX RUN} "the ring gave no period: $data"
+    }
+    return [list [expr {([dict get $data fourth] - [dict get $data third]) * 1e9}] \
+        [expr {[dict get $result user] + [dict get $result system]}]]
+}
+
+# the ring's period from the library and from ngspice: {library NS spice NS error E}
+proc ::chillvt::matrix::ring {library corner folder {stages 11}} {
+    set period [ring_library $library $stages]
+    set view [::chillvt::path::cell_view $library sky130_fd_sc_hd__inv_1]
+    set group [dict get [lindex [dict get $view groups] 0] group]
+    set transition [::chillvt::liberty::table_value $library [::chillvt::liberty::group $group fall_transition] \
+        [dict create input_net_transition 1.0 total_output_net_capacitance [dict get $view pins A capacitance]]]
+    lassign [ring_spice $corner $stages $period [expr {min($transition, $period / $stages / 4)}] $folder] spice cpu
+    return [dict create stages $stages library $period spice $spice error [error $period $spice] cpu $cpu]
 }

@@ -520,7 +520,7 @@ proc ::chillvt::path::deck {name netlist stages runs corner transition capacitor
     set lines [lmap capacitor $capacitors number [lsearch -all $capacitors *] {
         format "c%d %s 0 %s" $number [lindex $capacitor 0] [::chillvt::spice::number [expr {[lindex $capacitor 1] * 1e-12}]]
     }]
-    set sources [::chillvt::char::source_lines $entry]
+    set sources [::chillvt::char::source_lines $entry [dict get $corner name]]
     foreach port $side_ports {
         append sources "v$port $port 0 {level_$port}\n"
     }
@@ -536,7 +536,7 @@ proc ::chillvt::path::deck {name netlist stages runs corner transition capacitor
     set control {}
     foreach run $runs step $steps {
         set input [dict get $run input]
-        set ramp [::chillvt::char::ramp $transition $input]
+        set ramp [::chillvt::char::ramp $transition $input [dict get $corner name]]
         set stop [expr {$start + $ramp + $settle}]
         set levels [dict get $run levels]
         lappend control "alterparam start_$entry=[expr {$input eq "rise" ? 0 : $vdd}]" \
@@ -852,7 +852,7 @@ proc ::chillvt::path::simulate {jobs corner transition} {
     # one batch a job
     foreach job $jobs {
         set window [lmap run [dict get $job runs] {
-            expr {([::chillvt::char::ramp $transition [dict get $run input]] + [dict get $job settle]) / $::chillvt::char::steps}
+            expr {([::chillvt::char::ramp $transition [dict get $run input] [dict get $corner name]] + [dict get $job settle]) / $::chillvt::char::steps}
         }]
         dict set job window $window
         dict set by_folder [dict get $job folder] $job

@@ -677,7 +677,7 @@ proc ::chillvt::proof::hold_delays {cell arc corner points name} {
     set edge [::chillvt::char::related_edge $arc]
     set runs {}
     dict for {state transition} $points {
-        set ramp [::chillvt::char::ramp $transition $edge]
+        set ramp [::chillvt::char::ramp $transition $edge [dict get $corner name]]
         set settle [::chillvt::char::settle_time $cell $arc $state $corner $transition $load]
         set driven [::chillvt::cell::driven_level $cell $arc $state]
         set from [expr {$edge eq "rise" ? 0.0 : $vdd}]

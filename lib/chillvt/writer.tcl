@@ -73,6 +73,7 @@ proc ::chillvt::writer::header {corner templates max_transition} {
         }
         lappend groups [::chillvt::liberty::make_group lu_table_template [list $template] $axes_statements {}]
     }
+    lappend groups {*}[::chillvt::edge::liberty_groups [::chillvt::edge::read $name]]
     foreach group [::chillvt::liberty::groups $kit] {
         if {[::chillvt::liberty::type $group] ni [concat $dropped_groups cell]} {
             lappend groups $group
@@ -159,6 +160,7 @@ proc ::chillvt::writer::cell_group {record} {
             [simple capacitance [number [dict get $figures capacitance]]] \
             [simple rise_capacitance [number [dict get $figures rise_capacitance]]] \
             [simple fall_capacitance [number [dict get $figures fall_capacitance]]] \
+            {*}[::chillvt::edge::pin_statements] \
             [simple related_ground_pin VGND] [simple related_power_pin VPWR]] {}]
     }
 
@@ -219,7 +221,8 @@ proc ::chillvt::write_liberty {corner_name cells path args} {
     if {$note ne ""} {
         lappend comment $note
     }
-    lappend comment "Tables from $run."
+    lappend comment "Tables from $run." \
+        "Every input is driven by the [dict get [edge::read $corner_name] method] edge of edges/$corner_name.tcl, written as normalized_driver_waveform."
     liberty::write_file $path $library -comment $comment
     return $path
 }
