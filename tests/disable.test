@@ -49,7 +49,7 @@ test disable-bump {a tail bump that ends just above or just below 10% moves the 
 
 test disable-abrupt {a driver that stops at once at 2 ns is timed at its stop, within 2 ps of the hand figure} -body {
     lassign [wave_delays abrupt] lag
-    set threshold [expr {10e-12 + [::chillvt::char::ramp $transition rise] / 2}]
+    set threshold [expr {10e-12 + [::chillvt::char::ramp $transition rise tt_025C_0v76] / 2}]
     set hand [expr {(2.0005e-9 - $threshold) * 1e9}]
     expr {abs($lag - $hand) < 0.002 ? "within" : "lag $lag ns, hand $hand ns"}
 } -result within

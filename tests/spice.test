@@ -346,9 +346,13 @@ proc t1_figures {} {
     if {[info exists t1]} {
         return $t1
     }
+    # the one-edge deck drives a straight ramp, so the table decks drive the same
+    set written [::chillvt::edge::read tt_025C_1v80]
+    ::chillvt::edge::use tt_025C_1v80 [::chillvt::edge::ramp_record tt_025C_1v80]
     lassign [t1_deck [file join $work t1_short] 1e-9] short arc
     lassign [t1_deck [file join $work t1_long] 100e-9] long
-    set ramp [::chillvt::char::ramp 0.122474 fall]
+    set ramp [::chillvt::char::ramp 0.122474 fall tt_025C_1v80]
+    ::chillvt::edge::use tt_025C_1v80 $written
     set step [expr {($ramp + 1e-9) / $steps}]
     set one [file join $work t1_one_edge]
     ::chillvt::spice::prepare $one [::chillvt::spice::fill [::chillvt::read_text [file join $cases decks one_edge.sp]] \
