@@ -103,7 +103,7 @@ test step-disable-floor {a disable point's edge is never shorter than its input'
         }]
 } -result {5e-10 1 {5e-10 1e-10}}
 
-test step-rerun-stops {a rerun ends one edge after its later crossing or its ramp, within the first window, and a disable point keeps its window} -body {
+test step-rerun-stops {a rerun ends one edge after its later crossing or its input's upper slew threshold, within the first window, and a disable point keeps its window} -body {
     ::chillvt::cell::load sky130_fd_sc_hd__ebufn_2
     lassign [dict get [::chillvt::cell::get sky130_fd_sc_hd__ebufn_2] arcs] combinational enable disable
     # on a straight ramp a transition of 0.6 ns ramps for 1 ns, from 10 ps to 1.01 ns
@@ -114,7 +114,7 @@ test step-rerun-stops {a rerun ends one edge after its later crossing or its ram
         [lmap stop [::chillvt::char::rerun_stops $combinational $measured 0.6 1.2e-9 tt_025C_0v90] {format %.4g $stop}] \
         [lmap stop [::chillvt::char::rerun_stops $enable {first 2.0e-9 second 2.5e-9} 0.6 10e-9 tt_025C_0v90] {format %.4g $stop}] \
         [::chillvt::char::rerun_stops $disable {first 2.0e-9 second 2.5e-9} 0.6 10e-9 tt_025C_0v90]
-} -result {1e-09 {3e-09 1.11e-09} {2.21e-09 1.11e-09} 3e-09 {}}
+} -result {1e-09 {3e-09 9.1e-10} {2.21e-09 9.1e-10} 3e-09 {}}
 
 # Finding U1. Two-stage cells regenerate a fast output edge from a slow input,
 # and the window's step was coarse against it. Slow-input and fast-input

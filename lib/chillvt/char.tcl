@@ -132,6 +132,30 @@ proc ::chillvt::char::ramp {transition_ns edge corner_name} {
     return [::chillvt::edge::span [::chillvt::edge::read $corner_name] $edge $transition_ns]
 }
 
+# The time in s of a straight ramp of a grid transition, 0 to 100% of the
+# swing. The window's step is a share of this time and the settling time,
+# not of the written edge's, whose tail within 0.5% of the rail lasts up to
+# ten slew times at 0.76 V and would make the step coarser on the edge itself.
+proc ::chillvt::char::linear_ramp {transition_ns edge} {
+    set thresholds [::chillvt::kit::thresholds]
+    set lower [dict get $thresholds slew_lower_threshold_pct_$edge]
+    set upper [dict get $thresholds slew_upper_threshold_pct_$edge]
+    set derate [dict get $thresholds slew_derate_from_library]
+    return [expr {$transition_ns * 1e-9 * $derate * 100.0 / ($upper - $lower)}]
+}
+
+# time in s from the first point of the corner's input edge to its upper slew threshold
+proc ::chillvt::char::input_upper {transition_ns edge corner_name} {
+    set record [::chillvt::edge::read $corner_name]
+    lassign [::chillvt::edge::thresholds $edge] lower upper
+    foreach point [::chillvt::edge::points $record $edge $transition_ns] {
+        lassign $point time level
+        if {$level >= $upper} {
+            return $time
+        }
+    }
+}
+
 proc ::chillvt::char::output_edges {sense} {
     switch -- $sense {
         positive_unate {return {rise fall}}
@@ -220,7 +244,7 @@ proc ::chillvt::char::window_steps {arc transition settle corner_name} {
     if {[dict get $arc type] ne "combinational"} {
         set inputs [list [related_edge $arc]]
     }
-    return [lmap input $inputs {expr {([ramp $transition $input $corner_name] + $settle) / $steps}}]
+    return [lmap input $inputs {expr {([linear_ramp $transition $input] + $settle) / $steps}}]
 }
 
 # The output edge in s of each transient of a point, from its measures, pairs
@@ -290,8 +314,9 @@ proc ::chillvt::char::finer_steps {steps edges} {
 }
 
 # The time at which each transient of a point's rerun ends: one edge after
-# the later of its last slew crossing and the end of its input ramp, and
-# never past the window of the first run. Only the edge is measured again, and
+# the later of its last slew crossing and its input's upper slew threshold,
+# and never past the window of the first run. The written edge's tail past
+# that threshold moves no output threshold that a rerun measures. Only the edge is measured again, and
 # the first run's window showed the output settled. A disable point keeps its
 # window, because its delay ends at the last crossing of the driver's lag and
 # its final check is made at the end of the window. Returns an empty list for
@@ -307,7 +332,8 @@ proc ::chillvt::char::rerun_stops {arc measured transition settle corner_name} {
     }
     return [lmap pair [edge_measures $arc] input $inputs edge [measured_edges $measured [edge_measures $arc]] {
         set ramp [ramp $transition $input $corner_name]
-        set crossed [tcl::mathfunc::max {*}[lmap name $pair {dict get $measured $name}] [expr {$start + $ramp}]]
+        set upper [input_upper $transition $input $corner_name]
+        set crossed [tcl::mathfunc::max {*}[lmap name $pair {dict get $measured $name}] [expr {$start + $upper}]]
         expr {min($crossed + $edge, $start + $ramp + $settle)}
     }]
 }
@@ -1009,7 +1035,7 @@ proc ::chillvt::char::charge_point {tag pin node levels corner transition load s
     set vdd [dict get $corner vdd]
     set corner_name [dict get $corner name]
     set point [dict create tag $tag pin $pin node $node levels $levels vdd $vdd corner $corner_name transition $transition \
-        load $load settle $settle steps [lmap edge {rise fall} {expr {([ramp $transition $edge $corner_name] + $settle) / $steps}}]]
+        load $load settle $settle steps [lmap edge {rise fall} {expr {([linear_ramp $transition $edge] + $settle) / $steps}}]]
     dict set point text [charge_text $point]
     return $point
 }

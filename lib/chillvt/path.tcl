@@ -852,7 +852,7 @@ proc ::chillvt::path::simulate {jobs corner transition} {
     # one batch a job
     foreach job $jobs {
         set window [lmap run [dict get $job runs] {
-            expr {([::chillvt::char::ramp $transition [dict get $run input] [dict get $corner name]] + [dict get $job settle]) / $::chillvt::char::steps}
+            expr {([::chillvt::char::linear_ramp $transition [dict get $run input]] + [dict get $job settle]) / $::chillvt::char::steps}
         }]
         dict set job window $window
         dict set by_folder [dict get $job folder] $job
