@@ -80,7 +80,7 @@ proc ::chillvt::edge::check {record {label "edge record"}} {
         }
         set span [expr {[time_at $levels $times $upper] - [time_at $levels $times $lower]}]
         if {abs($span - 1.0) > 1e-4} {
-            ::chillvt::fail {EDGE RECORD} "$label $edge has a slew time of $span, not 1"
+            ::chillvt::fail {EDGE RECORD} "$label $edge has a slew time of [format %.6g $span], not 1"
         }
     }
     return $record

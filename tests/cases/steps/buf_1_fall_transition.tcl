@@ -8,5 +8,5 @@ state {}
 table fall_transition
 transition 388.2265
 load 0.0514623
-value 16.671
-source {ngspice at a maximum step of 0.05 ns gave 16.6712 ns, at 0.1 ns 16.6715 ns and at 0.2 ns 16.6730 ns, where the window's step of 5.27 ns gave 17.5572 ns}
+value 17.741
+source {ngspice driven by the written edge of edges/tt_025C_0v76.tcl, at source revision 9ee65f3, gave 17.7411 ns at a maximum step of 0.05 ns, 17.7415 ns at 0.1 ns and 17.7430 ns at 0.2 ns. With the straight ramp that the benches drove before, the value was 16.671 ns}
