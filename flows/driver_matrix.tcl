@@ -25,15 +25,24 @@ foreach check $checks {
     }
     kit::liberty $cells
     set corner [corner $corner_name]
+    set difference [edge::difference [edge::from_library $library $corner_name] [edge::read $corner_name]]
+    if {$difference > 1e-6} {
+        puts "FAIL  $name $corner_name: the library's waveforms differ from edges/$corner_name.tcl by $difference slew times"
+        set failed 1
+    }
     set_option runs [file join matrix $name runs]
     set run [matrix::run $cells $corner [build [option runs] $corner_name]]
     set rows [matrix::rows [dict get $run stages] [dict get $run found] [dict get $run benches] $library]
-    write_text [build reports matrix_${name}_$corner_name.tcl] \
-        "[list path $path corner $corner_name receivers [dict get $run receivers] cpu [dict get $run cpu] rows $rows]\n"
+    set ring [matrix::ring $library $corner [build [option runs] $corner_name]]
+    write_text [build reports matrix_${name}_$corner_name.tcl] [list path $path corner $corner_name \
+        method [dict get [edge::read $corner_name] method] receivers [dict get $run receivers] \
+        cpu [dict get $run cpu] ring $ring rows $rows]\n
     foreach row $rows {
         puts [matrix::row_line $row]
     }
     puts [format "%s %s: %d stages, %.0f CPU s" $name $corner_name [llength $rows] [dict get $run cpu]]
+    puts [format "%s %s: ring of %d inv_1, %.5g ns from the library, %.5g ns in ngspice, %+.2f%%" $name $corner_name \
+        [dict get $ring stages] [dict get $ring library] [dict get $ring spice] [expr {100 * [dict get $ring error]}]]
     foreach problem [matrix::compare_listed [matrix::misses $rows $name $corner_name] $listed $name $corner_name] {
         puts "FAIL  $problem"
         set failed 1

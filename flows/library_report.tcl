@@ -42,9 +42,22 @@ lappend lines {*}[report::disable_lines [build library $kit::header_corner chill
 lappend lines {*}[report::path_section [lmap corner [dict get $run corners] {
     list $corner [build reports paths_library_$corner.tcl] [build reports synth_library_$corner.tcl]
 }]]
+set old_libraries [dict create]
+if {$before ne ""} {
+    foreach corner [dict get $run corners] {
+        set old_path [build before $before library chillvt_$corner.lib]
+        write_text $old_path [exec git -C [root] show $before:libs/library/chillvt_$corner.lib]
+        dict set old_libraries $corner $old_path
+    }
+}
+lappend lines {*}[report::matrix_section [lmap corner [dict get $run corners] {
+    list $corner [build reports matrix_library_$corner.tcl]
+}] $old_libraries]
 lappend lines "" {*}[report::grid_lines $run]
 if {$before ne ""} {
-    lappend lines {*}[report::change_lines $run $before [exec git -C [root] show $before:reports/library.md] {}]
+    set old_report [exec git -C [root] show $before:reports/library.md]
+    set rows [report::path_change_rows $old_report [lmap corner [dict get $run corners] {build reports paths_library_$corner.tcl}]]
+    lappend lines {*}[report::change_lines $run $before $old_report $rows]
 }
 
 write_text $output "[join $lines \n]\n"

@@ -48,6 +48,15 @@ lappend lines {*}[report::three_state_section [lmap corner $corners {list $corne
 lappend lines {*}[report::path_section [lmap corner $corners {
     list $corner [build reports paths_lib_$corner.tcl] [build reports synth_lib_$corner.tcl]
 }]]
+set old_libraries [dict create]
+if {$before ne ""} {
+    foreach corner $corners {
+        set old_path [build before $before chillvt_$corner.lib]
+        write_text $old_path [exec git -C [root] show $before:libs/chillvt_$corner.lib]
+        dict set old_libraries $corner $old_path
+    }
+}
+lappend lines {*}[report::matrix_section [lmap corner $corners {list $corner [build reports matrix_lib_$corner.tcl]}] $old_libraries]
 lappend lines {*}[report::disable_lines [build lib $kit::header_corner chillvt_$kit::header_corner.lib] \
     sky130_fd_sc_hd__ebufn_2 0.0531329]
 
@@ -61,8 +70,7 @@ if {$before ne ""} {
     foreach path [lsort [glob -directory [root tests cases steps] *.tcl]] {
         set case [read_text $path]
         set corner [dict get $case corner]
-        set old_path [build before $before chillvt_$corner.lib]
-        write_text $old_path [exec git -C [root] show $before:libs/chillvt_$corner.lib]
+        set old_path [dict get $old_libraries $corner]
         set figures {}
         foreach library [list $old_path [build lib $corner chillvt_$corner.lib]] {
             set row [proof::check_case $case $library]
@@ -70,7 +78,9 @@ if {$before ne ""} {
         }
         lappend rows [list "[dict get $row name] at $corner, against [dict get $case value] ns from a fine-step run" {*}$figures]
     }
-    lappend lines {*}[report::change_lines $run $before [exec git -C [root] show $before:reports/sample.md] $rows]
+    set old_report [exec git -C [root] show $before:reports/sample.md]
+    lappend rows {*}[report::path_change_rows $old_report [lmap corner $corners {build reports paths_lib_$corner.tcl}]]
+    lappend lines {*}[report::change_lines $run $before $old_report $rows]
 }
 
 write_text $output "[join $lines \n]\n"

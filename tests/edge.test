@@ -267,4 +267,45 @@ test matrix-ring-hand {an 11-stage ring's period from a made-up library is the h
     format %.6f [::chillvt::matrix::ring_library [::chillvt::liberty::read $path] 11]
 } -result 36.911111
 
+# An arc deck's pwl line of the made-up record at 2 ns from 1.5 ns, as
+# signoff writes its edges, with one point's time moved by a share of the span.
+proc deck_line {edge {moved 0.0} {at 20}} {
+    set vdd 0.76
+    set points [::chillvt::edge::points $::shape $edge 2.0]
+    set span [lindex $points end 0]
+    set from [expr {$edge eq "rise" ? 0.0 : $vdd}]
+    set numbers [list 0 $from]
+    foreach point $points index [lsearch -all $points *] {
+        lassign $point time share
+        if {$index == $at} {
+            set time [expr {$time + $moved * $span}]
+        }
+        lappend numbers [format %.10g [expr {1.5e-9 + $time}]] [format %.10g [expr {$edge eq "rise" ? $share * $vdd : $vdd * (1 - $share)}]]
+    }
+    lappend numbers 1000 [expr {$vdd - $from}]
+    return "alter @va\[pwl\] = \[ [join $numbers { }] \]"
+}
+
+test edge-deck-side {signoff's edges of the made-up record match the bench's, and a point moved by 0.11% of the span passes the bound where one moved by 0.09% does not} -body {
+    set text "[deck_line rise]\nalter @va\[pwl\] = \[ 0 0.76 1000 0.76 \]\n[deck_line fall]\n"
+    set results [lmap deck_edge [::chillvt::edge::deck_edges $text 0.76] {
+        set result [::chillvt::edge::side_by_side $shape $deck_edge]
+        list [dict get $result edge] [format %.4f [dict get $result transition]] [expr {[dict get $result worst] < 1e-9}]
+    }]
+    foreach moved {0.0011 0.0009} {
+        set deck_edge [lindex [::chillvt::edge::deck_edges [deck_line fall $moved] 0.76] 0]
+        lappend results [expr {[dict get [::chillvt::edge::side_by_side $shape $deck_edge] worst] > 1e-3}]
+    }
+    set results
+} -result {{rise 2.0000 1} {fall 2.0000 1} 1 0}
+
+test edge-deck-garbled {a deck with no edge, a garbled number or another count of points fails} -body {
+    set short [regsub { 1000 0.76 \]$} [deck_line rise] { 1000 0.76 ]}]
+    set points [lmap value [string trim [lindex [regexp -inline {\[ (.*) \]} [deck_line rise]] 1]] {set value}]
+    set fewer "alter @va\[pwl\] = \[ [join [concat [lrange $points 0 3] [lrange $points 6 end]] { }] \]"
+    list [error_of {::chillvt::edge::deck_edges "tran 1p 1n\n" 0.76}] \
+        [error_of {::chillvt::edge::deck_edges [string map {" 1000 " " 1e3x "} [deck_line rise]] 0.76}] \
+        [lindex [error_of {::chillvt::edge::side_by_side $shape [lindex [::chillvt::edge::deck_edges $fewer 0.76] 0]}] 1]
+} -result {{{CHILLVT EDGE DECK} {signoff's deck has no pwl edge between the rails}} {{CHILLVT EDGE DECK} {a pwl line of signoff's deck holds "1e3x"}} {signoff's rise edge has 32 points and the bench's 33}}
+
 cleanupTests

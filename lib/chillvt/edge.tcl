@@ -311,3 +311,104 @@ proc ::chillvt::edge::use {corner_name record} {
 proc ::chillvt::edge::ramp_record {corner_name} {
     return [record $corner_name ramp [ramp_times rise] [ramp_times fall]]
 }
+
+# The largest difference in slew times between two records' points, which
+# must share their levels.
+proc ::chillvt::edge::difference {first second} {
+    if {[llength [dict get $first levels]] != [llength [dict get $second levels]]} {
+        ::chillvt::fail {EDGE RECORD} "the records have [llength [dict get $first levels]] and [llength [dict get $second levels]] levels"
+    }
+    set largest 0.0
+    foreach a [dict get $first levels] b [dict get $second levels] {
+        if {abs($a - $b) > 1e-9} {
+            ::chillvt::fail {EDGE RECORD} "the records have different levels, $a and $b"
+        }
+    }
+    foreach edge {rise fall} {
+        foreach a [dict get $first $edge] b [dict get $second $edge] {
+            set largest [expr {max($largest, abs($a - $b))}]
+        }
+    }
+    return $largest
+}
+
+# The edges of signoff's arc deck: each source edge of an 'alter @V[pwl]'
+# line that moves between the rails, as {edge rise|fall start S points
+# {{TIME SHARE} ...}} with times in s from the edge's first point and shares
+# of the swing travelled. Fails on a deck with no such line.
+proc ::chillvt::edge::deck_edges {text vdd} {
+    set edges {}
+    foreach line [split $text \n] {
+        if {![regexp {^alter @v\w+\[pwl\] = \[(.*)\]\s*$} $line -> body]} {
+            continue
+        }
+        set values [string trim $body]
+        if {[llength $values] % 2} {
+            ::chillvt::fail {EDGE DECK} "a pwl line of signoff's deck has [llength $values] numbers: $line"
+        }
+        foreach value $values {
+            if {![::chillvt::is_number $value]} {
+                ::chillvt::fail {EDGE DECK} "a pwl line of signoff's deck holds \"$value\""
+            }
+        }
+        # a level held from the start is no edge
+        if {[llength $values] < 6} {
+            continue
+        }
+        # the hold at the start and the hold to the end of time are not the edge
+        set pairs [lrange [lmap {time level} $values {list $time $level}] 1 end-1]
+        set from [lindex $pairs 0 1]
+        set to [lindex $pairs end 1]
+        if {abs(abs($to - $from) - $vdd) > 1e-6 * $vdd} {
+            continue
+        }
+        set edge [expr {$to > $from ? "rise" : "fall"}]
+        set start [lindex $pairs 0 0]
+        lappend edges [dict create edge $edge start $start points [lmap pair $pairs {
+            list [expr {[lindex $pair 0] - $start}] [expr {abs([lindex $pair 1] - $from) / $vdd}]
+        }]]
+    }
+    if {![llength $edges]} {
+        ::chillvt::fail {EDGE DECK} "signoff's deck has no pwl edge between the rails"
+    }
+    return $edges
+}
+
+# time in s at which points {{TIME SHARE} ...} first reach share, by straight lines
+proc ::chillvt::edge::crossing {points share} {
+    foreach earlier [lrange $points 0 end-1] later [lrange $points 1 end] {
+        lassign $earlier t0 s0
+        lassign $later t1 s1
+        if {$s0 <= $share && $s1 >= $share && $s1 > $s0} {
+            return [expr {$t0 + ($t1 - $t0) * ($share - $s0) / ($s1 - $s0)}]
+        }
+    }
+    ::chillvt::fail {EDGE DECK} "the edge never reaches $share of the swing"
+}
+
+# The bench's points beside one edge of signoff's deck: the record scaled to
+# the deck edge's own slew time. Returns {transition NS rows {{SHARE BENCH
+# SIGNOFF} ...} worst W}, with times in s and W the largest difference as a
+# share of the edge's span.
+proc ::chillvt::edge::side_by_side {record deck_edge} {
+    set edge [dict get $deck_edge edge]
+    set theirs [dict get $deck_edge points]
+    lassign [thresholds $edge] lower upper
+    set derate [dict get [::chillvt::kit::thresholds] slew_derate_from_library]
+    set transition [expr {([crossing $theirs $upper] - [crossing $theirs $lower]) / $derate * 1e9}]
+    set ours [points $record $edge $transition]
+    if {[llength $ours] != [llength $theirs]} {
+        ::chillvt::fail {EDGE DECK} "signoff's $edge edge has [llength $theirs] points and the bench's [llength $ours]"
+    }
+    set span [lindex $ours end 0]
+    set rows {}
+    set worst 0.0
+    foreach a $ours b $theirs {
+        if {abs([lindex $a 1] - [lindex $b 1]) > 1e-6} {
+            ::chillvt::fail {EDGE DECK} "signoff's $edge edge has a point at [lindex $b 1] of the swing where the bench's is at [lindex $a 1]"
+        }
+        set worst [expr {max($worst, abs([lindex $a 0] - [lindex $b 0]) / $span)}]
+        lappend rows [list [lindex $a 1] [lindex $a 0] [lindex $b 0]]
+    }
+    return [dict create edge $edge transition $transition rows $rows worst $worst]
+}

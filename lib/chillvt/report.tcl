@@ -644,3 +644,96 @@ proc ::chillvt::report::edge_choice {results corners near choice revision} {
     }
     return "[join $lines \n]\n"
 }
+
+# The driver matrix section of a report from the records of bin/chillvt
+# driver_matrix, given as {CORNER PATH}, with the ring of each. before is
+# a revision whose committed library at each corner gives the ring's period
+# before the written edge, or empty.
+proc ::chillvt::report::matrix_section {records {old_libraries {}}} {
+    set heavy [format %g [expr {1000 * $::chillvt::matrix::heavy_load}]]
+    set lines [list "" "## Driver matrix" "" \
+        "bin/chillvt driver_matrix drives inv_1 A and the slowest input of nand2_1 and of nor3_4, each loaded by one inv_1 input, from every cell output of the library, through its first combinational arc in its first side state, both output edges, at a light load (the receiver's input alone) and a heavy load (the receiver's input and $heavy fF). The driver's input is shaped by two inv_1 stages. The driven stage is the receiver's delay in that chain in ngspice. The table column is the receiver's delay table looked up at the driver's measured transition and one inv_1 input capacitance, and each candidate column is the receiver's bench driven by that edge scaled to the same transition. Each figure is the difference from the driven stage. A stage whose table misses by more than [format %g [expr {100 * $::chillvt::matrix::bound}]]% stands on signoff/pending. This is a limit of tables indexed by one transition, and the timed paths keep their own bound." ""]
+    lappend lines "| corner | edge written | stages | outside [format %g [expr {100 * $::chillvt::matrix::bound}]]% | worst table error | median table error | CPU (s) |" "|---|---|---|---|---|---|---|"
+    foreach record $records {
+        lassign $record corner path
+        set matrix [read_matrix $path]
+        set errors [lsort -real [lmap row [dict get $matrix rows] {expr {abs([dict get $row table_error])}}]]
+        set count [llength $errors]
+        set middle [expr {$count / 2}]
+        set median [expr {$count % 2 ? [lindex $errors $middle] : ([lindex $errors $middle-1] + [lindex $errors $middle]) / 2.0}]
+        set outside [llength [lmap value $errors {if {$value > $::chillvt::matrix::bound} {set value} else continue}]]
+        lappend lines [format "| %s | %s | %d | %d | %.2f%% | %.2f%% | %.0f |" $corner [dict get $matrix method] $count $outside \
+            [expr {100 * [lindex $errors end]}] [expr {100 * $median}] [dict get $matrix cpu]]
+    }
+    lappend lines "" "### Ring" "" \
+        "An open ring of 11 inv_1, each loaded by the next, runs in ngspice from an operating point with one node held low, and its period is taken between the third and fourth rising edges of that node. The library's period is eleven times the sum of inv_1's rise and fall delays at one inv_1 input, where each output transition equals its input's. The ring repeats the case of inv_1 driving inv_1, so it is a report and not a measure of the edge." "" \
+        "| corner | library before (ns) | library (ns) | ngspice (ns) | difference before | difference |" "|---|---|---|---|---|---|"
+    foreach record $records {
+        lassign $record corner path
+        set ring [dict get [read_matrix $path] ring]
+        set before "not run"
+        set before_error "not run"
+        if {[dict exists $old_libraries $corner]} {
+            set period [::chillvt::matrix::ring_library [::chillvt::liberty::read [dict get $old_libraries $corner]] [dict get $ring stages]]
+            set before [format %.5g $period]
+            set before_error [format %+.2f%% [expr {100 * ($period / [dict get $ring spice] - 1)}]]
+        }
+        lappend lines [format "| %s | %s | %.5g | %.5g | %s | %+.2f%% |" $corner $before [dict get $ring library] \
+            [dict get $ring spice] $before_error [expr {100 * [dict get $ring error]}]]
+    }
+    foreach record $records {
+        lassign $record corner path
+        lappend lines "" "### Stages at $corner" "" {*}[matrix_lines [dict get [read_matrix $path] rows]]
+    }
+    return $lines
+}
+
+proc ::chillvt::report::read_matrix {path} {
+    if {![file readable $path]} {
+        ::chillvt::fail {REPORT MISSING} "no record $path: run bin/chillvt driver_matrix first"
+    }
+    set record [::chillvt::read_text $path]
+    foreach key {method rows ring cpu} {
+        if {[catch {dict get $record $key} value] || $value eq ""} {
+            ::chillvt::fail {REPORT GARBLED} "$path has no $key"
+        }
+    }
+    return $record
+}
+
+# Rows {LABEL BEFORE NOW} of each timed path of this run beside the same row
+# of the timed-path table of an earlier report. A path that the earlier
+# report lacks is given as not run.
+proc ::chillvt::report::path_change_rows {old_report records} {
+    set old [dict create]
+    set inside 0
+    foreach line [split $old_report \n] {
+        if {[string match "## Timed paths*" $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [string match "## *" $line]} {
+            break
+        }
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {$inside && [llength $cells] == 7 && [string match tt_* [lindex $cells 0]] && ![string match worst:* [lindex $cells 1]]} {
+            dict set old [list [lindex $cells 0] [lindex $cells 1] [lindex $cells 2]] [lindex $cells 6]
+        }
+    }
+    if {![dict size $old]} {
+        ::chillvt::fail {REPORT GARBLED} "the earlier report has no timed-path rows"
+    }
+    set rows {}
+    foreach record $records {
+        set record [::chillvt::read_text $record]
+        foreach row [dict get $record rows] {
+            set name "[dict get $row path][expr {[dict get $row spef] ? " with SPEF" : ""}]"
+            set run [string map {_ " to "} [dict get $row run]]
+            set key [list [dict get $row corner] $name $run]
+            set before [expr {[dict exists $old $key] ? [dict get $old $key] : "not run"}]
+            lappend rows [list "timed path $name, $run, at [dict get $row corner], OpenSTA against ngspice" $before \
+                [format %+.2f%% [expr {100 * [dict get $row difference]}]]]
+        }
+    }
+    return $rows
+}
