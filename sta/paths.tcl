@@ -2,6 +2,8 @@
 # port in to the output port out, each as instance, input pin, output pin
 # and timing sense. Every other input of a stage is an input port that the
 # check ties to the side state that the library's tables record as worst.
+# nor_light times inv_1 and nand2_1 B after nor3_4 outputs that drive one
+# input alone, the drivers whose edges the written input edge fits worst.
 inverters {
     {u1 A Y negative_unate} {u2 A Y negative_unate} {u3 A Y negative_unate} {u4 A Y negative_unate}
     {u5 A Y negative_unate} {u6 A Y negative_unate} {u7 A Y negative_unate} {u8 A Y negative_unate}
@@ -15,6 +17,10 @@ nand_nor_b {
 }
 nor_c {
     {u1 A Y negative_unate} {u2 C Y negative_unate} {u3 A Y negative_unate}
+}
+nor_light {
+    {u1 A Y negative_unate} {u2 A Y negative_unate} {u3 A Y negative_unate} {u4 A Y negative_unate}
+    {u5 B Y negative_unate}
 }
 xnor_a {
     {u1 A Y negative_unate} {u2 A Y positive_unate} {u3 A Y negative_unate}
