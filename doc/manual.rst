@@ -122,8 +122,8 @@ A deck of a cell's tables, pins, output capacitance or path includes the model s
 
    * - template
      - use
-   * - arc.sp, point.sp, input.sp
-     - one side-state table of one arc. point.sp is repeated for each grid point with ``alterparam`` and ``reset``, so the models load once a table.
+   * - arc.sp, point.sp
+     - one side-state table of one arc. point.sp is repeated for each grid point with ``alterparam`` and ``reset``, so the models load once a table. Each input's source line is the corner's written edge (Input edge).
    * - pins.sp, capacitance.sp, leakage.sp
      - the pin capacitance and leakage points of one cell
    * - capacitance_ac.sp, capacitance_ac_point.sp, device_leakage.sp
@@ -137,7 +137,7 @@ A deck of a cell's tables, pins, output capacitance or path includes the model s
    * - device_sweep.sp, device_fresh.sp
      - the device sweeps and the fresh sweeps of the fit proof
 
-Every output edge of a table point, and every edge of a capacitance point, is a transient of its own. It starts from the DC operating point of its own initial input vector, with the related input at its starting level. A second edge after a first would start from internal nodes that still hold the first edge's charge, and its delay would depend on how long the bench waited. Both transients of a point share one deck and one model load. The settling time after the input ramp stays, as the check that the output reached its rail. The held-output and AC decks and the leakage points time no edge, and the device decks are DC sweeps.
+Every output edge of a table point, and every edge of a capacitance point, is a transient of its own. It starts from the DC operating point of its own initial input vector, with the related input at its starting level. A second edge after a first would start from internal nodes that still hold the first edge's charge, and its delay would depend on how long the bench waited. Both transients of a point share one deck and one model load. The settling time after the input edge stays, as the check that the output reached its rail. The held-output and AC decks and the leakage points time no edge, and the device decks are DC sweeps.
 
 A three-state output is the exception. With its driver off it floats at a leakage balance, and ebufn_2 Z sits near 0.75 VDD with A high and 0.25 VDD with A low. An enable edge started from that DC state would begin past its own 50% point. three_state.sp therefore holds the output at the rail opposite to the one it is driven to, with a source behind a switch of 1 ohm on and 1e15 ohm off. For an enable edge the switch opens as the related input starts to move, and the point fails unless the output is then within 1% of the supply of the held rail. For a disable edge the switch stays closed.
 
@@ -149,17 +149,17 @@ Each run has its own folder under the runs folder of its build, holding the deck
 
 After the tables of a corner are built, each timing group's grid is refined. In each grid cell the error of bilinear interpolation is estimated along each axis as one eighth of the squared step times the largest second difference at the cell's corners, on the axis values that lookup interpolates. Where that estimate passes half of the bound between grid points (2.5% or 1 ps, whichever is larger) in any of the group's tables, the midpoint of that interval is added to the axis, and the new row or column is run for every side state. A disable table has one load and is refined along its transition index alone. There are at most 3 rounds, and a group that still passes its margin after them is logged by name. Then the centres of the 3 cells with the largest estimates and of the last cell of both axes are run directly for every side state, and the worst over the states must lie within 5% or 2 ps of the lookup there. A cell that misses gains the midpoints of both axes at its centre for one more round, and the centres of the four cells around that point are run again. A timing group that still misses after that is left out of the library written at that corner. The build prints it with the point and both values, and keeps it in the tables record and the run record. ``tclsh scripts/pending.tcl signoff/pending build/lib/run.tcl`` fails unless each part left out stands on signoff/pending under the key sow:left_out:CELL/CORNER/RELATED-OUTPUT/TYPE/SENSE, and unless each such row of a cell and corner that the record built names a part that it left out. All tables of one timing group keep the same indices, each written table carries its own index_1 and index_2, and every index starts and ends at the kit's values.
 
-Each edge settles for four times the estimated delay and output transition of the slower edge of its point after its input ramp, and at least 50 ps, so the windows follow the supply and the load. A point of a three-state arc takes the estimate of its enabling edge, because the estimate finds no path for an output left floating. The estimate needs the fits, so bin/chillvt devices runs before the library.
+Each edge settles for four times the estimated delay and output transition of the slower edge of its point after the last point of its input edge, and at least 50 ps, so the windows follow the supply and the load. A point of a three-state arc takes the estimate of its enabling edge, because the estimate finds no path for an output left floating. The estimate needs the fits, so bin/chillvt devices runs before the library.
 
-Each transient first runs with a maximum internal step of a thousandth of its window, the input ramp and the settling time. On a slow input that window is long against the output edge that a cell of two stages regenerates. At 0.76 V, buf_1 A to X at 388.2 ns and 51.5 fF falls in 16.7 ns within a window of 5.3 us. The window's step of 5.27 ns left about three steps on that edge, and the table's fall_transition was 5.3% high (finding U1 in doc/design_review.rst). After a point has run, each output edge that it measured is set beside the step of its transient. An output edge is the time between the slew thresholds. Where the step was coarser than a twentieth of the edge, the point runs again with that transient's step at a fortieth of the edge, and its other transient keeps its step. reports/step_study.md runs the U1 point at fixed shares of its edge. A tenth of the edge is 0.88% off the converged value, a twentieth 0.21% and a fortieth 0.05%. A point kept at its first step is therefore within about 0.2%, and a rerun point within about 0.05%. The rerun's step also stays within a twentieth when the first run measured the edge up to twice too long. A point is rerun for its step at most twice, and a point that would need a third rerun fails its table. The estimate cannot set the step in advance, because it ignores the input ramp. It gives buf_1's fall at 388.2 ns and 0.5 fF as 0.204 ns against 10.38 ns in the table, and a twentieth of that would force about 215,000 steps on the point (finding U3).
+Each transient first runs with a maximum internal step of a thousandth of a straight ramp of its transition, from 0 to 100%, and its settling time. The written edge's span does not enter the step, because its tail within 0.5% of the rail lasts up to ten slew times near threshold and would make the step coarser on the edge itself. With a thousandth of the span instead, nor3_4 A to Y cell_fall at 1.8 V at the slowest transition and smallest load moved by 0.50% between 1000 and 10000 steps, and tests/spice.test spice-steps failed. On a slow input that window is long against the output edge that a cell of two stages regenerates. At 0.76 V, buf_1 A to X at 388.2 ns and 51.5 fF falls in 16.7 ns within a window of 5.3 us. The window's step of 5.27 ns left about three steps on that edge, and the table's fall_transition was 5.3% high (finding U1 in doc/design_review.rst). After a point has run, each output edge that it measured is set beside the step of its transient. An output edge is the time between the slew thresholds. Where the step was coarser than a twentieth of the edge, the point runs again with that transient's step at a fortieth of the edge, and its other transient keeps its step. reports/step_study.md runs the U1 point at fixed shares of its edge. A tenth of the edge is 0.88% off the converged value, a twentieth 0.21% and a fortieth 0.05%. A point kept at its first step is therefore within about 0.2%, and a rerun point within about 0.05%. The rerun's step also stays within a twentieth when the first run measured the edge up to twice too long. A point is rerun for its step at most twice, and a point that would need a third rerun fails its table. The estimate cannot set the step in advance, because it ignores the input ramp. It gives buf_1's fall at 388.2 ns and 0.5 fF as 0.204 ns against 10.38 ns in the table, and a twentieth of that would force about 215,000 steps on the point (finding U3).
 
-A rerun transient of a table or enable point ends one edge after the later of its last slew crossing and the end of its input ramp, and not after its first window. Only the edge is measured again, and the first run already showed the output settled at the end of the whole window, so the rerun takes that run's settled check. A disable point's rerun keeps its whole window, because its delay ends at the last crossing of the driver's lag and its final check is made at the end of the window.
+A rerun transient of a table or enable point ends one edge after the later of its last slew crossing and its input's upper slew threshold, and not after its first window. The written edge's tail past that threshold moves no output threshold that the rerun measures. Only the edge is measured again, and the first run already showed the output settled at the end of the whole window, so the rerun takes that run's settled check. A disable point's rerun keeps its whole window, because its delay ends at the last crossing of the driver's lag and its final check is made at the end of the window.
 
 At 0.76 V nearly every point of the sample is rerun. With whole windows the sample at revision 7188fa2 cost 0.87 CPU s a table point at 0.76 V, and with the shorter reruns at 2014a9a 0.34 s, against 0.19 s before the rule at 8054d62 (reports/sample.md at each revision). The model load was then 3.3 CPU s of each deck, and the sample loads the models in 225 decks. The model subset removes that load and moves no value. The sample built at e829f48 and at 67c7a0f, side by side on the developers' host with 4 runs each at once, gave the same libraries to the last digit, and CPU per table point of 0.577 s and 0.360 s at 0.76 V and 0.501 s and 0.267 s at 1.8 V. The run of e829f48 ended about 9 minutes after the other, with the host to itself. The host was slower during that run than at 2014a9a, since a deck that only loads the whole section took 3.3 CPU s in an earlier measurement and 6.5 s in one just before it, so only the ratio carries over. Scaled by it, the 0.34 s of e829f48 becomes 0.21 s at 0.76 V. The sample built alone at a892c4e took 0.23 s a table point at 0.76 V and 0.21 s at 1.8 V, and the nine-cell library built at a4ca4c3 took 0.28 s at 1.8 V against 0.42 s at e829f48 (reports/sample.md and reports/library.md). The points rerun for their step are as many as before, 3119 of 3643 at 0.76 V, because no value moved.
 
 reports/step_study.md also runs ngspice's truncation error control at the window's step, at the U1 point and at the smallest load of the same input. trtol 0.1 gives +0.33% and +0.18% from the converged value, at the cost of the window's run alone. It is not used. The step rule compares the maximum step with the edge, and a control by trtol would need a rule on the steps that ngspice took instead, with a convergence run over every cell and corner, while +0.33% leaves little of the step test's 0.5%. Two other ways were not run: a first step taken from the measured edges of a point's neighbours, which finding V3 costs at 3.5 to 6 times the two runs of the rule where the run keeps its whole window, and a first pass over part of the start grid to seed the rest.
 
-The rule holds for every transient of the build and of its checks: table and refinement points, the direct runs between grid points, the charge points of the pin and three-state output capacitances, the three-state points and the path check. A charge point measures the output that its input moves. Where one of its edges moves no output, as on the enable pin of a three-state output or on that output with its driver off, it measures its own pin. A disable point keeps its output held, so its edge runs from the first time that the holding current falls to half of its on value to the moment at which its lag reaches t_C (Disable time). That edge is never taken shorter than the input's own transition, because the input can couple a step of current into the holding source at a corner of its ramp, and ngspice places a time point at each such corner. A path run measures the edge of every net of its path and takes the shortest. The estimate report and the review cases run their points under the rule too.
+The rule holds for every transient of the build and of its checks: table and refinement points, the direct runs between grid points, the charge points of the pin and three-state output capacitances, the three-state points and the path check. A charge point measures the output that its input moves. Where one of its edges moves no output, as on the enable pin of a three-state output or on that output with its driver off, it measures its own pin. A disable point keeps its output held, so its edge runs from the first time that the holding current falls to half of its on value to the moment at which its lag reaches t_C (Disable time). That edge is never taken shorter than the input's own transition, because the input can couple a step of current into the holding source at a corner of its edge, and ngspice places a time point at each such corner. A path run measures the edge of every net of its path and takes the shortest. The estimate report and the review cases run their points under the rule too.
 
 One runner, char::step_runs, takes every point of the build and of its checks through the rule. Its callers give it batches of points, each point with its maximum step for each transient, a command that writes the deck of a batch's pending points, and a command that judges one point from its measures. The judge passes the point with its values and the output edge of each transient, asks for a retry with a changed point, or fails it. The runner runs every batch's pass in one pool, compares each passed point's steps with its edges, and reruns the coarse ones. run_tables judges table, refinement and direct points, charge_measures the charge points of the pins and of three-state outputs, and path::simulate the runs of every timed path of a library in one pool, or of a mapped design.
 
@@ -176,7 +176,7 @@ Thresholds, slew_derate_from_library and the supply names are read from the kit'
    * - quantity
      - definition
    * - input edge
-     - linear ramp from 0 to 100% in transition x slew_derate_from_library / (slew_upper - slew_lower)
+     - the corner's written edge (Input edge), stretched so that its time between the slew thresholds is transition x slew_derate_from_library
    * - delay
      - input crossing input_threshold_pct to output crossing output_threshold_pct
    * - transition
@@ -219,6 +219,8 @@ sta/paths.tcl lists the fixed paths, and sta/paths holds each path's structural 
      - eleven inv_1 in an open chain, each loaded by the next one's input
    * - nand_nor_a, nand_nor_b, nor_c
      - nand2_1 A and B, nor3_4 A, B and C, buf_1 and inv_1
+   * - nor_light
+     - inv_1 and nand2_1 B each after a nor3_4 whose output drives that one input alone, the drivers whose edges the written edge fits worst (Driver matrix)
    * - xnor_a, xnor_b
      - xnor2_1 A and B in both senses, with inv_1 and buf_1
    * - buffer_data, buffer_enable
@@ -232,13 +234,13 @@ sta/paths.tcl lists the fixed paths, and sta/paths holds each path's structural 
    * - adder_sum_a, adder_sum_b, adder_carry
      - fa_2 to SUM from A, B and CIN in both senses, and to COUT from each
 
-bin/chillvt check_path times every path whose cells the library holds, and fails when a timing group of the library other than a disable arc lies on no path. The input is driven by a ramp whose transition is the middle value of inv_1's A to Y transition index, and out carries three inv_1 A capacitances beside its inv_1. Each path runs with the input rising and falling. A path whose first stage is an enable runs with the input edge that enables it, once with the other input high and once low, so that both output edges are timed.
+bin/chillvt check_path times every path whose cells the library holds, and fails when a timing group of the library other than a disable arc lies on no path. The input is driven by the corner's written edge (Input edge) at the middle value of inv_1's A to Y transition index, and out carries three inv_1 A capacitances beside its inv_1. Each path runs with the input rising and falling. A path whose first stage is an enable runs with the input edge that enables it, once with the other input high and once low, so that both output edges are timed.
 
 OpenSTA reads the library and the netlist, sets the input transition, the load and the case analysis of the side ports, and reports the path from in to out for the run's two edges. OpenSTA carries into a pin the worst transition of every arc into it, including the arcs that case analysis disables. In a run of the check without the disabled arcs, on the sample built at 15dea24, with A held high, xnor2_1's B to Y rising output took the 21.5 ns transition of A to Y at a zero input transition at 0.76 V, against 9.2 ns on its own arc, and the next stage was then timed at 14.7 ns against 8.6 ns in ngspice, which put the path 16.3% slow. The script therefore also disables each stage's arcs from its side inputs and its arc of the other sense with set_disable_timing, so that every path is the single-arc chain that the tables describe (finding V7). Each stage's delay in the report is set against the own lookup of its table at OpenSTA's input transition and load, within 0.1%, so a stage timed from another library's table or read from the wrong line fails (finding V6).
 
 The side ports are tied to the state that the tables record as worst. The build writes ROOT.states.tcl beside each library with each timing group's side states and, at each point of its cell_rise and cell_fall tables, which state was the worst. OpenSTA runs once with a state that gives each stage's edge, and each stage's state is then the worst at the grid point nearest to OpenSTA's input transition and load for that stage, each axis on a log scale. OpenSTA runs again with those states, and that report is the one compared (finding R1).
 
-ngspice runs the same chain of kit netlists with the same ramp, loads and side levels, each run from its own DC state. The output of an enable stage floats in its DC state, so it is held at the rail opposite its edge through the operating point and released as the input ramp starts, and a run fails unless it is within 1% of that rail then, as in the cell bench. A run fails unless every net of the path crosses its threshold with its edge and settles within 2% of its rail. The path delay runs from the input's threshold to the threshold of out. The transient runs for four times OpenSTA's path delay and output transition after the ramp, under the step rule of the shortest edge of the path's nets. The bound is 10% of the ngspice delay, each path and run.
+ngspice runs the same chain of kit netlists with the same input edge, loads and side levels, each run from its own DC state. OpenSTA's delay calculation for table models does not read the library's driver waveform, so a path bench driven by a ramp would set the first stage against tables built on another edge (finding W4). The output of an enable stage floats in its DC state, so it is held at the rail opposite its edge through the operating point and released as the input edge starts, and a run fails unless it is within 1% of that rail then, as in the cell bench. A run fails unless every net of the path crosses its threshold with its edge and settles within 2% of its rail. The path delay runs from the input's threshold to the threshold of out. The transient runs for four times OpenSTA's path delay and output transition after the input edge, under the step rule of the shortest edge of the path's nets. The bound is 10% of the ngspice delay, each path and run.
 
 The mixed path is timed a second time with 2 fF on each of its nets. path::spef_text writes the capacitances as a SPEF file that OpenSTA reads, with each net's capacitance on its driver pin and each other pin joined to it by a milliohm, because OpenSTA leaves out the pins that no resistor joins to the driver. ngspice places the same capacitances on the same nets.
 

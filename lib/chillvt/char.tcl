@@ -18,7 +18,7 @@ namespace eval ::chillvt::char {
     variable disable_final_share 0.1
     # written capacitance in pF of each three-state output: corner -> cell -> output
     variable output_capacitance [dict create]
-    variable charge_measures {charge1 charge2 first1 second1 first2 second2}
+    variable charge_measures {charge1 charge2 first1 second1 first2 second2 cross1 half1 cross2 half2}
     # each retry widens the settling time four times, at most twice
     variable retries 2
     variable widen 4
@@ -1016,7 +1016,9 @@ proc ::chillvt::char::charge_text {point} {
         NODE [dict get $point node] CLOAD [::chillvt::spice::number [expr {[dict get $point load] * 1e-12}]] \
         SETTLE [::chillvt::spice::number $settle] \
         LOWER [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}] \
-        UPPER [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]]
+        UPPER [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}] \
+        THRESHOLD1 [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}] \
+        THRESHOLD2 [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}]]
     foreach number {1 2} edge {rise fall} step [dict get $point steps] {
         set input [ramp [dict get $point transition] $edge [dict get $point corner]]
         set stop [expr {10e-12 + $input + $settle}]
@@ -1172,8 +1174,8 @@ proc ::chillvt::char::output_capacitances {cells corner} {
         set measured [dict get $charges $cell]
         set found [dict create]
         foreach point $points {
-            lassign [charge_capacitance $cell $corner $point [dict get $measured [dict get $point tag]]] rise fall
-            dict lappend found [dict get $point pin] [list $rise $fall]
+            set figures_of_point [charge_capacitance $cell $corner $point [dict get $measured [dict get $point tag]]]
+            dict lappend found [dict get $point pin] [list [dict get $figures_of_point rise] [dict get $figures_of_point fall]]
         }
         dict for {output pairs} $found {
             set rise [expr {[::tcl::mathop::+ {*}[lmap pair $pairs {lindex $pair 0}]] / [llength $pairs]}]
@@ -1189,19 +1191,30 @@ proc ::chillvt::char::output_capacitances {cells corner} {
     return $figures
 }
 
-# rise and fall capacitance in pF of one charge point, from charge over swing
+# Rise and fall capacitance in pF of one charge point, each from its charge
+# over the full swing, and each also from its charge until the pin crosses its
+# input threshold over that part of the swing. A delay ends at that threshold,
+# and near threshold the receiving transistor's channel forms above it, so the
+# full swing overstates the load that a driver's delay sees.
 proc ::chillvt::char::charge_capacitance {cell corner point measured} {
     set vdd [dict get $corner vdd]
+    set thresholds [::chillvt::kit::thresholds]
     lassign $measured status data
     if {$status ne "values"} {
         ::chillvt::fail {PIN FAILED} "$cell at [dict get $corner name], [dict get $point tag]: $data"
     }
     set rise [expr {-[dict get $data charge1] / $vdd * 1e12}]
     set fall [expr {[dict get $data charge2] / $vdd * 1e12}]
-    if {$rise <= 0 || $fall <= 0} {
-        ::chillvt::fail {PIN FAILED} "$cell pin [dict get $point pin]: charge over swing is not positive ($rise, $fall pF)"
+    set rise_swing [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}]
+    set fall_swing [expr {$vdd * (1.0 - [dict get $thresholds input_threshold_pct_fall] / 100.0)}]
+    set rise_delay [expr {-[dict get $data half1] / $rise_swing * 1e12}]
+    set fall_delay [expr {[dict get $data half2] / $fall_swing * 1e12}]
+    foreach value [list $rise $fall $rise_delay $fall_delay] {
+        if {$value <= 0} {
+            ::chillvt::fail {PIN FAILED} "$cell pin [dict get $point pin]: charge over swing is not positive ($rise, $fall, $rise_delay, $fall_delay pF)"
+        }
     }
-    return [list $rise $fall]
+    return [dict create rise $rise fall $fall rise_delay $rise_delay fall_delay $fall_delay]
 }
 
 proc ::chillvt::char::pins_folder {cell corner} {
@@ -1275,9 +1288,10 @@ proc ::chillvt::char::pin_results {cell corner folder points measured} {
             ::chillvt::fail {PIN FAILED} "$cell at [dict get $corner name], $tag: $data"
         }
         if {[string match c_* $tag]} {
-            lassign [charge_capacitance $cell $corner $point [dict get $measured $tag]] rise fall
-            dict set capacitance [dict get $point pin] [dict create rise_capacitance $rise fall_capacitance $fall \
-                capacitance [expr {($rise + $fall) / 2}] state [dict get $point state] \
+            set figures [charge_capacitance $cell $corner $point [dict get $measured $tag]]
+            dict set capacitance [dict get $point pin] [dict create \
+                rise_capacitance [dict get $figures rise_delay] fall_capacitance [dict get $figures fall_delay] \
+                capacitance [expr {([dict get $figures rise] + [dict get $figures fall]) / 2}] state [dict get $point state] \
                 transition [dict get $point transition] load [dict get $point load]]
         } else {
             set power [expr {[dict get $data power] * 1e9}]

@@ -476,15 +476,36 @@ proc ::chillvt::matrix::receiver_pins {corner transition folder} {
     return $chosen
 }
 
+# The capacitance in pF of a library's input pin for an edge at that pin, as
+# OpenSTA takes it: rise_capacitance or fall_capacitance where the pin has it.
+proc ::chillvt::matrix::pin_capacitance {library cell pin edge} {
+    set found [::chillvt::liberty::groups $library cell $cell]
+    if {[llength $found] != 1} {
+        ::chillvt::fail {MATRIX LIBRARY} "the library has no cell $cell"
+    }
+    foreach group [::chillvt::liberty::groups [lindex $found 0] pin] {
+        if {[::chillvt::liberty::name $group] ne $pin} {
+            continue
+        }
+        foreach name [list ${edge}_capacitance capacitance] {
+            if {[::chillvt::liberty::has $group $name]} {
+                return [::chillvt::liberty::attribute $group $name]
+            }
+        }
+    }
+    ::chillvt::fail {MATRIX LIBRARY} "[short $cell] has no capacitance on $pin"
+}
+
 # The table delay of a receiver stage in ns: the receiver's delay table of
-# its output edge at the stage's transition and a load of one inv_1 input.
+# its output edge at the stage's transition and a load of one inv_1 input
+# for that edge.
 proc ::chillvt::matrix::table_delay {library stage transition} {
     set receiver [dict get $stage receiver]
     set view [::chillvt::path::cell_view $library [dict get $receiver cell]]
-    set load [dict get [::chillvt::path::cell_view $library sky130_fd_sc_hd__inv_1] pins A capacitance]
+    set out [opposite [dict get $stage edge]]
+    set load [pin_capacitance $library sky130_fd_sc_hd__inv_1 A $out]
     foreach group [dict get $view groups] {
         if {[dict get $group related] eq [dict get $receiver pin] && [dict get $group type] eq "combinational"} {
-            set out [opposite [dict get $stage edge]]
             set table [::chillvt::liberty::group [dict get $group group] cell_$out]
             return [::chillvt::liberty::table_value $library $table [dict create \
                 input_net_transition $transition total_output_net_capacitance $load]]
@@ -645,18 +666,22 @@ proc ::chillvt::matrix::run {drivers corner folder} {
 }
 
 # The period in ns of an odd ring of inv_1 from a library's tables: each
-# stage loaded by one inv_1 input, the rising and falling transitions taken
-# where each stage's output transition equals its input's.
+# stage loaded by one inv_1 input for its output edge, the rising and falling
+# transitions taken where each stage's output transition equals its input's.
 proc ::chillvt::matrix::ring_library {library stages} {
     set view [::chillvt::path::cell_view $library sky130_fd_sc_hd__inv_1]
-    set load [dict get $view pins A capacitance]
+    set loads [dict create]
+    foreach edge {rise fall} {
+        dict set loads $edge [pin_capacitance $library sky130_fd_sc_hd__inv_1 A $edge]
+    }
     set groups [dict get $view groups]
     if {[llength $groups] != 1} {
         ::chillvt::fail {MATRIX LIBRARY} "inv_1 has [llength $groups] timing groups"
     }
     set group [dict get [lindex $groups 0] group]
     set lookup {{table transition} {
-        upvar library library load load group group
+        upvar library library loads loads group group
+        set load [dict get $loads [expr {[string match *rise* $table] ? "rise" : "fall"}]]
         ::chillvt::liberty::table_value $library [::chillvt::liberty::group $group $table] \
             [dict create input_net_transition $transition total_output_net_capacitance $load]
     }}

@@ -123,6 +123,11 @@ proc ::chillvt::check_output_capacitance {corner_name cell output} {
 
 # the mean capacitance in pF of a finished sweep run
 proc ::chillvt::proof::sweep_mean {folder result tags} {
+    return [mean_over_sweep [sweep_values $folder $result $tags]]
+}
+
+# the small-signal capacitance in pF of each point of a sweep
+proc ::chillvt::proof::sweep_values {folder result tags} {
     set values [::chillvt::char::run_points $folder $result $tags {capacitance}]
     set sweep {}
     foreach tag $tags {
@@ -132,7 +137,25 @@ proc ::chillvt::proof::sweep_mean {folder result tags} {
         }
         lappend sweep [expr {[dict get $data capacitance] * 1e12}]
     }
-    return [mean_over_sweep $sweep]
+    return $sweep
+}
+
+# The means of a sweep from the low rail to the input threshold and from
+# there to the high rail, the quasi-static charges of a rising and a falling
+# pin until they cross it. The threshold must fall on a sample.
+proc ::chillvt::proof::threshold_means {sweep} {
+    set thresholds [::chillvt::kit::thresholds]
+    set results {}
+    foreach edge {rise fall} {
+        set share [expr {[dict get $thresholds input_threshold_pct_$edge] / 100.0}]
+        set position [expr {$share * ([llength $sweep] - 1)}]
+        if {abs($position - round($position)) > 1e-9} {
+            ::chillvt::fail {PROOF INPUT} "the input threshold $share falls between the sweep's samples"
+        }
+        set split [expr {round($position)}]
+        lappend results [mean_over_sweep [expr {$edge eq "rise" ? [lrange $sweep 0 $split] : [lrange $sweep $split end]}]]
+    }
+    return $results
 }
 
 # trapezoidal mean of equally spaced samples
@@ -191,8 +214,14 @@ proc ::chillvt::check_pins {corner_name cell pin} {
     }
     set results [spice::run [concat [list $capfolder] $leakfolders]]
 
+    set sweep [proof::sweep_values $capfolder [dict get $results $capfolder] $tags]
+    lassign [proof::threshold_means $sweep] rise fall
     set checks [list [proof::compare "$cell $pin capacitance (pF) against the small-signal sweep" \
-        [dict get $record capacitance $pin capacitance] [proof::sweep_mean $capfolder [dict get $results $capfolder] $tags]]]
+        [dict get $record capacitance $pin capacitance] [proof::mean_over_sweep $sweep]] \
+        [proof::compare "$cell $pin rise_capacitance (pF) to the input threshold against the small-signal sweep below it" \
+        [dict get $record capacitance $pin rise_capacitance] $rise] \
+        [proof::compare "$cell $pin fall_capacitance (pF) from the input threshold against the small-signal sweep above it" \
+        [dict get $record capacitance $pin fall_capacitance] $fall]]
 
     foreach level {0 1} folder $leakfolders {
         set values [char::run_points $folder [dict get $results $folder] device {power}]
