@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6) those of the review before the near-threshold library that are built (U1 to U4 and U7), and those of the review of the step rule's cost (V1 to V7). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
+This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6) those of the review before the near-threshold library that are built (U1 to U4, U7 and U8), those of the review of the step rule's cost (V1 to V7), and those of the review of the input edge (W1 to W5). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
 
 Ordinary operation
 ------------------
@@ -220,6 +220,11 @@ Review before the near-threshold library
      - medium
      - fa_2 is passed to abc as a cell not to use, and the one known notice is matched by its exact line. Any other warning fails.
      - tests/synth.test sets a made-up warning line beside the known notice and fails when every abc warning passes (fault abc_warnings in signoff/chillvt.toml), and bin/chillvt check_synth maps synth/small.v onto both sample libraries and the committed library in CI.
+   * - U8
+     - Every bench drove its input with a linear ramp. One inv_1 stage driven by the real rising output of another inv_1 is slower than with a ramp of the same 20 to 80% transition by 18.9% at 0.92 V, 22.5% at 0.76 V and 24.0% at 0.61 V, against 0.4% at 1.8 V, and an 11-stage inv_1 ring had a period 7.1% short from the 0.76 V library.
+     - high
+     - Every bench drives the corner's written edge, chosen on the driver matrix, rising and falling separately, scaled to the index transition, and written in the library as normalized_driver_waveform for signoff.
+     - bin/chillvt driver_matrix at both sample corners and in the committed library in CI, with the ramp and each candidate beside every stage, and the ring before and after in reports/sample.md and reports/library.md.
 
 Review of the step rule's cost
 ------------------------------
@@ -268,3 +273,41 @@ Review of the step rule's cost
      - medium
      - The path script disables each stage's arcs from its side inputs and its arc of the other sense with set_disable_timing, so every timed path is the single-arc chain that the tables describe. The mapped design's path is timed the same way, and its critical path without case analysis is reported beside it.
      - bin/chillvt check_path at both sample corners and in the committed library, and bin/chillvt check_synth, whose report gives the critical path's arrival beside the chosen path's.
+
+Review of the input edge
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - One rising shape cannot serve every driver near threshold. At 0.61 V the output edge of inv_1 gives from -0.4% to +10.2% on the stage after each driver, and the ramp from -2.5% to -24.0%. The time from 80 to 95% of an edge runs from 0.34 to 0.80 of its 20 to 80% time, by driver and load.
+     - high
+     - The edge is chosen on a driver matrix of every library cell, both edges, a light and a heavy load, into inv_1, nand2_1 and nor3_4, with the ramp and each candidate beside every stage. A stage outside 5% stands on signoff/pending with its measured error, and the timed paths gain nor_light, with inv_1 and nand2_1 after lightly loaded nor3_4 outputs.
+     - reports/edge_choice.md, bin/chillvt driver_matrix in CI, which fails on a miss that is not listed, and tests/edge.test matrix-choose-order and matrix-misses.
+   * - W2
+     - The ring cannot fail, because it repeats the case of inv_1 driving inv_1, which a library built on that edge reproduces.
+     - high
+     - The driver matrix is the measure of the edge, and the ring is a report.
+     - The ring section of reports/sample.md and reports/library.md, and tests/edge.test matrix-ring-hand for the library's period.
+   * - W3
+     - The 20 to 80% index leaves the tail free, and near threshold the receiver switches inside it. A shape cut at 95% and stretched back to the rail moves the stage by -6.0% at the same index value, and a test of the 20 to 80% time alone passes it.
+     - high
+     - Each written waveform runs to within 0.1% of both rails, every bench drives the written record stretched as signoff stretches it, and the window holds the edge to its last point.
+     - tests/edge.test edge-rails (a shape cut at 95% or at 99.8% fails), edge-scaling and edge-source (ngspice crosses the record's levels where its points say), and bin/chillvt check_edge in CI, which sets signoff's deck edge beside the bench's.
+   * - W4
+     - OpenSTA's delay calculation for table models does not read normalized_driver_waveform, so a path bench driven by a ramp disagrees with tables built on another edge at its first stage, by +31.5% at 0.61 V.
+     - high
+     - Every path bench drives its input with the written edge, and the manual states that OpenSTA does not read the waveform while signoff does.
+     - bin/chillvt check_path at both sample corners and in the committed library in CI.
+   * - W5
+     - No cell makes the fast index values near threshold: at 0.76 V the fastest rising edge of any library cell is 2.59 ns, and inv_1's index starts at 0.0908 ns.
+     - medium
+     - A normalized waveform is scaled to every index value, so no row needs an active driver. The manual states that those rows have no matrix stage of their own.
+     - The Input edge section of doc/manual.rst and the driver matrix report.

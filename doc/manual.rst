@@ -165,6 +165,58 @@ One runner, char::step_runs, takes every point of the build and of its checks th
 
 A failed table point is run again with four times the settling time, at most twice. Each later pass of a batch runs in the folder passN of its folder, with its retried and its rerun points together. A point that still fails after its retries, or that still needs a finer step after two reruns, stops the build, and the message names the table. The build logs each pass's retried points to stderr as points to retry, with the first one's reason, and names them again when their retry passes. Only a point lost after its retries is logged as failed. Table points count each grid point once, and their CPU includes every rerun, so the CPU per table point in the reports compares with earlier runs.
 
+Input edge
+----------
+
+Every bench drives its inputs with the written edge of its corner, edges/CORNER.tcl. The record holds the times at which the edge reaches 33 levels of the swing that it travels, from 0 to 1, with its first point at time 0 and its time from the lower to the upper slew threshold equal to 1. The rising and the falling edge have records of their own over the same levels. A bench stretches the record so that its slew time is the index transition times slew_derate_from_library, which is how signoff stretches a written waveform, and its source is a pwl line through those points. The deck parameter ramp holds the time from the first to the last point, and the source takes the rising or the falling record by the direction of its levels.
+
+The written library carries both records as normalized_driver_waveform groups, input_edge_rise and input_edge_fall, each a single row at an input transition of 1 ns over the record's levels, and every input pin names them with driver_waveform_rise and driver_waveform_fall. edge::check refuses a record whose levels do not start within 0.1% of one rail and end within 0.1% of the other, whose times do not rise with its levels, or whose slew time is not 1. Near threshold the receiving stage switches when its input is near 90% of the swing, so the part of the edge above the upper slew threshold, which the index leaves free, sets the delay, and a shape cut at 95% and stretched back to the rail moves a delay by 6% at the same index value (finding W3). The ends of a record at 0 and 1 are extrapolated from the two levels next to them, because a real edge reaches the rail only in the limit.
+
+OpenSTA's delay calculation for table models does not read normalized_driver_waveform (finding W4). The waveform records how the tables were characterised, and signoff reads it and drives the same edge in its arcs check. bin/chillvt check_edge sets the edges of signoff's inv_1 deck at tt_025C_0v76 beside the bench's points at the same transition, rising and falling, and fails where a point differs by more than 0.1% of the edge's span. bin/chillvt driver_matrix fails where a library's waveforms differ from its corner's record.
+
+Choice of the edge
+~~~~~~~~~~~~~~~~~~
+
+A linear ramp holds at 1.8 V and not near threshold, where the receiving transistor turns on near the top of the swing and a real edge slows there (finding U8). No one shape serves every driver, because the time from an edge's 50% level to its last 0.1% depends on the driver and its load (finding W1). bin/chillvt choose_edge therefore runs the driver matrix (below) of the nine library cells, with no library, at tt_025C_1v80 and at the three near-threshold supplies of the supply rule, writes edges/CORNER.tcl for each and writes reports/edge_choice.md.
+
+The candidates are a straight ramp, the edge of inv_1 driving inv_1 at the light load, and the median and the middle of the range of every stage's edge at the corner, level by level. Each edge is taken from its crossing of the input threshold before the median or the middle of the range is formed, because the delay starts there, and the middle of the range is the shape that centres the spread of the tails. A candidate's stage error is its receiver bench's delay against the driven stage. The candidate with the least worst stage error over the rows of the three near-threshold supplies is chosen, then the one with the least median error, then the first by name, so the order in which candidates are given does not matter. Each corner then writes the chosen candidate as formed from its own edges.
+
+.. list-table:: The choice at source revision 8855330 (reports/edge_choice.md), 360 stages at tt_025C_0v92, tt_025C_0v76 and tt_025C_0v61
+   :header-rows: 1
+
+   * - edge
+     - worst stage error
+     - median stage error
+   * - middle of the range (chosen)
+     - 13.71%
+     - 2.86%
+   * - median
+     - 13.96%
+     - 2.16%
+   * - inv_1 driving inv_1
+     - 18.37%
+     - 2.40%
+   * - ramp
+     - 26.80%
+     - 6.45%
+
+Each measured edge is taken at the last crossing of each level, because a driver's input couples a dip of more than 0.1% of the swing into its output before its edge starts (buf_1 at 0.76 V). Falling edges into nor3_4 at the light load stay within 0.5% of the rail for up to ten slew times, because the receiver's rising output couples back into its input, and the middle of the range keeps half of that tail. The written falling edge therefore spans 10.8 slew times at tt_025C_1v80 and 13.0 at tt_025C_0v76, against 1.67 for a ramp, and the windows of the tables grow with it. The window's maximum step stays a share of a straight ramp of the transition, and a rerun ends one edge after the input's upper slew threshold (Decks and runs), so the tail adds steps but coarsens none.
+
+A normalized waveform is scaled to every index value, including the fast values near threshold that no cell makes: at 0.76 V the fastest rising edge of any library cell is 2.59 ns, while inv_1's index starts at 0.0908 ns (finding W5). Those rows are characterised with the same shape at that scale. The driver matrix reaches them only where a driver makes such an edge, so they have no measure of their own.
+
+Driver matrix
+~~~~~~~~~~~~~
+
+bin/chillvt driver_matrix ?CORNER LIBRARY NAME? runs the matrix of a written library, of the fixed sample at both of its corners without arguments. Every output of every cell of the library drives, through its first combinational arc in its first side state, both output edges, at a light load (the receiver's input alone) and a heavy load (the receiver's input and 20 fF). The receivers are inv_1 A and the slowest input of nand2_1 and of nor3_4, with their side inputs at their one sensitising state, and each receiver's output drives one inv_1 input. The slowest input is the one whose two edges take longest in a ramp bench at inv_1's estimated transition. A chain in ngspice runs a 10 ps ramp through two inv_1 stages into the driver, so the driver's input is a real edge, and then the driver, the receiver and its inv_1 load. The driven stage is the receiver's delay in that chain, and the driver's transition is measured at the receiver's input.
+
+Three figures stand beside each driven stage. The table figure is the receiver's delay table of its output edge looked up at the driver's measured transition and the inv_1 input capacitance of that edge. Each candidate figure is the receiver and its inv_1 load in a bench of their own, driven by that candidate scaled to the same transition. The differences from the driven stage show the cause of each error: the candidates differ only in the edge, and the table differs from the chosen candidate's bench by the capacitance that stands in for the inv_1 load and by interpolation.
+
+A chain first runs over a window from the delay estimate at a two-thousandth of it as its step, and runs again at a fortieth of its shortest edge over twice the time to its last edge. A chain whose nets have not settled within 2% of their rails runs again with four times the window, at most twice, and then fails. The benches run at a fortieth of the shorter of the input and output slew times over the input edge and four times the driven stage's delay and output transition.
+
+A stage whose table figure misses by more than 5% stands on signoff/pending as sow:driver_matrix:NAME/CORNER/STAGE, with its measured error, as a figure not yet met. It is a limit of tables indexed by one transition and loaded by one capacitance, and the timed paths keep their 10% bound. The flow fails on a stage outside 5% that is not listed, on a listed row whose error is more than 0.5 percentage points from the measured one, and on a listed stage of its library and corner that is within 5%. CI runs the matrix of the fixed sample at both corners and of the committed library.
+
+The flow also runs a ring of 11 inv_1 in ngspice and sets its period beside the library's, eleven times the sum of inv_1's rise and fall delays at one inv_1 input where each stage's output transition equals its input's. The ring repeats the case of inv_1 driving inv_1, which the edge of inv_1 would reproduce exactly, so it is a report and not a measure of the edge (finding W2).
+
 Measurements
 ------------
 
@@ -183,6 +235,8 @@ Thresholds, slew_derate_from_library and the supply names are read from the kit'
      - output time between the slew_lower and slew_upper thresholds, divided by slew_derate_from_library
    * - pin capacitance
      - charge delivered by the input source over each edge, divided by the supply, at the first side state of the pin's first arc, the middle transition of that arc's grid and its smallest load. capacitance is the mean of the rise and fall figures.
+   * - rise_capacitance, fall_capacitance
+     - in the same transients, the charge delivered until the pin crosses its input threshold, divided by the part of the swing up to it. A delay ends at that threshold, and near threshold the receiving transistor's channel forms above it, so the full swing overstates the load that a driver's delay sees. OpenSTA takes these for each edge.
    * - leakage
      - supply power at a DC operating point at every input state, with gmin 1e-15 S. The default gmin of 1e-12 S puts more current through the node shunts than the devices leak. cell_leakage_power is the mean over the states.
    * - enable delay and transition

@@ -181,7 +181,7 @@ test path-list {the project's list names a netlist for every path, and a garbled
     list [llength [lmap name [dict keys $project] {expr {[file exists [::chillvt::root sta paths $name.v]] ? $name : [continue]}}]] \
         [dict size $project] [lindex [error_of {::chillvt::path::list_paths $bad}] 0] \
         [lindex [error_of {::chillvt::path::list_paths $sense}] 0] [lindex [error_of {::chillvt::path::list_paths $open}] 0]
-} -result {14 14 {CHILLVT PATH LIST} {CHILLVT PATH LIST} {CHILLVT PATH LIST}}
+} -result {15 15 {CHILLVT PATH LIST} {CHILLVT PATH LIST} {CHILLVT PATH LIST}}
 
 test path-netlist {a netlist is read whole, and a garbled statement, an undeclared net or a missing end fails} -body {
     set netlist [::chillvt::path::read_netlist [file join $folder chain.v]]

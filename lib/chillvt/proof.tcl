@@ -140,22 +140,59 @@ proc ::chillvt::proof::sweep_values {folder result tags} {
     return $sweep
 }
 
-# The means of a sweep from the low rail to the input threshold and from
-# there to the high rail, the quasi-static charges of a rising and a falling
-# pin until they cross it. The threshold must fall on a sample.
-proc ::chillvt::proof::threshold_means {sweep} {
+# The second bench of a pin's threshold capacitance: the pin charged from a
+# step through a resistor that gives about the charge point's transition on
+# its written capacitance, the other pins and the loads as in the charge
+# point. The exponential edge differs in shape from the written edge, and the
+# charge until the pin crosses its input threshold is measured through a
+# source in series with it.
+proc ::chillvt::proof::threshold_deck {cell pin corner point capacitance} {
+    set definition [::chillvt::cell::get $cell]
+    set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
-    set results {}
-    foreach edge {rise fall} {
-        set share [expr {[dict get $thresholds input_threshold_pct_$edge] / 100.0}]
-        set position [expr {$share * ([llength $sweep] - 1)}]
-        if {abs($position - round($position)) > 1e-9} {
-            ::chillvt::fail {PROOF INPUT} "the input threshold $share falls between the sweep's samples"
+    set transition [expr {[dict get $point transition] * 1e-9 * [dict get $thresholds slew_derate_from_library]}]
+    set resistance [expr {$transition / ($capacitance * 1e-12 * log(4.0))}]
+    set sources ""
+    foreach other [dict get $definition inputs] {
+        if {$other ne $pin} {
+            append sources "v$other $other 0 [expr {[dict get $point state] ne {} && [dict exists $point state $other] ? [dict get $point state $other] * $vdd : 0}]\n"
         }
-        set split [expr {round($position)}]
-        lappend results [mean_over_sweep [expr {$edge eq "rise" ? [lrange $sweep 0 $split] : [lrange $sweep $split end]}]]
     }
-    return $results
+    set loads ""
+    foreach output [dict get $definition outputs] {
+        append loads "cload_$output $output 0 [::chillvt::spice::number [expr {[dict get $point load] * 1e-12}]]\n"
+    }
+    return [::chillvt::spice::fill [::chillvt::spice::template capacitance_rc.sp] [dict create \
+        CELL $cell PIN $pin CORNER [dict get $corner name] MODELS [::chillvt::kit::model_file] \
+        SECTION [::chillvt::kit::section [dict get $corner process]] RELTOL $::chillvt::char::reltol \
+        TEMP [dict get $corner temperature] VDD $vdd SOURCES $sources PORTS [dict get $definition ports] LOADS $loads \
+        RESISTANCE [::chillvt::spice::number $resistance] STEP [::chillvt::spice::number [expr {$transition / 400}]] \
+        STOP [::chillvt::spice::number [expr {10e-12 + 6 * $transition}]] \
+        THRESHOLD1 [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}] \
+        THRESHOLD2 [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}] \
+        LOWER [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}] \
+        UPPER [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]]]
+}
+
+# Rise and fall threshold capacitance in pF and the transition in ns of the
+# second bench's pin, from its log.
+proc ::chillvt::proof::threshold_values {folder result corner} {
+    set vdd [dict get $corner vdd]
+    set thresholds [::chillvt::kit::thresholds]
+    set values [::chillvt::char::run_points $folder $result {rise fall} {cross charge first second}]
+    set figures [dict create]
+    foreach edge {rise fall} {
+        lassign [dict get $values $edge] status data
+        if {$status ne "values"} {
+            ::chillvt::fail {PROOF FAILED} "$folder $edge: $data"
+        }
+        set share [expr {[dict get $thresholds input_threshold_pct_$edge] / 100.0}]
+        set swing [expr {$vdd * ($edge eq "rise" ? $share : 1.0 - $share)}]
+        dict set figures $edge [expr {abs([dict get $data charge]) / $swing * 1e12}]
+        dict set figures ${edge}_transition [expr {abs([dict get $data second] - [dict get $data first]) \
+            / [dict get $thresholds slew_derate_from_library] * 1e9}]
+    }
+    return $figures
 }
 
 # trapezoidal mean of equally spaced samples
@@ -212,16 +249,19 @@ proc ::chillvt::check_pins {corner_name cell pin} {
         spice::prepare $folder [proof::leakage_deck $cell $pin $level $corner] {}
         lappend leakfolders $folder
     }
-    set results [spice::run [concat [list $capfolder] $leakfolders]]
+    set point [dict get $record capacitance $pin]
+    set thresholdfolder [proof::folder $corner_name threshold_$pin]
+    spice::prepare $thresholdfolder [proof::threshold_deck $cell $pin $corner $point [dict get $point capacitance]] \
+        [dict create cell.sp [dict get [kit::subcircuit $cell] text]]
+    set results [spice::run [concat [list $capfolder $thresholdfolder] $leakfolders]]
 
-    set sweep [proof::sweep_values $capfolder [dict get $results $capfolder] $tags]
-    lassign [proof::threshold_means $sweep] rise fall
+    set second [proof::threshold_values $thresholdfolder [dict get $results $thresholdfolder] $corner]
     set checks [list [proof::compare "$cell $pin capacitance (pF) against the small-signal sweep" \
-        [dict get $record capacitance $pin capacitance] [proof::mean_over_sweep $sweep]] \
-        [proof::compare "$cell $pin rise_capacitance (pF) to the input threshold against the small-signal sweep below it" \
-        [dict get $record capacitance $pin rise_capacitance] $rise] \
-        [proof::compare "$cell $pin fall_capacitance (pF) from the input threshold against the small-signal sweep above it" \
-        [dict get $record capacitance $pin fall_capacitance] $fall]]
+        [dict get $point capacitance] [proof::sweep_mean $capfolder [dict get $results $capfolder] $tags]]]
+    foreach edge {rise fall} {
+        lappend checks [proof::compare [format "%s %s %s_capacitance (pF) to the input threshold against a resistor's %.4g ns edge" \
+            $cell $pin $edge [dict get $second ${edge}_transition]] [dict get $point ${edge}_capacitance] [dict get $second $edge]]
+    }
 
     foreach level {0 1} folder $leakfolders {
         set values [char::run_points $folder [dict get $results $folder] device {power}]
