@@ -25,7 +25,7 @@ Commands
      - cells/, the kit, build/reports/fits.tcl
      - build/library/tt_025C_1v80/chillvt_tt_025C_1v80.lib, with its tables in build/library/tables, its runs in build/library/runs and its run record build/library/run.tcl, for the library's cells, and the model subset build/models/SECTION/DEVICES.spice
    * - library_report ?PATH? ?-before REVISION?
-     - build/library/run.tcl, build/library/tables, build/signoff/library, build/reports/three_state_library_tt_025C_1v80.tcl, paths_library_tt_025C_1v80.tcl and synth_library_tt_025C_1v80.tcl, build/library, and with -before the report committed at REVISION
+     - build/library/run.tcl, build/library/tables, build/signoff/library, build/reports/three_state_library_tt_025C_1v80.tcl, paths_library_tt_025C_1v80.tcl, matrix_library_tt_025C_1v80.tcl and synth_library_tt_025C_1v80.tcl, build/library, and with -before the libraries and report committed at REVISION
      - reports/library.md, or PATH
    * - check_cases
      - tests/cases/steps, build/lib/CORNER/chillvt_CORNER.lib at the corner of each case
@@ -45,6 +45,15 @@ Commands
    * - check_synth ?CORNER LIBRARY NAME?
      - synth/small.v, build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, and the kit
      - build/reports/synth_lib_CORNER.tcl, or synth_NAME_CORNER.tcl, and fails when Yosys warns or maps onto a cell that the library lacks, OpenSTA warns, the SDF misses the tables, or the mapped path misses ngspice by more than 10%
+   * - choose_edge
+     - cells/, the kit, build/reports/fits.tcl
+     - edges/CORNER.tcl at tt_025C_1v80 and the three near-threshold supplies, reports/edge_choice.md and build/reports/edge_choice.tcl, with its runs in build/study/edge/runs
+   * - driver_matrix ?CORNER LIBRARY NAME?
+     - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, edges/CORNER.tcl, signoff/pending and the kit
+     - build/reports/matrix_lib_CORNER.tcl, or matrix_NAME_CORNER.tcl, with the ring, and fails when a stage outside 5% is not listed, a listed stage gives another error or is within 5%, or the library's waveforms differ from the corner's edge
+   * - check_edge ?CORNER DECK?
+     - build/signoff/chillvt/models/sky130_fd_sc_hd__inv_1/tt_025C_0v76/arcs1-0.sp, or DECK, and edges/CORNER.tcl
+     - build/reports/edge_CORNER.tcl, and fails when signoff's input edge differs from the bench's by more than 0.1% of its span
    * - check_three_state ?CORNER LIBRARY NAME?
      - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, and the kit
      - build/reports/three_state_lib_CORNER.tcl and disable_hold_lib_CORNER.tcl, or three_state_NAME_CORNER.tcl and disable_hold_NAME_CORNER.tcl, and fails when a timing group of ebufn_2 misses its direct runs or a disable table misses its capacitor hold
@@ -52,7 +61,7 @@ Commands
      - cells/, the kit, build/reports/fits.tcl
      - build/lib/CORNER/chillvt_CORNER.lib, with its tables in build/lib/tables, its runs in build/lib/runs and its run record build/lib/run.tcl, for the fixed sample at each of its corners, and the model subset build/models/SECTION/DEVICES.spice, then as check_pins
    * - report ?PATH? ?-before REVISION?
-     - build/lib/run.tcl, build/lib/tables, build/signoff/chillvt/report.json, build/reports/pins_CORNER.tcl, three_state_lib_CORNER.tcl, paths_lib_CORNER.tcl, synth_lib_CORNER.tcl and cases_lib.tcl, and with -before the libraries and report committed at REVISION
+     - build/lib/run.tcl, build/lib/tables, build/signoff/chillvt/report.json, build/reports/pins_CORNER.tcl, three_state_lib_CORNER.tcl, paths_lib_CORNER.tcl, matrix_lib_CORNER.tcl, synth_lib_CORNER.tcl and cases_lib.tcl, and with -before the libraries and report committed at REVISION
      - reports/sample.md, or PATH
    * - review_cases
      - the kit
@@ -412,6 +421,9 @@ Verification
    * - inv_1 A capacitance against the mean of a 181-point AC sweep at 1 kHz, at both corners of the sample
      - ratio within 1.10 either way
      - bin/chillvt check_pins
+   * - inv_1 A rise_capacitance and fall_capacitance against a second bench that charges the pin from a step through a resistor giving about the charge point's transition, to the input threshold, at both corners of the sample
+     - ratio within 1.10 either way
+     - bin/chillvt check_pins
    * - inv_1 leakage at A = 0 and A = 1 against the off device alone at the same bias
      - ratio within 1.10 either way
      - bin/chillvt check_pins
@@ -433,6 +445,12 @@ Verification
    * - OpenSTA's delay of each fixed path through every timing group but the disable arcs, side inputs at the worst recorded state, against ngspice of the same chain of kit netlists, the input rising and falling, at both corners of the sample and in the committed library, and the mixed path again with the capacitances of a SPEF file
      - 10% a path and run
      - bin/chillvt check_path
+   * - each receiver's table at the driver's measured transition against the driven stage in ngspice, every cell output of the library as driver into inv_1, nand2_1 and nor3_4, at both corners of the sample and in the committed library
+     - 5% a stage, a miss stands on signoff/pending with its error
+     - bin/chillvt driver_matrix
+   * - the input edge of signoff's inv_1 deck at tt_025C_0v76 against the bench's written edge at the same transition, rising and falling
+     - 0.1% of the edge's span at every point
+     - bin/chillvt check_edge
    * - OpenSTA's stage delays on every path against the own lookup of the same tables
      - 0.1%
      - bin/chillvt check_path

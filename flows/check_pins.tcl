@@ -1,10 +1,11 @@
-# bin/chillvt check_pins: the pin figures of inv_1 and the capacitance of ebufn_2 Z against their second methods
+# bin/chillvt check_pins: the pin figures of inv_1, the capacitance of ebufn_2 Z and the threshold capacitance of ebufn_2 TE_B against their second methods
 source [root flows sample.tcl]
 set_option tables lib/tables
 set failed 0
 foreach corner $sample_corners {
     set checks [check_pins $corner sky130_fd_sc_hd__inv_1 A]
-    lappend checks [check_output_capacitance $corner sky130_fd_sc_hd__ebufn_2 Z]
+    lappend checks [check_output_capacitance $corner sky130_fd_sc_hd__ebufn_2 Z] \
+        {*}[check_threshold_capacitance $corner sky130_fd_sc_hd__ebufn_2 TE_B]
     write_text [build reports pins_$corner.tcl] "$checks\n"
     foreach check $checks {
         set verdict [expr {[dict get $check pass] ? "pass" : "FAIL"}]

@@ -43,9 +43,19 @@ foreach check $checks {
     puts [format "%s %s: %d stages, %.0f CPU s" $name $corner_name [llength $rows] [dict get $run cpu]]
     puts [format "%s %s: ring of %d inv_1, %.5g ns from the library, %.5g ns in ngspice, %+.2f%%" $name $corner_name \
         [dict get $ring stages] [dict get $ring library] [dict get $ring spice] [expr {100 * [dict get $ring error]}]]
-    foreach problem [matrix::compare_listed [matrix::misses $rows $name $corner_name] $listed $name $corner_name] {
+    set method [dict get [edge::read $corner_name] method]
+    set problems [matrix::compare_listed [matrix::misses $rows $name $corner_name] $listed $name $corner_name]
+    foreach problem $problems {
         puts "FAIL  $problem"
         set failed 1
+    }
+    if {[llength $problems]} {
+        puts "the rows of this run's misses:"
+        foreach row $rows {
+            if {abs([dict get $row table_error]) > $matrix::bound} {
+                puts [matrix::pending_row $row $name $corner_name $method]
+            }
+        }
     }
 }
 if {$failed} {

@@ -12,13 +12,18 @@ close $channel
 # the kit median, the tables between points and the timed paths are never pending
 set gates {reference arcs paths}
 # A signoff arcs item that signoff cannot judge may stand as a 'tool:' row
-# when the reason names the project's own check that stands in for it, and
-# the item is of a cell that the check runs.
-set stand_in {bin/chillvt check_three_state}
+# when the reason names the project's own check that stands in for items of
+# its kind, and the item is of a cell that the check runs: the three-state
+# check for ebufn_2's delays and slews, and the pin check for its pin
+# capacitance.
+set stand_ins {
+    delay {bin/chillvt check_three_state} slew {bin/chillvt check_three_state}
+    capacitance {bin/chillvt check_pins}
+}
 set stand_in_cells {sky130_fd_sc_hd__ebufn_2}
 set wrong {}
 set rows 0
-set tool_rows 0
+set tool_rows [dict create]
 set listed [dict create]
 foreach line $lines {
     if {[string trim $line] eq "" || [string match #* [string trim $line]]} {
@@ -31,9 +36,11 @@ foreach line $lines {
     incr rows
     dict set listed $key $reason
     set parts [split $key :]
-    if {[lindex $parts 1] eq "arcs" && [llength $parts] > 2 && [string match tool:* $reason]
-            && [string first $stand_in $reason] >= 0 && [lindex [split [lindex $parts 2] /] 0] in $stand_in_cells} {
-        incr tool_rows
+    lassign [split [lindex $parts 2] /] cell corner kind
+    set stand_in [expr {[dict exists $stand_ins $kind] ? [dict get $stand_ins $kind] : ""}]
+    if {[lindex $parts 1] eq "arcs" && [llength $parts] > 2 && [string match tool:* $reason] && $stand_in ne ""
+            && [string first $stand_in $reason] >= 0 && $cell in $stand_in_cells} {
+        dict incr tool_rows $stand_in
     } elseif {[lindex $parts 1] in $gates} {
         lappend wrong "accuracy gate on the pending list: $key"
     }
@@ -91,7 +98,7 @@ puts "pending: $rows rows"
 if {[llength $records]} {
     puts "pending: $left_out parts left out in [llength $records] run records"
 }
-if {$tool_rows} {
-    puts "pending: $tool_rows of them 'tool:' rows on signoff arcs items, with $stand_in standing in"
+dict for {stand_in count} $tool_rows {
+    puts "pending: $count of them 'tool:' rows on signoff arcs items, with $stand_in standing in"
 }
 exit [expr {[llength $wrong] ? 1 : 0}]

@@ -124,4 +124,15 @@ test pending-tool-other-cell {a 'tool:' row on an arcs item of a cell that the s
 } -result {1 {pending: accuracy gate on the pending list: chillvt:arcs:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/delay/A-Y/rise
 pending: 1 rows}}
 
+test pending-tool-capacitance {a 'tool:' row on a capacitance item of ebufn_2 that names the pin check passes beside one on a delay} -body {
+    pending tool_capacitance
+} -result {0 {pending: 2 rows
+pending: 1 of them 'tool:' rows on signoff arcs items, with bin/chillvt check_pins standing in
+pending: 1 of them 'tool:' rows on signoff arcs items, with bin/chillvt check_three_state standing in}}
+
+test pending-tool-capacitance-check {a 'tool:' row on a capacitance item that names the three-state check fails} -body {
+    pending tool_capacitance_wrong_check
+} -result {1 {pending: accuracy gate on the pending list: chillvt:arcs:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/capacitance/TE_B
+pending: 1 rows}}
+
 cleanupTests

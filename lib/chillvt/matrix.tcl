@@ -600,6 +600,13 @@ proc ::chillvt::matrix::pending_key {name corner_name stage} {
     return "sow:driver_matrix:$name/$corner_name/$stage"
 }
 
+# the row of signoff/pending that lists a stage outside the bound
+proc ::chillvt::matrix::pending_row {row name corner_name method} {
+    return [format "%s  table %+.2f%% of the driven stage, %.5g ns at a transition of %.5g ns, where the bench of the written %s edge gives %+.2f%%" \
+        [pending_key $name $corner_name [dict get $row name]] [expr {100 * [dict get $row table_error]}] \
+        [dict get $row real] [dict get $row transition] $method [expr {100 * [dict get $row errors $method]}]]
+}
+
 # the driver matrix rows of a pending list: key -> reason
 proc ::chillvt::matrix::listed {path} {
     set listed [dict create]

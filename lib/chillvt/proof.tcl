@@ -249,19 +249,11 @@ proc ::chillvt::check_pins {corner_name cell pin} {
         spice::prepare $folder [proof::leakage_deck $cell $pin $level $corner] {}
         lappend leakfolders $folder
     }
-    set point [dict get $record capacitance $pin]
-    set thresholdfolder [proof::folder $corner_name threshold_$pin]
-    spice::prepare $thresholdfolder [proof::threshold_deck $cell $pin $corner $point [dict get $point capacitance]] \
-        [dict create cell.sp [dict get [kit::subcircuit $cell] text]]
-    set results [spice::run [concat [list $capfolder $thresholdfolder] $leakfolders]]
+    set results [spice::run [concat [list $capfolder] $leakfolders]]
 
-    set second [proof::threshold_values $thresholdfolder [dict get $results $thresholdfolder] $corner]
     set checks [list [proof::compare "$cell $pin capacitance (pF) against the small-signal sweep" \
-        [dict get $point capacitance] [proof::sweep_mean $capfolder [dict get $results $capfolder] $tags]]]
-    foreach edge {rise fall} {
-        lappend checks [proof::compare [format "%s %s %s_capacitance (pF) to the input threshold against a resistor's %.4g ns edge" \
-            $cell $pin $edge [dict get $second ${edge}_transition]] [dict get $point ${edge}_capacitance] [dict get $second $edge]]
-    }
+        [dict get $record capacitance $pin capacitance] [proof::sweep_mean $capfolder [dict get $results $capfolder] $tags]]]
+    lappend checks {*}[check_threshold_capacitance $corner_name $cell $pin]
 
     foreach level {0 1} folder $leakfolders {
         set values [char::run_points $folder [dict get $results $folder] device {power}]
@@ -279,6 +271,23 @@ proc ::chillvt::check_pins {corner_name cell pin} {
             $written [expr {[dict get $data power] * 1e9}]]
     }
     return $checks
+}
+
+# check_threshold_capacitance: an input's rise_capacitance and
+# fall_capacitance against the second bench that charges it through a resistor
+proc ::chillvt::check_threshold_capacitance {corner_name cell pin} {
+    set corner [corner $corner_name]
+    cell::load $cell
+    set point [dict get [read_tables $corner_name $cell] capacitance $pin]
+    set folder [proof::folder $corner_name threshold_[char::short $cell]_$pin]
+    spice::prepare $folder [proof::threshold_deck $cell $pin $corner $point [dict get $point capacitance]] \
+        [dict create cell.sp [dict get [kit::subcircuit $cell] text]]
+    set results [spice::run [list $folder]]
+    set second [proof::threshold_values $folder [dict get $results $folder] $corner]
+    return [lmap edge {rise fall} {
+        proof::compare [format "%s %s %s_capacitance (pF) to the input threshold against a resistor's %.4g ns edge" \
+            [char::short $cell] $pin $edge [dict get $second ${edge}_transition]] [dict get $point ${edge}_capacitance] [dict get $second $edge]
+    }]
 }
 
 # relative difference of a figure from a reference of either sign; fails on a
