@@ -308,4 +308,13 @@ test edge-deck-garbled {a deck with no edge, a garbled number or another count o
         [lindex [error_of {::chillvt::edge::side_by_side $shape [lindex [::chillvt::edge::deck_edges $fewer 0.76] 0]}] 1]
 } -result {{{CHILLVT EDGE DECK} {signoff's deck has no pwl edge between the rails}} {{CHILLVT EDGE DECK} {a pwl line of signoff's deck holds "1e3x"}} {signoff's rise edge has 32 points and the bench's 33}}
 
+test edge-deck-signoff {signoff's own pwl lines for inv_1 at 0.76 V give both edges of the written record at their transitions} -body {
+    set text [::chillvt::read_text [file join $root tests fixtures signoff_inv_1_arcs.sp]]
+    set record [::chillvt::edge::read tt_025C_0v76]
+    lmap deck_edge [::chillvt::edge::deck_edges $text 0.76] {
+        set result [::chillvt::edge::side_by_side $record $deck_edge]
+        list [dict get $result edge] [llength [dict get $result rows]] [expr {[dict get $result worst] < 1e-4}]
+    }
+} -result {{rise 33 1} {fall 33 1}}
+
 cleanupTests
