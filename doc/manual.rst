@@ -183,6 +183,8 @@ The written library carries both records as normalized_driver_waveform groups, i
 
 OpenSTA's delay calculation for table models does not read normalized_driver_waveform (finding W4). The waveform records how the tables were characterised, and signoff reads it and drives the same edge in its arcs check. bin/chillvt check_edge sets the edges of signoff's inv_1 deck at tt_025C_0v76 beside the bench's points at the same transition, rising and falling, and fails where a point differs by more than 0.1% of the edge's span. bin/chillvt driver_matrix fails where a library's waveforms differ from its corner's record.
 
+The written edge also moved the load of a gate input. The sample built at 9ee65f3 with the written edge and with rise_capacitance and fall_capacitance as the charge over the whole swing timed the inverters path 12.08% slow at 0.76 V and 10.53% slow at 1.8 V, against ngspice, and the ring of 11 inv_1 13.55% and 10.07% slow. The driver matrix of that build showed why. The bench of the written edge with an inv_1 load matched the driven stage within 3% where the table missed it by 14 to 17%, so the capacitance that stood for the inv_1 load was too large. Near threshold the receiving transistor's channel forms above the input threshold, and a driver's delay ends before that charge flows. inv_1 A takes 1.22 fF until its input threshold on a rising edge at 0.76 V, against 1.52 fF over the whole swing. The ramp had hidden this, because it made each stage fast by about as much. rise_capacitance and fall_capacitance are therefore the charge until the pin crosses its input threshold (Measurements), and the same sample built at 3d573dc times every path within 7.15% at 0.76 V and 2.31% at 1.8 V, with the ring 1.10% fast and 1.98% slow (reports/sample.md). capacitance stays the charge over the whole swing.
+
 Choice of the edge
 ~~~~~~~~~~~~~~~~~~
 

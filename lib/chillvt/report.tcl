@@ -666,7 +666,7 @@ proc ::chillvt::report::matrix_section {records {old_libraries {}}} {
             [expr {100 * [lindex $errors end]}] [expr {100 * $median}] [dict get $matrix cpu]]
     }
     lappend lines "" "### Ring" "" \
-        "An open ring of 11 inv_1, each loaded by the next, runs in ngspice from an operating point with one node held low, and its period is taken between the third and fourth rising edges of that node. The library's period is eleven times the sum of inv_1's rise and fall delays at one inv_1 input, where each output transition equals its input's. The ring repeats the case of inv_1 driving inv_1, so it is a report and not a measure of the edge." "" \
+        "A ring of 11 inv_1, each loaded by the next and the last driving the first, runs in ngspice from an operating point with one node held low, and its period is taken between the third and fourth rising edges of that node. The library's period is eleven times the sum of inv_1's rise and fall delays at one inv_1 input, where each output transition equals its input's. The ring repeats the case of inv_1 driving inv_1, so it is a report and not a measure of the edge." "" \
         "| corner | library before (ns) | library (ns) | ngspice (ns) | difference before | difference |" "|---|---|---|---|---|---|"
     foreach record $records {
         lassign $record corner path
