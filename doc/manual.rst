@@ -164,7 +164,7 @@ Each transient first runs with a maximum internal step of a thousandth of a stra
 
 A rerun transient of a table or enable point ends one edge after the later of its last slew crossing and its input's upper slew threshold, and not after its first window. The written edge's tail past that threshold moves no output threshold that the rerun measures. Only the edge is measured again, and the first run already showed the output settled at the end of the whole window, so the rerun takes that run's settled check. A disable point's rerun keeps its whole window, because its delay ends at the last crossing of the driver's lag and its final check is made at the end of the window.
 
-At 0.76 V nearly every point of the sample is rerun. With whole windows the sample at revision 7188fa2 cost 0.87 CPU s a table point at 0.76 V, and with the shorter reruns at 2014a9a 0.34 s, against 0.19 s before the rule at 8054d62 (reports/sample.md at each revision). The model load was then 3.3 CPU s of each deck, and the sample loads the models in 225 decks. The model subset removes that load and moves no value. The sample built at e829f48 and at 67c7a0f, side by side on the developers' host with 4 runs each at once, gave the same libraries to the last digit, and CPU per table point of 0.577 s and 0.360 s at 0.76 V and 0.501 s and 0.267 s at 1.8 V. The run of e829f48 ended about 9 minutes after the other, with the host to itself. The host was slower during that run than at 2014a9a, since a deck that only loads the whole section took 3.3 CPU s in an earlier measurement and 6.5 s in one just before it, so only the ratio carries over. Scaled by it, the 0.34 s of e829f48 becomes 0.21 s at 0.76 V. The sample built alone at a892c4e took 0.23 s a table point at 0.76 V and 0.21 s at 1.8 V, and the nine-cell library built at a4ca4c3 took 0.28 s at 1.8 V against 0.42 s at e829f48 (reports/sample.md and reports/library.md). The points rerun for their step are as many as before, 3119 of 3643 at 0.76 V, because no value moved.
+At 0.76 V nearly every point of the sample is rerun. With whole windows the sample at revision 7188fa2 cost 0.87 CPU s a table point at 0.76 V, and with the shorter reruns at 2014a9a 0.34 s, against 0.19 s before the rule at 8054d62 (reports/sample.md at each revision). The model load was then 3.3 CPU s of each deck, and the sample loads the models in 225 decks. The model subset removes that load and moves no value. The sample built at e829f48 and at 67c7a0f, side by side on the developers' host with 4 runs each at once, gave the same libraries to the last digit, and CPU per table point of 0.577 s and 0.360 s at 0.76 V and 0.501 s and 0.267 s at 1.8 V. The run of e829f48 ended about 9 minutes after the other, with the host to itself. The host was slower during that run than at 2014a9a, since a deck that only loads the whole section took 3.3 CPU s in an earlier measurement and 6.5 s in one just before it, so only the ratio carries over. Scaled by it, the 0.34 s of e829f48 becomes 0.21 s at 0.76 V. The sample built alone at a892c4e took 0.23 s a table point at 0.76 V and 0.21 s at 1.8 V, and the nine-cell library built at a4ca4c3 took 0.28 s at 1.8 V against 0.42 s at e829f48 (reports/sample.md and reports/library.md). The points rerun for their step are as many as before, 3119 of 3643 at 0.76 V, because no value moved. The written edge's longer span raised the cost again: the sample built at 3d573dc, with 7 runs at once, took 0.49 s a table point at 1.8 V and 0.60 s at 0.76 V, against 0.28 s and 0.39 s at 5a17d1d (reports/sample.md).
 
 reports/step_study.md also runs ngspice's truncation error control at the window's step, at the U1 point and at the smallest load of the same input. trtol 0.1 gives +0.33% and +0.18% from the converged value, at the cost of the window's run alone. It is not used. The step rule compares the maximum step with the edge, and a control by trtol would need a rule on the steps that ngspice took instead, with a convergence run over every cell and corner, while +0.33% leaves little of the step test's 0.5%. Two other ways were not run: a first step taken from the measured edges of a point's neighbours, which finding V3 costs at 3.5 to 6 times the two runs of the rule where the run keeps its whole window, and a first pass over part of the start grid to seed the rest.
 
@@ -541,8 +541,13 @@ Each planted fault is a patch under tests/faults/ whose first lines say that it 
    * - the mapping check passes every warning line of abc, not only the known notice
      - tests/faults/abc_warnings.patch
      - ``tclsh tests/all.tcl synth``, which fails synth-log
+   * - every bench source drives a falling input with the rising edge's shape
+     - tests/faults/edge_swap.patch
+     - ``tclsh tests/all.tcl edge``, which fails edge-source
 
 Open items
 ----------
 
-signoff/pending holds one row for each part of the statement of work not built yet and each figure not yet met. A row keyed on an accuracy gate (reference, arcs or paths as the check) fails the check stage, with one exception. signoff's arcs check places the whole index value on a three-state output, on top of the output's own capacitance, so its ebufn_2 A to Z and enable items time a load heavier than the table's by the Z capacitance. Each such item that misses stands as a row keyed on that one item, whose reason starts with 'tool:', gives both loads and both delays, and names bin/chillvt check_three_state, which stands in for it. scripts/pending.tcl accepts only such rows on arcs items, and only on items of ebufn_2, the cell that check runs.
+signoff/pending holds one row for each part of the statement of work not built yet and each figure not yet met. A row keyed on an accuracy gate (reference, arcs or paths as the check) fails the check stage, with one exception. signoff's arcs check places the whole index value on a three-state output, on top of the output's own capacitance, so its ebufn_2 A to Z and enable items time a load heavier than the table's by the Z capacitance. Each such item that misses stands as a row keyed on that one item, whose reason starts with 'tool:', gives both loads and both delays, and names bin/chillvt check_three_state, which stands in for it. signoff also sets rise_capacitance and fall_capacitance against the charge over the whole swing, within a factor of 1.35, while the library writes the charge until the input threshold (Measurements). Such an item that misses, ebufn_2 TE_B's fall_capacitance at tt_025C_1v80, stands as a 'tool:' row that names bin/chillvt check_pins, which sets ebufn_2 TE_B's threshold capacitances against a second bench. scripts/pending.tcl accepts only such rows on arcs items, a delay or slew item naming the three-state check and a capacitance item naming the pin check, and only on items of ebufn_2, the cell that those checks run.
+
+A sow:driver_matrix row names a stage of the driver matrix whose table misses its driven stage by more than 5%, with that error first in its reason (Driver matrix). bin/chillvt driver_matrix fails on a miss that has no row, on a row whose error is more than 0.5 percentage points from the measured one, and on a row of its library and corner whose stage is within 5%.

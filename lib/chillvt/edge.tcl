@@ -13,7 +13,7 @@ namespace eval ::chillvt::edge {
     variable waveform_names {rise input_edge_rise fall input_edge_fall}
 }
 
-# The levels of a record as the kit's slew thresholds need them.
+# the levels between the ends, which a run measures
 proc ::chillvt::edge::measured_levels {} {
     variable levels
     return [lrange $levels 1 end-1]

@@ -225,9 +225,10 @@ proc ::chillvt::matrix::driver_definition_arc {driver} {
     ::chillvt::fail {MATRIX ARC} "no arc of [dict get $driver cell] for the driver"
 }
 
-# The chain's figures from its measures: {crossings {s ...} transition NS
-# delay NS receiver_transition NS}, or {retry REASON}, or {rerun STEP}.
-# Fails on a run that gave no values.
+# The chain's verdict from its measures: {values {crossings {S ...}
+# transition NS delay NS receiver_transition NS}}, {retry REASON} for a run
+# that failed or did not settle, or {rerun {STEP WINDOW}} in s for a step
+# coarser than the rule allows.
 proc ::chillvt::matrix::chain_values {stage corner step window status data} {
     variable step_check
     variable step_rerun
