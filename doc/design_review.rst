@@ -199,7 +199,7 @@ Review before the near-threshold library
      - The maximum step was a thousandth of the window, and the window follows an estimate that is 58% slow at 0.76 V. buf_1 A to X fall_transition at 388.2265 ns and 0.0514623 pF was 17.557 ns in the table, run at a step of 5.27 ns, against 16.671 ns at any step of 0.2 ns or less. The slow-input fall transitions of buf_1 and ebufn_2 were 4 to 5% high across that corner, and fa_2 SUM at 1.8 V was 1.5% high.
      - high
      - A point whose step was coarser than a twentieth of an output edge that it measured runs again at a fortieth of that edge (char::finer_steps), in every transient of the build and its checks. reports/step_study.md gives the convergence that sets both shares.
-     - tests/step.test step-middle-corner and step-nominal run slow-input and fast-input points of buf_1 and ebufn_2 A to Z at 0.76 V and of fa_2 CIN to SUM at 1.8 V under the rule, and again at a tenth of their steps, within 0.5%. With the rerun taken out they fail (fault window_step in signoff/chillvt.toml): buf_1 at 1881 ns gives 61.14 ns against 58.26 ns, ebufn_2 64.91 ns against 63.12 ns, and fa_2 rise_transition 24.83 ps against 24.38 ps. step-case holds the U1 grid entry to 16.671 ns from tests/cases/steps in a direct run, and bin/chillvt check_cases holds the sample's table there in CI. The rebuilt sample and its figures before and after are in reports/sample.md.
+     - tests/step.test step-middle-corner and step-nominal run slow-input and fast-input points of buf_1 and ebufn_2 A to Z at 0.76 V and of fa_2 CIN to SUM at 1.8 V under the rule, and again at a tenth of their steps, within 0.5%. With the rerun taken out they fail (fault window_step in signoff/chillvt.toml): buf_1 at 1881 ns gives 61.14 ns against 58.26 ns, ebufn_2 64.91 ns against 63.12 ns, and fa_2 rise_transition 24.83 ps against 24.38 ps. step-case holds the U1 grid entry to 17.741 ns from tests/cases/steps in a direct run, the fine-step value with the written edge (16.671 ns with the ramp before it), and bin/chillvt check_cases holds the sample's table there in CI. The rebuilt sample and its figures before and after are in reports/sample.md.
    * - U2
      - The disable time ran until the holding current last fell to 10% of its on value. At 0.76 V that level lay in the tail in which the node between the pull-up pfets discharges into Z, and a bump in that tail moved the last crossing by about 4 ns between neighbouring input transitions. ebufn_2's cell_fall at 6.98 ns interpolated to 3.77 ns against 1.96 ns from a direct run, 18.5 times the bound, and the arc was left out of the 0.76 V sample.
      - high

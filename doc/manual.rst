@@ -160,13 +160,13 @@ After the tables of a corner are built, each timing group's grid is refined. In 
 
 Each edge settles for four times the estimated delay and output transition of the slower edge of its point after the last point of its input edge, and at least 50 ps, so the windows follow the supply and the load. A point of a three-state arc takes the estimate of its enabling edge, because the estimate finds no path for an output left floating. The estimate needs the fits, so bin/chillvt devices runs before the library.
 
-Each transient first runs with a maximum internal step of a thousandth of a straight ramp of its transition, from 0 to 100%, and its settling time. The written edge's span does not enter the step, because its tail within 0.5% of the rail lasts up to ten slew times near threshold and would make the step coarser on the edge itself. With a thousandth of the span instead, nor3_4 A to Y cell_fall at 1.8 V at the slowest transition and smallest load moved by 0.50% between 1000 and 10000 steps, and tests/spice.test spice-steps failed. On a slow input that window is long against the output edge that a cell of two stages regenerates. At 0.76 V, buf_1 A to X at 388.2 ns and 51.5 fF falls in 16.7 ns within a window of 5.3 us. The window's step of 5.27 ns left about three steps on that edge, and the table's fall_transition was 5.3% high (finding U1 in doc/design_review.rst). After a point has run, each output edge that it measured is set beside the step of its transient. An output edge is the time between the slew thresholds. Where the step was coarser than a twentieth of the edge, the point runs again with that transient's step at a fortieth of the edge, and its other transient keeps its step. reports/step_study.md runs the U1 point at fixed shares of its edge. A tenth of the edge is 0.88% off the converged value, a twentieth 0.21% and a fortieth 0.05%. A point kept at its first step is therefore within about 0.2%, and a rerun point within about 0.05%. The rerun's step also stays within a twentieth when the first run measured the edge up to twice too long. A point is rerun for its step at most twice, and a point that would need a third rerun fails its table. The estimate cannot set the step in advance, because it ignores the input ramp. It gives buf_1's fall at 388.2 ns and 0.5 fF as 0.204 ns against 10.38 ns in the table, and a twentieth of that would force about 215,000 steps on the point (finding U3).
+Each transient first runs with a maximum internal step of a thousandth of a straight ramp of its transition, from 0 to 100%, and its settling time. The written edge's span does not enter the step, because its tail within 0.5% of the rail lasts up to ten slew times near threshold and would make the step coarser on the edge itself. With a thousandth of the span instead, nor3_4 A to Y cell_fall at 1.8 V at the slowest transition and smallest load moved by 0.50% between 1000 and 10000 steps, and tests/spice.test spice-steps failed. On a slow input that window is long against the output edge that a cell of two stages regenerates. At 0.76 V, buf_1 A to X at 388.2 ns and 51.5 fF falls in 16.7 ns within a window of 5.3 us. The window's step of 5.27 ns left about three steps on that edge, and the table's fall_transition was 5.3% high (finding U1 in doc/design_review.rst). After a point has run, each output edge that it measured is set beside the step of its transient. An output edge is the time between the slew thresholds. Where the step was coarser than a twentieth of the edge, the point runs again with that transient's step at a fortieth of the edge, and its other transient keeps its step. reports/step_study.md runs the U1 point at fixed shares of its edge. In its run at a4138ec, driven by the written edge, a tenth of the edge is 0.78% off the converged value, a twentieth 0.18% and a fortieth 0.05%. A point kept at its first step is therefore within about 0.2%, and a rerun point within about 0.05%. The rerun's step also stays within a twentieth when the first run measured the edge up to twice too long. A point is rerun for its step at most twice, and a point that would need a third rerun fails its table. The estimate cannot set the step in advance, because it ignores the input ramp. It gives buf_1's fall at 388.2 ns and 0.5 fF as 0.204 ns against 10.38 ns in the table, and a twentieth of that would force about 215,000 steps on the point (finding U3).
 
 A rerun transient of a table or enable point ends one edge after the later of its last slew crossing and its input's upper slew threshold, and not after its first window. The written edge's tail past that threshold moves no output threshold that the rerun measures. Only the edge is measured again, and the first run already showed the output settled at the end of the whole window, so the rerun takes that run's settled check. A disable point's rerun keeps its whole window, because its delay ends at the last crossing of the driver's lag and its final check is made at the end of the window.
 
 At 0.76 V nearly every point of the sample is rerun. With whole windows the sample at revision 7188fa2 cost 0.87 CPU s a table point at 0.76 V, and with the shorter reruns at 2014a9a 0.34 s, against 0.19 s before the rule at 8054d62 (reports/sample.md at each revision). The model load was then 3.3 CPU s of each deck, and the sample loads the models in 225 decks. The model subset removes that load and moves no value. The sample built at e829f48 and at 67c7a0f, side by side on the developers' host with 4 runs each at once, gave the same libraries to the last digit, and CPU per table point of 0.577 s and 0.360 s at 0.76 V and 0.501 s and 0.267 s at 1.8 V. The run of e829f48 ended about 9 minutes after the other, with the host to itself. The host was slower during that run than at 2014a9a, since a deck that only loads the whole section took 3.3 CPU s in an earlier measurement and 6.5 s in one just before it, so only the ratio carries over. Scaled by it, the 0.34 s of e829f48 becomes 0.21 s at 0.76 V. The sample built alone at a892c4e took 0.23 s a table point at 0.76 V and 0.21 s at 1.8 V, and the nine-cell library built at a4ca4c3 took 0.28 s at 1.8 V against 0.42 s at e829f48 (reports/sample.md and reports/library.md). The points rerun for their step are as many as before, 3119 of 3643 at 0.76 V, because no value moved. The written edge's longer span raised the cost again: the sample built at 3d573dc, with 7 runs at once, took 0.49 s a table point at 1.8 V and 0.60 s at 0.76 V, against 0.28 s and 0.39 s at 5a17d1d (reports/sample.md).
 
-reports/step_study.md also runs ngspice's truncation error control at the window's step, at the U1 point and at the smallest load of the same input. trtol 0.1 gives +0.33% and +0.18% from the converged value, at the cost of the window's run alone. It is not used. The step rule compares the maximum step with the edge, and a control by trtol would need a rule on the steps that ngspice took instead, with a convergence run over every cell and corner, while +0.33% leaves little of the step test's 0.5%. Two other ways were not run: a first step taken from the measured edges of a point's neighbours, which finding V3 costs at 3.5 to 6 times the two runs of the rule where the run keeps its whole window, and a first pass over part of the start grid to seed the rest.
+reports/step_study.md also runs ngspice's truncation error control at the window's step, at the U1 point and at the smallest load of the same input. trtol 0.1 gives +0.32% and +0.16% from the converged value, at the cost of the window's run alone. It is not used. The step rule compares the maximum step with the edge, and a control by trtol would need a rule on the steps that ngspice took instead, with a convergence run over every cell and corner, while +0.33% leaves little of the step test's 0.5%. Two other ways were not run: a first step taken from the measured edges of a point's neighbours, which finding V3 costs at 3.5 to 6 times the two runs of the rule where the run keeps its whole window, and a first pass over part of the start grid to seed the rest.
 
 The rule holds for every transient of the build and of its checks: table and refinement points, the direct runs between grid points, the charge points of the pin and three-state output capacitances, the three-state points and the path check. A charge point measures the output that its input moves. Where one of its edges moves no output, as on the enable pin of a three-state output or on that output with its driver off, it measures its own pin. A disable point keeps its output held, so its edge runs from the first time that the holding current falls to half of its on value to the moment at which its lag reaches t_C (Disable time). That edge is never taken shorter than the input's own transition, because the input can couple a step of current into the holding source at a corner of its edge, and ngspice places a time point at each such corner. A path run measures the edge of every net of its path and takes the shortest. The estimate report and the review cases run their points under the rule too.
 
@@ -471,7 +471,7 @@ Verification
    * - delay and transition of slow-input and fast-input points of buf_1 and ebufn_2 A to Z at 0.76 V and fa_2 CIN to SUM at 1.8 V, against runs at a tenth of the steps that the step rule took them at
      - 0.5%
      - tests/step.test
-   * - buf_1 A to X fall_transition at the U1 grid entry against 16.671 ns from a fine-step run, tests/cases/steps, in a direct run and in the sample's library at 0.76 V
+   * - buf_1 A to X fall_transition at the U1 grid entry against 17.741 ns from a fine-step run, tests/cases/steps, in a direct run and in the sample's library at 0.76 V
      - 0.5%
      - tests/step.test and bin/chillvt check_cases
    * - threads of a running ngspice process of the pool, from its own Threads line, and of the same deck with two threads set
