@@ -3,13 +3,7 @@
 # fixed sample's libraries or in the library given, with the rows in
 # build/reports/paths_NAME_CORNER.tcl.
 source [root flows sample.tcl]
-if {[llength $arguments] == 3} {
-    set checks [list $arguments]
-} elseif {![llength $arguments]} {
-    set checks [lmap corner $sample_corners {list $corner [build lib $corner chillvt_$corner.lib] lib}]
-} else {
-    fail USAGE "bin/chillvt check_path ?CORNER LIBRARY NAME?"
-}
+set checks [library_checks $arguments check_path]
 
 set failed 0
 foreach check $checks {

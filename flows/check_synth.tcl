@@ -4,13 +4,7 @@
 # that levels of the other inputs sensitize, timed again by OpenSTA and against ngspice of the whole
 # mapped netlist, with the results in build/reports/synth_NAME_CORNER.tcl
 source [root flows sample.tcl]
-if {[llength $arguments] == 3} {
-    set checks [list $arguments]
-} elseif {![llength $arguments]} {
-    set checks [lmap corner $sample_corners {list $corner [build lib $corner chillvt_$corner.lib] lib}]
-} else {
-    fail USAGE "bin/chillvt check_synth ?CORNER LIBRARY NAME?"
-}
+set checks [library_checks $arguments check_synth]
 
 # Runs one step in the caller, and prints FAIL with the message when it fails
 # or when a step that it needs has failed.

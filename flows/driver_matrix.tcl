@@ -6,13 +6,7 @@
 # A stage outside the bound must stand on signoff/pending, and a row there
 # must name a stage that misses.
 source [root flows sample.tcl]
-if {[llength $arguments] == 3} {
-    set checks [list $arguments]
-} elseif {![llength $arguments]} {
-    set checks [lmap corner $sample_corners {list $corner [build lib $corner chillvt_$corner.lib] lib}]
-} else {
-    fail USAGE "bin/chillvt driver_matrix ?CORNER LIBRARY NAME?"
-}
+set checks [library_checks $arguments driver_matrix]
 set listed [matrix::listed [root signoff pending]]
 
 set failed 0

@@ -14,3 +14,16 @@ set library_cells [concat $sample_cells {
     sky130_fd_sc_hd__a221oi_1
     sky130_fd_sc_hd__fa_2
 }]
+
+# The libraries that a check flow runs on, each {CORNER LIBRARY NAME}: the
+# one its arguments give, or the fixed sample's build at each of its corners.
+proc library_checks {arguments flow} {
+    variable sample_corners
+    if {[llength $arguments] == 3} {
+        return [list $arguments]
+    }
+    if {![llength $arguments]} {
+        return [lmap corner $sample_corners {list $corner [build lib $corner chillvt_$corner.lib] lib}]
+    }
+    fail USAGE "bin/chillvt $flow ?CORNER LIBRARY NAME?"
+}

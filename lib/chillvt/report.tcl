@@ -443,15 +443,7 @@ proc ::chillvt::report::path_section {records} {
 
 # one row of a check_synth record
 proc ::chillvt::report::synth_line {corner path} {
-    if {![file readable $path]} {
-        ::chillvt::fail {REPORT MISSING} "no record $path: run bin/chillvt check_synth first"
-    }
-    set record [::chillvt::read_text $path]
-    foreach key {cells path rank spice} {
-        if {[catch {dict get $record $key} value] || $value eq ""} {
-            ::chillvt::fail {REPORT GARBLED} "$path has no $key"
-        }
-    }
+    set record [read_record $path check_synth {cells path rank spice}]
     set spice [dict get $record spice]
     return [format "| %s | %d | %.5g | %d | %.5g | %.5g | %+.2f%% |" $corner \
         [tcl::mathop::+ {*}[dict values [dict get $record cells]]] [dict get $record path arrival] [dict get $record rank] \
@@ -689,11 +681,16 @@ proc ::chillvt::report::matrix_section {records {old_libraries {}}} {
 }
 
 proc ::chillvt::report::read_matrix {path} {
+    return [read_record $path driver_matrix {method rows ring cpu}]
+}
+
+# a check flow's record, which must hold a value for each of keys
+proc ::chillvt::report::read_record {path flow keys} {
     if {![file readable $path]} {
-        ::chillvt::fail {REPORT MISSING} "no record $path: run bin/chillvt driver_matrix first"
+        ::chillvt::fail {REPORT MISSING} "no record $path: run bin/chillvt $flow first"
     }
     set record [::chillvt::read_text $path]
-    foreach key {method rows ring cpu} {
+    foreach key $keys {
         if {[catch {dict get $record $key} value] || $value eq ""} {
             ::chillvt::fail {REPORT GARBLED} "$path has no $key"
         }
