@@ -24,7 +24,7 @@ set load [dict get $case load]
 set transition_u1 $transition
 set load_u1 $load
 set settle [char::settle_time $cell $arc [dict get $case state] $corner $transition $load]
-set window [char::window_steps $arc $transition $settle [dict get $corner name]]
+set window [char::window_steps $arc $transition $settle]
 set span [expr {[dict get $case value] * 1e-9 * [dict get [kit::thresholds] slew_derate_from_library]}]
 set runs [list [list window [lindex $window $transient]]]
 foreach share {5 10 20 40 80 200 400} {
@@ -71,7 +71,7 @@ foreach run $runs folder $folders {
 set transition 1015.0
 set load 0.04369
 set settle [char::settle_time $cell $arc [dict get $case state] $corner $transition $load]
-set window [char::window_steps $arc $transition $settle [dict get $corner name]]
+set window [char::window_steps $arc $transition $settle]
 set job [dict merge [dict create cell $cell arc $arc arcnumber 0 state [dict get $case state]] \
     [char::run_fields [list [list s $transition $load $settle]] [build study signoff_rule]]]
 lassign [char::run_tables [list $job] $corner {} check] jobs
@@ -103,7 +103,7 @@ foreach {label value} [list "the window's step, [format %.4g [expr {[lindex $win
 set ways {}
 foreach load [list $load_u1 [lindex [lindex [char::grid $cell $arc $corner [list $cell]] 1] 0]] {
     set settle [char::settle_time $cell $arc [dict get $case state] $corner $transition_u1 $load]
-    set window [char::window_steps $arc $transition_u1 $settle [dict get $corner name]]
+    set window [char::window_steps $arc $transition_u1 $settle]
     set point [list s $transition_u1 $load $settle]
     set job [dict merge [dict create cell $cell arc $arc arcnumber 0 state [dict get $case state]] \
         [char::run_fields [list $point] [build study ways_rule_$load]]]

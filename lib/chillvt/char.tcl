@@ -154,6 +154,7 @@ proc ::chillvt::char::input_upper {transition_ns edge corner_name} {
             return $time
         }
     }
+    ::chillvt::fail {EDGE RECORD} "the $edge edge of $corner_name never reaches its upper slew threshold"
 }
 
 proc ::chillvt::char::output_edges {sense} {
@@ -238,7 +239,7 @@ proc ::chillvt::char::related_edge {arc} {
 }
 
 # the window's maximum step in s of each transient of a point of arc
-proc ::chillvt::char::window_steps {arc transition settle corner_name} {
+proc ::chillvt::char::window_steps {arc transition settle} {
     variable steps
     set inputs {rise fall}
     if {[dict get $arc type] ne "combinational"} {
@@ -316,8 +317,8 @@ proc ::chillvt::char::finer_steps {steps edges} {
 # The time at which each transient of a point's rerun ends: one edge after
 # the later of its last slew crossing and its input's upper slew threshold,
 # and never past the window of the first run. The written edge's tail past
-# that threshold moves no output threshold that a rerun measures. Only the edge is measured again, and
-# the first run's window showed the output settled. A disable point keeps its
+# that threshold moves no output threshold that a rerun measures. Only the
+# edge is measured again, and the first run's window showed the output settled. A disable point keeps its
 # window, because its delay ends at the last crossing of the driver's lag and
 # its final check is made at the end of the window. Returns an empty list for
 # the whole window.
@@ -344,7 +345,7 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
     foreach point $points {
         lassign $point tag transition load settle steps stops
         if {![llength $steps]} {
-            set steps [window_steps $arc $transition $settle [dict get $corner name]]
+            set steps [window_steps $arc $transition $settle]
         }
         if {$three_state} {
             append lines [three_state_lines $tag $cell $arc $state $corner $transition $load $settle [lindex $steps 0] \
@@ -760,7 +761,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
             set point [dict create tag $tag transition $transition load $load settle $settle steps $steps stops $stops \
                 window [expr {![llength $steps]}]]
             if {![llength $steps]} {
-                dict set point steps [window_steps [dict get $job arc] $transition $settle [dict get $corner name]]
+                dict set point steps [window_steps [dict get $job arc] $transition $settle]
             }
             if {[llength $stops]} {
                 dict set point settled [dict get $job settled $tag]
@@ -835,7 +836,7 @@ proc ::chillvt::char::table_judge {jobs corner name point status data} {
         set settle [expr {[dict get $point settle] * $widen}]
         set retry [dict replace $point settle $settle stops {}]
         if {[dict get $point window]} {
-            dict set retry steps [window_steps $arc [dict get $point transition] $settle [dict get $corner name]]
+            dict set retry steps [window_steps $arc [dict get $point transition] $settle]
         }
         return [dict create verdict retry reason $data point $retry]
     }

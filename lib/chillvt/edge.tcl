@@ -102,10 +102,7 @@ proc ::chillvt::edge::time_at {levels times level} {
     return [lindex $times $index]
 }
 
-# The edge's points as {time share} in s for an index transition in ns: the
-# record's times stretched so that its first point is at 0 and its slew time
-# is the transition times the library's slew derate, as signoff stretches a
-# written waveform.
+# points {time share} in s at an index transition, stretched as signoff stretches a waveform
 proc ::chillvt::edge::points {record edge transition_ns} {
     set scale [expr {$transition_ns * 1e-9 * [dict get [::chillvt::kit::thresholds] slew_derate_from_library]}]
     return [lmap time [dict get $record $edge] level [dict get $record levels] {
@@ -118,8 +115,7 @@ proc ::chillvt::edge::span {record edge transition_ns} {
     return [lindex [points $record $edge $transition_ns] end 0]
 }
 
-# The record's times of an edge from the measured crossings of the levels
-# between the ends, extrapolated to both ends and stretched to a slew time of 1.
+# record times from measured crossings, ends extrapolated
 proc ::chillvt::edge::from_crossings {crossings edge} {
     variable levels
     set inner [measured_levels]
@@ -192,7 +188,7 @@ proc ::chillvt::edge::record {corner_name method rise fall} {
     return [check [dict create corner $corner_name method $method levels $levels rise $rise fall $fall]]
 }
 
-# The written edge of a corner, from edges/CORNER.tcl.
+# written edge of a corner
 proc ::chillvt::edge::read {corner_name} {
     variable records
     if {[dict exists $records $corner_name]} {
@@ -242,8 +238,7 @@ proc ::chillvt::edge::source_line {pin record} {
     return "v$pin $pin 0 pwl([join $points { }])\n"
 }
 
-# The Liberty groups of a record: the template and one
-# normalized_driver_waveform for each edge, a single row at 1 ns.
+# template and waveforms, a single row at 1 ns
 proc ::chillvt::edge::liberty_groups {record} {
     variable waveform_names
     set levels [join [lmap level [dict get $record levels] {::chillvt::liberty::format_number $level}] ", "]
@@ -301,7 +296,7 @@ proc ::chillvt::edge::from_library {library corner_name} {
     return [check $record "the library's waveforms"]
 }
 
-# Sets the input edge of a corner for this run, in place of edges/CORNER.tcl.
+# input edge of a corner for this run
 proc ::chillvt::edge::use {corner_name record} {
     variable records
     dict set records $corner_name [check $record "the edge given for $corner_name"]
@@ -374,7 +369,7 @@ proc ::chillvt::edge::deck_edges {text vdd} {
     return $edges
 }
 
-# time in s at which points {{TIME SHARE} ...} first reach share, by straight lines
+# first crossing of a share
 proc ::chillvt::edge::crossing {points share} {
     foreach earlier [lrange $points 0 end-1] later [lrange $points 1 end] {
         lassign $earlier t0 s0

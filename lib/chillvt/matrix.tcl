@@ -35,8 +35,7 @@ proc ::chillvt::matrix::short {cell} {
     return [string map {sky130_fd_sc_hd__ ""} $cell]
 }
 
-# The arc by which each output of cell drives: its first combinational arc
-# into that output, in its first side state.
+# each output's first combinational arc, in its first side state
 proc ::chillvt::matrix::driver_arcs {cell} {
     set definition [::chillvt::cell::get $cell]
     set arcs {}
@@ -61,8 +60,7 @@ proc ::chillvt::matrix::input_edge {sense output_edge} {
     }
 }
 
-# The stages of the matrix: every driver output, both edges, both loads,
-# into each receiver input. receiver_pins is cell -> {pin state}.
+# every driver output, edge and load into each receiver pin {pin state}
 proc ::chillvt::matrix::stages {drivers receiver_pins} {
     variable receivers
     set stages {}
@@ -149,8 +147,7 @@ proc ::chillvt::matrix::receiver_lines {input output edge vdd td stop} {
         "meas tran final find v($output) at=[::chillvt::spice::number $stop]"]
 }
 
-# The deck of one chain: a ramp into two inv_1 stages, the driver, the
-# receiver and one inv_1 on the receiver's output, from the DC state.
+# chain deck, from the DC state
 proc ::chillvt::matrix::chain_deck {stage corner window step} {
     variable heavy_load
     variable source_ramp
@@ -190,8 +187,7 @@ proc ::chillvt::matrix::chain_measures {} {
     return [concat [crossing_names] {delay first second final driven}]
 }
 
-# A first window in s for a chain, from the delay estimate of each stage at
-# a load of one small input, and the heavy load where the stage carries it.
+# first window of a chain in s, from the delay estimate
 proc ::chillvt::matrix::chain_window {stage corner} {
     variable heavy_load
     variable source_ramp
@@ -260,8 +256,7 @@ proc ::chillvt::matrix::chain_values {stage corner step window status data} {
         delay [expr {[dict get $data delay] * 1e9}] receiver_transition [expr {$receiver_slew / $derate * 1e9}]]]
 }
 
-# Runs every chain in one pool under the step and retry rules, returning
-# stage name -> values.
+# every chain in one pool: stage name -> values
 proc ::chillvt::matrix::run_chains {stages corner folder} {
     variable window_steps
     variable retries
@@ -319,9 +314,7 @@ proc ::chillvt::matrix::run_chains {stages corner folder} {
     return [list $found $cpu]
 }
 
-# The receiver bench of one candidate edge: the receiver and one inv_1 on
-# its output, its input driven by the edge scaled to each stage's measured
-# transition. points is a list of {name edge transition settle step}.
+# receiver bench of one candidate edge, points {name edge transition settle step}
 proc ::chillvt::matrix::bench_deck {receiver record corner points} {
     set vdd [dict get $corner vdd]
     set inverter sky130_fd_sc_hd__inv_1
@@ -348,9 +341,7 @@ proc ::chillvt::matrix::bench_deck {receiver record corner points} {
     return "[join $lines \n]\n"
 }
 
-# The candidate records of a corner from its chains: the ramp, the edge of
-# inv_1 driving inv_1 at the light load, and the median and middle of the
-# range of every chain's edge.
+# candidate edges of a corner from its chains
 proc ::chillvt::matrix::candidate_records {stages found corner_name} {
     set shapes [dict create rise {} fall {}]
     set reference [dict create]
@@ -378,8 +369,7 @@ proc ::chillvt::matrix::candidate_records {stages found corner_name} {
     return $records
 }
 
-# Runs each candidate's receiver benches at every stage's measured
-# transition, returning candidate -> stage name -> {delay NS transition NS}.
+# benches of every candidate: candidate -> stage name -> {delay NS transition NS}
 proc ::chillvt::matrix::run_benches {stages found records corner folder} {
     variable step_rerun
     set groups [dict create]
@@ -523,8 +513,7 @@ proc ::chillvt::matrix::error {value real} {
     return [expr {$value / $real - 1.0}]
 }
 
-# The rows of a corner's matrix, one a stage: {name driver edge load
-# receiver transition real errors {CANDIDATE E ...} ?table T table_error E?}.
+# rows of a corner's matrix, one a stage
 proc ::chillvt::matrix::rows {stages found benches {library ""}} {
     variable candidates
     set rows {}
@@ -582,7 +571,7 @@ proc ::chillvt::matrix::choose {rows} {
     }]]
 }
 
-# The rows outside the bound as pending keys: key -> error.
+# misses as pending keys: key -> error
 proc ::chillvt::matrix::misses {rows name corner_name} {
     variable bound
     set misses [dict create]
@@ -657,9 +646,7 @@ proc ::chillvt::matrix::row_line {row} {
     return $line
 }
 
-# Runs the matrix of the drivers at a corner into folder: the chains, the
-# candidates and their benches. Returns {stages STAGES found FOUND records
-# RECORDS benches BENCHES receivers PINS cpu CPU}.
+# the matrix of the drivers at a corner
 proc ::chillvt::matrix::run {drivers corner folder} {
     set inverter sky130_fd_sc_hd__inv_1
     set fits [::chillvt::estimate::fits]
@@ -733,7 +720,7 @@ proc ::chillvt::matrix::ring_spice {corner stages estimate transition folder} {
         [expr {[dict get $result user] + [dict get $result system]}]]
 }
 
-# the ring's period from the library and from ngspice: {library NS spice NS error E}
+# ring from the library and from ngspice
 proc ::chillvt::matrix::ring {library corner folder {stages 11}} {
     set period [ring_library $library $stages]
     set view [::chillvt::path::cell_view $library sky130_fd_sc_hd__inv_1]

@@ -222,7 +222,7 @@ proc ::chillvt::write_liberty {corner_name cells path args} {
         lappend comment $note
     }
     lappend comment "Tables from $run." \
-        "Every input is driven by the [dict get [edge::read $corner_name] method] edge of edges/$corner_name.tcl, written as normalized_driver_waveform."
+        "Every input is driven by the corner's [dict get [edge::read $corner_name] method] edge, written as normalized_driver_waveform."
     liberty::write_file $path $library -comment $comment
     return $path
 }
