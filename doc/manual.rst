@@ -6,7 +6,7 @@ Design
 
 chill-vt is a Tcl 8.6 package, lib/chillvt, driven from tclsh by bin/chillvt. A flow script in flows/ is one command. Each step reads the files of the one before from build/ and writes its own, so any step can be rerun alone.
 
-The built steps are the kit reader, the deck templates and run pool, device sweeps and their subthreshold fits with the fit proof, the delay estimate and its report, the cell and arc definitions with three-state arcs, table and pin characterisation with grid refinement and transient windows from the estimate, the near-threshold corner tt_025C_0v76 for the fixed sample, and the Liberty reader, writer and lookup. The timed paths through every timing group of each written library, mapping with Yosys, and the SDF and SPEF checks are built. The later steps of the architecture (the other near-threshold corners, Monte Carlo and the release run) stand on signoff/pending.
+The built steps are the kit reader, the deck templates and run pool, device sweeps and their subthreshold fits with the fit proof, the delay estimate and its report, the cell and arc definitions with three-state arcs, table and pin characterisation with grid refinement and transient windows from the estimate, the near-threshold corner tt_025C_0v76 for the fixed sample, and the Liberty reader, writer and lookup. The timed paths through every timing group of each written library, mapping with Yosys, and the SDF and SPEF checks are built. Every bench drives the corner's written input edge, which a driver matrix of the library's cells chooses and which each library carries as normalized_driver_waveform. The later steps of the architecture (the other near-threshold corners, Monte Carlo and the release run) stand on signoff/pending.
 
 Every table comes from ngspice 45 runs of the kit's device models (libs.tech/combined/sky130.lib.spice, the plain tt section) on the kit's plain cell netlists (libs.ref/sky130_fd_sc_hd/spice). The kit is read where it is installed, under ``$PDK_ROOT/sky130A``. No value is copied from a shipped Liberty file. A point that fails gives no value.
 
@@ -210,6 +210,8 @@ The candidates are a straight ramp, the edge of inv_1 driving inv_1 at the light
    * - ramp
      - 26.80%
      - 6.45%
+
+One method serves every corner. Taken corner by corner, the median has the least worst error at tt_025C_0v76 (10.13% against the middle of the range's 13.51%) and at tt_025C_0v61 (10.99% against 13.71%), and the edge of inv_1 at tt_025C_0v92 (12.11% against 13.50%), so a choice per corner would lower the worst stage error there by 1.4 to 3.4 points. It is not made, and the worst stage error of the written edge stays above 5% at every corner either way.
 
 Each measured edge is taken at the last crossing of each level, because a driver's input couples a dip of more than 0.1% of the swing into its output before its edge starts (buf_1 at 0.76 V). Falling edges into nor3_4 at the light load stay within 0.5% of the rail for up to ten slew times, because the receiver's rising output couples back into its input, and the middle of the range keeps half of that tail. The written falling edge therefore spans 10.8 slew times at tt_025C_1v80 and 13.0 at tt_025C_0v76, against 1.67 for a ramp, and the windows of the tables grow with it. The window's maximum step stays a share of a straight ramp of the transition, and a rerun ends one edge after the input's upper slew threshold (Decks and runs), so the tail adds steps but coarsens none.
 
