@@ -317,4 +317,8 @@ test edge-deck-signoff {signoff's own pwl lines for inv_1 at 0.76 V give both ed
     }
 } -result {{rise 33 1} {fall 33 1}}
 
+test median-values {the median of an odd and an even count given unsorted, and of no values, which fails} -body {
+    list [::chillvt::median {3.0 1.0 2.0}] [::chillvt::median {4.0 1.0 3.0 2.0}] [error_of {::chillvt::median {}}]
+} -result {2.0 2.5 {{CHILLVT NO VALUES} {the median of no values}}}
+
 cleanupTests

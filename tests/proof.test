@@ -262,4 +262,10 @@ test proof-threshold-missing {a threshold log without the fall's charge, or with
         [lindex [error_of {::chillvt::proof::threshold_values [threshold_log 0.4x5e-15] {exit 0 user 0.1 system 0 wall 0.1} $corner}] 0]
 } -result {{CHILLVT PROOF FAILED} {CHILLVT PROOF FAILED}}
 
+test proof-threshold-side-level {a threshold bench whose charge point gives no level for a side input fails} -body {
+    ::chillvt::cell::load sky130_fd_sc_hd__ebufn_2
+    set point {capacitance 0.002 transition 0.2 load 0.0005 state {}}
+    error_of {::chillvt::proof::threshold_deck sky130_fd_sc_hd__ebufn_2 TE_B [::chillvt::corner tt_025C_1v80] $point}
+} -result {{CHILLVT PROOF INPUT} {the charge point of sky130_fd_sc_hd__ebufn_2 TE_B gives no level for A}}
+
 cleanupTests

@@ -163,12 +163,9 @@ proc ::chillvt::edge::combine {how edge shapes} {
     set times {}
     foreach index [lsearch -all $levels *] {
         set values [lsort -real [lmap shape $shapes {lindex $shape $index}]]
-        set count [llength $values]
         switch -- $how {
             median {
-                set middle [expr {$count / 2}]
-                lappend times [expr {$count % 2 ? [lindex $values $middle]
-                    : ([lindex $values $middle-1] + [lindex $values $middle]) / 2.0}]
+                lappend times [::chillvt::median $values]
             }
             midrange {
                 lappend times [expr {([lindex $values 0] + [lindex $values end]) / 2.0}]

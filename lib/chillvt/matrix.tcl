@@ -506,7 +506,7 @@ proc ::chillvt::matrix::table_delay {library stage transition} {
 }
 
 # error of a delay against the driven stage's
-proc ::chillvt::matrix::error {value real} {
+proc ::chillvt::matrix::stage_error {value real} {
     if {![::chillvt::is_number $value] || ![::chillvt::is_number $real] || $real <= 0} {
         ::chillvt::fail {MATRIX ROW} "no error of \"$value\" against \"$real\""
     }
@@ -523,7 +523,7 @@ proc ::chillvt::matrix::rows {stages found benches {library ""}} {
         set real [dict get $values delay]
         set errors [dict create]
         foreach method $candidates {
-            dict set errors $method [error [dict get $benches $method $name delay] $real]
+            dict set errors $method [stage_error [dict get $benches $method $name delay] $real]
         }
         set driver [dict get $stage driver]
         set row [dict create name $name driver "[short [dict get $driver cell]] [dict get $driver related]-[dict get $driver output]" \
@@ -533,7 +533,7 @@ proc ::chillvt::matrix::rows {stages found benches {library ""}} {
         if {$library ne ""} {
             set table [table_delay $library $stage [dict get $values transition]]
             dict set row table $table
-            dict set row table_error [error $table $real]
+            dict set row table_error [stage_error $table $real]
         }
         lappend rows $row
     }
@@ -557,11 +557,7 @@ proc ::chillvt::matrix::choose {rows} {
         if {[llength $values] != [llength $rows]} {
             ::chillvt::fail {MATRIX ROW} "candidate $method has [llength $values] errors for [llength $rows] rows"
         }
-        set sorted [lsort -real $values]
-        set count [llength $sorted]
-        set middle [expr {$count / 2}]
-        set median [expr {$count % 2 ? [lindex $sorted $middle] : ([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-        lappend ranked [list $method [lindex $sorted end] $median]
+        lappend ranked [list $method [tcl::mathfunc::max {*}$values] [::chillvt::median $values]]
     }
     set ranked [lsort -index 0 $ranked]
     set ranked [lsort -real -index 2 $ranked]
@@ -728,5 +724,5 @@ proc ::chillvt::matrix::ring {library corner folder {stages 11}} {
     set transition [::chillvt::liberty::table_value $library [::chillvt::liberty::group $group fall_transition] \
         [dict create input_net_transition 1.0 total_output_net_capacitance [dict get $view pins A capacitance]]]
     lassign [ring_spice $corner $stages $period [expr {min($transition, $period / $stages / 4)}] $folder] spice cpu
-    return [dict create stages $stages library $period spice $spice error [error $period $spice] cpu $cpu]
+    return [dict create stages $stages library $period spice $spice error [stage_error $period $spice] cpu $cpu]
 }

@@ -146,17 +146,21 @@ proc ::chillvt::proof::sweep_values {folder result tags} {
 # point. The exponential edge differs in shape from the written edge, and the
 # charge until the pin crosses its input threshold is measured through a
 # source in series with it.
-proc ::chillvt::proof::threshold_deck {cell pin corner point capacitance} {
+proc ::chillvt::proof::threshold_deck {cell pin corner point} {
     set definition [::chillvt::cell::get $cell]
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
     set transition [expr {[dict get $point transition] * 1e-9 * [dict get $thresholds slew_derate_from_library]}]
-    set resistance [expr {$transition / ($capacitance * 1e-12 * log(4.0))}]
+    set resistance [expr {$transition / ([dict get $point capacitance] * 1e-12 * log(4.0))}]
     set sources ""
     foreach other [dict get $definition inputs] {
-        if {$other ne $pin} {
-            append sources "v$other $other 0 [expr {[dict get $point state] ne {} && [dict exists $point state $other] ? [dict get $point state $other] * $vdd : 0}]\n"
+        if {$other eq $pin} {
+            continue
         }
+        if {![dict exists $point state $other]} {
+            ::chillvt::fail {PROOF INPUT} "the charge point of $cell $pin gives no level for $other"
+        }
+        append sources "v$other $other 0 [expr {[dict get $point state $other] * $vdd}]\n"
     }
     set loads ""
     foreach output [dict get $definition outputs] {
@@ -280,7 +284,7 @@ proc ::chillvt::check_threshold_capacitance {corner_name cell pin} {
     cell::load $cell
     set point [dict get [read_tables $corner_name $cell] capacitance $pin]
     set folder [proof::folder $corner_name threshold_[char::short $cell]_$pin]
-    spice::prepare $folder [proof::threshold_deck $cell $pin $corner $point [dict get $point capacitance]] \
+    spice::prepare $folder [proof::threshold_deck $cell $pin $corner $point] \
         [dict create cell.sp [dict get [kit::subcircuit $cell] text]]
     set results [spice::run [list $folder]]
     set second [proof::threshold_values $folder [dict get $results $folder] $corner]

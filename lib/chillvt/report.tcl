@@ -651,8 +651,7 @@ proc ::chillvt::report::matrix_section {records {old_libraries {}}} {
         set matrix [read_matrix $path]
         set errors [lsort -real [lmap row [dict get $matrix rows] {expr {abs([dict get $row table_error])}}]]
         set count [llength $errors]
-        set middle [expr {$count / 2}]
-        set median [expr {$count % 2 ? [lindex $errors $middle] : ([lindex $errors $middle-1] + [lindex $errors $middle]) / 2.0}]
+        set median [::chillvt::median $errors]
         set outside [llength [lmap value $errors {if {$value > $::chillvt::matrix::bound} {set value} else continue}]]
         lappend lines [format "| %s | %s | %d | %d | %.2f%% | %.2f%% | %.0f |" $corner [dict get $matrix method] $count $outside \
             [expr {100 * [lindex $errors end]}] [expr {100 * $median}] [dict get $matrix cpu]]

@@ -44,6 +44,19 @@ proc ::chillvt::fail {code message} {
 }
 
 # a finite decimal number; NaN, Inf, hexadecimal and overflowing values are not
+# median of a list of numbers, the mean of the middle two for an even count
+proc ::chillvt::median {values} {
+    if {![llength $values]} {
+        fail {NO VALUES} "the median of no values"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
 proc ::chillvt::is_number {text} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
         return 0

@@ -105,13 +105,13 @@ Refinement at tt_025C_0v76 cost 1284.4 CPU s in all.
 
 | figure | value |
 |---|---|
-| verdict | FAIL |
+| verdict | OPEN |
 | median error against the kit's tt_025C_1v80 tables (bound 25%) | 12.20% |
 | worst delay or slew error against signoff's ngspice at tt_025C_1v80, over 91 items, as a share of the bound (5% or 2 ps) | 0.84, 22.86 ps (sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/rise/between: table 520.96 ps, ngspice 543.82 ps) |
 | items at tt_025C_1v80 that stand as 'tool:' rows on signoff/pending, timed by signoff at the index value on Z | 13 |
 | median error against the kit's tables at tt_025C_0v76 | none, the kit ships no Liberty at this corner |
-| worst delay or slew error against signoff's ngspice at tt_025C_0v76, over 101 items, as a share of the bound (5% or 2 ps) | 5.14, 60092.84 ps (sky130_fd_sc_hd__ebufn_2/tt_025C_0v76/slew/TE_B-Z~neg/rise/between: table 173535.00 ps, ngspice 233627.84 ps) |
-| items at tt_025C_0v76 that stand as 'tool:' rows on signoff/pending, timed by signoff at the index value on Z | 3 |
+| worst delay or slew error against signoff's ngspice at tt_025C_0v76, over 98 items, as a share of the bound (5% or 2 ps) | 0.74, 411.60 ps (sky130_fd_sc_hd__ebufn_2/tt_025C_0v76/slew/TE_B-Z~neg/fall: table 10679.97 ps, ngspice 11091.57 ps) |
+| items at tt_025C_0v76 that stand as 'tool:' rows on signoff/pending, timed by signoff at the index value on Z | 6 |
 
 ## Pin figures against a second method
 
