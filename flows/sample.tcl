@@ -8,7 +8,12 @@ set sample_cells {
     sky130_fd_sc_hd__xnor2_1
     sky130_fd_sc_hd__ebufn_2
 }
-set library_corners {tt_025C_1v80}
+
+# The near-threshold supplies, 1.2, 1.0 and 0.8 times the larger saturation
+# threshold of nfet_01v8 and pfet_01v8_hvt at 27 C, with the threshold they
+# came from. bin/chillvt devices refits it and fails when it rounds to others.
+set near_threshold {device pfet_01v8_hvt vth_saturation 0.7649 supplies {0.92 0.76 0.61}}
+set library_corners [concat tt_025C_1v80 [lmap supply [dict get $near_threshold supplies] {estimate::corner_name $supply}]]
 set library_cells [concat $sample_cells {
     sky130_fd_sc_hd__mux2i_1
     sky130_fd_sc_hd__a221oi_1
