@@ -12,6 +12,8 @@ setup:
 library: setup
 	./bin/chillvt devices $(JOBS_OPTION)
 	./bin/chillvt library $(JOBS_OPTION)
+	./bin/chillvt check_pins $(JOBS_OPTION) library
+	./bin/chillvt disable_study $(JOBS_OPTION) build/reports/disable_study.md
 
 check: setup
 	bash scripts/check.sh

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6) those of the review before the near-threshold library that are built (U1 to U4, U7 and U8), those of the review of the step rule's cost (V1 to V7), and those of the review of the input edge (W1 to W5). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
+This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6) those of the review before the near-threshold library that are built (U1 to U4 and U6 to U8), those of the review of the step rule's cost (V1 to V7), and those of the review of the input edge (W1 to W5). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
 
 Ordinary operation
 ------------------
@@ -215,6 +215,11 @@ Review before the near-threshold library
      - high
      - The path bench holds the output of an enable stage at the rail opposite its edge through the operating point and releases it as the input ramp starts, with the cell bench's 1% test. A disable arc is not a path arc and keeps its own checks.
      - The path buffer_enable in bin/chillvt check_path at both sample corners and in the committed library, both output edges. tests/path.test path-spice-failed fails a held net 1.01% of the supply off its rail and passes one at 0.99%, and path-bind refuses a disable arc as a stage and an enable stage that is not the first.
+   * - U6
+     - pfet_01v8_hvt's saturation threshold is 0.7649 V, 0.1 mV from the rounding edge between 0.76 and 0.77 V. CI refits on every landing, and rounding at run time would rename tt_025C_0v76 while signoff/chillvt.toml, libs/ and the pending rows still name it.
+     - medium
+     - flows/sample.tcl commits the three supplies with the device and the threshold that they came from, and the library's corners follow them. bin/chillvt devices, bin/chillvt choose_edge, bin/chillvt disable_study and bin/chillvt estimate_report fail with a message naming both thresholds and both sets of supplies when the fits round to other supplies (estimate::check_supplies).
+     - tests/estimate.test estimate-supplies-committed keeps the supplies at 0.7649 and 0.7645 V and fails at 0.7651 V, on the pfet and on the nfet, and estimate-supplies-garbled fails a committed record without its threshold or device. bin/chillvt devices runs the check in CI on every refit.
    * - U7
      - Yosys 0.69's abc prints a notice that the network is combinational for any combinational design, and one that fa_2 is a multi-output cell for any library holding it, so a rule of no warning fails every library or invites a blanket filter.
      - medium

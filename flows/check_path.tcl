@@ -1,6 +1,7 @@
-# bin/chillvt check_path ?CORNER LIBRARY NAME?: the fixed paths of sta/paths.tcl
-# timed by OpenSTA against ngspice of the same chains of kit netlists, in the
-# fixed sample's libraries or in the library given, with the rows in
+# bin/chillvt check_path ?CORNER LIBRARY NAME? or check_path library: the fixed
+# paths of sta/paths.tcl timed by OpenSTA against ngspice of the same chains of
+# kit netlists, in the fixed sample's libraries, in the library given or in the
+# committed library at each of its corners, with the rows in
 # build/reports/paths_NAME_CORNER.tcl.
 source [root flows sample.tcl]
 set checks [library_checks $arguments check_path]

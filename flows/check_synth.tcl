@@ -1,8 +1,9 @@
-# bin/chillvt check_synth ?CORNER LIBRARY NAME?: synth/small.v mapped by Yosys onto the fixed sample's
-# libraries or the library given, its slowest paths in OpenSTA and the critical path again with the SDF
-# that OpenSTA writes, that SDF against the library's tables at one stage, and the slowest of those paths
-# that levels of the other inputs sensitize, timed again by OpenSTA and against ngspice of the whole
-# mapped netlist, with the results in build/reports/synth_NAME_CORNER.tcl
+# bin/chillvt check_synth ?CORNER LIBRARY NAME? or check_synth library: synth/small.v mapped by Yosys
+# onto the fixed sample's libraries, the library given or the committed library at each of its corners,
+# its slowest paths in OpenSTA and the critical path again with the SDF that OpenSTA writes, that SDF
+# against the library's tables at one stage, and the slowest of those paths that levels of the other
+# inputs sensitize, timed again by OpenSTA and against ngspice of the whole mapped netlist, with the
+# results in build/reports/synth_NAME_CORNER.tcl
 source [root flows sample.tcl]
 set checks [library_checks $arguments check_synth]
 

@@ -9,7 +9,7 @@ foreach name $library_cells {
 }
 kit::liberty $library_cells
 set fits [estimate::load_fits]
-set near [lmap supply [estimate::near_threshold_supplies $fits] {estimate::corner_name $supply}]
+set near [lmap supply [estimate::check_supplies $fits $near_threshold] {estimate::corner_name $supply}]
 set corners [concat {tt_025C_1v80} $near]
 
 set results [dict create]

@@ -1,4 +1,6 @@
-# bin/chillvt devices: device sweeps, fresh sweeps and the fit proof, in one pool of runs
+# bin/chillvt devices: device sweeps, fresh sweeps and the fit proof, in one pool of runs, and the
+# near-threshold supplies of the fits against the committed ones
+source [root flows sample.tcl]
 set started [clock milliseconds]
 set sweeps [device::prepare_sweeps $device::devices $device::temperatures]
 set fresh [proof::prepare_fresh $device::devices $device::temperatures]
@@ -16,3 +18,6 @@ foreach device [device::absent] {
 }
 check_fits $device::devices $device::temperatures
 puts "fits: every figure within its bound"
+
+set supplies [estimate::check_supplies [estimate::load_fits] $near_threshold]
+puts "supplies: the fits round to the committed near-threshold supplies, [join $supplies {, }] V"

@@ -16,7 +16,7 @@ foreach arc [dict get [cell::get $cell] arcs] {
     }
 }
 set fits [estimate::load_fits]
-set supplies [estimate::near_threshold_supplies $fits]
+set supplies [estimate::check_supplies $fits $near_threshold]
 
 # sweep points, rounds of midpoints and the settling time of each point, which
 # is the build's widened once, as a retry of the build would widen it

@@ -1,8 +1,9 @@
-# bin/chillvt driver_matrix ?CORNER LIBRARY NAME?: every cell output of the
-# library as a driver into inv_1, nand2_1 and nor3_4, the driven stage in
-# ngspice against the receiver's table at the driver's transition and against
-# benches driven by each candidate edge, in the fixed sample's libraries or in
-# the library given, with the rows in build/reports/matrix_NAME_CORNER.tcl.
+# bin/chillvt driver_matrix ?CORNER LIBRARY NAME? or driver_matrix library:
+# every cell output of the library as a driver into inv_1, nand2_1 and nor3_4,
+# the driven stage in ngspice against the receiver's table at the driver's
+# transition and against benches driven by each candidate edge, in the fixed
+# sample's libraries, in the library given or in the committed library at each
+# of its corners, with the rows in build/reports/matrix_NAME_CORNER.tcl.
 # A stage outside the bound must stand on signoff/pending, and a row there
 # must name a stage that misses.
 source [root flows sample.tcl]

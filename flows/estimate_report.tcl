@@ -8,7 +8,7 @@ if {[auto_execok gnuplot] eq ""} {
 source [root flows sample.tcl]
 set fits [estimate::load_fits]
 set fits_run [dict get [read_text [build reports fits.tcl]] revision]
-set near [estimate::near_threshold_supplies $fits]
+set near [estimate::check_supplies $fits $near_threshold]
 lassign $near high middle low
 set supplies [lsort -real -decreasing -unique [concat {1.8 1.5 1.2 1.0} $near \
     [format %.2f [expr {($high + $middle) / 2}]] [format %.2f [expr {($middle + $low) / 2}]]]]

@@ -21,14 +21,19 @@ set library_cells [concat $sample_cells {
 }]
 
 # The libraries that a check flow runs on, each {CORNER LIBRARY NAME}: the
-# one its arguments give, or the fixed sample's build at each of its corners.
+# one its arguments give, the committed library at each of its corners for
+# the word library, or the fixed sample's build at each of its corners.
 proc library_checks {arguments flow} {
     variable sample_corners
+    variable library_corners
     if {[llength $arguments] == 3} {
         return [list $arguments]
+    }
+    if {$arguments eq "library"} {
+        return [lmap corner $library_corners {list $corner [root libs library chillvt_$corner.lib] library}]
     }
     if {![llength $arguments]} {
         return [lmap corner $sample_corners {list $corner [build lib $corner chillvt_$corner.lib] lib}]
     }
-    fail USAGE "bin/chillvt $flow ?CORNER LIBRARY NAME?"
+    fail USAGE "bin/chillvt $flow ?CORNER LIBRARY NAME? or bin/chillvt $flow library"
 }

@@ -64,6 +64,20 @@ test estimate-supplies {near-threshold supplies from the larger threshold, nfet 
         [::chillvt::estimate::corner_name 0.76]
 } -result {{0.96 0.80 0.64} {0.92 0.76 0.61} tt_025C_0v76}
 
+test estimate-supplies-committed {a refit on the committed side of the rounding edge keeps the supplies, one just past it fails and names both} -body {
+    set committed {device pfet_01v8_hvt vth_saturation 0.7649 supplies {0.92 0.76 0.61}}
+    list [::chillvt::estimate::check_supplies [fits 0.60 0.7649] $committed] \
+        [::chillvt::estimate::check_supplies [fits 0.60 0.7645] $committed] \
+        [error_of {::chillvt::estimate::check_supplies [fits 0.60 0.7651] $committed}] \
+        [error_of {::chillvt::estimate::check_supplies [fits 0.7651 0.60] $committed}]
+} -result {{0.92 0.76 0.61} {0.92 0.76 0.61} {{CHILLVT ESTIMATE SUPPLY} {the refit saturation threshold of pfet_01v8_hvt, 0.76510 V, rounds to the supplies 0.92, 0.77, 0.61 V where 0.92, 0.76, 0.61 V are committed from pfet_01v8_hvt of 0.7649 V, so the corners would be renamed}} {{CHILLVT ESTIMATE SUPPLY} {the refit saturation threshold of nfet_01v8, 0.76510 V, rounds to the supplies 0.92, 0.77, 0.61 V where 0.92, 0.76, 0.61 V are committed from pfet_01v8_hvt of 0.7649 V, so the corners would be renamed}}}
+
+test estimate-supplies-garbled {committed supplies without their threshold, or not a record, fail} -body {
+    list [error_of {::chillvt::estimate::check_supplies [fits 0.60 0.7649] {device pfet_01v8_hvt supplies {0.92 0.76 0.61}}}] \
+        [error_of {::chillvt::estimate::check_supplies [fits 0.60 0.7649] {device}}] \
+        [error_of {::chillvt::estimate::check_supplies [dict remove [fits 0.60 0.7649] nfet_01v8] {device pfet_01v8_hvt vth_saturation 0.7649 supplies {0.92 0.76 0.61}}}]
+} -result {{{CHILLVT ESTIMATE SUPPLY} {the committed near-threshold supplies have no vth_saturation}} {{CHILLVT ESTIMATE SUPPLY} {the committed near-threshold supplies have no device}} {{CHILLVT ESTIMATE FITS} {the fits have no nfet_01v8}}}
+
 test estimate-supply-range {a supply below the fitted range, or above the sweeps, fails and names the cause} -body {
     set fits [fits 0.6 0.7]
     # the nfet fit covers 3 decades of 100 mV below its 0.6 V threshold, down to 0.3 V

@@ -31,6 +31,28 @@ test report-median-other-corner {a corner signoff did not judge fails} -body {
     error_of {::chillvt::report::reference_median [signoff_case two_items] tt_025C_0v74}
 } -result {{CHILLVT REPORT GARBLED} {the signoff report has no figure kit_median_error_tt_025C_0v74_plain_pct}}
 
+test report-reference-note {a corner with a median has no note, one that signoff did not compare gives its note, and one with neither fails} -body {
+    set report [signoff_case uncompared]
+    list [::chillvt::report::reference_note $report tt_025C_1v80] [::chillvt::report::reference_note $report tt_025C_0v61] \
+        [error_of {::chillvt::report::reference_note $report tt_025C_0v92}]
+} -result {{} {corner tt_025C_0v61 was not compared: the kit ships none of its cells at tt, 0.61 V, 25 C} {{CHILLVT REPORT GARBLED} {the signoff report has neither a median figure nor a note for tt_025C_0v92}}}
+
+test report-temperature {corners at both ends of -40 to 125 C are within it, one a degree past either end is named} -body {
+    list [lindex [::chillvt::report::temperature_lines {tt_025C_1v80 tt_025C_0v61}] 1] \
+        [lindex [::chillvt::report::temperature_lines {tt_n40C_1v80 tt_125C_0v76}] 1] \
+        [lindex [::chillvt::report::temperature_lines {tt_n41C_1v80 tt_025C_0v76 tt_126C_0v76}] 1]
+} -result {{Every corner lies at 25 C, within the -40 to 125 C of the device sweeps and the kit's corners, so no point is extrapolated in temperature.} {Every corner lies at -40 and 125 C, within the -40 to 125 C of the device sweeps and the kit's corners, so no point is extrapolated in temperature.} {tt_n41C_1v80 (-41 C), tt_126C_0v76 (126 C) lie outside the -40 to 125 C of the device sweeps and the kit's corners, so their points are extrapolated in temperature.}}
+
+test report-fanout-record {a missing fanout record, or one without a corner's delay, fails} -body {
+    set path [file join /tmp chillvt_report_fanout_[pid].tcl]
+    ::chillvt::write_text $path "transitions {tt_025C_1v80 {rise 0.05 fall 0.04}} loads {tt_025C_1v80 {rise 0.004 fall 0.004}} cells {sky130_fd_sc_hd__inv_1 {tt_025C_1v80 {delay 0.1 ratio 1.0}}} check {pass 1}\n"
+    set result [list [lindex [error_of {::chillvt::report::fanout_section /tmp/chillvt_absent.tcl {tt_025C_1v80} {sky130_fd_sc_hd__inv_1} /tmp/plot.png}] 0] \
+        [error_of {::chillvt::report::fanout_section $path {tt_025C_1v80 tt_025C_0v61} {sky130_fd_sc_hd__inv_1} /tmp/plot.png}] \
+        [error_of {::chillvt::report::fanout_section $path {tt_025C_1v80} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1} /tmp/plot.png}]]
+    file delete $path
+    set result
+} -match glob -result {{CHILLVT REPORT MISSING} {{CHILLVT REPORT GARBLED} {* has no transitions at tt_025C_0v61}} {{CHILLVT REPORT GARBLED} {* has no delay of sky130_fd_sc_hd__buf_1 at tt_025C_1v80}}}
+
 test report-garbled-number {an ngspice figure that is not a number fails} -body {
     error_of {::chillvt::report::worst_arc [signoff_case garbled_number]}
 } -result {{CHILLVT REPORT GARBLED} {arcs item cell/delay/first: ngspice figure '1O0.0' is not a number}}
@@ -132,7 +154,7 @@ test report-folder-cell {the cell of a run folder, and other for a folder outsid
 test report-read-run {a run record lacking a figure of a corner, a missing one or a garbled one fails} -body {
     set dir [file join /tmp chillvt_run_[pid]]
     file mkdir $dir
-    set figures {decks 1 points 1 retries 0 step_reruns 0 cpu 1.0 wall 1.0 tables 1 table_decks 1 table_points 1 table_cpu 1.0 model_loads 1 cells {} left_out {}}
+    set figures {decks 1 points 1 retries 0 step_reruns 0 cpu 1.0 wall 1.0 elapsed 1.0 tables 1 table_decks 1 table_points 1 table_cpu 1.0 model_loads 1 cells {} left_out {}}
     set run [dict merge $figures [dict create revision r run lib-1 started s jobs 1 processors 1 command c cells x \
         corners {tt_025C_1v80 tt_025C_0v76} by_corner [dict create tt_025C_1v80 $figures tt_025C_0v76 [dict remove $figures retries]]]]
     ::chillvt::write_text [file join $dir short.tcl] $run

@@ -251,6 +251,28 @@ proc ::chillvt::estimate::near_threshold_supplies {fits} {
     return [lmap factor {1.2 1.0 0.8} {format %.2f [expr {round($factor * $largest * 100) / 100.0}]}]
 }
 
+# The committed near-threshold supplies, once the fits round to the same ones.
+# committed is {device DEVICE vth_saturation VOLTS supplies {HIGH MIDDLE LOW}}.
+# A refit that rounds otherwise fails rather than renaming the corners that
+# the libraries, signoff and the pending list name.
+proc ::chillvt::estimate::check_supplies {fits committed} {
+    foreach key {device vth_saturation supplies} {
+        if {[catch {dict exists $committed $key} present] || !$present} {
+            ::chillvt::fail {ESTIMATE SUPPLY} "the committed near-threshold supplies have no $key"
+        }
+    }
+    set supplies [near_threshold_supplies $fits]
+    if {$supplies ne [dict get $committed supplies]} {
+        set device [lindex [lsort -real -decreasing -stride 2 -index 1 [concat {*}[lmap name {nfet_01v8 pfet_01v8_hvt} {
+            list $name [figure [dict get $fits $name] vth_saturation]
+        }]]] 0]
+        ::chillvt::fail {ESTIMATE SUPPLY} [format "the refit saturation threshold of %s, %.5f V, rounds to the supplies %s V where %s V are committed from %s of %s V, so the corners would be renamed" \
+            $device [figure [dict get $fits $device] vth_saturation] [join $supplies {, }] \
+            [join [dict get $committed supplies] {, }] [dict get $committed device] [dict get $committed vth_saturation]]
+    }
+    return $supplies
+}
+
 proc ::chillvt::estimate::corner_name {supply} {
     return tt_025C_[string map {. v} [format %.2f $supply]]
 }

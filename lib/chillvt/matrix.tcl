@@ -147,6 +147,15 @@ proc ::chillvt::matrix::receiver_lines {input output edge vdd td stop} {
         "meas tran final find v($output) at=[::chillvt::spice::number $stop]"]
 }
 
+# The number of inv_1 inputs on the driver's output beside the receiver's,
+# and on the receiver's output: none and one in the matrix, more in a stage
+# that gives driver_fanout and receiver_fanout.
+proc ::chillvt::matrix::fanouts {stage} {
+    set driver [expr {[dict exists $stage driver_fanout] ? [dict get $stage driver_fanout] : 0}]
+    set receiver [expr {[dict exists $stage receiver_fanout] ? [dict get $stage receiver_fanout] : 1}]
+    return [list $driver $receiver]
+}
+
 # chain deck, from the DC state
 proc ::chillvt::matrix::chain_deck {stage corner window step} {
     variable heavy_load
@@ -169,7 +178,14 @@ proc ::chillvt::matrix::chain_deck {stage corner window step} {
     lappend lines [instance_line driver [dict get $driver cell] $pins]
     set pins [dict create [dict get $receiver pin] drv Y rcv]
     side_pins receiver [dict get $receiver state] $vdd pins lines
+    lassign [fanouts $stage] driver_fanout receiver_fanout
     lappend lines [instance_line receiver [dict get $receiver cell] $pins] [instance_line load $inverter {A rcv Y end}]
+    for {set count 1} {$count < $receiver_fanout} {incr count} {
+        lappend lines [instance_line load$count $inverter [list A rcv Y end$count]]
+    }
+    for {set count 1} {$count <= $driver_fanout} {incr count} {
+        lappend lines [instance_line side$count $inverter [list A drv Y side$count]]
+    }
     if {[dict get $stage load] eq "heavy"} {
         lappend lines "cheavy drv 0 [::chillvt::spice::number [expr {$heavy_load * 1e-12}]]"
     }
@@ -196,13 +212,15 @@ proc ::chillvt::matrix::chain_window {stage corner} {
     set light 0.002
     set driver [dict get $stage driver]
     set receiver [dict get $stage receiver]
+    lassign [fanouts $stage] driver_fanout receiver_fanout
     set driver_load [expr {[dict get $stage load] eq "heavy" ? $light + $heavy_load : $light}]
+    set driver_load [expr {$driver_load + $driver_fanout * $light}]
     set window [expr {10e-12 + $source_ramp}]
     set transition 0.0
     foreach item [list [list $inverter $inverter_arc {} $light] [list $inverter $inverter_arc {} $light] \
             [list [dict get $driver cell] [driver_definition_arc $driver] [dict get $driver state] $driver_load] \
             [list [dict get $receiver cell] [receiver_arc [dict get $receiver cell] [dict get $receiver pin]] \
-                [dict get $receiver state] $light]] {
+                [dict get $receiver state] [expr {$receiver_fanout * $light}]]] {
         lassign $item cell arc state load
         set settle [::chillvt::char::settle_time $cell $arc $state $corner $transition $load]
         set window [expr {$window + $settle}]
@@ -324,7 +342,14 @@ proc ::chillvt::matrix::bench_deck {receiver record corner points} {
     lappend lines ".param ramp=1n tstart=10p start_$pin=0 end_$pin=0" [string trimright [::chillvt::edge::source_line $pin $record]]
     set pins [dict create $pin $pin Y rcv]
     side_pins receiver [dict get $receiver state] $vdd pins lines
+    lassign [fanouts $stage] driver_fanout receiver_fanout
     lappend lines [instance_line receiver [dict get $receiver cell] $pins] [instance_line load $inverter {A rcv Y end}]
+    for {set count 1} {$count < $receiver_fanout} {incr count} {
+        lappend lines [instance_line load$count $inverter [list A rcv Y end$count]]
+    }
+    for {set count 1} {$count <= $driver_fanout} {incr count} {
+        lappend lines [instance_line side$count $inverter [list A drv Y side$count]]
+    }
     lappend lines "" ".control"
     set td [::chillvt::spice::number 5e-12]
     foreach point $points {

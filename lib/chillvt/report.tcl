@@ -22,6 +22,7 @@ proc ::chillvt::report::write_run {path started revision command corners cells b
     dict set figures revision $revision
     dict set figures run $identifier
     dict set figures started [clock format $started -format %Y-%m-%dT%H:%M:%SZ -gmt 1]
+    dict set figures elapsed [expr {[clock seconds] - $started}]
     dict set figures jobs [::chillvt::spice::job_count]
     dict set figures processors [::chillvt::processor_count]
     ::chillvt::write_text $path "$figures\n"
@@ -210,6 +211,7 @@ proc ::chillvt::report::cost_lines {run} {
         "CPU per table" {format "%.1f s" [expr {[dict get $figures table_cpu] / [dict get $figures tables]}]}
         "CPU per table point" {format "%.2f s" [expr {[dict get $figures table_cpu] / [dict get $figures table_points]}]}
         "CPU of all decks, tables and pins" {format "%.1f s" [dict get $figures cpu]}
+        "wall time of the corner" {format "%.0f s" [dict get $figures elapsed]}
     } {
         set cells {}
         foreach corner $corners {
@@ -218,6 +220,8 @@ proc ::chillvt::report::cost_lines {run} {
         }
         lappend lines "| $label | [join $cells { | }] |"
     }
+    lappend lines "" [format "The whole run took %.1f CPU s of ngspice and %.0f s of wall time, with %d ngspice runs at once on %d processors." \
+        [dict get $run cpu] [dict get $run elapsed] [dict get $run jobs] [dict get $run processors]]
     return $lines
 }
 
@@ -518,14 +522,14 @@ proc ::chillvt::report::read_run {path writer} {
     if {[catch {dict size $run}]} {
         ::chillvt::fail {REPORT GARBLED} "$path is not a run record"
     }
-    set keys {revision run started jobs processors decks points retries step_reruns cpu wall tables table_decks table_points table_cpu model_loads}
+    set keys {revision run started elapsed jobs processors decks points retries step_reruns cpu wall tables table_decks table_points table_cpu model_loads}
     foreach key [concat $keys command cells corners by_corner] {
         if {![dict exists $run $key]} {
             ::chillvt::fail {REPORT GARBLED} "$path has no $key"
         }
     }
     foreach corner [dict get $run corners] {
-        foreach key {decks retries step_reruns cpu tables table_decks table_points table_cpu model_loads cells left_out} {
+        foreach key {decks retries step_reruns cpu elapsed tables table_decks table_points table_cpu model_loads cells left_out} {
             if {![dict exists $run by_corner $corner $key]} {
                 ::chillvt::fail {REPORT GARBLED} "$path has no $key at $corner"
             }
@@ -732,4 +736,107 @@ proc ::chillvt::report::path_change_rows {old_report records} {
         }
     }
     return $rows
+}
+
+# The note of signoff's reference check that a corner was not compared, for a
+# corner that has no median figure. Fails when the report gives neither.
+proc ::chillvt::report::reference_note {report corner} {
+    if {[dict exists $report checks reference figures kit_median_error_${corner}_plain_pct]} {
+        return ""
+    }
+    if {[dict exists $report checks reference notes]} {
+        foreach note [dict get $report checks reference notes] {
+            if {[string match "corner $corner was not compared: *" $note]} {
+                return $note
+            }
+        }
+    }
+    ::chillvt::fail {REPORT GARBLED} "the signoff report has neither a median figure nor a note for $corner"
+}
+
+# The sentence that every corner lies within the temperatures of the device
+# sweeps and the kit's corners, or the corners that do not.
+proc ::chillvt::report::temperature_lines {corners} {
+    lassign $::chillvt::temperature_range low high
+    set used {}
+    set outside {}
+    foreach name $corners {
+        set temperature [dict get [::chillvt::corner $name] temperature]
+        if {$temperature < $low || $temperature > $high} {
+            lappend outside "$name ($temperature C)"
+        }
+        lappend used $temperature
+    }
+    if {[llength $outside]} {
+        return [list "" "[join $outside {, }] [expr {[llength $outside] > 1 ? "lie" : "lies"}] outside the $low to $high C of the device sweeps and the kit's corners, so [expr {[llength $outside] > 1 ? "their points are" : "its points are"}] extrapolated in temperature."]
+    }
+    return [list "" "Every corner lies at [join [lsort -real -unique $used] { and }] C, within the $low to $high C of the device sweeps and the kit's corners, so no point is extrapolated in temperature."]
+}
+
+# The section of each cell's slowest delay at a fanout of four against supply,
+# from the results of bin/chillvt fanout at path, with its plot drawn into
+# plot. corners are in the order of the results, the first the reference.
+proc ::chillvt::report::fanout_section {path corners cells plot} {
+    set result [read_record $path fanout {transitions loads cells check}]
+    foreach corner $corners {
+        if {![dict exists $result transitions $corner] || ![dict exists $result loads $corner]} {
+            ::chillvt::fail {REPORT GARBLED} "$path has no transitions at $corner"
+        }
+        foreach cell $cells {
+            if {![dict exists $result cells $cell $corner ratio]} {
+                ::chillvt::fail {REPORT GARBLED} "$path has no delay of $cell at $corner"
+            }
+        }
+    }
+    set first [lindex $corners 0]
+    set lines [list "" "## Slowest delay at a fanout of four" "" \
+        "bin/chillvt fanout looks up each cell's delays in the committed library at a load of four inv_1 A inputs, rise_capacitance for a rising output and fall_capacitance for a falling one. Each input is driven by the transition of its edge that inv_1 gives at that load when driven by inv_1 at that load, solved at each corner. The slowest delay of every combinational and enable timing group is given with its arc and output edge, and the ratio is to the cell's slowest delay at $first. Disable groups move no load and are left out." "" \
+        "| corner | supply (V) | four inv_1 inputs, rising and falling (fF) | inv_1 rise transition (ns) | inv_1 fall transition (ns) |" "|---|---|---|---|---|"]
+    foreach corner $corners {
+        set transitions [dict get $result transitions $corner]
+        set loads [dict get $result loads $corner]
+        lappend lines [format "| %s | %s | %.4g, %.4g | %.5g | %.5g |" $corner [dict get [::chillvt::corner $corner] vdd] \
+            [expr {1000 * [dict get $loads rise]}] [expr {1000 * [dict get $loads fall]}] \
+            [dict get $transitions rise] [dict get $transitions fall]]
+    }
+    set header "| cell |"
+    set rule "|---|"
+    foreach corner $corners {
+        append header " $corner: delay (ns), ratio, arc |"
+        append rule "---|"
+    }
+    lappend lines "" $header $rule
+    foreach cell $cells {
+        set line "| [string map {sky130_fd_sc_hd__ ""} $cell] |"
+        foreach corner $corners {
+            set delay [dict get $result cells $cell $corner]
+            append line [format " %.4g, %.4g, %s to %s %s |" [dict get $delay delay] [dict get $delay ratio] \
+                [dict get $delay related] [dict get $delay output] [dict get $delay edge]]
+        }
+        lappend lines $line
+    }
+
+    set check [dict get $result check]
+    set delay [dict get $check delay]
+    lappend lines "" [format "The same command sets one figure against a chain in ngspice: %s %s to %s %s at %s, a 10 ps ramp through inv_1 into an inv_1 that drives the cell and three more inv_1 inputs, with the cell loaded by four inv_1 and its other inputs at the worst state that the library records there. The table at the %.5g ns that the chain gave at the cell's input and a fanout of four is %.5g ns, against %.5g ns in the chain, %+.2f%% (bound %g%%, that of the timed paths). The table of the other output edge at the same point is %+.2f%% off, so an exchanged edge fails." \
+        [string map {sky130_fd_sc_hd__ ""} [dict get $check cell]] [dict get $delay related] [dict get $delay output] \
+        [dict get $delay edge] [dict get $check corner] [dict get $check transition] [dict get $check table] [dict get $check chain] \
+        [expr {100 * [dict get $check error]}] [expr {100 * $::chillvt::fanout::bound}] [expr {100 * [dict get $check exchanged_error]}]]
+
+    set folder [::chillvt::build fanout plot]
+    file mkdir $folder
+    set series {}
+    foreach cell $cells {
+        set name [string map {sky130_fd_sc_hd__ ""} $cell]
+        set data [file join $folder $name.dat]
+        ::chillvt::write_text $data [join [lmap corner $corners {
+            format "%s %.6g" [dict get [::chillvt::corner $corner] vdd] [dict get $result cells $cell $corner delay]
+        }] \n]\n
+        lappend series "'$data' using 1:2 with linespoints pointtype 7 title '$name'"
+    }
+    ::chillvt::draw_plot [file join $folder fanout.gp] [list "set terminal pngcairo size 640,420 font ',9' noenhanced" \
+        "set logscale y" "set xlabel 'supply (V)'" "set ylabel 'slowest delay at a fanout of four (ns)'" "set grid" \
+        "set key left top" "plot [join $series {, }]"] $plot
+    lappend lines "" "Each cell's slowest delay at a fanout of four against the supply, on a log scale." "" "!\[fanout\]([file tail $plot])"
+    return $lines
 }

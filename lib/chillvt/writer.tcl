@@ -283,9 +283,11 @@ proc ::chillvt::build_libraries {cells corners folder command} {
         set by_corner [dict create]
         foreach corner $corners {
             set before [dict merge [report::statistics] [dict create model_loads $spice::model_loads]]
+            set corner_started [clock milliseconds]
             char_cells $cells $corner
             dict set by_corner $corner [report::difference $before \
                 [dict merge [report::statistics] [dict create model_loads $spice::model_loads]]]
+            dict set by_corner $corner elapsed [expr {([clock milliseconds] - $corner_started) / 1000.0}]
             set left_out {}
             foreach cell $cells {
                 foreach part [dict get [read_tables $corner $cell] left_out] {
