@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6) those of the review before the near-threshold library that are built (U1 to U4 and U6 to U8), those of the review of the step rule's cost (V1 to V7), and those of the review of the input edge (W1 to W5). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
+This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6), those of the review before the near-threshold library that are built (U1 to U4 and U6 to U8), those of the review of the step rule's cost (V1 to V7), and those of the review of the input edge (W1 to W5). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
 
 Ordinary operation
 ------------------
@@ -204,7 +204,7 @@ Review before the near-threshold library
      - The disable time ran until the holding current last fell to 10% of its on value. At 0.76 V that level lay in the tail in which the node between the pull-up pfets discharges into Z, and a bump in that tail moved the last crossing by about 4 ns between neighbouring input transitions. ebufn_2's cell_fall at 6.98 ns interpolated to 3.77 ns against 1.96 ns from a direct run, 18.5 times the bound, and the arc was left out of the 0.76 V sample.
      - high
      - The disable time is taken from the driver's lag, the integral of one less the holding current over its on value, which is continuous in the input transition (doc/manual.rst, Disable time). The definition is the same at every corner. The arc is written in the 0.76 V sample again, and the 1.8 V sample and library were rebuilt with it.
-     - reports/disable_study.md, run at d6af75c, sweeps both disable tables at 0.92, 0.76 and 0.61 V from 32 input transitions each, adds midpoints where a point misses, and measures the old rule and the last fall to 50% in the same transients. The lag stays within 5% or 2 ps of the line through its neighbours at every point (worst share 0.90, at 0.61 V). The old rule jumps on cell_fall at all three supplies (shares 15.94, 17.39 and 10.66), and the last fall to 50% at 0.92 V (1.05). CI runs the study into build/reports. bin/chillvt check_three_state sets both disable tables at one grid point against a capacitor hold, at both sample corners and in the committed library. tests/disable.test runs the measure on the waveforms of tests/cases/disable: a tail bump just above or below 10% moves the old rule by more than 1 ns and the lag by less than 20 ps, a driver that stops at once is timed at its stop within 2 ps of the hand figure, and a current that never falls or a garbled measure line fails its point (fault disable_lead in signoff/chillvt.toml).
+     - reports/disable_study.md, run at d6af75c, sweeps both disable tables at 0.92, 0.76 and 0.61 V from 32 input transitions each, adds midpoints where a point misses, and measures the old rule and the last fall to 50% in the same transients. The lag stays within 5% or 2 ps of the line through its neighbours at every point (worst share 0.90, at 0.61 V). The old rule jumps on cell_fall at all three supplies (shares 15.94, 17.39 and 10.66), and the last fall to 50% at 0.92 V (1.05). make library runs the study into build/reports. CI no longer runs it, because each near-threshold corner of the library now checks the same tables by its refinement, its direct runs between grid points and its capacitor hold. bin/chillvt check_three_state sets both disable tables at one grid point against a capacitor hold, at both sample corners and at each corner of the committed library. tests/disable.test runs the measure on the waveforms of tests/cases/disable: a tail bump just above or below 10% moves the old rule by more than 1 ns and the lag by less than 20 ps, a driver that stops at once is timed at its stop within 2 ps of the hand figure, and a current that never falls or a garbled measure line fails its point (fault disable_lead in signoff/chillvt.toml).
    * - U3
      - A step of a twentieth of the estimated output transition is too costly, because the estimate ignores the input ramp. buf_1 fall at 388.2 ns and 0.5 fF is estimated at 0.204 ns against 10.38 ns in the table, which would force 215,000 steps on that point and take CI on 2 cores past 60 minutes.
      - high

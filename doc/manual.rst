@@ -6,7 +6,7 @@ Design
 
 chill-vt is a Tcl 8.6 package, lib/chillvt, driven from tclsh by bin/chillvt. A flow script in flows/ is one command. Each step reads the files of the one before from build/ and writes its own, so any step can be rerun alone.
 
-The built steps are the kit reader, the deck templates and run pool, device sweeps and their subthreshold fits with the fit proof, the delay estimate and its report, the cell and arc definitions with three-state arcs, table and pin characterisation with grid refinement and transient windows from the estimate, the near-threshold corner tt_025C_0v76 for the fixed sample, and the Liberty reader, writer and lookup. The timed paths through every timing group of each written library, mapping with Yosys, and the SDF and SPEF checks are built. Every bench drives the corner's written input edge, which a driver matrix of the library's cells chooses and which each library carries as normalized_driver_waveform. The later steps of the architecture (the other near-threshold corners, Monte Carlo and the release run) stand on signoff/pending.
+The built steps are the kit reader, the deck templates and run pool, device sweeps and their subthreshold fits with the fit proof, the delay estimate and its report, the cell and arc definitions with three-state arcs, table and pin characterisation with grid refinement and transient windows from the estimate, the library of nine cells at tt_025C_1v80 and at the three near-threshold corners, the fixed sample at tt_025C_1v80 and tt_025C_0v76, and the Liberty reader, writer and lookup. The timed paths through every timing group of each written library, mapping with Yosys, and the SDF and SPEF checks are built. Every bench drives the corner's written input edge, which a driver matrix of the library's cells chooses and which each library carries as normalized_driver_waveform. The later steps of the architecture (Monte Carlo, the command set and the release run) stand on signoff/pending.
 
 Every table comes from ngspice 45 runs of the kit's device models (libs.tech/combined/sky130.lib.spice, the plain tt section) on the kit's plain cell netlists (libs.ref/sky130_fd_sc_hd/spice). The kit is read where it is installed, under ``$PDK_ROOT/sky130A``. No value is copied from a shipped Liberty file. A point that fails gives no value.
 
@@ -23,10 +23,13 @@ Commands
      - writes
    * - library
      - cells/, the kit, build/reports/fits.tcl
-     - build/library/tt_025C_1v80/chillvt_tt_025C_1v80.lib, with its tables in build/library/tables, its runs in build/library/runs and its run record build/library/run.tcl, for the library's cells, and the model subset build/models/SECTION/DEVICES.spice
+     - build/library/CORNER/chillvt_CORNER.lib at tt_025C_1v80 and the three near-threshold corners, with its tables in build/library/tables, its runs in build/library/runs and its run record build/library/run.tcl, for the library's cells, and the model subset build/models/SECTION/DEVICES.spice
    * - library_report ?PATH? ?-before REVISION?
-     - build/library/run.tcl, build/library/tables, build/signoff/library, build/reports/three_state_library_tt_025C_1v80.tcl, paths_library_tt_025C_1v80.tcl, matrix_library_tt_025C_1v80.tcl and synth_library_tt_025C_1v80.tcl, build/library, and with -before the libraries and report committed at REVISION
-     - reports/library.md, or PATH
+     - build/library/run.tcl, build/library/tables, build/signoff/library, and at each corner of the library build/reports/pins_library_CORNER.tcl, three_state_library_CORNER.tcl, paths_library_CORNER.tcl, matrix_library_CORNER.tcl and synth_library_CORNER.tcl, build/reports/fanout_library.tcl, build/library, and with -before the libraries and report committed at REVISION
+     - reports/library.md and reports/library_fanout.png, or PATH and the plot beside it. gnuplot must be on the PATH.
+   * - fanout
+     - libs/library/chillvt_CORNER.lib and chillvt_CORNER.states.tcl at each corner of the library, and the kit
+     - build/reports/fanout_library.tcl, and fails when nor3_4's chain at the lowest supply misses its table by more than 10% or the table of the other output edge lies within 10% as well
    * - check_cases
      - tests/cases/steps, build/lib/CORNER/chillvt_CORNER.lib at the corner of each case
      - build/reports/cases_lib.tcl, and fails when a table misses its fine-step case by more than 0.5%
@@ -36,26 +39,26 @@ Commands
    * - disable_study ?PATH?
      - cells/, the kit, build/reports/fits.tcl
      - reports/disable_study.md, or PATH, with its runs in build/study/disable/runs and its sweeps in build/study/disable/sweeps.tcl, and fails when the lag misses the continuity bound or its capacitor hold at a near-threshold supply
-   * - check_pins
-     - build/lib/tables, the kit
-     - build/reports/pins_CORNER.tcl, and fails when a pin figure misses its second method
-   * - check_path ?CORNER LIBRARY NAME?
-     - sta/paths.tcl, sta/paths, build/lib/CORNER/chillvt_CORNER.lib and chillvt_CORNER.states.tcl at each corner of the sample, or LIBRARY and the states beside it, and the kit
+   * - check_pins ?library?
+     - build/lib/tables at each corner of the sample, or build/library/tables at each corner of the library, and the kit
+     - build/reports/pins_CORNER.tcl, or pins_library_CORNER.tcl, and fails when a pin figure misses its second method
+   * - check_path ?CORNER LIBRARY NAME?, or check_path library
+     - sta/paths.tcl, sta/paths, build/lib/CORNER/chillvt_CORNER.lib and chillvt_CORNER.states.tcl at each corner of the sample, or LIBRARY and the states beside it, or libs/library/chillvt_CORNER.lib and its states at each corner of the library with NAME library, and the kit
      - build/reports/paths_lib_CORNER.tcl, or paths_NAME_CORNER.tcl, and fails when a path misses ngspice by more than 10% or a timing group lies on no path
-   * - check_synth ?CORNER LIBRARY NAME?
-     - synth/small.v, build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, and the kit
+   * - check_synth ?CORNER LIBRARY NAME?, or check_synth library
+     - synth/small.v, build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, or libs/library/chillvt_CORNER.lib at each corner of the library with NAME library, and the kit
      - build/reports/synth_lib_CORNER.tcl, or synth_NAME_CORNER.tcl, and fails when Yosys warns or maps onto a cell that the library lacks, OpenSTA warns, the SDF misses the tables, or the mapped path misses ngspice by more than 10%
    * - choose_edge
      - cells/, the kit, build/reports/fits.tcl
      - edges/CORNER.tcl at tt_025C_1v80 and the three near-threshold supplies, reports/edge_choice.md and build/reports/edge_choice.tcl, with its runs in build/study/edge/runs
-   * - driver_matrix ?CORNER LIBRARY NAME?
-     - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, edges/CORNER.tcl, signoff/pending and the kit
+   * - driver_matrix ?CORNER LIBRARY NAME?, or driver_matrix library
+     - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, or libs/library/chillvt_CORNER.lib at each corner of the library with NAME library, edges/CORNER.tcl, signoff/pending and the kit
      - build/reports/matrix_lib_CORNER.tcl, or matrix_NAME_CORNER.tcl, with the ring, and fails when a stage outside 5% is not listed, a listed stage gives another error or is within 5%, or the library's waveforms differ from the corner's edge
    * - check_edge ?CORNER DECK?
      - build/signoff/chillvt/models/sky130_fd_sc_hd__inv_1/tt_025C_0v76/arcs1-0.sp, or DECK, and edges/CORNER.tcl
      - build/reports/edge_CORNER.tcl, and fails when signoff's input edge differs from the bench's by more than 0.1% of its span
-   * - check_three_state ?CORNER LIBRARY NAME?
-     - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, and the kit
+   * - check_three_state ?CORNER LIBRARY NAME?, or check_three_state library
+     - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, or libs/library/chillvt_CORNER.lib at each corner of the library with NAME library, and the kit
      - build/reports/three_state_lib_CORNER.tcl and disable_hold_lib_CORNER.tcl, or three_state_NAME_CORNER.tcl and disable_hold_NAME_CORNER.tcl, and fails when a timing group of ebufn_2 misses its direct runs or a disable table misses its capacitor hold
    * - ci
      - cells/, the kit, build/reports/fits.tcl
@@ -68,7 +71,7 @@ Commands
      - reports/review_cases.md
    * - devices
      - the kit's device models
-     - build/devices/DEVICE_TC.tcl, build/devices/fresh/DEVICE_TC.tcl, build/reports/fits.tcl, and fails when a fit fails or a figure misses its fresh sweep
+     - build/devices/DEVICE_TC.tcl, build/devices/fresh/DEVICE_TC.tcl, build/reports/fits.tcl, and fails when a fit fails, a figure misses its fresh sweep, or the fits round to other near-threshold supplies than flows/sample.tcl commits
    * - device_sweep ?DEVICE ...?
      - the kit's device models
      - build/devices/DEVICE_TC.tcl
@@ -353,7 +356,9 @@ The proof runs a second deck for each device and temperature, decks/device_fresh
 Corners and grids
 -----------------
 
-The library is built at tt_025C_1v80. The fixed sample, inv_1, buf_1, nand2_1, nor3_4, xnor2_1 and ebufn_2, is built at tt_025C_1v80 and at tt_025C_0v76 in CI. The near-threshold supplies are 1.2, 1.0 and 0.8 times the larger of the fitted saturation thresholds of nfet_01v8 and pfet_01v8_hvt at 27 C, rounded to 10 mV, at 25 C, and corners are named as the kit names its own. With the fits of reports/fits.md the larger threshold is pfet_01v8_hvt's 0.765 V, which gives tt_025C_0v92, tt_025C_0v76 and tt_025C_0v61. At tt_025C_1v80 each arc starts on the kit's grid. At a corner where the kit ships no Liberty the load index is the kit's, and the transition index runs from half the shortest to twice the longest output transition that the cells being built give there by the estimate, over their kit load indices and both edges, in geometric steps no more than 2.3 apart. Refinement then adds points on either grid where interpolation needs them.
+The library is built at tt_025C_1v80 and at the three near-threshold corners. The fixed sample, inv_1, buf_1, nand2_1, nor3_4, xnor2_1 and ebufn_2, is built at tt_025C_1v80 and at tt_025C_0v76 in CI. The near-threshold supplies are 1.2, 1.0 and 0.8 times the larger of the fitted saturation thresholds of nfet_01v8 and pfet_01v8_hvt at 27 C, rounded to 10 mV, at 25 C, and corners are named as the kit names its own. With the fits of reports/fits.md the larger threshold is pfet_01v8_hvt's 0.7649 V, which gives tt_025C_0v92, tt_025C_0v76 and tt_025C_0v61.
+
+That threshold lies 0.1 mV from the rounding edge between 0.76 and 0.77 V. flows/sample.tcl therefore commits the three supplies with the device and threshold that they came from, and the library's corners follow the committed supplies. bin/chillvt devices, which CI runs on every landing, fails with a message that names the refit threshold, the supplies that it rounds to and the committed ones when they differ, and so do the flows that take the supplies from the fits. Renaming a corner is a change of its own, to flows/sample.tcl, edges/, libs/, signoff/ and signoff/pending together. At tt_025C_1v80 each arc starts on the kit's grid. At a corner where the kit ships no Liberty the load index is the kit's, and the transition index runs from half the shortest to twice the longest output transition that the cells being built give there by the estimate, over their kit load indices and both edges, in geometric steps no more than 2.3 apart. Refinement then adds points on either grid where interpolation needs them.
 
 Delay estimate
 --------------
@@ -422,34 +427,34 @@ Verification
    * - OpenSTA and Yosys read the library
      - no warning
      - signoff liberty
-   * - inv_1 A capacitance against the mean of a 181-point AC sweep at 1 kHz, at both corners of the sample
+   * - inv_1 A capacitance against the mean of a 181-point AC sweep at 1 kHz, at both corners of the sample in CI and at every corner of the library's build
      - ratio within 1.10 either way
      - bin/chillvt check_pins
-   * - inv_1 A rise_capacitance and fall_capacitance against a second bench that charges the pin from a step through a resistor giving about the charge point's transition, to the input threshold, at both corners of the sample
+   * - inv_1 A rise_capacitance and fall_capacitance against a second bench that charges the pin from a step through a resistor giving about the charge point's transition, to the input threshold, at both corners of the sample in CI and at every corner of the library's build
      - ratio within 1.10 either way
      - bin/chillvt check_pins
    * - inv_1 leakage at A = 0 and A = 1 against the off device alone at the same bias
      - ratio within 1.10 either way
      - bin/chillvt check_pins
-   * - ebufn_2 Z capacitance with the driver off against the mean of 181-point AC sweeps at 1 kHz, at A = 0 and A = 1, at both corners of the sample
+   * - ebufn_2 Z capacitance with the driver off against the mean of 181-point AC sweeps at 1 kHz, at A = 0 and A = 1, at both corners of the sample in CI and at every corner of the library's build
      - ratio within 1.10 either way
      - bin/chillvt check_pins
-   * - every ebufn_2 timing group (A to Z, enable and disable) of the sample at both corners and of the committed library, at three points between grid points, one in the last interval of both axes, against direct runs of every side state with the written Z capacitance taken off the bench load. These stand in for signoff's ebufn_2 items and for the disable arc, which signoff does not simulate.
+   * - every ebufn_2 timing group (A to Z, enable and disable) of the sample at both corners and of the committed library at each of its corners, at three points between grid points, one in the last interval of both axes, against direct runs of every side state with the written Z capacitance taken off the bench load. These stand in for signoff's ebufn_2 items and for the disable arc, which signoff does not simulate.
      - 5% or 2 ps
      - bin/chillvt check_three_state
-   * - ebufn_2's disable tables at the third value of their index, both side states, against a second bench that leaves Z on a 0.1 pF capacitor from the start of the TE_B edge and takes the driver's charge from the move of Z, at both corners of the sample and in the committed library. The other table's figure must miss the second figure by more than the bound, so that the point catches exchanged tables.
+   * - ebufn_2's disable tables at the third value of their index, both side states, against a second bench that leaves Z on a 0.1 pF capacitor from the start of the TE_B edge and takes the driver's charge from the move of Z, at both corners of the sample and at each corner of the committed library. The other table's figure must miss the second figure by more than the bound, so that the point catches exchanged tables.
      - 5% or 2 ps
      - bin/chillvt check_three_state
    * - continuity of ebufn_2's disable tables at 0.92, 0.76 and 0.61 V, each of at least 32 input transitions against the line through its two neighbours, with midpoints added where a point misses, for at most 10 rounds
      - 5% or 2 ps
-     - bin/chillvt disable_study, run by CI into build/reports/disable_study.md
+     - bin/chillvt disable_study, run by make library into build/reports/disable_study.md
    * - the disable measure on the waveforms of tests/cases/disable. A tail bump that ends just above or just below 10% of the on value must move the lag by less than 20 ps. A driver that stops at once is set against its hand figure, and a current that never falls and a garbled measure line must fail. The capacitor hold's arithmetic is set against a hand figure driven high and low.
      - 2 ps against the hand figures
      - tests/disable.test
-   * - OpenSTA's delay of each fixed path through every timing group but the disable arcs, side inputs at the worst recorded state, against ngspice of the same chain of kit netlists, the input rising and falling, at both corners of the sample and in the committed library, and the mixed path again with the capacitances of a SPEF file
+   * - OpenSTA's delay of each fixed path through every timing group but the disable arcs, side inputs at the worst recorded state, against ngspice of the same chain of kit netlists, the input rising and falling, at both corners of the sample and at each corner of the committed library, and the mixed path again with the capacitances of a SPEF file
      - 10% a path and run
      - bin/chillvt check_path
-   * - each receiver's table at the driver's measured transition against the driven stage in ngspice, every cell output of the library as driver into inv_1, nand2_1 and nor3_4, at both corners of the sample and in the committed library
+   * - each receiver's table at the driver's measured transition against the driven stage in ngspice, every cell output of the library as driver into inv_1, nand2_1 and nor3_4, at both corners of the sample and in the committed library at tt_025C_1v80 in CI, and at each corner of the committed library with bin/chillvt driver_matrix library
      - 5% a stage, a miss stands on signoff/pending with its error
      - bin/chillvt driver_matrix
    * - the input edge of signoff's inv_1 deck at tt_025C_0v76 against the bench's written edge at the same transition, rising and falling
@@ -461,12 +466,21 @@ Verification
    * - synth/small.v mapped by Yosys and abc onto each written library, and read by OpenSTA with its critical path reported
      - only the library's cells, no warning but abc's notice of a combinational network
      - bin/chillvt check_synth
-   * - the slowest path of the mapped design that its other inputs can switch, OpenSTA against ngspice of the whole mapped netlist, at both corners of the sample and in the committed library
+   * - the slowest path of the mapped design that its other inputs can switch, OpenSTA against ngspice of the whole mapped netlist, at both corners of the sample and at each corner of the committed library
      - 10%
      - bin/chillvt check_synth
    * - the SDF that OpenSTA writes for the mapped design, read back with no warning, and one instance's IOPATH rise and fall against the lookup of its tables
      - 1%
      - bin/chillvt check_synth
+   * - nor3_4's slowest delay at a fanout of four at the lowest supply, from the committed library at inv_1's own transition at that fanout, against a chain in ngspice of a 10 ps ramp, two inv_1 (the second loaded by the cell and three more inv_1 inputs) and the cell loaded by four inv_1, looked up at the transition that the chain gave. The table of the other output edge at the same point must miss, so that an exchanged edge fails.
+     - 10%, the timed paths' bound
+     - bin/chillvt fanout
+   * - the fixed point of inv_1's transitions at a fanout of four, each cell's delays at that load and the slowest of them, on a library of affine tables against hand values, the slowest in both orders, a library without inv_1 or without a pin capacitance, and a gain that has no fixed point
+     - 1e-8 relative, and the failures named
+     - tests/fanout.test
+   * - the near-threshold supplies of the refit against the committed ones, a threshold of 0.7649 V and 0.7645 V against one of 0.7651 V on the pfet and on the nfet
+     - the same supplies, and a named failure past the rounding edge
+     - bin/chillvt devices and tests/estimate.test
    * - delay and transition at a ten times smaller step, three nor3_4 points at the window's step
      - 0.5%
      - tests/spice.test
@@ -503,7 +517,7 @@ Verification
 
 signoff's own runs carry a step bias at slow inputs near threshold. At buf_1 A to X fall_transition at 1015 ns and 43.69 fF, between grid points of the sample at 0.76 V, signoff's arcs item in its run on the sample built at 2014a9a gives 31.93 ns. reports/step_study.md gives 30.469 ns at a maximum step of 0.05 ns and 30.483 ns under the step rule there, so signoff's figure is 4.8% high. Its items at such points pass with less margin than the 5% bound suggests, and the table is the nearer of the two to the converged value.
 
-The figures of the last build are in reports/sample.md, which names its run. Only SIGNOFF PASS, the last line of ``signoff run signoff/chillvt.toml``, is signed off.
+The figures of the last build of the sample are in reports/sample.md, and those of the library in reports/library.md, each naming its run. Only SIGNOFF PASS, the last line of ``signoff run signoff/chillvt.toml``, is signed off.
 
 Planted faults
 --------------

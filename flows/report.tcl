@@ -30,19 +30,7 @@ foreach corner $corners {
     lappend lines [format "| items at %s that stand as 'tool:' rows on signoff/pending, timed by signoff at the index value on Z | %d |" \
         $corner [dict get $worst tool_items]]
 }
-lappend lines ""
-lappend lines "## Pin figures against a second method" ""
-lappend lines "| corner | figure | written | second method | ratio | bound |" "|---|---|---|---|---|---|"
-foreach corner $corners {
-    set pins_path [build reports pins_$corner.tcl]
-    if {![file readable $pins_path]} {
-        fail {REPORT MISSING} "no pin checks $pins_path: run bin/chillvt check_pins first"
-    }
-    foreach check [read_text $pins_path] {
-        lappend lines [format "| %s | %s | %.5g | %.5g | %.4f | %.2f |" $corner [dict get $check name] [dict get $check figure] \
-            [dict get $check second] [dict get $check ratio] [dict get $check limit]]
-    }
-}
+lappend lines {*}[report::pin_lines $corners pins_]
 
 lappend lines {*}[report::three_state_section [lmap corner $corners {list $corner [build reports three_state_lib_$corner.tcl]}]]
 lappend lines {*}[report::path_section [lmap corner $corners {

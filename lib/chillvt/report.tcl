@@ -212,8 +212,13 @@ proc ::chillvt::report::cost_lines {run} {
         "CPU per table point" {format "%.2f s" [expr {[dict get $figures table_cpu] / [dict get $figures table_points]}]}
         "CPU of all decks, tables and pins" {format "%.1f s" [dict get $figures cpu]}
         "wall time of the corner" {format "%.0f s" [dict get $figures elapsed]}
+        "table points, CPU per table point and CPU, as multiples of the first corner's" {format "%.2f, %.2f, %.2f" \
+            [expr {double([dict get $figures table_points]) / [dict get $first table_points]}] \
+            [expr {[dict get $figures table_cpu] / [dict get $figures table_points] / ([dict get $first table_cpu] / [dict get $first table_points])}] \
+            [expr {[dict get $figures cpu] / [dict get $first cpu]}]}
     } {
         set cells {}
+        set first [dict get $run by_corner [lindex $corners 0]]
         foreach corner $corners {
             set figures [dict get $run by_corner $corner]
             lappend cells [eval $script]
@@ -548,10 +553,8 @@ proc ::chillvt::report::change_lines {run before old_report rows} {
     lappend lines "| figure | revision $before | this run |" "|---|---|---|"
     foreach corner [dict get $run corners] {
         set figures [dict get $run by_corner $corner]
-        if {![dict exists $old $corner]} {
-            ::chillvt::fail {REPORT GARBLED} "the report at $before gives no CPU per table point at $corner"
-        }
-        lappend lines [format "| CPU per table point at %s | %.2f s | %.2f s |" $corner [dict get $old $corner] \
+        set earlier [expr {[dict exists $old $corner] ? [format "%.2f s" [dict get $old $corner]] : "not built"}]
+        lappend lines [format "| CPU per table point at %s | %s | %.2f s |" $corner $earlier \
             [expr {[dict get $figures table_cpu] / [dict get $figures table_points]}]]
     }
     foreach row $rows {
@@ -838,5 +841,32 @@ proc ::chillvt::report::fanout_section {path corners cells plot} {
         "set logscale y" "set xlabel 'supply (V)'" "set ylabel 'slowest delay at a fanout of four (ns)'" "set grid" \
         "set key left top" "plot [join $series {, }]"] $plot
     lappend lines "" "Each cell's slowest delay at a fanout of four against the supply, on a log scale." "" "!\[fanout\]([file tail $plot])"
+    return $lines
+}
+
+# The pin figures against their second methods, from the records of
+# bin/chillvt check_pins named PREFIXCORNER.tcl under build/reports.
+proc ::chillvt::report::pin_lines {corners prefix} {
+    set lines [list "" "## Pin figures against a second method" "" \
+        "| corner | figure | written | second method | ratio | bound |" "|---|---|---|---|---|---|"]
+    foreach corner $corners {
+        set path [::chillvt::build reports $prefix$corner.tcl]
+        if {![file readable $path]} {
+            ::chillvt::fail {REPORT MISSING} "no pin checks $path: run bin/chillvt check_pins first"
+        }
+        set checks [::chillvt::read_text $path]
+        if {[catch {llength $checks} count] || !$count} {
+            ::chillvt::fail {REPORT GARBLED} "$path holds no pin check"
+        }
+        foreach check $checks {
+            foreach key {name figure second ratio limit} {
+                if {[catch {dict get $check $key} value] || ($key ne "name" && ![::chillvt::is_number $value])} {
+                    ::chillvt::fail {REPORT GARBLED} "a pin check of $path has no $key"
+                }
+            }
+            lappend lines [format "| %s | %s | %.5g | %.5g | %.4f | %.2f |" $corner [dict get $check name] [dict get $check figure] \
+                [dict get $check second] [dict get $check ratio] [dict get $check limit]]
+        }
+    }
     return $lines
 }
