@@ -560,6 +560,9 @@ Each planted fault is a patch under tests/faults/ whose first lines say that it 
    * - every bench source drives a falling input with the rising edge's shape
      - tests/faults/edge_swap.patch
      - ``tclsh tests/all.tcl edge``, which fails edge-source
+   * - a negative unate arc at a fanout of four is looked up at inv_1's transition of the output's own edge
+     - tests/faults/fanout_edge.patch
+     - ``tclsh tests/all.tcl fanout``, which fails fanout-delays
 
 Open items
 ----------
