@@ -125,5 +125,22 @@ test fanout-stage {only a negative unate combinational delay has a chain, loaded
         [error_of {::chillvt::fanout::stage sky130_fd_sc_hd__ebufn_2 $buffer {}}]
 } -result {fanout_nor3_4_A_rise fall 4 3 1 {{CHILLVT FANOUT CHAIN} {ebufn_2 TE_B to Z is negative_unate three_state_enable, not a negative unate combinational delay}}}
 
+test fanout-matrix-decks {a matrix chain and a receiver bench keep one inv_1 load and no more} -setup {
+    foreach cell {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor3_4} {
+        ::chillvt::cell::load $cell
+    }
+} -body {
+    set corner [::chillvt::corner tt_025C_0v76]
+    set receiver {cell sky130_fd_sc_hd__nor3_4 pin A state {B 0 C 0}}
+    set stage [dict create name plain edge fall load light receiver $receiver \
+        driver {cell sky130_fd_sc_hd__inv_1 related A output Y sense negative_unate state {}}]
+    set chain [split [::chillvt::matrix::chain_deck $stage $corner 1e-6 1e-9] \n]
+    set bench [split [::chillvt::matrix::bench_deck $receiver [::chillvt::edge::ramp_record tt_025C_0v76] $corner \
+        {{point fall 1.0 1e-6 1e-9}}] \n]
+    lmap lines [list $chain $bench] {
+        list [llength [lsearch -all -regexp $lines {^xload[0-9]* }]] [llength [lsearch -all -regexp $lines {^xside[0-9]+ }]]
+    }
+} -result {{1 0} {1 0}}
+
 file delete -force $work
 cleanupTests

@@ -342,14 +342,7 @@ proc ::chillvt::matrix::bench_deck {receiver record corner points} {
     lappend lines ".param ramp=1n tstart=10p start_$pin=0 end_$pin=0" [string trimright [::chillvt::edge::source_line $pin $record]]
     set pins [dict create $pin $pin Y rcv]
     side_pins receiver [dict get $receiver state] $vdd pins lines
-    lassign [fanouts $stage] driver_fanout receiver_fanout
     lappend lines [instance_line receiver [dict get $receiver cell] $pins] [instance_line load $inverter {A rcv Y end}]
-    for {set count 1} {$count < $receiver_fanout} {incr count} {
-        lappend lines [instance_line load$count $inverter [list A rcv Y end$count]]
-    }
-    for {set count 1} {$count <= $driver_fanout} {incr count} {
-        lappend lines [instance_line side$count $inverter [list A drv Y side$count]]
-    }
     lappend lines "" ".control"
     set td [::chillvt::spice::number 5e-12]
     foreach point $points {
