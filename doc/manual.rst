@@ -323,6 +323,13 @@ OpenSTA reads the mapped netlist with the library, with the middle value of inv_
 
 The slowest of the 20 paths that levels of the other inputs can make switch, with every net of the path moving as the report gives, is then timed again by OpenSTA with those levels as case analysis and the arcs off the path disabled, as on the timed paths, and against ngspice of the whole mapped netlist with the other inputs held at their levels. At 1.8 V the critical path itself cannot switch, because its xnor2_1 arc needs a level of b that stops the carry from moving, and the third path is taken. The bound is 10%.
 
+Fanout of four
+--------------
+
+bin/chillvt fanout gives each cell's slowest delay at a fanout of four in the committed library at each of its corners, so that a user sees how each cell slows toward and below threshold. The load is four inv_1 A inputs, rise_capacitance for a rising output and fall_capacitance for a falling one, as OpenSTA takes them. The input transition is the one that inv_1 gives at that load when driven by inv_1 at that load. A rising output of inv_1 follows a falling input, so the two transitions are solved together by iteration from the first transition index value, until neither moves by more than a billionth, in at most 100 steps. Each combinational and enable timing group is looked up on both output edges, a negative unate arc at the transition of the opposite input edge, a positive unate arc at that of the same edge, and a non-unate arc at both. Disable groups move no load and are left out. The slowest delay is given with its arc and edge, and with its ratio to the cell's slowest delay at tt_025C_1v80. reports/library.md gives the table and a plot against supply.
+
+One figure is set against a chain in ngspice of a 10 ps ramp, an inv_1, and an inv_1 that drives the cell's input and three more inv_1 inputs, with the cell loaded by four inv_1 and its other inputs at the worst state that the library records at the nearest grid point. The figure is nor3_4's slowest delay at the lowest supply, whose arcs are negative unate, as the chain needs. The table is looked up at the transition that the chain gave at the cell's input, because the first inv_1 of the chain is not itself at a fanout of four. The bound is the timed paths' 10%, and the table of the other output edge at the same point must miss by more than that, so that an exchanged edge fails.
+
 Device sweeps and fits
 ----------------------
 

@@ -33,6 +33,7 @@ stage driver_matrix ./bin/chillvt driver_matrix
 stage driver_matrix_library ./bin/chillvt driver_matrix tt_025C_1v80 libs/library/chillvt_tt_025C_1v80.lib library
 stage synth ./bin/chillvt check_synth
 stage synth_library ./bin/chillvt check_synth library
+stage fanout ./bin/chillvt fanout
 stage cases ./bin/chillvt check_cases
 stage signoff signoff run signoff/chillvt.toml
 stage edge_signoff ./bin/chillvt check_edge
