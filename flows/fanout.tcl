@@ -4,6 +4,9 @@
 # the lowest supply against a chain of kit netlists in ngspice, with the
 # results in build/reports/fanout_library.tcl
 source [root flows sample.tcl]
+if {[llength $argv]} {
+    fail USAGE "bin/chillvt fanout"
+}
 set_option runs [file join study fanout runs]
 set checked_cell sky130_fd_sc_hd__nor3_4
 set checked_corner [lindex $library_corners end]
