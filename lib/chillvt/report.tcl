@@ -839,7 +839,7 @@ proc ::chillvt::report::fanout_section {path corners cells plot} {
     }
     ::chillvt::draw_plot [file join $folder fanout.gp] [list "set terminal pngcairo size 640,420 font ',9' noenhanced" \
         "set logscale y" "set xlabel 'supply (V)'" "set ylabel 'slowest delay at a fanout of four (ns)'" "set grid" \
-        "set key left top" "plot [join $series {, }]"] $plot
+        "set key right top" "plot [join $series {, }]"] $plot
     lappend lines "" "Each cell's slowest delay at a fanout of four against the supply, on a log scale." "" "!\[fanout\]([file tail $plot])"
     return $lines
 }
