@@ -13,7 +13,7 @@ Every table comes from ngspice 45 runs of the kit's device models (libs.tech/com
 Commands
 --------
 
-``bin/chillvt FLOW ?-jobs N? ?-build FOLDER? ?ARGUMENT ...?`` runs flows/FLOW.tcl.
+``bin/chillvt ?-jobs N? ?-build FOLDER? FLOW ?ARGUMENT ...?`` runs flows/FLOW.tcl. The options of bin/chillvt may also stand after the flow or among its arguments.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,15 @@ Commands
    * - liberty_report ?PATH?
      - the installed SG13G2 standard-cell Liberty, the kit's tt_025C_1v80 Liberty
      - reports/liberty.md, or PATH
+   * - tables CORNER CELL ...
+     - cells/, the kit, build/reports/fits.tcl
+     - the tables records build/tables/CORNER/CELL.tcl and their runs in build/runs/CORNER, for each CELL given by its full name or without the prefix sky130_fd_sc_hd\_\_
 
 ``-jobs`` sets the number of ngspice runs at once and takes a positive whole number, and any other value stops bin/chillvt before a flow starts. By default it is the processor count from ``nproc``. ``-build`` moves build/.
+
+bin/chillvt checks its command line against the forms of the table above before a flow starts and before it makes any folder. An unknown flow, an option that neither bin/chillvt nor the flow takes, a missing argument and an argument past the flow's last one each stop it with exit status 2 and a message that names the word or the missing argument, followed by the flow's usage. flows/sample.tcl holds the cell lists and corners that the other flows source and is not a flow.
+
+A flow that receives SIGINT, SIGTERM or SIGHUP stops its ngspice runs and waits for each to end, says on stderr that it was stopped and how many runs it ended, and exits with status 130, 143 or 129, as a shell reports a process ended by that signal. Each run and its timer also receive SIGTERM from the kernel when their parent ends, so a flow killed by SIGKILL leaves no ngspice running either. Tcl handles a trapped signal between commands, so a signal that arrives while the flow waits on OpenSTA, Yosys or gnuplot takes effect when that program ends.
 
 Corners
 -------
@@ -103,12 +110,14 @@ Builds and files
 
 Every file that the flows write, from device tables and fits to tables records, run records, reports and libraries, is written under a temporary name, NAME.PID.partial in the same folder, and renamed over NAME when it is complete. A failed or interrupted write leaves the previous file or none. A write that fails stops the flow with the file's name.
 
-The library and ci flows build into build/FOLDER.partial, with FOLDER library or lib. It holds the library of each corner, CORNER/chillvt_CORNER.lib, the tables records in tables/CORNER/CELL.tcl, the run folders in runs/CORNER and the run record run.tcl. When every corner is complete, build/FOLDER is renamed to build/FOLDER.previous, the new folder is renamed to build/FOLDER, and the previous one is deleted. A build that stops before then leaves the last libraries, their tables, their runs and their run record as they were. The next build deletes the partial folder, and puts build/FOLDER.previous back when it stopped between the two renames. Each build has an identifier, FOLDER-TIME-PID-COUNT, which every library that it writes gives in its comment and the run record gives as run. tests/build.test build-interrupted stops a build with a stand-in ngspice that exits with status 3 at its fourth run, and requires every file of the previous build unchanged and a clean rerun to replace it.
+The library and ci flows build into build/FOLDER.partial, with FOLDER library or lib. It holds the library of each corner, CORNER/chillvt_CORNER.lib, the tables records in tables/CORNER/CELL.tcl, the run folders in runs/CORNER and the run record run.tcl. When every corner is complete, build/FOLDER is renamed to build/FOLDER.previous, the new folder is renamed to build/FOLDER, and the previous one is deleted. A build that stops before then leaves the last libraries, their tables, their runs and their run record as they were. The next build deletes the partial folder, and puts build/FOLDER.previous back when it stopped between the two renames. Each build has an identifier, FOLDER-TIME-PID-COUNT, which every library that it writes gives in its comment and the run record gives as run. A build that fails or is stopped deletes everything in its partial folder but runs/, so that no library, tables record or run record there can be taken for a result, and its message names the partial folder as incomplete. The run folders stay for their logs. tests/build.test build-interrupted stops a build with a stand-in ngspice that exits with status 3 at its fourth run, and requires every file of the previous build unchanged, only runs/ left in the partial folder and a clean rerun to replace the build. build-stopped sends SIGTERM to the tclsh of ``bin/chillvt ci`` alone while a stand-in ngspice sleeps, and requires exit status 143, the message, no stand-in left running, the previous build unchanged and only runs/ in the partial folder. build-stopped-signals does the same with SIGINT and SIGHUP, and build-killed sends SIGKILL and requires no stand-in left running.
+
+A run that exits with a status other than 0 stops the flow with its folder and the first line of its run.log that reports an error, such as ngspice's "Error:" and "Fatal:" lines, "timestep too small", "singular matrix" and "no convergence". Warning lines are passed over, because ngspice warns of each step that failed before the one that ended the run. A log that names no error is quoted by its last line, and an empty or missing log is named as such.
 
 Cells and arcs
 --------------
 
-Each cell has a script cells/SHORT.tcl with one ``define_cell`` line. It gives the Liberty function of each output and, for a three-state output, its three_state condition.
+Each cell has a script cells/SHORT.tcl with one ``define_cell`` line. The script is sourced in the ::chillvt namespace, and a script of a user's own calls the same commands as ::chillvt::define_cell and ::chillvt::define_arc. The line gives the Liberty function of each output and, for a three-state output, its three_state condition.
 
 .. code-block:: tcl
 
@@ -127,7 +136,7 @@ Decks and runs
 
 A deck is filled from a template in decks/ by replacing ``@KEY@`` fields. A field left unfilled stops the build. Every deck loads one model section, includes the cell's subcircuit, and carries ``.option scale=1e-6`` because the kit gives sizes in microns.
 
-A deck of a cell's tables, pins, output capacitance or path includes the model subset of its section, which kit::cell_models writes once a build to build/models/SECTION/DEVICES.spice. The subset holds the section's own parameters and every statement of its files in their order, with their includes read in place, except the device subcircuits that the cell's transistors do not instantiate, directly or through another subcircuit. Loading the whole tt section takes about 3.3 CPU s, nearly all of it in the 22 device subcircuits of continuous/models_fet.spice, and the subset of nfet_01v8 and pfet_01v8_hvt loads in about 0.1 s. A deck on the subset prints the same measures as on the whole section to the last printed digit, and tests/spice.test spice-model-subset holds that on two nor3_4 points. The device sweeps and the second methods of the checks (the AC capacitance sweeps, the device leakage and the fresh device sweeps) load the whole section with ``.lib``, so a fault in the subset cannot reach the methods that check the tables.
+A deck of a cell's tables, pins, output capacitance or path includes the model subset of its section, which ::chillvt::kit::cell_models writes once a build to build/models/SECTION/DEVICES.spice. The subset holds the section's own parameters and every statement of its files in their order, with their includes read in place, except the device subcircuits that the cell's transistors do not instantiate, directly or through another subcircuit. Loading the whole tt section takes about 3.3 CPU s, nearly all of it in the 22 device subcircuits of continuous/models_fet.spice, and the subset of nfet_01v8 and pfet_01v8_hvt loads in about 0.1 s. A deck on the subset prints the same measures as on the whole section to the last printed digit, and tests/spice.test spice-model-subset holds that on two nor3_4 points. The device sweeps and the second methods of the checks (the AC capacitance sweeps, the device leakage and the fresh device sweeps) load the whole section with ``.lib``, so a fault in the subset cannot reach the methods that check the tables.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +182,7 @@ reports/step_study.md also runs ngspice's truncation error control at the window
 
 The rule holds for every transient of the build and of its checks: table and refinement points, the direct runs between grid points, the charge points of the pin and three-state output capacitances, the three-state points and the path check. A charge point measures the output that its input moves. Where one of its edges moves no output, as on the enable pin of a three-state output or on that output with its driver off, it measures its own pin. A disable point keeps its output held, so its edge runs from the first time that the holding current falls to half of its on value to the moment at which its lag reaches t_C (Disable time). That edge is never taken shorter than the input's own transition, because the input can couple a step of current into the holding source at a corner of its edge, and ngspice places a time point at each such corner. A path run measures the edge of every net of its path and takes the shortest. The estimate report and the review cases run their points under the rule too.
 
-One runner, char::step_runs, takes every point of the build and of its checks through the rule. Its callers give it batches of points, each point with its maximum step for each transient, a command that writes the deck of a batch's pending points, and a command that judges one point from its measures. The judge passes the point with its values and the output edge of each transient, asks for a retry with a changed point, or fails it. The runner runs every batch's pass in one pool, compares each passed point's steps with its edges, and reruns the coarse ones. run_tables judges table, refinement and direct points, charge_measures the charge points of the pins and of three-state outputs, and path::simulate the runs of every timed path of a library in one pool, or of a mapped design.
+One runner, ::chillvt::char::step_runs, takes every point of the build and of its checks through the rule. Its callers give it batches of points, each point with its maximum step for each transient, a command that writes the deck of a batch's pending points, and a command that judges one point from its measures. The judge passes the point with its values and the output edge of each transient, asks for a retry with a changed point, or fails it. The runner runs every batch's pass in one pool, compares each passed point's steps with its edges, and reruns the coarse ones. run_tables judges table, refinement and direct points, charge_measures the charge points of the pins and of three-state outputs, and ::chillvt::path::simulate the runs of every timed path of a library in one pool, or of a mapped design.
 
 A failed table point is run again with four times the settling time, at most twice. Each later pass of a batch runs in the folder passN of its folder, with its retried and its rerun points together. A point that still fails after its retries, or that still needs a finer step after two reruns, stops the build, and the message names the table. The build logs each pass's retried points to stderr as points to retry, with the first one's reason, and names them again when their retry passes. Only a point lost after its retries is logged as failed. Table points count each grid point once, and their CPU includes every rerun, so the CPU per table point in the reports compares with earlier runs.
 
@@ -182,7 +191,7 @@ Input edge
 
 Every bench drives its inputs with the written edge of its corner, edges/CORNER.tcl. The record holds the times at which the edge reaches 33 levels of the swing that it travels, from 0 to 1, with its first point at time 0 and its time from the lower to the upper slew threshold equal to 1. The rising and the falling edge have records of their own over the same levels. A bench stretches the record so that its slew time is the index transition times slew_derate_from_library, which is how signoff stretches a written waveform, and its source is a pwl line through those points. The deck parameter ramp holds the time from the first to the last point, and the source takes the rising or the falling record by the direction of its levels.
 
-The written library carries both records as normalized_driver_waveform groups, input_edge_rise and input_edge_fall, each a single row at an input transition of 1 ns over the record's levels, and every input pin names them with driver_waveform_rise and driver_waveform_fall. edge::check refuses a record whose levels do not start within 0.1% of one rail and end within 0.1% of the other, whose times do not rise with its levels, or whose slew time is not 1. Near threshold the receiving stage switches when its input is near 90% of the swing, so the part of the edge above the upper slew threshold, which the index leaves free, sets the delay, and a shape cut at 95% and stretched back to the rail moves a delay by 6% at the same index value (finding W3). The ends of a record at 0 and 1 are extrapolated from the two levels next to them, because a real edge reaches the rail only in the limit.
+The written library carries both records as normalized_driver_waveform groups, input_edge_rise and input_edge_fall, each a single row at an input transition of 1 ns over the record's levels, and every input pin names them with driver_waveform_rise and driver_waveform_fall. ::chillvt::edge::check refuses a record whose levels do not start within 0.1% of one rail and end within 0.1% of the other, whose times do not rise with its levels, or whose slew time is not 1. Near threshold the receiving stage switches when its input is near 90% of the swing, so the part of the edge above the upper slew threshold, which the index leaves free, sets the delay, and a shape cut at 95% and stretched back to the rail moves a delay by 6% at the same index value (finding W3). The ends of a record at 0 and 1 are extrapolated from the two levels next to them, because a real edge reaches the rail only in the limit.
 
 OpenSTA's delay calculation for table models does not read normalized_driver_waveform (finding W4). The waveform records how the tables were characterised, and signoff reads it and drives the same edge in its arcs check. bin/chillvt check_edge sets the edges of signoff's inv_1 deck at tt_025C_0v76 beside the bench's points at the same transition, rising and falling, and fails where a point differs by more than 0.1% of the edge's span. bin/chillvt driver_matrix fails where a library's waveforms differ from its corner's record.
 
@@ -271,14 +280,14 @@ Before the edge the holding source carries the driver's on current I_on. The dri
 
 The lag is the integral of a bounded current, so a step in the current only bends it, and once the current has fallen below its on value the lag only rises and crosses t_C once. Its crossing is therefore continuous in the input transition. A level of the current itself is not. The input ramp couples a step of current into the held output where it ends, and after the ramp the current decays in a slow tail as the node between the pull-up pfets discharges into the output. A level of the current can therefore be crossed more than once, and which crossing comes last changes between neighbouring input transitions. The rule before this one, the last fall of the holding current to 10% of its on value, put the end of ebufn_2's 1 to Z delay at 0.76 V in that tail, and its cell_fall at 6.98 ns interpolated to 3.77 ns against 1.96 ns from a direct run (finding U2).
 
-The definition and its constants, char::disable_step_share and the table's load, are the same at every corner. The deck disable_point.sp computes the lag with ngspice's integ, takes its last rising crossing of t_C, and prints the delay.
+The definition and its constants, ::chillvt::char::disable_step_share and the table's load, are the same at every corner. The deck disable_point.sp computes the lag with ngspice's integ, takes its last rising crossing of t_C, and prints the delay.
 
 bin/chillvt disable_study sweeps both disable tables of ebufn_2 at the three near-threshold supplies and sets each point against the line through its neighbours, with the rule before this one and the last fall to 50% of the on value measured in the same transients. In its run at d6af75c (reports/disable_study.md) the lag is continuous at all three supplies. The rule before jumps on cell_fall at all three, and the last fall to 50% misses at 0.92 V near an input transition of 0.14 ns (share 1.05), still after 10 rounds of midpoints.
 
 Timed paths
 -----------
 
-sta/paths.tcl lists the fixed paths, and sta/paths holds each path's structural netlist, laid out as Yosys's write_verilog lays out a mapped netlist, so that one reader, synth::parse_netlist, reads both. A path starts at the input port in, passes through its stages in series and ends on the port out, which drives one inv_1 input. The list gives each stage as an instance, its input pin, its output pin and its timing sense. Every other input of a stage is an input port of its own, and every other output of a stage drives nothing. path::bind refuses a netlist that breaks one of these rules, a stage that the library has no timing group for, and a disable arc, which moves nothing downstream (finding U4).
+sta/paths.tcl lists the fixed paths, and sta/paths holds each path's structural netlist, laid out as Yosys's write_verilog lays out a mapped netlist, so that one reader, ::chillvt::synth::parse_netlist, reads both. A path starts at the input port in, passes through its stages in series and ends on the port out, which drives one inv_1 input. The list gives each stage as an instance, its input pin, its output pin and its timing sense. Every other input of a stage is an input port of its own, and every other output of a stage drives nothing. ::chillvt::path::bind refuses a netlist that breaks one of these rules, a stage that the library has no timing group for, and a disable arc, which moves nothing downstream (finding U4).
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +321,7 @@ The side ports are tied to the state that the tables record as worst. The build 
 
 ngspice runs the same chain of kit netlists with the same input edge, loads and side levels, each run from its own DC state. OpenSTA's delay calculation for table models does not read the library's driver waveform, so a path bench driven by a ramp would set the first stage against tables built on another edge (finding W4). The output of an enable stage floats in its DC state, so it is held at the rail opposite its edge through the operating point and released as the input edge starts, and a run fails unless it is within 1% of that rail then, as in the cell bench. A run fails unless every net of the path crosses its threshold with its edge and settles within 2% of its rail. The path delay runs from the input's threshold to the threshold of out. The transient runs for four times OpenSTA's path delay and output transition after the input edge, under the step rule of the shortest edge of the path's nets. The bound is 10% of the ngspice delay, each path and run.
 
-The mixed path is timed a second time with 2 fF on each of its nets. path::spef_text writes the capacitances as a SPEF file that OpenSTA reads, with each net's capacitance on its driver pin and each other pin joined to it by a milliohm, because OpenSTA leaves out the pins that no resistor joins to the driver. ngspice places the same capacitances on the same nets.
+The mixed path is timed a second time with 2 fF on each of its nets. ::chillvt::path::spef_text writes the capacitances as a SPEF file that OpenSTA reads, with each net's capacitance on its driver pin and each other pin joined to it by a milliohm, because OpenSTA leaves out the pins that no resistor joins to the driver. ngspice places the same capacitances on the same nets.
 
 Mapping, SDF and SPEF
 ---------------------
@@ -337,7 +346,7 @@ The kit reader lists the model sections of libs.tech/combined/sky130.lib.spice f
 
 device_sweep runs one deck, decks/device_sweep.sp, for each device and temperature, with one model load. The devices are nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt in the plain tt section, at -40, 27 and 125 C, W = 1 um and the smallest L of their bins. The gate sweeps from -0.5 to 1.8 V in 10 mV steps at each drain voltage of 0.05 V and 0.1 to 1.8 V in 0.1 V steps, with bulk and source at 0 V and the signs mirrored for pfets. The sweep starts below zero so that the swing window of a leaky device at 125 C holds points. Each table is written to build/devices as a Tcl dictionary of device, subcircuit, section, temperature, width, length, the gate and drain voltages as magnitudes, and one row of drain currents for each drain voltage, positive where the device conducts. The kit has no nfet_01v8_hvt model, and the flow says so rather than sweeping one.
 
-fit::subvt gives the figures of one table.
+::chillvt::fit::subvt gives the figures of one table.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +367,7 @@ fit::subvt gives the figures of one table.
      - Id at Vgs = Vds = 1.8 V, and at Vgs = 0 and Vds = 1.8 V, per um of width
      - none, they are read from the table
 
-The proof runs a second deck for each device and temperature, decks/device_fresh.sp. It spells the subcircuit from the device name it is given and takes L from that subcircuit's own bins, so a mix-up of flavours in device_sweep does not reach it. It sweeps the gate at 1 mV steps at Vds = 0.05 and 1.8 V and runs two operating points for Ion and Ioff. proof::measure measures Vth and swing on it by the same definitions in code of its own. Every figure of every device and temperature is compared with its fresh value within 3%, and each miss is printed by name with both values.
+The proof runs a second deck for each device and temperature, decks/device_fresh.sp. It spells the subcircuit from the device name it is given and takes L from that subcircuit's own bins, so a mix-up of flavours in device_sweep does not reach it. It sweeps the gate at 1 mV steps at Vds = 0.05 and 1.8 V and runs two operating points for Ion and Ioff. ::chillvt::proof::measure measures Vth and swing on it by the same definitions in code of its own. Every figure of every device and temperature is compared with its fresh value within 3%, and each miss is printed by name with both values.
 
 Corners and grids
 -----------------
@@ -370,11 +379,11 @@ That threshold lies 0.1 mV from the rounding edge between 0.76 and 0.77 V. flows
 Delay estimate
 --------------
 
-estimate::arc gives the delay and output transition of one arc, side state and input edge at a supply and a load from the fitted device currents alone. The cell's transistors are read from the kit's netlist, and a switch-level solution before and after the edge gives the nodes that switch. Each switching node that drives a gate or the output is a stage, taken in the order the switching reaches it, so buf_1 has two. A stage's pulling network is the set of devices that conduct in the final state and join the node to its rail, nfets to ground for a falling node and pfets to the supply for a rising one. Its effective width is that of a conductance network with each device weighted by W times the fitted L over its own L, so series devices add as 1/W and parallel ones add their widths.
+::chillvt::estimate::arc gives the delay and output transition of one arc, side state and input edge at a supply and a load from the fitted device currents alone. The cell's transistors are read from the kit's netlist, and a switch-level solution before and after the edge gives the nodes that switch. Each switching node that drives a gate or the output is a stage, taken in the order the switching reaches it, so buf_1 has two. A stage's pulling network is the set of devices that conduct in the final state and join the node to its rail, nfets to ground for a falling node and pfets to the supply for a rising one. Its effective width is that of a conductance network with each device weighted by W times the fitted L over its own L, so series devices add as 1/W and parallel ones add their widths.
 
-The current a um is taken at Vgs = Vdd and Vds = Vdd / 2. The threshold at that drain voltage is Vth lin - DIBL (Vds - 0.05 V). Below it the current is Icc 10^((Vgs - Vth) / swing sat), anchored at the fitted threshold and never at Ioff. Above it the current is Icc + B (Vgs - Vth)^alpha, where fit::subvt fits alpha by least squares of log(Id - Icc) against log(Vgs - Vth) at Vds = 1.8 V from Vth + 0.1 V up, and B puts the curve through the current at Vgs = 1.8 V. The two laws meet at Vth. The fits at 27 C serve a corner at 25 C. A supply below the bottom of the swing window of a fit used (3 decades of swing below its saturation threshold), or above 1.8 V, stops the estimate and names the device.
+The current a um is taken at Vgs = Vdd and Vds = Vdd / 2. The threshold at that drain voltage is Vth lin - DIBL (Vds - 0.05 V). Below it the current is Icc 10^((Vgs - Vth) / swing sat), anchored at the fitted threshold and never at Ioff. Above it the current is Icc + B (Vgs - Vth)^alpha, where ::chillvt::fit::subvt fits alpha by least squares of log(Id - Icc) against log(Vgs - Vth) at Vds = 1.8 V from Vth + 0.1 V up, and B puts the curve through the current at Vgs = 1.8 V. The two laws meet at Vth. The fits at 27 C serve a corner at 25 C. A supply below the bottom of the swing window of a fit used (3 decades of swing below its saturation threshold), or above 1.8 V, stops the estimate and names the device.
 
-A stage's delay is C Vdd / (2 I) and its output transition is C Vdd / I times the share of the swing between the slew thresholds. A ramp input adds (1/2 - (1 - Vth / Vdd) / (1 + alpha)) of its 0 to 100% time, the alpha-power law delay of a ramp input of Sakurai and Newton, and each later stage takes the previous stage's transition as its input. The capacitance of a node is the load where it is the output, 1.25 fF a um of gate width on it, scaled by the gate length over 0.15 um, and 0.3 fF a um of width for each drain or source on it. Both capacitances are judgements. The gate figure is inv_1's written A capacitance, 0.0020564 pF, over its 1.65 um of gate width. The kit's plain netlists give no drain or source areas, so a diffusion node holds about the overlap capacitance, and 0.3 fF a um is taken for it. estimate::arc with the source table takes each current from the swept table instead, by interpolation, so that the fit's share of the error can be told from the method's.
+A stage's delay is C Vdd / (2 I) and its output transition is C Vdd / I times the share of the swing between the slew thresholds. A ramp input adds (1/2 - (1 - Vth / Vdd) / (1 + alpha)) of its 0 to 100% time, the alpha-power law delay of a ramp input of Sakurai and Newton, and each later stage takes the previous stage's transition as its input. The capacitance of a node is the load where it is the output, 1.25 fF a um of gate width on it, scaled by the gate length over 0.15 um, and 0.3 fF a um of width for each drain or source on it. Both capacitances are judgements. The gate figure is inv_1's written A capacitance, 0.0020564 pF, over its 1.65 um of gate width. The kit's plain netlists give no drain or source areas, so a diffusion node holds about the overlap capacitance, and 0.3 fF a um is taken for it. ::chillvt::estimate::arc with the source table takes each current from the swept table instead, by interpolation, so that the fit's share of the error can be told from the method's.
 
 The worked point is inv_1 A rising, Y falling, at 0.76 V and 0.00337533 pF, with the nfet_01v8 fits at 27 C of reports/fits.md and a step input.
 
@@ -399,22 +408,22 @@ tests/estimate.test requires the estimate to give this figure within 1%. reports
 Liberty reader and lookup
 -------------------------
 
-liberty::read parses a Liberty file into nested lists. A group is a list of its type, its arguments, its attributes and its subgroups. A simple attribute is ``simple NAME VALUE QUOTED`` and a complex attribute or define statement is ``complex NAME ARGUMENTS QUOTED``, where QUOTED records which values were written in quotes. Every group and attribute is kept, including those the reader has no meaning for, and liberty::write prints them back in the kit's layout with the attributes of a group before its subgroups. Comments and line continuations are read and not kept. ``-cells NAMES`` skips the other cells by brace matching, which still finds an unclosed brace or string in them.
+::chillvt::liberty::read parses a Liberty file into nested lists. A group is a list of its type, its arguments, its attributes and its subgroups. A simple attribute is ``simple NAME VALUE QUOTED`` and a complex attribute or define statement is ``complex NAME ARGUMENTS QUOTED``, where QUOTED records which values were written in quotes. Every group and attribute is kept, including those the reader has no meaning for, and ::chillvt::liberty::write prints them back in the kit's layout with the attributes of a group before its subgroups. Comments and line continuations are read and not kept. ``-cells NAMES`` skips the other cells by brace matching, which still finds an unclosed brace or string in them.
 
 A garbled input stops the reader with the file name and line number. This covers an unbalanced brace, an unterminated string or comment, a missing semicolon in the middle of a line, an entry of index_1 to index_4 or values that is not a number, and a value that is not a number in an attribute read as one (area, the capacitances, max_transition, cell_leakage_power, a leakage_power value, the nominal and operating conditions, the thresholds and the header's defaults). A number past the range of a double, such as 1e999, is not a number here. A statement may end at the end of its line without a semicolon.
 
-Every table of a cell, a group holding values, is checked as it is read against its own indices and those of its template, which must be defined before it. Each index of a table or a template must strictly increase, and an index that a table gives must have as many entries as the template's index of the same number. An index that the table leaves out is the template's. The rows of values run over every index but the last, index_1 slowest, and the values of a row over the last index. A fault stops the reader with the file, the line of the row or index at fault (or of the table's opening when the number of rows is wrong), and the cell, pin, timing group and table, as in ``small.lib:30: cell ("one"), pin ("Y"), timing (related_pin "A"), cell_rise ("del_1_2_2"): row 1 has 1 value, expected 2``. bin/chillvt round_trip then exits non-zero and writes nothing. OpenSTA 3.1 as installed reads a table index longer than its template's without a warning, so the reader is stricter there. liberty::read at revision fe35a4b read each of the 18 Liberty files of the kit's sky130_fd_sc_hd, the two ccsnoise files with tables of three and four indices among them, with no fault, in about 6 s a file and 26 s a ccsnoise file.
+Every table of a cell, a group holding values, is checked as it is read against its own indices and those of its template, which must be defined before it. Each index of a table or a template must strictly increase, and an index whose template variable is a transition or a capacitance, such as input_net_transition or total_output_net_capacitance, must hold no negative entry. An index may start at 0. The voltage indices of noise tables run below 0 and are not checked for sign. An index that a table gives must have as many entries as the template's index of the same number. An index that the table leaves out is the template's. The rows of values run over every index but the last, index_1 slowest, and the values of a row over the last index. A fault stops the reader with the file, the line of the row or index at fault (or of the table's opening when the number of rows is wrong), and the cell, pin, timing group and table, as in ``small.lib:30: cell ("one"), pin ("Y"), timing (related_pin "A"), cell_rise ("del_1_2_2"): row 1 has 1 value, expected 2``. bin/chillvt round_trip then exits non-zero and writes nothing. OpenSTA 3.1 as installed reads a table index longer than its template's without a warning, so the reader is stricter there. ::chillvt::liberty::read at revision fe35a4b read each of the 18 Liberty files of the kit's sky130_fd_sc_hd, the two ccsnoise files with tables of three and four indices among them, with no fault, in about 6 s a file and 26 s a ccsnoise file.
 
-A statement of a type that Liberty knows only as a group, such as cell_rise or timing, must be followed by a brace, and a cell must stand directly in the library group. When a parse fails for a brace, the reader sets each closing brace that starts its line beside the line of the brace that opened its group. At the first that is indented less, it reports the group that is never closed at the line where it opens. At the first that is indented more, it reports the extra brace at its own line. Where the indentation gives no answer, the message stands where the parse stopped.
+A statement of a type that Liberty knows only as a group, such as cell_rise or timing, must be followed by a brace, and a cell must stand directly in the library group. When a parse fails for a brace, the reader sets each closing brace that starts its line beside the line of the brace that opened its group. At the first that is indented less, it reports the group that is never closed at the line where it opens. A cell found inside another group has the braces of the whole text judged in this way, so a cell that lost its closing brace is named at its opening on a read of the whole file as on a read with ``-cells``. A stray character is reported at its own line. At the first that is indented more, it reports the extra brace at its own line. Where the indentation gives no answer, the message stands where the parse stopped.
 
-liberty::lookup takes a table as liberty::table returns it and one value for each index. It interpolates bilinearly between the four entries around the point, and outside the grid it extrapolates linearly from the two nearest points of each axis, as OpenSTA's table model does. An axis of one point holds the value along it. liberty::table_value looks a timing or power group up at a point given by template variable, such as input_net_transition and total_output_net_capacitance, so the template decides which value goes on which index. A table that leaves out an index takes it from its template, and the scalar template holds one value. An index that does not increase, a template that the library lacks and a point without one of the template's variables each stop the lookup.
+::chillvt::liberty::lookup takes a table as ::chillvt::liberty::table returns it and one value for each index. It interpolates bilinearly between the four entries around the point, and outside the grid it extrapolates linearly from the two nearest points of each axis, as OpenSTA's table model does. An axis of one point holds the value along it. ::chillvt::liberty::table_value looks a timing or power group up at a point given by template variable, such as input_net_transition and total_output_net_capacitance, so the template decides which value goes on which index. A table that leaves out an index takes it from its template, and the scalar template holds one value. An index that does not increase, a template that the library lacks and a point without one of the template's variables each stop the lookup.
 
 The reading of the whole tt_025C_1v80 library of the kit is timed in reports/liberty.md, which also holds the SG13G2 example point of "The Liberty File".
 
 Written Liberty
 ---------------
 
-write_liberty writes build/lib/CORNER/chillvt_CORNER.lib. The header keeps the kit header's values except those it replaces: its own operating_conditions group named after the corner, default_operating_conditions naming that group, nom_process, nom_voltage, nom_temperature, voltage_map at the corner's supply, default_max_transition at the largest transition index, and one lu_table_template for each grid size. Each cell carries area from the kit's LEF, cell_leakage_power, leakage_power with when for each state, pg_pin groups, input pins with capacitance, rise_capacitance and fall_capacitance, and output pins with function, max_capacitance at the largest load index and the timing groups. A three-state output also carries three_state and its capacitance with the driver off. A disable group's tables use a template of one variable, input_net_transition. A comment at the top of the file names the command and the source revision of the run. A missing table or pin figure stops the writer, and no file is written.
+::chillvt::write_liberty writes build/lib/CORNER/chillvt_CORNER.lib. The header keeps the kit header's values except those it replaces: its own operating_conditions group named after the corner, default_operating_conditions naming that group, nom_process, nom_voltage, nom_temperature, voltage_map at the corner's supply, default_max_transition at the largest transition index, and one lu_table_template for each grid size. Each cell carries area from the kit's LEF, cell_leakage_power, leakage_power with when for each state, pg_pin groups, input pins with capacitance, rise_capacitance and fall_capacitance, and output pins with function, max_capacitance at the largest load index and the timing groups. A three-state output also carries three_state and its capacitance with the driver off. A disable group's tables use a template of one variable, input_net_transition. A comment at the top of the file names the command and the source revision of the run. A missing table or pin figure stops the writer, and no file is written.
 
 Verification
 ------------

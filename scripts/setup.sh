@@ -1,7 +1,7 @@
 # installs what the project calls, and stops when a tool it cannot install is missing
 set -euo pipefail
 
-packages="tcl tcl8.6 tcllib time coreutils procps git patch"
+packages="tcl tcl8.6 tcllib tclx8.4 time coreutils procps util-linux git patch"
 missing=""
 for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
@@ -43,6 +43,10 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd"
 fi
 echo 'package require struct; package require math::statistics; package require json' | tclsh >/dev/null 2>&1 || {
     echo "setup: tclsh cannot load tcllib" >&2
+    status=1
+}
+echo 'package require Tclx' | tclsh >/dev/null 2>&1 || {
+    echo "setup: tclsh cannot load Tclx" >&2
     status=1
 }
 exit $status

@@ -253,6 +253,43 @@ test liberty-table-index-order {an index that decreases or repeats an entry fail
     [case_fault TABLE table_index_equal.lib 28 "$cell_rise_path: index_1 does not increase: entry 2 (0.1) follows entry 1 (0.1)"] \
     [case_fault TABLE template_index_equal.lib 14 {lu_table_template ("del_1_2_2"): index_2 does not increase: entry 2 (2) follows entry 1 (2)}]]
 
+proc case_cell_rise {name} {
+    set library [::chillvt::liberty::read [file join $::cases liberty $name]]
+    set pin [::chillvt::liberty::group [::chillvt::liberty::group $library cell one] pin Y]
+    return [::chillvt::liberty::table [::chillvt::liberty::group [::chillvt::liberty::group $pin timing] cell_rise]]
+}
+
+test liberty-table-index-negative {a negative entry of index_1 of a table fails at its line} -body {
+    case_error table_index_negative.lib
+} -result [case_fault TABLE table_index_negative.lib 28 "$cell_rise_path: index_1 entry 1 (-0.01) is a negative input_net_transition"]
+
+test liberty-table-index-zero {index_1 of a table may start at 0} -body {
+    case_cell_rise table_index_zero.lib
+} -result {{0.0 0.1} {0.001 0.01} {{0.02 0.05} {0.03 0.07}}}
+
+test liberty-table-index2-negative {a negative entry of index_2 of a table fails at its line} -body {
+    case_error table_index2_negative.lib
+} -result [case_fault TABLE table_index2_negative.lib 29 "$cell_rise_path: index_2 entry 1 (-0.001) is a negative total_output_net_capacitance"]
+
+test liberty-table-index2-zero {index_2 of a table may start at 0.0} -body {
+    case_cell_rise table_index2_zero.lib
+} -result {{0.01 0.1} {0.0 0.01} {{0.02 0.05} {0.03 0.07}}}
+
+test liberty-template-index-negative {a negative entry of an index of a template fails at its line} -body {
+    case_error template_index_negative.lib
+} -result [case_fault TABLE template_index_negative.lib 14 {lu_table_template ("del_1_2_2"): index_2 entry 1 (-1) is a negative total_output_net_capacitance}]
+
+test liberty-template-index-zero {an index of a template may start at 0} -body {
+    set library [::chillvt::liberty::read [file join $cases liberty template_index_zero.lib]]
+    ::chillvt::liberty::attribute [::chillvt::liberty::group $library lu_table_template del_1_2_2] index_2
+} -result {{0, 2}}
+
+test liberty-table-index-voltage {the voltage indices of a noise table may run below 0} -body {
+    set library [::chillvt::liberty::read [file join $cases liberty table_index_voltage.lib]]
+    set stage [::chillvt::liberty::group [::chillvt::liberty::group [::chillvt::liberty::group $library cell inv_1] pin A] ccsn_first_stage]
+    lrange [::chillvt::liberty::table [::chillvt::liberty::group $stage dc_current]] 0 1
+} -result {{-1.8 0.0 1.8} {-1.8 0.0}}
+
 test liberty-table-template {a table whose template is not defined, or defined only after it, fails at its opening} -body {
     list [case_error table_no_template.lib] [case_error table_template_late.lib]
 } -result [list \
@@ -298,6 +335,26 @@ test liberty-brace-row-extra {an extra closing brace after a values row fails at
 test liberty-brace-timing-close {a timing group that is not closed fails at its opening} -body {
     case_error brace_timing_close.lib
 } -result [case_fault SYNTAX brace_timing_close.lib 64 {unbalanced brace: timing () is not closed (judged from the indentation)}]
+
+test liberty-brace-cell-open {a cell left open fails at its opening, in the whole-file read as with -cells} -body {
+    list [case_error brace_cell_open.lib] [case_error brace_cell_open.lib -cells buf_1] [case_error brace_cell_open.lib -cells inv_1]
+} -result [lrepeat 3 [case_fault SYNTAX brace_cell_open.lib 7 {unbalanced brace: cell ("inv_1") is not closed (judged from the indentation)}]]
+
+test liberty-brace-cell-fit {the same library with the cell closed reads, whole and with -cells} -body {
+    set path [file join $cases liberty brace_cell_fit.lib]
+    lmap library [list [::chillvt::liberty::read $path] [::chillvt::liberty::read $path -cells buf_1]] {
+        lmap cell [::chillvt::liberty::groups $library cell] {::chillvt::liberty::name $cell}
+    }
+} -result {{inv_1 buf_1} buf_1}
+
+test liberty-stray-character {a stray @ alone on a line fails at that line} -body {
+    case_error stray_character.lib
+} -result [case_fault SYNTAX stray_character.lib 11 "expected : or ( after @, found capacitance"]
+
+test liberty-stray-character-fit {the same @ as the value of an attribute reads} -body {
+    set library [::chillvt::liberty::read [file join $cases liberty stray_character_fit.lib]]
+    ::chillvt::liberty::attribute [::chillvt::liberty::group [::chillvt::liberty::group $library cell inv_1] pin A] note
+} -result @
 
 test liberty-brace-layout {indentation decides nothing in a text that parses, nor where it tells nothing} -body {
     set odd "library (x) \{\n      cell (a) \{\n area : 1;\n    \}\n  \}\n"

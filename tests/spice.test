@@ -145,7 +145,7 @@ test spice-run-exit {a non-zero exit fails the run} -body {
     error_of {::chillvt::char::run_tables [list $job] $corner}
 } -cleanup {
     set ::chillvt::spice::simulator $simulator
-} -match glob -result {{CHILLVT RUN FAILED} {ngspice exited with 1 in */exit}}
+} -match glob -result {{CHILLVT RUN FAILED} {ngspice exited with 1 in */exit: run.log is empty}}
 
 test spice-run-exit-zero {a zero exit with an empty log leaves every point missing} -body {
     set ::chillvt::spice::simulator true
@@ -179,6 +179,45 @@ test spice-run-error-before-points {an ngspice error in a log with no point fail
     ::chillvt::write_text [file join $folder run.log] "Circuit: * deck\nError: unknown subckt: x1 a y sky130_fd_sc_hd__nokit\n"
     error_of {::chillvt::char::run_points $folder {exit 0 user 0.1 system 0.0 wall 0.1} p0_0 $::chillvt::char::measures}
 } -match glob -result {{CHILLVT RUN FAILED} {ngspice: Error: unknown subckt: * in */error_only/run.log}}
+
+test spice-run-cause-timestep {a device at 999 C stops the run on ngspice's timestep error, past the warnings of the steps before it} -body {
+    set folder [file join $work hot]
+    ::chillvt::spice::prepare $folder [::chillvt::spice::fill [::chillvt::read_text [file join $cases decks hot.sp]] \
+        [dict create MODELS [::chillvt::kit::cell_models tt sky130_fd_sc_hd__inv_1]]] {}
+    error_of {::chillvt::spice::run [list $folder]}
+} -result "{CHILLVT RUN FAILED} {ngspice exited with 1 in [file join $work hot]: Error: Transient op failed, timestep too small}"
+
+test spice-run-cause-error {an unknown subcircuit stops the run on ngspice's error line} -body {
+    set folder [file join $work unknown_cell]
+    ::chillvt::spice::prepare $folder "* unknown cell\nx1 a 0 sky130_fd_sc_hd__nokit\nva a 0 1\n.tran 1n 10n\n.end\n" {}
+    error_of {::chillvt::spice::run [list $folder]}
+} -result "{CHILLVT RUN FAILED} {ngspice exited with 1 in [file join $work unknown_cell]: Error: unknown subckt: x1 a 0 sky130_fd_sc_hd__nokit}"
+
+# the cause of a failed run in logs of the given text
+proc log_causes {args} {
+    set folder [file join $::work causes]
+    file mkdir $folder
+    lmap text $args {
+        ::chillvt::write_text [file join $folder run.log] $text
+        ::chillvt::spice::log_cause $folder
+    }
+}
+
+test spice-log-cause {the first error line after any warning, each kind of failure, and a log that names none} -body {
+    log_causes \
+        "Warning: singular matrix at step 1\ndoAnalyses: OP: Timestep too small\nError: later\n" \
+        "Circuit: * deck\n  singular matrix:  check node y\n" \
+        "tran: no convergence in transient step\nError: later\n" \
+        "Checking parameters for BSIM 4.5 model xp\nFatal: Vsat at current temperature = -56671.1 is not positive.\nFatal error: detected during parameter checking\n" \
+        "Note: No compatibility mode selected!\nWarning: an error in the options\nCircuit: * deck\n" \
+        "\n  \n"
+} -result {{doAnalyses: OP: Timestep too small} {singular matrix:  check node y} {tran: no convergence in transient step} {Fatal: Vsat at current temperature = -56671.1 is not positive.} {run.log names no error, its last line is "Circuit: * deck"} {run.log is empty}}
+
+test spice-log-cause-missing {a run that left no log says so} -body {
+    set folder [file join $work no_log]
+    file mkdir $folder
+    ::chillvt::spice::log_cause $folder
+} -result {it left no run.log}
 
 test spice-run-no-time {a run without its recorded times fails} -body {
     set folder [file join $work no_time]
@@ -471,7 +510,7 @@ test spice-run-stops {the first run that fails stops the pool at once: the runni
 } -cleanup {
     set ::chillvt::spice::simulator $simulator
     ::chillvt::set_option jobs 3
-} -match glob -result {{{CHILLVT RUN FAILED} {ngspice exited with 4 in */pool/fail}} 1 0}
+} -match glob -result {{{CHILLVT RUN FAILED} {ngspice exited with 4 in */pool/fail: run.log is empty}} 1 0}
 
 test spice-run-refills {a run that ends frees its place in the pool while an earlier run goes on} -body {
     set stand_in [file join $work stand_in_refill.sh]

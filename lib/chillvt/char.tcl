@@ -427,7 +427,7 @@ proc ::chillvt::char::three_state_lines {tag cell arc state corner transition lo
 proc ::chillvt::char::run_points {folder result tags measures {kind other}} {
     set log [file join $folder run.log]
     if {[dict get $result exit] != 0} {
-        ::chillvt::fail {RUN FAILED} "ngspice exited with [dict get $result exit] in $folder"
+        ::chillvt::fail {RUN FAILED} [::chillvt::spice::exit_failure $folder $result]
     }
     set text [::chillvt::read_text $log]
     set first [string first "\npoint " $text]

@@ -159,7 +159,7 @@ proc ::chillvt::device::prepare_sweeps {devices temperatures} {
 proc ::chillvt::device::check_run {folder result marker} {
     set log [file join $folder run.log]
     if {[dict get $result exit] != 0} {
-        ::chillvt::fail {RUN FAILED} "$folder: ngspice exited with [dict get $result exit], see $log"
+        ::chillvt::fail {RUN FAILED} [::chillvt::spice::exit_failure $folder $result]
     }
     if {[string first $marker [::chillvt::read_text $log]] < 0} {
         ::chillvt::fail {RUN FAILED} "$folder: the deck did not finish, see $log"

@@ -18,6 +18,9 @@ namespace eval ::chillvt::liberty {
     # attributes read as numbers, checked where they are parsed
     variable table_attributes {index_1 index_2 index_3 index_4 values}
 
+    # transition and load variables
+    variable unsigned_variable_pattern {transition|capacitance}
+
     # types that Liberty knows only as groups, so a brace must follow them
     variable group_types {
         cell pin bus bundle pg_pin timing internal_power leakage_power
@@ -230,7 +233,7 @@ proc ::chillvt::liberty::statement {var depth parent} {
         return [list simple $item]
     }
     if {$state(kind) ne "("} {
-        fail_at state $state(at) "expected : or ( after $name, found [found state]"
+        fail_at state $at "expected : or ( after $name, found [found state]"
     }
 
     # arguments
@@ -300,8 +303,10 @@ proc ::chillvt::liberty::group_body {var type values depth} {
         next state
         return {skipped {}}
     }
+    # A cell inside another group most often follows a lost closing brace that
+    # only the indentation further on places, so the whole text is judged.
     if {$type eq "cell" && $depth > 1} {
-        fail_brace state $open $open "unbalanced brace: $label is not directly in the top group"
+        fail_brace state $open [string length $state(text)] "unbalanced brace: $label is not directly in the top group"
     }
 
     # where this group stands among the groups of its cell
@@ -429,15 +434,21 @@ proc ::chillvt::liberty::count_of {count one many} {
 # Reads the entries of the index attribute name, given as its arguments and
 # their offsets, into the variable entries. check_rows has read each entry as
 # a number. Returns {} or {OFFSET MESSAGE} when the entries do not strictly
-# increase.
-proc ::chillvt::liberty::index_fault {name arguments places var} {
+# increase, or when one is negative on an index of a transition or a load,
+# the template variable named by variable.
+proc ::chillvt::liberty::index_fault {name arguments places variable var} {
     upvar 1 $var entries
+    variable unsigned_variable_pattern
+    set unsigned [regexp $unsigned_variable_pattern $variable]
     set entries {}
     set previous ""
     foreach argument $arguments place $places {
         foreach item [split $argument ,] {
             set item [string trim $item]
             set value [to_number $item]
+            if {$unsigned && $value < 0} {
+                return [list $place "$name entry [expr {[llength $entries] + 1}] ($item) is a negative $variable"]
+            }
             if {[llength $entries] && !($value > [lindex $entries end])} {
                 return [list $place "$name does not increase: entry [expr {[llength $entries] + 1}] ($item) follows entry [llength $entries] ($previous)"]
             }
@@ -448,33 +459,38 @@ proc ::chillvt::liberty::index_fault {name arguments places var} {
     return {}
 }
 
-# A template gives the length of each of its indices and the number of
-# indices, the highest of its variable_N and index_N.
+# A template gives the length of each of its indices, the number of indices,
+# the highest of its variable_N and index_N, and the variable of each index.
 proc ::chillvt::liberty::add_template {var group places} {
     upvar 1 $var state
     set name [lindex $group 1 0]
     set lengths [dict create]
+    set variables [dict create]
     set size 0
     foreach statement [lindex $group 2] {
-        if {[regexp {^variable_([0-9]+)$} [lindex $statement 1] -> number] && $number > $size} {
-            set size $number
+        if {[regexp {^variable_([0-9]+)$} [lindex $statement 1] -> number]} {
+            dict set variables $number [lindex $statement 2]
+            if {$number > $size} {
+                set size $number
+            }
         }
     }
     foreach attribute [lsort [dict keys $places index_*]] {
         lassign [dict get $places $attribute] arguments offsets
-        set fault [index_fault $attribute $arguments $offsets entries]
+        set number [string range $attribute 6 end]
+        set variable [expr {[dict exists $variables $number] ? [dict get $variables $number] : ""}]
+        set fault [index_fault $attribute $arguments $offsets $variable entries]
         if {[llength $fault]} {
             lassign $fault at message
             ::chillvt::fail {LIBERTY TABLE} "$state(source):[line_of $state(text) $at]: [label_of $group]: $message"
         }
-        set number [string range $attribute 6 end]
         dict set lengths $number [llength $entries]
         if {$number > $size} {
             set size $number
         }
     }
     if {$name ne "" && ![dict exists $state(templates) $name]} {
-        dict set state(templates) $name [list $lengths $size]
+        dict set state(templates) $name [list $lengths $size $variables]
     }
 }
 
@@ -490,9 +506,10 @@ proc ::chillvt::liberty::table_fault {var type arguments places open} {
     }
     if {$template eq "scalar"} {
         set template_lengths [dict create]
+        set variables [dict create]
         set size 0
     } elseif {[dict exists $state(templates) $template]} {
-        lassign [dict get $state(templates) $template] template_lengths size
+        lassign [dict get $state(templates) $template] template_lengths size variables
     } else {
         return [list $open "template $template is not defined before the table"]
     }
@@ -501,11 +518,12 @@ proc ::chillvt::liberty::table_fault {var type arguments places open} {
     set lengths [dict create]
     foreach attribute [lsort [dict keys $places index_*]] {
         lassign [dict get $places $attribute] index_arguments offsets
-        set fault [index_fault $attribute $index_arguments $offsets entries]
+        set number [string range $attribute 6 end]
+        set variable [expr {[dict exists $variables $number] ? [dict get $variables $number] : ""}]
+        set fault [index_fault $attribute $index_arguments $offsets $variable entries]
         if {[llength $fault]} {
             return $fault
         }
-        set number [string range $attribute 6 end]
         if {[dict exists $template_lengths $number] && [llength $entries] != [dict get $template_lengths $number]} {
             return [list [lindex $offsets 0] "$attribute has [count_of [llength $entries] entry entries], template $template has [dict get $template_lengths $number]"]
         }

@@ -1,5 +1,5 @@
 package ifneeded chillvt 0.1 [list apply {{dir} {
-    foreach file {util liberty function kit spice edge cell char writer proof report sta path matrix fanout device fit refine estimate synth} {
+    foreach file {util launcher liberty function kit spice edge cell char writer proof report sta path matrix fanout device fit refine estimate synth} {
         source [file join $dir $file.tcl]
     }
     package provide chillvt 0.1

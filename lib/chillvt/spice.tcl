@@ -44,7 +44,7 @@ proc ::chillvt::spice::prepare {folder deck files} {
 # prepare looks them up, so every folder that run takes was made with them.
 proc ::chillvt::spice::check_tools {} {
     variable simulator
-    foreach tool [list $simulator stdbuf pkill] {
+    foreach tool [list $simulator stdbuf pkill setpriv] {
         unset -nocomplain ::auto_execs($tool)
         if {[auto_execok $tool] eq ""} {
             ::chillvt::fail {TOOL MISSING} "$tool is not on PATH"
@@ -103,13 +103,45 @@ proc ::chillvt::spice::first_failure {} {
     variable finished
     dict for {folder result} $finished {
         if {[dict get $result exit] != 0} {
-            return "ngspice exited with [dict get $result exit] in $folder"
+            return [exit_failure $folder $result]
         }
         if {![::chillvt::is_number [dict get $result wall]]} {
             return "no run time was recorded in $folder/time.txt"
         }
     }
     return ""
+}
+
+proc ::chillvt::spice::exit_failure {folder result} {
+    return "ngspice exited with [dict get $result exit] in $folder: [log_cause $folder]"
+}
+
+# first error line of run.log
+proc ::chillvt::spice::log_cause {folder} {
+    set log [file join $folder run.log]
+    if {![file readable $log]} {
+        return "it left no run.log"
+    }
+    set last ""
+    foreach line [split [::chillvt::read_text $log] \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set last $line
+
+        # ngspice warns of the steps that failed before the one that ended the run
+        if {[regexp -nocase {^warning} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^fatal|\merror\M|timestep too small|singular matrix|no convergence|without convergence|convergence failed|could not find|not available} $line]} {
+            return $line
+        }
+    }
+    if {$last eq ""} {
+        return "run.log is empty"
+    }
+    return "run.log names no error, its last line is \"$last\""
 }
 
 # ngspice runs as the child of /usr/bin/time, which reports its end
@@ -122,6 +154,23 @@ proc ::chillvt::spice::stop_running {} {
     }
 }
 
+# stop and reap every run
+proc ::chillvt::spice::end_running {} {
+    variable running
+    stop_running
+    set count [dict size $running]
+    dict for {channel folder} $running {
+        # a run that had not started ngspice yet ends with its timer
+        foreach process [pid $channel] {
+            catch {exec kill -TERM $process}
+        }
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+    }
+    set running [dict create]
+    return $count
+}
+
 proc ::chillvt::spice::start {folder} {
     variable running
     variable simulator
@@ -131,7 +180,10 @@ proc ::chillvt::spice::start {folder} {
     # The run keeps the channel's pipe open on descriptor 3, so the channel ends
     # when the run ends. Closing a channel waits for its process, and a channel
     # that ended at once blocked the pool until its run was done.
-    set command {cd "$1" && exec /usr/bin/time -f '%U %S %e' -o time.txt stdbuf -oL "$2" -b deck.sp 3>&1 > run.log 2>&1}
+    # Each run and its timer get SIGTERM when their parent ends, so a flow that
+    # is killed leaves no orphaned ngspice.
+    set command {cd "$1" && exec setpriv --pdeathsig TERM /usr/bin/time -f '%U %S %e' -o time.txt \
+        setpriv --pdeathsig TERM stdbuf -oL "$2" -b deck.sp 3>&1 > run.log 2>&1}
     set channel [open |[list sh -c $command sh $folder $simulator] r]
     fconfigure $channel -blocking 0
     dict set running $channel $folder

@@ -115,6 +115,21 @@ proc ::chillvt::log {text} {
     puts stderr "chillvt: $text"
 }
 
+# stop on a trapped signal
+proc ::chillvt::stop {signal} {
+    # the status a shell gives a process that the signal ended
+    set statuses {SIGHUP 129 SIGINT 130 SIGTERM 143}
+
+    set count [spice::end_running]
+    set message "stopped by $signal, [liberty::count_of $count {ngspice run} {ngspice runs}] ended"
+    set abandoned [writer::abandon]
+    if {$abandoned ne ""} {
+        append message ", $abandoned"
+    }
+    log $message
+    exit [expr {[dict exists $statuses $signal] ? [dict get $statuses $signal] : 1}]
+}
+
 proc ::chillvt::processor_count {} {
     if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
         return $count

@@ -6,6 +6,8 @@ namespace eval ::chillvt::writer {
     variable grounds {VSS VGND VNB}
     # builds of this process, which keeps run identifiers apart within a second
     variable builds 0
+    # build under way
+    variable building ""
 }
 
 proc ::chillvt::writer::number {value} {
@@ -279,6 +281,7 @@ proc ::chillvt::build_libraries {cells corners folder command} {
     set_option runs $folder.partial/runs
 
     # a stopped run leaves the options on the previous build, which is still in place
+    set writer::building $folder
     try {
         set by_corner [dict create]
         foreach corner $corners {
@@ -303,7 +306,14 @@ proc ::chillvt::build_libraries {cells corners folder command} {
         report::print_statistics
         report::write_run [file join $stage run.tcl] $started $revision $command $corners $cells $by_corner $identifier
         writer::replace $folder
+    } on error {message options} {
+        set abandoned [writer::abandon]
+        if {$abandoned ne ""} {
+            append message ". $abandoned"
+        }
+        return -options $options $message
     } finally {
+        set writer::building ""
         set_option tables $folder/tables
         set_option runs $folder/runs
     }
@@ -322,6 +332,32 @@ proc ::chillvt::writer::replace {folder} {
     }
     file rename [::chillvt::build $folder.partial] $final
     file delete -force $previous
+}
+
+# A failed or stopped build keeps only the run folders of its partial folder,
+# so that nothing there reads as a result.
+proc ::chillvt::writer::abandon {} {
+    variable building
+    if {$building eq ""} {
+        return ""
+    }
+    set folder $building
+    set building ""
+
+    # strip all but the runs
+    set stage [::chillvt::build $folder.partial]
+    foreach path [glob -nocomplain -directory $stage *] {
+        if {[file tail $path] ne "runs"} {
+            file delete -force $path
+        }
+    }
+
+    # previous build back after a stop inside replace
+    recover $folder
+    if {![file exists $stage]} {
+        return ""
+    }
+    return "$stage is incomplete and keeps only its ngspice runs"
 }
 
 # A run stopped between the two renames of replace leaves only the previous

@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine, from the repository's root.
 | `make library` | installs the Debian packages it uses, checks the tools, sweeps and fits the devices, characterises the library's cells at its four corners and writes build/library/CORNER/chillvt_CORNER.lib, then checks the pin figures of the build against their second methods and runs the disable study at the three near-threshold supplies into build/reports/disable_study.md |
 | `make check` | the same set-up, then the tests, the device sweeps with their fits and fit proof, the fixed sample built afresh at both corners with its pin checks, the ebufn_2 timing groups against direct runs, the timed paths of sta/paths.tcl through every timing group against ngspice, in the sample and at each corner of the committed library, the driver matrix of the input edge in the sample and in the committed library at tt_025C_1v80, synth/small.v mapped by Yosys onto each of these libraries with its SDF and a sensitized path against ngspice, each cell's slowest delay at a fanout of four in the committed library with one figure against ngspice, the cases of tests/cases/steps against the sample's tables, `signoff run signoff/chillvt.toml` on what was just built with signoff's input edge set beside the bench's, and `signoff run signoff/library.toml` on the committed library at its four corners |
 
-`make library JOBS=4` limits the number of ngspice runs at once. JOBS takes a positive whole number, and by default it is the processor count. A build writes into build/library.partial and replaces build/library only when it is complete, so a stopped build leaves the last library, its tables and its runs as they were. .ci/run calls `make check`.
+`make library JOBS=4` limits the number of ngspice runs at once. JOBS takes a positive whole number, and by default it is the processor count. A build writes into build/library.partial and replaces build/library only when it is complete, so a stopped build leaves the last library, its tables and its runs as they were. A build that fails or is stopped keeps only the ngspice runs of its partial folder and says that the folder is incomplete. .ci/run calls `make check`.
 
 ## Tools
 
@@ -22,10 +22,11 @@ Two commands do all set-up on a fresh machine, from the repository's root.
 | OpenSTA (`sta`) | 3.1 as installed | reading the written Liberty, through signoff, the delay calculation that the lookup test compares with, the timed paths, and the SDF of the mapped design |
 | Yosys | 0.69 as installed | reading the written Liberty, through signoff, and mapping synth/small.v onto each written library with abc |
 | signoff | as installed | the project's sign-off |
-| GNU time, coreutils, procps, git, patch | Debian packages | run times of each ngspice run, stdbuf for line-buffered ngspice output, pkill to stop the other runs when one fails, the source revision, planted faults |
+| GNU time, coreutils, procps, util-linux, git, patch | Debian packages | run times of each ngspice run, stdbuf for line-buffered ngspice output, pkill to stop the other runs when one fails, setpriv so that each ngspice run ends with the flow that started it, the source revision, planted faults |
+| TclX | Debian package tclx8.4 | the flow's trap of SIGINT, SIGTERM and SIGHUP, which ends its ngspice runs |
 | gnuplot | Debian package gnuplot-nox | the plots of reports/fits.md, reports/estimate.md and reports/library.md, drawn by `bin/chillvt fits_report`, `estimate_report` and `library_report` only. Set-up does not install it, because CI draws no plot. |
 
-The kit is read where it is installed, from `$PDK_ROOT/sky130A`. Set-up installs tcl, tcl8.6, tcllib, time, coreutils, procps, git and patch with apt when they are missing and it runs as root. It stops with a message naming the tool when ngspice 45, sta, yosys or signoff is not on PATH, when ngspice is not version 45, or when `$PDK_ROOT` does not hold sky130_fd_sc_hd. Nothing is built or checked after such a stop.
+The kit is read where it is installed, from `$PDK_ROOT/sky130A`. Set-up installs tcl, tcl8.6, tcllib, tclx8.4, time, coreutils, procps, util-linux, git and patch with apt when they are missing and it runs as root. It stops with a message naming the tool when ngspice 45, sta, yosys or signoff is not on PATH, when ngspice is not version 45, or when `$PDK_ROOT` does not hold sky130_fd_sc_hd. Nothing is built or checked after such a stop.
 
 ## Sign-off
 
