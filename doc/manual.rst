@@ -412,7 +412,7 @@ Liberty reader and lookup
 
 A garbled input stops the reader with the file name and line number. This covers an unbalanced brace, an unterminated string or comment, a missing semicolon in the middle of a line, an entry of index_1 to index_4 or values that is not a number, and a value that is not a number in an attribute read as one (area, the capacitances, max_transition, cell_leakage_power, a leakage_power value, the nominal and operating conditions, the thresholds and the header's defaults). A number past the range of a double, such as 1e999, is not a number here. A statement may end at the end of its line without a semicolon.
 
-Every table of a cell, a group holding values, is checked as it is read against its own indices and those of its template, which must be defined before it. Each index of a table or a template must strictly increase, and an index whose template variable is a transition or a capacitance, such as input_net_transition or total_output_net_capacitance, must hold no negative entry. An index may start at 0. The voltage indices of noise tables run below 0 and are not checked for sign. An index that a table gives must have as many entries as the template's index of the same number. An index that the table leaves out is the template's. The rows of values run over every index but the last, index_1 slowest, and the values of a row over the last index. A fault stops the reader with the file, the line of the row or index at fault (or of the table's opening when the number of rows is wrong), and the cell, pin, timing group and table, as in ``small.lib:30: cell ("one"), pin ("Y"), timing (related_pin "A"), cell_rise ("del_1_2_2"): row 1 has 1 value, expected 2``. bin/chillvt round_trip then exits non-zero and writes nothing. OpenSTA 3.1 as installed reads a table index longer than its template's without a warning, so the reader is stricter there. ::chillvt::liberty::read at revision fe35a4b read each of the 18 Liberty files of the kit's sky130_fd_sc_hd, the two ccsnoise files with tables of three and four indices among them, with no fault, in about 6 s a file and 26 s a ccsnoise file.
+Every table of a cell, a group holding values, is checked as it is read against its own indices and those of its template, which must be defined before it. Each index of a table or a template must strictly increase, and an index whose template variable is a transition or a capacitance, such as input_net_transition or total_output_net_capacitance, must hold no negative entry. An index may start at 0. The voltage indices of noise tables run below 0 and are not checked for sign. An index that a table gives must have as many entries as the template's index of the same number. An index that the table leaves out is the template's. The rows of values run over every index but the last, index_1 slowest, and the values of a row over the last index. A fault stops the reader with the file, the line of the row or index at fault (or of the table's opening when the number of rows is wrong), and the cell, pin, timing group and table, as in ``small.lib:30: cell ("one"), pin ("Y"), timing (related_pin "A"), cell_rise ("del_1_2_2"): row 1 has 1 value, expected 2``. bin/chillvt round_trip then exits non-zero and writes nothing. OpenSTA 3.1 as installed reads a table index longer than its template's without a warning, so the reader is stricter there. ::chillvt::liberty::read at revision fe35a4b read each of the 18 Liberty files of the kit's sky130_fd_sc_hd, the two ccsnoise files with tables of three and four indices among them, with no fault, in about 6 s a file and 26 s a ccsnoise file. At revision c4a761d, which added the sign check of the indices, it read all 18 again with no fault, in 12 to 18 s a file and 68 s a ccsnoise file on a host where the reader of f6cf186 took the same time for tt_025C_1v80.
 
 A statement of a type that Liberty knows only as a group, such as cell_rise or timing, must be followed by a brace, and a cell must stand directly in the library group. When a parse fails for a brace, the reader sets each closing brace that starts its line beside the line of the brace that opened its group. At the first that is indented less, it reports the group that is never closed at the line where it opens. A cell found inside another group has the braces of the whole text judged in this way, so a cell that lost its closing brace is named at its opening on a read of the whole file as on a read with ``-cells``. A stray character is reported at its own line. At the first that is indented more, it reports the extra brace at its own line. Where the indentation gives no answer, the message stands where the parse stopped.
 
