@@ -98,7 +98,7 @@ Commands
 
 bin/chillvt checks its command line against the forms of the table above before a flow starts and before it makes any folder. An unknown flow, an option that neither bin/chillvt nor the flow takes, a missing argument and an argument past the flow's last one each stop it with exit status 2 and a message that names the word or the missing argument, followed by the flow's usage. flows/sample.tcl holds the cell lists and corners that the other flows source and is not a flow.
 
-A flow that receives SIGINT, SIGTERM or SIGHUP stops its ngspice runs and waits for each to end, says on stderr that it was stopped and how many runs it ended, and exits with status 130, 143 or 129, as a shell reports a process ended by that signal. Each run and its timer also receive SIGTERM from the kernel when their parent ends, so a flow killed by SIGKILL leaves no ngspice running either. Tcl handles a trapped signal between commands, so a signal that arrives while the flow waits on OpenSTA, Yosys or gnuplot takes effect when that program ends.
+A flow that receives SIGINT, SIGTERM or SIGHUP stops its ngspice runs and waits for each to end, says on stderr that it was stopped and how many runs it ended, and exits with status 130, 143 or 129, as a shell reports a process ended by that signal. Each run and its timer also receive SIGTERM from the kernel when their parent ends, so a flow killed by SIGKILL leaves no ngspice running either. OpenSTA and Yosys are started in the same way. Tcl handles a trapped signal between commands, so a signal that arrives while the flow waits on OpenSTA, Yosys or gnuplot takes effect when that program ends.
 
 Corners
 -------

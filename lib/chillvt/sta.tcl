@@ -64,7 +64,7 @@ proc ::chillvt::sta::run_script {folder lines} {
     }
     set here [pwd]
     cd $folder
-    set status [catch {exec $program -no_init -no_splash -exit run.tcl 2>@1} output]
+    set status [catch {exec setpriv --pdeathsig TERM $program -no_init -no_splash -exit run.tcl 2>@1} output]
     cd $here
     ::chillvt::write_text [file join $folder sta.txt] $output
     if {$status} {

@@ -107,7 +107,7 @@ proc ::chillvt::synth::map {library folder} {
     if {[auto_execok $program] eq ""} {
         ::chillvt::fail {SYNTH MISSING} "$program is not on the PATH"
     }
-    set status [catch {exec $program -s [file join $folder run.ys] 2>@1} output]
+    set status [catch {exec setpriv --pdeathsig TERM $program -s [file join $folder run.ys] 2>@1} output]
     ::chillvt::write_text [file join $folder yosys.txt] $output
     if {$status} {
         ::chillvt::fail {SYNTH FAILED} "$program failed in $folder: [string range $output end-400 end]"
