@@ -88,7 +88,7 @@ proc ::chillvt::launcher::check {flow words} {
         ::chillvt::fail USAGE "unknown flow \"$flow\", one of [join [flow_names] {, }]"
     }
 
-    # an option that no form of the flow names
+    # options that no form names
     set literals [concat {*}[dict get $flows $flow]]
     foreach word $words {
         if {[string match -* $word] && $word ni $literals} {
@@ -96,7 +96,7 @@ proc ::chillvt::launcher::check {flow words} {
         }
     }
 
-    # the form that matches the most words names the fault
+    # closest form names the fault
     set best {}
     foreach form [dict get $flows $flow] {
         set result [match $form $words]

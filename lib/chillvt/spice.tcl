@@ -130,7 +130,7 @@ proc ::chillvt::spice::log_cause {folder} {
         }
         set last $line
 
-        # ngspice warns of the steps that failed before the one that ended the run
+        # skip warnings of earlier steps
         if {[regexp -nocase {^warning} $line]} {
             continue
         }

@@ -117,7 +117,7 @@ proc ::chillvt::log {text} {
 
 # stop on a trapped signal
 proc ::chillvt::stop {signal} {
-    # the status a shell gives a process that the signal ended
+    # shell status of each signal
     set statuses {SIGHUP 129 SIGINT 130 SIGTERM 143}
 
     set count [spice::end_running]

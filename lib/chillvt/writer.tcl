@@ -352,7 +352,7 @@ proc ::chillvt::writer::abandon {} {
         }
     }
 
-    # previous build back after a stop inside replace
+    # undo a stopped replace
     recover $folder
     if {![file exists $stage]} {
         return ""
