@@ -13,6 +13,9 @@ library: setup
 	./bin/chillvt devices $(JOBS_OPTION)
 	./bin/chillvt library $(JOBS_OPTION)
 	./bin/chillvt check_pins $(JOBS_OPTION) library
+	./bin/chillvt check_three_state $(JOBS_OPTION) built
+	./bin/chillvt check_path $(JOBS_OPTION) built
+	./bin/chillvt check_synth $(JOBS_OPTION) built
 	./bin/chillvt disable_study $(JOBS_OPTION) build/reports/disable_study.md
 
 check: setup

@@ -204,7 +204,7 @@ Review before the near-threshold library
      - The disable time ran until the holding current last fell to 10% of its on value. At 0.76 V that level lay in the tail in which the node between the pull-up pfets discharges into Z, and a bump in that tail moved the last crossing by about 4 ns between neighbouring input transitions. ebufn_2's cell_fall at 6.98 ns interpolated to 3.77 ns against 1.96 ns from a direct run, 18.5 times the bound, and the arc was left out of the 0.76 V sample.
      - high
      - The disable time is taken from the driver's lag, the integral of one less the holding current over its on value, which is continuous in the input transition (doc/manual.rst, Disable time). The definition is the same at every corner. The arc is written in the 0.76 V sample again, and the 1.8 V sample and library were rebuilt with it.
-     - reports/disable_study.md, run at d6af75c, sweeps both disable tables at 0.92, 0.76 and 0.61 V from 32 input transitions each, adds midpoints where a point misses, and measures the old rule and the last fall to 50% in the same transients. The lag stays within 5% or 2 ps of the line through its neighbours at every point (worst share 0.90, at 0.61 V). The old rule jumps on cell_fall at all three supplies (shares 15.94, 17.39 and 10.66), and the last fall to 50% at 0.92 V (1.05). make library runs the study into build/reports. CI no longer runs it, because each near-threshold corner of the library now checks the same tables by its refinement, its direct runs between grid points and its capacitor hold. bin/chillvt check_three_state sets both disable tables at one grid point against a capacitor hold, at both sample corners and at each corner of the committed library. tests/disable.test runs the measure on the waveforms of tests/cases/disable: a tail bump just above or below 10% moves the old rule by more than 1 ns and the lag by less than 20 ps, a driver that stops at once is timed at its stop within 2 ps of the hand figure, and a current that never falls or a garbled measure line fails its point (fault disable_lead in signoff/chillvt.toml).
+     - reports/disable_study.md, run at d6af75c, sweeps both disable tables at 0.92, 0.76 and 0.61 V from 32 input transitions each, adds midpoints where a point misses, and measures the old rule and the last fall to 50% in the same transients. The lag stays within 5% or 2 ps of the line through its neighbours at every point (worst share 0.90, at 0.61 V). The old rule jumps on cell_fall at all three supplies (shares 15.94, 17.39 and 10.66), and the last fall to 50% at 0.92 V (1.05). make library runs the study into build/reports. CI no longer runs it, because the sample's tt_025C_0v76 corner in CI and each near-threshold corner of the library's build in make library check the same tables by their refinement, their direct runs between grid points and their capacitor hold. bin/chillvt check_three_state sets both disable tables at one grid point against a capacitor hold, at both sample corners and in the committed library at tt_025C_1v80 in CI, and at each corner of the library's build in make library. tests/disable.test runs the measure on the waveforms of tests/cases/disable: a tail bump just above or below 10% moves the old rule by more than 1 ns and the lag by less than 20 ps, a driver that stops at once is timed at its stop within 2 ps of the hand figure, and a current that never falls or a garbled measure line fails its point (fault disable_lead in signoff/chillvt.toml).
    * - U3
      - A step of a twentieth of the estimated output transition is too costly, because the estimate ignores the input ramp. buf_1 fall at 388.2 ns and 0.5 fF is estimated at 0.204 ns against 10.38 ns in the table, which would force 215,000 steps on that point and take CI on 2 cores past 60 minutes.
      - high
@@ -310,7 +310,7 @@ Review of the input edge
      - OpenSTA's delay calculation for table models does not read normalized_driver_waveform, so a path bench driven by a ramp disagrees with tables built on another edge at its first stage, by +31.5% at 0.61 V.
      - high
      - Every path bench drives its input with the written edge, and the manual states that OpenSTA does not read the waveform while signoff does.
-     - bin/chillvt check_path at both sample corners and in the committed library in CI.
+     - bin/chillvt check_path at both sample corners and in the committed library at tt_025C_1v80 in CI, and at each corner of the library's build in make library.
    * - W5
      - No cell makes the fast index values near threshold: at 0.76 V the fastest rising edge of any library cell is 2.59 ns, and inv_1's index starts at 0.0908 ns.
      - medium

@@ -42,12 +42,12 @@ Commands
    * - check_pins ?library?
      - build/lib/tables at each corner of the sample, or build/library/tables at each corner of the library, and the kit
      - build/reports/pins_CORNER.tcl, or pins_library_CORNER.tcl, and fails when a pin figure misses its second method
-   * - check_path ?CORNER LIBRARY NAME?, or check_path library
-     - sta/paths.tcl, sta/paths, build/lib/CORNER/chillvt_CORNER.lib and chillvt_CORNER.states.tcl at each corner of the sample, or LIBRARY and the states beside it, or libs/library/chillvt_CORNER.lib and its states at each corner of the library with NAME library, and the kit
+   * - check_path ?CORNER LIBRARY NAME?, check_path library, or check_path built
+     - sta/paths.tcl, sta/paths, build/lib/CORNER/chillvt_CORNER.lib and chillvt_CORNER.states.tcl at each corner of the sample, or LIBRARY and the states beside it, or libs/library/chillvt_CORNER.lib and its states at each corner of the library with NAME library, or for built build/library/CORNER/chillvt_CORNER.lib and its states with NAME library, and the kit
      - build/reports/paths_lib_CORNER.tcl, or paths_NAME_CORNER.tcl, and fails when a path misses ngspice by more than 10% or a timing group lies on no path
-   * - check_synth ?CORNER LIBRARY NAME?, or check_synth library
-     - synth/small.v, build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, or libs/library/chillvt_CORNER.lib at each corner of the library with NAME library, and the kit
-     - build/reports/synth_lib_CORNER.tcl, or synth_NAME_CORNER.tcl, and fails when Yosys warns or maps onto a cell that the library lacks, OpenSTA warns, the SDF misses the tables, or the mapped path misses ngspice by more than 10%
+   * - check_synth ?CORNER LIBRARY NAME?, check_synth library, check_synth built, or check_synth library mapping
+     - synth/small.v, build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, or libs/library/chillvt_CORNER.lib at each corner of the library with NAME library, or for built build/library/CORNER/chillvt_CORNER.lib with NAME library, and the kit
+     - build/reports/synth_lib_CORNER.tcl, or synth_NAME_CORNER.tcl, and fails when Yosys warns or maps onto a cell that the library lacks, OpenSTA warns, the SDF misses the tables, or the mapped path misses ngspice by more than 10%. The word mapping runs every step but the ngspice run of the mapped path.
    * - choose_edge
      - cells/, the kit, build/reports/fits.tcl
      - edges/CORNER.tcl at tt_025C_1v80 and the three near-threshold supplies, reports/edge_choice.md and build/reports/edge_choice.tcl, with its runs in build/study/edge/runs
@@ -57,8 +57,8 @@ Commands
    * - check_edge ?CORNER DECK?
      - build/signoff/chillvt/models/sky130_fd_sc_hd__inv_1/tt_025C_0v76/arcs1-0.sp, or DECK, and edges/CORNER.tcl
      - build/reports/edge_CORNER.tcl, and fails when signoff's input edge differs from the bench's by more than 0.1% of its span
-   * - check_three_state ?CORNER LIBRARY NAME?, or check_three_state library
-     - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, or libs/library/chillvt_CORNER.lib at each corner of the library with NAME library, and the kit
+   * - check_three_state ?CORNER LIBRARY NAME?, check_three_state library, or check_three_state built
+     - build/lib/CORNER/chillvt_CORNER.lib at each corner of the sample, or LIBRARY, or libs/library/chillvt_CORNER.lib at each corner of the library with NAME library, or for built build/library/CORNER/chillvt_CORNER.lib and the parts that build/library/run.tcl names as left out, with NAME library, and the kit
      - build/reports/three_state_lib_CORNER.tcl and disable_hold_lib_CORNER.tcl, or three_state_NAME_CORNER.tcl and disable_hold_NAME_CORNER.tcl, and fails when a timing group of ebufn_2 misses its direct runs or a disable table misses its capacitor hold
    * - ci
      - cells/, the kit, build/reports/fits.tcl
@@ -455,10 +455,10 @@ Verification
    * - ebufn_2 Z capacitance with the driver off against the mean of 181-point AC sweeps at 1 kHz, at A = 0 and A = 1, at both corners of the sample in CI and at every corner of the library's build
      - ratio within 1.10 either way
      - bin/chillvt check_pins
-   * - every ebufn_2 timing group (A to Z, enable and disable) of the sample at both corners and of the committed library at each of its corners, at three points between grid points, one in the last interval of both axes, against direct runs of every side state with the written Z capacitance taken off the bench load. These stand in for signoff's ebufn_2 items and for the disable arc, which signoff does not simulate.
+   * - every ebufn_2 timing group (A to Z, enable and disable) of the sample at both corners and of the committed library at tt_025C_1v80 in CI, and of the library's build at each of its corners in make library, at three points between grid points, one in the last interval of both axes, against direct runs of every side state with the written Z capacitance taken off the bench load. These stand in for signoff's ebufn_2 items and for the disable arc, which signoff does not simulate.
      - 5% or 2 ps
      - bin/chillvt check_three_state
-   * - ebufn_2's disable tables at the third value of their index, both side states, against a second bench that leaves Z on a 0.1 pF capacitor from the start of the TE_B edge and takes the driver's charge from the move of Z, at both corners of the sample and at each corner of the committed library. The other table's figure must miss the second figure by more than the bound, so that the point catches exchanged tables.
+   * - ebufn_2's disable tables at the third value of their index, both side states, against a second bench that leaves Z on a 0.1 pF capacitor from the start of the TE_B edge and takes the driver's charge from the move of Z, at both corners of the sample and of the library in the same runs as the row above. The other table's figure must miss the second figure by more than the bound, so that the point catches exchanged tables.
      - 5% or 2 ps
      - bin/chillvt check_three_state
    * - continuity of ebufn_2's disable tables at 0.92, 0.76 and 0.61 V, each of at least 32 input transitions against the line through its two neighbours, with midpoints added where a point misses, for at most 10 rounds
@@ -467,7 +467,7 @@ Verification
    * - the disable measure on the waveforms of tests/cases/disable. A tail bump that ends just above or just below 10% of the on value must move the lag by less than 20 ps. A driver that stops at once is set against its hand figure, and a current that never falls and a garbled measure line must fail. The capacitor hold's arithmetic is set against a hand figure driven high and low.
      - 2 ps against the hand figures
      - tests/disable.test
-   * - OpenSTA's delay of each fixed path through every timing group but the disable arcs, side inputs at the worst recorded state, against ngspice of the same chain of kit netlists, the input rising and falling, at both corners of the sample and at each corner of the committed library, and the mixed path again with the capacitances of a SPEF file
+   * - OpenSTA's delay of each fixed path through every timing group but the disable arcs, side inputs at the worst recorded state, against ngspice of the same chain of kit netlists, the input rising and falling, at both corners of the sample and in the committed library at tt_025C_1v80 in CI, and at each corner of the library's build in make library, and the mixed path again with the capacitances of a SPEF file
      - 10% a path and run
      - bin/chillvt check_path
    * - each receiver's table at the driver's measured transition against the driven stage in ngspice, every cell output of the library as driver into inv_1, nand2_1 and nor3_4, at both corners of the sample and in the committed library at tt_025C_1v80 in CI, and at each corner of the committed library with bin/chillvt driver_matrix library
@@ -482,7 +482,7 @@ Verification
    * - synth/small.v mapped by Yosys and abc onto each written library, and read by OpenSTA with its critical path reported
      - only the library's cells, no warning but abc's notice of a combinational network
      - bin/chillvt check_synth
-   * - the slowest path of the mapped design that its other inputs can switch, OpenSTA against ngspice of the whole mapped netlist, at both corners of the sample and at each corner of the committed library
+   * - the slowest path of the mapped design that its other inputs can switch, OpenSTA against ngspice of the whole mapped netlist, at both corners of the sample and in the committed library at tt_025C_1v80 in CI, and at each corner of the library's build in make library
      - 10%
      - bin/chillvt check_synth
    * - the SDF that OpenSTA writes for the mapped design, read back with no warning, and one instance's IOPATH rise and fall against the lookup of its tables

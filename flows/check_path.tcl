@@ -1,8 +1,8 @@
-# bin/chillvt check_path ?CORNER LIBRARY NAME? or check_path library: the fixed
-# paths of sta/paths.tcl timed by OpenSTA against ngspice of the same chains of
-# kit netlists, in the fixed sample's libraries, in the library given or in the
-# committed library at each of its corners, with the rows in
-# build/reports/paths_NAME_CORNER.tcl.
+# bin/chillvt check_path ?CORNER LIBRARY NAME?, check_path library or check_path built:
+# the fixed paths of sta/paths.tcl timed by OpenSTA against ngspice of the same chains
+# of kit netlists, in the fixed sample's libraries, in the library given, or in the
+# committed library or the build of make library at each of its corners, with the
+# rows in build/reports/paths_NAME_CORNER.tcl.
 source [root flows sample.tcl]
 set checks [library_checks $arguments check_path]
 

@@ -1,10 +1,16 @@
-# bin/chillvt check_synth ?CORNER LIBRARY NAME? or check_synth library: synth/small.v mapped by Yosys
-# onto the fixed sample's libraries, the library given or the committed library at each of its corners,
+# bin/chillvt check_synth ?CORNER LIBRARY NAME?, check_synth library, check_synth built or
+# check_synth library mapping: synth/small.v mapped by Yosys onto the fixed sample's libraries,
+# the library given, or the committed library or the build of make library at each of its corners,
 # its slowest paths in OpenSTA and the critical path again with the SDF that OpenSTA writes, that SDF
 # against the library's tables at one stage, and the slowest of those paths that levels of the other
 # inputs sensitize, timed again by OpenSTA and against ngspice of the whole mapped netlist, with the
-# results in build/reports/synth_NAME_CORNER.tcl
+# results in build/reports/synth_NAME_CORNER.tcl. The word mapping stops before ngspice.
 source [root flows sample.tcl]
+set spice 1
+if {$arguments eq "library mapping"} {
+    set arguments library
+    set spice 0
+}
 set checks [library_checks $arguments check_synth]
 
 # Runs one step in the caller, and prints FAIL with the message when it fails
@@ -95,14 +101,18 @@ foreach check $checks {
     }]
 
     set spice_row {}
-    synth_step $label ngspice $have_levels {
-        set spice_row [path::design_check $path [liberty::read $path] $corner [dict get $mapped netlist] \
-            [dict get $chosen stages] [dict get $chosen startpoint] [dict get $chosen endpoint] $levels \
-            $transition $load [file join $folder path]]
-        puts [path::row_line $spice_row]
-        if {![dict get $spice_row pass]} {
-            lappend failures ngspice "the chosen path misses ngspice by more than its bound"
-            set failed 1
+    if {!$spice} {
+        puts "skip  $label ngspice: the mapping form times no path in ngspice, make library does"
+    } else {
+        synth_step $label ngspice $have_levels {
+            set spice_row [path::design_check $path [liberty::read $path] $corner [dict get $mapped netlist] \
+                [dict get $chosen stages] [dict get $chosen startpoint] [dict get $chosen endpoint] $levels \
+                $transition $load [file join $folder path]]
+            puts [path::row_line $spice_row]
+            if {![dict get $spice_row pass]} {
+                lappend failures ngspice "the chosen path misses ngspice by more than its bound"
+                set failed 1
+            }
         }
     }
 

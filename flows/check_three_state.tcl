@@ -1,13 +1,19 @@
-# bin/chillvt check_three_state ?CORNER LIBRARY NAME?: ebufn_2's timing groups at off-grid
-# points against direct runs, and its disable tables at one grid point against a
-# capacitor hold, in the fixed sample's libraries, in the library given or, for the
-# word library, in the committed library at each of its corners, with the rows in
+# bin/chillvt check_three_state ?CORNER LIBRARY NAME?, check_three_state library or
+# check_three_state built: ebufn_2's timing groups at off-grid points against direct
+# runs, and its disable tables at one grid point against a capacitor hold, in the
+# fixed sample's libraries, in the library given, in the committed library or in the
+# build of make library at each of its corners, with the rows in
 # build/reports/three_state_NAME_CORNER.tcl and disable_hold_NAME_CORNER.tcl. A group
-# that the sample's build left out, as its run record says, is named and not run.
+# that the build left out, as its run record says, is named and not run.
 source [root flows sample.tcl]
 set cell sky130_fd_sc_hd__ebufn_2
 if {[llength $arguments] == 3 || $arguments eq "library"} {
     set checks [lmap check [library_checks $arguments check_three_state] {concat $check [list {}]}]
+} elseif {$arguments eq "built"} {
+    set run [report::read_run [build library run.tcl] "bin/chillvt library"]
+    set checks [lmap check [library_checks $arguments check_three_state] {
+        concat $check [list [lmap part [dict get $run by_corner [lindex $check 0] left_out] {dict get $part key}]]
+    }]
 } elseif {![llength $arguments]} {
     set run [report::read_run [build lib run.tcl] "bin/chillvt ci"]
     set checks [lmap corner $sample_corners {

@@ -22,7 +22,8 @@ set library_cells [concat $sample_cells {
 
 # The libraries that a check flow runs on, each {CORNER LIBRARY NAME}: the
 # one its arguments give, the committed library at each of its corners for
-# the word library, or the fixed sample's build at each of its corners.
+# the word library, the build of make library at each of its corners for the
+# word built, or the fixed sample's build at each of its corners.
 proc library_checks {arguments flow} {
     variable sample_corners
     variable library_corners
@@ -32,8 +33,11 @@ proc library_checks {arguments flow} {
     if {$arguments eq "library"} {
         return [lmap corner $library_corners {list $corner [root libs library chillvt_$corner.lib] library}]
     }
+    if {$arguments eq "built"} {
+        return [lmap corner $library_corners {list $corner [build library $corner chillvt_$corner.lib] library}]
+    }
     if {![llength $arguments]} {
         return [lmap corner $sample_corners {list $corner [build lib $corner chillvt_$corner.lib] lib}]
     }
-    fail USAGE "bin/chillvt $flow ?CORNER LIBRARY NAME? or bin/chillvt $flow library"
+    fail USAGE "bin/chillvt $flow ?CORNER LIBRARY NAME?, bin/chillvt $flow library or bin/chillvt $flow built"
 }

@@ -26,13 +26,14 @@ stage devices ./bin/chillvt devices
 stage sample ./bin/chillvt ci
 stage left_out tclsh scripts/pending.tcl signoff/pending build/lib/run.tcl
 stage three_state ./bin/chillvt check_three_state
-stage three_state_library ./bin/chillvt check_three_state library
+stage three_state_library ./bin/chillvt check_three_state tt_025C_1v80 libs/library/chillvt_tt_025C_1v80.lib library
 stage path ./bin/chillvt check_path
-stage path_library ./bin/chillvt check_path library
+stage path_library ./bin/chillvt check_path tt_025C_1v80 libs/library/chillvt_tt_025C_1v80.lib library
 stage driver_matrix ./bin/chillvt driver_matrix
 stage driver_matrix_library ./bin/chillvt driver_matrix tt_025C_1v80 libs/library/chillvt_tt_025C_1v80.lib library
 stage synth ./bin/chillvt check_synth
-stage synth_library ./bin/chillvt check_synth library
+stage synth_library ./bin/chillvt check_synth library mapping
+stage synth_library_spice ./bin/chillvt check_synth tt_025C_1v80 libs/library/chillvt_tt_025C_1v80.lib library
 stage fanout ./bin/chillvt fanout
 stage cases ./bin/chillvt check_cases
 stage signoff signoff run signoff/chillvt.toml

@@ -139,7 +139,7 @@ test edge-source {ngspice drives the made-up record's source line as its points 
         set span [::chillvt::edge::span $shape $edge $transition]
         lappend lines "alterparam start_A=$from" "alterparam end_A=[expr {1.8 - $from}]" \
             "alterparam ramp=[::chillvt::spice::number $span]" reset "echo \"point $edge\"" \
-            "tran 1p [::chillvt::spice::number [expr {$span + 1e-9}]]"
+            "tran 0.1p [::chillvt::spice::number [expr {$span + 1e-9}]]"
         foreach name {low high top} level {0.2 0.8 0.95} {
             set value [expr {$edge eq "rise" ? 1.8 * $level : 1.8 * (1 - $level)}]
             lappend lines "meas tran $name when v(A)=$value $edge=1"
@@ -158,6 +158,47 @@ test edge-source {ngspice drives the made-up record's source line as its points 
             [expr {abs([dict get $data top] - $top) < 1e-3 * $top}]
     }
 } -result {{3.0000 1} {3.0000 1}}
+
+# An ngspice bench of the source line at ten times of each edge, each in the
+# middle of a segment of the record, against the record's straight line there,
+# and of a pin whose levels are equal, which must not move.
+test edge-source-points {the source follows the made-up record within 1e-6 of the swing at ten points of each edge, and a held pin stays at its level} -body {
+    set transition 3.0
+    set lines [list "* edge source points" ".param vdd=1.8 ramp=1n tstart=10p start_A=0 end_A=0 start_B=1.8 end_B=1.8" \
+        [string trimright [::chillvt::edge::source_line A $shape]] [string trimright [::chillvt::edge::source_line B $shape]] \
+        "r1 A 0 1k" "r2 B 0 1k" ".control"]
+    set expected [dict create]
+    foreach edge {rise fall} {
+        set from [expr {$edge eq "rise" ? 0 : 1.8}]
+        set points [::chillvt::edge::points $shape $edge $transition]
+        set span [lindex $points end 0]
+        lappend lines "alterparam start_A=$from" "alterparam end_A=[expr {1.8 - $from}]" \
+            "alterparam ramp=[format %.9g $span]" reset "echo \"point $edge\"" \
+            "tran 0.1p [::chillvt::spice::number [expr {$span + 1e-9}]]"
+        foreach index {3 6 9 12 15 18 21 24 27 30} {
+            lassign [lindex $points $index] before low
+            lassign [lindex $points [expr {$index + 1}]] after high
+            set time [expr {($before + $after) / 2}]
+            set level [expr {($low + $high) / 2}]
+            dict set expected $edge a$index [expr {$edge eq "rise" ? 1.8 * $level : 1.8 * (1 - $level)}]
+            lappend lines "meas tran a$index find v(A) at=[format %.9g [expr {10e-12 + $time}]]"
+        }
+        lappend lines "meas tran b_low min v(B)" "meas tran b_high max v(B)" "echo \"end $edge\""
+    }
+    lappend lines ".endc" ".end"
+    set folder [::chillvt::spice::prepare [file join $work source_points] "[join $lines \n]\n" {}]
+    ::chillvt::spice::run [list $folder]
+    set names [concat [lmap index {3 6 9 12 15 18 21 24 27 30} {string cat a $index}] b_low b_high]
+    set parsed [::chillvt::spice::parse_log [::chillvt::read_text [file join $folder run.log]] {rise fall} $names]
+    lmap edge {rise fall} {
+        lassign [dict get $parsed $edge] status data
+        set worst 0.0
+        dict for {name value} [dict get $expected $edge] {
+            set worst [expr {max($worst, abs([dict get $data $name] - $value) / 1.8)}]
+        }
+        list [expr {$worst < 1e-6}] [expr {[dict get $data b_low] == 1.8}] [expr {[dict get $data b_high] == 1.8}]
+    }
+} -result {{1 1 1} {1 1 1}}
 
 # matrix rows of made-up errors: {name ERRORS ?table_error E?}
 proc made_rows {entries} {

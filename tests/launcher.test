@@ -72,5 +72,15 @@ test launcher-tables-names {tables takes a cell by its short and by its full nam
     list [launch tables tt_025C_1v80 nokit] [launch tables tt_025C_1v80 sky130_fd_sc_hd__nokit]
 } -result {{1 {chillvt tables: no cell script cells/nokit.tcl for sky130_fd_sc_hd__nokit} 0} {1 {chillvt tables: no cell script cells/nokit.tcl for sky130_fd_sc_hd__nokit} 0}}
 
+# a child tclsh that loads the package, runs script and prints its result
+proc child {script} {
+    exec [info nameofexecutable] << "lappend auto_path [list [::chillvt::root lib]]\npackage require chillvt\nputs \[eval [list $script]\]\n"
+}
+
+test launcher-trap {the signal trap keeps the core lassign, which takes no variable, and a missing TclX fails with the core lassign put back} -body {
+    list [child {list [::chillvt::trap_signals] [lassign {a b}] [llength [info commands ::signal]]}] \
+        [child {package forget Tclx; package unknown {}; list [catch ::chillvt::trap_signals message options] [dict get $options -errorcode] [lassign {a b}]}]
+} -result {{{} {a b} 1} {1 {CHILLVT TOOL MISSING} {a b}}}
+
 file delete -force $work
 cleanupTests

@@ -83,6 +83,21 @@ test step-finer-garbled {a missing, garbled, zero or negative step or edge fails
         [lindex [error_of {::chillvt::char::finer_steps {1e-12} {-1e-9}}] 0]
 } -result {{CHILLVT STEP INPUT} {CHILLVT STEP INPUT} {{CHILLVT STEP INPUT} {edge "2.0e-1x" s is not a positive number}} {CHILLVT STEP INPUT} {CHILLVT STEP INPUT}}
 
+test step-window-coarse {a first run takes the coarse step where the estimated edge is just short of the margin, the window's step just past it or without an estimate, in either transient} -body {
+    ::chillvt::cell::load sky130_fd_sc_hd__inv_1
+    set arc [lindex [dict get [::chillvt::cell::get sky130_fd_sc_hd__inv_1] arcs] 0]
+    # transition 0 leaves the window at the settling time, 1 ns
+    set window 1e-9
+    set edge [expr {$::chillvt::char::step_check * $::chillvt::char::estimate_margin * $window / $::chillvt::char::steps}]
+    set fine [expr {$window / $::chillvt::char::steps}]
+    set coarse [expr {$window / $::chillvt::char::coarse_steps}]
+    lmap edges [list [list [expr {$edge * 0.999}] [expr {$edge * 1.001}]] [list [expr {$edge * 1.001}] [expr {$edge * 0.999}]] {}] {
+        lmap step [::chillvt::char::window_steps $arc 0.0 $window $edges] {
+            expr {$step == $fine ? "fine" : $step == $coarse ? "coarse" : $step}
+        }
+    }
+} -result {{coarse fine} {fine coarse} {fine fine}}
+
 test step-edges {the edges of a point from its slew measures in either direction, and a missing measure fails} -body {
     set measured {first1 1.0e-9 second1 1.5e-9 first2 3.0e-9 second2 2.0e-9}
     list [lmap edge [::chillvt::char::measured_edges $measured] {format %.4g $edge}] \
@@ -117,25 +132,33 @@ test step-rerun-stops {a rerun ends one edge after its later crossing or its inp
 } -result {1e-09 {3e-09 9.1e-10} {2.21e-09 9.1e-10} 3e-09 {}}
 
 # Finding U1. Two-stage cells regenerate a fast output edge from a slow input,
-# and the window's step was coarse against it. Slow-input and fast-input
-# points of buf_1 and ebufn_2 A to Z at the kit's heaviest load at 0.76 V,
-# and of fa_2 CIN to SUM at its lightest load at 1.8 V, agree within 0.5%
-# with runs at a tenth of the steps that the rule took them at.
-test step-middle-corner {buf_1 and ebufn_2 at 0.76 V agree with a tenth of their step within 0.5%} -body {
+# and the window's step was coarse against it. Five points at each corner of
+# the sample agree within 0.5% with runs at a tenth of the steps that the rule
+# took them at: slow-input and fast-input points of buf_1 and ebufn_2 A to Z
+# at the kit's heaviest load and nor3_4 A to Y in the middle of its grid at
+# 0.76 V, and of fa_2 CIN to SUM at its lightest load, buf_1 at its heaviest
+# and nor3_4 in the middle at 1.8 V.
+test step-middle-corner {buf_1, ebufn_2 and nor3_4 at 0.76 V agree with a tenth of their step within 0.5%} -body {
     # Z capacitance at 0.76 V as the sample library at 8054d62 writes it
     ::chillvt::char::set_output_capacitance tt_025C_0v76 sky130_fd_sc_hd__ebufn_2 Z 0.002065960526
     set jobs [list \
         [first_pending [step_job sky130_fd_sc_hd__buf_1 tt_025C_0v76 A X positive_unate {} \
             {{slow 1881.245 0.130015} {fast 0.0907799 0.130015}} [file join $work buf_1]]] \
         [first_pending [step_job sky130_fd_sc_hd__ebufn_2 tt_025C_0v76 A Z positive_unate {TE_B 0} \
-            {{slow 1881.245 0.128191} {fast 0.0907799 0.128191}} [file join $work ebufn_2]]]]
+            {{slow 1881.245 0.128191} {fast 0.0907799 0.128191}} [file join $work ebufn_2]]] \
+        [first_pending [step_job sky130_fd_sc_hd__nor3_4 tt_025C_0v76 A Y negative_unate {B 0 C 0} \
+            {{middle 8.96704 0.0227857}} [file join $work nor3_4_0v76]]]]
     tenth_disagreements $jobs
 } -result {}
 
-test step-nominal {fa_2 CIN to SUM at 1.8 V agrees with a tenth of its step within 0.5%} -body {
+test step-nominal {fa_2, buf_1 and nor3_4 at 1.8 V agree with a tenth of their step within 0.5%} -body {
     ::chillvt::kit::liberty sky130_fd_sc_hd__fa_2
     set jobs [list [first_pending [step_job sky130_fd_sc_hd__fa_2 tt_025C_1v80 CIN SUM negative_unate {A 0 B 1} \
-        {{slow 1.5 0.0005} {fast 0.01 0.0005}} [file join $work fa_2]]]]
+            {{slow 1.5 0.0005} {fast 0.01 0.0005}} [file join $work fa_2]]] \
+        [first_pending [step_job sky130_fd_sc_hd__buf_1 tt_025C_1v80 A X positive_unate {} \
+            {{slow 1.5 0.130015}} [file join $work buf_1_1v80]]] \
+        [first_pending [step_job sky130_fd_sc_hd__nor3_4 tt_025C_1v80 A Y negative_unate {B 0 C 0} \
+            {{middle 0.1 0.02}} [file join $work nor3_4_1v80]]]]
     tenth_disagreements $jobs
 } -result {}
 

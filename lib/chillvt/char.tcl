@@ -25,6 +25,13 @@ namespace eval ::chillvt::char {
     variable reltol 1e-4
     # maximum internal step as a share of one edge's window
     variable steps 1000
+    # The step of a first run that the estimate expects to be rerun, as a share
+    # of its window. Such a run only measures the edge and the settling, and the
+    # rerun sets the values. The estimate must give an edge this many times
+    # longer than the step rule needs to keep the finer step, because it runs up
+    # to about twice too long near threshold (reports/estimate.md).
+    variable coarse_steps 200
+    variable estimate_margin 2.0
     # A point whose step was coarser than a twentieth of an output edge that it
     # measured runs again at a fortieth of that edge, at most twice. At 0.76 V
     # buf_1 regenerates a 16.7 ns fall from a 388 ns ramp in a 5.3 us window,
@@ -183,11 +190,18 @@ proc ::chillvt::char::level_lines {inputs related state vdd} {
     return ".param [join $params { }]"
 }
 
-proc ::chillvt::char::source_lines {inputs corner_name} {
+# Source lines of the inputs. A pin that moving does not name holds its start
+# level on a DC source, because each point of a pwl source is a breakpoint at
+# which ngspice cuts its step. An empty moving list moves every pin.
+proc ::chillvt::char::source_lines {inputs corner_name {moving ""}} {
     set record [::chillvt::edge::read $corner_name]
     set lines {}
     foreach pin $inputs {
-        append lines [::chillvt::edge::source_line $pin $record]
+        if {$moving ne "" && $pin ni $moving} {
+            append lines "v$pin $pin 0 {start_$pin}\n"
+        } else {
+            append lines [::chillvt::edge::source_line $pin $record]
+        }
     }
     return $lines
 }
@@ -211,9 +225,10 @@ proc ::chillvt::char::point_lines {tag arc corner transition load settle steps {
         IN1 [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}] \
         IN2 [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}] \
         DIR1 $out1 DIR2 $out2]
-    foreach number {1 2} edge [list $out1 $out2] input [list $rise $fall] step $steps stop $stops {
+    foreach number {1 2} edge [list $out1 $out2] input [list $rise $fall] input_edge {rise fall} step $steps stop $stops {
         if {$stop eq ""} {
-            set stop [expr {$start + $input + $settle}]
+            set upper [input_upper $transition $input_edge [dict get $corner name]]
+            set stop [expr {$start + max($input, $upper + $settle)}]
         }
         dict set values STOP$number [::chillvt::spice::number $stop]
         dict set values STEP$number [::chillvt::spice::number $step]
@@ -238,14 +253,39 @@ proc ::chillvt::char::related_edge {arc} {
     return [expr {$enabling == [dict get $arc enable_level] ? "rise" : "fall"}]
 }
 
-# the window's maximum step in s of each transient of a point of arc
-proc ::chillvt::char::window_steps {arc transition settle} {
+# The window's maximum step in s of each transient of a point of arc. Where
+# the estimated output edge of a transient, in s, is too short for the step
+# rule to keep the window's step, the first run takes a coarser one.
+proc ::chillvt::char::window_steps {arc transition settle {edges {}}} {
     variable steps
+    variable coarse_steps
+    variable estimate_margin
+    variable step_check
     set inputs {rise fall}
     if {[dict get $arc type] ne "combinational"} {
         set inputs [list [related_edge $arc]]
     }
-    return [lmap input $inputs {expr {([linear_ramp $transition $input] + $settle) / $steps}}]
+    return [lmap input $inputs edge [lrange $edges 0 [llength $inputs]-1] {
+        set window [expr {[linear_ramp $transition $input] + $settle}]
+        if {$edge ne "" && $edge / $step_check < $estimate_margin * $window / $steps} {
+            expr {$window / $coarse_steps}
+        } else {
+            expr {$window / $steps}
+        }
+    }]
+}
+
+# the estimated output edge in s of each transient of a combinational point
+proc ::chillvt::char::estimated_edges {cell arc state corner transition load} {
+    if {[dict get $arc type] ne "combinational"} {
+        return {}
+    }
+    set fits [::chillvt::estimate::fits]
+    return [lmap rising {1 0} {
+        set estimate [::chillvt::estimate::arc $cell [dict get $arc related] [dict get $arc output] $state $rising \
+            [dict get $corner vdd] $load $fits fit $transition]
+        expr {[dict get $estimate transition] * 1e-9}
+    }]
 }
 
 # The output edge in s of each transient of a point, from its measures, pairs
@@ -374,7 +414,7 @@ proc ::chillvt::char::bench_deck {cell arc state corner lines {tolerance ""}} {
         MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] [list $cell]] \
         RELTOL $tolerance TEMP [dict get $corner temperature] VDD $vdd \
         LEVELS [level_lines [dict get $definition inputs] [dict get $arc related] $state $vdd] \
-        SOURCES [source_lines [dict get $definition inputs] [dict get $corner name]] \
+        SOURCES [source_lines [dict get $definition inputs] [dict get $corner name] [list [dict get $arc related]]] \
         PORTS [dict get $definition ports] POINTS $lines]]
 }
 
@@ -761,7 +801,9 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
             set point [dict create tag $tag transition $transition load $load settle $settle steps $steps stops $stops \
                 window [expr {![llength $steps]}]]
             if {![llength $steps]} {
-                dict set point steps [window_steps [dict get $job arc] $transition $settle]
+                set edges [estimated_edges [dict get $job cell] [dict get $job arc] [dict get $job state] $corner $transition $load]
+                dict set point edges $edges
+                dict set point steps [window_steps [dict get $job arc] $transition $settle $edges]
             }
             if {[llength $stops]} {
                 dict set point settled [dict get $job settled $tag]
@@ -836,7 +878,7 @@ proc ::chillvt::char::table_judge {jobs corner name point status data} {
         set settle [expr {[dict get $point settle] * $widen}]
         set retry [dict replace $point settle $settle stops {}]
         if {[dict get $point window]} {
-            dict set retry steps [window_steps $arc [dict get $point transition] $settle]
+            dict set retry steps [window_steps $arc [dict get $point transition] $settle [dict get $point edges]]
         }
         return [dict create verdict retry reason $data point $retry]
     }

@@ -227,10 +227,10 @@ proc ::chillvt::edge::source_line {pin record} {
     set fall_end [lindex $fall end]
     set points [list 0 "{start_$pin}"]
     foreach level [dict get $record levels] up $rise down $fall {
-        set up [format %.6g [expr {$up / $rise_end}]]
-        set down [format %.6g [expr {$down / $fall_end}]]
+        set up [format %.9g [expr {$up / $rise_end}]]
+        set down [format %.9g [expr {$down / $fall_end}]]
         lappend points "{tstart+ramp*(end_$pin>start_$pin ? $up : $down)}" \
-            "{start_$pin+(end_$pin-start_$pin)*[format %.6g $level]}"
+            "{start_$pin+(end_$pin-start_$pin)*[format %.9g $level]}"
     }
     return "v$pin $pin 0 pwl([join $points { }])\n"
 }

@@ -4,10 +4,10 @@ namespace eval ::chillvt::launcher {
     variable flows {
         check_cases {{}}
         check_edge {{} {CORNER DECK}}
-        check_path {{} {CORNER LIBRARY NAME} library}
+        check_path {{} {CORNER LIBRARY NAME} library built}
         check_pins {{} library}
-        check_synth {{} {CORNER LIBRARY NAME} library}
-        check_three_state {{} {CORNER LIBRARY NAME} library}
+        check_synth {{} {CORNER LIBRARY NAME} library built {library mapping}}
+        check_three_state {{} {CORNER LIBRARY NAME} library built}
         choose_edge {{}}
         ci {{}}
         device_sweep {{} DEVICE...}

@@ -115,6 +115,24 @@ proc ::chillvt::log {text} {
     puts stderr "chillvt: $text"
 }
 
+# Traps SIGINT, SIGTERM and SIGHUP with ::chillvt::stop. A trapped signal is
+# handled between commands and inside vwait, but not during a blocking exec,
+# which runs to its end first.
+proc ::chillvt::trap_signals {} {
+    # TclX 8.4 replaces the core lassign with its own, which needs a variable,
+    # so the core command is kept aside and put back.
+    rename ::lassign ::chillvt::core_lassign
+    set status [catch {package require Tclx}]
+    if {!$status} {
+        rename ::lassign {}
+    }
+    rename ::chillvt::core_lassign ::lassign
+    if {$status} {
+        fail {TOOL MISSING} "the Tclx package is not installed, and a stopped flow would leave its ngspice runs behind"
+    }
+    signal trap {SIGINT SIGTERM SIGHUP} {::chillvt::stop %S}
+}
+
 # stop on a trapped signal
 proc ::chillvt::stop {signal} {
     # shell status of each signal

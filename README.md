@@ -8,8 +8,8 @@ Two commands do all set-up on a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make library` | installs the Debian packages it uses, checks the tools, sweeps and fits the devices, characterises the library's cells at its four corners and writes build/library/CORNER/chillvt_CORNER.lib, then checks the pin figures of the build against their second methods and runs the disable study at the three near-threshold supplies into build/reports/disable_study.md |
-| `make check` | the same set-up, then the tests, the device sweeps with their fits and fit proof, the fixed sample built afresh at both corners with its pin checks, the ebufn_2 timing groups against direct runs, the timed paths of sta/paths.tcl through every timing group against ngspice, in the sample and at each corner of the committed library, the driver matrix of the input edge in the sample and in the committed library at tt_025C_1v80, synth/small.v mapped by Yosys onto each of these libraries with its SDF and a sensitized path against ngspice, each cell's slowest delay at a fanout of four in the committed library with one figure against ngspice, the cases of tests/cases/steps against the sample's tables, `signoff run signoff/chillvt.toml` on what was just built with signoff's input edge set beside the bench's, and `signoff run signoff/library.toml` on the committed library at its four corners |
+| `make library` | installs the Debian packages it uses, checks the tools, sweeps and fits the devices, characterises the library's cells at its four corners and writes build/library/CORNER/chillvt_CORNER.lib, then checks the pin figures of the build against their second methods, runs the ngspice checks of the build at each corner (the ebufn_2 timing groups against direct runs, the timed paths of sta/paths.tcl and the sensitized path of synth/small.v mapped by Yosys), which stop it on a miss as in CI, and runs the disable study at the three near-threshold supplies into build/reports/disable_study.md |
+| `make check` | the same set-up, then the tests, the device sweeps with their fits and fit proof, the fixed sample built afresh at both corners with its pin checks, the ebufn_2 timing groups against direct runs and the timed paths of sta/paths.tcl through every timing group against ngspice, in the sample and in the committed library at tt_025C_1v80, the driver matrix of the input edge in the sample and in the committed library at tt_025C_1v80, synth/small.v mapped by Yosys onto the sample's libraries and each corner of the committed library with its SDF, and its sensitized path against ngspice in the sample and in the committed library at tt_025C_1v80, each cell's slowest delay at a fanout of four in the committed library with one figure against ngspice, the cases of tests/cases/steps against the sample's tables, `signoff run signoff/chillvt.toml` on what was just built with signoff's input edge set beside the bench's, and `signoff run signoff/library.toml` on the committed library at its four corners |
 
 `make library JOBS=4` limits the number of ngspice runs at once. JOBS takes a positive whole number, and by default it is the processor count. A build writes into build/library.partial and replaces build/library only when it is complete, so a stopped build leaves the last library, its tables and its runs as they were. A build that fails or is stopped keeps only the ngspice runs of its partial folder and says that the folder is incomplete. .ci/run calls `make check`.
 
