@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6), those of the review before the near-threshold library that are built (U1 to U4 and U6 to U8), those of the review of the step rule's cost (V1 to V7), and those of the review of the input edge (W1 to W5). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
+This table keeps the findings of the plan's design review (R1 to R15), the cases of the second plan review (S1 and S2), the findings of the review after the first cells (T1 to T6), those of the review before the near-threshold library that are built (U1 to U4 and U6 to U8), those of the review of the step rule's cost (V1 to V7), those of the review of the input edge (W1 to W5), and of the budgets for Monte Carlo and the release run the one that is built (X3). Each row gives the failing case in short, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names its row in signoff/pending.
 
 Ordinary operation
 ------------------
@@ -316,3 +316,21 @@ Review of the input edge
      - medium
      - A normalized waveform is scaled to every index value, so no row needs an active driver. The manual states that those rows have no matrix stage of their own.
      - The Input edge section of doc/manual.rst and the driver matrix report.
+
+Review of the budgets for Monte Carlo and the release run
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X3
+     - CI's planned stages left out two open parts, the clean run of the one-seed fault's command and the example script of the command set, and counted the sample's line on the cost repair before any run showed it. With the review host's stage times scaled to the development machine, CI came to about 75 minutes.
+     - high
+     - The cost repair comes before Monte Carlo and reports the sample's measured line. The ngspice checks of the committed library's near-threshold corners move to make library, and CI keeps them on the sample at both corners and on the committed library at tt_025C_1v80. Monte Carlo and the command set's example script are not built yet.
+     - reports/cost.md, CI's stage times in each closing note, and the rows sow:build:mc_delay and sow:build:command_set on signoff/pending for the stages not built.

@@ -83,21 +83,6 @@ test step-finer-garbled {a missing, garbled, zero or negative step or edge fails
         [lindex [error_of {::chillvt::char::finer_steps {1e-12} {-1e-9}}] 0]
 } -result {{CHILLVT STEP INPUT} {CHILLVT STEP INPUT} {{CHILLVT STEP INPUT} {edge "2.0e-1x" s is not a positive number}} {CHILLVT STEP INPUT} {CHILLVT STEP INPUT}}
 
-test step-window-coarse {a first run takes the coarse step where the estimated edge is just short of the margin, the window's step just past it or without an estimate, in either transient} -body {
-    ::chillvt::cell::load sky130_fd_sc_hd__inv_1
-    set arc [lindex [dict get [::chillvt::cell::get sky130_fd_sc_hd__inv_1] arcs] 0]
-    # transition 0 leaves the window at the settling time, 1 ns
-    set window 1e-9
-    set edge [expr {$::chillvt::char::step_check * $::chillvt::char::estimate_margin * $window / $::chillvt::char::steps}]
-    set fine [expr {$window / $::chillvt::char::steps}]
-    set coarse [expr {$window / $::chillvt::char::coarse_steps}]
-    lmap edges [list [list [expr {$edge * 0.999}] [expr {$edge * 1.001}]] [list [expr {$edge * 1.001}] [expr {$edge * 0.999}]] {}] {
-        lmap step [::chillvt::char::window_steps $arc 0.0 $window $edges] {
-            expr {$step == $fine ? "fine" : $step == $coarse ? "coarse" : $step}
-        }
-    }
-} -result {{coarse fine} {fine coarse} {fine fine}}
-
 test step-edges {the edges of a point from its slew measures in either direction, and a missing measure fails} -body {
     set measured {first1 1.0e-9 second1 1.5e-9 first2 3.0e-9 second2 2.0e-9}
     list [lmap edge [::chillvt::char::measured_edges $measured] {format %.4g $edge}] \

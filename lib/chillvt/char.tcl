@@ -23,15 +23,11 @@ namespace eval ::chillvt::char {
     variable retries 2
     variable widen 4
     variable reltol 1e-4
-    # maximum internal step as a share of one edge's window
-    variable steps 1000
-    # The step of a first run that the estimate expects to be rerun, as a share
-    # of its window. Such a run only measures the edge and the settling, and the
-    # rerun sets the values. The estimate must give an edge this many times
-    # longer than the step rule needs to keep the finer step, because it runs up
-    # to about twice too long near threshold (reports/estimate.md).
-    variable coarse_steps 200
-    variable estimate_margin 2.0
+    # The first run's maximum internal step as a share of one edge's window. The
+    # step rule reruns a point whose step was coarse against its edges over a
+    # shorter window, so a coarse first run that only measures the edges and
+    # shows the output settled costs less than a fine one over the whole window.
+    variable steps 200
     # A point whose step was coarser than a twentieth of an output edge that it
     # measured runs again at a fortieth of that edge, at most twice. At 0.76 V
     # buf_1 regenerates a 16.7 ns fall from a 388 ns ramp in a 5.3 us window,
@@ -253,39 +249,14 @@ proc ::chillvt::char::related_edge {arc} {
     return [expr {$enabling == [dict get $arc enable_level] ? "rise" : "fall"}]
 }
 
-# The window's maximum step in s of each transient of a point of arc. Where
-# the estimated output edge of a transient, in s, is too short for the step
-# rule to keep the window's step, the first run takes a coarser one.
-proc ::chillvt::char::window_steps {arc transition settle {edges {}}} {
+# the window's maximum step in s of each transient of a point of arc
+proc ::chillvt::char::window_steps {arc transition settle} {
     variable steps
-    variable coarse_steps
-    variable estimate_margin
-    variable step_check
     set inputs {rise fall}
     if {[dict get $arc type] ne "combinational"} {
         set inputs [list [related_edge $arc]]
     }
-    return [lmap input $inputs edge [lrange $edges 0 [llength $inputs]-1] {
-        set window [expr {[linear_ramp $transition $input] + $settle}]
-        if {$edge ne "" && $edge / $step_check < $estimate_margin * $window / $steps} {
-            expr {$window / $coarse_steps}
-        } else {
-            expr {$window / $steps}
-        }
-    }]
-}
-
-# the estimated output edge in s of each transient of a combinational point
-proc ::chillvt::char::estimated_edges {cell arc state corner transition load} {
-    if {[dict get $arc type] ne "combinational"} {
-        return {}
-    }
-    set fits [::chillvt::estimate::fits]
-    return [lmap rising {1 0} {
-        set estimate [::chillvt::estimate::arc $cell [dict get $arc related] [dict get $arc output] $state $rising \
-            [dict get $corner vdd] $load $fits fit $transition]
-        expr {[dict get $estimate transition] * 1e-9}
-    }]
+    return [lmap input $inputs {expr {([linear_ramp $transition $input] + $settle) / $steps}}]
 }
 
 # The output edge in s of each transient of a point, from its measures, pairs
@@ -801,9 +772,7 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
             set point [dict create tag $tag transition $transition load $load settle $settle steps $steps stops $stops \
                 window [expr {![llength $steps]}]]
             if {![llength $steps]} {
-                set edges [estimated_edges [dict get $job cell] [dict get $job arc] [dict get $job state] $corner $transition $load]
-                dict set point edges $edges
-                dict set point steps [window_steps [dict get $job arc] $transition $settle $edges]
+                dict set point steps [window_steps [dict get $job arc] $transition $settle]
             }
             if {[llength $stops]} {
                 dict set point settled [dict get $job settled $tag]
@@ -878,7 +847,7 @@ proc ::chillvt::char::table_judge {jobs corner name point status data} {
         set settle [expr {[dict get $point settle] * $widen}]
         set retry [dict replace $point settle $settle stops {}]
         if {[dict get $point window]} {
-            dict set retry steps [window_steps $arc [dict get $point transition] $settle [dict get $point edges]]
+            dict set retry steps [window_steps $arc [dict get $point transition] $settle]
         }
         return [dict create verdict retry reason $data point $retry]
     }
