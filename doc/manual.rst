@@ -134,7 +134,7 @@ A three-state output keeps only the side states under which its driver is on, so
 Decks and runs
 --------------
 
-A deck is filled from a template in decks/ by replacing ``@KEY@`` fields. A field left unfilled stops the build. Every deck loads one model section, includes the cell's subcircuit, and carries ``.option scale=1e-6`` because the kit gives sizes in microns. In a table deck each input that the deck's timing group holds at its side level is a DC source, and only the related pin drives the written edge through a pwl source. Each point of a pwl source is a breakpoint at which ngspice cuts its step, so the 35 points of a held input cost steps and move nothing. The moving input stays a pwl source. A B source that follows the same points through ngspice's pwl function sets no breakpoints, and at a coarse maximum step ngspice stepped over a fast input edge with it and lost the delay measure of nor3_4 at 0.76 V, so it is not used.
+A deck is filled from a template in decks/ by replacing ``@KEY@`` fields. A field left unfilled stops the build. Every deck loads one model section, includes the cell's subcircuit, and carries ``.option scale=1e-6`` because the kit gives sizes in microns. In a table deck of a combinational timing group each input that the group holds at its side level is a DC source, and only the related pin drives the written edge through a pwl source. Each point of a pwl source is a breakpoint at which ngspice cuts its step, so the 35 points of a held input cost steps and move nothing. The moving input stays a pwl source. A B source that follows the same points through ngspice's pwl function sets no breakpoints, and at a coarse maximum step ngspice stepped over a fast input edge with it and lost the delay measure of nor3_4 at 0.76 V, so it is not used.
 
 A deck of a cell's tables, pins, output capacitance or path includes the model subset of its section, which ::chillvt::kit::cell_models writes once a build to build/models/SECTION/DEVICES.spice. The subset holds the section's own parameters and every statement of its files in their order, with their includes read in place, except the device subcircuits that the cell's transistors do not instantiate, directly or through another subcircuit. Loading the whole tt section takes about 3.3 CPU s, nearly all of it in the 22 device subcircuits of continuous/models_fet.spice, and the subset of nfet_01v8 and pfet_01v8_hvt loads in about 0.1 s. A deck on the subset prints the same measures as on the whole section to the last printed digit, and tests/spice.test spice-model-subset holds that on two nor3_4 points. The device sweeps and the second methods of the checks (the AC capacitance sweeps, the device leakage and the fresh device sweeps) load the whole section with ``.lib``, so a fault in the subset cannot reach the methods that check the tables.
 
@@ -170,13 +170,13 @@ Each run has its own folder under the runs folder of its build, holding the deck
 
 After the tables of a corner are built, each timing group's grid is refined. In each grid cell the error of bilinear interpolation is estimated along each axis as one eighth of the squared step times the largest second difference at the cell's corners, on the axis values that lookup interpolates. Where that estimate passes half of the bound between grid points (2.5% or 1 ps, whichever is larger) in any of the group's tables, the midpoint of that interval is added to the axis, and the new row or column is run for every side state. A disable table has one load and is refined along its transition index alone. There are at most 3 rounds, and a group that still passes its margin after them is logged by name. Then the centres of the 3 cells with the largest estimates and of the last cell of both axes are run directly for every side state, and the worst over the states must lie within 5% or 2 ps of the lookup there. A cell that misses gains the midpoints of both axes at its centre for one more round, and the centres of the four cells around that point are run again. A timing group that still misses after that is left out of the library written at that corner. The build prints it with the point and both values, and keeps it in the tables record and the run record. ``tclsh scripts/pending.tcl signoff/pending build/lib/run.tcl`` fails unless each part left out stands on signoff/pending under the key sow:left_out:CELL/CORNER/RELATED-OUTPUT/TYPE/SENSE, and unless each such row of a cell and corner that the record built names a part that it left out. All tables of one timing group keep the same indices, each written table carries its own index_1 and index_2, and every index starts and ends at the kit's values.
 
-Each edge settles for four times the estimated delay and output transition of the slower edge of its point, and at least 50 ps, so the windows follow the supply and the load. The settling time runs from the moment that the input edge crosses its upper slew threshold, and the window never ends before the last point of the input edge. Near threshold the falling edge spends most of its span within 1% of its rail (Input edge), and settling counted from its last point made the window of a falling input up to five times that of a rising one. A point of a three-state arc takes the estimate of its enabling edge, because the estimate finds no path for an output left floating. The estimate needs the fits, so bin/chillvt devices runs before the library.
+Each edge settles for four times the estimated delay and output transition of the slower edge of its point, and at least 50 ps, so the windows follow the supply and the load. At a point of a combinational timing group the settling time runs from the moment that the input edge crosses its upper slew threshold, and the window never ends before the last point of the input edge. At a three-state point it runs from the last point. Near threshold the falling edge spends most of its span within 1% of its rail (Input edge), and settling counted from its last point made the window of a falling input up to five times that of a rising one. A point of a three-state arc takes the estimate of its enabling edge, because the estimate finds no path for an output left floating. The estimate needs the fits, so bin/chillvt devices runs before the library.
 
-Each transient first runs with a maximum internal step of a two-hundredth of a straight ramp of its transition, from 0 to 100%, and its settling time. Until the cost repair it was a thousandth. The step rule below reruns a point whose step was coarse against its output edge over a window that ends one edge after its last crossing, so a coarse first run that only measures the edges and shows the output settled costs less than a fine run over the whole window, even where the fine run would have kept its values. reports/cost.md gives the runs behind the choice. The written edge's span does not enter the step, because its tail within 0.5% of the rail lasts up to ten slew times near threshold and would make the step coarser on the edge itself. With a thousandth of the span instead, nor3_4 A to Y cell_fall at 1.8 V at the slowest transition and smallest load moved by 0.50% between 1000 and 10000 steps, and tests/spice.test spice-steps failed. On a slow input that window is long against the output edge that a cell of two stages regenerates. At 0.76 V, buf_1 A to X at 388.2 ns and 51.5 fF falls in 16.7 ns within a window of 5.3 us. The window's step of 5.27 ns left about three steps on that edge, and the table's fall_transition was 5.3% high (finding U1 in doc/design_review.rst). After a point has run, each output edge that it measured is set beside the step of its transient. An output edge is the time between the slew thresholds. Where the step was coarser than a twentieth of the edge, the point runs again with that transient's step at a fortieth of the edge, and its other transient keeps its step. reports/step_study.md runs the U1 point at fixed shares of its edge. In its run at a4138ec, driven by the written edge, a tenth of the edge is 0.78% off the converged value, a twentieth 0.18% and a fortieth 0.05%. A point kept at its first step is therefore within about 0.2%, and a rerun point within about 0.05%. The rerun's step also stays within a twentieth when the first run measured the edge up to twice too long. A point is rerun for its step at most twice, and a point that would need a third rerun fails its table. The estimate cannot set the step in advance, because it ignores the input ramp. It gives buf_1's fall at 388.2 ns and 0.5 fF as 0.204 ns against 10.38 ns in the table, and a twentieth of that would force about 215,000 steps on the point (finding U3).
+Each transient of a combinational point first runs with a maximum internal step of a two-hundredth of a straight ramp of its transition, from 0 to 100%, and its settling time. Until the cost repair it was a thousandth, and three-state points keep a thousandth and pwl sources on their held inputs, because a disable time is the integral of the holding current over the window and moved by up to 2.1 ps with either change (reports/cost.md). The step rule below reruns a point whose step was coarse against its output edge over a window that ends one edge after its last crossing, so a coarse first run that only measures the edges and shows the output settled costs less than a fine run over the whole window, even where the fine run would have kept its values. reports/cost.md gives the runs behind the choice. The written edge's span does not enter the step, because its tail within 0.5% of the rail lasts up to ten slew times near threshold and would make the step coarser on the edge itself. With a thousandth of the span instead, nor3_4 A to Y cell_fall at 1.8 V at the slowest transition and smallest load moved by 0.50% between 1000 and 10000 steps, and tests/spice.test spice-steps failed. On a slow input that window is long against the output edge that a cell of two stages regenerates. At 0.76 V, buf_1 A to X at 388.2 ns and 51.5 fF falls in 16.7 ns within a window of 5.3 us. The window's step of 5.27 ns left about three steps on that edge, and the table's fall_transition was 5.3% high (finding U1 in doc/design_review.rst). After a point has run, each output edge that it measured is set beside the step of its transient. An output edge is the time between the slew thresholds. Where the step was coarser than a twentieth of the edge, the point runs again with that transient's step at a fortieth of the edge, and its other transient keeps its step. reports/step_study.md runs the U1 point at fixed shares of its edge. In its run at a4138ec, driven by the written edge, a tenth of the edge is 0.78% off the converged value, a twentieth 0.18% and a fortieth 0.05%. A point kept at its first step is therefore within about 0.2%, and a rerun point within about 0.05%. The rerun's step also stays within a twentieth when the first run measured the edge up to twice too long. A point is rerun for its step at most twice, and a point that would need a third rerun fails its table. The estimate cannot set the step in advance, because it ignores the input ramp. It gives buf_1's fall at 388.2 ns and 0.5 fF as 0.204 ns against 10.38 ns in the table, and a twentieth of that would force about 215,000 steps on the point (finding U3).
 
 A rerun transient of a table or enable point ends one edge after the later of its last slew crossing and its input's upper slew threshold, and not after its first window. The written edge's tail past that threshold moves no output threshold that the rerun measures. Only the edge is measured again, and the first run already showed the output settled at the end of the whole window, so the rerun takes that run's settled check. A disable point's rerun keeps its whole window, because its delay ends at the last crossing of the driver's lag and its final check is made at the end of the window.
 
-At 0.76 V nearly every point of the sample is rerun. With whole windows the sample at revision 7188fa2 cost 0.87 CPU s a table point at 0.76 V, and with the shorter reruns at 2014a9a 0.34 s, against 0.19 s before the rule at 8054d62 (reports/sample.md at each revision). The model load was then 3.3 CPU s of each deck, and the sample loads the models in 225 decks. The model subset removes that load and moves no value. The sample built at e829f48 and at 67c7a0f, side by side on the developers' host with 4 runs each at once, gave the same libraries to the last digit, and CPU per table point of 0.577 s and 0.360 s at 0.76 V and 0.501 s and 0.267 s at 1.8 V. The run of e829f48 ended about 9 minutes after the other, with the host to itself. The host was slower during that run than at 2014a9a, since a deck that only loads the whole section took 3.3 CPU s in an earlier measurement and 6.5 s in one just before it, so only the ratio carries over. Scaled by it, the 0.34 s of e829f48 becomes 0.21 s at 0.76 V. The sample built alone at a892c4e took 0.23 s a table point at 0.76 V and 0.21 s at 1.8 V, and the nine-cell library built at a4ca4c3 took 0.28 s at 1.8 V against 0.42 s at e829f48 (reports/sample.md and reports/library.md). The points rerun for their step are as many as before, 3119 of 3643 at 0.76 V, because no value moved. The written edge's longer span raised the cost again: the sample built at 3d573dc, with 7 runs at once, took 0.49 s a table point at 1.8 V and 0.60 s at 0.76 V, against 0.28 s and 0.39 s at 5a17d1d (reports/sample.md).
+At 0.76 V nearly every point of the sample is rerun. With whole windows the sample at revision 7188fa2 cost 0.87 CPU s a table point at 0.76 V, and with the shorter reruns at 2014a9a 0.34 s, against 0.19 s before the rule at 8054d62 (reports/sample.md at each revision). The model load was then 3.3 CPU s of each deck, and the sample loads the models in 225 decks. The model subset removes that load and moves no value. The sample built at e829f48 and at 67c7a0f, side by side on the developers' host with 4 runs each at once, gave the same libraries to the last digit, and CPU per table point of 0.577 s and 0.360 s at 0.76 V and 0.501 s and 0.267 s at 1.8 V. The run of e829f48 ended about 9 minutes after the other, with the host to itself. The host was slower during that run than at 2014a9a, since a deck that only loads the whole section took 3.3 CPU s in an earlier measurement and 6.5 s in one just before it, so only the ratio carries over. Scaled by it, the 0.34 s of e829f48 becomes 0.21 s at 0.76 V. The sample built alone at a892c4e took 0.23 s a table point at 0.76 V and 0.21 s at 1.8 V, and the nine-cell library built at a4ca4c3 took 0.28 s at 1.8 V against 0.42 s at e829f48 (reports/sample.md and reports/library.md). The points rerun for their step are as many as before, 3119 of 3643 at 0.76 V, because no value moved. The written edge's longer span raised the cost again: the sample built at 3d573dc, with 7 runs at once, took 0.49 s a table point at 1.8 V and 0.60 s at 0.76 V, against 0.28 s and 0.39 s at 5a17d1d (reports/sample.md). The cost repair at 36265d7, with held inputs on DC sources, windows that settle from the input's upper slew threshold and coarser first runs, took 0.668 of f6cf186's ngspice CPU at 0.76 V and 0.721 at 1.8 V on nor3_4, xnor2_1 and buf_1, run side by side, and moved no table value of theirs by more than 0.33% but one delay of nearly zero (reports/cost.md).
 
 reports/step_study.md also runs ngspice's truncation error control at the window's step, at the U1 point and at the smallest load of the same input. trtol 0.1 gives +0.32% and +0.16% from the converged value, at the cost of the window's run alone. It is not used. The step rule compares the maximum step with the edge, and a control by trtol would need a rule on the steps that ngspice took instead, with a convergence run over every cell and corner, while +0.33% leaves little of the step test's 0.5%. Two other ways were not run: a first step taken from the measured edges of a point's neighbours, which finding V3 costs at 3.5 to 6 times the two runs of the rule where the run keeps its whole window, and a first pass over part of the start grid to seed the rest.
 

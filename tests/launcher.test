@@ -54,6 +54,13 @@ test launcher-library-forms {a check flow takes no argument, three or the word l
     }
 } -result {{check_path lacks its argument LIBRARY} {check_path lacks its argument NAME} library {tt_025C_0v76 lib.lib lib} {}}
 
+test launcher-built-forms {the checks take the word built, check_synth alone takes library mapping, and a third word is refused} -body {
+    lmap line [parses {check_path built} {check_three_state built} {check_synth built} {check_synth library mapping} \
+            {check_path library mapping} {check_synth built mapping}] {
+        expr {[lindex $line 0] eq {CHILLVT USAGE} ? [lindex [split [lindex $line 1] .] 0] : [lindex $line 2]}
+    }
+} -result {built built built {library mapping} {check_path lacks its argument NAME} {check_synth lacks its argument NAME}}
+
 test launcher-before {-before needs its revision and takes it on either side of PATH} -body {
     lmap line [parses {report -before} {report -before abc} {report out.md -before abc} {report -before abc out.md} {library_report -before abc out.md extra}] {
         expr {[lindex $line 0] eq {CHILLVT USAGE} ? [lindex [split [lindex $line 1] .] 0] : [lindex $line 2]}

@@ -28,6 +28,11 @@ namespace eval ::chillvt::char {
     # shorter window, so a coarse first run that only measures the edges and
     # shows the output settled costs less than a fine one over the whole window.
     variable steps 200
+    # Three-state points keep a thousandth and their held inputs keep their pwl
+    # sources. A disable point's delay is the integral of its holding current
+    # over the window, and ebufn_2's disable times moved by up to 2.1 ps with a
+    # two-hundredth and by up to 1.5 ps with DC sources (reports/cost.md).
+    variable three_state_steps 1000
     # A point whose step was coarser than a twentieth of an output edge that it
     # measured runs again at a fortieth of that edge, at most twice. At 0.76 V
     # buf_1 regenerates a 16.7 ns fall from a 388 ns ramp in a 5.3 us window,
@@ -252,11 +257,14 @@ proc ::chillvt::char::related_edge {arc} {
 # the window's maximum step in s of each transient of a point of arc
 proc ::chillvt::char::window_steps {arc transition settle} {
     variable steps
+    variable three_state_steps
     set inputs {rise fall}
+    set count $steps
     if {[dict get $arc type] ne "combinational"} {
         set inputs [list [related_edge $arc]]
+        set count $three_state_steps
     }
-    return [lmap input $inputs {expr {([linear_ramp $transition $input] + $settle) / $steps}}]
+    return [lmap input $inputs {expr {([linear_ramp $transition $input] + $settle) / $count}}]
 }
 
 # The output edge in s of each transient of a point, from its measures, pairs
@@ -385,7 +393,7 @@ proc ::chillvt::char::bench_deck {cell arc state corner lines {tolerance ""}} {
         MODELS [::chillvt::kit::cell_models [::chillvt::kit::section [dict get $corner process]] [list $cell]] \
         RELTOL $tolerance TEMP [dict get $corner temperature] VDD $vdd \
         LEVELS [level_lines [dict get $definition inputs] [dict get $arc related] $state $vdd] \
-        SOURCES [source_lines [dict get $definition inputs] [dict get $corner name] [list [dict get $arc related]]] \
+        SOURCES [source_lines [dict get $definition inputs] [dict get $corner name] [expr {$three_state ? "" : [list [dict get $arc related]]}]] \
         PORTS [dict get $definition ports] POINTS $lines]]
 }
 
