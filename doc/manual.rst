@@ -236,7 +236,7 @@ bin/chillvt driver_matrix ?CORNER LIBRARY NAME? runs the matrix of a written lib
 
 Three figures stand beside each driven stage. The table figure is the receiver's delay table of its output edge looked up at the driver's measured transition and the inv_1 input capacitance of that edge. Each candidate figure is the receiver and its inv_1 load in a bench of their own, driven by that candidate scaled to the same transition. The differences from the driven stage show the cause of each error: the candidates differ only in the edge, and the table differs from the chosen candidate's bench by the capacitance that stands in for the inv_1 load and by interpolation.
 
-A chain first runs over a window from the delay estimate at a two-thousandth of it as its step, and runs again at a fortieth of its shortest edge over twice the time to its last edge. A chain whose nets have not settled within 2% of their rails runs again with four times the window, at most twice, and then fails. The benches run at a fortieth of the shorter of the input and output slew times over the input edge and four times the driven stage's delay and output transition.
+A chain first runs over a window from the delay estimate at a two-hundredth of it as its step, and runs again at a fortieth of its shortest edge over twice the time to its last edge when that step was coarser than a twentieth of the edge. The ramp bench that finds a receiver's slowest input runs once, at a two-thousandth of its window. A chain whose nets have not settled within 2% of their rails runs again with four times the window, at most twice, and then fails. The benches run at a fortieth of the shorter of the input and output slew times over the input edge and four times the driven stage's delay and output transition.
 
 A stage whose table figure misses by more than 5% stands on signoff/pending as sow:driver_matrix:NAME/CORNER/STAGE, with its measured error, as a figure not yet met. It is a limit of tables indexed by one transition and loaded by one capacitance, and the timed paths keep their 10% bound. The flow fails on a stage outside 5% that is not listed, on a listed row whose error is more than 0.5 percentage points from the measured one, and on a listed stage of its library and corner that is within 5%. CI runs the matrix of the fixed sample at both corners and of the committed library.
 

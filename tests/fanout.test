@@ -125,6 +125,33 @@ test fanout-stage {only a negative unate combinational delay has a chain, loaded
         [error_of {::chillvt::fanout::stage sky130_fd_sc_hd__ebufn_2 $buffer {}}]
 } -result {fanout_nor3_4_A_rise fall 4 3 1 {{CHILLVT FANOUT CHAIN} {ebufn_2 TE_B to Z is negative_unate three_state_enable, not a negative unate combinational delay}}}
 
+test fanout-chain-step {a chain whose step is just past a twentieth of its shorter edge runs again at a fortieth of it, either edge the shorter} -body {
+    set corner [::chillvt::corner tt_025C_1v80]
+    set stage {edge rise}
+    lassign [::chillvt::edge::thresholds rise] lower upper
+    set slew [expr {($upper - $lower) * 100e-12}]
+    set measures [dict create final 0.01 driven 1.79 delay 30e-12 first 1.05e-9]
+    foreach name [::chillvt::matrix::crossing_names] level [::chillvt::edge::measured_levels] {
+        dict set measures $name [expr {1e-9 + $level * 100e-12}]
+    }
+    set results {}
+    foreach receiver [list [expr {$slew / 2}] [expr {2 * $slew}]] {
+        dict set measures second [expr {1.05e-9 + $receiver}]
+        set shortest [expr {min($slew, $receiver)}]
+        set end [expr {max(1e-9 + [lindex [::chillvt::edge::measured_levels] end] * 100e-12, 1.05e-9 + $receiver)}]
+        lassign [::chillvt::matrix::chain_values $stage $corner [expr {1.01 * $shortest / 20}] 1e-6 values $measures] verdict value
+        lappend results $verdict [near [lindex $value 0] [expr {$shortest / 40}]] [near [lindex $value 1] [expr {2 * $end}]]
+        lassign [::chillvt::matrix::chain_values $stage $corner [expr {1.01 * $shortest / 20}] 2e-9 values $measures] verdict value
+        lappend results [near [lindex $value 1] 2e-9]
+        lassign [::chillvt::matrix::chain_values $stage $corner [expr {0.99 * $shortest / 20}] 1e-6 values $measures] verdict value
+        lappend results $verdict [near [dict get $value receiver_transition] \
+            [expr {$receiver / [dict get [::chillvt::kit::thresholds] slew_derate_from_library] * 1e9}]]
+    }
+    lappend results [lindex [::chillvt::matrix::chain_values $stage $corner 1e-12 1e-6 failed "no measure"] 0]
+    dict unset measures final
+    lappend results [catch {::chillvt::matrix::chain_values $stage $corner 1e-12 1e-6 values $measures}]
+} -result {rerun 1 1 1 values 1 rerun 1 1 1 values 1 retry 1}
+
 test fanout-matrix-decks {a matrix chain and a receiver bench keep one inv_1 load and no more} -setup {
     foreach cell {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor3_4} {
         ::chillvt::cell::load $cell

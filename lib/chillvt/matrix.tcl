@@ -11,11 +11,13 @@ namespace eval ::chillvt::matrix {
     # The chain's source is a ramp of this time in s, 0 to 100%, into two
     # inv_1 stages that shape the driver's input edge.
     variable source_ramp 10e-12
-    # The first run of a chain or of a slowest-input bench takes its window
-    # from the delay estimate, which is several times too long near threshold,
-    # at this share of it as its maximum step. It serves to find the edges, and
-    # the chain runs again over twice the time to its last edge.
-    variable window_steps 2000
+    # The first run of a chain takes its window from the delay estimate, which
+    # is several times too long near threshold, at this share of it as its
+    # maximum step. It serves to find the edges, and the chain runs again over
+    # twice the time to its last edge at the step that they need.
+    variable window_steps 200
+    # The slowest-input bench has no rerun, so it keeps the finer step.
+    variable slowest_steps 2000
     # a run whose step was coarser than a twentieth of an edge runs again at a fortieth of it
     variable step_check 20.0
     variable step_rerun 40.0
@@ -437,7 +439,7 @@ proc ::chillvt::matrix::run_benches {stages found records corner folder} {
 # Returns cell -> {pin state} for every receiver.
 proc ::chillvt::matrix::receiver_pins {corner transition folder} {
     variable receivers
-    variable window_steps
+    variable slowest_steps
     set ramp [::chillvt::edge::ramp_record [dict get $corner name]]
     set folders [dict create]
     set chosen [dict create]
@@ -454,7 +456,7 @@ proc ::chillvt::matrix::receiver_pins {corner transition folder} {
                 continue
             }
             set settle [::chillvt::char::settle_time $cell $arc $state $corner $transition 0.002]
-            set step [expr {$settle / $window_steps}]
+            set step [expr {$settle / $slowest_steps}]
             set points [lmap edge {rise fall} {list $edge $edge $transition $settle $step}]
             set path [file join $folder slowest [short $cell]_$pin]
             ::chillvt::spice::prepare $path [bench_deck [dict create cell $cell pin $pin state $state] $ramp $corner $points] \

@@ -10,6 +10,8 @@ This report sets the table benches of revision 36265d7 beside those of f6cf186, 
 | A window ends four estimated delays and transitions after the input crosses its upper slew threshold, and never before the last point of the input edge. Settling was counted from that last point. | the flat tail after a falling input near threshold, whose last 1% of swing takes most of its span |
 | A first run takes a two-hundredth of its window as its maximum step, in place of a thousandth. The step rule reruns a point whose step was coarse against its output edge. | most of the first run, which at 0.76 V nearly every point repeats |
 
+| A chain of the driver matrix or the fanout check takes a two-hundredth of its window as its first step, in place of a two-thousandth. Its step rule reruns a chain whose step was coarse against its shortest edge. | most of the first run of each chain, whose window the estimate makes several times too long near threshold |
+
 The first and third change are made at combinational points only. At three-state points they moved ebufn_2's disable times, the integral of the holding current over the window, by up to 2.1 ps, as the last section gives.
 
 ## Paired runs
@@ -60,6 +62,18 @@ The fixed sample was built with `bin/chillvt ci` at f6cf186 and with the revisio
 | tt_025C_0v76 | ebufn_2 | 1702 | 0.0011% | 0.07% | A to Z cell_rise at 1175 ns and 0.0904 pF |
 
 Two values moved by more than 0.5%, both delays of nearly zero at tt_025C_1v80, by 4 fs and 8 fs. They stand on signoff/pending. The pin capacitances moved by at most 0.084%, ebufn_2 TE_B's fall_capacitance at tt_025C_1v80.
+
+## Chains
+
+Each chain ran at revision 2749a12, with a two-thousandth, and with the change alone, both at once, each held to 2 cores of its own while other runs used the host's other cores.
+
+| command | CPU at 2749a12 (s) | CPU with a two-hundredth (s) | largest change of a stage's error |
+|---|---|---|---|
+| `bin/chillvt -jobs 2 driver_matrix tt_025C_1v80 libs/library/chillvt_tt_025C_1v80.lib library` | 124 | 120 | 0.09 percentage points, fa_2 COUT fall into inv_1 at the light load, +9.83% against +9.92% |
+| `bin/chillvt -jobs 2 driver_matrix tt_025C_0v76 libs/chillvt_tt_025C_0v76.lib sample` | 106 | 83 | 0.01 percentage points |
+| `bin/chillvt fanout`, its chain of nor3_4 at tt_025C_0v61 | 1.76 | 1.17 | none, 275.03 ns both ways |
+
+The same stages of the matrix miss both ways. The driven stages' delays moved by at most 0.087%.
 
 ## Other ways
 
