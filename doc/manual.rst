@@ -172,7 +172,7 @@ After the tables of a corner are built, each timing group's grid is refined. In 
 
 Each edge settles for four times the estimated delay and output transition of the slower edge of its point, and at least 50 ps, so the windows follow the supply and the load. At a point of a combinational timing group the settling time runs from the moment that the input edge crosses its upper slew threshold, and the window never ends before the last point of the input edge. At a three-state point it runs from the last point. Near threshold the falling edge spends most of its span within 1% of its rail (Input edge), and settling counted from its last point made the window of a falling input up to five times that of a rising one. A point of a three-state arc takes the estimate of its enabling edge, because the estimate finds no path for an output left floating. The estimate needs the fits, so bin/chillvt devices runs before the library.
 
-Each transient of a combinational point first runs with a maximum internal step of a two-hundredth of a straight ramp of its transition, from 0 to 100%, and its settling time. Until the cost repair it was a thousandth, and three-state points keep a thousandth and pwl sources on their held inputs, because a disable time is the integral of the holding current over the window and moved by up to 2.1 ps with either change (reports/cost.md). The step rule below reruns a point whose step was coarse against its output edge over a window that ends one edge after its last crossing, so a coarse first run that only measures the edges and shows the output settled costs less than a fine run over the whole window, even where the fine run would have kept its values. reports/cost.md gives the runs behind the choice. The written edge's span does not enter the step, because its tail within 0.5% of the rail lasts up to ten slew times near threshold and would make the step coarser on the edge itself. With a thousandth of the span instead, nor3_4 A to Y cell_fall at 1.8 V at the slowest transition and smallest load moved by 0.50% between 1000 and 10000 steps, and tests/spice.test spice-steps failed. On a slow input that window is long against the output edge that a cell of two stages regenerates. At 0.76 V, buf_1 A to X at 388.2 ns and 51.5 fF falls in 16.7 ns within a window of 5.3 us. The window's step of 5.27 ns left about three steps on that edge, and the table's fall_transition was 5.3% high (finding U1 in doc/design_review.rst). After a point has run, each output edge that it measured is set beside the step of its transient. An output edge is the time between the slew thresholds. Where the step was coarser than a twentieth of the edge, the point runs again with that transient's step at a fortieth of the edge, and its other transient keeps its step. reports/step_study.md runs the U1 point at fixed shares of its edge. In its run at a4138ec, driven by the written edge, a tenth of the edge is 0.78% off the converged value, a twentieth 0.18% and a fortieth 0.05%. A point kept at its first step is therefore within about 0.2%, and a rerun point within about 0.05%. The rerun's step also stays within a twentieth when the first run measured the edge up to twice too long. A point is rerun for its step at most twice, and a point that would need a third rerun fails its table. The estimate cannot set the step in advance, because it ignores the input ramp. It gives buf_1's fall at 388.2 ns and 0.5 fF as 0.204 ns against 10.38 ns in the table, and a twentieth of that would force about 215,000 steps on the point (finding U3).
+Each transient of a combinational point first runs with a maximum internal step of a two-hundredth of a straight ramp of its transition, from 0 to 100%, and its settling time. Until the cost repair it was a thousandth, and three-state points keep a thousandth and pwl sources on their held inputs, because a disable time is the integral of the holding current over the window and moved by up to 2.1 ps with either change (reports/cost.md). The step rule below reruns a point whose step was coarse against its output edge over a window that ends one edge after its last crossing, so a coarse first run that only measures the edges and shows the output settled costs less than a fine run over the whole window, even where the fine run would have kept its values. reports/cost.md gives the runs behind the choice. The written edge's span does not enter the step, because its tail within 0.5% of the rail lasts up to ten slew times near threshold and would make the step coarser on the edge itself. With a thousandth of the span instead, nor3_4 A to Y cell_fall at 1.8 V at the slowest transition and smallest load moved by 0.50% between 1000 and 10000 steps, and tests/spice.test spice-steps failed. On a slow input that window is long against the output edge that a cell of two stages regenerates. At 0.76 V, buf_1 A to X at 388.2 ns and 51.5 fF falls in 16.7 ns within a window of 5.3 us. The window's step of 5.27 ns left about three steps on that edge, and the table's fall_transition was 5.3% high (finding U1 in doc/design_review.rst). After a point has run, each output edge that it measured is set beside the step of its transient. An output edge is the time between the slew thresholds. Where the step was coarser than a twentieth of the edge, the point runs again with that transient's step at a fortieth of the edge. Its other transient, where its step was fine, is not run again, and its measures stand from the run before. A rerun of that transient at the same step gave the same values to within 0.002% (reports/cost.md). reports/step_study.md runs the U1 point at fixed shares of its edge. In its run at a4138ec, driven by the written edge, a tenth of the edge is 0.78% off the converged value, a twentieth 0.18% and a fortieth 0.05%. A point kept at its first step is therefore within about 0.2%, and a rerun point within about 0.05%. The rerun's step also stays within a twentieth when the first run measured the edge up to twice too long. A point is rerun for its step at most twice, and a point that would need a third rerun fails its table. The estimate cannot set the step in advance, because it ignores the input ramp. It gives buf_1's fall at 388.2 ns and 0.5 fF as 0.204 ns against 10.38 ns in the table, and a twentieth of that would force about 215,000 steps on the point (finding U3).
 
 A rerun transient of a table or enable point ends one edge after the later of its last slew crossing and its input's upper slew threshold, and not after its first window. The written edge's tail past that threshold moves no output threshold that the rerun measures. Only the edge is measured again, and the first run already showed the output settled at the end of the whole window, so the rerun takes that run's settled check. A disable point's rerun keeps its whole window, because its delay ends at the last crossing of the driver's lag and its final check is made at the end of the window.
 

@@ -147,6 +147,37 @@ test step-nominal {fa_2, buf_1 and nor3_4 at 1.8 V agree with a tenth of their s
     tenth_disagreements $jobs
 } -result {}
 
+test step-kept-lines {a point's deck leaves out the transient that a rerun keeps, first or second} -body {
+    ::chillvt::cell::load sky130_fd_sc_hd__buf_1
+    set arc [lindex [dict get [::chillvt::cell::get sky130_fd_sc_hd__buf_1] arcs] 0]
+    set corner [::chillvt::corner tt_025C_1v80]
+    lmap kept {{} 1 2} {
+        set lines [split [::chillvt::char::point_lines p $arc $corner 0.1 0.002 1e-9 {1e-12 2e-12} {3e-10 4e-10} $kept] \n]
+        list [llength [lsearch -all -regexp $lines {^tran }]] [lsearch -all -inline -regexp $lines {^meas tran delay}] \
+            [lsearch -all -inline -regexp $lines {^tran }]
+    }
+} -match glob -result {{2 {{meas tran delay1 * rise=1 *} {meas tran delay2 * fall=1 *}} {{tran 1e-12 *} {tran 2e-12 *}}} {1 {{meas tran delay2 * fall=1 *}} {{tran 2e-12 *}}} {1 {{meas tran delay1 * rise=1 *}} {{tran 1e-12 *}}}}
+
+# buf_1's rising output at this point is fine at the first run's step and
+# its falling one is not, so the rerun runs only the falling edge.
+test step-kept-run {a rerun leaves out the transient whose step was fine, and its values stand from the run before} -body {
+    set job [first_pending [step_job sky130_fd_sc_hd__buf_1 tt_025C_1v80 A X positive_unate {} {{p0_1 0.01 0.00126321}} \
+        [file join $work kept]]]
+    lassign [::chillvt::char::run_tables [list $job] [dict get $job corner]] jobs
+    set job [lindex $jobs 0]
+    set first [dict get [::chillvt::spice::parse_log [::chillvt::read_text [file join $work kept run.log]] p0_1 \
+        $::chillvt::char::measures] p0_1]
+    set rerun [split [::chillvt::read_text [file join $work kept pass1 deck.sp]] \n]
+    set again [dict get [::chillvt::spice::parse_log [::chillvt::read_text [file join $work kept pass1 run.log]] p0_1 \
+        {delay2 first2 second2}] p0_1]
+    lassign [dict get $job steps p0_1] rise fall
+    list [llength [lsearch -all -regexp $rerun {^tran }]] [llength [lsearch -all -regexp $rerun {delay1}]] \
+        [expr {[dict get $job found p0_1 cell_rise] == [dict get [lindex $first 1] delay1] * 1e9}] \
+        [expr {[dict get $job found p0_1 cell_fall] == [dict get [lindex $again 1] delay2] * 1e9}] \
+        [expr {$rise == [lindex [::chillvt::char::window_steps [dict get $job arc] 0.01 \
+            [lindex [dict get $job pending_first] 0 3]] 0]}] [expr {$fall < $rise}]
+} -result {1 0 1 1 1 1}
+
 # The grid entry of finding U1, held to a value that a fine-step run gave and
 # no table produced.
 test step-case {buf_1 fall_transition at the U1 grid entry is within 0.5% of its fine-step value} -body {

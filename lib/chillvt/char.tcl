@@ -1,5 +1,6 @@
 namespace eval ::chillvt::char {
-    variable measures {delay1 first1 second1 settled1 delay2 first2 second2 settled2}
+    variable transient_measures {{delay1 first1 second1 settled1} {delay2 first2 second2 settled2}}
+    variable measures [concat {*}$transient_measures]
     variable three_state_measures {
         three_state_enable {delay first second settled released}
         three_state_disable {delay on off final first second}
@@ -211,41 +212,36 @@ proc ::chillvt::char::source_lines {inputs corner_name {moving ""}} {
 # which starts from the DC operating point of its own initial input vector, so
 # no edge inherits the charge that another left on the internal nodes. steps
 # holds the maximum step of each transient, and stops, where it is not empty,
-# the time at which each transient ends.
-proc ::chillvt::char::point_lines {tag arc corner transition load settle steps {stops {}}} {
+# the time at which each transient ends. A transient whose number kept names
+# is left out, because a rerun keeps its measures from the run before.
+proc ::chillvt::char::point_lines {tag arc corner transition load settle steps {stops {}} {kept {}}} {
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
-    lassign [output_edges [dict get $arc sense]] out1 out2
-    set rise [ramp $transition rise [dict get $corner name]]
-    set fall [ramp $transition fall [dict get $corner name]]
     set start 10e-12
-    set values [dict create TAG $tag RELATED [dict get $arc related] OUTPUT [dict get $arc output] VDD $vdd \
-        RISE [::chillvt::spice::number $rise] FALL [::chillvt::spice::number $fall] \
-        CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle] \
-        START [::chillvt::spice::number [expr {$start / 2}]] \
-        IN1 [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}] \
-        IN2 [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}] \
-        DIR1 $out1 DIR2 $out2]
-    foreach number {1 2} edge [list $out1 $out2] input [list $rise $fall] input_edge {rise fall} step $steps stop $stops {
+    set edges {}
+    foreach number {1 2} edge [output_edges [dict get $arc sense]] input_edge {rise fall} step $steps stop $stops {
+        if {$number in $kept} {
+            continue
+        }
+        set input [ramp $transition $input_edge [dict get $corner name]]
         if {$stop eq ""} {
             set upper [input_upper $transition $input_edge [dict get $corner name]]
             set stop [expr {$start + max($input, $upper + $settle)}]
         }
-        dict set values STOP$number [::chillvt::spice::number $stop]
-        dict set values STEP$number [::chillvt::spice::number $step]
-        dict set values END$number [::chillvt::spice::number [expr {$stop + 10 * $step}]]
         set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$edge] / 100.0}]
         set upper [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$edge] / 100.0}]
-        dict set values OUT$number [expr {$vdd * [dict get $thresholds output_threshold_pct_$edge] / 100.0}]
-        if {$edge eq "rise"} {
-            dict set values FIRST$number $lower
-            dict set values SECOND$number $upper
-        } else {
-            dict set values FIRST$number $upper
-            dict set values SECOND$number $lower
-        }
+        lassign [expr {$edge eq "rise" ? [list $lower $upper] : [list $upper $lower]}] first second
+        append edges [::chillvt::spice::fill [::chillvt::spice::template point_edge.sp] [dict create \
+            NUMBER $number RELATED [dict get $arc related] OUTPUT [dict get $arc output] \
+            FROM [expr {$input_edge eq "rise" ? 0 : $vdd}] TO [expr {$input_edge eq "rise" ? $vdd : 0}] \
+            RAMP [::chillvt::spice::number $input] STEP [::chillvt::spice::number $step] \
+            END [::chillvt::spice::number [expr {$stop + 10 * $step}]] STOP [::chillvt::spice::number $stop] \
+            START [::chillvt::spice::number [expr {$start / 2}]] INPUT $input_edge DIRECTION $edge \
+            IN [expr {$vdd * [dict get $thresholds input_threshold_pct_$input_edge] / 100.0}] \
+            OUT [expr {$vdd * [dict get $thresholds output_threshold_pct_$edge] / 100.0}] FIRST $first SECOND $second]]
     }
-    return [::chillvt::spice::fill [::chillvt::spice::template point.sp] $values]
+    return [::chillvt::spice::fill [::chillvt::spice::template point.sp] [dict create TAG $tag \
+        CLOAD [::chillvt::spice::number [expr {$load * 1e-12}]] SETTLE [::chillvt::spice::number $settle] EDGES $edges]]
 }
 
 # the edge of the related pin of a three-state arc
@@ -362,7 +358,7 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
     set three_state [expr {[dict get $arc type] ne "combinational"}]
     set lines {}
     foreach point $points {
-        lassign $point tag transition load settle steps stops
+        lassign $point tag transition load settle steps stops kept
         if {![llength $steps]} {
             set steps [window_steps $arc $transition $settle]
         }
@@ -371,7 +367,7 @@ proc ::chillvt::char::arc_deck {cell arc state corner points} {
                 [lindex $stops 0]]
         } else {
             set load [bench_load $cell [dict get $arc output] [dict get $corner name] $load]
-            append lines [point_lines $tag $arc $corner $transition $load $settle $steps $stops]
+            append lines [point_lines $tag $arc $corner $transition $load $settle $steps $stops $kept]
         }
     }
     return [bench_deck $cell $arc $state $corner $lines]
@@ -442,8 +438,9 @@ proc ::chillvt::char::three_state_lines {tag cell arc state corner transition lo
     return [::chillvt::spice::fill [::chillvt::spice::template disable_point.sp] $values]
 }
 
-# check a finished run and return its tagged points
-proc ::chillvt::char::run_points {folder result tags measures {kind other}} {
+# Checks a finished run and returns its tagged points. omitted holds, tag ->
+# names, the measures that a point's deck left out.
+proc ::chillvt::char::run_points {folder result tags measures {kind other} {omitted {}}} {
     set log [file join $folder run.log]
     if {[dict get $result exit] != 0} {
         ::chillvt::fail {RUN FAILED} [::chillvt::spice::exit_failure $folder $result]
@@ -455,7 +452,15 @@ proc ::chillvt::char::run_points {folder result tags measures {kind other}} {
         ::chillvt::fail {RUN FAILED} "ngspice: [string trim $line] in $log"
     }
     account $folder $result [llength $tags] $kind
-    return [::chillvt::spice::parse_log $text $tags $measures]
+    set whole [lmap tag $tags {expr {[dict exists $omitted $tag] ? [continue] : $tag}}]
+    set points [::chillvt::spice::parse_log $text $whole $measures]
+    dict for {tag names} $omitted {
+        if {$tag in $tags} {
+            set own [lmap name $measures {expr {$name in $names ? [continue] : $name}}]
+            dict set points $tag [dict get [::chillvt::spice::parse_log $text [list $tag] $own] $tag]
+        }
+    }
+    return $points
 }
 
 proc ::chillvt::char::account {folder result points kind} {
@@ -624,7 +629,8 @@ proc ::chillvt::char::arc_jobs {cells corner} {
 
 # Runs batches of points under the step rule, every batch's pass in one pool.
 # batches is name -> {folder FOLDER points POINTS measures NAMES kind KIND
-# later KIND ?first RESULT?}. Each point is a dict with its tag and steps, the
+# later KIND ?first RESULT? ?transient_measures {NAMES ...}?}. Each point is a
+# dict with its tag and steps, the
 # maximum step in s of each of its transients. kind names the first pass and
 # later the passes after it for the cost figures, and first is the finished
 # run of a first pass that the caller ran in its own pool. deck is called as
@@ -636,7 +642,10 @@ proc ::chillvt::char::arc_jobs {cells corner} {
 #   retry: the point runs again as point, at most retries times
 #   failed: the point is lost for reason
 # A point whose step was coarser than 1/step_check of an edge runs again at
-# 1/step_rerun of it, at most step_reruns times. others are folders that run in
+# 1/step_rerun of it, at most step_reruns times. Where the batch names the
+# measures of each transient, the rerun point's kept lists the numbers of the
+# transients whose step was fine, which the deck leaves out and whose measures
+# the judge carries over. others are folders that run in
 # the first pass's pool. Returns {OUTCOME OTHER_RESULTS}, OUTCOME being name ->
 # {found {TAG {values VALUES point POINT}} lost {TAG REASON} cpu CPU}.
 proc ::chillvt::char::step_runs {batches deck judge {retries 0} {others {}}} {
@@ -692,8 +701,16 @@ proc ::chillvt::char::step_runs {batches deck judge {retries 0} {others {}}} {
                 dict set outcome $name cpu [expr {[dict get $outcome $name cpu] + [dict get $result user] + [dict get $result system]}]
             }
             set tags [lmap point [dict get $pending $name] {dict get $point tag}]
+            set omitted [dict create]
+            foreach point [dict get $pending $name] {
+                if {[dict exists $point kept] && [llength [dict get $point kept]]} {
+                    dict set omitted [dict get $point tag] [concat {*}[lmap number [dict get $point kept] {
+                        lindex [dict get $batch transient_measures] $number-1
+                    }]]
+                }
+            }
             set points [run_points $folder $result $tags [dict get $batch measures] \
-                [dict get $batch [expr {$pass ? "later" : "kind"}]]]
+                [dict get $batch [expr {$pass ? "later" : "kind"}]] $omitted]
             set again {}
             set retried {}
             set recovered {}
@@ -737,7 +754,13 @@ proc ::chillvt::char::step_runs {batches deck judge {retries 0} {others {}}} {
                 } else {
                     dict incr statistics step_reruns
                     dict set counts $name $tag [list $failed [incr reruns]]
-                    lappend again [dict replace [dict get $verdict rerun] steps $finer]
+                    set rerun [dict replace [dict get $verdict rerun] steps $finer]
+                    if {[dict exists $batch transient_measures]} {
+                        dict set rerun kept [lmap step [dict get $point steps] value $finer number [lsearch -all $finer *] {
+                            expr {$value == $step ? $number + 1 : [continue]}
+                        }]
+                    }
+                    lappend again $rerun
                 }
             }
             if {[llength $retried]} {
@@ -772,6 +795,7 @@ proc ::chillvt::char::step_runs {batches deck judge {retries 0} {others {}}} {
 # OTHERS}.
 proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
     variable retries
+    variable transient_measures
     set batches [dict create]
     foreach job $jobs number [lsearch -all $jobs *] {
         set points {}
@@ -789,6 +813,9 @@ proc ::chillvt::char::run_tables {jobs corner {others {}} {kind table}} {
         }
         dict set batches $number [dict create folder [dict get $job folder] points $points \
             measures [arc_measures [dict get $job arc]] kind $kind later [expr {$kind eq "table" ? "rerun" : $kind}]]
+        if {[dict get $job arc type] eq "combinational"} {
+            dict set batches $number transient_measures $transient_measures
+        }
     }
     lassign [step_runs $batches [list ::chillvt::char::table_deck $jobs $corner] \
         [list ::chillvt::char::table_judge $jobs $corner] $retries $others] outcome other_results
@@ -830,7 +857,7 @@ proc ::chillvt::char::table_deck {jobs corner name points} {
     set cell [dict get $job cell]
     set entries [lmap point $points {
         list [dict get $point tag] [dict get $point transition] [dict get $point load] [dict get $point settle] \
-            [dict get $point steps] [dict get $point stops]
+            [dict get $point steps] [dict get $point stops] [expr {[dict exists $point kept] ? [dict get $point kept] : {}}]
     }]
     return [list [arc_deck $cell [dict get $job arc] [dict get $job state] $corner $entries] \
         [dict create cell.sp [dict get [::chillvt::kit::subcircuit $cell] text]]]
@@ -839,11 +866,20 @@ proc ::chillvt::char::table_deck {jobs corner name points} {
 # The verdict on one point of job number name, for step_runs. A point that
 # fails runs again over a window widen times longer, and a point at the
 # window's steps takes the new window's steps. A rerun at a finer step ends
-# after its edge, so its output settled in the first run's window.
+# after its edge, so its output settled in the first run's window. A rerun
+# takes the measures of the transients that it kept from the run before.
 proc ::chillvt::char::table_judge {jobs corner name point status data} {
     variable widen
+    variable transient_measures
     set job [lindex $jobs $name]
     set arc [dict get $job arc]
+    if {$status eq "values" && [dict exists $point kept]} {
+        foreach number [dict get $point kept] {
+            foreach measure [lindex $transient_measures $number-1] {
+                dict set data $measure [dict get $point carried $measure]
+            }
+        }
+    }
     set measured $data
     if {$status eq "values" && [llength [dict get $point stops]]} {
         set data [dict merge $data [dict filter [dict get $point settled] key settled*]]
@@ -853,13 +889,13 @@ proc ::chillvt::char::table_judge {jobs corner name point status data} {
     }
     if {$status ne "values"} {
         set settle [expr {[dict get $point settle] * $widen}]
-        set retry [dict replace $point settle $settle stops {}]
+        set retry [dict replace $point settle $settle stops {} kept {}]
         if {[dict get $point window]} {
             dict set retry steps [window_steps $arc [dict get $point transition] $settle]
         }
         return [dict create verdict retry reason $data point $retry]
     }
-    set rerun [dict replace $point window 0 \
+    set rerun [dict replace $point window 0 carried $measured \
         stops [rerun_stops $arc $measured [dict get $point transition] [dict get $point settle] [dict get $corner name]]]
     if {![llength [dict get $point stops]]} {
         dict set rerun settled $measured
