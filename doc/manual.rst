@@ -143,8 +143,8 @@ A deck of a cell's tables, pins, output capacitance or path includes the model s
 
    * - template
      - use
-   * - arc.sp, point.sp
-     - one side-state table of one arc. point.sp is repeated for each grid point with ``alterparam`` and ``reset``, so the models load once a table. Each input's source line is the corner's written edge (Input edge).
+   * - arc.sp, point.sp, point_edge.sp
+     - one side-state table of one arc. point.sp is repeated for each grid point, and point_edge.sp within it for each input edge that the point runs, with ``alterparam`` and ``reset``, so the models load once a table. Each input's source line is the corner's written edge (Input edge).
    * - pins.sp, capacitance.sp, leakage.sp
      - the pin capacitance and leakage points of one cell
    * - capacitance_ac.sp, capacitance_ac_point.sp, device_leakage.sp
