@@ -166,7 +166,7 @@ OpenSTA adds the capacitance of a three-state output pin to its own net, so a ta
 
 Each point echoes ``point TAG`` before its measures and ``end TAG`` after them. A point fails when its tag is missing or not ended, when a measure prints failed or a value that is not a number, when ngspice warns that a vector is not available, or when the output has not settled within 2% of the supply of its rail at the end of each edge. ngspice gives only that warning when an expression in the ``.control`` block reads a measure of an earlier plot after the next ``tran``, and then goes on with the expression's else branch (tests/cases/decks/missing_vector.sp, finding V2).
 
-Each run has its own folder under the runs folder of its build, holding the deck, the cell netlist, the log, time.txt with the user, system and wall time, and a .spiceinit with ``set num_threads=1``. This ngspice build ignores OMP_NUM_THREADS and runs two threads by default, which stalls a 2-core machine. tests/spice.test spice-threads runs a deck that prints the Threads line of its own ngspice process after a transient, and requires one thread from the pool's .spiceinit and two from one that sets ``num_threads=2``. ngspice runs under ``stdbuf -oL``, because a note that it writes to stderr once landed inside a result line of its buffered stdout. A run fails when ngspice exits non-zero or leaves no run time in time.txt. The first such run stops the pool at once: no further run starts, the running ones are stopped, and the build fails with the run's folder. A run that ends frees its place at once, while runs started before it go on. ngspice, stdbuf, pkill and /usr/bin/time are looked up before any run folder is written.
+Each run has its own folder under the runs folder of its build, holding the deck, the cell netlist, the log, time.txt with the user, system and wall time, and a .spiceinit with ``set num_threads=1``. This ngspice build ignores OMP_NUM_THREADS and runs two threads by default, which stalls a 2-core machine. tests/spice.test spice-threads runs a deck that prints the Threads line of its own ngspice process after a transient, and requires one thread from the pool's .spiceinit and two from one that sets ``num_threads=2``. ngspice runs under ``stdbuf -oL``, because a note that it writes to stderr once landed inside a result line of its buffered stdout. A run fails when ngspice exits non-zero or leaves no run time in time.txt. ngspice also exits with 1 when the last analysis of a deck was aborted, as a transient that fails to converge is, although the deck ran to its end. Such a run is judged point by point when every point of its deck ended in the log and the last point holds the aborted analysis, and the point with that analysis fails (tests/spice.test spice-run-aborted-last). The first such run stops the pool at once: no further run starts, the running ones are stopped, and the build fails with the run's folder. A run that ends frees its place at once, while runs started before it go on. ngspice, stdbuf, pkill and /usr/bin/time are looked up before any run folder is written.
 
 After the tables of a corner are built, each timing group's grid is refined. In each grid cell the error of bilinear interpolation is estimated along each axis as one eighth of the squared step times the largest second difference at the cell's corners, on the axis values that lookup interpolates. Where that estimate passes half of the bound between grid points (2.5% or 1 ps, whichever is larger) in any of the group's tables, the midpoint of that interval is added to the axis, and the new row or column is run for every side state. A disable table has one load and is refined along its transition index alone. There are at most 3 rounds, and a group that still passes its margin after them is logged by name. Then the centres of the 3 cells with the largest estimates and of the last cell of both axes are run directly for every side state, and the worst over the states must lie within 5% or 2 ps of the lookup there. A cell that misses gains the midpoints of both axes at its centre for one more round, and the centres of the four cells around that point are run again. A timing group that still misses after that is left out of the library written at that corner. The build prints it with the point and both values, and keeps it in the tables record and the run record. ``tclsh scripts/pending.tcl signoff/pending build/lib/run.tcl`` fails unless each part left out stands on signoff/pending under the key sow:left_out:CELL/CORNER/RELATED-OUTPUT/TYPE/SENSE, and unless each such row of a cell and corner that the record built names a part that it left out. All tables of one timing group keep the same indices, each written table carries its own index_1 and index_2, and every index starts and ends at the kit's values.
 
@@ -184,7 +184,7 @@ The rule holds for every transient of the build and of its checks: table and ref
 
 One runner, ::chillvt::char::step_runs, takes every point of the build and of its checks through the rule. Its callers give it batches of points, each point with its maximum step for each transient, a command that writes the deck of a batch's pending points, and a command that judges one point from its measures. The judge passes the point with its values and the output edge of each transient, asks for a retry with a changed point, or fails it. The runner runs every batch's pass in one pool, compares each passed point's steps with its edges, and reruns the coarse ones. run_tables judges table, refinement and direct points, charge_measures the charge points of the pins and of three-state outputs, and ::chillvt::path::simulate the runs of every timed path of a library in one pool, or of a mapped design.
 
-A failed table point is run again with four times the settling time, at most twice. Each later pass of a batch runs in the folder passN of its folder, with its retried and its rerun points together. A point that still fails after its retries, or that still needs a finer step after two reruns, stops the build, and the message names the table. The build logs each pass's retried points to stderr as points to retry, with the first one's reason, and names them again when their retry passes. Only a point lost after its retries is logged as failed. Table points count each grid point once, and their CPU includes every rerun, so the CPU per table point in the reports compares with earlier runs.
+A failed table point is run again with four times the settling time, at most twice. A point that ran at steps of its own, not the window's, retries at nine tenths of them, because ngspice can fail to converge at one exact step and pass at any other. A refinement point of fa_2 at 1.8 V stopped make library at d79d0e2 so, and tests/step.test step-retry-converges runs it. Each later pass of a batch runs in the folder passN of its folder, with its retried and its rerun points together. A point that still fails after its retries, or that still needs a finer step after two reruns, stops the build, and the message names the table. The build logs each pass's retried points to stderr as points to retry, with the first one's reason, and names them again when their retry passes. Only a point lost after its retries is logged as failed. Table points count each grid point once, and their CPU includes every rerun, so the CPU per table point in the reports compares with earlier runs.
 
 Input edge
 ----------

@@ -239,6 +239,28 @@ test spice-run-values {a finished run gives the values of its points, and a fail
         [error_of {::chillvt::char::run_values [file join $work values_two_points] $result {p0_0 p0_2} $arc $corner}]
 } -match glob -result {{p0_0 p0_1} 0.010253 {CHILLVT RUN FAILED} {{CHILLVT RUN FAILED} {*values_two_points p0_2: point p0_2 is missing from the log}}}
 
+# aborted_last.txt is the log of a one-point table deck of fa_2 at 1.8 V whose
+# second transient stopped on ngspice's timestep error, so ngspice exited with 1.
+test spice-run-aborted-last {a run whose last analysis was aborted is judged by its points, and an unfinished point, another exit or an earlier abort stops it} -body {
+    set text [::chillvt::read_text [file join $cases logs aborted_last.txt]]
+    set earlier [string map {"point r1_30" "point r1_29" "end r1_30" "end r1_29"} $text]
+    append earlier [string map {r1_29 r1_30} [lindex [regexp -inline {point r1_29\n.*?\nsettled1[^\n]*\n} $earlier] 0]] \
+        "delay2 = 1e-10\nfirst2 = 1e-10\nsecond2 = 2e-10\nsettled2 = 0.0\nend r1_30\n"
+    foreach {name log tags} [list aborted $text r1_30 unfinished $text {r1_30 r1_31} earlier $earlier {r1_29 r1_30}] {
+        file mkdir [file join $work $name]
+        ::chillvt::write_text [file join $work $name run.log] $log
+        ::chillvt::write_text [file join $work $name deck.sp] [join [lmap tag $tags {format {echo "point %s"} $tag}] \n]\n
+    }
+    set failed {exit 1 user 0.1 system 0.0 wall 0.1}
+    set measures $::chillvt::char::measures
+    list [::chillvt::char::run_points [file join $work aborted] $failed r1_30 $measures] \
+        [::chillvt::char::run_points [file join $work aborted] [dict replace $failed exit 0] r1_30 $measures] \
+        [lindex [error_of {::chillvt::char::run_points [file join $work unfinished] $failed {r1_30 r1_31} $measures}] 0] \
+        [lindex [error_of {::chillvt::char::run_points [file join $work aborted] [dict replace $failed exit 2] r1_30 $measures}] 0] \
+        [lindex [error_of {::chillvt::char::run_points [file join $work earlier] $failed {r1_29 r1_30} $measures}] 0] \
+        [::chillvt::spice::last_aborted [file join $work missing] $failed]
+} -result {{r1_30 {failed {tran simulation(s) aborted}}} {r1_30 {failed {tran simulation(s) aborted}}} {CHILLVT RUN FAILED} {CHILLVT RUN FAILED} {CHILLVT RUN FAILED} 0}
+
 test spice-run-no-jobs {no table and no other folder runs nothing} -body {
     ::chillvt::char::run_tables {} $corner
 } -result {{} {}}

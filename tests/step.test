@@ -178,6 +178,22 @@ test step-kept-run {a rerun leaves out the transient whose step was fine, and it
             [lindex [dict get $job pending_first] 0 3]] 0]}] [expr {$fall < $rise}]
 } -result {1 0 1 1 1 1}
 
+# A refinement point of fa_2 at 1.8 V from make library at d79d0e2, at the
+# steps of its step rerun and the settling time of its first retry. ngspice
+# stops its falling transient at that exact step on the timestep error, and
+# the retry at nine tenths of the steps runs through.
+test step-retry-converges {a point that fails to converge at its own steps passes at nine tenths of them} -body {
+    ::chillvt::kit::liberty sky130_fd_sc_hd__fa_2
+    set job [step_job sky130_fd_sc_hd__fa_2 tt_025C_1v80 A COUT positive_unate {B 1 CIN 0} {} [file join $work converge]]
+    set steps {2.01662e-12 1.9695e-12}
+    dict set job pending [list [list r1_30 1.5 0.00814365 1.77963e-08 $steps {}]]
+    lassign [::chillvt::char::run_tables [list $job] [dict get $job corner]] jobs
+    set job [lindex $jobs 0]
+    set first [::chillvt::read_text [file join $work converge run.log]]
+    list [regexp {Timestep too small} $first] [lsort [dict keys [dict get $job found r1_30]]] \
+        [lmap step [dict get $job steps r1_30] original $steps {expr {abs($step / $original - 0.9) < 1e-9}}]
+} -result {1 {cell_fall cell_rise fall_transition rise_transition} {1 1}}
+
 # The grid entry of finding U1, held to a value that a fine-step run gave and
 # no table produced.
 test step-case {buf_1 fall_transition at the U1 grid entry is within 0.5% of its fine-step value} -body {

@@ -23,6 +23,9 @@ namespace eval ::chillvt::char {
     # each retry widens the settling time four times, at most twice
     variable retries 2
     variable widen 4
+    # ngspice can fail to converge at one exact step and pass at any other, so
+    # a point that ran at its own steps retries at nine tenths of them
+    variable retry_step 0.9
     variable reltol 1e-4
     # The first run's maximum internal step as a share of one edge's window. The
     # step rule reruns a point whose step was coarse against its edges over a
@@ -442,7 +445,7 @@ proc ::chillvt::char::three_state_lines {tag cell arc state corner transition lo
 # names, the measures that a point's deck left out.
 proc ::chillvt::char::run_points {folder result tags measures {kind other} {omitted {}}} {
     set log [file join $folder run.log]
-    if {[dict get $result exit] != 0} {
+    if {[dict get $result exit] != 0 && ![::chillvt::spice::last_aborted $folder $result]} {
         ::chillvt::fail {RUN FAILED} [::chillvt::spice::exit_failure $folder $result]
     }
     set text [::chillvt::read_text $log]
@@ -870,6 +873,7 @@ proc ::chillvt::char::table_deck {jobs corner name points} {
 # takes the measures of the transients that it kept from the run before.
 proc ::chillvt::char::table_judge {jobs corner name point status data} {
     variable widen
+    variable retry_step
     variable transient_measures
     set job [lindex $jobs $name]
     set arc [dict get $job arc]
@@ -892,6 +896,8 @@ proc ::chillvt::char::table_judge {jobs corner name point status data} {
         set retry [dict replace $point settle $settle stops {} kept {}]
         if {[dict get $point window]} {
             dict set retry steps [window_steps $arc [dict get $point transition] $settle]
+        } else {
+            dict set retry steps [lmap step [dict get $point steps] {expr {$retry_step * $step}}]
         }
         return [dict create verdict retry reason $data point $retry]
     }

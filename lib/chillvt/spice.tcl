@@ -64,8 +64,9 @@ proc ::chillvt::spice::job_count {} {
 }
 
 # Runs decks, at most job_count at once, and returns folder -> {exit user
-# system wall}. The first run that exits non-zero or leaves no run time stops
-# the others at once and fails, naming its folder.
+# system wall}. The first run that exits non-zero, but for an aborted last
+# analysis, or leaves no run time stops the others at once and fails, naming
+# its folder.
 proc ::chillvt::spice::run {folders} {
     variable running
     variable finished
@@ -102,7 +103,7 @@ proc ::chillvt::spice::run {folders} {
 proc ::chillvt::spice::first_failure {} {
     variable finished
     dict for {folder result} $finished {
-        if {[dict get $result exit] != 0} {
+        if {[dict get $result exit] != 0 && ![last_aborted $folder $result]} {
             return [exit_failure $folder $result]
         }
         if {![::chillvt::is_number [dict get $result wall]]} {
@@ -114,6 +115,30 @@ proc ::chillvt::spice::first_failure {} {
 
 proc ::chillvt::spice::exit_failure {folder result} {
     return "ngspice exited with [dict get $result exit] in $folder: [log_cause $folder]"
+}
+
+# ngspice exits with 1 when the last analysis of its deck was aborted, as it
+# does for a transient that fails to converge, even where the deck ran to its
+# end. Such a run is judged point by point when every point of its deck ended
+# in the log and the last one holds the aborted analysis.
+proc ::chillvt::spice::last_aborted {folder result} {
+    set deck [file join $folder deck.sp]
+    set log [file join $folder run.log]
+    if {[dict get $result exit] != 1 || ![file readable $deck] || ![file readable $log]} {
+        return 0
+    }
+    set tags [regexp -all -inline -line {^echo "point (\S+)"$} [::chillvt::read_text $deck]]
+    if {![llength $tags]} {
+        return 0
+    }
+    set text "\n[::chillvt::read_text $log]\n"
+    foreach {line tag} $tags {
+        if {[string first "\nend $tag\n" $text] < 0} {
+            return 0
+        }
+    }
+    set last [string last "\npoint " $text]
+    return [expr {[string first "simulation(s) aborted" [string range $text $last end]] >= 0}]
 }
 
 # first error line of run.log
@@ -243,7 +268,7 @@ proc ::chillvt::spice::parse_log {text tags measures} {
             continue
         }
         # ngspice only warns when an expression reads a vector of an earlier plot, and goes on
-        if {[regexp {failed|[Ee]rror|out of interval|not available|[Ww]arning from checkvalid} $line]} {
+        if {[regexp {failed|[Ee]rror|out of interval|not available|[Ww]arning from checkvalid|simulation\(s\) aborted} $line]} {
             dict with points $tag {lappend errors [string trim $line]}
             continue
         }

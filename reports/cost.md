@@ -10,6 +10,7 @@ This report sets the table benches of revision 36265d7 beside those of f6cf186, 
 | A window ends four estimated delays and transitions after the input crosses its upper slew threshold, and never before the last point of the input edge. Settling was counted from that last point. | the flat tail after a falling input near threshold, whose last 1% of swing takes most of its span |
 | A first run takes a two-hundredth of its window as its maximum step, in place of a thousandth. The step rule reruns a point whose step was coarse against its output edge. | most of the first run, which at 0.76 V nearly every point repeats |
 
+| A rerun leaves out a transient of the point whose step was already fine against its edge, and keeps that transient's measures from the run before. | the rerun of the edge that did not need it, which at tt_025C_1v80 is about a quarter of the rerun transients |
 | A chain of the driver matrix or the fanout check takes a two-hundredth of its window as its first step, in place of a two-thousandth. Its step rule reruns a chain whose step was coarse against its shortest edge. | most of the first run of each chain, whose window the estimate makes several times too long near threshold |
 
 The first and third change are made at combinational points only. At three-state points they moved ebufn_2's disable times, the integral of the holding current over the window, by up to 2.1 ps, as the last section gives.
