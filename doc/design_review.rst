@@ -105,7 +105,7 @@ Budgets
      - A near-threshold transition index with a ratio of 3.6 between points missed by 11% between them.
      - high
      - Near-threshold transition indices keep the ratio between neighbours at 2.3 or less and gain points where signoff shows a miss.
-     - tests/estimate.test requires a span of exactly three ratios of 2.3 to take four points and one just past it five. The sample at tt_025C_0v76 starts from the estimated index of 14 points and gains points where refinement asks, and signoff arcs passes there (reports/sample.md). The library at all three near-threshold corners, built at a7aaa38, has its grids and refinement in reports/library.md, and signoff arcs fails there only on ebufn_2 items that stand as 'tool:' rows.
+     - tests/estimate.test requires a span of exactly three ratios of 2.3 to take four points and one just past it five. The sample at tt_025C_0v76 starts from the estimated index of 14 points and gains points where refinement asks, and signoff arcs passes there (reports/sample.md). The library at all three near-threshold corners, built at 76fe549, has its grids and refinement in reports/library.md, and signoff arcs fails there only on ebufn_2 items that stand as 'tool:' rows.
    * - R14
      - The sigma proof at 50 against 200 samples fails by chance in 27 to 38% of seed choices, and a one-seed patch makes both sigmas zero.
      - high

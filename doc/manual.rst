@@ -176,7 +176,7 @@ Each transient of a combinational point first runs with a maximum internal step 
 
 A rerun transient of a table or enable point ends one edge after the later of its last slew crossing and its input's upper slew threshold, and not after its first window. The written edge's tail past that threshold moves no output threshold that the rerun measures. Only the edge is measured again, and the first run already showed the output settled at the end of the whole window, so the rerun takes that run's settled check. A disable point's rerun keeps its whole window, because its delay ends at the last crossing of the driver's lag and its final check is made at the end of the window.
 
-At 0.76 V nearly every point of the sample is rerun. With whole windows the sample at revision 7188fa2 cost 0.87 CPU s a table point at 0.76 V, and with the shorter reruns at 2014a9a 0.34 s, against 0.19 s before the rule at 8054d62 (reports/sample.md at each revision). The model load was then 3.3 CPU s of each deck, and the sample loads the models in 225 decks. The model subset removes that load and moves no value. The sample built at e829f48 and at 67c7a0f, side by side on the developers' host with 4 runs each at once, gave the same libraries to the last digit, and CPU per table point of 0.577 s and 0.360 s at 0.76 V and 0.501 s and 0.267 s at 1.8 V. The run of e829f48 ended about 9 minutes after the other, with the host to itself. The host was slower during that run than at 2014a9a, since a deck that only loads the whole section took 3.3 CPU s in an earlier measurement and 6.5 s in one just before it, so only the ratio carries over. Scaled by it, the 0.34 s of e829f48 becomes 0.21 s at 0.76 V. The sample built alone at a892c4e took 0.23 s a table point at 0.76 V and 0.21 s at 1.8 V, and the nine-cell library built at a4ca4c3 took 0.28 s at 1.8 V against 0.42 s at e829f48 (reports/sample.md and reports/library.md). The points rerun for their step are as many as before, 3119 of 3643 at 0.76 V, because no value moved. The written edge's longer span raised the cost again: the sample built at 3d573dc, with 7 runs at once, took 0.49 s a table point at 1.8 V and 0.60 s at 0.76 V, against 0.28 s and 0.39 s at 5a17d1d (reports/sample.md). The cost repair at 36265d7, with held inputs on DC sources, windows that settle from the input's upper slew threshold and coarser first runs, took 0.668 of f6cf186's ngspice CPU at 0.76 V and 0.721 at 1.8 V on nor3_4, xnor2_1 and buf_1, run side by side, and moved no table value of theirs by more than 0.33% but one delay of nearly zero (reports/cost.md).
+At 0.76 V nearly every point of the sample is rerun. With whole windows the sample at revision 7188fa2 cost 0.87 CPU s a table point at 0.76 V, and with the shorter reruns at 2014a9a 0.34 s, against 0.19 s before the rule at 8054d62 (reports/sample.md at each revision). The model load was then 3.3 CPU s of each deck, and the sample loads the models in 225 decks. The model subset removes that load and moves no value. The sample built at e829f48 and at 67c7a0f, side by side on the developers' host with 4 runs each at once, gave the same libraries to the last digit, and CPU per table point of 0.577 s and 0.360 s at 0.76 V and 0.501 s and 0.267 s at 1.8 V. The run of e829f48 ended about 9 minutes after the other, with the host to itself. The host was slower during that run than at 2014a9a, since a deck that only loads the whole section took 3.3 CPU s in an earlier measurement and 6.5 s in one just before it, so only the ratio carries over. Scaled by it, the 0.34 s of e829f48 becomes 0.21 s at 0.76 V. The sample built alone at a892c4e took 0.23 s a table point at 0.76 V and 0.21 s at 1.8 V, and the nine-cell library built at a4ca4c3 took 0.28 s at 1.8 V against 0.42 s at e829f48 (reports/sample.md and reports/library.md). The points rerun for their step are as many as before, 3119 of 3643 at 0.76 V, because no value moved. The written edge's longer span raised the cost again: the sample built at 3d573dc, with 7 runs at once, took 0.49 s a table point at 1.8 V and 0.60 s at 0.76 V, against 0.28 s and 0.39 s at 5a17d1d (reports/sample.md). The cost repair, with held inputs on DC sources, windows that settle from the input's upper slew threshold, coarser first runs and reruns that leave out a transient whose step was fine, took 0.653 of f6cf186's ngspice CPU at 0.76 V and 0.638 at 1.8 V at d79d0e2 on nor3_4, xnor2_1 and buf_1, run side by side, and moved no table value of theirs by more than 0.33% but one delay of nearly zero (reports/cost.md). The library built by make library at 76fe549, with 8 runs at once, took 0.40 CPU s a table point at 0.76 V and 0.31 s at 1.8 V, and 17,649 CPU s of ngspice in 3007 s of wall time. The build at a7aaa38, with 7 runs at once, took 0.83 s and 0.68 s, and 37,329 CPU s in 6232 s (reports/library.md at each revision).
 
 reports/step_study.md also runs ngspice's truncation error control at the window's step, at the U1 point and at the smallest load of the same input. trtol 0.1 gives +0.32% and +0.16% from the converged value, at the cost of the window's run alone. It is not used. The step rule compares the maximum step with the edge, and a control by trtol would need a rule on the steps that ngspice took instead, with a convergence run over every cell and corner, while +0.33% leaves little of the step test's 0.5%. Two other ways were not run: a first step taken from the measured edges of a point's neighbours, which finding V3 costs at 3.5 to 6 times the two runs of the rule where the run keeps its whole window, and a first pass over part of the start grid to seed the rest.
 

@@ -633,10 +633,10 @@ proc ::chillvt::char::arc_jobs {cells corner} {
 # Runs batches of points under the step rule, every batch's pass in one pool.
 # batches is name -> {folder FOLDER points POINTS measures NAMES kind KIND
 # later KIND ?first RESULT? ?transient_measures {NAMES ...}?}. Each point is a
-# dict with its tag and steps, the
-# maximum step in s of each of its transients. kind names the first pass and
-# later the passes after it for the cost figures, and first is the finished
-# run of a first pass that the caller ran in its own pool. deck is called as
+# dict with its tag and steps, the maximum step in s of each of its
+# transients. kind names the first pass and later the passes after it for the
+# cost figures, and first is the finished run of a first pass that the caller
+# ran in its own pool. deck is called as
 # {*}$deck NAME POINTS and returns {DECK FILES}. judge is called as {*}$judge
 # NAME POINT STATUS DATA, with STATUS and DATA as parse_log gives them, and
 # returns a dict whose verdict is one of these:

@@ -1,6 +1,6 @@
 # Cost of the table benches
 
-This report sets the table benches of revision 36265d7 beside those of f6cf186, the revision before the cost repair. The benches of the revision that landed differ from those of 36265d7 only at three-state points, which keep the first step and the held pwl sources of f6cf186, so the paired runs below, of cells without a three-state output, hold for it. Both revisions ran `bin/chillvt -jobs 2 tables CORNER nor3_4 xnor2_1 buf_1` at tt_025C_1v80 and tt_025C_0v76, with the fits of tests/cases/devices/fits.tcl as build/reports/fits.tcl. The four runs went at once on an 8-core AMD EPYC host, each held to 2 cores of its own by taskset. The figures are those that each run printed at its end.
+This report sets the table benches of revision d79d0e2 beside those of f6cf186, the revision before the cost repair. The commits after d79d0e2 change the benches only where a point fails, and no point failed in the runs below. Three-state points keep the first step and the held pwl sources of f6cf186, so the runs of cells without a three-state output give the cost of the repair.
 
 ## Changes
 
@@ -9,7 +9,6 @@ This report sets the table benches of revision 36265d7 beside those of f6cf186, 
 | An input that a table deck holds at its side level is a DC source, not a pwl source of the written edge. | the 35 breakpoints of each held input in every transient |
 | A window ends four estimated delays and transitions after the input crosses its upper slew threshold, and never before the last point of the input edge. Settling was counted from that last point. | the flat tail after a falling input near threshold, whose last 1% of swing takes most of its span |
 | A first run takes a two-hundredth of its window as its maximum step, in place of a thousandth. The step rule reruns a point whose step was coarse against its output edge. | most of the first run, which at 0.76 V nearly every point repeats |
-
 | A rerun leaves out a transient of the point whose step was already fine against its edge, and keeps that transient's measures from the run before. | the rerun of the edge that did not need it, which at tt_025C_1v80 is about a quarter of the rerun transients |
 | A chain of the driver matrix or the fanout check takes a two-hundredth of its window as its first step, in place of a two-thousandth. Its step rule reruns a chain whose step was coarse against its shortest edge. | most of the first run of each chain, whose window the estimate makes several times too long near threshold |
 
@@ -17,24 +16,44 @@ The first and third change are made at combinational points only. At three-state
 
 ## Paired runs
 
-A table point counts each grid point once. The points that the run prints also count each rerun.
+Each pair ran `bin/chillvt -jobs 2 tables CORNER nor3_4 xnor2_1 buf_1` at both revisions at once, with the fits of tests/cases/devices/fits.tcl as build/reports/fits.tcl, on an 8-core AMD EPYC host, each run held to 2 cores of its own by taskset. The first pair at tt_025C_1v80 ran while tests ran on two other cores for part of it, the pair at tt_025C_0v76 while a build of the library used the host's other cores, and the second pair at tt_025C_1v80 with the rest of the host idle. The figures are those that each run printed at its end. A table point counts each grid point once. The points that a run prints also count each rerun.
 
-| corner | revision | ngspice CPU (s) | table points | points rerun at a finer step | CPU a table point (s) | ratio of CPU to f6cf186 | goal |
-|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | f6cf186 | 645.0 | 876 | 72 | 0.736 | | |
-| tt_025C_1v80 | 36265d7 | 464.9 | 864 | 854 | 0.538 | 0.721 | at most 0.70, not met |
-| tt_025C_0v76 | f6cf186 | 1578.3 | 1838 | 1667 | 0.859 | | |
-| tt_025C_0v76 | 36265d7 | 1054.0 | 1838 | 1838 | 0.573 | 0.668 | at most 0.75, met |
+| pair | corner | revision | ngspice CPU (s) | table points | points rerun at a finer step | CPU a table point (s) |
+|---|---|---|---|---|---|---|
+| first | tt_025C_1v80 | f6cf186 | 386.5 | 876 | 72 | 0.441 |
+| first | tt_025C_1v80 | d79d0e2 | 246.4 | 864 | 854 | 0.285 |
+| second | tt_025C_1v80 | f6cf186 | 380.1 | 876 | 72 | 0.434 |
+| second | tt_025C_1v80 | d79d0e2 | 232.2 | 864 | 854 | 0.269 |
+| first | tt_025C_0v76 | f6cf186 | 973.0 | 1838 | 1667 | 0.529 |
+| first | tt_025C_0v76 | d79d0e2 | 635.6 | 1838 | 1838 | 0.346 |
 
-At tt_025C_0v76 both revisions refined every timing group to the same grid. At tt_025C_1v80 the refinement of nor3_4 A to Y ended with one load value fewer at 36265d7, 12 points.
+| pair | corner | CPU against f6cf186 | CPU a table point against f6cf186 | goal |
+|---|---|---|---|---|
+| first | tt_025C_1v80 | 0.638 | 0.646 | at most 0.70, met |
+| second | tt_025C_1v80 | 0.611 | 0.619 | at most 0.70, met |
+| first | tt_025C_0v76 | 0.653 | 0.653 | at most 0.75, met |
+
+At tt_025C_0v76 both revisions refined every timing group to the same grid. At tt_025C_1v80 the refinement of nor3_4 A to Y ends with one load value fewer than at f6cf186, 12 points, so the point counts differ there by 1.4%, and the ratio a table point stands beside the ratio of the runs.
+
+Earlier pairs of the same command show how far the ratio moves from run to run. Their revisions differ from d79d0e2 only in that a rerun ran both transients of a point again.
+
+| revision | runs at once | corner | CPU against f6cf186 |
+|---|---|---|---|
+| 36265d7 | four, both corners of both revisions | tt_025C_1v80 | 0.721, 464.9 s against 645.0 s |
+| 36265d7 | four, both corners of both revisions | tt_025C_0v76 | 0.668, 1054.0 s against 1578.3 s |
+| 2749a12 | four, with two trials of other rerun steps | tt_025C_1v80 | 0.666 |
+| 2749a12 | two, three pairs in turn | tt_025C_1v80 | 0.701, 0.663 and 0.698 |
+| 2749a12 | two | tt_025C_0v76 | 0.651 |
+
+A run of the change that leaves out fine transients, beside a run of 2749a12 at tt_025C_1v80, took 278.1 CPU s against 288.5 s. Its reruns took 126.3 s against 136.7 s, and no table value moved by more than 0.002%.
 
 ## Table values
 
-Every value of the three cells' tables at each grid point that both runs hold, 36265d7 against f6cf186.
+Every value of the three cells' tables at each grid point that both revisions hold, d79d0e2 against f6cf186, from the paired run at tt_025C_0v76, and at tt_025C_1v80 from the run of the change that leaves out fine transients, whose table benches are those of d79d0e2. The values are those of 36265d7 to the digits given.
 
 | corner | cell | values | median change | worst change | at |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | nor3_4 | 1488 | 0.0088% | 0.86% | C to Y cell_fall at 0.863 ns and 0.0005 pF, -0.885 ps against -0.877 ps |
+| tt_025C_1v80 | nor3_4 | 1488 | 0.0088% | 0.86% | C to Y cell_fall at 0.863 ns and 0.0005 pF, -0.877 ps against -0.885 ps |
 | tt_025C_1v80 | xnor2_1 | 1536 | 0.0088% | 0.33% | B to Y cell_fall at 1.5 ns and 0.0005 pF |
 | tt_025C_1v80 | buf_1 | 280 | 0.0072% | 0.14% | A to X fall_transition at 0.282 ns and 0.00319 pF |
 | tt_025C_0v76 | nor3_4 | 3000 | 0.0018% | 0.11% | B to Y rise_transition at 1076 ns and 0.0013 pF |
@@ -45,7 +64,7 @@ tests/step.test step-middle-corner and step-nominal hold five points at each cor
 
 ## The sample against f6cf186
 
-The fixed sample was built with `bin/chillvt ci` at f6cf186 and with the revision that landed, each from the same fits, and every value of their tables records was compared at each grid point that both hold.
+The fixed sample was built with `bin/chillvt ci` at f6cf186 and at af2cae1, each from the same fits, and every value of their tables records was compared at each grid point that both hold. The sample was not built again after the change that leaves out fine transients, which moved no value of the three cells above by more than 0.002%. Each change stands against its earlier value, in that order.
 
 | corner | cell | values | median change | worst change | at |
 |---|---|---|---|---|---|
