@@ -221,6 +221,8 @@ proc ::chillvt::char::point_lines {tag arc corner transition load settle steps {
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
     set start 10e-12
+
+    # one transient an input edge
     set edges {}
     foreach number {1 2} edge [output_edges [dict get $arc sense]] input_edge {rise fall} step $steps stop $stops {
         if {$number in $kept} {
@@ -455,6 +457,8 @@ proc ::chillvt::char::run_points {folder result tags measures {kind other} {omit
         ::chillvt::fail {RUN FAILED} "ngspice: [string trim $line] in $log"
     }
     account $folder $result [llength $tags] $kind
+
+    # points with measures left out
     set whole [lmap tag $tags {expr {[dict exists $omitted $tag] ? [continue] : $tag}}]
     set points [::chillvt::spice::parse_log $text $whole $measures]
     dict for {tag names} $omitted {
@@ -704,6 +708,7 @@ proc ::chillvt::char::step_runs {batches deck judge {retries 0} {others {}}} {
                 dict set outcome $name cpu [expr {[dict get $outcome $name cpu] + [dict get $result user] + [dict get $result system]}]
             }
             set tags [lmap point [dict get $pending $name] {dict get $point tag}]
+            # measures of kept transients
             set omitted [dict create]
             foreach point [dict get $pending $name] {
                 if {[dict exists $point kept] && [llength [dict get $point kept]]} {
@@ -758,6 +763,7 @@ proc ::chillvt::char::step_runs {batches deck judge {retries 0} {others {}}} {
                     dict incr statistics step_reruns
                     dict set counts $name $tag [list $failed [incr reruns]]
                     set rerun [dict replace [dict get $verdict rerun] steps $finer]
+                    # transients already fine
                     if {[dict exists $batch transient_measures]} {
                         dict set rerun kept [lmap step [dict get $point steps] value $finer number [lsearch -all $finer *] {
                             expr {$value == $step ? $number + 1 : [continue]}
@@ -877,6 +883,8 @@ proc ::chillvt::char::table_judge {jobs corner name point status data} {
     variable transient_measures
     set job [lindex $jobs $name]
     set arc [dict get $job arc]
+
+    # carried measures
     if {$status eq "values" && [dict exists $point kept]} {
         foreach number [dict get $point kept] {
             foreach measure [lindex $transient_measures $number-1] {

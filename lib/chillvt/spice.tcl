@@ -131,12 +131,16 @@ proc ::chillvt::spice::last_aborted {folder result} {
     if {![llength $tags]} {
         return 0
     }
+
+    # every point ended
     set text "\n[::chillvt::read_text $log]\n"
     foreach {line tag} $tags {
         if {[string first "\nend $tag\n" $text] < 0} {
             return 0
         }
     }
+
+    # aborted in the last point
     set last [string last "\npoint " $text]
     return [expr {[string first "simulation(s) aborted" [string range $text $last end]] >= 0}]
 }

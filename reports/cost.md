@@ -81,7 +81,7 @@ The fixed sample was built with `bin/chillvt ci` at f6cf186 and at af2cae1, each
 | tt_025C_0v76 | xnor2_1 | 3576 | 0.0017% | 0.13% | A to Y cell_rise at 0.200 ns and 0.0005 pF |
 | tt_025C_0v76 | ebufn_2 | 1702 | 0.0011% | 0.07% | A to Z cell_rise at 1175 ns and 0.0904 pF |
 
-Two values moved by more than 0.5%, both delays of nearly zero at tt_025C_1v80, by 4 fs and 8 fs. They stand on signoff/pending. The pin capacitances moved by at most 0.084%, ebufn_2 TE_B's fall_capacitance at tt_025C_1v80.
+Two values moved by more than 0.5%, both delays of nearly zero at tt_025C_1v80, by 4 fs and 8 fs. They stand on signoff/pending. Each point was run again alone with the benches of the revision that landed, then at a tenth and at a fortieth of the steps that the rule took it at, over the same windows. At a fortieth, inv_1's cell_fall is 0.1978 ps and nor3_4's -0.8740 ps. The repair's values, 0.1963 ps and -0.8775 ps, lie 0.73% and 0.40% from them, and f6cf186's, 0.192 ps and -0.885 ps, 2.9% and 1.3%, so both values moved toward the converged ones. The pin capacitances moved by at most 0.084%, ebufn_2 TE_B's fall_capacitance at tt_025C_1v80.
 
 ## Chains
 
