@@ -86,6 +86,14 @@ test report-table-point-cpu {the CPU per table point of each corner of an earlie
         [lindex [error_of {::chillvt::report::table_point_cpu "| CPU per table point | 0.40 s |\n"}] 0]
 } -result {{tt_025C_1v80 0.24 tt_025C_0v76 0.19} {tt_025C_1v80 0.40} {{CHILLVT REPORT GARBLED} {the report gives no CPU per table point}} {{CHILLVT REPORT GARBLED} {the CPU per table point at tt_025C_1v80 is "fast"}} {CHILLVT REPORT GARBLED} {CHILLVT REPORT GARBLED}}
 
+test report-whole-run {the CPU, wall time and runs at once of an earlier report's whole run, and a missing or garbled line fails} -body {
+    set line "The whole run took 37329.4 CPU s of ngspice and 6232 s of wall time, with 7 ngspice runs at once on 8 processors."
+    list [::chillvt::report::whole_run "## Cost\n\n$line\n"] \
+        [error_of {::chillvt::report::whole_run "## Cost\n"}] \
+        [error_of {::chillvt::report::whole_run [string map {37329.4 many} $line]}] \
+        [error_of {::chillvt::report::whole_run [string map {"6232 s" "0 s"} $line]}]
+} -result {{cpu 37329.4 wall 6232 jobs 7} {{CHILLVT REPORT GARBLED} {the report gives no CPU and wall time of the whole run}} {{CHILLVT REPORT GARBLED} {the whole run's CPU is "many"}} {{CHILLVT REPORT GARBLED} {the whole run's wall time is "0"}}}
+
 test report-worst-corner {the worst item of each corner, and a corner with no item fails} -body {
     set report [signoff_case two_corners]
     list [summary [::chillvt::report::worst_arc $report */tt_025C_1v80/*]] [summary [::chillvt::report::worst_arc $report */tt_025C_0v76/*]] \

@@ -165,6 +165,21 @@ proc ::chillvt::report::table_point_cpu {text} {
     ::chillvt::fail {REPORT GARBLED} "the report gives no CPU per table point"
 }
 
+# The ngspice CPU in s, the wall time in s and the runs at once of the whole
+# run of an earlier report. Returns {cpu CPU wall WALL jobs JOBS}.
+proc ::chillvt::report::whole_run {text} {
+    set pattern {^The whole run took (\S+) CPU s of ngspice and (\S+) s of wall time, with (\S+) ngspice runs at once}
+    if {![regexp -line $pattern $text -> cpu wall jobs]} {
+        ::chillvt::fail {REPORT GARBLED} "the report gives no CPU and wall time of the whole run"
+    }
+    foreach {name value} [list CPU $cpu "wall time" $wall "runs at once" $jobs] {
+        if {![::chillvt::is_number $value] || $value <= 0} {
+            ::chillvt::fail {REPORT GARBLED} "the whole run's $name is \"$value\""
+        }
+    }
+    return [dict create cpu $cpu wall $wall jobs $jobs]
+}
+
 # The median error of each cell's entries in signoff's reference CSV, as
 # |own / kit - 1| in percent. Returns cell -> {median PERCENT entries COUNT}.
 proc ::chillvt::report::reference_by_cell {text} {
@@ -544,13 +559,17 @@ proc ::chillvt::report::read_run {path writer} {
 }
 
 # The section of a report that sets this run beside the report committed at
-# an earlier revision: CPU per table point at each corner, and rows of
-# {LABEL BEFORE NOW} that the caller adds.
+# an earlier revision: the CPU and wall time of the whole run, CPU per table
+# point at each corner, and rows of {LABEL BEFORE NOW} that the caller adds.
 proc ::chillvt::report::change_lines {run before old_report rows} {
     set old [table_point_cpu $old_report]
+    set whole [whole_run $old_report]
     set lines [list "" "## Change from revision $before" ""]
     lappend lines "The earlier figures are those of the report and libraries committed at revision $before." ""
     lappend lines "| figure | revision $before | this run |" "|---|---|---|"
+    lappend lines [format "| ngspice CPU of the whole run | %.1f s | %.1f s |" [dict get $whole cpu] [dict get $run cpu]] \
+        [format "| wall time of the whole run | %.0f s | %.0f s |" [dict get $whole wall] [dict get $run elapsed]] \
+        [format "| ngspice runs at once | %d | %d |" [dict get $whole jobs] [dict get $run jobs]]
     foreach corner [dict get $run corners] {
         set figures [dict get $run by_corner $corner]
         set earlier [expr {[dict exists $old $corner] ? [format "%.2f s" [dict get $old $corner]] : "not built"}]

@@ -1109,6 +1109,9 @@ The earlier figures are those of the report and libraries committed at revision 
 
 | figure | revision 76fe549 | this run |
 |---|---|---|
+| ngspice CPU of the whole run | 37329.3 s | 17648.8 s |
+| wall time of the whole run | 6232 s | 3007 s |
+| ngspice runs at once | 7 | 8 |
 | CPU per table point at tt_025C_1v80 | 0.68 s | 0.31 s |
 | CPU per table point at tt_025C_0v92 | 0.76 s | 0.38 s |
 | CPU per table point at tt_025C_0v76 | 0.83 s | 0.40 s |
