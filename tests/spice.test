@@ -241,12 +241,16 @@ test spice-run-values {a finished run gives the values of its points, and a fail
 
 # aborted_last.txt is the log of a one-point table deck of fa_2 at 1.8 V whose
 # second transient stopped on ngspice's timestep error, so ngspice exited with 1.
-test spice-run-aborted-last {a run whose last analysis was aborted is judged by its points, and an unfinished point, another exit or an earlier abort stops it} -body {
+test spice-run-aborted-last {a run whose last analysis was aborted is judged by its points, and an unfinished point, another exit, an earlier abort or one after the last point stops it} -body {
     set text [::chillvt::read_text [file join $cases logs aborted_last.txt]]
     set earlier [string map {"point r1_30" "point r1_29" "end r1_30" "end r1_29"} $text]
     append earlier [string map {r1_29 r1_30} [lindex [regexp -inline {point r1_29\n.*?\nsettled1[^\n]*\n} $earlier] 0]] \
         "delay2 = 1e-10\nfirst2 = 1e-10\nsecond2 = 2e-10\nsettled2 = 0.0\nend r1_30\n"
-    foreach {name log tags} [list aborted $text r1_30 unfinished $text {r1_30 r1_31} earlier $earlier {r1_29 r1_30}] {
+    set after [string map {"end r1_30" "delay2 = 1e-10\nfirst2 = 1e-10\nsecond2 = 2e-10\nsettled2 = 0.0\nend r1_30"} \
+        [regsub {\ndoAnalyses.*?\n\nend r1_30\n} $text "\nend r1_30\n"]]
+    append after "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"
+    foreach {name log tags} [list aborted $text r1_30 unfinished $text {r1_30 r1_31} earlier $earlier {r1_29 r1_30} \
+            after $after r1_30] {
         file mkdir [file join $work $name]
         ::chillvt::write_text [file join $work $name run.log] $log
         ::chillvt::write_text [file join $work $name deck.sp] [join [lmap tag $tags {format {echo "point %s"} $tag}] \n]\n
@@ -258,8 +262,10 @@ test spice-run-aborted-last {a run whose last analysis was aborted is judged by 
         [lindex [error_of {::chillvt::char::run_points [file join $work unfinished] $failed {r1_30 r1_31} $measures}] 0] \
         [lindex [error_of {::chillvt::char::run_points [file join $work aborted] [dict replace $failed exit 2] r1_30 $measures}] 0] \
         [lindex [error_of {::chillvt::char::run_points [file join $work earlier] $failed {r1_29 r1_30} $measures}] 0] \
+        [lindex [error_of {::chillvt::char::run_points [file join $work after] $failed r1_30 $measures}] 0] \
+        [::chillvt::char::run_points [file join $work after] [dict replace $failed exit 0] r1_30 $measures] \
         [::chillvt::spice::last_aborted [file join $work missing] $failed]
-} -result {{r1_30 {failed {tran simulation(s) aborted}}} {r1_30 {failed {tran simulation(s) aborted}}} {CHILLVT RUN FAILED} {CHILLVT RUN FAILED} {CHILLVT RUN FAILED} 0}
+} -result {{r1_30 {failed {tran simulation(s) aborted}}} {r1_30 {failed {tran simulation(s) aborted}}} {CHILLVT RUN FAILED} {CHILLVT RUN FAILED} {CHILLVT RUN FAILED} {CHILLVT RUN FAILED} {r1_30 {values {delay1 3.596035e-10 first1 1.608969e-9 second1 1.68787e-9 settled1 1.8 delay2 1e-10 first2 1e-10 second2 2e-10 settled2 0.0}}} 0}
 
 test spice-run-no-jobs {no table and no other folder runs nothing} -body {
     ::chillvt::char::run_tables {} $corner

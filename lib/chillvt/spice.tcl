@@ -120,7 +120,7 @@ proc ::chillvt::spice::exit_failure {folder result} {
 # ngspice exits with 1 when the last analysis of its deck was aborted, as it
 # does for a transient that fails to converge, even where the deck ran to its
 # end. Such a run is judged point by point when every point of its deck ended
-# in the log and the last one holds the aborted analysis.
+# in the log and the aborted analysis lies inside the last one.
 proc ::chillvt::spice::last_aborted {folder result} {
     set deck [file join $folder deck.sp]
     set log [file join $folder run.log]
@@ -140,9 +140,10 @@ proc ::chillvt::spice::last_aborted {folder result} {
         }
     }
 
-    # aborted in the last point
+    # aborted inside the last point
     set last [string last "\npoint " $text]
-    return [expr {[string first "simulation(s) aborted" [string range $text $last end]] >= 0}]
+    set close [string first "\nend " $text $last]
+    return [expr {$close > $last && [string first "simulation(s) aborted" [string range $text $last $close]] >= 0}]
 }
 
 # first error line of run.log
