@@ -4,6 +4,9 @@
 # check ties to the side state that the library's tables record as worst.
 # nor_light times inv_1 and nand2_1 B after nor3_4 outputs that drive one
 # input alone, the drivers whose edges the written input edge fits worst.
+# In fanout_four and fanout_eight each net also drives three or seven inv_1
+# inputs whose outputs are open, so that receivers switch within the edge
+# that drives them.
 inverters {
     {u1 A Y negative_unate} {u2 A Y negative_unate} {u3 A Y negative_unate} {u4 A Y negative_unate}
     {u5 A Y negative_unate} {u6 A Y negative_unate} {u7 A Y negative_unate} {u8 A Y negative_unate}
@@ -54,4 +57,12 @@ adder_sum_b {
 }
 adder_carry {
     {u1 A COUT positive_unate} {u2 B COUT positive_unate} {u3 CIN COUT positive_unate} {u4 A Y negative_unate}
+}
+fanout_four {
+    {u1 A Y negative_unate} {u2 A Y negative_unate} {u3 A Y negative_unate} {u4 A Y negative_unate}
+    {u5 A Y negative_unate} {u6 A Y negative_unate} {u7 A Y negative_unate} {u8 A Y negative_unate}
+}
+fanout_eight {
+    {u1 A Y negative_unate} {u2 A Y negative_unate} {u3 A Y negative_unate} {u4 A Y negative_unate}
+    {u5 A Y negative_unate} {u6 A Y negative_unate} {u7 A Y negative_unate} {u8 A Y negative_unate}
 }

@@ -181,7 +181,7 @@ test path-list {the project's list names a netlist for every path, and a garbled
     list [llength [lmap name [dict keys $project] {expr {[file exists [::chillvt::root sta paths $name.v]] ? $name : [continue]}}]] \
         [dict size $project] [lindex [error_of {::chillvt::path::list_paths $bad}] 0] \
         [lindex [error_of {::chillvt::path::list_paths $sense}] 0] [lindex [error_of {::chillvt::path::list_paths $open}] 0]
-} -result {15 15 {CHILLVT PATH LIST} {CHILLVT PATH LIST} {CHILLVT PATH LIST}}
+} -result {17 17 {CHILLVT PATH LIST} {CHILLVT PATH LIST} {CHILLVT PATH LIST}}
 
 test path-netlist {a netlist is read whole, and a garbled statement, an undeclared net or a missing end fails} -body {
     set netlist [::chillvt::path::read_netlist [file join $folder chain.v]]
@@ -196,7 +196,7 @@ test path-netlist {a netlist is read whole, and a garbled statement, an undeclar
         [lindex [dict get $netlist instances] 1] $cases
 } -result {chain {in u2_a} 4 {u2 sky130_fd_sc_hd__nand2_1 {A u2_a B n1 Y n2}} {{CHILLVT PATH NETLIST} {CHILLVT PATH NETLIST} {CHILLVT PATH NETLIST} {CHILLVT PATH NETLIST}}}
 
-test path-bind {the stages run from in to out with their side ports, and a break in the rules fails} -body {
+test path-bind {the stages run from in to out with their side ports and inv_1 loads, and a break in the rules fails} -body {
     set text [::chillvt::read_text [file join $folder chain.v]]
     set stages [dict get $paths chain]
     set results [list [lmap stage [dict get $chain stages] {
@@ -206,12 +206,17 @@ test path-bind {the stages run from in to out with their side ports, and a break
         {{.A(n2)} {.A(n1)}}
         {{inv_1 load} {nand2_1 load}}
         {{.A(out)} {.A(n2)}}
+        {{.A(out)} {.A(u2_a)}}
+        {{.Y(load_y)} {.Y(n1)}}
         {{chain(in, u2_a, out)} {chain(in, u2_a, spare, out)} {input u2_a;} "input u2_a;\n  input spare;"}
     } {
         set file [file join $work chain.v]
         ::chillvt::write_text $file [string map $change $text]
         lappend results [error_of {::chillvt::path::bind chain $stages [::chillvt::path::read_netlist $file] $library}]
     }
+    set fanout [file join $work fanout.v]
+    ::chillvt::write_text $fanout [string map [list endmodule "  wire extra_y;\n  sky130_fd_sc_hd__inv_1 extra (\n    .A(n1),\n    .Y(extra_y)\n  );\nendmodule"] $text]
+    lappend results [llength [::chillvt::path::bind chain $stages [::chillvt::path::read_netlist $fanout] $library]]
     lappend results [lindex [error_of {::chillvt::path::bind enable {{u1 TE_B Z positive_unate} {u2 A Y negative_unate}} \
         [::chillvt::path::read_netlist [file join $folder enable.v]] $library}] 1]
     set late [file join $work late.v]
@@ -238,7 +243,7 @@ endmodule
 }
     lappend results [lindex [error_of {::chillvt::path::bind late {{u1 A Y negative_unate} {u2 TE_B Z negative_unate}} \
         [::chillvt::path::read_netlist $late] $library}] 1]
-} -match glob -result {{{u1 n1 {} combinational} {u2 n2 {A u2_a} combinational} {u3 out {} combinational}} {{CHILLVT PATH NETLIST} {*side input u2 A is on in*}} {{CHILLVT PATH NETLIST} {*u3 A is not on net n2}} {{CHILLVT PATH NETLIST} {*instance load is neither a stage nor an inv_1 load on out}} {{CHILLVT PATH NETLIST} {*instance load is neither a stage nor an inv_1 load on out}} {{CHILLVT PATH NETLIST} {*input ports spare drive no side input}} {*is a three_state_disable arc, which moves no path} {*the enable stage u2 must be the first*}}
+} -match glob -result {{{u1 n1 {} combinational} {u2 n2 {A u2_a} combinational} {u3 out {} combinational}} {{CHILLVT PATH NETLIST} {*side input u2 A is on in*}} {{CHILLVT PATH NETLIST} {*u3 A is not on net n2}} {{CHILLVT PATH NETLIST} {*instance load is neither a stage nor an inv_1 load on a stage's net}} {{CHILLVT PATH NETLIST} {*out drives no inv_1 load}} {{CHILLVT PATH NETLIST} {*instance load is neither a stage nor an inv_1 load on a stage's net}} {{CHILLVT PATH NETLIST} {*the unused output net n1 has other pins on it}} {{CHILLVT PATH NETLIST} {*input ports spare drive no side input}} 3 {*is a three_state_disable arc, which moves no path} {*the enable stage u2 must be the first*}}
 
 test path-runs {a chain runs with the input rising and falling, an enable path with its enabling edge and both output edges} -body {
     list [lmap run [::chillvt::path::runs [dict get $chain stages]] {list [dict get $run name] [dict get $run edges]}] \

@@ -79,8 +79,9 @@ proc ::chillvt::path::cell_view {library cell} {
 # with net the stage's output net.
 # Fails unless the stages run from port in to port out, every other input of
 # a stage is an input port of its own, every other output of a stage drives
-# nothing, the net out drives inv_1 inputs alone, and each stage is one
-# timing group of the library that a path can time.
+# nothing, every other instance is an inv_1 whose input is on a stage's net
+# and whose output drives nothing, the net out drives at least one of them,
+# and each stage is one timing group of the library that a path can time.
 proc ::chillvt::path::bind {name stages netlist library} {
     variable receiver
     if {[dict get $netlist module] ne $name} {
@@ -169,24 +170,27 @@ proc ::chillvt::path::bind {name stages netlist library} {
         ::chillvt::fail {PATH NETLIST} "path $name: input ports [join $unused_ports {, }] drive no side input"
     }
 
-    # every other instance an inv_1 load on out, and no other pin on a stage's net
-    set loads 0
+    # every other instance an inv_1 load on a stage's net, with its output open
+    set stage_nets [lmap stage $bound_stages {dict get $stage net}]
+    set loads [dict create]
     dict for {instance definition} $instances {
         if {$instance in $staged} {
             continue
         }
         lassign $definition cell pins
-        if {$cell ne $receiver || ![dict exists $pins A] || [dict get $pins A] ne "out"} {
-            ::chillvt::fail {PATH NETLIST} "path $name: instance $instance is neither a stage nor an inv_1 load on out"
+        if {$cell ne $receiver || ![dict exists $pins A] || [dict get $pins A] ni $stage_nets} {
+            ::chillvt::fail {PATH NETLIST} "path $name: instance $instance is neither a stage nor an inv_1 load on a stage's net"
         }
-        incr loads
+        dict incr loads [dict get $pins A]
+        if {[dict exists $pins Y]} {
+            lappend unused_nets [dict get $pins Y]
+        }
     }
-    if {!$loads} {
+    if {![dict exists $loads out]} {
         ::chillvt::fail {PATH NETLIST} "path $name: out drives no inv_1 load"
     }
 
     # pins on each net
-    set stage_nets [lmap stage $bound_stages {dict get $stage net}]
     set counts [dict create]
     foreach instance [dict get $netlist instances] {
         dict for {pin pin_net} [lindex $instance 2] {
@@ -199,8 +203,9 @@ proc ::chillvt::path::bind {name stages netlist library} {
         }
     }
     foreach stage_net [lrange $stage_nets 0 end-1] {
-        if {[dict get $counts $stage_net] != 2} {
-            ::chillvt::fail {PATH NETLIST} "path $name: net $stage_net has [dict get $counts $stage_net] pins, not a driver and the next stage"
+        set wanted [expr {2 + ([dict exists $loads $stage_net] ? [dict get $loads $stage_net] : 0)}]
+        if {[dict get $counts $stage_net] != $wanted} {
+            ::chillvt::fail {PATH NETLIST} "path $name: net $stage_net has [dict get $counts $stage_net] pins, not a driver, the next stage and its inv_1 loads"
         }
     }
     return $bound_stages
