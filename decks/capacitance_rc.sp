@@ -1,4 +1,4 @@
-* chillvt pin charge through a resistor to the input threshold: @CELL@ @PIN@, corner @CORNER@
+* chillvt pin charge through a resistor to the input and far slew thresholds: @CELL@ @PIN@, corner @CORNER@
 .lib "@MODELS@" @SECTION@
 .include "cell.sp"
 .option scale=1e-6
@@ -25,6 +25,8 @@ echo "point rise"
 tran @STEP@ @STOP@ 0 @STEP@
 meas tran cross when v(@PIN@)=@THRESHOLD1@ rise=1
 meas tran charge integ i(vsense) from=0 to=cross
+meas tran far_cross when v(@PIN@)=@UPPER@ rise=1
+meas tran far_charge integ i(vsense) from=0 to=far_cross
 meas tran first when v(@PIN@)=@LOWER@ rise=1
 meas tran second when v(@PIN@)=@UPPER@ rise=1
 echo "end rise"
@@ -35,6 +37,8 @@ echo "point fall"
 tran @STEP@ @STOP@ 0 @STEP@
 meas tran cross when v(@PIN@)=@THRESHOLD2@ fall=1
 meas tran charge integ i(vsense) from=0 to=cross
+meas tran far_cross when v(@PIN@)=@LOWER@ fall=1
+meas tran far_charge integ i(vsense) from=0 to=far_cross
 meas tran first when v(@PIN@)=@UPPER@ fall=1
 meas tran second when v(@PIN@)=@LOWER@ fall=1
 echo "end fall"

@@ -235,32 +235,39 @@ test proof-case-garbled {a case without its value, with a garbled value or namin
     file delete -force [file join /tmp chillvt_case_[pid]]
 } -result {{{CHILLVT PROOF INPUT} {the case has no value}} {CHILLVT PROOF INPUT} {CHILLVT PROOF INPUT} {CHILLVT PROOF INPUT}}
 
-# A made-up log of the threshold bench at 1.8 V: 0.9 fC to the threshold on
-# the rise, 0.45 fC on the fall, 20 to 80% in 0.3 ns on both.
-proc threshold_log {{fall_charge 0.45e-15}} {
+# A made-up log of the threshold bench at 1.8 V. The rise takes 0.9 fC to the
+# threshold and 1.8 fC to 80%, which are 1 fF and 1.25 fF over their swings.
+# The fall takes 0.45 fC to the threshold and 1.008 fC to 20%, which are
+# 0.5 fF and 0.7 fF. Both edges take 0.3 ns from 20 to 80%.
+proc threshold_log {{fall_charge 0.45e-15} {far_charge 1.008e-15}} {
     set folder [file join /tmp chillvt_threshold_[pid]_[clock clicks]]
     file mkdir $folder
-    set lines [list "point rise" "cross = 1e-10" "charge = -0.9e-15" "first = 1e-10" "second = 4e-10" "end rise" \
-        "point fall" "cross = 1e-10"]
+    set lines [list "point rise" "cross = 1e-10" "charge = -0.9e-15" "far_cross = 2e-10" "far_charge = -1.8e-15" \
+        "first = 1e-10" "second = 4e-10" "end rise" "point fall" "cross = 1e-10"]
     if {$fall_charge ne ""} {
         lappend lines "charge = $fall_charge"
+    }
+    lappend lines "far_cross = 2e-10"
+    if {$far_charge ne ""} {
+        lappend lines "far_charge = $far_charge"
     }
     lappend lines "first = 1e-10" "second = 4e-10" "end fall"
     ::chillvt::write_text [file join $folder run.log] "[join $lines \n]\n"
     return $folder
 }
 
-test proof-threshold-values {the threshold bench gives the charge over the swing to the threshold, rising and falling} -body {
+test proof-threshold-values {the threshold bench gives the mean charge over the swings to the threshold and the far slew threshold, rising and falling} -body {
     set corner [::chillvt::corner tt_025C_1v80]
     set figures [::chillvt::proof::threshold_values [threshold_log] {exit 0 user 0.1 system 0 wall 0.1} $corner]
     lmap key {rise fall rise_transition fall_transition} {format %.4g [expr {[dict get $figures $key] * ($key in {rise fall} ? 1000 : 1)}]}
-} -result {1 0.5 0.3 0.3}
+} -result {1.125 0.6 0.3 0.3}
 
-test proof-threshold-missing {a threshold log without the fall's charge, or with a garbled one, fails} -body {
+test proof-threshold-missing {a threshold log without the fall's charge or far charge, or with a garbled one, fails} -body {
     set corner [::chillvt::corner tt_025C_1v80]
     list [lindex [error_of {::chillvt::proof::threshold_values [threshold_log {}] {exit 0 user 0.1 system 0 wall 0.1} $corner}] 0] \
+        [lindex [error_of {::chillvt::proof::threshold_values [threshold_log 0.45e-15 {}] {exit 0 user 0.1 system 0 wall 0.1} $corner}] 0] \
         [lindex [error_of {::chillvt::proof::threshold_values [threshold_log 0.4x5e-15] {exit 0 user 0.1 system 0 wall 0.1} $corner}] 0]
-} -result {{CHILLVT PROOF FAILED} {CHILLVT PROOF FAILED}}
+} -result {{CHILLVT PROOF FAILED} {CHILLVT PROOF FAILED} {CHILLVT PROOF FAILED}}
 
 test proof-threshold-side-level {a threshold bench whose charge point gives no level for a side input fails} -body {
     ::chillvt::cell::load sky130_fd_sc_hd__ebufn_2

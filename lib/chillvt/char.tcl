@@ -19,7 +19,8 @@ namespace eval ::chillvt::char {
     variable disable_final_share 0.1
     # written capacitance in pF of each three-state output: corner -> cell -> output
     variable output_capacitance [dict create]
-    variable charge_measures {charge1 charge2 first1 second1 first2 second2 cross1 half1 cross2 half2}
+    variable charge_measures {charge1 charge2 first1 second1 first2 second2 cross1 half1 cross2 half2
+        far_cross1 far_charge1 far_cross2 far_charge2}
     # each retry widens the settling time four times, at most twice
     variable retries 2
     variable widen 4
@@ -1088,7 +1089,9 @@ proc ::chillvt::char::charge_text {point} {
         LOWER [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}] \
         UPPER [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}] \
         THRESHOLD1 [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}] \
-        THRESHOLD2 [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}]]
+        THRESHOLD2 [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}] \
+        FAR1 [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}] \
+        FAR2 [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_fall] / 100.0}]]
     foreach number {1 2} edge {rise fall} step [dict get $point steps] {
         set input [ramp [dict get $point transition] $edge [dict get $point corner]]
         set stop [expr {10e-12 + $input + $settle}]
@@ -1262,10 +1265,12 @@ proc ::chillvt::char::output_capacitances {cells corner} {
 }
 
 # Rise and fall capacitance in pF of one charge point, each from its charge
-# over the full swing, and each also from its charge until the pin crosses its
-# input threshold over that part of the swing. A delay ends at that threshold,
-# and near threshold the receiving transistor's channel forms above it, so the
-# full swing overstates the load that a driver's delay sees.
+# over the full swing, and each as a driver's load: the mean of the charge
+# until the pin crosses its input threshold and the charge until it crosses
+# the far slew threshold, each over its part of the swing. The first sets the
+# driver's delay. The second also holds the charge that a receiver takes as
+# its own output moves, which lengthens the transition that the driver hands
+# on to the next stage.
 proc ::chillvt::char::charge_capacitance {cell corner point measured} {
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
@@ -1273,18 +1278,31 @@ proc ::chillvt::char::charge_capacitance {cell corner point measured} {
     if {$status ne "values"} {
         ::chillvt::fail {PIN FAILED} "$cell at [dict get $corner name], [dict get $point tag]: $data"
     }
+    foreach name {charge1 charge2 half1 half2 far_charge1 far_charge2} {
+        if {![dict exists $data $name] || ![::chillvt::is_number [dict get $data $name]]} {
+            ::chillvt::fail {PIN FAILED} "$cell at [dict get $corner name], [dict get $point tag]: no measure $name"
+        }
+    }
+
+    # charge over each part of the swing
     set rise [expr {-[dict get $data charge1] / $vdd * 1e12}]
     set fall [expr {[dict get $data charge2] / $vdd * 1e12}]
     set rise_swing [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}]
     set fall_swing [expr {$vdd * (1.0 - [dict get $thresholds input_threshold_pct_fall] / 100.0)}]
-    set rise_delay [expr {-[dict get $data half1] / $rise_swing * 1e12}]
-    set fall_delay [expr {[dict get $data half2] / $fall_swing * 1e12}]
-    foreach value [list $rise $fall $rise_delay $fall_delay] {
+    set rise_far_swing [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]
+    set fall_far_swing [expr {$vdd * (1.0 - [dict get $thresholds slew_lower_threshold_pct_fall] / 100.0)}]
+    set rise_threshold [expr {-[dict get $data half1] / $rise_swing * 1e12}]
+    set fall_threshold [expr {[dict get $data half2] / $fall_swing * 1e12}]
+    set rise_far [expr {-[dict get $data far_charge1] / $rise_far_swing * 1e12}]
+    set fall_far [expr {[dict get $data far_charge2] / $fall_far_swing * 1e12}]
+    foreach value [list $rise $fall $rise_threshold $fall_threshold $rise_far $fall_far] {
         if {$value <= 0} {
-            ::chillvt::fail {PIN FAILED} "$cell pin [dict get $point pin]: charge over swing is not positive ($rise, $fall, $rise_delay, $fall_delay pF)"
+            ::chillvt::fail {PIN FAILED} "$cell pin [dict get $point pin]: charge over swing is not positive ($rise, $fall, $rise_threshold, $fall_threshold, $rise_far, $fall_far pF)"
         }
     }
-    return [dict create rise $rise fall $fall rise_delay $rise_delay fall_delay $fall_delay]
+    return [dict create rise $rise fall $fall rise_threshold $rise_threshold fall_threshold $fall_threshold \
+        rise_far $rise_far fall_far $fall_far rise_load [expr {($rise_threshold + $rise_far) / 2}] \
+        fall_load [expr {($fall_threshold + $fall_far) / 2}]]
 }
 
 proc ::chillvt::char::pins_folder {cell corner} {
@@ -1360,7 +1378,7 @@ proc ::chillvt::char::pin_results {cell corner folder points measured} {
         if {[string match c_* $tag]} {
             set figures [charge_capacitance $cell $corner $point [dict get $measured $tag]]
             dict set capacitance [dict get $point pin] [dict create \
-                rise_capacitance [dict get $figures rise_delay] fall_capacitance [dict get $figures fall_delay] \
+                rise_capacitance [dict get $figures rise_load] fall_capacitance [dict get $figures fall_load] \
                 capacitance [expr {([dict get $figures rise] + [dict get $figures fall]) / 2}] state [dict get $point state] \
                 transition [dict get $point transition] load [dict get $point load]]
         } else {

@@ -178,12 +178,13 @@ proc ::chillvt::proof::threshold_deck {cell pin corner point} {
         UPPER [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]]]
 }
 
-# Rise and fall threshold capacitance in pF and the transition in ns of the
-# second bench's pin, from its log.
+# Rise and fall capacitance in pF as a driver's load and the transition in ns
+# of the second bench's pin, from its log: the mean of the charges to the input
+# threshold and to the far slew threshold, each over its part of the swing.
 proc ::chillvt::proof::threshold_values {folder result corner} {
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
-    set values [::chillvt::char::run_points $folder $result {rise fall} {cross charge first second}]
+    set values [::chillvt::char::run_points $folder $result {rise fall} {cross charge far_cross far_charge first second}]
     set figures [dict create]
     foreach edge {rise fall} {
         lassign [dict get $values $edge] status data
@@ -191,8 +192,10 @@ proc ::chillvt::proof::threshold_values {folder result corner} {
             ::chillvt::fail {PROOF FAILED} "$folder $edge: $data"
         }
         set share [expr {[dict get $thresholds input_threshold_pct_$edge] / 100.0}]
+        set far_share [expr {[dict get $thresholds [expr {$edge eq "rise" ? "slew_upper_threshold_pct_rise" : "slew_lower_threshold_pct_fall"}]] / 100.0}]
         set swing [expr {$vdd * ($edge eq "rise" ? $share : 1.0 - $share)}]
-        dict set figures $edge [expr {abs([dict get $data charge]) / $swing * 1e12}]
+        set far_swing [expr {$vdd * ($edge eq "rise" ? $far_share : 1.0 - $far_share)}]
+        dict set figures $edge [expr {(abs([dict get $data charge]) / $swing + abs([dict get $data far_charge]) / $far_swing) / 2 * 1e12}]
         dict set figures ${edge}_transition [expr {abs([dict get $data second] - [dict get $data first]) \
             / [dict get $thresholds slew_derate_from_library] * 1e9}]
     }
@@ -289,7 +292,7 @@ proc ::chillvt::check_threshold_capacitance {corner_name cell pin} {
     set results [spice::run [list $folder]]
     set second [proof::threshold_values $folder [dict get $results $folder] $corner]
     return [lmap edge {rise fall} {
-        proof::compare [format "%s %s %s_capacitance (pF) to the input threshold against a resistor's %.4g ns edge" \
+        proof::compare [format "%s %s %s_capacitance (pF) as a driver's load against a resistor's %.4g ns edge" \
             [char::short $cell] $pin $edge [dict get $second ${edge}_transition]] [dict get $point ${edge}_capacitance] [dict get $second $edge]
     }]
 }
