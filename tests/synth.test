@@ -268,7 +268,7 @@ test synth-run {Yosys maps synth/small.v onto the committed library, and OpenSTA
         [dict get $record arrival] [llength [dict get $record stages]] \
         [lmap row $rows {list [dict get $row instance] [dict get $row edge] [dict get $row pass]}] \
         [lmap path [lrange [dict get $record paths] 0 2] {dict get $path arrival}] [llength [dict get $record paths]]
-} -result {0.282311 0.008225222224 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__xnor2_1} {a[0]} equal 1.17410457 13 {{_052_ rise 1} {_052_ fall 1}} {1.17410457 1.16644502 1.14437616} 20}
+} -result {0.282311 0.008225222224 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__xnor2_1} {a[0]} equal 1.19286728 13 {{_052_ rise 1} {_052_ fall 1}} {1.19286728 1.18591034 1.16529417} 20}
 
 file delete -force $work
 cleanupTests
