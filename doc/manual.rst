@@ -195,7 +195,7 @@ The written library carries both records as normalized_driver_waveform groups, i
 
 OpenSTA's delay calculation for table models does not read normalized_driver_waveform (finding W4). The waveform records how the tables were characterised, and signoff reads it and drives the same edge in its arcs check. bin/chillvt check_edge sets the edges of signoff's inv_1 deck at tt_025C_0v76 beside the bench's points at the same transition, rising and falling, and fails where a point differs by more than 0.1% of the edge's span. bin/chillvt driver_matrix fails where a library's waveforms differ from its corner's record.
 
-The written edge also moved the load of a gate input. The sample built at 9ee65f3 with the written edge and with rise_capacitance and fall_capacitance as the charge over the whole swing timed the inverters path 12.08% slow at 0.76 V and 10.53% slow at 1.8 V, against ngspice, and the ring of 11 inv_1 13.55% and 10.07% slow. The driver matrix of that build showed why. The bench of the written edge with an inv_1 load matched the driven stage within 3% where the table missed it by 14 to 17%, so the capacitance that stood for the inv_1 load was too large. Near threshold the receiving transistor's channel forms above the input threshold, and a driver's delay ends before that charge flows. inv_1 A takes 1.22 fF until its input threshold on a rising edge at 0.76 V, against 1.52 fF over the whole swing. The ramp had hidden this, because it made each stage fast by about as much. rise_capacitance and fall_capacitance are therefore the charge until the pin crosses its input threshold (Measurements), and the same sample built at 3d573dc times every path within 7.15% at 0.76 V and 2.31% at 1.8 V, with the ring 1.10% fast and 1.98% slow (reports/sample.md). capacitance stays the charge over the whole swing.
+The written edge also sets the load that a gate input presents to its driver. Near threshold the receiving transistor's channel forms above the input threshold, and the driver's delay ends before that charge flows, so the charge over the whole swing overstates the load that the delay sees. A receiver whose own output moves within the driving edge takes its gate to drain charge above its threshold, inside the driver's slew thresholds, so the charge to the threshold alone understates the transition that the driver hands on, and the next stage runs fast. rise_capacitance and fall_capacitance are therefore the mean of the charge to the input threshold and the charge to the far slew threshold (Measurements). In make library at b9e6a3b, inv_1 A at 0.76 V takes 1.221 fF to its threshold and 1.414 fF to 80% of the swing on a rising edge, so its rise_capacitance is 1.317 fF, against 1.519 fF over the whole swing. The timed paths, among them inv_1 chains whose nets drive four and eight inputs, set this load against ngspice at every corner (Timed paths). capacitance stays the charge over the whole swing.
 
 Choice of the edge
 ~~~~~~~~~~~~~~~~~~
@@ -238,7 +238,7 @@ Three figures stand beside each driven stage. The table figure is the receiver's
 
 A chain first runs over a window from the delay estimate at a two-hundredth of it as its step, and runs again at a fortieth of its shortest edge over twice the time to its last edge when that step was coarser than a twentieth of the edge. The ramp bench that finds a receiver's slowest input runs once, at a two-thousandth of its window. A chain whose nets have not settled within 2% of their rails runs again with four times the window, at most twice, and then fails. The benches run at a fortieth of the shorter of the input and output slew times over the input edge and four times the driven stage's delay and output transition.
 
-A stage whose table figure misses by more than 5% stands on signoff/pending as sow:driver_matrix:NAME/CORNER/STAGE, with its measured error, as a figure not yet met. It is a limit of tables indexed by one transition and loaded by one capacitance, and the timed paths keep their 10% bound. The flow fails on a stage outside 5% that is not listed, on a listed row whose error is more than 0.5 percentage points from the measured one, and on a listed stage of its library and corner that is within 5%. CI runs the matrix of the fixed sample at both corners and of the committed library.
+A stage whose table figure misses by more than 5% stands on signoff/pending as sow:driver_matrix:NAME/CORNER/STAGE, with its measured error, as a figure not yet met. It is a limit of tables indexed by one transition and loaded by one capacitance, and the timed paths keep their 10% bound. The inv_1 input capacitance includes charge that flows after the receiver's own delay ends (Input edge), so the table figure at the light load tends to run slow. The flow fails on a stage outside 5% that is not listed, on a listed row whose error is more than 0.5 percentage points from the measured one, and on a listed stage of its library and corner that is within 5%. CI runs the matrix of the fixed sample at both corners and of the committed library.
 
 The flow also runs a ring of 11 inv_1 in ngspice and sets its period beside the library's, eleven times the sum of inv_1's rise and fall delays at one inv_1 input where each stage's output transition equals its input's. The ring repeats the case of inv_1 driving inv_1, which the edge of inv_1 would reproduce exactly, so it is a report and not a measure of the edge (finding W2).
 
@@ -261,7 +261,7 @@ Thresholds, slew_derate_from_library and the supply names are read from the kit'
    * - pin capacitance
      - charge delivered by the input source over each edge, divided by the supply, at the first side state of the pin's first arc, the middle transition of that arc's grid and its smallest load. capacitance is the mean of the rise and fall figures.
    * - rise_capacitance, fall_capacitance
-     - in the same transients, the charge delivered until the pin crosses its input threshold, divided by the part of the swing up to it. A delay ends at that threshold, and near threshold the receiving transistor's channel forms above it, so the full swing overstates the load that a driver's delay sees. OpenSTA takes these for each edge.
+     - in the same transients, the mean of two charges, each divided by the part of the swing up to its level: the charge delivered until the pin crosses its input threshold, and the charge delivered until it crosses the far slew threshold, slew_upper_threshold_pct_rise on a rising edge and slew_lower_threshold_pct_fall on a falling one. OpenSTA takes these for each edge as the load that the pin adds to its driver (Input edge).
    * - leakage
      - supply power at a DC operating point at every input state, with gmin 1e-15 S. The default gmin of 1e-12 S puts more current through the node shunts than the devices leak. cell_leakage_power is the mean over the states.
    * - enable delay and transition
@@ -287,7 +287,7 @@ bin/chillvt disable_study sweeps both disable tables of ebufn_2 at the three nea
 Timed paths
 -----------
 
-sta/paths.tcl lists the fixed paths, and sta/paths holds each path's structural netlist, laid out as Yosys's write_verilog lays out a mapped netlist, so that one reader, ::chillvt::synth::parse_netlist, reads both. A path starts at the input port in, passes through its stages in series and ends on the port out, which drives one inv_1 input. The list gives each stage as an instance, its input pin, its output pin and its timing sense. Every other input of a stage is an input port of its own, and every other output of a stage drives nothing. ::chillvt::path::bind refuses a netlist that breaks one of these rules, a stage that the library has no timing group for, and a disable arc, which moves nothing downstream (finding U4).
+sta/paths.tcl lists the fixed paths, and sta/paths holds each path's structural netlist, laid out as Yosys's write_verilog lays out a mapped netlist, so that one reader, ::chillvt::synth::parse_netlist, reads both. A path starts at the input port in, passes through its stages in series and ends on the port out, which drives at least one inv_1 input. The list gives each stage as an instance, its input pin, its output pin and its timing sense. Every other input of a stage is an input port of its own, and every other output of a stage drives nothing. Every instance that is not a stage is an inv_1 load whose input is on a stage's net and whose output drives nothing. ::chillvt::path::bind refuses a netlist that breaks one of these rules, a stage that the library has no timing group for, and a disable arc, which moves nothing downstream (finding U4).
 
 .. list-table::
    :header-rows: 1
@@ -312,8 +312,10 @@ sta/paths.tcl lists the fixed paths, and sta/paths holds each path's structural 
      - mux2i_1 through A0, A1 and S in both senses
    * - adder_sum_a, adder_sum_b, adder_carry
      - fa_2 to SUM from A, B and CIN in both senses, and to COUT from each
+   * - fanout_four, fanout_eight
+     - eight inv_1 whose nets each drive the next stage and three or seven more inv_1 inputs, whose outputs are open, so that the receivers switch within the edge that drives them
 
-bin/chillvt check_path times every path whose cells the library holds, and fails when a timing group of the library other than a disable arc lies on no path. The input is driven by the corner's written edge (Input edge) at the middle value of inv_1's A to Y transition index, and out carries three inv_1 A capacitances beside its inv_1. Each path runs with the input rising and falling. A path whose first stage is an enable runs with the input edge that enables it, once with the other input high and once low, so that both output edges are timed.
+bin/chillvt check_path times every path whose cells the library holds, and fails when a timing group of the library other than a disable arc lies on no path. The input is driven by the corner's written edge (Input edge) at the middle value of inv_1's A to Y transition index, and out carries three inv_1 A capacitances beside its inv_1 loads. Each path runs with the input rising and falling. A path whose first stage is an enable runs with the input edge that enables it, once with the other input high and once low, so that both output edges are timed.
 
 OpenSTA reads the library and the netlist, sets the input transition, the load and the case analysis of the side ports, and reports the path from in to out for the run's two edges. OpenSTA carries into a pin the worst transition of every arc into it, including the arcs that case analysis disables. In a run of the check without the disabled arcs, on the sample built at 15dea24, with A held high, xnor2_1's B to Y rising output took the 21.5 ns transition of A to Y at a zero input transition at 0.76 V, against 9.2 ns on its own arc, and the next stage was then timed at 14.7 ns against 8.6 ns in ngspice, which put the path 16.3% slow. The script therefore also disables each stage's arcs from its side inputs and its arc of the other sense with set_disable_timing, so that every path is the single-arc chain that the tables describe (finding V7). Each stage's delay in the report is set against the own lookup of its table at OpenSTA's input transition and load, within 0.1%, so a stage timed from another library's table or read from the wrong line fails (finding V6).
 
@@ -446,7 +448,7 @@ Verification
    * - inv_1 A capacitance against the mean of a 181-point AC sweep at 1 kHz, at both corners of the sample in CI and at every corner of the library's build
      - ratio within 1.10 either way
      - bin/chillvt check_pins
-   * - inv_1 A rise_capacitance and fall_capacitance against a second bench that charges the pin from a step through a resistor giving about the charge point's transition, to the input threshold, at both corners of the sample in CI and at every corner of the library's build
+   * - inv_1 A rise_capacitance and fall_capacitance against a second bench that charges the pin from a step through a resistor giving about the charge point's transition, by the same mean of charges, at both corners of the sample in CI and at every corner of the library's build
      - ratio within 1.10 either way
      - bin/chillvt check_pins
    * - inv_1 leakage at A = 0 and A = 1 against the off device alone at the same bias
@@ -583,6 +585,6 @@ Each planted fault is a patch under tests/faults/ whose first lines say that it 
 Open items
 ----------
 
-signoff/pending holds one row for each part of the statement of work not built yet and each figure not yet met. A row keyed on an accuracy gate (reference, arcs or paths as the check) fails the check stage, with one exception. signoff's arcs check places the whole index value on a three-state output, on top of the output's own capacitance, so its ebufn_2 A to Z and enable items time a load heavier than the table's by the Z capacitance. Each such item that misses stands as a row keyed on that one item, whose reason starts with 'tool:', gives both loads and both delays, and names bin/chillvt check_three_state, which stands in for it. signoff also sets rise_capacitance and fall_capacitance against the charge over the whole swing, within a factor of 1.35, while the library writes the charge until the input threshold (Measurements). Such an item that misses, ebufn_2 TE_B's fall_capacitance at tt_025C_1v80, stands as a 'tool:' row that names bin/chillvt check_pins, which sets ebufn_2 TE_B's threshold capacitances against a second bench. scripts/pending.tcl accepts only such rows on arcs items, a delay or slew item naming the three-state check and a capacitance item naming the pin check, and only on items of ebufn_2, the cell that those checks run.
+signoff/pending holds one row for each part of the statement of work not built yet and each figure not yet met. A row keyed on an accuracy gate (reference, arcs or paths as the check) fails the check stage, with one exception. signoff's arcs check places the whole index value on a three-state output, on top of the output's own capacitance, so its ebufn_2 A to Z and enable items time a load heavier than the table's by the Z capacitance. Each such item that misses stands as a row keyed on that one item, whose reason starts with 'tool:', gives both loads and both delays, and names bin/chillvt check_three_state, which stands in for it. signoff also sets rise_capacitance and fall_capacitance against the charge over the whole swing, within a factor of 1.35, while the library writes the mean of the charges to the input threshold and to the far slew threshold (Measurements). Such an item that misses would stand as a 'tool:' row that names bin/chillvt check_pins, which sets ebufn_2 TE_B's rise_capacitance and fall_capacitance against a second bench. No such item misses in the sample or in the committed library. scripts/pending.tcl accepts only such rows on arcs items, a delay or slew item naming the three-state check and a capacitance item naming the pin check, and only on items of ebufn_2, the cell that those checks run.
 
 A sow:driver_matrix row names a stage of the driver matrix whose table misses its driven stage by more than 5%, with that error first in its reason (Driver matrix). bin/chillvt driver_matrix fails on a miss that has no row, on a row whose error is more than 0.5 percentage points from the measured one, and on a row of its library and corner whose stage is within 5%.

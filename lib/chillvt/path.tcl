@@ -170,7 +170,7 @@ proc ::chillvt::path::bind {name stages netlist library} {
         ::chillvt::fail {PATH NETLIST} "path $name: input ports [join $unused_ports {, }] drive no side input"
     }
 
-    # every other instance an inv_1 load on a stage's net, with its output open
+    # inv_1 loads on stage nets
     set stage_nets [lmap stage $bound_stages {dict get $stage net}]
     set loads [dict create]
     dict for {instance definition} $instances {
