@@ -1264,13 +1264,11 @@ proc ::chillvt::char::output_capacitances {cells corner} {
     return $figures
 }
 
-# Rise and fall capacitance in pF of one charge point, each from its charge
-# over the full swing, and each as a driver's load: the mean of the charge
-# until the pin crosses its input threshold and the charge until it crosses
-# the far slew threshold, each over its part of the swing. The first sets the
-# driver's delay. The second also holds the charge that a receiver takes as
-# its own output moves, which lengthens the transition that the driver hands
-# on to the next stage.
+# Rise and fall capacitance in pF of one charge point over the full swing,
+# and as a driver's load: the mean of the charges to the input threshold and
+# to the far slew threshold, each over its part of the swing. The second
+# holds the charge that a receiver takes as its own output moves, which
+# lengthens the transition that its driver hands on.
 proc ::chillvt::char::charge_capacitance {cell corner point measured} {
     set vdd [dict get $corner vdd]
     set thresholds [::chillvt::kit::thresholds]
@@ -1284,7 +1282,7 @@ proc ::chillvt::char::charge_capacitance {cell corner point measured} {
         }
     }
 
-    # charge over each part of the swing
+    # charge over each swing
     set rise [expr {-[dict get $data charge1] / $vdd * 1e12}]
     set fall [expr {[dict get $data charge2] / $vdd * 1e12}]
     set rise_swing [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}]
