@@ -160,7 +160,7 @@ A deck of a cell's tables, pins, output capacitance or path includes the model s
 
 Every output edge of a table point, and every edge of a capacitance point, is a transient of its own. It starts from the DC operating point of its own initial input vector, with the related input at its starting level. A second edge after a first would start from internal nodes that still hold the first edge's charge, and its delay would depend on how long the bench waited. Both transients of a point share one deck and one model load. The settling time after the input edge stays, as the check that the output reached its rail. The held-output and AC decks and the leakage points time no edge, and the device decks are DC sweeps.
 
-A three-state output is the exception. With its driver off it floats at a leakage balance, and ebufn_2 Z sits near 0.75 VDD with A high and 0.25 VDD with A low. An enable edge started from that DC state would begin past its own 50% point. three_state.sp therefore holds the output at the rail opposite to the one it is driven to, with a source behind a switch of 1 ohm on and 1e15 ohm off. For an enable edge the switch opens as the related input starts to move, and the point fails unless the output is then within 1% of the supply of the held rail. For a disable edge the switch stays closed.
+A three-state output is the exception. With its driver off it floats at a leakage balance. At tt_025C_1v80 ebufn_2 Z sits near 0.75 VDD with A high and 0.25 VDD with A low, a level that does not hold at the near-threshold corners. An enable edge started from that DC state would begin past its own 50% point. three_state.sp therefore holds the output at the rail opposite to the one it is driven to, with a source behind a switch of 1 ohm on and 1e15 ohm off. For an enable edge the switch opens as the related input starts to move, and the point fails unless the output is then within 1% of the supply of the held rail. For a disable edge the switch stays closed.
 
 OpenSTA adds the capacitance of a three-state output pin to its own net, so a table of ebufn_2 is looked up at the external load plus the capacitance of Z. The bench of a three-state output therefore places the index value less the capacitance that the library writes for the output at that corner, and an index value that does not exceed it stops the build. The output capacitance decks run first at each corner for this reason.
 
